@@ -1,0 +1,26 @@
+# Shwing: two set-up-to-result commands (see README.md).
+#   make build   build every cell from source into build/ and sign it off (the main job)
+#   make test    run the tests (what CI runs)
+PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? 4 : n )))
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup build test unmet clean
+setup: .venv/bin/python
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+build: setup
+	$(PY) -m shwing build
+
+test: setup
+	$(PY) -m pytest -n $(JOBS) --dist loadfile
+
+unmet:
+	@cat UNMET.md
+
+clean:
+	rm -rf build

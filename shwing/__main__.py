@@ -1,0 +1,4 @@
+import sys
+from shwing.cli import main
+
+sys.exit(main())

@@ -1,0 +1,573 @@
+"""LVS gate, two engines; the gate passes only when both pass (SPEC 8.3, 8.8).
+
+`shwing lvs FILE.gds SCHEMATIC.spice [--top NAME] [--run-dir DIR]`
+
+Engine "netgen": Magic extracts the layout (shwing.extract.extract_lvs: extract style ngspice(),
+`ext2spice lvs`), then `netgen -batch lvs "<layout> <top>" "<schematic> <top>" <kit setup> <report> -json`
+with the kit's setup (libs.tech/netgen/ihp-sg13g2_setup.tcl). netgen exits 0 on a mismatch and prints
+"Circuits match uniquely." before listing property errors, so the engine reads the whole report and
+passes only when
+  - every line of the report is one this parser knows (a short, cut or garbled report fails),
+  - the one "Final result:" line is "Circuits match uniquely." followed only by netgen's closing ".",
+  - no property error, mismatch or unmatched element is reported anywhere, the top cell's summary says
+    "Netlists match uniquely." and its pin lists are equivalent,
+  - the JSON twin of the report agrees (top cell present, no bad nets/elements/properties),
+  - the extracted top subcircuit's port list equals the schematic's .subckt port list in ORDER: netgen
+    pairs pins by name, so a port swap in the .subckt line is caught only by this check.
+The setup's MOS tolerance (tolerance {w 0.01} {l 0.01} for sg13_lv_nmos/pmos) is read from the file
+(netgen_tolerance()). Runs of this netgen showed it applies the tolerance to the difference over the
+mean of the two values: a layout w 0.74u matched a schematic 0.74743u and gave a property error against
+0.74745u; against ls_inv's 0.60u, 0.6060u matched and 0.6061u printed "delta=1.01%, cutoff=1%".
+
+Engine "klayout": the kit's run_lvs.py (libs.tech/klayout/tech/lvs) run with $PYTHON_EXE, flat mode, no
+option that relaxes the comparison (no --ignore_top_ports_mismatch, --purge, --combine_devices,
+--net_only). run_lvs.py exits 0 on a mismatch, so the engine reads the deck's log and passes only on its
+"Congratulations! Netlists match." line with the run's closing "LVS Total Run time" line, no
+"Netlists don't match" line and the run summary's Status PASS. The deck's reader builds MOS devices from
+CDL `M` lines only (a run with the project's `X... sg13_lv_nmos` lines found no devices and failed), so
+the schematic is converted by to_klayout_cdl() into the run folder. The deck's extracted netlist lists
+the top pins in KLayout's own net order (for the kit's inverter VSS VDD Y A, whatever the label order in
+the GDS), so its pin order says nothing about the layout; the engine checks that its extracted pins are
+exactly the schematic's ports by name, and checks the order of the layout's pins, read as the order of
+the pin labels (on the deck's label layers) in the GDS file, against the schematic's port order.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import json
+import re
+import shutil
+import struct
+import time
+from pathlib import Path
+
+from shwing import BUILD_DIR, extract, pdk, tools
+from shwing.verdict import Verdict, fail, timed
+
+NAME = "lvs"
+HELP = "LVS with Magic+netgen and with the kit's KLayout deck; passes only when both pass"
+
+NETGEN_TIMEOUT = 600
+KLAYOUT_TIMEOUT = 1200
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class LvsError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class EngineResult:
+    engine: str
+    passed: bool
+    reasons: list[str]
+    seconds: float = 0.0
+    data: dict = dataclasses.field(default_factory=dict)
+
+    def line(self) -> str:
+        head = f"{self.engine}: {'PASS' if self.passed else 'FAIL'} ({self.seconds:.1f} s)"
+        return head + ("" if not self.reasons else ": " + "; ".join(self.reasons[:4]))
+
+
+# ----------------------------------------------------------------------------------------------------
+# schematic
+
+def schematic_ports(schematic: Path, top: str) -> list[str]:
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise LvsError(f"schematic not found: {schematic}")
+    text = schematic.read_text()
+    if not text.strip():
+        raise LvsError(f"schematic is empty: {schematic.name}")
+    ports = extract.subckt_ports(text, top)
+    if ports is None:
+        raise LvsError(f"schematic {schematic.name} has no .subckt {top}")
+    if not ports:
+        raise LvsError(f"schematic's .subckt {top} has no ports")
+    if len(set(ports)) != len(ports):
+        raise LvsError(f"schematic's .subckt {top} repeats a port: {' '.join(ports)}")
+    return ports
+
+
+def _cards(text: str) -> list[str]:
+    """SPICE cards with '+' continuation lines joined; comments and blank lines kept as they are."""
+    cards: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            if not cards or cards[-1].lstrip().startswith("*"):
+                raise LvsError(f"continuation line with nothing to continue: {ln!r}")
+            cards[-1] += " " + ln[1:].strip()
+        else:
+            cards.append(ln.rstrip())
+    return cards
+
+
+def to_klayout_cdl(text: str) -> str:
+    """The project's schematic in the CDL form the kit's KLayout deck reads.
+
+    `X<name> d g s b sg13_lv_nmos w=.. l=..` (a kit MOS model) becomes `M<name> d g s b sg13_lv_nmos w=..
+    l=..`; calls of subcircuits defined in the same text stay X lines; `M` lines, comments, `.subckt`,
+    `.ends` and `.end` are kept. Anything else raises LvsError rather than being dropped."""
+    cards = _cards(text)
+    defined = {c.split()[1].lower() for c in cards if c.split()[:1] and c.split()[0].lower() == ".subckt"
+               and len(c.split()) > 1}
+    out = ["* converted by shwing.gates.lvs.to_klayout_cdl for the kit's KLayout LVS deck"]
+    for c in cards:
+        tok = c.split()
+        if not tok or tok[0].startswith("*"):
+            out.append(c)
+            continue
+        head = tok[0].lower()
+        if head in (".subckt", ".ends", ".end"):
+            out.append(c)
+        elif head.startswith("x"):
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = [t for t in tok[1:] if "=" in t]
+            if not pos:
+                raise LvsError(f"instance without a model: {c!r}")
+            model, nodes = pos[-1], pos[:-1]
+            if model.lower() in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise LvsError(f"{tok[0]}: a MOS needs 4 nodes (d g s b), got {len(nodes)}")
+                out.append(" ".join(["M" + tok[0][1:], *nodes, model, *params]))
+            elif model.lower() in defined:
+                out.append(c)
+            else:
+                raise LvsError(f"{tok[0]}: model {model} is neither a kit MOS nor a subcircuit in the file")
+        elif head.startswith("m"):
+            out.append(c)
+        else:
+            raise LvsError(f"card not converted for the KLayout deck: {c!r}")
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------------------------------------------
+# the kit's netgen setup
+
+def _setup_blocks(text: str) -> list[tuple[list[str], str]]:
+    """(device names, block text) for each `set devices {}` block of the netgen setup."""
+    parts = re.split(r"^set devices \{\}\s*$", text, flags=re.M)
+    out = []
+    for p in parts[1:]:
+        names = re.findall(r"^lappend devices (\S+)\s*$", p, flags=re.M)
+        out.append((names, p))
+    return out
+
+
+def netgen_tolerance(device: str = "sg13_lv_nmos", setup: Path | None = None) -> dict[str, float]:
+    """The `property ... tolerance {w x} {l y}` values the kit's netgen setup gives a device."""
+    setup = Path(setup or pdk.netgen_setup())
+    for names, block in _setup_blocks(setup.read_text()):
+        if device in names:
+            m = re.search(r'property "-circuit1 \$dev" tolerance ((?:\{\S+ [0-9.eE+-]+\}\s*)+)', block)
+            if not m:
+                raise LvsError(f"netgen setup gives {device} no tolerance line")
+            return {k: float(v) for k, v in re.findall(r"\{(\S+) ([0-9.eE+-]+)\}", m.group(1))}
+    raise LvsError(f"netgen setup does not list {device}")
+
+
+def setup_devices(setup: Path | None = None) -> set[str]:
+    setup = Path(setup or pdk.netgen_setup())
+    return {n for names, _ in _setup_blocks(setup.read_text()) for n in names}
+
+
+# ----------------------------------------------------------------------------------------------------
+# netgen report
+
+_KNOWN = [
+    r"", r"\.",
+    r"Subcircuit pins:", r"Subcircuit summary:",
+    r"Cell pin lists are equivalent\.",
+    r"Netlists match uniquely\.",
+    r"-+",
+    r"Number of devices: \d+ +\|Number of devices: \d+",
+    r"Number of nets: \d+ +\|Number of nets: \d+",
+    r"\S+ \(\d+\) +\|\S+ \(\d+\)",
+]
+_KNOWN_RE = [re.compile(k + r"\s*$") for k in _KNOWN]
+_HEADER = re.compile(r"^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)\s*$")
+_BLACKBOX = re.compile(r"^Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes\.$")
+_PLACEHOLDER = re.compile(r"^Warning: Equate pins:  cell (\S+) is a placeholder, treated as a black box\.$")
+_CLASSES = re.compile(r"^Device classes (\S+) and (\S+) are equivalent\.$")
+_BAD_WORDS = re.compile(r"property error|do not match|mismatch|failed|not equivalent|unmatched|no matching"
+                        r"|illegal|error", re.I)
+
+
+def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set[str] | None = None
+                        ) -> tuple[list[str], dict]:
+    """Problems found in netgen's report (empty list: a full, clean, unique match of top), and facts."""
+    devices = devices if devices is not None else setup_devices()
+    problems: list[str] = []
+    facts: dict = {"top_summary": None, "top_pins_equivalent": False, "final": None}
+    if not text.strip():
+        return ["netgen report is empty"], facts
+    lines = text.splitlines()
+    for ln in lines:          # property details first: they say what differs
+        m = re.match(r"^\s*(\S+)\s+circuit1: (\S+)\s+circuit2: (\S+)\s+\((.*)\)", ln)
+        if m:
+            problems.append(f"property {m.group(1)}: layout {m.group(2)} vs schematic {m.group(3)} ({m.group(4)})")
+    # netgen's own words for trouble, wherever they stand
+    for ln in lines:
+        if _BAD_WORDS.search(ln):
+            problems.append(f"report says: {ln.strip()}")
+    finals = [i for i, ln in enumerate(lines) if ln.startswith("Final result:")]
+    if len(finals) != 1:
+        problems.append(f"report has {len(finals)} 'Final result' lines (cut or garbled report)")
+    else:
+        i = finals[0]
+        facts["final"] = lines[i].strip()
+        if lines[i].strip() != "Final result: Circuits match uniquely.":
+            problems.append(lines[i].strip())
+        tail = [ln.strip() for ln in lines[i + 1:] if ln.strip()]
+        if tail != ["."]:
+            problems.append("after the final result: " + (" / ".join(tail[:3]) if tail else
+                                                          "nothing (the report is cut)"))
+    # walk every line; each must be known
+    in_table = False
+    pair: tuple[str, str] | None = None
+    section = None
+    for n, ln in enumerate(lines, 1):
+        s = ln.rstrip()
+        if s in ("Subcircuit pins:", "Subcircuit summary:"):
+            section = s
+            continue
+        h = _HEADER.match(s)
+        if h:
+            pair = (h.group(1), h.group(2))
+            in_table = True
+            continue
+        if in_table and re.match(r"^-+(\|-+)?$", s):
+            if "|" not in s:       # the closing rule of a table
+                in_table = False
+            continue
+        if in_table and "|" in s:
+            continue
+        if pair == (top, top) and section == "Subcircuit summary:" and s.startswith("Netlists "):
+            facts["top_summary"] = s
+        if pair == (top, top) and section == "Subcircuit pins:" and s == "Cell pin lists are equivalent.":
+            facts["top_pins_equivalent"] = True
+        m = _BLACKBOX.match(s) or _PLACEHOLDER.match(s)
+        if m:
+            names = [g for g in m.groups()]
+            if not all(nm in devices for nm in names):
+                problems.append(f"line {n}: a non-device cell is a black box: {s}")
+            continue
+        c = _CLASSES.match(s)
+        if c:
+            continue
+        if s.startswith("Final result:"):
+            continue
+        if any(k.match(s) for k in _KNOWN_RE):
+            continue
+        if s in ("Property errors were found.", "The following cells had property errors:") or \
+                (s.startswith(" ") and finals and n - 1 > finals[0]):
+            continue       # already counted as problems above
+        problems.append(f"line {n} not understood: {s.strip()[:80]}")
+    if facts["top_summary"] != "Netlists match uniquely.":
+        problems.append(f"top cell {top}: summary says {facts['top_summary'] or 'nothing'}")
+    if not facts["top_pins_equivalent"]:
+        problems.append(f"top cell {top}: pin lists not reported equivalent")
+    # the JSON twin
+    if json_text is None:
+        problems.append("netgen wrote no JSON report")
+    else:
+        try:
+            entries = json.loads(json_text)
+        except ValueError as exc:
+            problems.append(f"netgen JSON unreadable: {exc}")
+            entries = None
+        if entries is not None:
+            tops = [e for e in entries if isinstance(e, dict) and e.get("name") == [top, top]]
+            if len(tops) != 1:
+                problems.append(f"netgen JSON has {len(tops)} entries for {top}")
+            else:
+                e = tops[0]
+                for key in ("badnets", "badelements", "properties"):
+                    if e.get(key):
+                        problems.append(f"netgen JSON: {key} not empty")
+                devs = e.get("devices", [[], []])
+                if sorted(map(tuple, devs[0])) != sorted(map(tuple, devs[1])) or not devs[0]:
+                    problems.append(f"netgen JSON: device lists differ or are empty: {devs}")
+                if len(set(e.get("nets", [0, 1]))) != 1:
+                    problems.append(f"netgen JSON: net counts differ: {e.get('nets')}")
+                pins = e.get("pins", [[], []])
+                if pins[0] != pins[1] or not pins[0]:
+                    problems.append(f"netgen JSON: pin lists differ: {pins}")
+    return list(dict.fromkeys(problems)), facts
+
+
+# ----------------------------------------------------------------------------------------------------
+# GDS pin label order (for the KLayout engine)
+
+def deck_label_layers() -> set[tuple[int, int]]:
+    """The (layer, datatype) pairs the kit's KLayout LVS deck reads labels from: `x_text = labels(l, d)`."""
+    f = pdk.lvs_dir() / "rule_decks" / "layers_definitions.lvs"
+    pairs = {(int(a), int(b)) for a, b in re.findall(r"^\s*\w+\s*=\s*labels\((\d+),\s*(\d+)\)", f.read_text(),
+                                                     flags=re.M)}
+    if not pairs:
+        raise LvsError("no label layers found in the KLayout deck's layers_definitions.lvs")
+    return pairs
+
+
+def gds_texts(gds: Path, top: str) -> list[tuple[int, int, str]]:
+    """(layer, texttype, string) of every TEXT element of structure top, in the file's order."""
+    data = Path(gds).read_bytes()
+    pos, cur, out = 0, None, []
+    layer = ttype = None
+    in_text = False
+    while pos + 4 <= len(data):
+        length, rtype, _dtype = struct.unpack(">HBB", data[pos:pos + 4])
+        if length < 4 or pos + length > len(data):
+            raise LvsError(f"GDS {Path(gds).name}: bad record at byte {pos}")
+        body = data[pos + 4:pos + length]
+        pos += length
+        if rtype == 0x06:                                  # STRNAME
+            cur = body.rstrip(b"\0").decode("ascii", "replace")
+        elif rtype == 0x07:                                # ENDSTR
+            cur = None
+        elif rtype == 0x0C:                                # TEXT
+            in_text, layer, ttype = True, None, None
+        elif rtype == 0x0D and in_text:                    # LAYER
+            layer = struct.unpack(">h", body[:2])[0]
+        elif rtype == 0x16 and in_text:                    # TEXTTYPE
+            ttype = struct.unpack(">h", body[:2])[0]
+        elif rtype == 0x19 and in_text and cur == top:     # STRING
+            out.append((layer, ttype, body.rstrip(b"\0").decode("ascii", "replace")))
+        elif rtype == 0x11:                                # ENDEL
+            in_text = False
+        elif rtype == 0x04:                                # ENDLIB
+            return out
+    raise LvsError(f"GDS {Path(gds).name}: no ENDLIB record (file cut)")
+
+
+def layout_pin_order(gds: Path, top: str, pins: list[str]) -> list[str]:
+    """The order in which the GDS file first labels each of pins on the deck's label layers."""
+    layers = deck_label_layers()
+    seen: list[str] = []
+    for layer, ttype, s in gds_texts(gds, top):
+        if (layer, ttype) in layers and s in pins and s not in seen:
+            seen.append(s)
+    return seen
+
+
+def gds_top(gds: Path) -> str:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise LvsError(f"GDS has {len(tops)} top cells ({', '.join(tops)}): give --top")
+    return tops[0]
+
+
+# ----------------------------------------------------------------------------------------------------
+# engines
+
+def _safe(p: Path) -> str:
+    s = str(p)
+    if re.search(r"\s", s):
+        raise LvsError(f"path with white space not passed to netgen: {s}")
+    return s
+
+
+def run_netgen(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResult:
+    t0 = time.monotonic()
+    res = EngineResult("netgen", False, [])
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        sch_ports = schematic_ports(schematic, top)
+        exe = tools.require("netgen")
+        setup = pdk.netgen_setup()
+        if not setup.is_file():
+            raise LvsError(f"kit netgen setup not found: {setup}")
+        ext = extract.extract_lvs(gds, top, folder)
+        res.data["extract_seconds"] = ext.seconds
+        res.data["layout_ports"] = ext.ports
+        res.data["schematic_ports"] = sch_ports
+        sch_copy = folder / f"{top}.schematic.spice"
+        shutil.copyfile(schematic, sch_copy)
+        report, js = folder / "netgen.out", folder / "netgen.json"
+        for f in (report, js):
+            if f.exists():
+                f.unlink()
+        cp = tools.run([exe, "-batch", "lvs", f"{_safe(ext.netlist)} {top}", f"{_safe(sch_copy)} {top}",
+                        _safe(setup), _safe(report), "-json"], cwd=folder, timeout=NETGEN_TIMEOUT,
+                       log="netgen.stdout.txt")
+        res.data["report"] = str(report)
+        problems: list[str] = []
+        if cp.returncode != 0:
+            problems.append(f"netgen exited {cp.returncode}")
+        if "LVS Done." not in (cp.stdout or ""):
+            problems.append("netgen did not finish (no 'LVS Done.'): " +
+                            " | ".join([ln for ln in (cp.stdout or "").splitlines() if ln.strip()][-2:]))
+        if not report.is_file():
+            problems.append("netgen wrote no report")
+        else:
+            found, facts = parse_netgen_report(report.read_text(), js.read_text() if js.is_file() else None,
+                                               top)
+            res.data.update(facts)
+            problems += found
+        if ext.ports != sch_ports:
+            problems.insert(0, f"port order: layout {' '.join(ext.ports)} vs schematic {' '.join(sch_ports)}")
+        res.passed = not problems
+        res.reasons = problems if problems else [
+            f"Circuits match uniquely, no property errors, ports {' '.join(sch_ports)} in order"]
+    except Exception as exc:
+        res.passed, res.reasons = False, [f"could not run: {type(exc).__name__}: {exc}"]
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+def _summary_row(stdout: str, key: str) -> str | None:
+    m = re.search(r"\|\s*" + re.escape(key) + r"\s*\|\s*(.*?)\s*\|\s*$", stdout, flags=re.M)
+    return m.group(1) if m else None
+
+
+def _lvsdb_reasons(lvsdb: Path, limit: int = 4) -> list[str]:
+    """Short reasons from KLayout's cross-reference: devices first (they say what differs), then
+    circuits, pins and nets that did not match."""
+    import klayout.db as kdb
+    if not lvsdb.is_file():
+        return ["no .lvsdb written"]
+    devs: list[str] = []
+    rest: list[str] = []
+    try:
+        db = kdb.LayoutVsSchematic()
+        db.read(str(lvsdb))
+        xr = db.xref()
+        ok = kdb.NetlistCrossReference.Match
+        for cp in xr.each_circuit_pair():
+            a, b = cp.first(), cp.second()
+            if cp.status() != ok:
+                rest.append(f"circuit {a.name if a else '-'} / {b.name if b else '-'}: {cp.status()}")
+            if a is None or b is None:
+                continue
+            for dp in xr.each_device_pair(cp):
+                if dp.status() != ok:
+                    d1, d2 = dp.first(), dp.second()
+                    wl = [f"W={d.parameter('W'):.5g} L={d.parameter('L'):.5g}" for d in (d1, d2) if d is not None]
+                    devs.append(f"device {d1.expanded_name() if d1 else '-'} / {d2.expanded_name() if d2 else '-'}"
+                                f": {dp.status()} {' vs '.join(wl)}")
+            for pp in xr.each_pin_pair(cp):
+                if pp.status() != ok:
+                    p1, p2 = pp.first(), pp.second()
+                    rest.append(f"pin {p1.name() if p1 else '-'} / {p2.name() if p2 else '-'}: {pp.status()}")
+            for np_ in xr.each_net_pair(cp):
+                if np_.status() != ok:
+                    n1, n2 = np_.first(), np_.second()
+                    rest.append(f"net {n1.name if n1 else '-'} / {n2.name if n2 else '-'}: {np_.status()}")
+    except Exception as exc:
+        rest.append(f"lvsdb unreadable: {exc}")
+    return (devs + rest)[:limit]
+
+
+def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResult:
+    t0 = time.monotonic()
+    res = EngineResult("klayout", False, [])
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        sch_ports = schematic_ports(schematic, top)
+        extract.check_gds(gds, top)
+        deck = pdk.lvs_dir() / "run_lvs.py"
+        if not deck.is_file():
+            raise LvsError(f"kit run_lvs.py not found: {deck}")
+        py = pdk.kit_python()
+        if not Path(py).is_file():
+            raise LvsError(f"kit python not found: {py}")
+        tools.require("klayout")            # run_lvs.py starts `klayout -b` from PATH
+        cdl = folder / f"{top}.cdl"
+        cdl.write_text(to_klayout_cdl(Path(schematic).read_text()))
+        stem = Path(gds).name.split(".")[0]          # run_lvs.py names its outputs after this
+        log, ext_net, lvsdb = folder / f"{stem}.log", folder / f"{stem}_extracted.cir", folder / f"{stem}.lvsdb"
+        for f in (log, ext_net, lvsdb):
+            if f.exists():
+                f.unlink()
+        cp = tools.run([py, str(deck), f"--layout={Path(gds).resolve()}", f"--netlist={cdl.resolve()}",
+                        f"--run_dir={folder.resolve()}", f"--topcell={top}", "--run_mode=flat"],
+                       cwd=folder, timeout=KLAYOUT_TIMEOUT, log="run_lvs.stdout.txt")
+        out = cp.stdout or ""
+        problems: list[str] = []
+        if cp.returncode != 0:
+            problems.append(f"run_lvs.py exited {cp.returncode}")
+        if not log.is_file():
+            problems.append("the deck wrote no log")
+            text = ""
+        else:
+            text = log.read_text(errors="replace")
+        if "LVS Total Run time" not in text:
+            problems.append("the deck's log has no closing 'LVS Total Run time' line (run cut short)")
+        match = [ln for ln in text.splitlines() if ln.rstrip().endswith("INFO : Congratulations! Netlists match.")]
+        nomatch = [ln for ln in text.splitlines() if "Netlists don't match" in ln]
+        if nomatch:
+            problems.append("log says Netlists don't match")
+        if len(match) != 1:
+            problems.append("log has no 'Netlists match' line" if not match else "log has several match lines")
+        status = _summary_row(out, "Status")
+        if status != "PASS":
+            problems.append(f"run summary Status {status or 'missing'}")
+        res.data["log"] = str(log)
+        if problems:
+            problems = _lvsdb_reasons(lvsdb) + problems
+        # pins: names from the extracted netlist, order from the GDS labels
+        ext_ports = extract.subckt_ports(ext_net.read_text(), top) if ext_net.is_file() else None
+        res.data["extracted_ports"] = ext_ports
+        res.data["schematic_ports"] = sch_ports
+        if ext_ports is None:
+            problems.append(f"no .SUBCKT {top} in the deck's extracted netlist")
+        else:
+            if sorted(ext_ports) != sorted(sch_ports) or len(set(ext_ports)) != len(ext_ports):
+                problems.append(f"extracted pins {' '.join(ext_ports)} are not the schematic's ports "
+                                f"{' '.join(sch_ports)}")
+            order = layout_pin_order(gds, top, sch_ports)
+            res.data["layout_label_order"] = order
+            if order != sch_ports:
+                problems.append(f"port order: GDS labels {' '.join(order)} vs schematic {' '.join(sch_ports)}")
+        res.passed = not problems
+        res.reasons = problems if problems else [
+            f"Netlists match, pins {' '.join(sch_ports)} labelled in order"]
+    except Exception as exc:
+        res.passed, res.reasons = False, [f"could not run: {type(exc).__name__}: {exc}"]
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+# ----------------------------------------------------------------------------------------------------
+# gate
+
+def check(gds: Path | str, schematic: Path | str, top: str | None = None,
+          run_dir: Path | str | None = None) -> Verdict:
+    gds, schematic = Path(gds), Path(schematic)
+    subject = top or gds.stem
+    with timed(NAME, subject) as box:
+        if top is None:
+            top = gds_top(gds)
+            subject = top
+        folder = Path(run_dir) if run_dir else BUILD_DIR / top / "lvs"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        a = run_netgen(gds, schematic, top, folder / "netgen")
+        b = run_klayout(gds, schematic, top, folder / "klayout")
+        data = {e.engine: {"passed": e.passed, "reasons": e.reasons, "seconds": e.seconds, **e.data}
+                for e in (a, b)}
+        data["run_dir"] = str(folder)
+        try:
+            data["netgen_tolerance"] = netgen_tolerance("sg13_lv_nmos")
+        except Exception as exc:
+            data["netgen_tolerance"] = f"unread: {exc}"
+        box.verdict = Verdict(NAME, top, a.passed and b.passed, [a.line(), b.line()], data=data)
+    return box.verdict
+
+
+def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.add_argument("gds", type=Path, help="layout (GDS)")
+    p.add_argument("schematic", type=Path, help="hand-written schematic (.spice with .subckt TOP)")
+    p.add_argument("--top", help="top cell (default: the GDS's only top cell)")
+    p.add_argument("--run-dir", type=Path, help="run folder (default build/<top>/lvs; emptied first)")
+
+
+def run(args: argparse.Namespace) -> Verdict:
+    if not args.gds.is_file():
+        return fail(NAME, str(args.gds), f"GDS not found: {args.gds}")
+    return check(args.gds, args.schematic, top=args.top, run_dir=args.run_dir)

@@ -1,0 +1,134 @@
+"""Drawing a slice: shape primitives in µm, the Magic Tcl that paints them, and the Magic run.
+
+A cell's generator (cells/<name>/layout.py) is a pure function of its parameters that returns a
+Drawing; shwing.layout renders it through templates/draw.tcl.j2 and runs `magic -dnull -noconsole`
+with the kit's magicrc, which writes the GDS. Magic's layer names are the kit's Magic technology's
+(ndiff, pdiff, poly, ndiffc, pdiffc, polycont, psd, psc, nsd, nsc, nwell, m1, via1, m2).
+"""
+from __future__ import annotations
+
+import dataclasses
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from shwing import pdk, template, tools
+
+T = template.value
+
+
+@dataclasses.dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        for v in (self.x1, self.y1, self.x2, self.y2):
+            if abs(round(v / template.GRID) * template.GRID - v) > 1e-6:
+                raise ValueError(f"{self.layer} edge {v} is off the 0.005 µm grid")
+        if not (self.x2 > self.x1 and self.y2 > self.y1):
+            raise ValueError(f"empty {self.layer} rectangle {self}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    name: str
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    direction: str     # input, output, inout
+    use: str           # signal, power, ground
+
+
+@dataclasses.dataclass
+class Drawing:
+    cell: str
+    width: float
+    height: float
+    shapes: list[Rect] = dataclasses.field(default_factory=list)
+    pins: list[Pin] = dataclasses.field(default_factory=list)
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.shapes.append(Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))
+
+    def pin(self, name, layer, x1, y1, x2, y2, direction, use="signal"):
+        self.pins.append(Pin(name, layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3),
+                             direction, use))
+
+
+def r(v: float) -> float:
+    return round(v, 3)
+
+
+def contacts(x1: float, x2: float, y1: float, y2: float, size: float, space: float) -> list[tuple]:
+    """Square cuts of `size` spaced at least `space`, centred in the box (x1..x2, y1..y2)."""
+    def run(a, b):
+        n = max(0, int(round((b - a + space) / (size + space), 6)))
+        if n == 0:
+            return []
+        used = n * size + (n - 1) * space
+        start = template.snap_down(a + (b - a - used) / 2)
+        return [r(start + i * (size + space)) for i in range(n)]
+    return [(x, y, r(x + size), r(y + size)) for x in run(x1, x2) for y in run(y1, y2)]
+
+
+def rails_and_taps(d: Drawing, sites: int) -> None:
+    """VSS and VDD rails on Metal1, each with a tap strip of Activ and one contact per site."""
+    w, h = d.width, d.height
+    half = T("rail_w") / 2
+    tap = T("tap_h") / 2
+    cnt = pdk.rule("Cnt_a")
+    for yc, diff, cut, name, use in ((0.0, "psd", "psc", "VSS", "ground"),
+                                     (h, "nsd", "nsc", "VDD", "power")):
+        d.add("m1", 0, yc - half, w, yc + half)
+        d.add(diff, 0, yc - tap, w, yc + tap)
+        for k in range(sites):
+            xc = T("pin_track_offset") + k * T("site_w")
+            d.add(cut, r(xc - cnt / 2), r(yc - cnt / 2), r(xc + cnt / 2), r(yc + cnt / 2))
+        d.pin(name, "m1", 0, yc - half, w, yc + half, "inout", use)
+    d.add("nwell", -T("nwell_side"), T("nwell_y"), w + T("nwell_side"), T("nwell_top"))
+
+
+def load_cell(cell_dir: Path):
+    """The cell's description (cell.toml) and its generator module."""
+    meta = tomllib.loads((cell_dir / "cell.toml").read_text())
+    spec = importlib.util.spec_from_file_location(f"shwing_cell_{meta['name']}", cell_dir / "layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return meta, mod
+
+
+def render_tcl(d: Drawing, gds: Path) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                             undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    return env.get_template("draw.tcl.j2").render(cell=d.cell, shapes=d.shapes, pins=d.pins,
+                                                  width=d.width, height=d.height, gds=str(gds))
+
+
+def build_gds(cell_dir: Path, out_dir: Path) -> Path:
+    """Draw the cell in cell_dir into out_dir/<cell>.gds through Magic; returns the GDS path."""
+    meta, mod = load_cell(cell_dir)
+    d = mod.generate(meta["params"])
+    names = [p.name for p in d.pins]
+    if sorted(names) != sorted(meta["ports"]):
+        raise ValueError(f"{d.cell}: drawn pins {names} differ from cell.toml ports {meta['ports']}")
+    d.pins.sort(key=lambda p: meta["ports"].index(p.name))    # Magic's port index = schematic order
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{d.cell}.gds"
+    if gds.exists():
+        gds.unlink()
+    tcl = out_dir / f"{d.cell}_draw.tcl"
+    tcl.write_text(render_tcl(d, gds.resolve()))
+    cp = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(tcl.resolve())],
+                   cwd=out_dir, timeout=300, log=f"{d.cell}_draw.log")
+    if cp.returncode != 0 or not gds.exists():
+        raise tools.ToolError(f"magic did not write {gds.name} (exit {cp.returncode}); "
+                              f"see {out_dir / (d.cell + '_draw.log')}")
+    return gds

@@ -1,0 +1,86 @@
+"""Where the kit lies, the environment its tools need, and its own DRC rule table.
+
+The rule values are read by name (M1_b for M1.b) from the JSON files that the kit's KLayout DRC deck
+loads (ihp-sg13g2.drc, get_drc_values): the technology file sg13g2_tech_mod.json merged with the
+deck's sg13g2_tech_default.json, the default winning on a clash exactly as the deck's
+`tech_rules.merge(default_rules)` does. Nothing is retyped.
+"""
+from __future__ import annotations
+
+import functools
+import json
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    p = Path(root) / KIT
+    if not p.is_dir():
+        raise FileNotFoundError(f"process kit not found: {p}")
+    return Path(root)
+
+
+def kit() -> Path:
+    return pdk_root() / KIT
+
+
+def env() -> dict:
+    e = dict(os.environ)
+    e["PDK_ROOT"] = str(pdk_root())
+    e["PDK"] = KIT           # the shell may export another kit's name
+    return e
+
+
+def klayout_tech() -> Path:
+    return kit() / "libs.tech" / "klayout"
+
+
+def drc_dir() -> Path:
+    return klayout_tech() / "tech" / "drc"
+
+
+def lvs_dir() -> Path:
+    return klayout_tech() / "tech" / "lvs"
+
+
+def magicrc() -> Path:
+    return kit() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def netgen_setup() -> Path:
+    return kit() / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+
+
+def ngspice_dir() -> Path:
+    return kit() / "libs.tech" / "ngspice"
+
+
+def stdcell() -> Path:
+    return kit() / "libs.ref" / "sg13g2_stdcell"
+
+
+def kit_python() -> str:
+    """The Python that has the klayout module and docopt for run_drc.py and run_lvs.py."""
+    return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+@functools.lru_cache(maxsize=None)
+def rules() -> dict[str, float]:
+    tech_json = klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+    default_json = drc_dir() / "rule_decks" / "sg13g2_tech_default.json"
+    tech = json.loads(tech_json.read_text()).get("drc_rules", {})
+    default = json.loads(default_json.read_text())["drc_rules"]
+    merged = dict(tech)
+    merged.update(default)
+    return merged
+
+
+def rule(name: str) -> float:
+    """A rule value in µm by the deck's key, e.g. rule('M1_b') for M1.b."""
+    r = rules()
+    if name not in r:
+        raise KeyError(f"rule {name} is not in the kit's DRC rule table")
+    return float(r[name])

@@ -1,0 +1,49 @@
+"""Shared fixtures: the cell built once a session into a temporary folder, and the damage-patch helper.
+
+A damage patch (tests/cases/*.patch) is a unified diff whose first lines say it is a deliberate test
+bug; it is applied with `patch` to a copy, never to the project's own files.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from shwing import CELLS_DIR, ROOT, layout
+
+CASES = Path(__file__).parent / "cases"
+
+
+def apply_patch(patch: Path, target: Path) -> None:
+    """Apply a deliberate-test-bug patch (paths relative to target) to the copy in target."""
+    head = patch.read_text().splitlines()[:3]
+    assert any("Deliberate test bug" in ln for ln in head), f"{patch.name} is not headed as a deliberate test bug"
+    if shutil.which("patch") is None:
+        raise RuntimeError("patch(1) not found")
+    cp = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=target,
+                        text=True, capture_output=True)
+    if cp.returncode != 0:
+        raise RuntimeError(f"{patch.name} did not apply: {cp.stdout}{cp.stderr}")
+
+
+@pytest.fixture(scope="session")
+def ls_inv_gds(tmp_path_factory) -> Path:
+    out = tmp_path_factory.mktemp("ls_inv_build")
+    return layout.build_gds(CELLS_DIR / "ls_inv", out)
+
+
+@pytest.fixture
+def cell_copy(tmp_path):
+    """copy('ls_inv') -> a copy of cells/ls_inv in tmp_path, for patching and rebuilding."""
+    def copy(cell: str) -> Path:
+        dst = tmp_path / "cells" / cell
+        shutil.copytree(CELLS_DIR / cell, dst)
+        return dst
+    return copy
+
+
+@pytest.fixture
+def root() -> Path:
+    return ROOT

@@ -1,0 +1,46 @@
+# Shwing
+
+A cell library and layout QA layer for IHP SG13G2 (the process kit `ihp-sg13g2` under `$PDK_ROOT`),
+for an eight-bit low-swing global bus on a test chip. The specification is `../shared/SPECIFICATION.md`;
+what of it is not built yet is listed in [UNMET.md](UNMET.md).
+
+## The two commands
+
+On a fresh machine with the chip tools (Magic, Netgen, KLayout, ngspice, OpenROAD-flow-scripts,
+Icarus Verilog) and the kit installed:
+
+    make build    # the main job: build every cell from source into build/<cell>/ and sign it off
+    make test     # the tests (what .ci/run runs)
+
+Both first make `.venv` from `requirements.txt` (klayout, numpy, networkx, jinja2, pytest from PyPI).
+`make build` prints one table of cell × gate with each gate's verdict and time, then the report of each
+miss; it exits non-zero on any miss.
+
+## What is here
+
+| path | what |
+|---|---|
+| `cells/<name>/` | one folder a cell: `cell.toml` (pins, function, parameters), hand-written schematic `<name>.spice`, layout generator `layout.py`, `notes.md` |
+| `shwing/template.py` | the slice template's rule table (SPEC 3.1): each number computed from the kit's rule table or LEF, with the rule names it answers to |
+| `shwing/layout.py`, `shwing/templates/draw.tcl.j2` | a cell's drawing rendered to Magic Tcl through jinja2, run with `magic -dnull -noconsole`, which writes the GDS |
+| `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL |
+| `shwing/gates/` | one module a gate, each returning one `Verdict`; `shwing GATE ...` runs one alone |
+| `views/` | committed views: `lef/`, `lib/` (typ and slow), `verilog/` |
+| `flow/block/` | the routed test block (OpenROAD-flow-scripts on ihp-sg13g2) |
+| `tests/` | pytest gates; `tests/cases/` holds the project's own inputs and damage patches |
+
+## Gates
+
+Each runs alone on any GDS or netlist given on the command line, e.g.
+
+    python -m shwing drc FILE.gds
+    python -m shwing lvs FILE.gds SCHEMATIC.spice
+    python -m shwing lef --cell ls_inv
+
+and exits 0 on a pass, 1 on a miss (a check that could not run is a miss).
+
+## Environment
+
+Every kit tool is run with `PDK=ihp-sg13g2` and `PDK_ROOT` (default `/opt/pdk`); the kit's KLayout
+scripts run with `$PYTHON_EXE` (default `/opt/eda/bin/python3`). The layout rule values are read by
+name from the kit's DRC rule table (`shwing/pdk.py`). All packages named in SPEC 1.1 are served by PyPI.

@@ -1,0 +1,20 @@
+# ls_inv
+
+The 2:1 Wp:Wn inverter of SPEC 4.0: it drives the benches (SPEC 2.5) and forms the driver's inverter
+stages.
+
+| item | value | source |
+|---|---|---|
+| function | Y = !A | cell.toml |
+| NMOS | sg13_lv_nmos, W 0.60 µm, L 0.13 µm, one finger | cell.toml, ls_inv.spice |
+| PMOS | sg13_lv_pmos, W 1.20 µm, L 0.13 µm, one finger | cell.toml, ls_inv.spice |
+| size | 3 sites × 1 row = 1.44 µm × 3.78 µm | LEF views/lef/ls_inv.lef |
+| pins | A (Metal1, on pin track 3), Y (Metal1, on pin track 2), VDD, VSS (Metal1 rails) | LEF |
+
+Choices:
+- The widths are the largest 2:1 pair that fits one finger each in the slice's device rows
+  (shwing/template.py: pmos_y0..pmos_y1 allows 1.24 µm, so Wp = 1.20 µm and Wn = 0.60 µm).
+- The cell carries its own substrate and well taps in the rails, one contact a site, as the kit's
+  cells do; it needs no tap cell beside it.
+- The schematic (ls_inv.spice) is written by hand and is not derived from the layout; LVS compares
+  the two.
