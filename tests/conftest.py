@@ -47,3 +47,11 @@ def cell_copy(tmp_path):
 @pytest.fixture
 def root() -> Path:
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def ls_inv_pex(ls_inv_gds) -> Path:
+    """ls_inv's netlist with parasitics, extracted by Magic from the GDS built this session."""
+    from shwing import extract
+    ex = extract.extract_pex(ls_inv_gds, "ls_inv", ls_inv_gds.parent)
+    return Path(ex.netlist)

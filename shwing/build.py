@@ -1,0 +1,124 @@
+"""The main job: build every cell from source into build/<cell>/ and sign it off.
+
+Per cell: GDS through Magic, LEF, extracted netlists (LVS and parasitic), Liberty typ and slow,
+Verilog, CDL; then every gate, and one table of cell x gate with each verdict and its time.
+"""
+from __future__ import annotations
+
+import time
+import tomllib
+from pathlib import Path
+
+from shwing import BUILD_DIR, CELLS_DIR, VIEWS_DIR, layout
+from shwing.verdict import Verdict, fail
+
+HELP = "build every cell from source, sign it off, print the cell x gate table"
+
+
+def cells() -> list[str]:
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "cell.toml").is_file())
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--cells", nargs="*", help="default: every cell in cells/")
+    p.add_argument("--no-block", action="store_true",
+                   help="leave out the routed block (it is then reported as not run, and the job fails)")
+    p.add_argument("--update-views", action="store_true",
+                   help="write the regenerated LEF, Liberty and Verilog into views/ for commit; done only "
+                   "for a cell that passed the kit's DRC (cell and array) and LVS")
+
+
+def run(args) -> int:
+    names = args.cells or cells()
+    table: list[Verdict] = []
+    for cell in names:
+        table += build_cell(cell, args.update_views)
+    if not args.no_block:
+        from shwing.gates import block
+        table.append(_as(block.check(), "block", "block"))
+    else:
+        table.append(fail("block", "block", "not run (--no-block)"))
+    print(render(table))
+    return 0 if all(v.passed for v in table) else 1
+
+
+def _as(v: Verdict, gate: str, subject: str) -> Verdict:
+    v.gate, v.subject = gate, subject
+    return v
+
+
+def step(name: str, cell: str, fn) -> tuple[Verdict, object]:
+    t0 = time.monotonic()
+    try:
+        out = fn()
+        v = Verdict(name, cell, True, [str(out)])
+    except Exception as exc:
+        out = None
+        v = fail(name, cell, f"{type(exc).__name__}: {exc}")
+    v.seconds = time.monotonic() - t0
+    return v, out
+
+
+def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
+    """Build one cell into build/<cell>/ and run every cell gate; views are written only on request
+    and only after the kit's DRC and LVS passed (a golden file never locks a bug in)."""
+    from shwing import extract
+    from shwing.gates import drc, lvs, xor
+    from shwing.gates import lef as lefgate
+    from shwing.gates import liberty, sim, verilog
+    from shwing.views import cdl, lef
+    from shwing.views import liberty as libview
+    from shwing.views import verilog as vview
+
+    cdir, out = CELLS_DIR / cell, BUILD_DIR / cell
+    results = []
+    v, gds = step("gds", cell, lambda: layout.build_gds(cdir, out))
+    results.append(v)
+    if gds is None:
+        return results
+    v, _ = step("lef-write", cell, lambda: lef.write(cdir, gds, out / f"{cell}.lef"))
+    results.append(v)
+    v, _ = step("cdl-write", cell, lambda: cdl.write([cell], out / f"{cell}.cdl"))
+    results.append(v)
+    v, pex = step("extract", cell, lambda: extract.extract_pex(gds, cell, out))
+    results.append(v)
+    signed = [_as(drc.check(gds, cell), "drc", cell),
+              _as(drc.check(gds, cell, array=True), "drc-array", cell),
+              _as(lvs.check(gds, cdir / f"{cell}.spice", cell), "lvs", cell)]
+    results += signed
+    results.append(_as(xor.check(gds, cell), "xor", cell))
+    if pex is None:
+        return results
+    v, regen = step("char", cell, lambda: libview.regenerate(Path(pex.netlist), (cell,), out / "char"))
+    results.append(v)
+    if regen is not None:
+        libview.write_all(regen, out / "lib")
+        if update_views and all(x.passed for x in signed):
+            libview.write_all(regen)
+            lef.write(cdir, gds, lef.committed_path(cell))
+            vview.write_verilog(cells())
+    results.append(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell))
+    if regen is not None:
+        lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)
+        results.append(_as(lv, "liberty", cell))
+    results.append(_as(verilog.check(cell), "verilog", cell))
+    results.append(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell))
+    return results
+
+
+def render(table: list[Verdict]) -> str:
+    cellnames = list(dict.fromkeys(v.subject for v in table))
+    gates = list(dict.fromkeys(v.gate for v in table))
+    grid = {(v.subject, v.gate): v for v in table}
+    head = ["cell"] + gates
+    rows = [head]
+    for c in cellnames:
+        row = [c]
+        for g in gates:
+            v = grid.get((c, g))
+            row.append("-" if v is None else f"{'PASS' if v.passed else 'FAIL'} {v.seconds:.0f}s")
+        rows.append(row)
+    widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
+    lines = ["  ".join(x.ljust(w) for x, w in zip(r, widths)) for r in rows]
+    misses = [v.report() for v in table if not v.passed]
+    return "\n".join(lines + ([""] + misses if misses else []))

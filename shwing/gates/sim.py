@@ -1,0 +1,164 @@
+"""`shwing sim NETLIST`: ngspice on a netlist (the extracted one by default) at every corner against the
+cell's Verilog model run in Icarus Verilog (SPEC 8.4).
+
+Cases: every static input vector, and every vector with each input toggled once (for ls_inv: A=0, A=1,
+A 0->1, A 1->0). Each case is one cell instance in one ngspice deck per corner, its inputs driven by
+linear edges of the Verilog view's nominal transition and its output loaded by the nominal load; the
+output is read just before the edge and at the end. A reading is a logic value only within 10 % of a
+rail. The same cases are run on views/verilog/shwing.v with iverilog/vvp; the gate passes only if every
+reading at every corner is a valid level equal to the model's output. The delay from the input's to
+the output's half-supply crossing is reported for each transition case.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from shwing import BUILD_DIR, spice
+from shwing.char import cell_toml, kit_conventions
+from shwing.verdict import Verdict, fail, timed
+from shwing.views import verilog as vview
+
+NAME = "sim"
+HELP = "ngspice at typ and slow on the (extracted) netlist against the Verilog model (SPEC 8.4)"
+T_EDGE = 2e-9          # s, the toggle edge starts
+T_END = 6e-9           # s, final reading
+BEFORE = 0.05e-9       # s, the first reading is this long before the edge
+LEVEL = 0.10           # a logic level lies within this fraction of the supply from its rail
+
+
+def default_netlist(cell: str = "ls_inv") -> Path:
+    return BUILD_DIR / cell / f"{cell}.pex.spice"
+
+
+def add_arguments(p) -> None:
+    p.add_argument("netlist", nargs="?", type=Path, default=None,
+                   help="netlist to simulate (default: build/ls_inv/ls_inv.pex.spice)")
+    p.add_argument("--cell", default="ls_inv")
+    p.add_argument("--verilog", type=Path, default=None, help="Verilog model (default views/verilog/shwing.v)")
+    p.add_argument("--workdir", type=Path, default=None)
+
+
+def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, the_cases) -> tuple[str, list, list]:
+    c = spice.CORNERS[corner]
+    vdd = c.vdd
+    toml = cell_toml(cell)
+    ins, out = toml["inputs"], toml["outputs"][0]
+    ports = spice.subckt_ports(netlist_text, cell)
+    if ports is None or sorted(ports) != sorted(toml["ports"]):
+        raise spice.SpiceError(f".subckt {cell} ports {ports} differ from cell.toml's {toml['ports']}")
+    conv = kit_conventions(corner)
+    span = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
+    # rail to rail; its slew_lower..slew_upper part is the nominal transition
+    edge = vview.NOMINAL_SLEW * conv["scale"]["time"] / conv["slew_derate_from_library"] / span
+    load = vview.NOMINAL_LOAD * 1e-12
+    lines = spice.header(corner, [netlist_name], f"logic check of {cell}")
+    lines.append(f"VDD vdd 0 {vdd:g}")
+    expect, optional = [], []
+    for k, (vec, tog) in enumerate(the_cases):
+        node = {toml["power"]: "vdd", toml["ground"]: "0", out: f"o{k}"}
+        for i, (a, bit) in enumerate(zip(ins, vec)):
+            n = f"i{k}_{a}"
+            node[a] = n
+            v0 = bit * vdd
+            if tog == i:
+                v1 = vdd - v0
+                lines.append(f"V{n} {n} 0 PWL(0 {v0:g} {T_EDGE:.4e} {v0:g} {T_EDGE + edge:.4e} {v1:g})")
+            else:
+                lines.append(f"V{n} {n} 0 {v0:g}")
+        lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {cell}")
+        lines.append(f"C{k} o{k} 0 {load:.4e}")
+        lines.append(f".meas tran before{k} FIND v(o{k}) AT={T_EDGE - BEFORE:.4e}")
+        lines.append(f".meas tran after{k} FIND v(o{k}) AT={T_END:.4e}")
+        expect += [f"before{k}", f"after{k}"]
+        if tog is not None:
+            lines.append(f".meas tran delay{k} TRIG v(i{k}_{ins[tog]}) VAL={vdd / 2:g} CROSS=1 "
+                         f"TARG v(o{k}) VAL={vdd / 2:g} CROSS=1")
+            optional.append(f"delay{k}")
+    lines += [f".tran 1e-12 {T_END + 0.1e-9:.4e}", ".end", ""]
+    return "\n".join(lines), expect, optional
+
+
+def _level(v: float, vdd: float) -> str:
+    if abs(v) <= LEVEL * vdd:
+        return "0"
+    if abs(v - vdd) <= LEVEL * vdd:
+        return "1"
+    return "invalid"
+
+
+def _case_name(ins, vec, tog) -> str:
+    """'A=0' for a static vector, 'A 0->1' for a toggle (other inputs, if any, as 'B=1; A 0->1')."""
+    if tog is None:
+        return ",".join(f"{a}={b}" for a, b in zip(ins, vec))
+    rest = ",".join(f"{a}={b}" for i, (a, b) in enumerate(zip(ins, vec)) if i != tog)
+    return (f"{rest}; " if rest else "") + f"{ins[tog]} {vec[tog]}->{1 - vec[tog]}"
+
+
+def check(netlist, cell: str = "ls_inv", verilog: Path | None = None, workdir: Path | None = None) -> Verdict:
+    """The gate on one netlist; anything that cannot run is a failing verdict."""
+    with timed(NAME, cell) as box:
+        box.verdict = _check(netlist, cell, Path(verilog or vview.VERILOG_PATH),
+                             Path(workdir or BUILD_DIR / "gate_sim" / cell))
+    return box.verdict
+
+
+def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
+    if netlist is None:
+        return fail(NAME, cell, "no netlist given")
+    netlist = Path(netlist)
+    subject = cell
+    if not netlist.is_file():
+        return fail(NAME, subject, f"netlist not found: {netlist}")
+    if not verilog.is_file():
+        return fail(NAME, subject, f"Verilog model not found: {verilog}")
+    toml = cell_toml(cell)
+    ins = toml["inputs"]
+    the_cases = vview.cases(cell)
+    model = vview.icarus_eval(verilog, cell, the_cases, workdir / "icarus")
+    text = netlist.read_text()
+    jobs, meta = [], []
+    for corner in spice.CORNERS:
+        folder = spice.fresh_folder(workdir / corner)
+        name = spice.prepare_netlist(netlist, folder, cell)
+        deck, expect, optional = _deck(corner, name, text, cell, the_cases)
+        jobs.append((deck, folder, expect, optional))
+        meta.append(corner)
+    results = spice.run_many(jobs)
+    ok, lines, data = True, [], {"corners": {}}
+    for corner, m in zip(meta, results):
+        vdd = spice.CORNERS[corner].vdd
+        cd = data["corners"][corner] = {"cases": [], "delay_ps": {}}
+        matched, problems = 0, 0
+        for k, ((vec, tog), (mb, ma)) in enumerate(zip(the_cases, model)):
+            sb, sa = _level(m[f"before{k}"], vdd), _level(m[f"after{k}"], vdd)
+            good = sb == mb and sa == ma
+            name = _case_name(ins, vec, tog)
+            cd["cases"].append({"case": name, "spice": [m[f"before{k}"], m[f"after{k}"]],
+                                "model": [mb, ma], "passed": good})
+            if not good:
+                lines.append(f"{corner} {name}: ngspice {sb}->{sa} ({m[f'before{k}']:.3f} V -> "
+                             f"{m[f'after{k}']:.3f} V), Verilog {mb}->{ma}  MISS")
+                continue
+            matched += 1
+            if tog is not None and sa != sb:
+                edge = "rise" if sa == "1" else "fall"
+                d = m.get(f"delay{k}")
+                if d is None:
+                    problems += 1
+                    lines.append(f"{corner} {name}: output delay not measured")
+                else:
+                    cd["delay_ps"][f"{name} ({edge})"] = d * 1e12
+        ok = ok and matched == len(the_cases) and problems == 0
+        delays = ", ".join(f"{k} {v:.1f} ps" for k, v in cd["delay_ps"].items())
+        lines.append(f"{corner}: {matched}/{len(the_cases)} cases match the Verilog model; "
+                     f"delay {delays or 'none measured'} "
+                     f"(input transition {vview.NOMINAL_SLEW} ns, load {vview.NOMINAL_LOAD} pF)")
+    lines.insert(0, f"netlist {netlist}, model {verilog}")
+    data["netlist"] = str(netlist)
+    return Verdict(NAME, subject, ok, lines, data=data)
+
+
+def run(args) -> Verdict:
+    cell = getattr(args, "cell", "ls_inv")
+    netlist = getattr(args, "netlist", None) or default_netlist(cell)
+    return check(netlist, cell, getattr(args, "verilog", None), getattr(args, "workdir", None))

@@ -1,0 +1,202 @@
+"""Liberty writer: one library per corner, named like the kit's (shwing_typ_1p20V_25C, ...).
+
+The library header (units, delay and slew thresholds, slew derate, nominal conditions) is read from the
+kit's Liberty file of the same corner and written out again, so Shwing's and the kit's files share
+their conventions. The cell area is the cell width (cell.toml `sites` times the kit's CoreSite width)
+times the CoreSite height, both read from the kit's sg13g2_stdcell.lef. Figures are written with six
+significant digits; the file holds no date, so a regeneration from the same netlist is identical.
+
+API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
+regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls), path_for(corner).
+"""
+from __future__ import annotations
+
+import functools
+import re
+from pathlib import Path
+
+from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, pdk, spice
+from shwing.views import libparse
+
+LIB_DIR = VIEWS_DIR / "lib"
+DELAY_TEMPLATE = "shwing_delay_5x5"
+POWER_TEMPLATE = "shwing_energy_5x5"
+HEADER_COPY = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
+               "pulling_resistance_unit", "time_unit", "voltage_unit",
+               "input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process",
+               "nom_temperature", "nom_voltage", "output_threshold_pct_fall", "output_threshold_pct_rise",
+               "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+               "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"]
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def path_for(corner: str, lib_dir: Path | None = None) -> Path:
+    return Path(lib_dir or LIB_DIR) / f"{spice.CORNERS[corner].lib_name}.lib"
+
+
+@functools.lru_cache(maxsize=None)
+def core_site() -> tuple[float, float]:
+    """(width, height) in µm of the kit's CoreSite, from sg13g2_stdcell.lef."""
+    text = (pdk.stdcell() / "lef" / "sg13g2_stdcell.lef").read_text()
+    m = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", text, flags=re.S | re.M)
+    s = m and re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
+    if not s:
+        raise ValueError("kit LEF: SITE CoreSite SIZE not found")
+    return float(s.group(1)), float(s.group(2))
+
+
+def cell_area(cell: str) -> float:
+    w, h = core_site()
+    return char.cell_toml(cell)["params"]["sites"] * w * h
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_header(corner: str) -> list[tuple[str, object]]:
+    lib = libparse.parse_file(spice.kit_liberty(corner))
+    out = []
+    for k in HEADER_COPY:
+        v = lib.attr(k)
+        if v is None:
+            raise libparse.LibertyError(f"kit Liberty {spice.kit_liberty(corner).name}: no {k}")
+        out.append((k, v))
+    return out
+
+
+def _n(x: float) -> str:
+    s = f"{x:.6g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _row(vals) -> str:
+    return ", ".join(_n(v) for v in vals)
+
+
+def _table(kind: str, template: str, ind: str, data: dict, values) -> list[str]:
+    rows = [f'{ind}    "{_row(r)}"' for r in values]
+    return ([f"{ind}{kind} ({template}) {{",
+             f'{ind}  index_1 ("{_row(data["index_1"])}");',
+             f'{ind}  index_2 ("{_row(data["index_2"])}");',
+             f"{ind}  values ( \\"]
+            + [r + (", \\" if i < len(rows) - 1 else " \\") for i, r in enumerate(rows)]
+            + [f"{ind}  );", f"{ind}}}"])
+
+
+def _rel(p: str) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def render(corner: str, cells_data: dict[str, dict]) -> str:
+    c = spice.CORNERS[corner]
+    name = c.lib_name
+    first = next(iter(cells_data.values()))
+    L = ["/*",
+         f" Shwing cell library, corner {c.tag}: {c.mos}, {c.vdd:g} V, {c.temp:g} C.",
+         " Written by shwing.views.liberty from ngspice runs of shwing.char on:"]
+    for cell, d in cells_data.items():
+        L.append(f"   {cell}: {_rel(d['netlist'])} (sha256 {d['netlist_sha256'][:16]})")
+    L += [f" Units, thresholds, slew derate and nominal conditions are those of the kit's {c.kit_liberty}.",
+          " Input edges: the cell's own output edge, normalized and scaled in time to each table slew.",
+          " Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the",
+          " transition less the load capacitor's share and the static power; see shwing/char.py.",
+          "*/",
+          f"library ({name}) {{"]
+    for k, v in _kit_header(corner):
+        if isinstance(v, list):
+            L.append(f"  {k} ({','.join(v)});")
+        elif k.endswith("_unit"):
+            L.append(f'  {k} : "{v}";')
+        else:
+            L.append(f"  {k} : {v};")
+    L += [f"  operating_conditions ({name}) {{",
+          "    process : 1;",
+          f"    temperature : {_n(c.temp)};",
+          f"    voltage : {_n(c.vdd)};",
+          "  }",
+          f"  default_operating_conditions : {name};"]
+    pw, gd = first["power"], first["ground"]
+    L += [f"  voltage_map ({pw}, {_n(c.vdd)});", f"  voltage_map ({gd}, 0);"]
+    L += [f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_row(first["index_1"])}");',
+          f'    index_2 ("{_row(first["index_2"])}");',
+          "  }",
+          f"  power_lut_template ({POWER_TEMPLATE}) {{",
+          "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_row(first["index_1"])}");',
+          f'    index_2 ("{_row(first["index_2"])}");',
+          "  }"]
+    for cell, d in cells_data.items():
+        if d["corner"] != corner:
+            raise ValueError(f"{cell}: data is for corner {d['corner']}, not {corner}")
+        a, y = d["input"], d["output"]
+        L += [f"  cell ({cell}) {{",
+              f"    area : {_n(cell_area(cell))};",
+              f"    cell_leakage_power : {_n(d['cell_leakage_power'])};"]
+        for when, val in d["leakage"].items():
+            L += ["    leakage_power () {", f"      value : {_n(val)};", f'      when : "{when}";',
+                  f'      related_pg_pin : "{pw}";', "    }"]
+        L += [f"    pg_pin ({pw}) {{", "      pg_type : primary_power;", f'      voltage_name : "{pw}";', "    }",
+              f"    pg_pin ({gd}) {{", "      pg_type : primary_ground;", f'      voltage_name : "{gd}";', "    }"]
+        pc = d["pin_cap"]
+        L += [f"    pin ({a}) {{", '      direction : "input";',
+              f'      related_power_pin : "{pw}";', f'      related_ground_pin : "{gd}";',
+              f"      max_transition : {_n(max(d['index_1']))};",
+              f"      capacitance : {_n(pc['capacitance'])};",
+              f"      rise_capacitance : {_n(pc['rise_capacitance'])};",
+              f"      fall_capacitance : {_n(pc['fall_capacitance'])};",
+              "    }"]
+        L += [f"    pin ({y}) {{", '      direction : "output";',
+              f'      function : "{d["function"]}";',
+              f'      related_power_pin : "{pw}";', f'      related_ground_pin : "{gd}";',
+              f"      max_capacitance : {_n(max(d['index_2']))};",
+              "      timing () {",
+              f'        related_pin : "{a}";',
+              "        timing_sense : negative_unate;",
+              "        timing_type : combinational;"]
+        for k in TIME_TABLES:
+            L += _table(k, DELAY_TEMPLATE, "        ", d, d["tables"][k])
+        L += ["      }", "      internal_power () {", f'        related_pin : "{a}";',
+              f'        related_pg_pin : "{pw}";']
+        for k in POWER_TABLES:
+            L += _table(k, POWER_TEMPLATE, "        ", d, d["tables"][k])
+        L += ["      }", "    }", "  }"]
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+def write_liberty(corner: str, cells_data: dict[str, dict], path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render(corner, cells_data))
+    return path
+
+
+def regenerate(netlist: Path, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
+               corners: tuple[str, ...] | None = None) -> dict[str, str]:
+    """Characterize the cells from netlist at every corner and return {corner: Liberty text}.
+
+    Nothing is written to views/; the caller decides (the build writes, the gate compares)."""
+    corners = tuple(corners or spice.CORNERS)
+    workdir = Path(workdir or BUILD_DIR / "char")
+    per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
+    for cell in cells:
+        res = char.characterize_many(Path(netlist), cell, list(corners), workdir / cell)
+        for c in corners:
+            per_corner[c][cell] = res[c]
+    return {c: render(c, per_corner[c]) for c in corners}
+
+
+def write_all(texts: dict[str, str], lib_dir: Path | None = None) -> list[Path]:
+    out = []
+    for corner, text in texts.items():
+        p = path_for(corner, lib_dir)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        out.append(p)
+    return out
