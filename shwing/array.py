@@ -1,14 +1,15 @@
 """Abutment arrays of one cell for the DRC gate (SPEC 3.3, 8.2).
 
-build_array places nx × ny copies of a cell edge to edge, mirrored as placement rows mirror them:
-columns alternate R0 and MY (mirror about the y axis), so one column's right edge meets the next
-column's right edge and its left edge meets the column after that's left edge; rows alternate R0 and
+build_array places nx × ny copies of a cell edge to edge, as a placer may put them: columns run
+R0, R0, MY, R0, R0, MY, ... (MY mirrors about the y axis), so a right edge meets a left edge
+(R0 | R0, the placer's usual case), a right edge meets a right edge (R0 | MY) and a left edge a left
+edge (MY | R0); rows alternate R0 and
 MX (mirror about the x axis), so row 1 is flipped and its VDD rail lies on row 0's VDD rail, row 2's
 VSS rail on row 1's VSS rail, and so on. The pitch is the cell's placement boundary (prBoundary,
 GDS layer 189/4) when it has one, else its bounding box.
 
-With 3 × 3 (the default) every kind of abutment occurs: right-to-right and left-to-left edges, a shared
-VDD rail and a shared VSS rail, and the corners where four copies meet.
+With 4 × 3 (the default) every kind of abutment occurs: right-to-left, right-to-right and left-to-left
+edges, a shared VDD rail and a shared VSS rail, and the corners where four copies meet.
 """
 from __future__ import annotations
 
@@ -48,7 +49,7 @@ def _read(gds: Path, top: str | None) -> tuple[kdb.Layout, kdb.Cell]:
 
 
 def build_array(cell_gds: Path | str, top: str | None, out_gds: Path | str,
-                nx: int = 3, ny: int = 3) -> dict:
+                nx: int = 4, ny: int = 3) -> dict:
     """Write out_gds holding a top cell `<top>_array` with nx × ny mirrored, abutted copies of `top`.
 
     Returns {'top': array top name, 'pitch': (w, h) in µm, 'frame': source of the pitch}.
@@ -67,7 +68,7 @@ def build_array(cell_gds: Path | str, top: str | None, out_gds: Path | str,
         for i in range(nx):
             # Frame [x0, x0+w] × [y0, y0+h]; MY maps x to -x, MX maps y to -y, and the shift puts the
             # mirrored frame back onto its slot [x0 + i w, x0 + (i+1) w] (likewise in y).
-            mirror_x = i % 2 == 1
+            mirror_x = i % 3 == 2
             mirror_y = j % 2 == 1
             if mirror_x and mirror_y:
                 rot = kdb.Trans.R180

@@ -97,6 +97,8 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
             libview.write_all(regen)
             lef.write(cdir, gds, lef.committed_path(cell))
             vview.write_verilog(cells())
+            from shwing import template
+            template.write_markdown()
     results.append(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell))
     if regen is not None:
         lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)

@@ -54,6 +54,15 @@ class Drawing:
     height: float
     shapes: list[Rect] = dataclasses.field(default_factory=list)
     pins: list[Pin] = dataclasses.field(default_factory=list)
+    hints: list[Rect] = dataclasses.field(default_factory=list)   # mask layers drawn as Magic mask hints
+
+    def hint(self, mask, x1, y1, x2, y2):
+        """A mask layer rectangle that Magic does not paint but writes as drawn (its MASKHINTS_<mask>
+        property, e.g. PSD for pSD 14/0). Magic 8.3.629 writes only the first rectangle of such a
+        property (seen in a run with two), so one rectangle a mask is allowed."""
+        if any(h.layer == mask for h in self.hints):
+            raise ValueError(f"a second {mask} mask hint would be dropped by Magic")
+        self.hints.append(Rect(mask, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))
 
     def add(self, layer, x1, y1, x2, y2):
         self.shapes.append(Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))
@@ -94,6 +103,10 @@ def rails_and_taps(d: Drawing, sites: int) -> None:
             d.add(cut, r(xc - cnt / 2), r(yc - cnt / 2), r(xc + cnt / 2), r(yc + cnt / 2))
         d.pin(name, "m1", 0, yc - half, w, yc + half, "inout", use)
     d.add("nwell", -T("nwell_side"), T("nwell_y"), w + T("nwell_side"), T("nwell_top"))
+    # The PMOS half's pSD band across the slice and past its sides, as the kit's rows have it (pSD.b
+    # at abutment). The p-tap's band is Magic's own: pSD.c1 round the tap Activ, past the sides too.
+    side = T("psd_side")
+    d.hint("PSD", -side, T("psd_y0"), w + side, T("psd_y1"))
 
 
 def load_cell(cell_dir: Path):
@@ -108,7 +121,7 @@ def load_cell(cell_dir: Path):
 def render_tcl(d: Drawing, gds: Path) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    return env.get_template("draw.tcl.j2").render(cell=d.cell, shapes=d.shapes, pins=d.pins,
+    return env.get_template("draw.tcl.j2").render(cell=d.cell, shapes=d.shapes, pins=d.pins, hints=d.hints,
                                                   width=d.width, height=d.height, gds=str(gds))
 
 

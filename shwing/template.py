@@ -46,25 +46,30 @@ def _lef_site() -> tuple[float, float]:
 
 
 @functools.lru_cache(maxsize=None)
-def _kit_row() -> tuple[float, float]:
-    """Two numbers of the kit's rows, read from the kit's own GDS (numbers, not a cell): the lower
-    NWell edge of its cells, and the width of its Metal1 VSS rail (the Metal1 pin shape on y = 0)."""
+def _kit_row() -> dict[str, float]:
+    """Numbers of the kit's rows, read from the kit's own GDS (numbers, not a cell), so that a slice
+    meets kit cells and fillers flush: the lower NWell edge of sg13g2_inv_1, the width of its Metal1
+    VSS rail, and its two pSD bands (the PMOS half's and the p-tap's), which run past the cell's sides."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"))
     cell = ly.cell("sg13g2_inv_1")
+    dbu = ly.dbu
     nw = cell.bbox_per_layer(ly.find_layer(31, 0))
-    if nw.empty():
-        raise ValueError("no NWell in the kit's sg13g2_inv_1")
     bound = cell.bbox_per_layer(ly.find_layer(189, 4))
+    if nw.empty() or bound.empty():
+        raise ValueError("no NWell or prBoundary in the kit's sg13g2_inv_1")
     rail = None
     for sh in cell.shapes(ly.find_layer(8, 2)).each():
         b = sh.bbox()
         if b.left <= 0 and b.right >= bound.right and b.bottom < 0 < b.top:
             rail = b
-    if rail is None:
-        raise ValueError("no Metal1 VSS rail pin in the kit's sg13g2_inv_1")
-    return round(nw.bottom * ly.dbu, 3), round(rail.height() * ly.dbu, 3)
+    psd = sorted((sh.bbox() for sh in cell.shapes(ly.find_layer(14, 0)).each()), key=lambda b: b.bottom)
+    if rail is None or len(psd) != 2 or not all(b.left < 0 and b.right > bound.right for b in psd):
+        raise ValueError("the kit's sg13g2_inv_1 has no VSS rail pin or not two full-width pSD bands")
+    return {"nwell_y": round(nw.bottom * dbu, 3), "rail_w": round(rail.height() * dbu, 3),
+            "psd_tap_y": round(psd[0].top * dbu, 3), "psd_y0": round(psd[1].bottom * dbu, 3),
+            "psd_y1": round(psd[1].top * dbu, 3), "psd_side": round(-psd[1].left * dbu, 3)}
 
 
 def _lef_pitch(layer: str) -> float:
@@ -93,7 +98,7 @@ def table() -> dict[str, Entry]:
         raise ValueError("Metal2 pitch and site width differ: the slice pitch rule needs revising")
     m3 = add("m3_pitch", _lef_pitch("Metal3"), ["LEF LAYER Metal3 PITCH"], "horizontal Metal3 tracks")
     # Rails: wide Metal1 straps centred on the row edges, shared by abutting rows and by kit cells.
-    rail_w = add("rail_w", _kit_row()[1], ["M1.e", "M1.a", "kit GDS sg13g2_inv_1 VSS rail"],
+    rail_w = add("rail_w", _kit_row()["rail_w"], ["M1.e", "M1.a", "kit GDS sg13g2_inv_1 VSS rail"],
                  "the kit's rail width, so rails meet kit neighbours flush; wider than M1.e's width, so "
                  "every parallel Metal1 line keeps M1.e from it")
     if rail_w <= r("M1_e_w"):
@@ -103,25 +108,34 @@ def table() -> dict[str, Entry]:
                 "tap Activ height: one contact and its Activ enclosure on each side")
     add("tap_cnt_pitch", site_w, ["Cnt.b", "LEF SITE CoreSite"],
         "one tap contact per site, centred on it (site pitch > Cnt.a + Cnt.b)")
-    psd_tap = add("psd_tap_enc", r("pSD_c1"), ["pSD.c1"], "pSD enclosure of the p-tap in PWell")
-    # The lowest and highest places a transistor's Activ may take.
-    nmos_y0 = add("nmos_y0", snap_up(tap_h / 2 + psd_tap + r("pSD_j")), ["pSD.j", "pSD.c1", "Act.b"],
-                  "NMOS Activ bottom: pSD.j from the p-tap's pSD")
-    nw_y = add("nwell_y", _kit_row()[0], ["NW.b", "NW.c", "NW.d", "kit GDS sg13g2_inv_1 NWell"],
+    kit = _kit_row()
+    psd_tap = add("psd_tap_y", kit["psd_tap_y"], ["pSD.c1", "kit GDS sg13g2_inv_1 pSD"],
+                  "top of the p-tap's pSD band (the kit's), pSD.c1 over the tap Activ")
+    if psd_tap < tap_h / 2 + r("pSD_c1"):
+        raise ValueError("the p-tap's pSD band misses pSD.c1")
+    psd_y0 = add("psd_y0", kit["psd_y0"], ["pSD.b", "kit GDS sg13g2_inv_1 pSD"],
+                 "bottom of the PMOS half's pSD band, where the kit's cells have it, so bands of abutting "
+                 "cells meet flush (pSD.b)")
+    psd_y1 = add("psd_y1", kit["psd_y1"], ["pSD.d1", "kit GDS sg13g2_inv_1 pSD"],
+                 "top of the PMOS half's pSD band: pSD.d1 below the n-tap")
+    if psd_y1 > row_h - tap_h / 2 - r("pSD_d1") + 1e-9:
+        raise ValueError("the pSD band misses pSD.d1 to the n-tap")
+    add("psd_side", kit["psd_side"], ["pSD.b", "kit GDS sg13g2_inv_1 pSD"],
+        "both pSD bands run this far past the slice's sides, so abutting slices' bands overlap")
+    nmos_y0 = add("nmos_y0", snap_up(psd_tap + r("pSD_j")), ["pSD.j", "Act.b"],
+                  "NMOS Activ bottom: pSD.j from the p-tap's pSD band")
+    nw_y = add("nwell_y", _kit_row()["nwell_y"], ["NW.b", "NW.c", "NW.d", "kit GDS sg13g2_inv_1 NWell"],
                "NWell bottom edge where the kit's cells have theirs, so abutting NWells merge without a "
                "notch (NW.b); the device rows below answer to NW.c and NW.d from it")
-    pmos_y0 = add("pmos_y0", snap_up(nw_y + r("NW_c")), ["NW.c"], "PMOS Activ bottom: NW.c inside NWell")
-    pmos_y1 = add("pmos_y1", snap_down(row_h - tap_h / 2 - r("pSD_d1") - r("pSD_i")), ["pSD.i", "pSD.d1"],
-                  "PMOS Activ top: pSD.i around the gate, then pSD.d1 to the n-tap")
-    add("nmos_y1_max", snap_down(min(nw_y - r("NW_d"), pmos_y0 - r("pSD_i") - r("pSD_j"))),
-        ["NW.d", "pSD.j"], "NMOS Activ top: NW.d below NWell and pSD.j from the PMOS pSD")
-    add("psd_y", snap_up(pmos_y0 - r("pSD_i")), ["pSD.i"], "pSD bottom edge of the PMOS half")
+    pmos_y0 = add("pmos_y0", snap_up(max(nw_y + r("NW_c"), psd_y0 + r("pSD_i"))), ["NW.c", "pSD.i"],
+                  "PMOS Activ bottom: NW.c inside NWell and pSD.i inside the pSD band")
+    add("pmos_y1", snap_down(psd_y1 - r("pSD_i")), ["pSD.i"], "PMOS Activ top: pSD.i inside the pSD band")
+    add("nmos_y1_max", snap_down(min(nw_y - r("NW_d"), psd_y0 - r("pSD_j"))), ["NW.d", "pSD.j"],
+        "NMOS Activ top: NW.d below NWell and pSD.j from the PMOS half's pSD band")
     add("nwell_top", snap_up(row_h + tap_h / 2 + r("NW_e")), ["NW.e"], "NWell top: NW.e over the n-tap")
     add("nwell_side", r("NW_e"), ["NW.e"], "NWell overhang past the slice's side: NW.e over the n-tap, "
         "and abutting slices' NWells merge")
     add("edge_act", snap_up(r("Act_b") / 2), ["Act.b"], "Activ keeps half of Act.b from the slice edge")
-    add("edge_psd", snap_up(r("pSD_b") / 2), ["pSD.b"],
-        "a pSD edge that stops inside the slice keeps half of pSD.b from the slice edge")
     add("edge_poly", snap_up(r("Gat_b") / 2), ["Gat.b"], "GatPoly keeps half of Gat.b from the slice edge")
     add("edge_m1", snap_up(r("M1_b") / 2), ["M1.b"], "Metal1 (but the rails) keeps half of M1.b from the edge")
     # Pin tracks: the vertical Metal2 tracks run on the site centres; a pin shape covers one of them
@@ -158,7 +172,20 @@ def render_markdown() -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_markdown(path: Path) -> None:
-    path.write_text("# Slice template rule table\n\nWritten by `shwing views` from shwing/template.py; "
-                    "every value is computed from the kit's rule table or LEF at build time.\n\n"
-                    + render_markdown())
+def markdown_document() -> str:
+    return ("# Slice template rule table (SPEC 3.1)\n\nWritten by shwing/template.py (`shwing build "
+            "--update-views`); every value is computed from the kit's DRC rule table, LEF or GDS when the "
+            "table is made. \"answers to\" names the kit's rules (as in the SG13G2 Layout Rules) or the kit "
+            "file a number is read from. Lengths in µm; y = 0 is the VSS rail's centre line.\n\n"
+            + render_markdown())
+
+
+def committed_markdown() -> Path:
+    from shwing import VIEWS_DIR
+    return VIEWS_DIR / "slice_template.md"
+
+
+def write_markdown(path: Path | None = None) -> Path:
+    path = path or committed_markdown()
+    path.write_text(markdown_document())
+    return path

@@ -5,6 +5,7 @@ bug; it is applied with `patch` to a copy, never to the project's own files.
 """
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -55,3 +56,21 @@ def ls_inv_pex(ls_inv_gds) -> Path:
     from shwing import extract
     ex = extract.extract_pex(ls_inv_gds, "ls_inv", ls_inv_gds.parent)
     return Path(ex.netlist)
+
+
+def without_tool(monkeypatch, tmp: Path, *tools: str) -> None:
+    """PATH with every folder holding one of `tools` replaced by a folder of links to everything else
+    in it, so the tools are gone and all else stays."""
+    for tool in tools:
+        n = 0
+        while shutil.which(tool):
+            folder = Path(shutil.which(tool)).parent
+            shadow = tmp / f"bin_without_{tool}_{n}"
+            shadow.mkdir()
+            for f in folder.iterdir():
+                if f.name not in tools:
+                    (shadow / f.name).symlink_to(f)
+            parts = [str(shadow) if Path(p) == folder else p for p in os.environ["PATH"].split(os.pathsep)]
+            monkeypatch.setenv("PATH", os.pathsep.join(parts))
+            n += 1
+            assert n < 10, f"cannot take {tool} off PATH"

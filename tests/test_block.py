@@ -6,6 +6,7 @@ the flow runs once in this module; each case runs its checks into its own folder
 """
 from __future__ import annotations
 
+import dataclasses
 import shutil
 import subprocess
 import sys
@@ -27,9 +28,20 @@ CAP_FACTOR = 82 / 68
 
 
 @pytest.fixture(scope="session")
-def block_run(tmp_path_factory):
+def cell_views(ls_inv_gds) -> block.Views:
+    """ls_inv's views for the block: its GDS built from source this session, a LEF written from that
+    GDS, the committed Liberty files and the schematic."""
+    from shwing.views import lef
+    d = block.Views.default()
+    cell_lef = lef.write(CELLS_DIR / "ls_inv", ls_inv_gds, ls_inv_gds.parent / "ls_inv.lef")
+    return block.Views(lef=cell_lef, gds=ls_inv_gds, typ_lib=d.typ_lib, slow_lib=d.slow_lib,
+                       schematic=d.schematic)
+
+
+@pytest.fixture(scope="session")
+def block_run(tmp_path_factory, cell_views):
     out = tmp_path_factory.mktemp("block") / "run"
-    v = block.check(out=out)
+    v = block.check(out=out, views=dataclasses.replace(cell_views))
     print(v.report())
     return v, out
 
@@ -75,16 +87,16 @@ def test_corners_pair_liberty_with_their_rc(block_run):
     assert CAP_FACTOR * 0.9999 <= lo <= hi <= CAP_FACTOR * 1.0001
 
 
-def test_missing_liberty_fails(tmp_path):
-    views = block.Views.default()
+def test_missing_liberty_fails(tmp_path, cell_views):
+    views = dataclasses.replace(cell_views)
     views.slow_lib = tmp_path / "shwing_slow_1p08V_125C.lib"        # not there
     v = block.check(out=tmp_path / "run", views=views)
     assert not v.passed
     assert "slow_lib" in v.report()
 
 
-def _copy_views(tmp_path: Path) -> block.Views:
-    views = block.Views.default()
+def _copy_views(tmp_path: Path, cell_views: block.Views) -> block.Views:
+    views = dataclasses.replace(cell_views)
     libs = tmp_path / "lib"
     libs.mkdir()
     for c in ("typ", "slow"):
@@ -94,9 +106,9 @@ def _copy_views(tmp_path: Path) -> block.Views:
     return views
 
 
-def test_truncated_liberty_fails(block_run, tmp_path):
+def test_truncated_liberty_fails(block_run, tmp_path, cell_views):
     _, out = block_run
-    views = _copy_views(tmp_path)
+    views = _copy_views(tmp_path, cell_views)
     cp = subprocess.run([sys.executable, str(CASES / "block_lib_truncated.py"), str(views.slow_lib)],
                         capture_output=True, text=True)
     assert cp.returncode == 0, cp.stderr
@@ -106,11 +118,11 @@ def test_truncated_liberty_fails(block_run, tmp_path):
     assert v.lines[0].split(":")[0] in ("parasitics", "sta"), v.report()
 
 
-def test_wrong_schematic_fails_block_lvs(block_run, tmp_path):
+def test_wrong_schematic_fails_block_lvs(block_run, tmp_path, cell_views):
     _, out = block_run
     shutil.copytree(CELLS_DIR / "ls_inv", tmp_path / "cells" / "ls_inv")
     apply_patch(CASES / "block_schematic_wn.patch", tmp_path)
-    views = block.Views.default()
+    views = dataclasses.replace(cell_views)
     views.schematic = tmp_path / "cells" / "ls_inv" / "ls_inv.spice"
     v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
     assert not v.passed, v.report()

@@ -89,7 +89,7 @@ def test_category_list_is_the_decks(tmp_path):
 
 def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
     out = tmp_path / "arr.gds"
-    info = build_array(cell_gds, "ls_inv", out, 3, 3)
+    info = build_array(cell_gds, "ls_inv", out, 4, 3)
     ly = kdb.Layout()
     ly.read(str(out))
     top = ly.cell(info["top"])
@@ -106,10 +106,11 @@ def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
         assert b == kdb.Box(frame.left + i * w, frame.bottom + j * h,
                             frame.left + (i + 1) * w, frame.bottom + (j + 1) * h)
         seen[(i, j)] = (inst.trans.is_mirror(), inst.trans.angle)   # angle in quarter turns
-    assert len(seen) == 9
-    # R0 / MY alternate along a row, R0 / MX up a column; (odd, odd) is MX·MY = R180.
+    assert len(seen) == 12
+    # Columns R0, R0, MY, R0 along a row (right-left, right-right and left-left edges), R0 / MX up a
+    # column; a mirrored column in a mirrored row is MX·MY = R180.
     for (i, j), orient in seen.items():
-        want = {(0, 0): (False, 0), (1, 0): (True, 2), (0, 1): (True, 0), (1, 1): (False, 2)}[(i % 2, j % 2)]
+        want = {(0, 0): (False, 0), (1, 0): (True, 2), (0, 1): (True, 0), (1, 1): (False, 2)}[(int(i % 3 == 2), j % 2)]
         assert orient == want, (i, j, orient)
     # Rows share rails: row 1 is flipped, so every copy's VDD label lies on y = h or 3h and every VSS
     # label on y = 0 or 2h (unflipped rows would put VDD at h, 2h, 3h).

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import without_tool
 from shwing import CELLS_DIR, ROOT, layout
 from shwing.gates import lvs
 
@@ -98,19 +99,6 @@ def _report(v) -> tuple[str, str]:
     return rep.read_text(), rep.with_suffix(".json").read_text()
 
 
-def without_tool(monkeypatch, tmp: Path, tool: str) -> None:
-    """PATH with the folder holding `tool` replaced by a folder of links to everything else in it."""
-    real = shutil.which(tool)
-    assert real, f"{tool} must be installed for this test"
-    folder = Path(real).parent
-    shadow = tmp / f"bin_without_{tool}"
-    shadow.mkdir()
-    for f in folder.iterdir():
-        if f.name != tool:
-            (shadow / f.name).symlink_to(f)
-    parts = [str(shadow) if Path(p) == folder else p for p in os.environ["PATH"].split(os.pathsep)]
-    monkeypatch.setenv("PATH", os.pathsep.join(parts))
-    assert shutil.which(tool) is None
 
 
 # ---------------------------------------------------------------------------------------------------

@@ -11,20 +11,13 @@ import os
 import shutil
 from pathlib import Path
 
-from conftest import apply_patch
+from conftest import apply_patch, without_tool
 from shwing import BUILD_DIR, CELLS_DIR, spice
 from shwing.gates import sim
 
 CASES = Path(__file__).parent / "cases"
 
 
-def path_without(tmp_path: Path, *tools: str) -> str:
-    b = tmp_path / "bin"
-    b.mkdir()
-    for t in ("ngspice", "iverilog", "vvp"):
-        if t not in tools:
-            os.symlink(shutil.which(t), b / t)
-    return str(b)
 
 
 def test_sim_passes_on_the_netlist(tmp_path, ls_inv_pex):
@@ -58,7 +51,7 @@ def test_broken_netlist_fails(tmp_path):
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch, ls_inv_pex):
-    monkeypatch.setenv("PATH", path_without(tmp_path, "ngspice"))
+    without_tool(monkeypatch, tmp_path, "ngspice")
     v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "run")
     assert not v.passed
     assert "ngspice" in v.report()

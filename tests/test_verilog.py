@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from conftest import apply_patch
+from conftest import apply_patch, without_tool
 from shwing import CELLS_DIR, ROOT
 from shwing.gates import sim
 from shwing.gates import verilog as gate
@@ -31,14 +31,6 @@ def model_copy(tmp_path: Path, patch: str | None = None) -> Path:
     return dst
 
 
-def path_without(tmp_path: Path, *tools: str) -> str:
-    """A PATH holding links to every tool the gates use except `tools`."""
-    b = tmp_path / "bin"
-    b.mkdir()
-    for t in ("ngspice", "iverilog", "vvp"):
-        if t not in tools:
-            os.symlink(shutil.which(t), b / t)
-    return str(b)
 
 
 def test_committed_verilog_passes(tmp_path):
@@ -100,7 +92,7 @@ def test_missing_model_fails(tmp_path, ls_inv_pex):
 
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch, ls_inv_pex):
-    monkeypatch.setenv("PATH", path_without(tmp_path, "iverilog", "vvp"))
+    without_tool(monkeypatch, tmp_path, "iverilog", "vvp")
     v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "run")
     assert not v.passed
     assert "iverilog" in v.report()

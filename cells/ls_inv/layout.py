@@ -26,9 +26,8 @@ def generate(p: dict) -> Drawing:
     m1c1 = R("M1_c1")
     tracks = template.pin_tracks(sites)
 
-    # Columns along x: source contacts, gate, drain contacts. The pSD that encloses the PMOS gate by
-    # pSD.i stops inside the slice, so the gate keeps pSD.i + edge_psd from the left edge.
-    xa0 = max(T("edge_act"), r(T("edge_psd") + R("pSD_i") - cf - ca - cc))
+    # Columns along x: source contacts, gate, drain contacts.
+    xa0 = T("edge_act")
     xs0 = r(xa0 + cc)                    # Cnt.c: Activ encloses the contact
     xg0 = r(xs0 + ca + cf)               # Cnt.f: contact to gate
     xg1 = r(xg0 + l)

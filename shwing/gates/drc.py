@@ -273,7 +273,7 @@ def _fresh(folder: Path, owned: bool) -> Path:
 
 
 def check(gds: Path | str, top: str | None = None, run_dir: Path | str | None = None,
-          array: bool = False, nx: int = 3, ny: int = 3,
+          array: bool = False, nx: int = 4, ny: int = 3,
           expected: list[str] | None = None) -> Verdict:
     gds = Path(gds)
     subject = f"{gds.name}{' array' if array else ''}"
@@ -305,7 +305,7 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
     p.add_argument("--top", help="top cell (default: the file's only top cell)")
     p.add_argument("--array", action="store_true",
                    help="check an abutment array of the cell (columns R0/MY, rows R0/MX) instead")
-    p.add_argument("--nx", type=int, default=3, help="array columns (default 3, at least 2)")
+    p.add_argument("--nx", type=int, default=4, help="array columns (default 4: R0|R0, R0|MY and MY|R0 edges)")
     p.add_argument("--ny", type=int, default=3, help="array rows (default 3, at least 2)")
     p.add_argument("--run-dir", help="empty folder for the reports (default: build/drc/...)")
 

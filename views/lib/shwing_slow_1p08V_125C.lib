@@ -1,7 +1,7 @@
 /*
  Shwing cell library, corner slow_1p08V_125C: mos_ss, 1.08 V, 125 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 a713603bc42393f5)
+   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
@@ -49,14 +49,14 @@ library (shwing_slow_1p08V_125C) {
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 302.742;
+    cell_leakage_power : 302.743;
     leakage_power () {
-      value : 101.824;
+      value : 101.821;
       when : "!A";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 503.659;
+      value : 503.666;
       when : "A";
       related_pg_pin : "VDD";
     }
@@ -73,9 +73,9 @@ library (shwing_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00411434;
-      rise_capacitance : 0.00411449;
-      fall_capacitance : 0.0041142;
+      capacitance : 0.00410398;
+      rise_capacitance : 0.00410412;
+      fall_capacitance : 0.00410383;
     }
     pin (Y) {
       direction : "output";
@@ -91,44 +91,44 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.03185, 0.124074, 0.291722, 0.757855, 1.24336", \
-            "0.0609255, 0.169862, 0.338239, 0.804539, 1.29009", \
-            "0.0987474, 0.282041, 0.473468, 0.943964, 1.42961", \
-            "0.148265, 0.52307, 0.869391, 1.46629, 1.98041", \
-            "0.163174, 0.694472, 1.19594, 2.01671, 2.62892" \
+            "0.0316883, 0.123922, 0.29157, 0.757706, 1.24322", \
+            "0.0606693, 0.169711, 0.33809, 0.804391, 1.28994", \
+            "0.0982618, 0.281864, 0.47331, 0.943808, 1.42946", \
+            "0.147306, 0.522857, 0.869283, 1.46612, 1.98023", \
+            "0.161845, 0.694099, 1.19598, 2.01662, 2.62874" \
           );
         }
         cell_fall (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0370148, 0.143298, 0.335786, 0.870888, 1.42822", \
-            "0.069616, 0.19445, 0.387982, 0.923292, 1.48067", \
-            "0.120222, 0.31898, 0.539144, 1.08014, 1.6375", \
-            "0.2233, 0.607625, 0.982992, 1.66241, 2.25538", \
-            "0.309501, 0.847735, 1.37223, 2.27663, 2.97502" \
+            "0.0368267, 0.143122, 0.335611, 0.870714, 1.42804", \
+            "0.0693249, 0.194253, 0.387785, 0.923095, 1.48048", \
+            "0.119714, 0.318733, 0.538896, 1.07989, 1.63725", \
+            "0.222322, 0.607313, 0.982724, 1.66198, 2.25491", \
+            "0.308166, 0.84725, 1.37208, 2.27619, 2.97439" \
           );
         }
         rise_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0208436, 0.149913, 0.389874, 1.0576, 1.75316", \
-            "0.0388945, 0.154515, 0.390224, 1.0576, 1.75316", \
-            "0.0805499, 0.207962, 0.416159, 1.06092, 1.75339", \
-            "0.184858, 0.422364, 0.653507, 1.2096, 1.83708", \
-            "0.287814, 0.627558, 0.94736, 1.53367, 2.10677" \
+            "0.0206828, 0.149742, 0.389705, 1.05744, 1.753", \
+            "0.0387417, 0.154353, 0.390056, 1.05744, 1.753", \
+            "0.0802932, 0.207781, 0.415988, 1.06076, 1.75323", \
+            "0.184294, 0.422304, 0.653262, 1.20932, 1.83687", \
+            "0.287003, 0.627497, 0.94735, 1.53318, 2.1063" \
           );
         }
         fall_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0221858, 0.16158, 0.420798, 1.1421, 1.89346", \
-            "0.0401929, 0.167463, 0.421397, 1.1421, 1.89346", \
-            "0.0809817, 0.224863, 0.453106, 1.1472, 1.89406", \
-            "0.184475, 0.438161, 0.701098, 1.32062, 2.00012", \
-            "0.286246, 0.641484, 0.993325, 1.66168, 2.29993" \
+            "0.0220087, 0.161395, 0.420614, 1.14192, 1.89328", \
+            "0.0400075, 0.167282, 0.421213, 1.14192, 1.89328", \
+            "0.0806875, 0.224626, 0.452895, 1.14701, 1.89387", \
+            "0.183844, 0.43802, 0.700714, 1.3202, 1.9998", \
+            "0.28534, 0.641286, 0.99315, 1.6609, 2.29914" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00434766, 0.00455918, 0.00457954, 0.00458655, 0.00458792", \
-            "0.00414854, 0.00445118, 0.00453288, 0.00456927, 0.00457712", \
-            "0.00423742, 0.0043218, 0.00444216, 0.00452823, 0.0045512", \
-            "0.00527576, 0.00465995, 0.00451873, 0.00451095, 0.00453068", \
-            "0.00697073, 0.00563756, 0.00509124, 0.00475395, 0.00467418" \
+            "0.00431849, 0.00453121, 0.00455146, 0.00455847, 0.00455984", \
+            "0.00412115, 0.00442343, 0.00450491, 0.00454119, 0.00454904", \
+            "0.00421164, 0.00429469, 0.00441451, 0.00450015, 0.00452312", \
+            "0.00525296, 0.00463403, 0.00449206, 0.00448395, 0.00450368", \
+            "0.0069506, 0.00561272, 0.00506532, 0.00472695, 0.00464718" \
           );
         }
         fall_power (shwing_energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.000646413, -0.000385663, -0.000359667, -0.000349314, -0.000346652", \
-            "-0.000905734, -0.000521869, -0.000419163, -0.000372384, -0.000360813", \
-            "-0.000830011, -0.000690651, -0.000534158, -0.000425, -0.000394018", \
-            "0.000232289, -0.000345181, -0.000472653, -0.000455138, -0.000424602", \
-            "0.00194575, 0.000701254, 0.000151664, -0.000188545, -0.000265224" \
+            "-0.000658475, -0.000396638, -0.000370677, -0.000360349, -0.000357694", \
+            "-0.000916106, -0.000532489, -0.000429982, -0.000383323, -0.000371782", \
+            "-0.000838695, -0.00070058, -0.000544568, -0.000435756, -0.000404872", \
+            "0.000225974, -0.000354076, -0.000482178, -0.00046532, -0.000435055", \
+            "0.00194125, 0.000692913, 0.00014258, -0.000198271, -0.000275285" \
           );
         }
       }

@@ -1,7 +1,7 @@
 /*
  Shwing cell library, corner typ_1p20V_25C: mos_tt, 1.2 V, 25 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 a713603bc42393f5)
+   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
@@ -49,14 +49,14 @@ library (shwing_typ_1p20V_25C) {
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 47.4436;
+    cell_leakage_power : 47.4415;
     leakage_power () {
-      value : 37.7212;
+      value : 37.7127;
       when : "!A";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 57.166;
+      value : 57.1702;
       when : "A";
       related_pg_pin : "VDD";
     }
@@ -73,9 +73,9 @@ library (shwing_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00429791;
-      rise_capacitance : 0.00429799;
-      fall_capacitance : 0.00429782;
+      capacitance : 0.00428749;
+      rise_capacitance : 0.00428759;
+      fall_capacitance : 0.00428739;
     }
     pin (Y) {
       direction : "output";
@@ -91,44 +91,44 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0231753, 0.0829198, 0.190036, 0.487695, 0.797702", \
-            "0.0432845, 0.125214, 0.234832, 0.532717, 0.842776", \
-            "0.0654215, 0.21192, 0.355034, 0.66654, 0.977283", \
-            "0.0862314, 0.367455, 0.644398, 1.11161, 1.47743", \
-            "0.0809032, 0.467224, 0.854592, 1.51727, 1.99638" \
+            "0.0230716, 0.0828298, 0.189946, 0.487608, 0.797617", \
+            "0.0430782, 0.125113, 0.234737, 0.532624, 0.842685", \
+            "0.0650551, 0.211814, 0.354938, 0.666449, 0.977197", \
+            "0.0855479, 0.367272, 0.644426, 1.11155, 1.47735", \
+            "0.0799883, 0.466936, 0.8546, 1.51746, 1.99642" \
           );
         }
         cell_fall (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0259674, 0.0906194, 0.205804, 0.525818, 0.859097", \
-            "0.0500881, 0.137936, 0.256565, 0.576814, 0.910142", \
-            "0.0851516, 0.236347, 0.390565, 0.728375, 1.06283", \
-            "0.157991, 0.441258, 0.727205, 1.22477, 1.62224", \
-            "0.221849, 0.609173, 1.00283, 1.69318, 2.20388" \
+            "0.0258459, 0.0905153, 0.2057, 0.525715, 0.858995", \
+            "0.0498831, 0.137826, 0.25646, 0.576711, 0.91004", \
+            "0.0847747, 0.236213, 0.39043, 0.728241, 1.0627", \
+            "0.157304, 0.441055, 0.727204, 1.22463, 1.62206", \
+            "0.220923, 0.608861, 1.0028, 1.69327, 2.20376" \
           );
         }
         rise_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0146788, 0.0969833, 0.252401, 0.684914, 1.13545", \
-            "0.0322323, 0.106733, 0.254497, 0.684914, 1.13545", \
-            "0.0646176, 0.166037, 0.29745, 0.697461, 1.13903", \
-            "0.146923, 0.339117, 0.529901, 0.904841, 1.28951", \
-            "0.231769, 0.498848, 0.764028, 1.22694, 1.61142" \
+            "0.0145838, 0.0968742, 0.252293, 0.684811, 1.13535", \
+            "0.0321151, 0.106627, 0.254392, 0.684811, 1.13535", \
+            "0.0644021, 0.165927, 0.297322, 0.697359, 1.13894", \
+            "0.146487, 0.339091, 0.529845, 0.904578, 1.28931", \
+            "0.231182, 0.498773, 0.764211, 1.22678, 1.61101" \
           );
         }
         fall_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0146022, 0.0973633, 0.253677, 0.688745, 1.14194", \
-            "0.0314987, 0.108818, 0.25677, 0.688761, 1.14194", \
-            "0.0628796, 0.168736, 0.30507, 0.706239, 1.14786", \
-            "0.143308, 0.337848, 0.537172, 0.92995, 1.32308", \
-            "0.226436, 0.493937, 0.765751, 1.25175, 1.65519" \
+            "0.0145006, 0.0972516, 0.253567, 0.688636, 1.14183", \
+            "0.0313728, 0.108713, 0.256662, 0.688653, 1.14183", \
+            "0.0626533, 0.168604, 0.304927, 0.706128, 1.14776", \
+            "0.142852, 0.337806, 0.537059, 0.929608, 1.32282", \
+            "0.225823, 0.493836, 0.765905, 1.25145, 1.65463" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00540636, 0.00576875, 0.00581659, 0.00583602, 0.00584069", \
-            "0.00527712, 0.00557111, 0.00571675, 0.00579522, 0.00581549", \
-            "0.00577558, 0.00554807, 0.00561763, 0.00572922, 0.00577109", \
-            "0.00878685, 0.00714755, 0.00646531, 0.00604842, 0.00594989", \
-            "0.0132439, 0.010327, 0.00868279, 0.00729522, 0.00680549" \
+            "0.00537106, 0.00573419, 0.00578191, 0.00580122, 0.00580469", \
+            "0.00524428, 0.00553703, 0.00568231, 0.00576042, 0.00578069", \
+            "0.00574539, 0.00551519, 0.00558403, 0.00569562, 0.00573629", \
+            "0.00876209, 0.00711707, 0.00643351, 0.00601602, 0.00591629", \
+            "0.0132235, 0.0102991, 0.00865279, 0.00726402, 0.00677309" \
           );
         }
         fall_power (shwing_energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.00110719, -0.000671607, -0.000615703, -0.000593426, -0.000588243", \
-            "-0.00132631, -0.000914276, -0.0007355, -0.000641983, -0.000618195", \
-            "-0.00089067, -0.00101666, -0.000883031, -0.000729303, -0.00067657", \
-            "0.00201357, 0.000446112, -0.000158347, -0.000486658, -0.00054853", \
-            "0.0063949, 0.00347646, 0.00193023, 0.000664882, 0.000233034" \
+            "-0.0011218, -0.000685012, -0.000629171, -0.00060693, -0.000601766", \
+            "-0.00133815, -0.000927149, -0.000748727, -0.000655423, -0.000631694", \
+            "-0.000899896, -0.00102836, -0.000895524, -0.000742411, -0.000689864", \
+            "0.00200972, 0.000436519, -0.00016918, -0.000498575, -0.000560934", \
+            "0.00639547, 0.00346914, 0.0019209, 0.000654152, 0.000221662" \
           );
         }
       }
