@@ -17,7 +17,7 @@ build: setup
 	$(PY) -m shwing build
 
 test: setup
-	$(PY) -m pytest -n $(JOBS) --dist loadfile
+	$(PY) -m pytest -n $(JOBS) --dist loadfile --durations=20
 
 unmet:
 	@cat UNMET.md
