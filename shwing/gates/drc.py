@@ -292,7 +292,7 @@ def check(gds: Path | str, top: str | None = None, run_dir: Path | str | None = 
             layout, cell = base / f"{top}_array.gds", info["top"]
             w, h = info["pitch"]
             lines.append(f"array {nx}x{ny} of {top}, pitch {w} x {h} µm from its {info['frame']}; "
-                         "columns R0/MY, rows R0/MX")
+                         "columns R0, R0, MY repeating; rows R0/MX")
         run = run_deck(layout, cell, base / "run")
         v = _evaluate(run, expected, subject)
         v.lines = lines + v.lines

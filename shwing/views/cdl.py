@@ -2,18 +2,11 @@
 schematic (cells/<name>/<name>.spice). The subckt line must list the ports in cell.toml's order."""
 from __future__ import annotations
 
-import re
 import tomllib
 from pathlib import Path
 
 from shwing import CELLS_DIR
-
-
-def subckt_ports(text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {name}")
-    return [t for t in m.group(1).split() if "=" not in t]
+from shwing.spice import subckt_ports
 
 
 def cell_text(cell: str) -> str:
@@ -21,6 +14,8 @@ def cell_text(cell: str) -> str:
     meta = tomllib.loads((d / "cell.toml").read_text())
     text = (d / f"{cell}.spice").read_text()
     ports = subckt_ports(text, cell)
+    if ports is None:
+        raise ValueError(f"{cell}: no .subckt {cell} in its schematic")
     if ports != meta["ports"]:
         raise ValueError(f"{cell}: schematic ports {ports} differ from cell.toml {meta['ports']}")
     return text

@@ -10,7 +10,7 @@ and gated.
 | 2.5 | bench conditions: 500 MHz, 100 ps edges, 1 pF and 5 pF through ls_inv | not built | needs ls_drv (SPEC 4.1) |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
-| 3.3 | slices abut with kit cells | not built | abutment is checked cell with itself, mirrored; not beside kit cells |
+| 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
 | 4.1 | `ls_drv` | not built | next cell after the spine |
 | 4.2 | `ls_drv_ad` | not built | needs ls_drv |
 | 4.3 | `ls_rx` | not built | |
@@ -30,7 +30,9 @@ and gated.
 | 7.1 | `ls_drv` bench against sg13g2_buf_8 and a two-inverter chain | not built | needs ls_drv |
 | 7.2 | the paper's claims compared and printed | not built | needs ls_drv |
 | 7.3 | bus macro skew report | not built | no bus macro yet |
-| 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and runs |
+| 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and the runs that made them |
+| 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
+| 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | need a cell with two inputs or an inner node: ls_drv |
 | 8.8 | the rest of the damage set and the limit cases on ls_inv | not built | issue "Spine hardening" |
 | 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks and ls_drv |
