@@ -22,12 +22,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     mods = {}
     for name in GATES:
-        try:
-            mod = _module(name)
-        except ModuleNotFoundError as exc:
-            if exc.name != f"shwing.gates.{name}":
-                raise
-            continue            # not built yet: listed in UNMET.md, absent from the command line
+        mod = _module(name)
         mods[name] = mod
         p = sub.add_parser(name, help=mod.HELP)
         mod.add_arguments(p)

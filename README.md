@@ -29,6 +29,15 @@ miss; it exits non-zero on any miss.
 | `flow/block/` | the routed test block (OpenROAD-flow-scripts on ihp-sg13g2) |
 | `tests/` | pytest gates; `tests/cases/` holds the project's own inputs and damage patches |
 
+## Committed views
+
+`views/` holds what a block needs from the library: `lef/<cell>.lef`, `lib/shwing_typ_1p20V_25C.lib` and
+`lib/shwing_slow_1p08V_125C.lib` (named and conditioned as the kit's own Liberty files),
+`verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. The gates
+regenerate each from source and compare. After a change to a cell, `python -m shwing build
+--update-views` writes them anew, and does so only for a cell that passed the kit's DRC (cell and
+abutment array) and LVS, so a committed view never locks a layout fault in.
+
 ## Gates
 
 Each runs alone on any GDS or netlist given on the command line, e.g.
