@@ -6,10 +6,9 @@ Verilog, CDL; then every gate, and one table of cell x gate with each verdict an
 from __future__ import annotations
 
 import time
-import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, VIEWS_DIR, layout
+from shwing import BUILD_DIR, CELLS_DIR, layout
 from shwing.verdict import Verdict, fail
 
 HELP = "build every cell from source, sign it off, print the cell x gate table"

@@ -192,7 +192,6 @@ def _read_shapes(folder: Path, conv: dict, corner: str) -> dict:
     t, v = arr[:, 0], arr[:, 1]
     s = _slew_seconds(conv["slews"][SHAPE_SLEW_INDEX], conv)
     span_r = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
-    span_f = (conv["slew_upper_threshold_pct_fall"] - conv["slew_lower_threshold_pct_fall"]) / 100
     t1 = _whole_ps(T0 + s / span_r + SHAPE_SETTLE)
     # the driver's output falls while its input rises (window 1) and rises in window 2
     return {"fall": _edge_shape(t, v, T0, t1, False, conv),

@@ -122,12 +122,12 @@ def table() -> dict[str, Entry]:
         raise ValueError("the pSD band misses pSD.d1 to the n-tap")
     add("psd_side", kit["psd_side"], ["pSD.b", "kit GDS sg13g2_inv_1 pSD"],
         "both pSD bands run this far past the slice's sides, so abutting slices' bands overlap")
-    nmos_y0 = add("nmos_y0", snap_up(psd_tap + r("pSD_j")), ["pSD.j", "Act.b"],
+    add("nmos_y0", snap_up(psd_tap + r("pSD_j")), ["pSD.j", "Act.b"],
                   "NMOS Activ bottom: pSD.j from the p-tap's pSD band")
     nw_y = add("nwell_y", _kit_row()["nwell_y"], ["NW.b", "NW.c", "NW.d", "kit GDS sg13g2_inv_1 NWell"],
                "NWell bottom edge where the kit's cells have theirs, so abutting NWells merge without a "
                "notch (NW.b); the device rows below answer to NW.c and NW.d from it")
-    pmos_y0 = add("pmos_y0", snap_up(max(nw_y + r("NW_c"), psd_y0 + r("pSD_i"))), ["NW.c", "pSD.i"],
+    add("pmos_y0", snap_up(max(nw_y + r("NW_c"), psd_y0 + r("pSD_i"))), ["NW.c", "pSD.i"],
                   "PMOS Activ bottom: NW.c inside NWell and pSD.i inside the pSD band")
     add("pmos_y1", snap_down(psd_y1 - r("pSD_i")), ["pSD.i"], "PMOS Activ top: pSD.i inside the pSD band")
     add("nmos_y1_max", snap_down(min(nw_y - r("NW_d"), psd_y0 - r("pSD_j"))), ["NW.d", "pSD.j"],

@@ -3,7 +3,6 @@ unreadable input."""
 from __future__ import annotations
 
 import shutil
-from pathlib import Path
 
 from shwing.gates import lef as lefgate
 from shwing.views import lef as lefview

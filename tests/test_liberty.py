@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from shwing import BUILD_DIR, CELLS_DIR, bench, spice
+from shwing import BUILD_DIR, bench, spice
 from shwing.gates import liberty as gate
 from shwing.views import libparse
 from shwing.views import liberty as libview

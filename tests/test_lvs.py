@@ -5,7 +5,6 @@ Full gate runs (Magic + netgen, then the kit's KLayout deck) are shared through 
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 from pathlib import Path

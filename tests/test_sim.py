@@ -7,7 +7,6 @@ tests/cases/sim_nmos_gate_on_vdd.patch, applied to a copy of the schematic.
 from __future__ import annotations
 
 import argparse
-import os
 import shutil
 from pathlib import Path
 

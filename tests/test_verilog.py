@@ -5,14 +5,13 @@ is ls_inv's Magic extraction with parasitics, made this session (fixture ls_inv_
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from conftest import apply_patch, without_tool
-from shwing import CELLS_DIR, ROOT
+from shwing import ROOT
 from shwing.gates import sim
 from shwing.gates import verilog as gate
 from shwing.views import libparse

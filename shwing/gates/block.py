@@ -44,7 +44,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, tools
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, spice, tools
+from shwing.views import liberty as libview
 from shwing.verdict import Verdict, timed
 
 NAME = "block"
@@ -68,10 +69,9 @@ DERATE_LATE = 1.05
 MAX_TRANSITION = 0.5        # ns
 CLOCK_PORT = "clk"
 
-# SPEC 2, table: corner -> (kit Liberty, Shwing Liberty)
-KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-OUR_LIBS = {"typ": "shwing_typ_1p20V_25C.lib", "slow": "shwing_slow_1p08V_125C.lib"}
-CORNERS = ("typ", "slow")
+# SPEC 2, table: each corner pairs the kit's Liberty file with Shwing's of the same PVT point (the
+# corner table is shwing.spice.CORNERS; tests/test_sdc.py compares it with SPEC 2's values).
+CORNERS = tuple(spice.CORNERS)
 FILL_CELLS = ("sg13g2_fill_1", "sg13g2_fill_2")
 
 
@@ -92,8 +92,7 @@ class Views:
     @classmethod
     def default(cls) -> "Views":
         return cls(lef=BUILD_DIR / CELL / f"{CELL}.lef", gds=BUILD_DIR / CELL / f"{CELL}.gds",
-                   typ_lib=ROOT / "views" / "lib" / OUR_LIBS["typ"],
-                   slow_lib=ROOT / "views" / "lib" / OUR_LIBS["slow"],
+                   typ_lib=libview.path_for("typ"), slow_lib=libview.path_for("slow"),
                    schematic=CELLS_DIR / CELL / f"{CELL}.spice")
 
     def lib(self, corner: str) -> Path:
@@ -111,7 +110,7 @@ def flow_home() -> Path:
 
 
 def kit_lib(corner: str) -> Path:
-    return pdk.stdcell() / "lib" / KIT_LIBS[corner]
+    return pdk.stdcell() / "lib" / spice.CORNERS[corner].kit_liberty
 
 
 def kit_cdl() -> Path:
