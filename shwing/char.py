@@ -131,9 +131,10 @@ def _slew_seconds(slew_lib: float, conv: dict) -> float:
 
 
 def _shape_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, toml: dict,
-                conv: dict) -> str:
+                conv: dict) -> tuple[str, float]:
     """The cell drives one copy of itself and the table's load index_2[SHAPE_LOAD_INDEX] from a linear
-    ramp of slew index_1[SHAPE_SLEW_INDEX]; its output edges are the model input waveforms."""
+    ramp of slew index_1[SHAPE_SLEW_INDEX]; its output edges are the model input waveforms. Returns the
+    deck and the time its second window starts."""
     vdd = spice.CORNERS[corner].vdd
     sc = conv["scale"]
     span_r = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
@@ -155,7 +156,7 @@ def _shape_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, to
               "wrdata shape.dat v(w)",
               "quit",
               ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines), t1
 
 
 def _edge_shape(t: np.ndarray, v: np.ndarray, ta: float, tb: float, rising: bool, conv: dict) -> dict:
@@ -184,15 +185,12 @@ def _edge_shape(t: np.ndarray, v: np.ndarray, ta: float, tb: float, rising: bool
     return {"tau": grid.tolist(), "u": ug.tolist(), "slew": float(s)}
 
 
-def _read_shapes(folder: Path, conv: dict, corner: str) -> dict:
+def _read_shapes(folder: Path, conv: dict, t1: float) -> dict:
     dat = folder / "shape.dat"
     if not dat.is_file():
         raise spice.SpiceError(f"{folder}: no input waveform file")
     arr = np.loadtxt(dat)
     t, v = arr[:, 0], arr[:, 1]
-    s = _slew_seconds(conv["slews"][SHAPE_SLEW_INDEX], conv)
-    span_r = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
-    t1 = _whole_ps(T0 + s / span_r + SHAPE_SETTLE)
     # the driver's output falls while its input rises (window 1) and rises in window 2
     return {"fall": _edge_shape(t, v, T0, t1, False, conv),
             "rise": _edge_shape(t, v, t1, t[-1], True, conv)}
@@ -314,14 +312,15 @@ def characterize_many(netlist: Path, cell: str, corners: list[str], workdir: Pat
     workdir = spice.fresh_folder(workdir)
     text = netlist.read_text() if netlist.is_file() else ""
     # stage 1: the input waveform model of each corner
-    shape_jobs = []
+    shape_jobs, window = [], {}
     for corner in corners:
         conv = kit_conventions(corner)
         folder = workdir / corner / "shape"
         name = spice.prepare_netlist(netlist, folder, cell)
-        shape_jobs.append((_shape_deck(corner, name, text, cell, toml, conv), folder, []))
+        deck, window[corner] = _shape_deck(corner, name, text, cell, toml, conv)
+        shape_jobs.append((deck, folder, []))
     spice.run_many(shape_jobs, workers)
-    shapes = {c: _read_shapes(workdir / c / "shape", kit_conventions(c), c) for c in corners}
+    shapes = {c: _read_shapes(workdir / c / "shape", kit_conventions(c), window[c]) for c in corners}
     # stage 2: the tables
     jobs, plan = [], []
     for corner in corners:

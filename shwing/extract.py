@@ -3,14 +3,13 @@
 Python writes the Magic Tcl and runs `magic -dnull -noconsole -rcfile <kit magicrc> script.tcl` in batch.
 The kit's Magic notes ("IHP SG13G2 Open PDK technology files", Device extraction) say to use the default
 extract style `ngspice()` for the magic/netgen flow; it is set explicitly here. In that style the MOS
-devices come out as subcircuit calls `X.. d g s b sg13_lv_nmos ... w=0.74u l=0.13u`, the same form and
+devices come out as subcircuit calls `X.. d g s b sg13_lv_nmos ... w=0.6u l=0.13u`, the same form and
 units (µm with a `u` suffix) as the project's hand-written schematics.
 
 - extract_lvs(gds, top, outdir): `ext2spice lvs` (hierarchical, no parasitics) -> outdir/<top>.lvs.spice
 - extract_pex(gds, top, outdir): capacitance with `ext2spice cthresh 0` and resistance from
-  `extresist all` (`ext2spice extresist on`) -> outdir/<top>.pex.spice. If extresist fails, the netlist is
-  written with capacitance only, and the result's `resistance` is False with the reason in `notes` and in
-  the netlist's first comment line.
+  `extresist all` (`ext2spice extresist on`) -> outdir/<top>.pex.spice. If extresist fails, the
+  extraction fails: there is no capacitance-only fall-back.
 
 Magic keeps going after most errors in batch mode (a truncated GDS is reported as "Unexpected EOF" while
 `gds read` still returns normally), so every step is wrapped in `catch`, prints a SHWING-OK or SHWING-ERROR
@@ -47,7 +46,6 @@ class Extraction:
     log: Path                      # Magic's output
     seconds: float
     resistance: bool = False       # pex only: True when extresist's resistors are in the netlist
-    notes: list[str] = dataclasses.field(default_factory=list)
 
     def __fspath__(self) -> str:   # usable wherever a path is expected
         return str(self.netlist)
@@ -169,7 +167,8 @@ def _finish(net: Path, top: str, log: Path, t0: float, **kw) -> Extraction:
 
 
 def extract_pex(gds: Path | str, top: str, outdir: Path | str) -> Extraction:
-    """Parasitic netlist -> outdir/<top>.pex.spice: C (cthresh 0) and, when extresist works, R."""
+    """Parasitic netlist -> outdir/<top>.pex.spice: C (cthresh 0) and R (extresist); either missing
+    fails the extraction."""
     t0 = time.monotonic()
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
     check_gds(gds, top)
@@ -184,22 +183,12 @@ def extract_pex(gds: Path | str, top: str, outdir: Path | str) -> Extraction:
     bad = _problems(out, ["gds read " + str(gds), f"load {top}"] + steps_r)
     if not bad and not (work / f"{top}.res.ext").is_file():
         bad = [f"extresist wrote no {top}.res.ext"]
-    if not bad:
-        _stamp(net, "* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist (tolerance 10)")
-        return _finish(net, top, log, t0, resistance=True)
-    # extresist (or something before it) failed: say so and try capacitance only.
-    reason = " | ".join(bad[:3])
-    work = _fresh(outdir / "magic_pex")
-    if net.exists():
-        net.unlink()
-    steps_c = ["extract all", "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {q}"]
-    out, log = _run_magic(_script(gds, top, work, steps_c), work, f"{top}_pex")
-    bad = _problems(out, ["gds read " + str(gds), f"load {top}"] + steps_c)
     if bad:
-        raise ExtractError(f"Magic parasitic extraction of {top}: " + " | ".join(bad[:5]) + f" (log {log})")
-    note = f"extresist failed ({reason}); capacitance only"
-    _stamp(net, f"* shwing.extract: Magic ext2spice, cthresh 0, NO resistance: {note}")
-    return _finish(net, top, log, t0, resistance=False, notes=[note])
+        # No fall-back to a capacitance-only netlist: SPEC 8.4 simulates with R and C.
+        raise ExtractError(f"Magic parasitic extraction of {top} (R and C): " + " | ".join(bad[:5])
+                           + f" (log {log})")
+    _stamp(net, "* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist (tolerance 10)")
+    return _finish(net, top, log, t0, resistance=True)
 
 
 def _stamp(net: Path, line: str) -> None:

@@ -269,7 +269,7 @@ def test_extract_pex_has_r_and_c(work, gds):
     g, _ = copy_case(work, gds, "pex")
     ex = extract.extract_pex(g, CELL, work / "pex" / "out")
     assert ex.netlist == work / "pex" / "out" / f"{CELL}.pex.spice"
-    assert ex.resistance, ex.notes
+    assert ex.resistance
     assert ex.ports == ["A", "Y", "VDD", "VSS"]
     cards = [ln.split()[0][0] for ln in ex.netlist.read_text().splitlines() if ln.strip() and ln[0] in "XRC"]
     assert cards.count("X") == 2 and cards.count("R") > 0 and cards.count("C") > 0

@@ -41,8 +41,9 @@ def test_specify_delays_are_the_liberty_figures():
     lib = libparse.parse_file(libview.path_for("typ"))
     tabs = libparse.timing_tables(lib, "ls_inv", "Y", "A")
     spec = vview.read_specify(vview.VERILOG_PATH.read_text())["ls_inv"][("A", "Y")]
-    i = tabs["cell_rise"].index_1.index(vview.NOMINAL_SLEW)
-    j = tabs["cell_rise"].index_2.index(vview.NOMINAL_LOAD)
+    slew, load = vview.nominal()
+    i = tabs["cell_rise"].index_1.index(slew)
+    j = tabs["cell_rise"].index_2.index(load)
     assert abs(spec[0] - tabs["cell_rise"].values[i, j]) <= 0.0005
     assert abs(spec[1] - tabs["cell_fall"].values[i, j]) <= 0.0005
 

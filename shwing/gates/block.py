@@ -619,58 +619,22 @@ def lvs_netlist(flow: Flow, views: Views, folder: Path) -> tuple[Path, dict[str,
     return netlist, counts, fill_in_cdl
 
 
-def _summary_row(stdout: str, key: str) -> str | None:
-    m = re.search(r"\|\s*" + re.escape(key) + r"\s*\|\s*(.*?)\s*\|\s*$", stdout, flags=re.M)
-    return m.group(1) if m else None
-
-
 def run_lvs(gds: Path, netlist: Path, folder: Path, ports: list[str]) -> dict:
-    py = pdk.kit_python()
-    if not Path(py).is_file():
-        raise tools.ToolError(f"the kit's Python (PYTHON_EXE) not found: {py}")
-    deck = pdk.lvs_dir() / "run_lvs.py"
-    if not deck.is_file():
-        raise tools.ToolError(f"the kit's run_lvs.py not found: {deck}")
-    tools.require("klayout")
-    run_dir = folder / "run"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    cp = tools.run([py, str(deck), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
-                    f"--run_dir={run_dir.resolve()}", f"--topcell={DESIGN}", "--run_mode=deep"],
-                   cwd=folder, timeout=LVS_TIMEOUT, log="run_lvs.stdout.txt")
-    stem = gds.name.split(".")[0]
-    log, ext = run_dir / f"{stem}.log", run_dir / f"{stem}_extracted.cir"
-    problems = []
-    if cp.returncode != 0:
-        problems.append(f"run_lvs.py exited {cp.returncode}")
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if not text:
-        problems.append("the deck wrote no log")
-    if "LVS Total Run time" not in text:
-        problems.append("the deck's log has no closing 'LVS Total Run time' line")
-    if "deep  mode is enabled" not in text and "deep mode is enabled" not in text:
-        problems.append("the deck's log does not say deep mode")
-    match = [ln for ln in text.splitlines() if ln.rstrip().endswith("INFO : Congratulations! Netlists match.")]
-    if any("Netlists don't match" in ln for ln in text.splitlines()):
-        problems.append("log says Netlists don't match")
-    if len(match) != 1:
-        problems.append("log has no 'Netlists match' line" if not match else "several match lines")
-    status = _summary_row(cp.stdout or "", "Status")
-    if status != "PASS":
-        problems.append(f"run summary Status {status or 'missing'}")
+    """The kit's run_lvs.py in deep mode (shwing.gates.lvs.run_kit_lvs reads its reports), then the
+    block's ports and the ls_inv instances in the extracted netlist."""
+    from shwing.gates.lvs import run_kit_lvs
     from shwing.spice import subckt_ports
-    ext_text = ext.read_text() if ext.is_file() else ""
+    run = run_kit_lvs(gds, netlist, DESIGN, folder / "run", "deep", LVS_TIMEOUT)
+    problems = run.problems
+    ext_text = run.extracted.read_text() if run.extracted.is_file() else ""
     ext_ports = subckt_ports(ext_text, DESIGN) if ext_text else None
     if ext_ports is None:
         problems.append(f"no .SUBCKT {DESIGN} in the extracted netlist")
     elif sorted(ext_ports) != sorted(ports):
         problems.append(f"extracted ports {sorted(ext_ports)} are not the block's {sorted(ports)}")
     n_ls = len(re.findall(r"^X\S*\s.*\s" + CELL + r"\s*$", ext_text, flags=re.M))
-    if problems:
-        from shwing.gates.lvs import _lvsdb_reasons
-        problems = _lvsdb_reasons(run_dir / f"{stem}.lvsdb") + problems
     return {"problems": problems, "match": not problems, "extracted_ls_inv": n_ls,
-            "log": str(log), "extracted_ports": ext_ports}
+            "log": str(run.log), "extracted_ports": ext_ports}
 
 
 # ------------------------------------------------------------------------------------ the gate

@@ -462,6 +462,60 @@ def _lvsdb_reasons(lvsdb: Path, limit: int = 4) -> list[str]:
     return (devs + rest)[:limit]
 
 
+@dataclasses.dataclass
+class KitLvsRun:
+    """What the kit's run_lvs.py left and what its reports say; problems empty only on a match."""
+    problems: list[str]
+    log: Path
+    extracted: Path
+    lvsdb: Path
+
+
+def run_kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, mode: str, timeout: float) -> KitLvsRun:
+    """The kit's run_lvs.py on gds against cdl (a netlist its deck reads, see to_klayout_cdl), in run_dir
+    (emptied first), in `mode` (flat or deep). run_lvs.py exits 0 on a mismatch, so the reports are read:
+    exactly one "Netlists match" line and no "don't match" line in the deck's log, its closing run-time
+    line, the mode asked for, and PASS in the run summary. Shared by this gate and the block gate."""
+    deck = pdk.lvs_dir() / "run_lvs.py"
+    if not deck.is_file():
+        raise LvsError(f"kit run_lvs.py not found: {deck}")
+    py = pdk.kit_python()
+    if not Path(py).is_file():
+        raise LvsError(f"kit python not found: {py}")
+    tools.require("klayout")            # run_lvs.py starts `klayout -b` from PATH
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    stem = Path(gds).name.split(".")[0]          # run_lvs.py names its outputs after this
+    run = KitLvsRun([], run_dir / f"{stem}.log", run_dir / f"{stem}_extracted.cir", run_dir / f"{stem}.lvsdb")
+    cp = tools.run([py, str(deck), f"--layout={Path(gds).resolve()}", f"--netlist={Path(cdl).resolve()}",
+                    f"--run_dir={run_dir.resolve()}", f"--topcell={top}", f"--run_mode={mode}"],
+                   cwd=run_dir.parent, timeout=timeout, log=f"{run_dir.name}.stdout.txt")
+    problems = run.problems
+    if cp.returncode != 0:
+        problems.append(f"run_lvs.py exited {cp.returncode}")
+    text = run.log.read_text(errors="replace") if run.log.is_file() else ""
+    if not text:
+        problems.append("the deck wrote no log")
+    if "LVS Total Run time" not in text:
+        problems.append("the deck's log has no closing 'LVS Total Run time' line (run cut short)")
+    if not re.search(rf"^.*: {re.escape(mode)}\s+mode is enabled\.$", text, flags=re.M):
+        problems.append(f"the deck's log does not say {mode} mode")
+    lines = text.splitlines()
+    match = [ln for ln in lines if ln.rstrip().endswith("INFO : Congratulations! Netlists match.")]
+    if any("Netlists don't match" in ln for ln in lines):
+        problems.append("log says Netlists don't match")
+    if len(match) != 1:
+        problems.append("log has no 'Netlists match' line" if not match else "log has several match lines")
+    status = _summary_row(cp.stdout or "", "Status")
+    if status != "PASS":
+        problems.append(f"run summary Status {status or 'missing'}")
+    if problems:
+        problems[:0] = _lvsdb_reasons(run.lvsdb)
+    return run
+
+
 def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResult:
     t0 = time.monotonic()
     res = EngineResult("klayout", False, [])
@@ -469,48 +523,13 @@ def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineRes
         folder.mkdir(parents=True, exist_ok=True)
         sch_ports = schematic_ports(schematic, top)
         extract.check_gds(gds, top)
-        deck = pdk.lvs_dir() / "run_lvs.py"
-        if not deck.is_file():
-            raise LvsError(f"kit run_lvs.py not found: {deck}")
-        py = pdk.kit_python()
-        if not Path(py).is_file():
-            raise LvsError(f"kit python not found: {py}")
-        tools.require("klayout")            # run_lvs.py starts `klayout -b` from PATH
         cdl = folder / f"{top}.cdl"
         cdl.write_text(to_klayout_cdl(Path(schematic).read_text()))
-        stem = Path(gds).name.split(".")[0]          # run_lvs.py names its outputs after this
-        log, ext_net, lvsdb = folder / f"{stem}.log", folder / f"{stem}_extracted.cir", folder / f"{stem}.lvsdb"
-        for f in (log, ext_net, lvsdb):
-            if f.exists():
-                f.unlink()
-        cp = tools.run([py, str(deck), f"--layout={Path(gds).resolve()}", f"--netlist={cdl.resolve()}",
-                        f"--run_dir={folder.resolve()}", f"--topcell={top}", "--run_mode=flat"],
-                       cwd=folder, timeout=KLAYOUT_TIMEOUT, log="run_lvs.stdout.txt")
-        out = cp.stdout or ""
-        problems: list[str] = []
-        if cp.returncode != 0:
-            problems.append(f"run_lvs.py exited {cp.returncode}")
-        if not log.is_file():
-            problems.append("the deck wrote no log")
-            text = ""
-        else:
-            text = log.read_text(errors="replace")
-        if "LVS Total Run time" not in text:
-            problems.append("the deck's log has no closing 'LVS Total Run time' line (run cut short)")
-        match = [ln for ln in text.splitlines() if ln.rstrip().endswith("INFO : Congratulations! Netlists match.")]
-        nomatch = [ln for ln in text.splitlines() if "Netlists don't match" in ln]
-        if nomatch:
-            problems.append("log says Netlists don't match")
-        if len(match) != 1:
-            problems.append("log has no 'Netlists match' line" if not match else "log has several match lines")
-        status = _summary_row(out, "Status")
-        if status != "PASS":
-            problems.append(f"run summary Status {status or 'missing'}")
-        res.data["log"] = str(log)
-        if problems:
-            problems = _lvsdb_reasons(lvsdb) + problems
+        run = run_kit_lvs(gds, cdl, top, folder / "run", "flat", KLAYOUT_TIMEOUT)
+        problems = run.problems
+        res.data["log"] = str(run.log)
         # pins: names from the extracted netlist, order from the GDS labels
-        ext_ports = extract.subckt_ports(ext_net.read_text(), top) if ext_net.is_file() else None
+        ext_ports = extract.subckt_ports(run.extracted.read_text(), top) if run.extracted.is_file() else None
         res.data["extracted_ports"] = ext_ports
         res.data["schematic_ports"] = sch_ports
         if ext_ports is None:

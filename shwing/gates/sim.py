@@ -49,8 +49,9 @@ def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, the_case
     conv = kit_conventions(corner)
     span = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
     # rail to rail; its slew_lower..slew_upper part is the nominal transition
-    edge = vview.NOMINAL_SLEW * conv["scale"]["time"] / conv["slew_derate_from_library"] / span
-    load = vview.NOMINAL_LOAD * 1e-12
+    slew, load_lib = vview.nominal()
+    edge = slew * conv["scale"]["time"] / conv["slew_derate_from_library"] / span
+    load = load_lib * conv["scale"]["cap"]
     lines = spice.header(corner, [netlist_name], f"logic check of {cell}")
     lines.append(f"VDD vdd 0 {vdd:g}")
     expect, optional = [], []
@@ -152,7 +153,7 @@ def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
         delays = ", ".join(f"{k} {v:.1f} ps" for k, v in cd["delay_ps"].items())
         lines.append(f"{corner}: {matched}/{len(the_cases)} cases match the Verilog model; "
                      f"delay {delays or 'none measured'} "
-                     f"(input transition {vview.NOMINAL_SLEW} ns, load {vview.NOMINAL_LOAD} pF)")
+                     f"(input transition {vview.nominal()[0]} ns, load {vview.nominal()[1]} pF)")
     lines.insert(0, f"netlist {netlist}, model {verilog}")
     data["netlist"] = str(netlist)
     return Verdict(NAME, subject, ok, lines, data=data)

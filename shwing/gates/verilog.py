@@ -74,9 +74,9 @@ def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path)
                 lines.append(f"{cell}: no specify path {a} => {out}")
                 continue
             tr = libparse.interpolate(libparse.timing_tables(lib, cell, out, a)["cell_rise"],
-                                      vview.NOMINAL_SLEW, vview.NOMINAL_LOAD)
+                                      *vview.nominal())
             tf = libparse.interpolate(libparse.timing_tables(lib, cell, out, a)["cell_fall"],
-                                      vview.NOMINAL_SLEW, vview.NOMINAL_LOAD)
+                                      *vview.nominal())
             good = abs(g[0] - tr) <= half + 1e-12 and abs(g[1] - tf) <= half + 1e-12
             ok = ok and good
             cd[f"{a}->{out}"] = {"verilog": g, "liberty": (tr, tf)}

@@ -3,7 +3,7 @@
 The library header (units, delay and slew thresholds, slew derate, nominal conditions) is read from the
 kit's Liberty file of the same corner and written out again, so Shwing's and the kit's files share
 their conventions. The cell area is the cell width (cell.toml `sites` times the kit's CoreSite width)
-times the CoreSite height, both read from the kit's sg13g2_stdcell.lef. Figures are written with six
+times the CoreSite height, both as the slice template (shwing.template) reads them from the kit's LEF. Figures are written with six
 significant digits; the file holds no date, so a regeneration from the same netlist is identical.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
@@ -12,10 +12,9 @@ regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls), pa
 from __future__ import annotations
 
 import functools
-import re
 from pathlib import Path
 
-from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, pdk, spice
+from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, spice, template
 from shwing.views import libparse
 
 LIB_DIR = VIEWS_DIR / "lib"
@@ -35,20 +34,9 @@ def path_for(corner: str, lib_dir: Path | None = None) -> Path:
     return Path(lib_dir or LIB_DIR) / f"{spice.CORNERS[corner].lib_name}.lib"
 
 
-@functools.lru_cache(maxsize=None)
-def core_site() -> tuple[float, float]:
-    """(width, height) in µm of the kit's CoreSite, from sg13g2_stdcell.lef."""
-    text = (pdk.stdcell() / "lef" / "sg13g2_stdcell.lef").read_text()
-    m = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", text, flags=re.S | re.M)
-    s = m and re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
-    if not s:
-        raise ValueError("kit LEF: SITE CoreSite SIZE not found")
-    return float(s.group(1)), float(s.group(2))
-
-
 def cell_area(cell: str) -> float:
-    w, h = core_site()
-    return char.cell_toml(cell)["params"]["sites"] * w * h
+    """Sites × the kit's CoreSite, as the slice template reads it from the kit's LEF."""
+    return char.cell_toml(cell)["params"]["sites"] * template.value("site_w") * template.value("row_h")
 
 
 @functools.lru_cache(maxsize=None)

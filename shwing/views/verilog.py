@@ -2,8 +2,9 @@
 specify delays from the typ Liberty file (SPEC 2.4).
 
 The delays are the Liberty cell_rise / cell_fall tables of the typ corner read at the nominal point
-NOMINAL_SLEW (input transition, ns) and NOMINAL_LOAD (output load, pF), by bilinear interpolation
-(both values are index points of the tables, so the figures are the table entries themselves), and
+nominal() = (input transition, output load) in library units, the index values NOMINAL_INDEX of the
+characterizer's grid (shwing.char.kit_conventions), by bilinear interpolation (both are index points
+of the tables, so the figures are the table entries themselves), and
 written in ns with three decimals under `timescale 1ns/1ps`. The file header states the point.
 
 cell.toml's function is in Liberty syntax; parse_function() reads it (operators ! and postfix ',
@@ -21,9 +22,14 @@ from shwing.views import liberty as libview
 
 VERILOG_PATH = VIEWS_DIR / "verilog" / "shwing.v"
 CORNER = "typ"
-NOMINAL_SLEW = 0.0966      # ns, input transition of the nominal point
-NOMINAL_LOAD = 0.0234      # pF, output load of the nominal point
+NOMINAL_INDEX = 1          # the nominal point: index_1[1] (input transition) and index_2[1] (load)
 DECIMALS = 3               # ns with three decimals: 1 ps, the timescale's precision
+
+
+def nominal() -> tuple[float, float]:
+    """(input transition, output load) of the nominal point, in the library's units (ns, pF)."""
+    conv = char.kit_conventions(CORNER)
+    return conv["slews"][NOMINAL_INDEX], conv["loads"][NOMINAL_INDEX]
 
 
 # ---------------------------------------------------------------- Liberty boolean functions
@@ -140,8 +146,8 @@ def delays(lib: libparse.Group, cell: str) -> dict[str, tuple[float, float]]:
     out = {}
     for a in toml["inputs"]:
         tabs = libparse.timing_tables(lib, cell, toml["outputs"][0], a)
-        r = libparse.interpolate(tabs["cell_rise"], NOMINAL_SLEW, NOMINAL_LOAD)
-        f = libparse.interpolate(tabs["cell_fall"], NOMINAL_SLEW, NOMINAL_LOAD)
+        r = libparse.interpolate(tabs["cell_rise"], *nominal())
+        f = libparse.interpolate(tabs["cell_fall"], *nominal())
         out[a] = (round(r, DECIMALS), round(f, DECIMALS))
     return out
 
@@ -157,7 +163,7 @@ def render(cells: list[str], lib_path: Path | None = None) -> str:
     L = ["// Shwing cell library: Verilog models written by shwing.views.verilog.",
          "// Functions from each cell's cell.toml. Specify delays (rise, fall) in ns are the",
          f"// {lib_name} Liberty tables cell_rise / cell_fall at the nominal point:",
-         f"// input transition {NOMINAL_SLEW} ns, output load {NOMINAL_LOAD} pF (index points of the tables).",
+         f"// input transition {nominal()[0]} ns, output load {nominal()[1]} pF (index points of the tables).",
          ""]
     for cell in cells:
         toml = char.cell_toml(cell)
