@@ -1,160 +1,1016 @@
-"""An independent bench for one Liberty arc (SPEC 2.2): re-simulate ls_inv in a setting unlike the
-characterizer's and compare its delays with the committed Liberty table.
+"""The independent bench (SPEC 2.2): re-simulate a one-input, one-output cell and compare every Liberty
+entry type of it with the Liberty file under test.
 
-Written apart from shwing/char.py and sharing none of its stimulus or measurement code; it uses only
-the corner table and the ngspice runner of shwing/spice.py and the Liberty reader. Differences from
-the characterizer, on purpose:
-- stimulus: a 500 MHz square wave with 100 ps linear edges (the conditions of SPEC 2.5) drives a real
-  2:1 inverter written here as two devices with cell.toml's wn, wp and l, loaded by the cell under
-  test and by BENCH_INPUT_CAP; the cell under test sees a live driver's edge, and its input charge is
-  fed by a transistor (the characterizer replays a normalized, time-scaled edge from an ideal source);
-- measurement: ngspice only writes the waveforms (wrdata); crossings are found here, in Python, by
-  linear interpolation between the simulator's time points. No .measure is used;
-- thresholds, slew derate and units are read from the Liberty file under test, not from the kit's.
+Shared with the characterizer (shwing/char.py): only the kit's model files (cornerMOSlv.lib and the
+kit's .spiceinit with the OSDI models it loads) and the netlist under test. Not shared: this module
+imports nothing from shwing (not shwing.char, shwing.spice, shwing.views, shwing.pdk or shwing.tools)
+and has its own
+- corner table (CORNERS, the values of SPEC 2), checked in tests against SPEC 2 and shwing.spice;
+- ngspice runner: one folder per deck, the kit's .spiceinit copied there plus `set num_threads=1`,
+  PDK=ihp-sg13g2 and PDK_ROOT in the environment, `ngspice -b`; an error line, a non-zero exit, a
+  missing output file or a time-out raises BenchError; at most MAX_RUNS runs at a time;
+- stimulus: an ideal linear ramp drives a driver stage of kit devices (DRIVERS, sizes written here)
+  whose output, through a 0 V source that measures the input current, is the cell's input, so the
+  cell sees a real gate's curved edge, bent by the charge its own input draws; two driver settings
+  times two loads (LOADS), each an instance with its own supply, in one deck per corner; two more
+  instances with the input held low and high give the leakage from an operating point (`op`);
+- measurement: ngspice only writes waveforms (wrdata); crossings, slews, charges and energies are
+  computed here with numpy (linear interpolation between the simulator's points, trapezoidal
+  integrals). No .measure. Thresholds, slew derate and units come from the Liberty file under test;
+- Liberty reader (read_liberty: small and strict, what it cannot read raises) and bilinear
+  interpolation (interpolate: a point outside a table's index raises).
+The cell's pins and supplies come from the Liberty file under test (pin directions, pg_pin types)
+and the netlist's .subckt port list, not from cell.toml.
 
-The input slew the cell sees is measured on its input node, and the Liberty table is interpolated
-(bilinear) at that slew and at the bench's load, which is a table index value. An arc passes when the
-simulated delay lies within 5 % or 2 ps, whichever is larger, of the table value.
+Entry types compared (compare), each against the table interpolated at the slew measured at the
+cell's input and the bench's load:
+- cell_rise/cell_fall (input threshold to output threshold), rise_/fall_transition (output's slew
+  thresholds time / derate): within max(5 % of the table value, 2 ps) (SPEC 2.2);
+- rise_power/fall_power (internal energy per output edge: energy from the cell's own supply over the
+  edge's window, less C_load * Vdd * swing on a rising output, less the static power -- that before
+  the window up to the output's half-supply crossing, that at the window's end after it): within
+  10 % of the point's per-cycle internal energy |rise_power + fall_power| from the table. This
+  tolerance was fixed before any comparison was run;
+- rise_capacitance/fall_capacitance (charge into the input over a rising/falling input edge, through
+  the 0 V source, divided by Vdd) and capacitance (their mean): within 5 %;
+- leakage_power per `when` state and cell_leakage_power (mean of the states): within 5 %;
+- timing_sense: the direction of the output's change when the input rises.
+Nothing in this module was changed to make it agree with the characterizer: tolerances, thresholds
+and measurements are as first written. The driver settings were changed twice before they were
+kept, for the stimulus reasons written at DRIVERS. Disagreements are reported as failing checks.
+
+API: simulate(netlist, cell, corner, workdir[, liberty]) -> Measurements; compare(measurements,
+liberty_path) -> [Check]; linear_ramp_delays(...) for the sim gate's delays; run(...) the older
+two-arc entry point.
 """
 from __future__ import annotations
 
 import dataclasses
+import hashlib
+import math
+import os
 import re
-import tomllib
+import shutil
+import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from shwing import CELLS_DIR, spice
-from shwing.views import libparse
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+MAX_RUNS = 2                 # ngspice runs at a time from this module
+RUN_TIMEOUT = 600            # s for one deck
 
-REL_TOL = 0.05
-ABS_TOL = 2e-12          # s
-PERIOD = 2e-9            # s: 500 MHz
-EDGE = 100e-12           # s: linear edges, rail to rail
-T_FIRST = 0.3e-9         # s: first edge of the square wave
-BENCH_INPUT_CAP = 20e-15 # F on the cell's input node besides the cell itself
-LOAD_INDEX = 2           # the bench's load is index_2[LOAD_INDEX] of the Liberty table
-PRINT_STEP = 0.5e-12     # s, largest simulator step
+REL_TOL_TIME = 0.05          # SPEC 2.2
+ABS_TOL_TIME = 2e-12         # s, SPEC 2.2
+REL_TOL_POWER = 0.10         # of the point's per-cycle internal energy (fixed in the brief, before any run)
+REL_TOL_CAP = 0.05
+REL_TOL_LEAK = 0.05
+
+T_EDGE1 = 0.2e-9             # s, first ramp starts (driver input rises: the cell's input falls)
+WINDOW = 6e-9                # s, each edge's window; the second ramp starts at T_EDGE1 + WINDOW
+MAX_STEP = 0.5e-12           # s, ngspice's largest time step
+STATIC_SPAN = 0.1e-9         # s, static supply power is averaged over this span at a window's end
+SETTLED = 1e-3               # the output must be within this fraction of Vdd of a rail at each window's end
+LOADS = (1e-15, 150e-15)     # F: a small load (delay below 40 ps at typ) and a large one
+
+
+@dataclasses.dataclass(frozen=True)
+class CornerPVT:
+    name: str
+    mos: str                 # section of the kit's cornerMOSlv.lib
+    vdd: float               # V
+    temp: float              # degrees C
+
+
+CORNERS = {
+    "typ": CornerPVT("typ", "mos_tt", 1.20, 25.0),
+    "slow": CornerPVT("slow", "mos_ss", 1.08, 125.0),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Driver:
+    name: str
+    wn: float                # um
+    wp: float                # um
+    l: float                 # um
+    ramp: float              # s, rail-to-rail time of the ideal ramp at the driver's input
+
+
+DRIVERS = (
+    # a 2:1 inverter at the short channel: edges of about 25 ps at typ into ls_inv, inside the low end of
+    # the tables' slew index (the kit inv_1's sizes gave 14.6 ps, below it, so were not used)
+    Driver("strong", 0.42, 0.84, 0.13, 20e-12),
+    # a 2:1 inverter at the kit's least width (wmin 0.15 um) on a slow ramp: edges of 100 to 170 ps.
+    # (A first choice, long-channel devices of L 1 um, pushed the cell's input 0.3 V past the rail
+    # through their gate capacitance before switching: not a Liberty-convention edge, so it was dropped.)
+    Driver("weak", 0.15, 0.30, 0.13, 600e-12),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class LibertyReadError(BenchError):
+    pass
+
+
+# ----------------------------------------------------------------------------------------------------
+# Liberty reader
+
+@dataclasses.dataclass
+class LibGroup:
+    kind: str
+    args: list
+    attrs: list = dataclasses.field(default_factory=list)      # (name, str | list[str], line)
+    groups: list = dataclasses.field(default_factory=list)
+    line: int = 0
+
+    def label(self) -> str:
+        return f"{self.kind}({','.join(self.args)}) at line {self.line}"
+
+    def values_of(self, name: str) -> list:
+        return [v for k, v, _ in self.attrs if k == name]
+
+    def get(self, name: str):
+        """The one value of attribute name, or None when absent; repeated raises."""
+        vals = self.values_of(name)
+        if len(vals) > 1:
+            raise LibertyReadError(f"{self.label()}: attribute {name} given {len(vals)} times")
+        return vals[0] if vals else None
+
+    def need(self, name: str):
+        v = self.get(name)
+        if v is None:
+            raise LibertyReadError(f"{self.label()}: no attribute {name}")
+        return v
+
+    def number(self, name: str) -> float:
+        v = self.need(name)
+        try:
+            x = float(v)
+        except (TypeError, ValueError):
+            raise LibertyReadError(f"{self.label()}: {name} is not a number: {v!r}") from None
+        if not math.isfinite(x):
+            raise LibertyReadError(f"{self.label()}: {name} is not finite: {v!r}")
+        return x
+
+    def subs(self, kind: str, name: str | None = None) -> list:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+    def one(self, kind: str, name: str | None = None) -> "LibGroup":
+        found = self.subs(kind, name)
+        if len(found) != 1:
+            raise LibertyReadError(f"{self.label()}: {len(found)} {kind}({name or ''}) groups, want exactly one")
+        return found[0]
+
+
+_SCAN = re.compile(r"""
+    (?P<skip>[ \t\r\f]+|\\[ \t]*\r?\n|/\*.*?\*/) |
+    (?P<nl>\n) |
+    (?P<str>"(?:[^"\\\n]|\\\r?\n)*") |
+    (?P<sym>[(){}:;,]) |
+    (?P<word>[A-Za-z0-9_.+\-!&|*'\[\]]+)
+""", re.X | re.S)
+
+
+def _scan(text: str) -> list:
+    out, pos, line = [], 0, 1
+    while pos < len(text):
+        m = _SCAN.match(text, pos)
+        if m is None:
+            if text.startswith("/*", pos):
+                raise LibertyReadError(f"line {line}: comment not closed")
+            if text.startswith('"', pos):
+                raise LibertyReadError(f"line {line}: string not closed: {text[pos:pos + 24]!r}")
+            raise LibertyReadError(f"line {line}: cannot read {text[pos:pos + 24]!r}")
+        kind, s = m.lastgroup, m.group()
+        if kind == "nl":
+            line += 1
+        elif kind == "skip":
+            line += s.count("\n")
+        elif kind == "str":
+            out.append((kind, re.sub(r"\\\r?\n", "", s[1:-1]), line))
+            line += s.count("\n")
+        else:
+            out.append((kind, s, line))
+        pos = m.end()
+    return out
+
+
+def parse_liberty(text: str) -> LibGroup:
+    """Read a Liberty text into groups; anything not read as Liberty raises LibertyReadError."""
+    toks = _scan(text)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else ("eof", "", toks[-1][2] if toks else 0)
+
+    def take(kind=None, value=None):
+        nonlocal pos
+        t = peek()
+        if t[0] == "eof":
+            raise LibertyReadError(f"line {t[2]}: file ends early (want {value or kind})")
+        if (kind and t[0] != kind) or (value and t[1] != value):
+            raise LibertyReadError(f"line {t[2]}: {t[1]!r} where {value or kind} was expected")
+        pos += 1
+        return t
+
+    def value():
+        t = peek()
+        if t[0] in ("word", "str"):
+            return take()[1]
+        raise LibertyReadError(f"line {t[2]}: {t[1]!r} where a value was expected")
+
+    def args():
+        take("sym", "(")
+        out = []
+        if peek()[:2] == ("sym", ")"):
+            take()
+            return out
+        while True:
+            out.append(value())
+            t = take("sym")
+            if t[1] == ")":
+                return out
+            if t[1] != ",":
+                raise LibertyReadError(f"line {t[2]}: {t[1]!r} in an argument list")
+
+    def body(g: LibGroup):
+        while True:
+            t = peek()
+            if t[:2] == ("sym", "}"):
+                take()
+                return
+            name = take("word")
+            nxt = peek()
+            if nxt[:2] == ("sym", ":"):
+                take()
+                g.attrs.append((name[1], value(), name[2]))
+                take("sym", ";")
+            elif nxt[:2] == ("sym", "("):
+                a = args()
+                after = peek()
+                if after[:2] == ("sym", "{"):
+                    take()
+                    sub = LibGroup(name[1], a, line=name[2])
+                    body(sub)
+                    g.groups.append(sub)
+                else:
+                    take("sym", ";")
+                    g.attrs.append((name[1], a, name[2]))
+            else:
+                raise LibertyReadError(f"line {nxt[2]}: {nxt[1]!r} after {name[1]!r}")
+
+    head = take("word")
+    top = LibGroup(head[1], args(), line=head[2])
+    take("sym", "{")
+    body(top)
+    if pos != len(toks):
+        raise LibertyReadError(f"line {toks[pos][2]}: text after the library's closing brace")
+    if top.kind != "library":
+        raise LibertyReadError(f"the file's group is {top.kind}, not library")
+    return top
+
+
+def read_liberty(path) -> LibGroup:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyReadError(f"Liberty file not found: {path}")
+    return parse_liberty(path.read_text())
+
+
+def _numbers(text, where: str) -> list:
+    parts = [p.strip() for p in str(text).split(",")]
+    out = []
+    for p in parts:
+        try:
+            x = float(p)
+        except ValueError:
+            raise LibertyReadError(f"{where}: {p!r} is not a number") from None
+        if not math.isfinite(x):
+            raise LibertyReadError(f"{where}: {p!r} is not finite")
+        out.append(x)
+    return out
 
 
 @dataclasses.dataclass
-class ArcResult:
-    arc: str             # "cell_rise" or "cell_fall"
-    corner: str
-    slew: float          # s, measured at the cell's input (library slew convention)
-    load: float          # F
-    simulated: float     # s
-    table: float         # s, Liberty table interpolated at (slew, load)
-    tolerance: float     # s
+class Table:
+    name: str
+    index_1: np.ndarray      # input transition, library units
+    index_2: np.ndarray      # output load, library units
+    values: np.ndarray       # len(index_1) x len(index_2)
+
+
+def read_table(g: LibGroup, lib: LibGroup) -> Table:
+    """A 2-D table; index from the group or else from its template. Shapes must agree."""
+    where = g.label()
+    if len(g.args) != 1:
+        raise LibertyReadError(f"{where}: a table names one template")
+    tmpl = None
+    for kind in ("lu_table_template", "power_lut_template"):
+        tmpl = tmpl or next(iter(lib.subs(kind, g.args[0])), None)
+    idx = []
+    for k in ("index_1", "index_2"):
+        v = g.get(k)
+        if v is None and tmpl is not None:
+            v = tmpl.get(k)
+        if v is None:
+            raise LibertyReadError(f"{where}: no {k}")
+        if not isinstance(v, list) or len(v) != 1:
+            raise LibertyReadError(f"{where}: {k} is not one quoted list")
+        a = np.array(_numbers(v[0], f"{where} {k}"))
+        if a.size > 1 and np.any(np.diff(a) <= 0):
+            raise LibertyReadError(f"{where}: {k} does not increase")
+        idx.append(a)
+    rows = g.need("values")
+    if not isinstance(rows, list):
+        raise LibertyReadError(f"{where}: values is not a list of rows")
+    vals = [_numbers(r, f"{where} values row {i}") for i, r in enumerate(rows)]
+    if len(vals) != idx[0].size or any(len(r) != idx[1].size for r in vals):
+        raise LibertyReadError(f"{where}: values are {len(vals)} rows of {[len(r) for r in vals]}, index is "
+                               f"{idx[0].size} x {idx[1].size}")
+    return Table(g.kind, idx[0], idx[1], np.array(vals))
+
+
+def _bracket(x: float, axis: np.ndarray, what: str) -> tuple:
+    if axis.size == 1:
+        if not math.isclose(x, axis[0], rel_tol=1e-9):
+            raise BenchError(f"{what} {x:.6g} is not the table's one index value {axis[0]:.6g}")
+        return 0, 0, 0.0
+    if x < axis[0] or x > axis[-1]:
+        raise BenchError(f"{what} {x:.6g} lies outside the table's index {axis[0]:.6g}..{axis[-1]:.6g}")
+    j = int(min(np.searchsorted(axis, x, side="right") - 1, axis.size - 2))
+    return j, j + 1, (x - axis[j]) / (axis[j + 1] - axis[j])
+
+
+def interpolate(tab: Table, slew: float, load: float) -> float:
+    """Bilinear interpolation in library units; a point outside the index raises."""
+    i0, i1, u = _bracket(slew, tab.index_1, f"{tab.name}: input transition")
+    j0, j1, w = _bracket(load, tab.index_2, f"{tab.name}: load")
+    v = tab.values
+    return float((1 - u) * (1 - w) * v[i0, j0] + (1 - u) * w * v[i0, j1]
+                 + u * (1 - w) * v[i1, j0] + u * w * v[i1, j1])
+
+
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _unit(text: str, base: str) -> float:
+    m = re.fullmatch(r"([0-9.]+)([munpf]?)" + base, str(text).strip(), flags=re.I)
+    if not m:
+        raise LibertyReadError(f"unit {text!r} is not read as a multiple of {base}")
+    return float(m.group(1)) * _PREFIX[m.group(2).lower()]
+
+
+@dataclasses.dataclass
+class Header:
+    """What the bench reads from a Liberty file's header, in SI units."""
+    time: float              # s per time unit
+    cap: float               # F per capacitance unit
+    volt: float              # V per voltage unit
+    leak: float              # W per leakage power unit
+    pct: dict                # the eight threshold percentages by name
+    derate: float
+    nom_voltage: float
+    nom_temperature: float
 
     @property
-    def passed(self) -> bool:
-        return abs(self.simulated - self.table) <= self.tolerance
-
-    def line(self) -> str:
-        d = self.simulated - self.table
-        return (f"{self.corner} {self.arc}: bench {self.simulated * 1e12:.2f} ps, Liberty "
-                f"{self.table * 1e12:.2f} ps at slew {self.slew * 1e12:.1f} ps, load {self.load * 1e12:.4g} pF "
-                f"(diff {d * 1e12:+.2f} ps = {100 * d / self.table:+.2f} %, allowed {self.tolerance * 1e12:.2f} ps)"
-                f" {'ok' if self.passed else 'MISS'}")
+    def energy(self) -> float:
+        """J per internal-energy unit (capacitance unit times voltage unit squared)."""
+        return self.cap * self.volt ** 2
 
 
-def _scale(unit: str, base: str) -> float:
-    m = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", str(unit), flags=re.I)
-    if not m:
-        raise libparse.LibertyError(f"unit not understood: {unit!r}")
-    return float(m.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2).lower()]
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
 
 
-def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float) -> float:
-    """First time after `after` that v crosses level in the given direction (linear interpolation)."""
-    start = int(np.searchsorted(t, after))
-    a, b = v[start:-1], v[start + 1:]
-    idx = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
-    if idx.size == 0:
-        raise spice.SpiceError(f"bench: no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
-                               f"after {after:.3e} s")
-    k = start + int(idx[0])
+def read_header(lib: LibGroup) -> Header:
+    cu = lib.need("capacitive_load_unit")
+    if not isinstance(cu, list) or len(cu) != 2:
+        raise LibertyReadError(f"capacitive_load_unit is not (number, unit): {cu!r}")
+    pct = {k: lib.number(k) for k in THRESHOLDS}
+    for k, v in pct.items():
+        if not 0 < v < 100:
+            raise LibertyReadError(f"{k} {v} is not between 0 and 100")
+    for e in ("rise", "fall"):
+        if pct[f"slew_lower_threshold_pct_{e}"] >= pct[f"slew_upper_threshold_pct_{e}"]:
+            raise LibertyReadError(f"slew thresholds of {e} are not lower < upper")
+    derate = lib.number("slew_derate_from_library")
+    if not 0 < derate <= 1:
+        raise LibertyReadError(f"slew_derate_from_library {derate} is not in (0, 1]")
+    return Header(time=_unit(lib.need("time_unit"), "s"),
+                  cap=float(_numbers(cu[0], "capacitive_load_unit")[0]) * _unit("1" + cu[1], "f"),
+                  volt=_unit(lib.need("voltage_unit"), "V"),
+                  leak=_unit(lib.need("leakage_power_unit"), "W"),
+                  pct=pct, derate=derate,
+                  nom_voltage=lib.number("nom_voltage"), nom_temperature=lib.number("nom_temperature"))
+
+
+@dataclasses.dataclass
+class CellPins:
+    input: str
+    output: str
+    power: str
+    ground: str
+
+
+def cell_pins(lib: LibGroup, cell: str) -> CellPins:
+    """One input, one output, one primary_power and one primary_ground pg_pin, from the Liberty cell."""
+    c = lib.one("cell", cell)
+    ins = [p.args[0] for p in c.subs("pin") if p.need("direction") == "input"]
+    outs = [p.args[0] for p in c.subs("pin") if p.need("direction") == "output"]
+    pw = [p.args[0] for p in c.subs("pg_pin") if p.need("pg_type") == "primary_power"]
+    gd = [p.args[0] for p in c.subs("pg_pin") if p.need("pg_type") == "primary_ground"]
+    if len(c.subs("pin")) != len(ins) + len(outs):
+        raise BenchError(f"cell {cell}: a pin is neither input nor output")
+    if (len(ins), len(outs), len(pw), len(gd)) != (1, 1, 1, 1):
+        raise BenchError(f"cell {cell}: this bench handles one input, one output, one power and one ground "
+                         f"pin; the Liberty file has inputs {ins}, outputs {outs}, power {pw}, ground {gd}")
+    return CellPins(ins[0], outs[0], pw[0], gd[0])
+
+
+# ----------------------------------------------------------------------------------------------------
+# ngspice runner
+
+_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
+_ERROR_LINE = re.compile(r"error|abort|too small|singular|fatal|cannot|not found|unknown", re.I)
+
+
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / KIT).is_dir():
+        raise BenchError(f"process kit not found: {root / KIT}")
+    return root
+
+
+def models_lib() -> Path:
+    p = pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not p.is_file():
+        raise BenchError(f"kit model file not found: {p}")
+    return p
+
+
+def run_ngspice(deck: str, folder: Path, outputs: list, timeout: float = RUN_TIMEOUT) -> str:
+    """Run one deck in its own folder; return ngspice's output. Raises BenchError on any error line,
+    a non-zero exit, a missing output file or a time-out."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise BenchError("ngspice not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise BenchError(f"kit .spiceinit not found: {init}")
+    (folder / ".spiceinit").write_text(init.read_text().rstrip("\n") + "\n\n* bench: one thread a run\n"
+                                       "set num_threads=1\n")
+    (folder / "deck.cir").write_text(deck)
+    for o in outputs:
+        (folder / o).unlink(missing_ok=True)
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
+    with _SLOTS:
+        try:
+            cp = subprocess.run([exe, "-b", "deck.cir"], cwd=folder, env=env, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice in {folder} ran past {timeout} s") from None
+    text = cp.stdout or ""
+    (folder / "ngspice.log").write_text(text)
+    bad = [ln.strip() for ln in text.splitlines() if _ERROR_LINE.search(ln)]
+    if bad:
+        raise BenchError(f"ngspice in {folder}: " + " | ".join(bad[:4]))
+    if cp.returncode != 0:
+        raise BenchError(f"ngspice in {folder} exited {cp.returncode}")
+    missing = [o for o in outputs if not (folder / o).is_file()]
+    if missing:
+        raise BenchError(f"ngspice in {folder} wrote no {', '.join(missing)}")
+    return text
+
+
+def read_wrdata(path: Path) -> dict:
+    """A wrdata file written with wr_singlescale and wr_vecnames: {vector name: array}."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as exc:
+        raise BenchError(f"{path}: unreadable number ({exc})") from None
+    if arr.ndim != 2 or arr.shape[1] != len(names):
+        raise BenchError(f"{path}: {len(names)} names but rows of {arr.shape}")
+    if not np.all(np.isfinite(arr)):
+        raise BenchError(f"{path}: a value is not finite")
+    return {n.lower(): arr[:, k] for k, n in enumerate(names)}
+
+
+def _subckt_ports(text: str, cell: str) -> list | None:
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports = tok[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    return None
+
+
+def _netlist_into(netlist: Path, folder: Path, cell: str) -> tuple:
+    """Copy the netlist beside the deck without `.end` cards; return (file name, .subckt ports)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"netlist not found: {netlist}")
+    text = netlist.read_text()
+    ports = _subckt_ports(text, cell)
+    if ports is None:
+        raise BenchError(f"netlist {netlist} has no .subckt {cell}")
+    if len(set(ports)) != len(ports):
+        raise BenchError(f".subckt {cell} repeats a port: {ports}")
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = [ln for ln in text.splitlines() if not re.fullmatch(r"\s*\.end\s*", ln, flags=re.I)]
+    (folder / "dut.spice").write_text("\n".join(kept) + "\n")
+    return "dut.spice", ports
+
+
+def _instance(name: str, ports: list, pins: CellPins, node: dict, cell: str) -> str:
+    want = {pins.input, pins.output, pins.power, pins.ground}
+    if set(ports) != want:
+        raise BenchError(f".subckt {cell} ports {ports} are not the Liberty cell's pins and pg_pins "
+                         f"{sorted(want)}")
+    return f"{name} " + " ".join(node[p] for p in ports) + f" {cell}"
+
+
+# ----------------------------------------------------------------------------------------------------
+# simulation
+
+@dataclasses.dataclass
+class Point:
+    """One driver setting and load: the waveforms of the cell's input, output, input current and
+    supply current, and the two edge windows (the input falls in the first, rises in the second)."""
+    driver: str
+    load: float                         # F
+    t: np.ndarray
+    vin: np.ndarray
+    vout: np.ndarray
+    iin: np.ndarray                     # A into the cell's input
+    isup: np.ndarray                    # A out of the cell's own supply
+    windows: tuple                      # ((start, end), (start, end)) in s
+
+    @property
+    def name(self) -> str:
+        return f"{self.driver} driver, {self.load * 1e15:g} fF"
+
+
+@dataclasses.dataclass
+class Measurements:
+    cell: str
+    corner: str
+    vdd: float
+    temp: float
+    netlist: str
+    netlist_sha256: str
+    pins: CellPins
+    points: list
+    leakage: list                       # [(input level 0/1, output level 0/1, static power W)]
+    folder: str
+
+
+def default_liberty(corner: str) -> Path:
+    """The committed Liberty file of a corner (views/lib/shwing_<corner>_<V>V_<T>C.lib)."""
+    c = CORNERS[corner]
+    v = f"{c.vdd:.2f}".replace(".", "p")
+    t = f"{c.temp:g}".replace("-", "m")
+    return ROOT / "views" / "lib" / f"shwing_{c.name}_{v}V_{t}C.lib"
+
+
+def _deck(corner: str, netlist_name: str, ports: list, pins: CellPins, cell: str) -> str:
+    c = CORNERS[corner]
+    vdd = c.vdd
+    t2 = T_EDGE1 + WINDOW
+    t_end = T_EDGE1 + 2 * WINDOW
+    L = [f"* independent bench for {cell} at {corner} ({c.mos}, {vdd:g} V, {c.temp:g} C)",
+         f".lib {models_lib()} {c.mos}",
+         f".include {netlist_name}",
+         f".temp {c.temp:g}",
+         f"vdrv vdrv 0 {vdd:g}"]
+    vecs = []
+    for d_i, d in enumerate(DRIVERS):
+        L.append(f"vramp{d_i} ramp{d_i} 0 PWL(0 0 {T_EDGE1:.6e} 0 {T_EDGE1 + d.ramp:.6e} {vdd:g} "
+                 f"{t2:.6e} {vdd:g} {t2 + d.ramp:.6e} 0)")
+        for l_i, load in enumerate(LOADS):
+            k = f"{d_i}{l_i}"
+            L += [f"xdp{k} drv{k} ramp{d_i} vdrv vdrv sg13_lv_pmos w={d.wp}u l={d.l}u ng=1 m=1",
+                  f"xdn{k} drv{k} ramp{d_i} 0 0 sg13_lv_nmos w={d.wn}u l={d.l}u ng=1 m=1",
+                  f"vsense{k} drv{k} in{k} 0",
+                  f"vsup{k} sup{k} 0 {vdd:g}",
+                  _instance(f"xdut{k}", ports, pins, {pins.input: f"in{k}", pins.output: f"out{k}",
+                                                      pins.power: f"sup{k}", pins.ground: "0"}, cell),
+                  f"cload{k} out{k} 0 {load:.6e}"]
+            vecs += [f"v(in{k})", f"v(out{k})", f"i(vsense{k})", f"i(vsup{k})"]
+    leak_vecs = []
+    for s, level in enumerate((0.0, vdd)):
+        L += [f"vlin{s} lin{s} 0 {level:g}", f"vlsup{s} lsup{s} 0 {vdd:g}",
+              _instance(f"xleak{s}", ports, pins,
+                        {pins.input: f"lin{s}", pins.output: f"lout{s}", pins.power: f"lsup{s}", pins.ground: "0"},
+                        cell)]
+        leak_vecs += [f"i(vlsup{s})", f"v(lout{s})"]
+    L += [".control",
+          "set wr_singlescale",
+          "set wr_vecnames",
+          "op",
+          "wrdata leak.dat " + " ".join(leak_vecs),
+          f"tran {MAX_STEP:.3e} {t_end:.6e} 0 {MAX_STEP:.3e}",
+          "wrdata tran.dat " + " ".join(vecs),
+          "quit",
+          ".endc",
+          ".end", ""]
+    return "\n".join(L)
+
+
+def _sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def simulate(netlist, cell: str, corner: str, workdir, liberty=None) -> Measurements:
+    """One deck at one corner: the cell at every driver setting and load, and its leakage states.
+    Pin names come from `liberty` (default: the committed file of the corner) and the netlist."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    lib = read_liberty(liberty or default_liberty(corner))
+    pins = cell_pins(lib, cell)
+    folder = Path(workdir) / f"bench_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    name, ports = _netlist_into(Path(netlist), folder, cell)
+    run_ngspice(_deck(corner, name, ports, pins, cell), folder, ["tran.dat", "leak.dat"])
+    w = read_wrdata(folder / "tran.dat")
+    t = w["time"]
+    if t.size < 1000 or t[-1] < T_EDGE1 + 2 * WINDOW - 1e-12:
+        raise BenchError(f"{folder}: transient ended early at {t[-1]:.4g} s with {t.size} points")
+    t2 = T_EDGE1 + WINDOW
+    windows = ((T_EDGE1, t2), (t2, t2 + WINDOW))
+    points = []
+    for d_i, d in enumerate(DRIVERS):
+        for l_i, load in enumerate(LOADS):
+            k = f"{d_i}{l_i}"
+            try:
+                p = Point(d.name, load, t, w[f"v(in{k})"], w[f"v(out{k})"], w[f"i(vsense{k})"],
+                          -w[f"i(vsup{k})"], windows)
+            except KeyError as exc:
+                raise BenchError(f"{folder}: tran.dat lacks {exc}") from None
+            for a, b in windows:
+                end = p.vout[np.searchsorted(t, b) - 1]
+                if min(abs(end), abs(end - c.vdd)) > SETTLED * c.vdd:
+                    raise BenchError(f"{corner} {p.name}: output {end:.5g} V at {b:.3g} s is not settled "
+                                     f"within {SETTLED:g} x Vdd of a rail")
+            points.append(p)
+    lk = read_wrdata(folder / "leak.dat")
+    leakage = []
+    for s in range(2):
+        try:
+            i_sup, v_out = float(lk[f"i(vlsup{s})"][0]), float(lk[f"v(lout{s})"][0])
+        except KeyError as exc:
+            raise BenchError(f"{folder}: leak.dat lacks {exc}") from None
+        if min(abs(v_out), abs(v_out - c.vdd)) > 0.1 * c.vdd:
+            raise BenchError(f"{corner}: output {v_out:.4g} V with the input held {'high' if s else 'low'} is "
+                             f"not a logic level")
+        leakage.append((s, int(v_out > c.vdd / 2), -i_sup * c.vdd))
+    return Measurements(cell, corner, c.vdd, c.temp, str(netlist), _sha256(Path(netlist)), pins, points,
+                        leakage, str(folder))
+
+
+# ----------------------------------------------------------------------------------------------------
+# measurement
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, start: float, end: float) -> float:
+    """First time in [start, end] that v crosses level in the given direction (linear interpolation)."""
+    i0, i1 = int(np.searchsorted(t, start)), int(np.searchsorted(t, end))
+    a, b = v[i0:i1 - 1], v[i0 + 1:i1]
+    hit = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
+    if hit.size == 0:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in "
+                         f"{start:.4g}..{end:.4g} s")
+    k = i0 + int(hit[0])
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
-def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, toml: dict, load: float) -> str:
-    c = spice.CORNERS[corner]
-    vdd = c.vdd
-    p = toml["params"]
-    ports = spice.subckt_ports(netlist_text, cell)
-    if ports is None or sorted(ports) != sorted(toml["ports"]):
-        raise spice.SpiceError(f"bench: .subckt {cell} ports {ports} differ from cell.toml's {toml['ports']}")
-    node = {toml["inputs"][0]: "dut_in", toml["outputs"][0]: "dut_out", toml["power"]: "vdut", toml["ground"]: "0"}
-    half = PERIOD / 2 - EDGE
-    return "\n".join([
-        f"* independent bench for {cell} ({corner})",
-        f".lib {spice.models_lib()} {c.mos}",
-        f".include {netlist_name}",
-        f".temp {c.temp:g}",
-        f"vsup_drv vdrv 0 {vdd:g}",
-        f"vsup_dut vdut 0 {vdd:g}",
-        f"vsq sq 0 PULSE(0 {vdd:g} {T_FIRST:.4e} {EDGE:.4e} {EDGE:.4e} {half:.4e} {PERIOD:.4e})",
-        f"xdrv_p dut_in sq vdrv vdrv sg13_lv_pmos w={p['wp']}u l={p['l']}u ng=1 m=1",
-        f"xdrv_n dut_in sq 0 0 sg13_lv_nmos w={p['wn']}u l={p['l']}u ng=1 m=1",
-        f"cbench dut_in 0 {BENCH_INPUT_CAP:.4e}",
-        "xdut " + " ".join(node[q] for q in ports) + f" {cell}",
-        f"cload dut_out 0 {load:.6e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {PRINT_STEP:.3e} {T_FIRST + PERIOD + 0.2e-9:.4e} 0 {PRINT_STEP:.3e}",
-        "wrdata bench.dat v(dut_in) v(dut_out)",
-        "quit",
-        ".endc",
-        ".end", ""])
+def integral(t: np.ndarray, y: np.ndarray, start: float, end: float) -> float:
+    """Trapezoidal integral of y over [start, end], the ends interpolated."""
+    m = (t > start) & (t < end)
+    tt = np.concatenate(([start], t[m], [end]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[m], [np.interp(end, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
-def run(netlist: Path, liberty: Path, corner: str, workdir: Path, cell: str = "ls_inv") -> list[ArcResult]:
-    """Simulate both delay arcs of cell once and compare them with liberty's tables."""
-    lib = libparse.parse_file(liberty)
-    c = spice.CORNERS[corner]
-    if abs(lib.num("nom_voltage") - c.vdd) > 1e-9 or abs(lib.num("nom_temperature") - c.temp) > 1e-9:
-        raise ValueError(f"{Path(liberty).name} is not at the {corner} corner's PVT point")
-    with open(CELLS_DIR / cell / "cell.toml", "rb") as fh:
-        toml = tomllib.load(fh)
-    a, y = toml["inputs"][0], toml["outputs"][0]
-    tabs = libparse.timing_tables(lib, cell, y, a)
-    ts = _scale(lib.attr("time_unit"), "s")
-    cu = lib.attr("capacitive_load_unit")
-    cs = float(cu[0]) * _scale("1" + cu[1], "f")
-    load_lib = tabs["cell_rise"].index_2[LOAD_INDEX]
-    load = load_lib * cs
-    folder = spice.fresh_folder(Path(workdir))
-    text = Path(netlist).read_text() if Path(netlist).is_file() else ""
-    name = spice.prepare_netlist(Path(netlist), folder, cell)
-    spice.run_deck(_deck(corner, name, text, cell, toml, load), folder)
-    dat = folder / "bench.dat"
-    if not dat.is_file():
-        raise spice.SpiceError("bench: ngspice wrote no waveform file")
-    arr = np.loadtxt(dat, skiprows=1)
-    if arr.ndim != 2 or arr.shape[1] != 3 or arr.shape[0] < 100:
-        raise spice.SpiceError(f"bench: waveform file has shape {arr.shape}")
-    t, vin, vout = arr[:, 0], arr[:, 1], arr[:, 2]
-    vdd = c.vdd
-    pct = lambda k: lib.num(k) / 100 * vdd
-    derate = lib.num("slew_derate_from_library")
-    out = []
-    # first edge of the square wave: the driver pulls the cell's input down, its output rises (cell_rise);
-    # second edge: the input rises, the output falls (cell_fall)
-    for arc, in_rising, t_after in (("cell_rise", False, T_FIRST), ("cell_fall", True, T_FIRST + PERIOD / 2)):
-        e = "rise" if in_rising else "fall"
-        o = "fall" if in_rising else "rise"
+def mean_over(t: np.ndarray, y: np.ndarray, start: float, end: float) -> float:
+    return integral(t, y, start, end) / (end - start)
+
+
+@dataclasses.dataclass
+class Edge:
+    """What one window of one point gives, in SI units."""
+    in_dir: str              # "rise" or "fall"
+    out_dir: str
+    slew_in: float           # s, the input's slew in library convention (threshold time / derate)
+    delay: float             # s
+    transition: float        # s
+    energy: float            # J, internal energy of the output edge
+    charge: float            # C into the input over the window
+    out_change: float        # V
+
+
+def measure_edge(p: Point, window: tuple, vdd: float, h: Header) -> Edge:
+    a, b = window
+    t = p.t
+    v_in0, v_in1 = np.interp(a, t, p.vin), np.interp(b, t, p.vin)
+    v_out0, v_out1 = np.interp(a, t, p.vout), np.interp(b, t, p.vout)
+    if abs(v_in1 - v_in0) < 0.9 * vdd:
+        raise BenchError(f"{p.name}: the input swings only {v_in1 - v_in0:.4g} V in {a:.3g}..{b:.3g} s")
+    if abs(v_out1 - v_out0) < 0.9 * vdd:
+        raise BenchError(f"{p.name}: the output swings only {v_out1 - v_out0:.4g} V in {a:.3g}..{b:.3g} s")
+    e_in = "rise" if v_in1 > v_in0 else "fall"
+    e_out = "rise" if v_out1 > v_out0 else "fall"
+    pct = lambda k: h.pct[k] / 100 * vdd
+
+    def slew(v, e):
         lo, hi = pct(f"slew_lower_threshold_pct_{e}"), pct(f"slew_upper_threshold_pct_{e}")
-        if in_rising:
-            slew = crossing(t, vin, hi, True, t_after) - crossing(t, vin, lo, True, t_after)
+        if e == "rise":
+            return crossing(t, v, hi, True, a, b) - crossing(t, v, lo, True, a, b)
+        return crossing(t, v, lo, False, a, b) - crossing(t, v, hi, False, a, b)
+
+    t_in = crossing(t, p.vin, pct(f"input_threshold_pct_{e_in}"), e_in == "rise", a, b)
+    t_out = crossing(t, p.vout, pct(f"output_threshold_pct_{e_out}"), e_out == "rise", a, b)
+    t_half = crossing(t, p.vout, vdd / 2, e_out == "rise", a, b)
+    psup = p.isup * vdd
+    p_before = mean_over(t, psup, a - STATIC_SPAN, a)
+    p_after = mean_over(t, psup, b - STATIC_SPAN, b)
+    static = p_before * (t_half - a) + p_after * (b - t_half)
+    energy = integral(t, psup, a, b) - static
+    if e_out == "rise":
+        energy -= p.load * vdd * (v_out1 - v_out0)
+    return Edge(e_in, e_out, slew(p.vin, e_in) / h.derate, t_out - t_in, slew(p.vout, e_out) / h.derate,
+                energy, integral(t, p.iin, a, b), v_out1 - v_out0)
+
+
+# ----------------------------------------------------------------------------------------------------
+# comparison
+
+@dataclasses.dataclass
+class Check:
+    kind: str                # the Liberty entry: cell_rise, rise_power, leakage_power(when "A"), ...
+    corner: str
+    point: str               # driver setting and load, or leakage state
+    simulated: object        # SI units (s, J, F, W), or a timing_sense word
+    table: object            # the Liberty value at the point, SI units
+    tolerance: float         # allowed |simulated - table|, SI units
+    unit: str = ""
+    slew: float = float("nan")     # s, the input slew the table was read at
+    load: float = float("nan")     # F
+
+    @property
+    def passed(self) -> bool:
+        if isinstance(self.simulated, str) or isinstance(self.table, str):
+            return self.simulated == self.table
+        return abs(self.simulated - self.table) <= self.tolerance
+
+    @property
+    def arc(self) -> str:
+        return self.kind
+
+    @property
+    def ratio(self) -> float:
+        """|simulated - table| / tolerance (0 or inf for a word or a zero tolerance)."""
+        if isinstance(self.simulated, str) or isinstance(self.table, str) or self.tolerance == 0:
+            return 0.0 if self.passed else float("inf")
+        return abs(self.simulated - self.table) / self.tolerance
+
+    def line(self) -> str:
+        verdict = "ok" if self.passed else "MISS"
+        if isinstance(self.simulated, str) or isinstance(self.table, str):
+            return (f"{self.corner} {self.kind} ({self.point}): bench {self.simulated}, Liberty {self.table} "
+                    f"{verdict}")
+        scale, u = {"s": (1e12, "ps"), "J": (1e15, "fJ"), "F": (1e15, "fF"), "W": (1e12, "pW")}.get(
+            self.unit, (1.0, self.unit))
+        d = self.simulated - self.table
+        rel = f" = {100 * d / self.table:+.2f} %" if self.table else ""
+        at = ""
+        if math.isfinite(self.slew):
+            at = f" at slew {self.slew * 1e12:.1f} ps, load {self.load * 1e15:g} fF"
+        return (f"{self.corner} {self.kind} ({self.point}): bench {self.simulated * scale:.4g} {u}, Liberty "
+                f"{self.table * scale:.4g} {u}{at} (diff {d * scale:+.3g} {u}{rel}, allowed "
+                f"{self.tolerance * scale:.3g} {u}, {self.ratio:.2f} x) {verdict}")
+
+
+def time_tolerance(table_value: float) -> float:
+    """SPEC 2.2: the greater of 5 % of the table value and 2 ps."""
+    return max(REL_TOL_TIME * abs(table_value), ABS_TOL_TIME)
+
+
+_WHEN = re.compile(r"\s*(?:(?P<op>[!&|*+()'])|(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*))")
+
+
+def when_holds(expr: str, levels: dict) -> bool:
+    """Evaluate a Liberty `when` condition (! ' & * | + parentheses, pin names) on 0/1 levels."""
+    toks, pos = [], 0
+    s = expr.strip()
+    while pos < len(s):
+        m = _WHEN.match(s, pos)
+        if m is None or m.end() == pos:
+            raise LibertyReadError(f"when {expr!r}: cannot read {s[pos:]!r}")
+        toks.append(m.group("op") or m.group("name"))
+        pos = m.end()
+        while pos < len(s) and s[pos] == " ":
+            pos += 1
+    k = 0
+
+    def primary():
+        nonlocal k
+        if k >= len(toks):
+            raise LibertyReadError(f"when {expr!r}: ends early")
+        tk = toks[k]
+        k += 1
+        if tk == "!":
+            val = not primary()
+        elif tk == "(":
+            val = disj()
+            if k >= len(toks) or toks[k] != ")":
+                raise LibertyReadError(f"when {expr!r}: ')' missing")
+            k += 1
+        elif tk in levels:
+            val = bool(levels[tk])
         else:
-            slew = crossing(t, vin, lo, False, t_after) - crossing(t, vin, hi, False, t_after)
-        slew *= derate
-        t_in = crossing(t, vin, pct(f"input_threshold_pct_{e}"), in_rising, t_after)
-        t_out = crossing(t, vout, pct(f"output_threshold_pct_{o}"), not in_rising, t_after)
-        sim = t_out - t_in
-        ref = libparse.interpolate(tabs[arc], slew / ts, load_lib) * ts
-        out.append(ArcResult(arc, corner, slew, load, sim, ref, max(REL_TOL * abs(ref), ABS_TOL)))
+            raise LibertyReadError(f"when {expr!r}: {tk!r} is not a pin of the cell")
+        while k < len(toks) and toks[k] == "'":
+            k += 1
+            val = not val
+        return val
+
+    def conj():
+        nonlocal k
+        val = primary()
+        while k < len(toks) and toks[k] in ("&", "*"):
+            k += 1
+            val = primary() and val
+        return val
+
+    def disj():
+        nonlocal k
+        val = conj()
+        while k < len(toks) and toks[k] in ("|", "+"):
+            k += 1
+            val = conj() or val
+        return val
+
+    out = disj()
+    if k != len(toks):
+        raise LibertyReadError(f"when {expr!r}: {toks[k]!r} left over")
     return out
+
+
+def compare(meas: Measurements, liberty_path) -> list:
+    """Every entry type of meas.cell in the Liberty file against the measurements."""
+    lib = read_liberty(liberty_path)
+    h = read_header(lib)
+    corner, vdd = meas.corner, meas.vdd
+    if abs(h.nom_voltage * h.volt - vdd) > 1e-9 or abs(h.nom_temperature - meas.temp) > 1e-9:
+        raise BenchError(f"{Path(liberty_path).name} is at {h.nom_voltage:g} V, {h.nom_temperature:g} C, not at "
+                         f"the {corner} corner ({vdd:g} V, {meas.temp:g} C)")
+    pins = cell_pins(lib, meas.cell)
+    if pins != meas.pins:
+        raise BenchError(f"{Path(liberty_path).name}: pins {pins} differ from those simulated {meas.pins}")
+    cell = lib.one("cell", meas.cell)
+    out_pin = cell.one("pin", pins.output)
+    timing = [g for g in out_pin.subs("timing") if g.get("related_pin") == pins.input]
+    power = [g for g in out_pin.subs("internal_power") if g.get("related_pin") == pins.input]
+    if len(timing) != 1 or len(power) != 1:
+        raise BenchError(f"cell {meas.cell} pin {pins.output}: {len(timing)} timing and {len(power)} "
+                         f"internal_power groups related to {pins.input}, want one each")
+    tabs = {}
+    for grp, kinds in ((timing[0], ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                       (power[0], ("rise_power", "fall_power"))):
+        for k in kinds:
+            tabs[k] = read_table(grp.one(k), lib)
+    in_pin = cell.one("pin", pins.input)
+    checks = []
+    sense = None
+    cap = {"rise": [], "fall": []}
+    for p in meas.points:
+        per_point = {}
+        for window in p.windows:
+            e = measure_edge(p, window, vdd, h)
+            per_point[e.in_dir] = e
+            slew_l, load_l = e.slew_in / h.time, p.load / h.cap
+            where = dict(corner=corner, point=f"{p.name}, input {e.in_dir}", slew=e.slew_in, load=p.load)
+            for kind, sim in ((f"cell_{e.out_dir}", e.delay), (f"{e.out_dir}_transition", e.transition)):
+                ref = interpolate(tabs[kind], slew_l, load_l) * h.time
+                checks.append(Check(kind, simulated=sim, table=ref, tolerance=time_tolerance(ref), unit="s",
+                                    **where))
+            cycle = (interpolate(tabs["rise_power"], slew_l, load_l)
+                     + interpolate(tabs["fall_power"], slew_l, load_l)) * h.energy
+            ref = interpolate(tabs[f"{e.out_dir}_power"], slew_l, load_l) * h.energy
+            checks.append(Check(f"{e.out_dir}_power", simulated=e.energy, table=ref,
+                                tolerance=REL_TOL_POWER * abs(cycle), unit="J", **where))
+            c_in = e.charge / vdd if e.in_dir == "rise" else -e.charge / vdd
+            cap[e.in_dir].append(c_in)
+            ref = in_pin.number(f"{e.in_dir}_capacitance") * h.cap
+            checks.append(Check(f"{e.in_dir}_capacitance", simulated=c_in, table=ref,
+                                tolerance=REL_TOL_CAP * abs(ref), unit="F", **where))
+        if set(per_point) != {"rise", "fall"}:
+            raise BenchError(f"{p.name}: the input did not both rise and fall")
+        s = "negative_unate" if per_point["rise"].out_change < 0 else "positive_unate"
+        if sense is not None and s != sense:
+            raise BenchError(f"{p.name}: the output's direction differs between points")
+        sense = s
+        mean_c = 0.5 * (per_point["rise"].charge - per_point["fall"].charge) / vdd
+        ref = in_pin.number("capacitance") * h.cap
+        checks.append(Check("capacitance", corner, p.name, mean_c, ref, REL_TOL_CAP * abs(ref), "F"))
+    checks.append(Check("timing_sense", corner, f"{pins.input} -> {pins.output}", sense,
+                        timing[0].need("timing_sense"), 0.0))
+    # leakage: each `when` against the state(s) it names
+    levels = [({pins.input: i, pins.output: o}, pw) for i, o, pw in meas.leakage]
+    groups = cell.subs("leakage_power")
+    if not groups:
+        raise BenchError(f"cell {meas.cell} has no leakage_power group")
+    for g in groups:
+        when = g.need("when")
+        hit = [pw for lv, pw in levels if when_holds(when, lv)]
+        if len(hit) != 1:
+            raise BenchError(f'leakage_power when "{when}" holds in {len(hit)} of the simulated states, want one')
+        ref = g.number("value") * h.leak
+        checks.append(Check(f'leakage_power(when "{when}")', corner, f'state "{when}"', hit[0], ref,
+                            REL_TOL_LEAK * abs(ref), "W"))
+    mean_leak = float(np.mean([pw for _, pw in levels]))
+    ref = cell.number("cell_leakage_power") * h.leak
+    checks.append(Check("cell_leakage_power", corner, "mean of the states", mean_leak, ref,
+                        REL_TOL_LEAK * abs(ref), "W"))
+    return checks
+
+
+# ----------------------------------------------------------------------------------------------------
+# linear ramp delays (for the sim gate's reported delays)
+
+def linear_ramp_delays(netlist, cell: str, corner: str, transition_s: float, load_f: float, workdir,
+                       liberty=None) -> dict:
+    """Delays from the input's to the output's half-supply crossing, the input driven by an ideal linear
+    ramp whose slew_lower..slew_upper time (thresholds from `liberty`, default the committed file) is
+    transition_s, the output loaded by load_f. {"rise": output rising, "fall": output falling} in s."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    if not (transition_s > 0 and load_f >= 0):
+        raise BenchError(f"transition {transition_s} s and load {load_f} F must be positive")
+    c = CORNERS[corner]
+    lib = read_liberty(liberty or default_liberty(corner))
+    h = read_header(lib)
+    pins = cell_pins(lib, cell)
+    folder = Path(workdir) / f"ramp_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    name, ports = _netlist_into(Path(netlist), folder, cell)
+    span = {e: (h.pct[f"slew_upper_threshold_pct_{e}"] - h.pct[f"slew_lower_threshold_pct_{e}"]) / 100
+            for e in ("rise", "fall")}
+    ramp_r, ramp_f = transition_s / span["rise"], transition_s / span["fall"]
+    t2 = T_EDGE1 + WINDOW
+    deck = "\n".join([
+        f"* linear-ramp delays of {cell} at {corner}",
+        f".lib {models_lib()} {c.mos}",
+        f".include {name}",
+        f".temp {c.temp:g}",
+        f"vsup sup 0 {c.vdd:g}",
+        f"vin in 0 PWL(0 0 {T_EDGE1:.6e} 0 {T_EDGE1 + ramp_r:.6e} {c.vdd:g} {t2:.6e} {c.vdd:g} "
+        f"{t2 + ramp_f:.6e} 0)",
+        _instance("xdut", ports, pins, {pins.input: "in", pins.output: "out", pins.power: "sup",
+                                        pins.ground: "0"}, cell),
+        f"cload out 0 {load_f:.6e}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {MAX_STEP:.3e} {T_EDGE1 + 2 * WINDOW:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata ramp.dat v(in) v(out)", "quit", ".endc", ".end", ""])
+    run_ngspice(deck, folder, ["ramp.dat"])
+    w = read_wrdata(folder / "ramp.dat")
+    t, vin, vout = w["time"], w["v(in)"], w["v(out)"]
+    half = c.vdd / 2
+    out = {}
+    for a, b, in_rising in ((T_EDGE1, t2, True), (t2, t2 + WINDOW, False)):
+        up = np.interp(b, t, vout) > np.interp(a, t, vout)
+        d = crossing(t, vout, half, up, a, b) - crossing(t, vin, half, in_rising, a, b)
+        out["rise" if up else "fall"] = d
+    if set(out) != {"rise", "fall"}:
+        raise BenchError(f"{cell}: the output did not both rise and fall")
+    return out
+
+
+# ----------------------------------------------------------------------------------------------------
+# the older entry point
+
+def run(netlist, liberty, corner: str, workdir, cell: str = "ls_inv") -> list:
+    """Simulate and compare; return the cell_rise and cell_fall checks (each has .arc, .corner, .slew,
+    .load, .simulated, .table, .tolerance, .passed, .line())."""
+    meas = simulate(netlist, cell, corner, workdir, liberty)
+    return [c for c in compare(meas, liberty) if c.kind in ("cell_rise", "cell_fall")]

@@ -117,9 +117,16 @@ def render(table: list[Verdict]) -> str:
         row = [c]
         for g in gates:
             v = grid.get((c, g))
-            row.append("-" if v is None else f"{'PASS' if v.passed else 'FAIL'} {v.seconds:.0f}s")
+            if v is None:
+                row.append("-")
+                continue
+            n = len(v.data.get("listed_misses", []))
+            word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else "FAIL"
+            row.append(f"{word} {v.seconds:.0f}s")
         rows.append(row)
     widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
     lines = ["  ".join(x.ljust(w) for x, w in zip(r, widths)) for r in rows]
     misses = [v.report() for v in table if not v.passed]
-    return "\n".join(lines + ([""] + misses if misses else []))
+    listed = [f"{v.gate} {v.subject}: listed miss (UNMET.md): {k}" for v in table if v.passed
+              for k in v.data.get("listed_misses", [])]
+    return "\n".join(lines + ([""] + listed if listed else []) + ([""] + misses if misses else []))

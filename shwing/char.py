@@ -17,12 +17,12 @@ What is simulated (at most two ngspice runs at a time, each in its own folder, o
   the independent bench (shwing/bench.py), which drives the cell through a real inverter;
 - the tables, one deck per corner and load, one cell instance per input slew, plus one leakage deck
   per corner: each instance's input is the waveform model scaled in time so that its
-  slew_lower..slew_upper time times the derate is the table's input slew (PWL times on a PWL_GRID
+  slew_lower..slew_upper time is the table's input slew times the derate (PWL times on a PWL_GRID
   grid); the input rises at T0, falls at T1 and the run ends at T2, each edge followed by a settle
   time that grows with the load;
 - cell_rise / cell_fall: from the input crossing input_threshold_pct to the output crossing
   output_threshold_pct; rise_transition / fall_transition: the output's slew_lower..slew_upper time
-  times the derate;
+  divided by the derate (Liberty: threshold time = table value x slew_derate_from_library);
 - internal energy per transition (rise_power for the output rising, fall_power for it falling):
   the energy drawn from the cell's own VDD source over the edge's window, minus, for the output
   rising, the charge put on the load capacitor (C_load * Vdd * output swing in that window), minus the
@@ -126,8 +126,9 @@ def cell_toml(cell: str) -> dict:
 
 
 def _slew_seconds(slew_lib: float, conv: dict) -> float:
-    """The slew_lower..slew_upper time in seconds of a table slew given in library units."""
-    return slew_lib * conv["scale"]["time"] / conv["slew_derate_from_library"]
+    """The slew_lower..slew_upper time in seconds of a table slew given in library units. Liberty's
+    convention: the time between the slew thresholds is the table value times slew_derate_from_library."""
+    return slew_lib * conv["scale"]["time"] * conv["slew_derate_from_library"]
 
 
 def _shape_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, toml: dict,
@@ -380,8 +381,8 @@ def _assemble(corner: str, cell: str, toml: dict, netlist: Path, conv: dict, run
                                            f"not settled to {rail:g} V")
             tab["cell_fall"][i, j] = m[f"dfall{i}"] / sc["time"]
             tab["cell_rise"][i, j] = m[f"drise{i}"] / sc["time"]
-            tab["fall_transition"][i, j] = m[f"sfall{i}"] * derate / sc["time"]
-            tab["rise_transition"][i, j] = m[f"srise{i}"] * derate / sc["time"]
+            tab["fall_transition"][i, j] = m[f"sfall{i}"] / derate / sc["time"]
+            tab["rise_transition"][i, j] = m[f"srise{i}"] / derate / sc["time"]
             p0, p1, p2 = (-g(n) * vdd for n in ("i0", "i1", "i2"))
             # window 1: input rises, output falls; window 2: input falls, output rises
             e_fall = -g("qd1") * vdd - 0.5 * (p0 + p1) * w1

@@ -1,9 +1,15 @@
-"""LEF gate (SPEC 2.3, 8.6, 8.8): passes on the committed LEF, refuses a damaged copy, fails on
-unreadable input."""
+"""LEF gate (SPEC 2.3, 8.6, 8.8): passes on the committed LEF, refuses damaged copies (each of its two
+terms on its own: committed == regenerated, and every pin shape on its net's GDS metal), fails on
+unreadable input. Damage patches (tests/cases/lef_*.patch) are applied to copies of the committed LEF."""
 from __future__ import annotations
 
 import shutil
+import tomllib
+from pathlib import Path
 
+import pytest
+
+from shwing import CELLS_DIR
 from shwing.gates import lef as lefgate
 from shwing.views import lef as lefview
 
@@ -15,10 +21,21 @@ def test_committed_lef_passes(ls_inv_gds):
     assert v.passed, v.report()
 
 
-def test_pin_moved_off_its_shape_fails(ls_inv_gds, tmp_path):
+PORTS = tomllib.loads((CELLS_DIR / "ls_inv" / "cell.toml").read_text())["ports"]
+
+
+def damaged_lef(tmp_path: Path, patch: str) -> Path:
+    """A copy of the committed LEF in tmp_path with tests/cases/<patch> applied."""
+    assert (CASES / patch).read_text().startswith("Deliberate test bug:"), patch
     shutil.copy(lefview.committed_path("ls_inv"), tmp_path / "ls_inv.lef")
-    apply_patch(CASES / "lef_pin_off_shape.patch", tmp_path)
-    v = lefgate.check("ls_inv", ls_inv_gds, tmp_path / "ls_inv.lef")
+    apply_patch(CASES / patch, tmp_path)
+    out = tmp_path / "ls_inv.lef"
+    assert out.read_text() != lefview.committed_path("ls_inv").read_text()
+    return out
+
+
+def test_pin_moved_off_its_shape_fails(ls_inv_gds, tmp_path):
+    v = lefgate.check("ls_inv", ls_inv_gds, damaged_lef(tmp_path, "lef_pin_off_shape.patch"))
     assert not v.passed
     assert any("pin A" in ln and "off the GDS shape" in ln for ln in v.lines), v.report()
 
@@ -33,3 +50,55 @@ def test_truncated_lef_fails(ls_inv_gds, tmp_path):
 def test_missing_gds_fails(tmp_path):
     v = lefgate.check("ls_inv", tmp_path / "none.gds", lefview.committed_path("ls_inv"))
     assert not v.passed and "could not run" in v.lines[0]
+
+
+def test_pin_on_wrong_layer_fails(ls_inv_gds, tmp_path):
+    """Pin Y's port on Metal2, where the GDS has no Y: the gate fails naming pin Y and Metal2."""
+    v = lefgate.check("ls_inv", ls_inv_gds, damaged_lef(tmp_path, "lef_pin_wrong_layer.patch"))
+    print(v.report())
+    assert not v.passed
+    assert "pin Y: no Metal2 of net Y in the GDS" in v.data["pin_problems"], v.report()
+
+
+@pytest.mark.parametrize("patch, pin", [("lef_pin_off_shape.patch", "A"), ("lef_pin_wrong_layer.patch", "Y")])
+def test_only_the_damaged_pin_is_reported(ls_inv_gds, tmp_path, patch, pin):
+    """One pin of several damaged: the pin term names that pin and no other."""
+    problems = lefgate.check_pins(damaged_lef(tmp_path, patch).read_text(), ls_inv_gds, "ls_inv", PORTS)
+    assert problems, patch
+    assert all(p.startswith(f"pin {pin}: ") for p in problems), problems
+    others = [q for q in PORTS if q != pin]
+    assert not any(f"pin {q}" in p for p in problems for q in others), problems
+    assert lefgate.check_pins(lefview.committed_path("ls_inv").read_text(), ls_inv_gds, "ls_inv", PORTS) == []
+
+
+def test_equality_term_alone_fails(ls_inv_gds, tmp_path):
+    """Pin A's RECT shrunk 0.005 µm, still on A's metal: only the equality term fails, and fails the gate."""
+    lef = damaged_lef(tmp_path, "lef_pin_rect_shrunk.patch")
+    v = lefgate.check("ls_inv", ls_inv_gds, lef)
+    print(v.report())
+    assert not v.passed
+    assert v.data["equal"] is False
+    assert v.data["pin_problems"] == []
+    # the diff names the rectangle: committed (-) against regenerated (+)
+    assert "-        RECT 1.075 1.395 1.33 1.745 ;" in v.lines, v.report()
+    assert "+        RECT 1.07 1.395 1.33 1.745 ;" in v.lines, v.report()
+
+
+def test_pin_term_alone_fails(ls_inv_gds, tmp_path, monkeypatch):
+    """The pin term decides on its own: check_pins names the damaged pin; and with the regenerated LEF
+    made equal to the damaged copy (the writer replaced in this test by one that writes that copy), the
+    equality term holds and the gate still fails on the pin term."""
+    lef = damaged_lef(tmp_path, "lef_pin_off_shape.patch")
+    damaged = lef.read_text()
+    problems = lefgate.check_pins(damaged, ls_inv_gds, "ls_inv", PORTS)
+    assert problems and all(p.startswith("pin A: ") and "off the GDS shape" in p for p in problems), problems
+
+    def write_damaged(cell_dir, gds, path):
+        path.write_text(damaged)
+        return path
+    monkeypatch.setattr(lefgate.lefview, "write", write_damaged)
+    v = lefgate.check("ls_inv", ls_inv_gds, lef)
+    print(v.report())
+    assert v.data["equal"] is True
+    assert v.data["pin_problems"] == problems
+    assert not v.passed

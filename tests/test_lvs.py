@@ -20,9 +20,11 @@ CASES = ROOT / "tests" / "cases"
 
 
 def apply_patch(patch_text: str, src: str) -> str:
-    """Apply a one-file unified diff (text before '---' is its description) to src; exact context."""
+    """Apply a one-file unified diff (text before '---' is its description) to src; exact context.
+    The patch's first line must head it as a deliberate test bug."""
     lines = src.splitlines()
     plines = patch_text.splitlines()
+    assert plines and plines[0].startswith("Deliberate test bug:"), "patch not headed 'Deliberate test bug:'"
     start = next(i for i, ln in enumerate(plines) if ln.startswith("--- "))
     assert plines[start + 1].startswith("+++ ")
     out: list[str] = []
@@ -93,6 +95,29 @@ def swapped(work, gds):
     return lvs.check(g, s, top=CELL, run_dir=work / "swap" / "run")
 
 
+@pytest.fixture(scope="module")
+def rails_swapped(work, gds):
+    g, s = copy_case(work, gds, "rail_swap", "lvs_rail_swap.patch")
+    return lvs.check(g, s, top=CELL, run_dir=work / "rail_swap" / "run")
+
+
+@pytest.fixture(scope="module")
+def no_polycont_gds(work) -> Path:
+    """ls_inv built from a copy of its generator with lvs_no_polycont.patch applied."""
+    cell = work / "no_polycont" / "cells" / CELL
+    shutil.copytree(CELLS_DIR / CELL, cell)
+    src = (cell / "layout.py").read_text()
+    (cell / "layout.py").write_text(apply_patch((CASES / "lvs_no_polycont.patch").read_text(), src))
+    return layout.build_gds(cell, work / "no_polycont" / "build")
+
+
+@pytest.fixture(scope="module")
+def no_polycont(work, no_polycont_gds):
+    s = work / "no_polycont" / f"{CELL}.spice"
+    shutil.copyfile(CELLS_DIR / CELL / f"{CELL}.spice", s)
+    return lvs.check(no_polycont_gds, s, top=CELL, run_dir=work / "no_polycont" / "run")
+
+
 def _report(v) -> tuple[str, str]:
     rep = Path(v.data["netgen"]["report"])
     return rep.read_text(), rep.with_suffix(".json").read_text()
@@ -112,25 +137,91 @@ def test_ls_inv_passes_both_engines(good):
     assert good.data["netgen_tolerance"] == {"w": 0.01, "l": 0.01}
 
 
-def test_w_patch_is_just_past_netgen_tolerance():
-    tol = lvs.netgen_tolerance("sg13_lv_nmos")["w"]
-    orig = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
-    patched = apply_patch((CASES / "lvs_w_over.patch").read_text(), orig)
+# W or L of one device just past netgen's tolerance, above and below: (patch, device, model, property,
+# value past the tolerance, the value one 0.0001 µm step back towards the layout's, which is within).
+TOLERANCE_CASES = [
+    ("lvs_w_over.patch", "XMN", "sg13_lv_nmos", "w", "0.6061", "0.6060"),
+    ("lvs_w_under.patch", "XMN", "sg13_lv_nmos", "w", "0.5940", "0.5941"),
+    ("lvs_l_over.patch", "XMP", "sg13_lv_pmos", "l", "0.1314", "0.1313"),
+    ("lvs_l_under.patch", "XMP", "sg13_lv_pmos", "l", "0.1287", "0.1288"),
+]
+TOLERANCE_IDS = [c[0].removeprefix("lvs_").removesuffix(".patch") for c in TOLERANCE_CASES]
 
-    def wn(text):
-        return float(re.search(r"^XMN .* w=([0-9.]+)u", text, flags=re.M).group(1))
-    a, b = wn(orig), wn(patched)
+
+def _device_value(text: str, dev: str, prop: str) -> float:
+    return float(re.search(rf"^{dev} .* {prop}=([0-9.]+)u", text, flags=re.M).group(1))
+
+
+def within_copy(work: Path, gds: Path, case) -> tuple[Path, Path]:
+    """A copy with the patch applied and its value moved one step back inside the tolerance."""
+    patch, dev, _model, prop, past, inside = case
+    g, s = copy_case(work, gds, f"{patch.removesuffix('.patch')}_within", patch)
+    text = s.read_text()
+    assert text.count(f" {prop}={past}u ") == 1
+    s.write_text(text.replace(f" {prop}={past}u ", f" {prop}={inside}u "))
+    assert _device_value(s.read_text(), dev, prop) == float(inside)
+    return g, s
+
+
+@pytest.mark.parametrize("case", TOLERANCE_CASES, ids=TOLERANCE_IDS)
+def test_patch_is_just_past_netgen_tolerance(case):
+    """Each patch's value is just past the setup's tolerance with netgen's measure (difference over the
+    mean), and the value one 0.0001 µm step back is within it."""
+    patch, dev, model, prop, past, inside = case
+    tol = lvs.netgen_tolerance(model)[prop]
+    orig = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
+    patched = apply_patch((CASES / patch).read_text(), orig)
+    a, b = _device_value(orig, dev, prop), _device_value(patched, dev, prop)
+    assert b == float(past)
+    assert round(abs(float(inside) - b), 6) == 0.0001 and abs(float(inside) - a) < abs(b - a)
     rel = lambda x: 2 * abs(x - a) / (x + a)     # netgen's measure: difference over the mean
     assert rel(b) > tol
-    assert rel(b - 0.0001) <= tol
+    assert rel(float(inside)) <= tol
 
 
-def test_w_one_step_below_passes_netgen(work, gds, tmp_path):
-    """The step below the patch's width is within netgen's tolerance (netgen engine only)."""
-    g, s = copy_case(work, gds, "w_within", "lvs_w_over.patch")
-    s.write_text(s.read_text().replace("w=0.6061u", "w=0.6060u"))
-    r = lvs.run_netgen(g, s, CELL, tmp_path / "ng")
-    assert r.passed, r.line()
+@pytest.fixture(scope="module", params=TOLERANCE_CASES[1:], ids=TOLERANCE_IDS[1:])
+def past_tolerance(request, work, gds):
+    """The full gate on each patched copy but lvs_w_over (the w_over fixture runs that one)."""
+    case = request.param
+    name = case[0].removesuffix(".patch")
+    g, s = copy_case(work, gds, name, case[0])
+    return case, lvs.check(g, s, top=CELL, run_dir=work / name / "run")
+
+
+@pytest.fixture(scope="module", params=TOLERANCE_CASES, ids=TOLERANCE_IDS)
+def within_tolerance(request, work, gds):
+    """The full gate on each patched copy moved one step back inside netgen's tolerance."""
+    case = request.param
+    g, s = within_copy(work, gds, case)
+    return case, lvs.check(g, s, top=CELL, run_dir=s.parent / "run")
+
+
+def test_past_tolerance_fails(past_tolerance):
+    """W below, L above, L below just past the tolerance: both engines fail and name the property."""
+    (_patch, _dev, _model, prop, past, _inside), v = past_tolerance
+    print(v.report())
+    assert not v.passed
+    ng = v.data["netgen"]
+    assert not ng["passed"]
+    assert any(x.startswith(f"property {prop}:") for x in ng["reasons"]), ng["reasons"]
+    assert not any(x.startswith("property ") and not x.startswith(f"property {prop}:") for x in ng["reasons"])
+    assert ng["final"] == "Final result: Circuits match uniquely."   # only the property errors catch it
+    kl = v.data["klayout"]
+    assert not kl["passed"]
+    assert any(f"{prop.upper()}={float(past):.5g}" in x for x in kl["reasons"]), kl["reasons"]
+
+
+def test_within_tolerance_passes_netgen(within_tolerance):
+    """One step inside the tolerance, netgen passes; the KLayout deck compares W and L exactly, so it
+    fails and names the value, and with it the gate."""
+    (_patch, _dev, _model, prop, _past, inside), v = within_tolerance
+    print(v.report())
+    ng = v.data["netgen"]
+    assert ng["passed"], ng["reasons"]
+    kl = v.data["klayout"]
+    assert not kl["passed"]
+    assert any(f"{prop.upper()}={float(inside):.5g}" in x for x in kl["reasons"]), kl["reasons"]
+    assert not v.passed
 
 
 def test_w_over_fails(w_over):
@@ -275,3 +366,43 @@ def test_extract_pex_has_r_and_c(work, gds):
     assert cards.count("X") == 2 and cards.count("R") > 0 and cards.count("C") > 0
     lvs_net = extract.extract_lvs(g, CELL, work / "pex" / "out")
     assert not [ln for ln in lvs_net.netlist.read_text().splitlines() if ln[:1] in ("R", "C")]
+
+
+def _gate_contacts(gds: Path) -> int:
+    """Contacts (Cont 6/0) on GatPoly (5/0) in the GDS's top cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    cont = kdb.Region(top.begin_shapes_rec(ly.find_layer(6, 0)))
+    poly = kdb.Region(top.begin_shapes_rec(ly.find_layer(5, 0)))
+    return cont.interacting(poly).count()
+
+
+def test_no_polycont_fails(gds, no_polycont_gds, no_polycont):
+    """A's only contact left out: A reaches no device; both engines fail and name A."""
+    print(no_polycont.report())
+    assert _gate_contacts(gds) == 1 and _gate_contacts(no_polycont_gds) == 0
+    assert not no_polycont.passed
+    ng = no_polycont.data["netgen"]
+    assert not ng["passed"]
+    assert ng["final"] != "Final result: Circuits match uniquely."
+    assert any(re.search(r"^report says: A\s+\|\(no matching pin\)$", x) for x in ng["reasons"]), ng["reasons"]
+    kl = no_polycont.data["klayout"]
+    assert not kl["passed"]
+    assert "log says Netlists don't match" in kl["reasons"], kl["reasons"]
+    assert kl["extracted_ports"] is not None and "A" not in kl["extracted_ports"]
+    assert any(x.startswith("extracted pins") and "A Y VDD VSS" in x for x in kl["reasons"]), kl["reasons"]
+
+
+def test_rail_swap_fails(rails_swapped):
+    """VDD and VSS swapped in the .subckt line: both engines' port-order checks name it."""
+    print(rails_swapped.report())
+    assert not rails_swapped.passed
+    ng = rails_swapped.data["netgen"]
+    assert ng["final"] == "Final result: Circuits match uniquely."     # netgen alone would pass it
+    assert ng["reasons"][0] == "port order: layout A Y VDD VSS vs schematic A Y VSS VDD", ng["reasons"]
+    kl = rails_swapped.data["klayout"]
+    assert not kl["passed"]
+    assert "port order: GDS labels A Y VDD VSS vs schematic A Y VSS VDD" in kl["reasons"], kl["reasons"]
+    assert not any("Netlists don't match" in x for x in kl["reasons"])  # the deck itself matched

@@ -1,8 +1,9 @@
 """The sim gate (SPEC 8.4): ngspice at typ and slow against the Verilog model run in Icarus.
 
 The netlist is ls_inv's Magic extraction with parasitics, made this session (fixture ls_inv_pex); the
-gate's own default is build/ls_inv/ls_inv.pex.spice. The damaged netlist comes from
-tests/cases/sim_nmos_gate_on_vdd.patch, applied to a copy of the schematic.
+gate's own default is build/ls_inv/ls_inv.pex.spice. The damaged netlists come from the deliberate-test-bug
+patches tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
+wrong), a slow pull-up (one case wrong at every corner) and a resistive pull-down (one corner wrong).
 """
 from __future__ import annotations
 
@@ -10,9 +11,12 @@ import argparse
 import shutil
 from pathlib import Path
 
+import pytest
+
 from conftest import apply_patch, without_tool
 from shwing import BUILD_DIR, CELLS_DIR, spice
 from shwing.gates import sim
+from shwing.views import verilog as vview
 
 CASES = Path(__file__).parent / "cases"
 
@@ -67,3 +71,113 @@ def test_default_netlist_is_the_extracted_one():
     sim.add_arguments(ap)
     assert ap.parse_args([]).netlist is None
     assert sim.default_netlist("ls_inv") == BUILD_DIR / "ls_inv" / "ls_inv.pex.spice"
+
+
+# ---------------------------------------------------------------------------------------------------
+# One item failing while the rest pass (issue 3 item 3): one input vector at every corner, and one
+# corner at every vector whose output is high; the level limit on each side; each term of the verdict.
+
+def _patched_schematic(tmp_path: Path, patch: str) -> Path:
+    dst = tmp_path / "cells" / "ls_inv"
+    dst.mkdir(parents=True)
+    shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", dst / "ls_inv.spice")
+    apply_patch(CASES / patch, tmp_path)
+    return dst / "ls_inv.spice"
+
+
+def _failed(v) -> dict[str, list[str]]:
+    return {c: [x["case"] for x in d["cases"] if not x["passed"]] for c, d in v.data["corners"].items()}
+
+
+def test_one_vector_fails_alone(tmp_path):
+    """A slow pull-up: only the rising-output case misses, at both corners; the other three pass."""
+    v = sim.check(_patched_schematic(tmp_path, "sim_pmos_series_2meg.patch"), "ls_inv", None, tmp_path / "run")
+    assert not v.passed
+    assert _failed(v) == {"typ": ["A 1->0"], "slow": ["A 1->0"]}, v.report()
+    assert "typ A 1->0: ngspice 0->0" in v.report() and "MISS" in v.report()
+
+
+def test_one_corner_fails_alone(tmp_path):
+    """A resistive pull-down on the output: the high level stays inside the 10 % band at typ and falls
+    outside it at slow, so the slow corner fails every case read high and typ passes every case."""
+    v = sim.check(_patched_schematic(tmp_path, "sim_output_leak_20k.patch"), "ls_inv", None, tmp_path / "run")
+    assert not v.passed
+    failed = _failed(v)
+    assert failed["typ"] == [], v.report()
+    assert failed["slow"] == ["A=0", "A 0->1", "A 1->0"], v.report()
+    highs = {c: [x["spice"] for x in v.data["corners"][c]["cases"] if x["case"] == "A=0"][0][0]
+             for c in ("typ", "slow")}
+    vdd = {c: spice.CORNERS[c].vdd for c in highs}
+    # the planted divider sits on each side of the limit: inside at typ, past it at slow
+    assert vdd["typ"] - highs["typ"] < sim.LEVEL * vdd["typ"]
+    assert vdd["slow"] - highs["slow"] > sim.LEVEL * vdd["slow"]
+    assert "slow A=0: ngspice invalid" in v.report()
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_level_limit_each_side(corner):
+    """A reading within 10 % of a rail is that rail's level; just past 10 % it is no level at all."""
+    vdd = spice.CORNERS[corner].vdd
+    e = 1e-4 * vdd
+    assert sim._level(0.1 * vdd - e, vdd) == "0" and sim._level(0.1 * vdd + e, vdd) == "invalid"
+    assert sim._level(0.9 * vdd + e, vdd) == "1" and sim._level(0.9 * vdd - e, vdd) == "invalid"
+    assert sim._level(-0.1 * vdd + e, vdd) == "0" and sim._level(-0.1 * vdd - e, vdd) == "invalid"
+    assert sim._level(1.1 * vdd - e, vdd) == "1" and sim._level(1.1 * vdd + e, vdd) == "invalid"
+
+
+def _good_measurements() -> tuple[list, list, dict]:
+    """ls_inv's four cases, the model's answers and ideal readings at each corner (for the verdict's
+    terms without a simulator run)."""
+    cases = vview.cases("ls_inv")
+    model = [("1", "1"), ("0", "0"), ("1", "0"), ("0", "1")]
+    meas = {}
+    for c in spice.CORNERS:
+        vdd = spice.CORNERS[c].vdd
+        m = {}
+        for k, (mb, ma) in enumerate(model):
+            m[f"before{k}"], m[f"after{k}"] = float(mb) * vdd, float(ma) * vdd
+            if mb != ma:
+                m[f"delay{k}"] = 50e-12
+        meas[c] = m
+    return cases, model, meas
+
+
+def test_verdict_terms_each_alone():
+    """Term 1 (levels) alone, term 2 (a delay measured for each switching case) alone, at one corner
+    only, and a corner left out: each fails; the ideal readings pass."""
+    cases, model, meas = _good_measurements()
+    assert [(list(v), t) for v, t in cases] == [([0], None), ([1], None), ([0], 0), ([1], 0)]
+    ok, lines, _ = sim.evaluate("ls_inv", cases, model, meas)
+    assert ok, lines
+    bad = {c: dict(m) for c, m in meas.items()}
+    bad["slow"]["after0"] = 0.5 * spice.CORNERS["slow"].vdd
+    ok, lines, data = sim.evaluate("ls_inv", cases, model, bad)
+    assert not ok and data["corners"]["typ"]["matched"] == 4 and data["corners"]["slow"]["matched"] == 3
+    assert any(ln.startswith("slow A=0:") and "MISS" in ln for ln in lines), lines
+    bad = {c: dict(m) for c, m in meas.items()}
+    del bad["typ"]["delay3"]
+    ok, lines, data = sim.evaluate("ls_inv", cases, model, bad)
+    assert not ok and data["corners"]["typ"]["matched"] == 4 and data["corners"]["typ"]["unmeasured"] == 1
+    assert any(ln.startswith("typ A 1->0: output delay not measured") for ln in lines), lines
+    ok, lines, _ = sim.evaluate("ls_inv", cases, model, {"typ": meas["typ"]})
+    assert not ok and "corners not simulated: slow" in lines
+
+
+def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex):
+    """The delays the sim gate reports, against the independent bench's own linear-ramp run of the same
+    experiment (shwing.bench.linear_ramp_delays: its own deck, runner and crossing code): input ramp of
+    the nominal transition, nominal load, half-supply crossings. Within 2 % (fixed before the two were
+    compared; the two differ only in their numerics), which catches a factor of 2 and a rise reported as
+    a fall (ls_inv's rise and fall delays differ by more than 5 % here, asserted)."""
+    from shwing import bench
+    v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "sim")
+    assert v.passed, v.report()
+    slew_ns, load_pf = vview.nominal()
+    for corner in spice.CORNERS:
+        ref = bench.linear_ramp_delays(ls_inv_pex, "ls_inv", corner, slew_ns * 1e-9, load_pf * 1e-12,
+                                       tmp_path / f"bench_{corner}")
+        got = {k.split("(")[-1].rstrip(")"): ps * 1e-12 for k, ps in v.data["corners"][corner]["delay_ps"].items()}
+        assert set(got) == {"rise", "fall"}
+        assert abs(ref["rise"] - ref["fall"]) > 0.05 * max(ref.values()), ref
+        for edge in ("rise", "fall"):
+            assert abs(got[edge] - ref[edge]) <= 0.02 * ref[edge], (corner, edge, got, ref)

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from conftest import apply_patch, without_tool
 from shwing import ROOT
 from shwing.gates import sim
@@ -103,3 +105,51 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch, ls_inv_pex):
 
 def test_model_file_is_in_the_views_folder():
     assert vview.VERILOG_PATH == ROOT / "views" / "verilog" / "shwing.v"
+
+
+# ---------------------------------------------------------------------------------------------------
+# The specify delays' limit on each side, one delay of two off, and each term of the verdict alone
+# (issue 3 items 2 and 3). The delays are set in a copy by tests/cases/verilog_set_delay.py.
+
+def _nominal_liberty() -> tuple[float, float]:
+    lib = libparse.parse_file(libview.path_for("typ"))
+    tabs = libparse.timing_tables(lib, "ls_inv", "Y", "A")
+    return (libparse.interpolate(tabs["cell_rise"], *vview.nominal()),
+            libparse.interpolate(tabs["cell_fall"], *vview.nominal()))
+
+
+def _with_delays(tmp_path: Path, rise: float, fall: float) -> Path:
+    script = CASES / "verilog_set_delay.py"
+    assert "Deliberate test bug" in script.read_text().splitlines()[0]
+    model = model_copy(tmp_path)
+    cp = subprocess.run([sys.executable, str(script), str(model), f"{rise:.5f}", f"{fall:.5f}"],
+                        capture_output=True, text=True)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    return model
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("delta,passes", [(0.00051, False), (-0.00051, False), (0.00049, True), (-0.00049, True)])
+def test_specify_delay_limit_each_side(tmp_path, edge, delta, passes):
+    """One specify delay 0.51 ps above or below the Liberty figure fails the delay term; 0.49 ps passes
+    it; the other delay stays right and is not named."""
+    tr, tf = _nominal_liberty()
+    rise, fall = (tr + delta, tf) if edge == "rise" else (tr, tf + delta)
+    v = gate.check("ls_inv", _with_delays(tmp_path, rise, fall), None, tmp_path / "run")
+    d = v.data["cells"]["ls_inv"]["A->Y"]
+    assert d["off"] == ([] if passes else [edge]), v.report()
+    assert not v.passed            # the text differs from the regenerated one in every case
+    if not passes:
+        assert f"MISS {edge}" in v.report()
+
+
+def test_equality_term_alone(tmp_path):
+    """A copy that differs from the regeneration only in a comment: delays and function pass, the
+    equality term fails and says so."""
+    model = model_copy(tmp_path)
+    model.write_text(model.read_text().replace("// Shwing cell library", "// Shwing cell library (edited)", 1))
+    v = gate.check("ls_inv", model, None, tmp_path / "run")
+    assert not v.passed
+    assert "committed file differs from the regenerated one" in v.report()
+    assert v.data["cells"]["ls_inv"]["A->Y"]["off"] == []
+    assert "function equals" in v.report()

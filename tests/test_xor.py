@@ -91,3 +91,55 @@ def test_missing_kit_fails(cell_gds, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     v = xor.check(cell_gds)
     assert not v.passed, v.report()
+
+
+# ---------------------------------------------------------------------------------------------------
+# One layer of three (issue 3 item 3) and the nearest kit cell, a least value the gate reports (item 4).
+
+def _kit_copy_plus_square(tmp_path: Path, kit_cell: str, layer: str, side_nm: int = 200) -> tuple[Path, float]:
+    """A kit cell's geometry (as _kit_copy, R0) plus one square on one of the three layers, placed inside
+    the bounding box of the three layers (so the alignment at the lower-left corner is kept), clear of
+    that layer's shapes by 10 nm (so the XOR on that layer is the square itself); returns the file and the square's area in µm²."""
+    gds = _kit_copy(tmp_path, kit_cell, "R0")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell("notkit")
+    box = kdb.Box()
+    for ld in xor.LAYERS.values():
+        box += cell.bbox_per_layer(ly.layer(*ld))
+    li = ly.layer(*xor.LAYERS[layer])
+    here = kdb.Region(cell.begin_shapes_rec(li))
+    step = 50
+    for x in range(box.left, box.right - side_nm, step):
+        for y in range(box.bottom, box.top - side_nm, step):
+            sq = kdb.Box(x, y, x + side_nm, y + side_nm)
+            if here.interacting(kdb.Region(sq.enlarged(10, 10))).is_empty():
+                cell.shapes(li).insert(sq)
+                out = tmp_path / f"{kit_cell}_{layer}.gds"
+                ly.write(str(out))
+                return out, side_nm * side_nm * ly.dbu * ly.dbu
+    raise AssertionError(f"no free spot for a {layer} square in {kit_cell}")
+
+
+@pytest.mark.parametrize("layer", list(xor.LAYERS))
+def test_one_layer_of_three_differs(tmp_path, layer):
+    """A kit cell with one extra square on one layer is not equal (the gate passes it) and the nearest
+    kit cell is that kit cell, at exactly the square's area on that layer and nothing on the others."""
+    gds, area = _kit_copy_plus_square(tmp_path, "sg13g2_nand2_1", layer)
+    v = xor.check(gds)
+    assert v.passed, v.report()
+    assert v.data["nearest"] == "sg13g2_nand2_1" and v.data["nearest_orientation"] == "R0", v.report()
+    per = v.data["nearest_xor_per_layer_um2"]
+    assert per[layer] == pytest.approx(area, rel=1e-9)
+    assert all(a == 0 for n, a in per.items() if n != layer), per
+
+
+@pytest.mark.parametrize("kit_cell", ["sg13g2_inv_1", "sg13g2_buf_1"])
+def test_nearest_is_the_least_xor(tmp_path, kit_cell):
+    """Two different near-copies, each of another kit cell: the reported nearest cell is the one the copy
+    was made from, with the least XOR area, in either case (the greatest would name a far cell)."""
+    gds, area = _kit_copy_plus_square(tmp_path, kit_cell, "Metal1")
+    v = xor.check(gds)
+    assert v.passed, v.report()
+    assert v.data["nearest"] == kit_cell, v.report()
+    assert v.data["nearest_xor_um2"] == pytest.approx(area, rel=1e-9)

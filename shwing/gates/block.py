@@ -5,9 +5,11 @@ the kit's DRC and LVS.
 `shwing block [--out DIR] [--lef F] [--gds F] [--typ-lib F] [--slow-lib F] [--schematic F] [--flow-dir D]`
 
 Steps, in order; the first step that fails ends the run (the rest are reported as not run):
-  settings    the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7; the flow's resolved settings
-              (`make print-...`): two corners, each with its own Liberty pair; the slow-corner RC factors
-              of flow/block/rc_corners.toml against the process specification's numbers in that file;
+  settings    the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7 does not
+              name being a difference; the flow's resolved settings (`make print-...`): two corners,
+              each with its own Liberty pair, the corner RC file and the checked SDC; the corner table of
+              flow/block/rc_corners.toml (each corner's Liberty pair and RC as SPEC 2's table pairs them)
+              and its slow-corner RC factors against the process specification's numbers in that file;
               writes DIR/rc_corners.tcl (the platform's setRC.tcl values per corner).
   flow        make synth, floorplan, place, cts, route, finish (GDS merge) with WORK_HOME=DIR/flow,
               NUM_CORES=2, each timed; the flow's logs must show each corner reading its own Liberty
@@ -68,6 +70,18 @@ DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 MAX_TRANSITION = 0.5        # ns
 CLOCK_PORT = "clk"
+# Tolerance of the gate (not of SPEC 2.7) on the SDC's numbers: OpenSTA's write_sdc (sdc_check.tcl,
+# -digits 6) writes 6 decimals, so every difference it shows (1e-6 or more) fails.
+SDC_TOL = 0.5e-6
+
+# SPEC 2, table: the interconnect RC each corner is paired with (flow/block/rc_corners.toml, rc).
+CORNER_RC = {"typ": "typical", "slow": "maximum"}
+# Tolerance of the gate on rc_corners.toml's [slow_scale] factors, written there with 6 decimals,
+# against max / target recomputed from the process specification's numbers.
+RC_FACTOR_TOL = 1e-6
+# Tolerance of the gate, each side of the table's capacitance factors, on a net's slow/typ capacitance
+# ratio (the SPEF files give 6 significant digits).
+CAP_RATIO_TOL = 1e-3
 
 # SPEC 2, table: each corner pairs the kit's Liberty file with Shwing's of the same PVT point (the
 # corner table is shwing.spice.CORNERS; tests/test_sdc.py compares it with SPEC 2's values).
@@ -195,14 +209,36 @@ def load_rc_table(path: Path | None = None) -> dict:
         for k in ("r", "c"):
             if k not in d:
                 problems.append(f"{layer}: no process-specification number for {k}")
-            elif abs(scale[layer][k] - d[k]) > 1e-6:
+            elif not abs(scale[layer][k] - d[k]) <= RC_FACTOR_TOL:
                 problems.append(f"{layer}.{k}: table {scale[layer][k]} vs max/target {d[k]:.7f}")
     extra = set(scale) - set(derived)
     if extra:
         problems.append(f"factors without a process-specification row: {sorted(extra)}")
+    problems += corner_table_differences(table.get("corner", {}))
     if problems:
         raise BlockError("rc_corners.toml: " + "; ".join(problems))
     return table
+
+
+def corner_table_differences(corners: dict) -> list[str]:
+    """Differences of rc_corners.toml's [corner.*] tables from SPEC 2's table: each corner's kit and
+    Shwing Liberty files of its own PVT point, and its own interconnect RC."""
+    diff = []
+    if sorted(corners) != sorted(CORNERS):
+        diff.append(f"corners {sorted(corners)}, not {sorted(CORNERS)}")
+    for c in CORNERS:
+        row = corners.get(c)
+        if row is None:
+            continue
+        want = {"liberty_kit": spice.CORNERS[c].kit_liberty, "liberty_ours": libview.path_for(c).name,
+                "rc": CORNER_RC[c]}
+        for key, w in want.items():
+            if row.get(key) != w:
+                diff.append(f"corner {c}: {key} {row.get(key)!r}, not {w!r}")
+        extra = sorted(set(row) - set(want))
+        if extra:
+            diff.append(f"corner {c}: keys {extra} not understood")
+    return diff
 
 
 def rc_corners_tcl(setrc_text: str, table: dict) -> tuple[str, dict]:
@@ -258,56 +294,77 @@ def read_sdc_as_sta(sdc: Path, views: Views, workdir: Path, verilog: Path | None
 
 
 def parse_sta_sdc(text: str) -> dict:
-    """Values of OpenSTA's write_sdc output; any command line not understood raises."""
-    res: dict = {"clocks": {}, "input_delay": {}, "output_delay": {}, "derate": {}, "max_transition": {}}
+    """Values of OpenSTA's write_sdc output. A command line of any other form, or one that sets a value
+    already set, is kept in "other" (sdc_differences reports each)."""
+    res: dict = {"clocks": {}, "input_delay": {}, "output_delay": {}, "derate": {}, "max_transition": {},
+                 "other": []}
+
+    def put(kind: str, key: str, value, line: str) -> None:
+        if key in res[kind]:
+            res["other"].append(f"{line} (sets {kind} {key} again)")
+        res[kind][key] = value
+
     for ln in text.splitlines():
         s = ln.strip()
         if not s or s.startswith("#") or s == f"current_design {DESIGN}":
             continue
         m = re.fullmatch(r"create_clock -name (\S+) -period ([\d.eE+-]+) \[get_ports \{(\S+)\}\]", s)
         if m:
-            res["clocks"][m.group(1)] = {"period": float(m.group(2)), "port": m.group(3)}
+            put("clocks", m.group(1), {"period": float(m.group(2)), "port": m.group(3)}, s)
             continue
         m = re.fullmatch(r"set_(input|output)_delay ([\d.eE+-]+) -clock \[get_clocks \{(\S+)\}\] "
                          r"-add_delay \[get_ports \{(\S+)\}\]", s)
         if m:
-            res[f"{m.group(1)}_delay"][m.group(4)] = (float(m.group(2)), m.group(3))
+            put(f"{m.group(1)}_delay", m.group(4), (float(m.group(2)), m.group(3)), s)
             continue
         m = re.fullmatch(r"set_timing_derate (-early|-late) ([\d.eE+-]+)", s)
         if m:
-            res["derate"][m.group(1)[1:]] = float(m.group(2))
+            put("derate", m.group(1)[1:], float(m.group(2)), s)
             continue
         m = re.fullmatch(r"set_max_transition ([\d.eE+-]+) \[current_design\]", s)
         if m:
-            res["max_transition"]["design"] = float(m.group(1))
+            put("max_transition", "design", float(m.group(1)), s)
             continue
-        raise BlockError(f"SDC line not understood: {s!r}")
+        res["other"].append(s)
     return res
 
 
+def _off(got: float | None, want: float) -> bool:
+    return got is None or not abs(got - want) <= SDC_TOL
+
+
 def sdc_differences(sdc: dict, inputs: list[str], outputs: list[str]) -> list[str]:
-    """Differences of the SDC (as OpenSTA read it) from SPEC 2.7; empty when it agrees."""
+    """Differences of the SDC (as OpenSTA read it) from SPEC 2.7, one per term; empty when it agrees.
+    A command SPEC 2.7 does not name (a capacitance, fanout or load limit, ...) is a difference."""
     diff = []
     if len(sdc["clocks"]) != 1:
         diff.append(f"{len(sdc['clocks'])} clocks, not 1")
     for name, c in sdc["clocks"].items():
         if c["port"] != CLOCK_PORT:
             diff.append(f"clock {name} on port {c['port']}, not {CLOCK_PORT}")
-        if not math.isclose(c["period"], CLOCK_PERIOD, abs_tol=1e-6):
+        if _off(c["period"], CLOCK_PERIOD):
             diff.append(f"clock period {c['period']} ns, not {CLOCK_PERIOD}")
     clk = next(iter(sdc["clocks"]), None)
     want = CLOCK_PERIOD * IO_DELAY_FRACTION
     for kind, ports in (("input_delay", inputs), ("output_delay", outputs)):
         got = sdc[kind]
-        if sorted(got) != sorted(ports):
-            diff.append(f"{kind} on {sorted(got)}, not on {sorted(ports)}")
+        missing, extra = sorted(set(ports) - set(got)), sorted(set(got) - set(ports))
+        if missing:
+            diff.append(f"{kind} missing on {missing}")
+        if extra:
+            diff.append(f"{kind} on {extra}, not {'non-clock inputs' if kind == 'input_delay' else 'outputs'}")
         for p, (v, c) in got.items():
-            if not math.isclose(v, want, abs_tol=1e-6) or c != clk:
+            if _off(v, want) or c != clk:
                 diff.append(f"{kind} {p}: {v} ns on {c}, not {want} ns on {clk}")
-    if sdc["derate"] != {"early": DERATE_EARLY, "late": DERATE_LATE}:
-        diff.append(f"timing derate {sdc['derate']}, not early {DERATE_EARLY} late {DERATE_LATE}")
-    if sdc["max_transition"] != {"design": MAX_TRANSITION}:
+    for term, w in (("early", DERATE_EARLY), ("late", DERATE_LATE)):
+        v = sdc["derate"].get(term)
+        if _off(v, w):
+            diff.append(f"timing derate {term} {v}, not {w}")
+    v = sdc["max_transition"].get("design")
+    if _off(v, MAX_TRANSITION) or set(sdc["max_transition"]) != {"design"}:
         diff.append(f"max transition {sdc['max_transition']}, not {MAX_TRANSITION} ns on the design")
+    for line in sdc.get("other", []):
+        diff.append(f"SDC command not named by SPEC 2.7: {line}")
     return diff
 
 
@@ -361,8 +418,8 @@ class Flow:
         return self.work / "logs" / PLATFORM / DESIGN / "base"
 
 
-def make_args(work: Path, views: Views, rc_tcl: Path) -> list[str]:
-    return ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+def make_args(work: Path, views: Views, rc_tcl: Path, flow_dir: Path = FLOW_DIR) -> list[str]:
+    return ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={Path(flow_dir) / 'config.mk'}",
             f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}",
             f"OPENROAD_EXE={tools.require('openroad')}", f"YOSYS_EXE={tools.require('yosys')}",
             f"OPENSTA_EXE={tools.require('sta')}",
@@ -376,12 +433,13 @@ def _make_env() -> dict:
     return {"FLOW_HOME": str(flow_home())}
 
 
-def flow_settings(work: Path, views: Views, rc_tcl: Path) -> dict[str, list[str]]:
-    """The flow's resolved settings from `make print-VAR`."""
+def flow_settings(work: Path, views: Views, rc_tcl: Path, flow_dir: Path = FLOW_DIR) -> dict[str, list[str]]:
+    """The flow's resolved settings from `make print-VAR` (flow_dir: the folder of config.mk)."""
     names = ["CORNERS", "TYP_LIB_FILES", "SLOW_LIB_FILES", "LIB_FILES", "LAYER_PARASITICS_FILE",
              "FILL_CELLS", "ADDITIONAL_LEFS", "GDS_FILES", "SDC_FILE", "PLATFORM", "DESIGN_NAME"]
     work.mkdir(parents=True, exist_ok=True)
-    cp = tools.run(make_args(work, views, rc_tcl)[:1] + ["-s"] + make_args(work, views, rc_tcl)[1:]
+    args = make_args(work, views, rc_tcl, flow_dir)
+    cp = tools.run(args[:1] + ["-s"] + args[1:]
                    + [f"print-{n}" for n in names], cwd=work, timeout=120, env_extra=_make_env())
     if cp.returncode != 0:
         raise BlockError(f"make print-... exited {cp.returncode}: {(cp.stdout or '')[-400:]}")
@@ -396,7 +454,9 @@ def flow_settings(work: Path, views: Views, rc_tcl: Path) -> dict[str, list[str]
     return got
 
 
-def settings_differences(s: dict[str, list[str]], views: Views, rc_tcl: Path) -> list[str]:
+def settings_differences(s: dict[str, list[str]], views: Views, rc_tcl: Path,
+                         flow_dir: Path = FLOW_DIR) -> list[str]:
+    """Differences of the flow's resolved settings from SPEC 2 / 2.7 and from the gate's inputs."""
     diff = []
     if s["CORNERS"] != list(CORNERS):
         diff.append(f"CORNERS {s['CORNERS']}, not {list(CORNERS)}")
@@ -414,6 +474,8 @@ def settings_differences(s: dict[str, list[str]], views: Views, rc_tcl: Path) ->
         diff.append(f"ADDITIONAL_LEFS {s['ADDITIONAL_LEFS']}")
     if str(Path(views.gds).resolve()) not in s["GDS_FILES"]:
         diff.append(f"GDS_FILES {s['GDS_FILES']} lack {views.gds}")
+    if s["SDC_FILE"] != [str(Path(flow_dir) / "constraint.sdc")]:
+        diff.append(f"SDC_FILE {s['SDC_FILE']}, not the SDC checked here ({Path(flow_dir) / 'constraint.sdc'})")
     if s["PLATFORM"] != [PLATFORM] or s["DESIGN_NAME"] != [DESIGN]:
         diff.append(f"PLATFORM/DESIGN_NAME {s['PLATFORM']} {s['DESIGN_NAME']}")
     return diff
@@ -533,6 +595,55 @@ def parse_sta(text: str, corner: str) -> CornerTiming:
         setup_ls_inv=setup_ls, hold_ls_inv=hold_ls, setup_path=setup_path, hold_path=hold_path,
         violations=viol, unannotated=int(un.group(1)) + int(part.group(1)),
         ls_inv_cells=int(one("ls_inv_cells")), clock_period=float(one("clock_period")))
+
+
+def judge_timing(t: CornerTiming, libs: list[str], spef: str, cells: int) -> list[str]:
+    """Problems of one corner's STA: the Liberty files and SPEF it read, annotation, the ls_inv count,
+    the clock period, worst setup and hold slack (>= 0) and the violation counts; empty when it passes."""
+    probs = []
+    if t.liberty != libs:
+        probs.append(f"read {t.liberty}, not {libs}")
+    if t.spef != spef:
+        probs.append(f"read SPEF {t.spef}, not {spef}")
+    if t.unannotated:
+        probs.append(f"{t.unannotated} drivers without parasitics")
+    if t.ls_inv_cells != cells:
+        probs.append(f"{t.ls_inv_cells} {CELL} cells in the netlist")
+    if not math.isclose(t.clock_period, CLOCK_PERIOD, abs_tol=1e-6):
+        probs.append(f"clock period {t.clock_period}")
+    if not t.setup_worst >= 0:
+        probs.append(f"worst setup slack {t.setup_worst} ns")
+    if not t.hold_worst >= 0:
+        probs.append(f"worst hold slack {t.hold_worst} ns")
+    bad = {k: n for k, n in t.violations.items() if n}
+    if bad:
+        probs.append(f"violations {bad}")
+    return probs
+
+
+def cap_window(scale: dict) -> tuple[float, float]:
+    """(least, greatest) capacitance factor of rc_corners.toml's [slow_scale]."""
+    cs = [v["c"] for v in scale.values()]
+    return min(cs), max(cs)
+
+
+def judge_cap_ratios(typ: dict[str, float], slow: dict[str, float], scale: dict) -> tuple[list[str], list[float]]:
+    """Problems of the nets' slow/typ capacitance ratios against the table's capacitance factors
+    [least, greatest] (CAP_RATIO_TOL each side), and the [least, greatest] ratio found."""
+    if set(typ) != set(slow):
+        return ["the two corners' SPEF files list different nets"], []
+    lo, hi = cap_window(scale)
+    ratios = {n: slow[n] / typ[n] for n in typ if typ[n] > 0}
+    bad = {n: round(r, 4) for n, r in ratios.items()
+           if not (lo * (1 - CAP_RATIO_TOL) <= r <= hi * (1 + CAP_RATIO_TOL))}
+    bad.update({n: f"typ 0, slow {slow[n]}" for n in typ if typ[n] == 0 and slow[n] != 0})
+    if not ratios:
+        return ["no net with a capacitance in the typ SPEF"], []
+    span = [min(ratios.values()), max(ratios.values())]
+    if bad:
+        return [f"slow/typ net capacitance outside the table's factors [{lo}, {hi}]: "
+                f"{dict(list(bad.items())[:5])}"], span
+    return [], span
 
 
 def spef_caps(path: Path) -> dict[str, float]:
@@ -784,18 +895,11 @@ def _check(out: Path, views: Views, flow_dir: Path | None) -> Verdict:
                 if not p.is_file():
                     raise BlockError(f"no SPEF written for corner {c}: {p.name}")
             typ, slow = spef_caps(spefs["typ"]), spef_caps(spefs["slow"])
-            if set(typ) != set(slow):
-                raise BlockError("the two corners' SPEF files list different nets")
-            scale = data["rc_slow_scale"]
-            lo = min(v["c"] for v in scale.values())
-            hi = max(v["c"] for v in scale.values())
-            ratios = {n: slow[n] / typ[n] for n in typ if typ[n] > 0}
-            bad = {n: round(r, 4) for n, r in ratios.items() if not (lo * 0.999 <= r <= hi * 1.001)}
-            if not ratios or bad:
-                raise BlockError(f"slow/typ net capacitance outside the table's factors [{lo}, {hi}]: "
-                                 f"{dict(list(bad.items())[:5])}")
+            probs, span = judge_cap_ratios(typ, slow, data["rc_slow_scale"])
+            if probs:
+                raise BlockError("; ".join(probs))
             data["spef"] = {c: str(p) for c, p in spefs.items()}
-            data["spef_cap_ratio"] = [round(min(ratios.values()), 5), round(max(ratios.values()), 5)]
+            data["spef_cap_ratio"] = [round(x, 5) for x in span]
             data["nets"] = len(typ)
             return spefs
         spefs = step("parasitics", parasitics)
@@ -812,21 +916,7 @@ def _check(out: Path, views: Views, flow_dir: Path | None) -> Verdict:
                             "SHWING_SDC": str(sdc_file), "SHWING_SPEF": str(spefs[c])})
                 t = parse_sta(cp.stdout, c)
                 timing[c] = dataclasses.asdict(t)
-                probs = []
-                if t.liberty != [str(p) for p in libs]:
-                    probs.append(f"read {t.liberty}, not {[str(p) for p in libs]}")
-                if t.spef != str(spefs[c]):
-                    probs.append(f"read SPEF {t.spef}, not {spefs[c]}")
-                if t.unannotated:
-                    probs.append(f"{t.unannotated} drivers without parasitics")
-                if t.ls_inv_cells != data["ls_inv"]["rtl"]:
-                    probs.append(f"{t.ls_inv_cells} {CELL} cells in the netlist")
-                if not math.isclose(t.clock_period, CLOCK_PERIOD, abs_tol=1e-6):
-                    probs.append(f"clock period {t.clock_period}")
-                if t.setup_worst < 0 or t.hold_worst < 0:
-                    probs.append(f"worst slack setup {t.setup_worst} hold {t.hold_worst} ns")
-                if any(t.violations.values()):
-                    probs.append(f"violations {t.violations}")
+                probs = judge_timing(t, [str(p) for p in libs], str(spefs[c]), data["ls_inv"]["rtl"])
                 lines.append(f"{c}: worst slack setup {t.setup_worst:.4f} hold {t.hold_worst:.4f} ns; "
                              f"through {CELL}: setup {t.setup_ls_inv:.4f} ns on "
                              f"{' > '.join(x.split()[0] for x in t.setup_path)}; "

@@ -1,12 +1,18 @@
-"""`shwing liberty`: the committed Liberty files against a fresh characterization (SPEC 2.1), and one
-arc of each cell against the independent bench (SPEC 2.2).
+"""`shwing liberty`: the committed Liberty files against a fresh characterization (SPEC 2.1), and every
+Liberty entry type of each cell against the independent bench (SPEC 2.2; shwing/bench.py).
 
 The netlist characterized is the extracted one (build/<cell>/<cell>.pex.spice) unless another is named;
 a missing netlist fails. Each corner's committed file views/lib/shwing_<corner>.lib is parsed and
 compared with the regenerated text figure by figure: a time figure (delay and transition tables,
-input-transition indexes, max_transition) passes within 1 % or 0.5 ps, whichever is larger; any other
-number within 1 %; every other value must be equal. A group or attribute present in one file and not
-in the other fails. The report names the worst figure.
+input-transition indexes, max_transition) passes within 1 % or 0.5 ps, whichever is larger (SPEC 2.1);
+any other number within 1 % (SPEC 2.1); every other value must be equal. A group or attribute present
+in one file and not in the other fails. The report names the worst figure.
+
+With a netlist, the independent bench (shwing.bench) simulates the cell at each corner, at two input
+slews and two loads, and compares every entry type with the committed file (delays and transitions
+within 5 % or 2 ps, SPEC 2.2; energies, capacitances and leakage within the bench's own stated
+tolerances). A check that misses passes the gate only when the unmet list names it (shwing.unmet); a
+listed check that passes fails the gate as a stale row.
 
 check(netlist, cell) regenerates and compares; compare(regenerated, ...) takes a regeneration already
 made, so tests can compare patched copies of the committed files with one regeneration.
@@ -17,15 +23,15 @@ import dataclasses
 import math
 from pathlib import Path
 
-from shwing import BUILD_DIR, bench, spice
+from shwing import BUILD_DIR, bench, spice, unmet
 from shwing.verdict import Verdict, fail, timed
 from shwing.views import libparse
 from shwing.views import liberty as libview
 
 NAME = "liberty"
 HELP = "regenerate Liberty from the extracted netlist and compare with views/lib (SPEC 2.1, 2.2)"
-REL_TOL = 0.01
-TIME_ABS_TOL = 0.0005      # ns (the files' time unit is checked to be 1ns)
+REL_TOL = 0.01             # SPEC 2.1
+TIME_ABS_TOL = 0.0005      # ns, SPEC 2.1 (the files' time unit is checked to be 1ns)
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 TIME_ATTRS = {"max_transition", "default_max_transition"}
 TABLE_KINDS = TIME_TABLES | {"rise_power", "fall_power", "lu_table_template", "power_lut_template"}
@@ -230,21 +236,46 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
             lines.append(f"  worst figure: {cmp.worst.line()}")
     if netlist is not None:
         wd = Path(workdir or BUILD_DIR / "gate_liberty")
-        data["bench"] = {}
-        for corner in spice.CORNERS:
-            path = libview.path_for(corner, lib_dir)
-            try:
-                arcs = bench.run(Path(netlist), path, corner, wd / "bench" / corner, cell)
-            except Exception as exc:            # an unreadable file or a failed run is a failure
-                ok = False
-                lines.append(f"bench {corner}: could not run: {type(exc).__name__}: {exc}")
-                continue
-            for r in arcs:
-                data["bench"][f"{corner}/{r.arc}"] = {"bench_ns": r.simulated * 1e9, "liberty_ns": r.table * 1e9,
-                                                      "slew_ns": r.slew * 1e9, "passed": r.passed}
-                lines.append("bench " + r.line())
-                ok = ok and r.passed
+        ok = _bench(Path(netlist), lib_dir, wd, cell, lines, data) and ok
     return Verdict(NAME, cell, ok, lines, data=data)
+
+
+def bench_key(cell: str, check) -> str:
+    """The unmet-list key of one check of the independent bench (see shwing.unmet)."""
+    return f"bench {cell} {check.corner} {check.kind} ({check.point})"
+
+
+def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict) -> bool:
+    """The independent bench (shwing.bench) at every corner against the committed files: every check
+    passes, or misses and is listed on the unmet list (shwing.unmet); a corner that cannot be simulated
+    or compared fails."""
+    ok = True
+    made: dict[str, bool] = {}
+    data["bench"] = {}
+    for corner in spice.CORNERS:
+        path = libview.path_for(corner, lib_dir)
+        try:
+            meas = bench.simulate(netlist, cell, corner, wd / "bench", path)
+            checks = bench.compare(meas, path)
+        except Exception as exc:            # an unreadable file or a failed run is a failure
+            ok = False
+            lines.append(f"bench {corner}: could not run: {type(exc).__name__}: {exc}")
+            continue
+        worst = max(checks, key=lambda c: c.ratio)
+        for c in checks:
+            k = bench_key(cell, c)
+            if k in made:
+                raise ValueError(f"two bench checks share the key {k!r}")
+            made[k] = c.passed
+            data["bench"][k] = {"passed": c.passed, "ratio": c.ratio, "line": c.line()}
+        bad = [c for c in checks if not c.passed]
+        lines.append(f"bench {corner}: {len(checks) - len(bad)} of {len(checks)} checks within their "
+                     f"tolerance; greatest difference: {worst.line()}")
+    srt = unmet.sort(made, f"bench {cell} ")
+    data["listed_misses"] = srt.listed
+    data["bench_unlisted"], data["bench_stale"] = srt.unlisted, srt.stale
+    lines += srt.lines()
+    return ok and srt.passed
 
 
 def check(netlist, cell: str = "ls_inv", lib_dir: Path | None = None, workdir: Path | None = None) -> Verdict:

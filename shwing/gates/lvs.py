@@ -220,7 +220,9 @@ def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set
         if lines[i].strip() != "Final result: Circuits match uniquely.":
             problems.append(lines[i].strip())
         tail = [ln.strip() for ln in lines[i + 1:] if ln.strip()]
-        if tail != ["."]:
+        # netgen closes a matched report with a lone "." line; after a failed final result it writes
+        # none, and that failure is the problem already recorded
+        if tail != ["."] and (facts["final"] == "Final result: Circuits match uniquely." or tail):
             problems.append("after the final result: " + (" / ".join(tail[:3]) if tail else
                                                           "nothing (the report is cut)"))
     # walk every line; each must be known

@@ -6,8 +6,10 @@ A 0->1, A 1->0). Each case is one cell instance in one ngspice deck per corner, 
 linear edges of the Verilog view's nominal transition and its output loaded by the nominal load; the
 output is read just before the edge and at the end. A reading is a logic value only within 10 % of a
 rail. The same cases are run on views/verilog/shwing.v with iverilog/vvp; the gate passes only if every
-reading at every corner is a valid level equal to the model's output. The delay from the input's to
-the output's half-supply crossing is reported for each transition case.
+corner was simulated, every reading at every corner is a valid level equal to the model's output, and
+the delay from the input's to the output's half-supply crossing was measured for each case whose output
+switches (that delay is reported). evaluate() judges readings already made, so its terms can be tested
+without a simulator run.
 """
 from __future__ import annotations
 
@@ -50,7 +52,7 @@ def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, the_case
     span = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
     # rail to rail; its slew_lower..slew_upper part is the nominal transition
     slew, load_lib = vview.nominal()
-    edge = slew * conv["scale"]["time"] / conv["slew_derate_from_library"] / span
+    edge = slew * conv["scale"]["time"] * conv["slew_derate_from_library"] / span
     load = load_lib * conv["scale"]["cap"]
     lines = spice.header(corner, [netlist_name], f"logic check of {cell}")
     lines.append(f"VDD vdd 0 {vdd:g}")
@@ -112,8 +114,6 @@ def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
         return fail(NAME, subject, f"netlist not found: {netlist}")
     if not verilog.is_file():
         return fail(NAME, subject, f"Verilog model not found: {verilog}")
-    toml = cell_toml(cell)
-    ins = toml["inputs"]
     the_cases = vview.cases(cell)
     model = vview.icarus_eval(verilog, cell, the_cases, workdir / "icarus")
     text = netlist.read_text()
@@ -125,8 +125,23 @@ def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
         jobs.append((deck, folder, expect, optional))
         meta.append(corner)
     results = spice.run_many(jobs)
+    ok, lines, data = evaluate(cell, the_cases, model, dict(zip(meta, results)))
+    lines.insert(0, f"netlist {netlist}, model {verilog}")
+    data["netlist"] = str(netlist)
+    return Verdict(NAME, subject, ok, lines, data=data)
+
+
+def evaluate(cell: str, the_cases, model, measured: dict[str, dict]) -> tuple[bool, list[str], dict]:
+    """The verdict's terms from the measurements of each corner ({corner: {name: value}}): every reading
+    a valid level equal to the model's (term 1), and a delay measured for every transition case whose
+    output changes (term 2). Every corner of shwing.spice.CORNERS must be present."""
+    ins = cell_toml(cell)["inputs"]
     ok, lines, data = True, [], {"corners": {}}
-    for corner, m in zip(meta, results):
+    missing = [c for c in spice.CORNERS if c not in measured]
+    if missing:
+        ok = False
+        lines.append(f"corners not simulated: {', '.join(missing)}")
+    for corner, m in measured.items():
         vdd = spice.CORNERS[corner].vdd
         cd = data["corners"][corner] = {"cases": [], "delay_ps": {}}
         matched, problems = 0, 0
@@ -146,17 +161,16 @@ def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
                 d = m.get(f"delay{k}")
                 if d is None:
                     problems += 1
-                    lines.append(f"{corner} {name}: output delay not measured")
+                    lines.append(f"{corner} {name}: output delay not measured  MISS")
                 else:
                     cd["delay_ps"][f"{name} ({edge})"] = d * 1e12
+        cd["matched"], cd["unmeasured"] = matched, problems
         ok = ok and matched == len(the_cases) and problems == 0
         delays = ", ".join(f"{k} {v:.1f} ps" for k, v in cd["delay_ps"].items())
         lines.append(f"{corner}: {matched}/{len(the_cases)} cases match the Verilog model; "
                      f"delay {delays or 'none measured'} "
                      f"(input transition {vview.nominal()[0]} ns, load {vview.nominal()[1]} pF)")
-    lines.insert(0, f"netlist {netlist}, model {verilog}")
-    data["netlist"] = str(netlist)
-    return Verdict(NAME, subject, ok, lines, data=data)
+    return ok, lines, data
 
 
 def run(args) -> Verdict:

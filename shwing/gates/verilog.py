@@ -77,11 +77,11 @@ def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path)
                                       *vview.nominal())
             tf = libparse.interpolate(libparse.timing_tables(lib, cell, out, a)["cell_fall"],
                                       *vview.nominal())
-            good = abs(g[0] - tr) <= half + 1e-12 and abs(g[1] - tf) <= half + 1e-12
-            ok = ok and good
-            cd[f"{a}->{out}"] = {"verilog": g, "liberty": (tr, tf)}
+            off = [e for e, x, y in (("rise", g[0], tr), ("fall", g[1], tf)) if abs(x - y) > half + 1e-12]
+            ok = ok and not off
+            cd[f"{a}->{out}"] = {"verilog": g, "liberty": (tr, tf), "off": off}
             lines.append(f"{cell} {a}=>{out}: Verilog ({g[0]}, {g[1]}) ns, Liberty ({tr:.5f}, {tf:.5f}) ns "
-                         f"{'ok' if good else 'MISS'}")
+                         + (f"MISS {' '.join(off)}" if off else "ok"))
         extra = set(got) - {(a, out) for a in want}
         if extra:
             ok = False

@@ -1,0 +1,69 @@
+"""Deliberate test bug: multiplies one entry of cell ls_inv in a copy of a Liberty file by a factor: a
+whole table (cell_rise, rise_power, ...), a pin capacitance (capacitance, rise_capacitance,
+fall_capacitance), cell_leakage_power, or the value of one leakage_power group (leakage_power[WHEN]).
+Usage: python3 bench_scale.py COPY.lib ENTRY FACTOR
+"""
+import re
+import sys
+from pathlib import Path
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power")
+
+
+def cell_span(text: str) -> tuple:
+    start = text.index("cell (ls_inv)")
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            return start, i
+        i += 1
+
+
+def table_values(text: str, kind: str) -> tuple:
+    """(start, end) of the quoted rows of table `kind` in cell ls_inv."""
+    a, b = cell_span(text)
+    m = re.compile(r"^\s*" + kind + r"\s*\(", re.M).search(text, a, b)
+    if m is None:
+        raise SystemExit(f"no table {kind} in cell ls_inv")
+    v = text.index("values (", m.end())
+    return v + len("values ("), text.index(");", v)
+
+
+def scale_numbers(block: str, factor: float) -> str:
+    def row(m):
+        return '"' + ", ".join(f"{float(x) * factor:.12g}" for x in m.group(1).split(",")) + '"'
+    return re.sub(r'"([^"]*)"', row, block)
+
+
+def apply(path: Path, entry: str, factor: float) -> str:
+    text = path.read_text()
+    if entry in TABLES:
+        s, e = table_values(text, entry)
+        text = text[:s] + scale_numbers(text[s:e], factor) + text[e:]
+    elif entry in SCALARS:
+        a, b = cell_span(text)
+        m = re.compile(r"^(\s*" + entry + r"\s*:\s*)([^;]+);", re.M).search(text, a, b)
+        if m is None:
+            raise SystemExit(f"no {entry} in cell ls_inv")
+        text = text[:m.start(2)] + f"{float(m.group(2)) * factor:.12g}" + text[m.end(2):]
+    elif entry.startswith("leakage_power[") and entry.endswith("]"):
+        when = entry[len("leakage_power["):-1]
+        a, b = cell_span(text)
+        for g in re.finditer(r"leakage_power \(\) \{(.*?)\}", text[a:b], flags=re.S):
+            if f'when : "{when}";' in g.group(1):
+                m = re.search(r"value : ([^;]+);", g.group(1))
+                s = a + g.start(1) + m.start(1)
+                text = text[:s] + f"{float(m.group(1)) * factor:.12g}" + text[s + len(m.group(1)):]
+                break
+        else:
+            raise SystemExit(f'no leakage_power with when "{when}"')
+    else:
+        raise SystemExit(f"entry not known: {entry}")
+    path.write_text(text)
+    return f"{entry} x {factor:.12g}"
+
+
+if __name__ == "__main__":
+    print(apply(Path(sys.argv[1]), sys.argv[2], float(sys.argv[3])))

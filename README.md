@@ -46,7 +46,16 @@ Each runs alone on any GDS or netlist given on the command line, e.g.
     python -m shwing lvs FILE.gds SCHEMATIC.spice
     python -m shwing lef --cell ls_inv
 
-and exits 0 on a pass, 1 on a miss (a check that could not run is a miss).
+and exits 0 on a pass, 1 on a miss (a check that could not run is a miss). A check that misses today
+passes its gate only when the unmet list names it by a `miss:` key (UNMET.md, shwing/unmet.py); the build
+table then shows `PASS+N listed` and prints each listed miss, and a listed key whose check passes fails
+the gate, so the list stays exact.
+
+Every gate's damaged copies and limit cases are in `tests/`, planted by the deliberate-test-bug patches
+and scripts in `tests/cases/` (each headed so, each applied to a copy): for every limit a case just past
+it on each side that must fail and one just inside that must pass, and for every check over several
+corners, pins, arcs, orientations or vectors a case where one item alone fails. The independent bench
+(`shwing/bench.py`) shares nothing with the characterizer but the kit's models and the netlist.
 
 ## Environment
 

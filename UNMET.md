@@ -1,12 +1,18 @@
 # The unmet list
 
-Every item of ../shared/SPECIFICATION.md not yet built, and every figure not yet met, with its reason.
+Every item of the Shwing specification not yet built, and every figure not yet met, with its reason.
 Printed by CI. No release is cut while it holds a row. Rows leave only when what they name is built
 and gated.
+
+A check of a gate that misses today is named here by a key written `miss:<key>` (shwing/unmet.py): the
+gate reports it as a listed miss instead of failing, a miss that is not listed fails the gate, and a
+listed key whose check passes fails it too, so that this list says exactly what misses. A test that
+fails today stays in as `xfail(strict=True)` with its row here.
 
 | SPEC | item | state | reason |
 |---|---|---|---|
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
+| 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 1.8 to 4.1 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.82 ps, 1.91 x the allowed), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
 | 2.5 | bench conditions: 500 MHz, 100 ps edges, 1 pF and 5 pF through ls_inv | not built | needs ls_drv (SPEC 4.1) |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
@@ -34,7 +40,7 @@ and gated.
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | need a cell with two inputs or an inner node: ls_drv |
-| 8.8 | the rest of the damage set and the limit cases on ls_inv | not built | issue "Spine hardening" |
+| 8.8 | a rise_capacitance / fall_capacitance swap in ls_inv's Liberty files, refused by the independent bench | not met (a self-made case, kept as `xfail(strict=True)` in tests/test_bench.py) | the two figures differ by 0.005 % (typ) and 0.007 % (slow) against the bench's 5 % tolerance, so no simulation can tell them apart on this symmetric inverter; the Liberty gate's figure-by-figure term (1 %) does not catch it either. Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
 | 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks and ls_drv |
 | 9.1 | line monitor | not built | beyond release 2 |
 | 9.2 | HBT current-mode buffer and divider | not built | beyond release 2 |

@@ -11,7 +11,7 @@ repository outside `build/` or into `$FLOW_HOME`.
 | `constraint.sdc` | SPEC 2.7: 2.0 ns clock, input/output delays 20 % of the period, derates early 0.95 / late 1.05, max transition 0.5 ns |
 | `config.mk` | the ORFS design configuration: corners `typ slow`, each with the kit's Liberty under `$PDK_ROOT` and ours; die 150 µm, core 110 µm 20 µm inside (the platform's power ring); fill cells `sg13g2_fill_1 sg13g2_fill_2` only; `SYNTH_ARGS = -noabc` |
 | `preserve_ls_inv.tcl` | `POST_SYNTH_TCL` hook: connects the supply pins, then `set_dont_touch` on every ls_inv (stored in the database, so no later repair or resize removes one) |
-| `rc_corners.toml` | the slow corner's RC factors per layer (max/target of the process specification, Sections 2.13 and 2.17) with the numbers they come from; typ is the platform's `setRC.tcl` as it is |
+| `rc_corners.toml` | the corner table (each corner's kit and Shwing Liberty and its RC, checked against SPEC 2's table) and the slow corner's RC factors per layer (max/target of the process specification, Sections 2.13 and 2.17) with the numbers they come from; typ is the platform's `setRC.tcl` as it is |
 | `parasitics.tcl` | OpenROAD: per-corner `set_layer_rc` and `estimate_parasitics -global_routing` on the final database, one SPEF per corner |
 | `sta_corner.tcl` | OpenSTA, one corner: its Liberty pair, the SDC, its SPEF; setup and hold paths through ls_inv, worst slack, violator counts |
 | `write_cdl.tcl` | OpenROAD `write_cdl -include_fillers`: the LVS netlist with the filler cells |
@@ -30,5 +30,9 @@ Choices and findings behind them:
 - The flow's LEFs (tech and standard cells) are the platform's; Liberty, GDS and CDL are the kit's
   under `$PDK_ROOT`.
 - The flip-flop is `sg13g2_dfrbpq_1` (no Q_N), so every driver in the block has a load and parasitics.
+- The gate's settings step reads the SDC as OpenSTA writes it back and fails on any difference from
+  SPEC 2.7, and on any command SPEC 2.7 does not name (a capacitance, fanout or load limit, ...); it
+  also fails when the flow's `SDC_FILE` is not this folder's `constraint.sdc`, or its corners read
+  another corner's Liberty or another RC file (tests/test_sdc.py plants each).
 - The merged GDS carries pins on datatype 2 and labels on 25, as the platform's `sg13g2.lyt` says; the
   gate fails on any shape on datatype 16.
