@@ -100,7 +100,9 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
             template.write_markdown()
     results.append(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell))
     if regen is not None:
+        t0 = time.monotonic()
         lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)
+        lv.seconds = time.monotonic() - t0      # compare() takes no time of its own; the bench runs here
         results.append(_as(lv, "liberty", cell))
     results.append(_as(verilog.check(cell), "verilog", cell))
     results.append(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell))
