@@ -40,8 +40,7 @@ and measurements are as first written. The driver settings were changed twice be
 kept, for the stimulus reasons written at DRIVERS. Disagreements are reported as failing checks.
 
 API: simulate(netlist, cell, corner, workdir[, liberty]) -> Measurements; compare(measurements,
-liberty_path) -> [Check]; linear_ramp_delays(...) for the sim gate's delays; run(...) the older
-two-arc entry point.
+liberty_path) -> [Check]; linear_ramp_delays(...) for the sim gate's delays.
 """
 from __future__ import annotations
 
@@ -782,10 +781,6 @@ class Check:
         return abs(self.simulated - self.table) <= self.tolerance
 
     @property
-    def arc(self) -> str:
-        return self.kind
-
-    @property
     def ratio(self) -> float:
         """|simulated - table| / tolerance (0 or inf for a word or a zero tolerance)."""
         if isinstance(self.simulated, str) or isinstance(self.table, str) or self.tolerance == 0:
@@ -1004,13 +999,3 @@ def linear_ramp_delays(netlist, cell: str, corner: str, transition_s: float, loa
     if set(out) != {"rise", "fall"}:
         raise BenchError(f"{cell}: the output did not both rise and fall")
     return out
-
-
-# ----------------------------------------------------------------------------------------------------
-# the older entry point
-
-def run(netlist, liberty, corner: str, workdir, cell: str = "ls_inv") -> list:
-    """Simulate and compare; return the cell_rise and cell_fall checks (each has .arc, .corner, .slew,
-    .load, .simulated, .table, .tolerance, .passed, .line())."""
-    meas = simulate(netlist, cell, corner, workdir, liberty)
-    return [c for c in compare(meas, liberty) if c.kind in ("cell_rise", "cell_fall")]

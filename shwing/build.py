@@ -1,4 +1,5 @@
-"""The main job: build every cell from source into build/<cell>/ and sign it off.
+"""The main job: build every cell from source into build/<cell>/ and sign it off (SPEC 8.1 to 8.7: the
+view checks of SPEC 8.6 are the lef, liberty and verilog gates).
 
 Per cell: GDS through Magic, LEF, extracted netlists (LVS and parasitic), Liberty typ and slow,
 Verilog, CDL; then every gate, and one table of cell x gate with each verdict and its time.
@@ -100,9 +101,7 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
             template.write_markdown()
     results.append(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell))
     if regen is not None:
-        t0 = time.monotonic()
         lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)
-        lv.seconds = time.monotonic() - t0      # compare() takes no time of its own; the bench runs here
         results.append(_as(lv, "liberty", cell))
     results.append(_as(verilog.check(cell), "verilog", cell))
     results.append(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell))

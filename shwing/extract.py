@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 from shwing import pdk, tools
-from shwing.spice import subckt_ports  # noqa: F401  (also used by shwing.gates.lvs)
+from shwing.spice import subckt_ports
 
 MAGIC_TIMEOUT = 600        # seconds for one Magic run
 

@@ -74,3 +74,31 @@ def without_tool(monkeypatch, tmp: Path, *tools: str) -> None:
             monkeypatch.setenv("PATH", os.pathsep.join(parts))
             n += 1
             assert n < 10, f"cannot take {tool} off PATH"
+
+
+@pytest.fixture(scope="session")
+def bench_measured(tmp_path_factory, ls_inv_pex) -> dict:
+    """{corner: shwing.bench.Measurements} of ls_inv's extracted netlist, simulated once for the whole
+    test session (the xdist workers share them through a locked file keyed by the netlist and bench.py),
+    so the bench's tests and the Liberty gate's tests compare files with the same runs."""
+    import concurrent.futures
+    import fcntl
+    import hashlib
+    import pickle
+
+    from shwing import bench, spice
+    from shwing.views import liberty as libview
+    base = tmp_path_factory.getbasetemp()
+    shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    tag = hashlib.sha256(Path(ls_inv_pex).read_bytes() + Path(bench.__file__).read_bytes()).hexdigest()[:16]
+    store = shared / f"bench_measurements_{tag}.pickle"
+    with open(shared / f"bench_measurements_{tag}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if store.is_file():
+            return pickle.loads(store.read_bytes())
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+            futs = {c: ex.submit(bench.simulate, ls_inv_pex, "ls_inv", c, shared / f"bench_runs_{tag}",
+                                 libview.path_for(c)) for c in spice.CORNERS}
+            result = {c: f.result() for c, f in futs.items()}
+        store.write_bytes(pickle.dumps(result))
+        return result

@@ -1,8 +1,8 @@
 """The independent bench (shwing/bench.py, SPEC 2.2) on ls_inv's extracted netlist: every Liberty entry
 type against the committed views/lib files, and damaged copies of them that must fail.
 
-The bench simulates once per corner for the whole session (fixture `measured`, shared by the xdist
-workers through a locked file), and every test compares a file with those measurements. A damaged
+The bench simulates once per corner for the whole session (conftest's `bench_measured`, shared by
+the xdist workers and with tests/test_liberty.py), and every test compares a file with those measurements. A damaged
 copy is made by a deliberate-test-bug script tests/cases/bench_*.py (a script, not a diff, because the
 figures change at every regeneration). A damage is caught when a check of the damaged entry that passes
 on the committed file fails on the copy; each such test also asserts that no check of another entry
@@ -12,10 +12,6 @@ from __future__ import annotations
 
 import ast
 import concurrent.futures
-import fcntl
-import hashlib
-import os
-import pickle
 import shutil
 import subprocess
 import sys
@@ -55,22 +51,8 @@ def key(check) -> tuple:
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory, ls_inv_pex) -> dict:
-    """{corner: Measurements}, simulated once for the session (two decks, run side by side)."""
-    base = tmp_path_factory.getbasetemp()
-    shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
-    tag = hashlib.sha256(Path(ls_inv_pex).read_bytes() + Path(bench.__file__).read_bytes()).hexdigest()[:16]
-    store = shared / f"bench_measurements_{tag}.pickle"
-    with open(shared / f"bench_measurements_{tag}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if store.is_file():
-            return pickle.loads(store.read_bytes())
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-            futs = {c: ex.submit(bench.simulate, ls_inv_pex, CELL, c, shared / f"bench_runs_{tag}",
-                                 libview.path_for(c)) for c in CORNERS}
-            result = {c: f.result() for c, f in futs.items()}
-        store.write_bytes(pickle.dumps(result))
-        return result
+def measured(bench_measured) -> dict:
+    return bench_measured
 
 
 @pytest.fixture(scope="module")
@@ -170,17 +152,20 @@ def test_when_conditions():
 
 # --- the committed files pass, entry type by entry type --------------------------------------------
 
-def _committed_cases():
+def _cases(names, misses: dict, why: str) -> list:
+    """pytest params (corner, name) for every corner and name; those in misses (the unmet list's rows)
+    are xfail(strict=True) with the row named in the reason."""
+    out = []
     for corner in CORNERS:
-        for kind in KIND_COUNT:
+        for name in names:
             marks = ()
-            if (corner, kind) in KNOWN_MISSES:
-                marks = pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md, SPEC 2.2): "
-                                          + KNOWN_MISSES[(corner, kind)])
-            yield pytest.param(corner, kind, marks=marks, id=f"{corner}-{kind}")
+            if (corner, name) in misses:
+                marks = pytest.mark.xfail(strict=True, reason=why + misses[(corner, name)])
+            out.append(pytest.param(corner, name, marks=marks, id=f"{corner}-{name}"))
+    return out
 
 
-@pytest.mark.parametrize("corner,kind", list(_committed_cases()))
+@pytest.mark.parametrize("corner,kind", _cases(KIND_COUNT, KNOWN_MISSES, "listed miss (UNMET.md, SPEC 2.2): "))
 def test_committed_file_passes(baseline, corner, kind):
     checks = [c for c in baseline[corner] if family(c) == kind]
     assert len(checks) == KIND_COUNT[kind], [c.line() for c in checks]
@@ -202,16 +187,6 @@ def test_points_cover_two_slews_and_two_loads(baseline):
         assert len({round(c.load * 1e18) for c in cr}) == 2
         slews = sorted(c.slew for c in cr)
         assert slews[-1] > 2 * slews[0]
-
-
-def test_old_entry_point(measured, monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "simulate", lambda *a, **k: measured["typ"])
-    arcs = bench.run(Path("unused.spice"), libview.path_for("typ"), "typ", tmp_path, CELL)
-    assert {a.arc for a in arcs} == {"cell_rise", "cell_fall"}
-    for a in arcs:
-        assert a.corner == "typ" and a.slew > 0 and a.load > 0 and isinstance(a.passed, bool)
-        assert a.tolerance == pytest.approx(max(0.05 * a.table, 2e-12))
-        assert a.arc in a.line()
 
 
 # --- damaged copies: each entry type ----------------------------------------------------------------
@@ -248,17 +223,8 @@ SWAP_MISSES = {
 }
 
 
-def _swap_cases():
-    for corner in CORNERS:
-        for name in SWAPS:
-            marks = ()
-            if (corner, name) in SWAP_MISSES:
-                marks = pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md, SPEC 8.8), not catchable: "
-                                          + SWAP_MISSES[(corner, name)])
-            yield pytest.param(corner, name, marks=marks, id=f"{corner}-{name}")
-
-
-@pytest.mark.parametrize("corner,name", list(_swap_cases()))
+@pytest.mark.parametrize("corner,name", _cases(SWAPS, SWAP_MISSES,
+                                                 "listed miss (UNMET.md, SPEC 8.8), not catchable: "))
 def test_rise_fall_swap_fails(measured, baseline, tmp_path, corner, name):
     copy = damaged(tmp_path, corner, "bench_swap.py", *SWAPS[name])
     dam = bench.compare(measured[corner], copy)

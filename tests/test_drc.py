@@ -53,15 +53,15 @@ def patched_gds(tmp_path_factory, name: str) -> Path:
     return build_gds(root / "cells" / "ls_inv", root / "out")
 
 
-@pytest.fixture(scope="module")
-def m1b_cut_gds(tmp_path_factory) -> Path:
-    """ls_inv built from a copy of its generator with tests/cases/drc_m1b_cut.patch applied."""
-    return patched_gds(tmp_path_factory, "drc_m1b_cut")
+def patched_run(tmp_path_factory, name: str) -> tuple[Path, object]:
+    """(GDS, the gate's verdict on it alone) of ls_inv built from tests/cases/<name>.patch."""
+    gds = patched_gds(tmp_path_factory, name)
+    return gds, drc.check(gds, "ls_inv", run_dir=tmp_path_factory.mktemp(f"{name}_cell"))
 
 
 @pytest.fixture(scope="module")
-def m1b_cut(m1b_cut_gds, tmp_path_factory):
-    return drc.check(m1b_cut_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_m1b"))
+def m1b_cut(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_m1b_cut")
 
 
 @pytest.fixture
@@ -148,7 +148,8 @@ def _a_y_gap(gds: Path) -> float:
     return min(ep.distance() for ep in pairs.each()) * ly.dbu
 
 
-def test_m1b_cut_fails(m1b_cut_gds, m1b_cut):
+def test_m1b_cut_fails(m1b_cut):
+    m1b_cut_gds, m1b_cut = m1b_cut
     print(m1b_cut.report())
     assert round(_a_y_gap(m1b_cut_gds), 4) == round(pdk.rule("M1_b") - 0.005, 4)
     assert not m1b_cut.passed
@@ -219,23 +220,13 @@ def test_unfinished_deck_log_fails(clean_copy):
 # ------------------------------------------------------------------ damaged generators at the rules' edges
 
 @pytest.fixture(scope="module")
-def cnt_b_cut_gds(tmp_path_factory) -> Path:
-    return patched_gds(tmp_path_factory, "drc_cnt_b_cut")
+def cnt_b_cut(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_cnt_b_cut")
 
 
 @pytest.fixture(scope="module")
-def cnt_b_cut(cnt_b_cut_gds, tmp_path_factory):
-    return drc.check(cnt_b_cut_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_cnt_b"))
-
-
-@pytest.fixture(scope="module")
-def m1b_at_rule_gds(tmp_path_factory) -> Path:
-    return patched_gds(tmp_path_factory, "drc_m1b_at_rule")
-
-
-@pytest.fixture(scope="module")
-def m1b_at_rule(m1b_at_rule_gds, tmp_path_factory):
-    return drc.check(m1b_at_rule_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_m1b_at"))
+def m1b_at_rule(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_m1b_at_rule")
 
 
 NX, NY = 4, 3       # the array of the edge cases: every kind of column boundary occurs once
@@ -243,8 +234,7 @@ NX, NY = 4, 3       # the array of the edge cases: every kind of column boundary
 
 def _edge_case(tmp_path_factory, name: str) -> tuple[Path, object, object]:
     """(GDS, verdict on the cell alone, verdict on its 4 × 3 abutment array) of a patched generator."""
-    gds = patched_gds(tmp_path_factory, name)
-    alone = drc.check(gds, "ls_inv", run_dir=tmp_path_factory.mktemp(f"{name}_cell"))
+    gds, alone = patched_run(tmp_path_factory, name)
     arr = drc.check(gds, "ls_inv", run_dir=tmp_path_factory.mktemp(f"{name}_array"), array=True,
                     nx=NX, ny=NY)
     return gds, alone, arr
@@ -342,8 +332,9 @@ def _assert_only_on(v, gds: Path, kind: str) -> None:
     assert rows == set(range(ny)), f"items in rows {sorted(rows)} only"
 
 
-def test_cnt_b_cut_fails(cnt_b_cut_gds, cnt_b_cut):
+def test_cnt_b_cut_fails(cnt_b_cut):
     """PMOS drain contacts Cnt_b - 0.005 µm apart: the gate fails and names Cnt.b, and nothing else."""
+    cnt_b_cut_gds, cnt_b_cut = cnt_b_cut
     print(cnt_b_cut.report())
     assert round(_min_space(cnt_b_cut_gds, (6, 0)), 4) == round(pdk.rule("Cnt_b") - 0.005, 4)
     assert not cnt_b_cut.passed
@@ -351,8 +342,9 @@ def test_cnt_b_cut_fails(cnt_b_cut_gds, cnt_b_cut):
     assert any("Cnt.b×" in ln for ln in cnt_b_cut.lines), cnt_b_cut.report()
 
 
-def test_m1b_at_rule_passes(m1b_at_rule_gds, m1b_at_rule):
+def test_m1b_at_rule_passes(m1b_at_rule):
     """The drc_m1b_cut construction with the gap exactly M1_b: the gate passes (not over-eager)."""
+    m1b_at_rule_gds, m1b_at_rule = m1b_at_rule
     print(m1b_at_rule.report())
     assert round(_a_y_gap(m1b_at_rule_gds), 4) == round(pdk.rule("M1_b"), 4)
     assert m1b_at_rule.passed, m1b_at_rule.report()

@@ -64,9 +64,11 @@ def test_parser_reads_the_kits_liberty():
 
 
 @pytest.fixture(scope="module")
-def gate_on_committed(regen, tmp_path_factory, ls_inv_pex):
-    """The gate on the committed files with the independent bench (one bench run a corner)."""
-    return gate.compare(regen, libview.LIB_DIR, ls_inv_pex, tmp_path_factory.mktemp("gate"))
+def gate_on_committed(regen, tmp_path_factory, ls_inv_pex, bench_measured):
+    """The gate on the committed files with the independent bench, on the session's bench runs (the
+    gate's own simulation path runs in test_bench_term_alone_fails_on_a_halved_table)."""
+    return gate.compare(regen, libview.LIB_DIR, ls_inv_pex, tmp_path_factory.mktemp("gate"),
+                        measured=bench_measured)
 
 
 def test_committed_liberty_passes(gate_on_committed):
@@ -358,3 +360,14 @@ def test_slew_derate_convention():
     for derate in (0.5, 1.0):
         conv["slew_derate_from_library"] = derate
         assert char._slew_seconds(0.1, conv) == pytest.approx(0.1e-9 * derate)
+
+
+def test_bench_runs_of_another_netlist_are_refused(regen, tmp_path, bench_measured):
+    """Bench runs handed to the gate must be of the netlist it is given: runs of the extracted netlist
+    against the hand-written schematic fail the gate at each corner."""
+    from shwing import CELLS_DIR
+    v = gate.compare(regen, libview.LIB_DIR, CELLS_DIR / "ls_inv" / "ls_inv.spice", tmp_path,
+                     measured=bench_measured)
+    assert not v.passed
+    for corner in spice.CORNERS:
+        assert f"bench {corner}: could not run: ValueError: the bench runs given are of ls_inv in" in v.report()

@@ -23,8 +23,14 @@ CASES = Path(__file__).parent / "cases"
 
 
 
-def test_sim_passes_on_the_netlist(tmp_path, ls_inv_pex):
-    v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path)
+@pytest.fixture(scope="module")
+def good(tmp_path_factory, ls_inv_pex):
+    """The gate on ls_inv's extracted netlist, run once for the module."""
+    return sim.check(ls_inv_pex, "ls_inv", None, tmp_path_factory.mktemp("sim"))
+
+
+def test_sim_passes_on_the_netlist(good):
+    v = good
     assert v.passed, v.report()
     for corner in spice.CORNERS:
         d = v.data["corners"][corner]
@@ -163,14 +169,14 @@ def test_verdict_terms_each_alone():
     assert not ok and "corners not simulated: slow" in lines
 
 
-def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex):
+def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex, good):
     """The delays the sim gate reports, against the independent bench's own linear-ramp run of the same
     experiment (shwing.bench.linear_ramp_delays: its own deck, runner and crossing code): input ramp of
     the nominal transition, nominal load, half-supply crossings. Within 2 % (fixed before the two were
     compared; the two differ only in their numerics), which catches a factor of 2 and a rise reported as
     a fall (ls_inv's rise and fall delays differ by more than 5 % here, asserted)."""
     from shwing import bench
-    v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "sim")
+    v = good
     assert v.passed, v.report()
     slew_ns, load_pf = vview.nominal()
     for corner in spice.CORNERS:

@@ -1,5 +1,6 @@
-"""`shwing liberty`: the committed Liberty files against a fresh characterization (SPEC 2.1), and every
-Liberty entry type of each cell against the independent bench (SPEC 2.2; shwing/bench.py).
+"""`shwing liberty` (a view check of SPEC 8.6): the committed Liberty files against a fresh
+characterization (SPEC 2.1), and every Liberty entry type of each cell against the independent bench
+(SPEC 2.2; shwing/bench.py).
 
 The netlist characterized is the extracted one (build/<cell>/<cell>.pex.spice) unless another is named;
 a missing netlist fails. Each corner's committed file views/lib/shwing_<corner>.lib is parsed and
@@ -21,6 +22,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import time
 from pathlib import Path
 
 from shwing import BUILD_DIR, bench, spice, unmet
@@ -205,9 +207,12 @@ def _check_tables(lib: libparse.Group, cmp: Comparison) -> None:
 
 
 def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: Path | None = None,
-            workdir: Path | None = None, cell: str = "ls_inv") -> Verdict:
+            workdir: Path | None = None, cell: str = "ls_inv", measured: dict | None = None) -> Verdict:
     """Compare committed files (lib_dir, default views/lib) with a regeneration {corner: text}; with a
-    netlist, also run the independent bench on each corner's committed file."""
+    netlist, also run the independent bench on each corner's committed file. `measured`
+    ({corner: shwing.bench.Measurements}) are bench runs of that same netlist already made, used instead
+    of simulating again (their netlist's sha256 must be the netlist's)."""
+    t0 = time.monotonic()
     lines, data, ok = [], {"corners": {}}, True
     for corner in spice.CORNERS:
         path = libview.path_for(corner, lib_dir)
@@ -236,8 +241,8 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
             lines.append(f"  worst figure: {cmp.worst.line()}")
     if netlist is not None:
         wd = Path(workdir or BUILD_DIR / "gate_liberty")
-        ok = _bench(Path(netlist), lib_dir, wd, cell, lines, data) and ok
-    return Verdict(NAME, cell, ok, lines, data=data)
+        ok = _bench(Path(netlist), lib_dir, wd, cell, lines, data, measured) and ok
+    return Verdict(NAME, cell, ok, lines, time.monotonic() - t0, data)
 
 
 def bench_key(cell: str, check) -> str:
@@ -245,7 +250,8 @@ def bench_key(cell: str, check) -> str:
     return f"bench {cell} {check.corner} {check.kind} ({check.point})"
 
 
-def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict) -> bool:
+def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict,
+           measured: dict | None = None) -> bool:
     """The independent bench (shwing.bench) at every corner against the committed files: every check
     passes, or misses and is listed on the unmet list (shwing.unmet); a corner that cannot be simulated
     or compared fails."""
@@ -255,7 +261,13 @@ def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list
     for corner in spice.CORNERS:
         path = libview.path_for(corner, lib_dir)
         try:
-            meas = bench.simulate(netlist, cell, corner, wd / "bench", path)
+            if measured is None:
+                meas = bench.simulate(netlist, cell, corner, wd / "bench", path)
+            else:
+                meas = measured[corner]
+                if meas.netlist_sha256 != spice.sha256(netlist) or meas.cell != cell:
+                    raise ValueError(f"the bench runs given are of {meas.cell} in {meas.netlist}, not of "
+                                     f"{cell} in {netlist}")
             checks = bench.compare(meas, path)
         except Exception as exc:            # an unreadable file or a failed run is a failure
             ok = False

@@ -43,6 +43,7 @@ import time
 from pathlib import Path
 
 from shwing import BUILD_DIR, extract, pdk, tools
+from shwing.spice import subckt_ports
 from shwing.verdict import Verdict, fail, timed
 
 NAME = "lvs"
@@ -80,7 +81,7 @@ def schematic_ports(schematic: Path, top: str) -> list[str]:
     text = schematic.read_text()
     if not text.strip():
         raise LvsError(f"schematic is empty: {schematic.name}")
-    ports = extract.subckt_ports(text, top)
+    ports = subckt_ports(text, top)
     if ports is None:
         raise LvsError(f"schematic {schematic.name} has no .subckt {top}")
     if not ports:
@@ -531,7 +532,7 @@ def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineRes
         problems = run.problems
         res.data["log"] = str(run.log)
         # pins: names from the extracted netlist, order from the GDS labels
-        ext_ports = extract.subckt_ports(run.extracted.read_text(), top) if run.extracted.is_file() else None
+        ext_ports = subckt_ports(run.extracted.read_text(), top) if run.extracted.is_file() else None
         res.data["extracted_ports"] = ext_ports
         res.data["schematic_ports"] = sch_ports
         if ext_ports is None:

@@ -1,4 +1,5 @@
-"""`shwing verilog`: the committed Verilog models against the Liberty file and cell.toml (SPEC 2.4).
+"""`shwing verilog` (a view check of SPEC 8.6): the committed Verilog models against the Liberty file
+and cell.toml (SPEC 2.4).
 
 Checks, each of which fails the gate:
 - views/verilog/shwing.v exists and equals the text regenerated from the committed typ Liberty file

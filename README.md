@@ -12,7 +12,7 @@ Icarus Verilog) and the kit installed:
     make build    # the main job: build every cell from source into build/<cell>/ and sign it off
     make test     # the tests (what .ci/run runs)
 
-Both first make `.venv` from `requirements.txt` (klayout, numpy, networkx, jinja2, pytest from PyPI).
+Both first make `.venv` from `requirements.txt` (klayout, numpy, jinja2, pytest, pytest-xdist from PyPI: the packages the project imports; networkx, named in SPEC 1.1, is installed once a module imports it, see UNMET.md).
 `make build` prints one table of cell × gate with each gate's verdict and time, then the report of each
 miss; it exits non-zero on any miss.
 

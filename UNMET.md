@@ -11,20 +11,24 @@ fails today stays in as `xfail(strict=True)` with its row here.
 
 | SPEC | item | state | reason |
 |---|---|---|---|
+| 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
 | 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 1.8 to 4.1 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.82 ps, 1.91 x the allowed), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
 | 2.5 | bench conditions: 500 MHz, 100 ps edges, 1 pF and 5 pF through ls_inv | not built | needs ls_drv (SPEC 4.1) |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
+| 2.9 | characterizer shown on kit cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlists) against the kit's tables within SPEC 2.2's tolerance | not built | the characterizer has been run on ls_inv only |
+| 2.10 | slow Liberty from an extraction at maximum RC | not met | both corners are characterized from one extraction with the kit's typical Magic parasitics; the slow Liberty's interconnect RC is therefore typical (the routed block's slow corner does use maximum RC) |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
+| 3.1a | pin tracks on the kit technology LEF's routing tracks | not met | the slice template puts ls_inv's pins on the site centres (Metal2 offset 0.24 µm), while the kit's technology LEF has Metal2 at pitch 0.48 µm and offset 0, and the platform's make_tracks.tcl makes Metal2 at 0.42 µm and Metal3 at 0.48 µm; neither the difference nor its effect on routing is stated or gated yet (issue "Views as the kit's") |
 | 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
 | 4.1 | `ls_drv` | not built | next cell after the spine |
 | 4.2 | `ls_drv_ad` | not built | needs ls_drv |
-| 4.3 | `ls_rx` | not built | |
-| 4.4 | `cml_buf`, `cml_latch`, `cml_bias` | not built | |
+| 4.3 | `ls_rx` | not built | not started: the receiver is sized against ls_drv's swing, which is not built yet |
+| 4.4 | `cml_buf`, `cml_latch`, `cml_bias` | not built | not started: SPEC 8's order puts the central cells (ls_drv) first |
 | 4.5 | current-mode block LEF and table | not built | no current-mode cell yet |
-| 5.1 | `pairsym` deck | not built | |
-| 5.2 | `railguard` deck | not built | |
-| 5.3 | `slicepitch` deck | not built | |
+| 5.1 | `pairsym` deck | not built | not started: no cell has a differential pair yet |
+| 5.2 | `railguard` deck | not built | not started: no cell has a bias or second-supply net yet |
+| 5.3 | `slicepitch` deck | not built | not started: waits for the pin tracks of SPEC 3.1a |
 | 5.4 | decks run on sg13g2_stdcell | not built | no deck yet |
 | 5.5 | garbled-input case per deck | not built | no deck yet |
 | 6.1 | `cml_and2`, `cml_xor2`, `cml_mux2`, `cml_dff`, `cml_div2` | not built | release 2 |
@@ -37,6 +41,8 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 7.2 | the paper's claims compared and printed | not built | needs ls_drv |
 | 7.3 | bus macro skew report | not built | no bus macro yet |
 | 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and the runs that made them |
+| 7.5 | targets of `ls_drv`: worst-edge delay ≤ 217 ps, power ≤ 0.6 × the two-inverter chain, swing at 1 pF and 5 pF within 5 %, swing ≥ 0.5 V at slow, gate width per µm² ≥ sg13g2_buf_16's | not built | needs ls_drv |
+| 7.6 | every view (GDS, LEF with antenna data, CDL, Liberty, Verilog) written for every cell by one command without sign-off; the README shows their use in OpenROAD-flow-scripts | not built | `shwing build --update-views` writes the views only after sign-off, the LEF has no antenna data, and the README does not yet show the views in a flow (issue "Views as the kit's") |
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | need a cell with two inputs or an inner node: ls_drv |
