@@ -5,8 +5,9 @@ R0, R0, MY, R0, R0, MY, ... (MY mirrors about the y axis), so a right edge meets
 (R0 | R0, the placer's usual case), a right edge meets a right edge (R0 | MY) and a left edge a left
 edge (MY | R0); rows alternate R0 and
 MX (mirror about the x axis), so row 1 is flipped and its VDD rail lies on row 0's VDD rail, row 2's
-VSS rail on row 1's VSS rail, and so on. The pitch is the cell's placement boundary (prBoundary,
-GDS layer 189/4) when it has one, else its bounding box.
+VSS rail on row 1's VSS rail, and so on. The pitch is the cell's placement boundary (the kit's
+prBoundary.boundary layer, read from its layer map by shwing.pdk.layer) when it has one, else its
+bounding box.
 
 With 4 × 3 (the default) every kind of abutment occurs: right-to-left, right-to-right and left-to-left
 edges, a shared VDD rail and a shared VSS rail, and the corners where four copies meet.
@@ -17,16 +18,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-PR_BOUNDARY = (189, 4)
+from shwing import pdk
 
 
 def cell_frame(layout: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.Box, str]:
     """The box copies abut on (in database units) and where it came from."""
-    li = layout.find_layer(*PR_BOUNDARY)
+    lay, dt = pdk.layer("prBoundary.boundary")
+    li = layout.find_layer(lay, dt)
     if li is not None:
         box = cell.bbox_per_layer(li)
         if not box.empty():
-            return box, "prBoundary 189/4"
+            return box, f"prBoundary {lay}/{dt}"
     box = cell.bbox()
     if box.empty():
         raise ValueError(f"cell {cell.name} is empty")

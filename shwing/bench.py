@@ -37,7 +37,9 @@ cell's input and the bench's load:
 - timing_sense: the direction of the output's change when the input rises.
 Nothing in this module was changed to make it agree with the characterizer: tolerances, thresholds
 and measurements are as first written. The driver settings were changed twice before they were
-kept, for the stimulus reasons written at DRIVERS. Disagreements are reported as failing checks.
+kept, for the stimulus reasons written at DRIVERS (an edge inside the tables' slew index, an edge of
+the Liberty convention's shape), not to move a figure towards the tables. Disagreements are reported as
+failing checks; those there are today are listed misses (UNMET.md, SPEC 2.2), not tuned away.
 
 API: simulate(netlist, cell, corner, workdir[, liberty]) -> Measurements; compare(measurements,
 liberty_path) -> [Check]; linear_ramp_delays(...) for the sim gate's delays.
@@ -61,9 +63,12 @@ KIT = "ihp-sg13g2"
 MAX_RUNS = 2                 # ngspice runs at a time from this module
 RUN_TIMEOUT = 600            # s for one deck
 
-REL_TOL_TIME = 0.05          # SPEC 2.2
+REL_TOL_TIME = 0.05          # SPEC 2.2: 5 % or 2 ps, whichever is larger, on an arc's delay and transition
 ABS_TOL_TIME = 2e-12         # s, SPEC 2.2
-REL_TOL_POWER = 0.10         # of the point's per-cycle internal energy (fixed in the brief, before any run)
+# SPEC 2.2 names no tolerance for energy, capacitance or leakage; these three are the bench's own, fixed
+# before any comparison was run: 10 % of the point's per-cycle internal energy (a single edge's figure can
+# be near zero or below it), and SPEC 2.2's 5 % for capacitance and leakage.
+REL_TOL_POWER = 0.10
 REL_TOL_CAP = 0.05
 REL_TOL_LEAK = 0.05
 
@@ -100,11 +105,14 @@ class Driver:
 
 DRIVERS = (
     # a 2:1 inverter at the short channel: edges of about 25 ps at typ into ls_inv, inside the low end of
-    # the tables' slew index (the kit inv_1's sizes gave 14.6 ps, below it, so were not used)
+    # the tables' slew index (the kit inv_1's sizes gave 14.6 ps, below it, so were not used; the runs
+    # that chose these sizes were made by hand while this module was written, and their commands and
+    # dates were not recorded; `python -m pytest tests/test_bench.py` prints the edges of today's runs)
     Driver("strong", 0.42, 0.84, 0.13, 20e-12),
     # a 2:1 inverter at the kit's least width (wmin 0.15 um) on a slow ramp: edges of 100 to 170 ps.
     # (A first choice, long-channel devices of L 1 um, pushed the cell's input 0.3 V past the rail
-    # through their gate capacitance before switching: not a Liberty-convention edge, so it was dropped.)
+    # through their gate capacitance before switching: not a Liberty-convention edge, so it was dropped;
+    # that run's command and date were not recorded.)
     Driver("weak", 0.15, 0.30, 0.13, 600e-12),
 )
 

@@ -6,11 +6,12 @@ Verilog, CDL; then every gate, and one table of cell x gate with each verdict an
 """
 from __future__ import annotations
 
+import sys
 import time
 from pathlib import Path
 
 from shwing import BUILD_DIR, CELLS_DIR, layout
-from shwing.verdict import Verdict, fail
+from shwing.verdict import Verdict, could_not_run, fail
 
 HELP = "build every cell from source, sign it off, print the cell x gate table"
 
@@ -35,11 +36,27 @@ def run(args) -> int:
         table += build_cell(cell, args.update_views)
     if not args.no_block:
         from shwing.gates import block
-        table.append(_as(block.check(), "block", "block"))
+        progress(f"block: running the routed block (OpenROAD-flow-scripts, then STA, LVS and DRC) ...")
+        table.append(ended(_as(block.check(), "block", "block")))
     else:
-        table.append(fail("block", "block", "not run (--no-block)"))
+        table.append(ended(fail("block", "block", "not run (--no-block)")))
     print(render(table))
     return 0 if all(v.passed for v in table) else 1
+
+
+def progress(text: str) -> None:
+    """One line to standard output at once (the build runs for minutes; each gate says when it ends)."""
+    print(f"[build {time.strftime('%H:%M:%S')}] {text}", flush=True)
+    sys.stdout.flush()
+
+
+def ended(v: Verdict) -> Verdict:
+    """Print the line of a gate that has just ended, and hand its verdict on."""
+    n = len(v.data.get("listed_misses", []))
+    word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else \
+        ("FAIL" if v.ran else "FAIL (could not run)")
+    progress(f"{v.subject} {v.gate}: {word} in {v.seconds:.0f} s")
+    return v
 
 
 def _as(v: Verdict, gate: str, subject: str) -> Verdict:
@@ -54,7 +71,7 @@ def step(name: str, cell: str, fn) -> tuple[Verdict, object]:
         v = Verdict(name, cell, True, [str(out)])
     except Exception as exc:
         out = None
-        v = fail(name, cell, f"{type(exc).__name__}: {exc}")
+        v = could_not_run(name, cell, f"{type(exc).__name__}: {exc}")
     v.seconds = time.monotonic() - t0
     return v, out
 
@@ -73,24 +90,24 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
     cdir, out = CELLS_DIR / cell, BUILD_DIR / cell
     results = []
     v, gds = step("gds", cell, lambda: layout.build_gds(cdir, out))
-    results.append(v)
+    results.append(ended(v))
     if gds is None:
         return results
     v, _ = step("lef-write", cell, lambda: lef.write(cdir, gds, out / f"{cell}.lef"))
-    results.append(v)
+    results.append(ended(v))
     v, _ = step("cdl-write", cell, lambda: cdl.write([cell], out / f"{cell}.cdl"))
-    results.append(v)
+    results.append(ended(v))
     v, pex = step("extract", cell, lambda: extract.extract_pex(gds, cell, out))
-    results.append(v)
-    signed = [_as(drc.check(gds, cell), "drc", cell),
-              _as(drc.check(gds, cell, array=True), "drc-array", cell),
-              _as(lvs.check(gds, cdir / f"{cell}.spice", cell), "lvs", cell)]
+    results.append(ended(v))
+    signed = [ended(_as(drc.check(gds, cell), "drc", cell)),
+              ended(_as(drc.check(gds, cell, array=True), "drc-array", cell)),
+              ended(_as(lvs.check(gds, cdir / f"{cell}.spice", cell), "lvs", cell))]
     results += signed
-    results.append(_as(xor.check(gds, cell), "xor", cell))
+    results.append(ended(_as(xor.check(gds, cell), "xor", cell)))
     if pex is None:
         return results
     v, regen = step("char", cell, lambda: libview.regenerate(Path(pex.netlist), (cell,), out / "char"))
-    results.append(v)
+    results.append(ended(v))
     if regen is not None:
         libview.write_all(regen, out / "lib")
         if update_views and all(x.passed for x in signed):
@@ -99,12 +116,12 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
             vview.write_verilog(cells())
             from shwing import template
             template.write_markdown()
-    results.append(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell))
+    results.append(ended(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell)))
     if regen is not None:
         lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)
-        results.append(_as(lv, "liberty", cell))
-    results.append(_as(verilog.check(cell), "verilog", cell))
-    results.append(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell))
+        results.append(ended(_as(lv, "liberty", cell)))
+    results.append(ended(_as(verilog.check(cell), "verilog", cell)))
+    results.append(ended(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell)))
     return results
 
 
@@ -122,7 +139,8 @@ def render(table: list[Verdict]) -> str:
                 row.append("-")
                 continue
             n = len(v.data.get("listed_misses", []))
-            word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else "FAIL"
+            word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else \
+                ("FAIL" if v.ran else "FAIL (could not run)")
             row.append(f"{word} {v.seconds:.0f}s")
         rows.append(row)
     widths = [max(len(r[i]) for r in rows) for i in range(len(head))]

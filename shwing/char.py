@@ -13,8 +13,14 @@ What is simulated (at most two ngspice runs at a time, each in its own folder, o
   each of its output edges, from where it leaves its first level (overshoot included) to where it is
   within SHAPE_DONE of its end, is normalized: time in units of its own slew_lower..slew_upper time,
   value as the fraction of the swing done (SHAPE_POINTS points). A cell in a design is driven by such
-  curved edges, not by a linear ramp; with linear ramps the delays came out 4 to 8 % below those of
-  the independent bench (shwing/bench.py), which drives the cell through a real inverter;
+  curved edges, not by a linear ramp (the idea of Liberty's normalized driver waveform).
+  What happened, said plainly: the first version drove the tables with linear ramps; its delays came out
+  4 to 8 % below the independent bench's (shwing/bench.py; that run's command and date were not
+  recorded), and the stimulus was then changed to this
+  waveform model. That is a change made after a comparison with the bench. Since then nothing here or
+  in the bench has been changed to bring the two closer, and where they still differ (ls_inv's fastest
+  input edges, SPEC 2.2) the difference stands as listed misses on the unmet list (UNMET.md). The bench
+  shares nothing with this module but the kit's model files and the netlist (its docstring says how);
 - the tables, one deck per corner and load, one cell instance per input slew, plus one leakage deck
   per corner: each instance's input is the waveform model scaled in time so that its
   slew_lower..slew_upper time is the table's input slew times the derate (PWL times on a PWL_GRID

@@ -1,7 +1,9 @@
 """A thin command line over the library: `shwing GATE ...` or `python -m shwing GATE ...`.
 
 Every gate module in shwing.gates exposes NAME, HELP, add_arguments(parser) and run(args) -> Verdict.
-The command prints the verdict's report and exits 0 on a pass, 1 on a miss, 2 when the gate could not run.
+The command prints the verdict's report and exits 0 on a pass, 1 on a miss, 2 when the gate could not run:
+a verdict marked so (Verdict.ran is False: a crash, a missing tool, file or report inside the gate), or an
+exception that escapes the gate's run(), which is printed as one line to standard error.
 """
 from __future__ import annotations
 
@@ -9,7 +11,7 @@ import argparse
 import importlib
 import sys
 
-GATES = ["drc", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block"]
+GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block"]
 COMMANDS = ["build"]
 
 
@@ -32,11 +34,18 @@ def main(argv: list[str] | None = None) -> int:
         p = sub.add_parser(name, help=mod.HELP)
         mod.add_arguments(p)
     args = ap.parse_args(argv)
-    result = mods[args.cmd].run(args)
+    try:
+        result = mods[args.cmd].run(args)
+    except Exception as exc:      # a gate that cannot run is neither a pass nor a miss
+        msg = " ".join(str(exc).split())
+        print(f"shwing {args.cmd}: could not run: {type(exc).__name__}: {msg}", file=sys.stderr)
+        return 2
     if isinstance(result, int):
         return result
     print(result.report())
-    return 0 if result.passed else 1
+    if result.passed:
+        return 0
+    return 1 if result.ran else 2
 
 
 if __name__ == "__main__":

@@ -35,6 +35,12 @@ class Rect:
             raise ValueError(f"empty {self.layer} rectangle {self}")
 
 
+# The Magic contact types a generator paints, with the kit rule of the cut Magic writes into each.
+CUT_RULE = {**{t: "Cnt_a" for t in ("ndiffc", "pdiffc", "polycont", "psc", "nsc", "ndc", "pdc", "pc",
+                                    "psubstratepcontact", "nsubstratencontact")},
+            "via1": "V1_a", **{f"via{n}": "Vn_a" for n in (2, 3, 4)}}
+
+
 @dataclasses.dataclass(frozen=True)
 class Pin:
     name: str
@@ -65,7 +71,14 @@ class Drawing:
         self.hints.append(Rect(mask, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))
 
     def add(self, layer, x1, y1, x2, y2):
-        self.shapes.append(Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))
+        rect = Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3))
+        rule = CUT_RULE.get(layer)
+        if rule and min(rect.x2 - rect.x1, rect.y2 - rect.y1) < pdk.rule(rule) - 1e-9:
+            # Magic's GDS writer puts no cut at all in a contact area smaller than one cut (seen with a
+            # 0.155 µm ndiffc, issue 6's DRC cases, 2026-12-17): the contact would vanish unseen.
+            raise ValueError(f"{layer} rectangle {rect.x2 - rect.x1:.3f} x {rect.y2 - rect.y1:.3f} µm is "
+                             f"smaller than one cut ({rule.replace('_', '.')}): Magic would write no cut")
+        self.shapes.append(rect)
 
     def pin(self, name, layer, x1, y1, x2, y2, direction, use="signal"):
         self.pins.append(Pin(name, layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3),
@@ -88,20 +101,30 @@ def contacts(x1: float, x2: float, y1: float, y2: float, size: float, space: flo
     return [(x, y, r(x + size), r(y + size)) for x in run(x1, x2) for y in run(y1, y2)]
 
 
-def rails_and_taps(d: Drawing, sites: int) -> None:
-    """VSS and VDD rails on Metal1, each with a tap strip of Activ and one contact per site."""
-    w, h = d.width, d.height
+RAILS = {"VSS": (False, "psd", "psc", "ground"), "VDD": (True, "nsd", "nsc", "power")}
+
+
+def rail_and_tap(d: Drawing, sites: int, name: str) -> None:
+    """One of the slice's rails (VSS at y = 0, VDD at the top) on Metal1, with its tap strip of Activ and
+    one contact per site, and its pin."""
+    top, diff, cut, use = RAILS[name]
+    w, yc = d.width, (d.height if top else 0.0)
     half = T("rail_w") / 2
     tap = T("tap_h") / 2
     cnt = pdk.rule("Cnt_a")
-    for yc, diff, cut, name, use in ((0.0, "psd", "psc", "VSS", "ground"),
-                                     (h, "nsd", "nsc", "VDD", "power")):
-        d.add("m1", 0, yc - half, w, yc + half)
-        d.add(diff, 0, yc - tap, w, yc + tap)
-        for k in range(sites):
-            xc = T("pin_track_offset") + k * T("site_w")
-            d.add(cut, r(xc - cnt / 2), r(yc - cnt / 2), r(xc + cnt / 2), r(yc + cnt / 2))
-        d.pin(name, "m1", 0, yc - half, w, yc + half, "inout", use)
+    d.add("m1", 0, yc - half, w, yc + half)
+    d.add(diff, 0, yc - tap, w, yc + tap)
+    for k in range(sites):
+        xc = T("pin_track_offset") + k * T("site_w")
+        d.add(cut, r(xc - cnt / 2), r(yc - cnt / 2), r(xc + cnt / 2), r(yc + cnt / 2))
+    d.pin(name, "m1", 0, yc - half, w, yc + half, "inout", use)
+
+
+def rails_and_taps(d: Drawing, sites: int) -> None:
+    """VSS and VDD rails on Metal1, each with a tap strip of Activ and one contact per site."""
+    w = d.width
+    for name in ("VSS", "VDD"):
+        rail_and_tap(d, sites, name)
     d.add("nwell", -T("nwell_side"), T("nwell_y"), w + T("nwell_side"), T("nwell_top"))
     # The PMOS half's pSD band across the slice and past its sides, as the kit's rows have it (pSD.b
     # at abutment). The p-tap's band is Magic's own: pSD.c1 round the tap Activ, past the sides too.

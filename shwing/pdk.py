@@ -84,3 +84,29 @@ def rule(name: str) -> float:
     if name not in r:
         raise KeyError(f"rule {name} is not in the kit's DRC rule table")
     return float(r[name])
+
+
+@functools.lru_cache(maxsize=None)
+def layers() -> dict[str, tuple[int, int]]:
+    """The kit's layer map: 'Metal1.drawing' -> (8, 0), read from its KLayout layer properties file
+    (libs.tech/klayout/tech/sg13g2.lyp: each <name> with its <source> 'layer/datatype')."""
+    import xml.etree.ElementTree as ET
+    lyp = klayout_tech() / "tech" / "sg13g2.lyp"
+    out: dict[str, tuple[int, int]] = {}
+    for props in ET.parse(lyp).getroot().iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        lay, dt = source.split("@")[0].strip().split("/")
+        out[name.strip()] = (int(lay), int(dt))
+    if not out:
+        raise ValueError(f"no layer read from the kit's layer properties {lyp}")
+    return out
+
+
+def layer(name: str) -> tuple[int, int]:
+    """(GDS layer, datatype) of a kit layer by its name and purpose, e.g. layer('Metal1.pin') -> (8, 2)."""
+    m = layers()
+    if name not in m:
+        raise KeyError(f"layer {name} is not in the kit's layer map")
+    return m[name]

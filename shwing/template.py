@@ -49,22 +49,29 @@ def _lef_site() -> tuple[float, float]:
 def _kit_row() -> dict[str, float]:
     """Numbers of the kit's rows, read from the kit's own GDS (numbers, not a cell), so that a slice
     meets kit cells and fillers flush: the lower NWell edge of sg13g2_inv_1, the width of its Metal1
-    VSS rail, and its two pSD bands (the PMOS half's and the p-tap's), which run past the cell's sides."""
+    VSS rail (its Metal1.pin shape), and its two pSD bands (the PMOS half's and the p-tap's), which run
+    past the cell's sides. The layers are found by name in the kit's layer map (shwing.pdk.layer)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"))
     cell = ly.cell("sg13g2_inv_1")
     dbu = ly.dbu
-    nw = cell.bbox_per_layer(ly.find_layer(31, 0))
-    bound = cell.bbox_per_layer(ly.find_layer(189, 4))
+
+    def index(name: str) -> int:      # layer numbers from the kit's layer map, by name
+        li = ly.find_layer(*pdk.layer(name))
+        if li is None:
+            raise ValueError(f"no {name} layer in the kit's standard-cell GDS")
+        return li
+    nw = cell.bbox_per_layer(index("NWell.drawing"))
+    bound = cell.bbox_per_layer(index("prBoundary.boundary"))
     if nw.empty() or bound.empty():
         raise ValueError("no NWell or prBoundary in the kit's sg13g2_inv_1")
     rail = None
-    for sh in cell.shapes(ly.find_layer(8, 2)).each():
+    for sh in cell.shapes(index("Metal1.pin")).each():
         b = sh.bbox()
         if b.left <= 0 and b.right >= bound.right and b.bottom < 0 < b.top:
             rail = b
-    psd = sorted((sh.bbox() for sh in cell.shapes(ly.find_layer(14, 0)).each()), key=lambda b: b.bottom)
+    psd = sorted((sh.bbox() for sh in cell.shapes(index("pSD.drawing")).each()), key=lambda b: b.bottom)
     if rail is None or len(psd) != 2 or not all(b.left < 0 and b.right > bound.right for b in psd):
         raise ValueError("the kit's sg13g2_inv_1 has no VSS rail pin or not two full-width pSD bands")
     return {"nwell_y": round(nw.bottom * dbu, 3), "rail_w": round(rail.height() * dbu, 3),

@@ -14,9 +14,16 @@ class Verdict:
     lines: list[str] = dataclasses.field(default_factory=list)   # short readable report
     seconds: float = 0.0
     data: dict = dataclasses.field(default_factory=dict)         # figures for tests and tables
+    ran: bool = True          # False: the check could not run (a crash, a missing tool, file or report);
+                              # such a verdict never passes, and the CLI exits 2 on it
+
+    def __post_init__(self):
+        if not self.ran and self.passed:
+            raise ValueError("a check that could not run cannot pass")
 
     def report(self) -> str:
-        head = f"{self.gate} {self.subject}: {'PASS' if self.passed else 'FAIL'} ({self.seconds:.1f} s)"
+        word = "PASS" if self.passed else ("FAIL" if self.ran else "FAIL (could not run)")
+        head = f"{self.gate} {self.subject}: {word} ({self.seconds:.1f} s)"
         return "\n".join([head] + ["  " + ln for ln in self.lines])
 
     def __bool__(self) -> bool:   # a verdict is never used as a truth value by accident
@@ -25,6 +32,11 @@ class Verdict:
 
 def fail(gate: str, subject: str, *lines: str, **data) -> Verdict:
     return Verdict(gate, subject, False, list(lines), data=data)
+
+
+def could_not_run(gate: str, subject: str, *lines: str, **data) -> Verdict:
+    """The verdict of a check that could not run: a failure, marked so (the CLI exits 2 on it)."""
+    return Verdict(gate, subject, False, list(lines), data=data, ran=False)
 
 
 @contextmanager
@@ -43,7 +55,7 @@ def timed(gate: str, subject: str):
     try:
         yield box
         if box.verdict is None:
-            box.verdict = fail(gate, subject, "gate returned no verdict")
+            box.verdict = could_not_run(gate, subject, "gate returned no verdict")
     except Exception as exc:  # a crash is a failure
-        box.verdict = fail(gate, subject, f"gate could not run: {type(exc).__name__}: {exc}")
+        box.verdict = could_not_run(gate, subject, f"gate could not run: {type(exc).__name__}: {exc}")
     box.verdict.seconds = time.monotonic() - t0

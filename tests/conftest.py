@@ -29,6 +29,15 @@ def apply_patch(patch: Path, target: Path) -> None:
         raise RuntimeError(f"{patch.name} did not apply: {cp.stdout}{cp.stderr}")
 
 
+def run_case(script: Path, *args) -> subprocess.CompletedProcess:
+    """Run a deliberate-test-bug script (tests/cases/*.py) on a copy named in args; its docstring's first
+    line must head it as a deliberate test bug. Returns the finished process (the caller checks it)."""
+    import sys
+    head = Path(script).read_text().lstrip('"\' \n').splitlines()[:1]
+    assert head and head[0].startswith("Deliberate test bug"), f"{Path(script).name} is not headed as a deliberate test bug"
+    return subprocess.run([sys.executable, str(script), *map(str, args)], text=True, capture_output=True)
+
+
 @pytest.fixture(scope="session")
 def ls_inv_gds(tmp_path_factory) -> Path:
     out = tmp_path_factory.mktemp("ls_inv_build")

@@ -3,27 +3,24 @@ type against the committed views/lib files, and damaged copies of them that must
 
 The bench simulates once per corner for the whole session (conftest's `bench_measured`, shared by
 the xdist workers and with tests/test_liberty.py), and every test compares a file with those measurements. A damaged
-copy is made by a deliberate-test-bug script tests/cases/bench_*.py (a script, not a diff, because the
-figures change at every regeneration). A damage is caught when a check of the damaged entry that passes
-on the committed file fails on the copy; each such test also asserts that no check of another entry
-changes its verdict.
+copy is made by a deliberate-test-bug script tests/cases/bench_*.py, run by conftest's run_case, which
+checks its header (a script, not a diff, because the figures change at every regeneration). A damage is
+caught when a check of the damaged entry that passes on the committed file fails on the copy, and that
+check's report line names the entry and says MISS; each such test also asserts that no check of
+another entry changes its verdict.
 """
 from __future__ import annotations
 
 import ast
 import concurrent.futures
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import without_tool
+from conftest import CASES, run_case, without_tool
 from shwing import bench, spice, unmet
 from shwing.views import liberty as libview
-
-CASES = Path(__file__).parent / "cases"
 CELL = "ls_inv"
 CORNERS = ("typ", "slow")
 LARGE = "strong driver, 150 fF"     # a point where 5 % of the delay is above 2 ps
@@ -62,11 +59,9 @@ def baseline(measured) -> dict:
 
 def damaged(tmp_path: Path, corner: str, script: str, *args) -> Path:
     """A copy of the committed file of `corner` with a deliberate-test-bug script applied."""
-    case = CASES / script
-    assert case.read_text().splitlines()[0].startswith('"""Deliberate test bug:'), script
     copy = tmp_path / f"{corner}_{script.removesuffix('.py')}.lib"
     shutil.copy(libview.path_for(corner), copy)
-    cp = subprocess.run([sys.executable, str(case), str(copy), *map(str, args)], text=True, capture_output=True)
+    cp = run_case(CASES / script, copy, *args)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     assert copy.read_text() != libview.path_for(corner).read_text()
     return copy
@@ -88,7 +83,7 @@ def assert_caught(base: list, dam: list, families: set) -> None:
     assert caught, "not caught; the damaged entries' checks:\n" + "\n".join(
         c.line() for c in dam if family(c) in families)
     for c in caught:
-        assert family(c) in c.line() and "MISS" in c.line()
+        assert c.line().startswith(f"{c.corner} {c.kind} (") and c.line().endswith("MISS"), c.line()
     others = [c for c in changed if family(c) not in families]
     assert not others, "other checks changed verdict:\n" + "\n".join(c.line() for c in others)
 
@@ -206,6 +201,8 @@ def test_factor_two_fails(measured, baseline, tmp_path, corner, entry, kind):
     newly, changed = verdict_changes(baseline[corner], dam)
     assert any(c.kind == kind for c in newly), "\n".join(c.line() for c in dam if c.kind == kind)
     assert all(c.kind == kind for c in changed), "\n".join(c.line() for c in changed)
+    for c in newly:
+        assert c.line().startswith(f"{corner} {kind} (") and c.line().endswith("MISS"), c.line()
 
 
 SWAPS = {
@@ -271,6 +268,7 @@ def test_limit_5_percent(measured, baseline, tmp_path, kind, side, x, passes):
     assert c.table == pytest.approx(target, rel=1e-9)
     assert c.tolerance == pytest.approx(0.05 * c.table) and c.tolerance > 2e-12, c.line()
     assert c.passed is passes, c.line()
+    assert c.line().startswith(f"typ {kind} ({LARGE}") and c.line().endswith("ok" if passes else "MISS"), c.line()
     if passes:      # the lesser of 5 % and 2 ps would fail this one
         assert abs(c.simulated - c.table) > min(0.05 * c.table, 2e-12)
 
@@ -287,6 +285,7 @@ def test_limit_2_ps(measured, baseline, tmp_path, kind, side, d, passes):
     assert c.table == pytest.approx(target, rel=1e-9)
     assert c.tolerance == pytest.approx(2e-12), c.line()
     assert c.passed is passes, c.line()
+    assert c.line().startswith(f"typ {kind} ({SMALL}") and c.line().endswith("ok" if passes else "MISS"), c.line()
     if passes:      # the lesser of 5 % and 2 ps would fail this one
         assert abs(c.simulated - c.table) > min(0.05 * c.table, 2e-12)
 
@@ -303,6 +302,8 @@ def test_off_at_one_corner_only(measured, baseline, tmp_path, bad_corner):
         if corner == bad_corner:
             assert newly and all(c.kind == "cell_fall" and c.corner == bad_corner for c in newly), \
                 "\n".join(c.line() for c in checks if c.kind == "cell_fall")
+            assert all(c.line().startswith(f"{bad_corner} cell_fall (") and c.line().endswith("MISS")
+                       for c in newly), "\n".join(c.line() for c in newly)
             assert all(c.kind == "cell_fall" for c in changed)
         else:
             assert not changed

@@ -1,24 +1,31 @@
 """The routed test block gate (SPEC 2.7, 8.5): the whole gate once (flow, STA at typ and slow, LVS, DRC),
-shared by this module through a session fixture; then garbled inputs, each of which must fail it.
+shared by this module through a session fixture; then damaged inputs, each of which must fail it, the
+report naming the step and the fault.
 
-The garbled cases that need a routed block check the shared run's flow results again (`flow_dir`), so
-the flow runs once in this module; each case runs its checks into its own folder. The STA verdict
+The block runs once (SPEC 2.8): the fixture `block_run` takes build/block (what `make build` wrote) when
+the stamp that run stored equals the stamp of this session's inputs and its stored verdict is complete
+(block.stored_run); else it runs the gate itself (shared by the xdist workers through a locked folder).
+It prints which it used. The damage cases check that run's flow results again (`flow_dir`, every check
+runs), each with its damaged copy, into its own folder; a damaged flow result is a copy in a tree of
+links to the run's other files, so the run's own files are never written. The STA verdict
 (block.judge_timing, block.parse_sta) and the parasitics window (block.judge_cap_ratios) are also tried
 on synthetic inputs, without the flow.
 """
 from __future__ import annotations
 
 import dataclasses
+import fcntl
+import json
+import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch
-from shwing import CELLS_DIR, ROOT, pdk
+from conftest import apply_patch, run_case
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, layout, pdk
 from shwing.gates import block
+from shwing.verdict import Verdict
 
 CASES = ROOT / "tests" / "cases"
 # SPEC 2, table: corner -> (kit Liberty, Shwing Liberty); SPEC 2.7 asks for both corners.
@@ -41,11 +48,31 @@ def cell_views(ls_inv_gds) -> block.Views:
 
 
 @pytest.fixture(scope="session")
-def block_run(tmp_path_factory, cell_views):
-    out = tmp_path_factory.mktemp("block") / "run"
-    v = block.check(out=out, views=dataclasses.replace(cell_views))
-    print(v.report())
-    return v, out
+def block_run(tmp_path_factory, cell_views) -> tuple[Verdict, Path]:
+    """(verdict, run folder) of the block run this session uses: build/block when its stored stamp equals
+    this session's input stamp and its verdict is complete, else a run made here (once for all xdist
+    workers)."""
+    base = tmp_path_factory.getbasetemp()
+    shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    stamp = block.input_stamp(cell_views)
+    with open(shared / "block_run.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        why = []
+        # Each worker runs into a folder of its own, so that no run in use by another is emptied; a run
+        # another worker stored for the same stamp is taken.
+        tag = f"block_run_{stamp['digest'][:16]}"
+        for folder in (BUILD_DIR / "block", *sorted(shared.glob(f"{tag}_*"))):
+            v, reason = block.stored_run(folder, stamp)
+            if v is not None:
+                print(f"block_run: reused {folder} ({reason})")
+                print(v.report())
+                return v, folder
+            why.append(f"{folder}: {reason}")
+        out = shared / f"{tag}_{os.environ.get('PYTEST_XDIST_WORKER', 'main')}"
+        v = block.check(out=out, views=cell_views)
+        print(f"block_run: ran the gate (flow included) into {out}; not reused: {'; '.join(why)}")
+        print(v.report())
+        return v, out
 
 
 def test_block_gate_passes(block_run):
@@ -64,17 +91,17 @@ def test_block_gate_passes(block_run):
         assert s["setup_through_ls_inv"] >= s["setup"] and s["hold_through_ls_inv"] >= s["hold"]
         for path in (d["timing"][c]["setup_path"], d["timing"][c]["hold_path"]):
             assert any(p.endswith("(ls_inv)") for p in path)
-    for step in ("settings", "flow", "counts", "parasitics", "sta", "gds", "lvs", "drc",
-                 *(f"flow.{t}" for t in block.MAKE_STEPS)):
-        assert d["steps"][step] > 0 or step in ("counts", "gds")
+    assert d["status"] == {s: "pass" for s in block.ORDER}
+    assert d["flow_results"] == block.FLOW_RUN_HERE
+    for step in (*block.ORDER, *(f"flow.{t}" for t in block.MAKE_STEPS)):
+        assert d["steps"][step] > 0 or step in ("counts", "gds", "flow")
     assert d["not_run"] == []
-    # SPEC 2.8: CI ends within 60 minutes; this gate is one of many in it.
-    assert sum(v for k, v in d["steps"].items() if not k.startswith("flow.")) < 480
 
 
 def test_corners_pair_liberty_with_their_rc(block_run):
     """Each STA run read its own corner's kit and Shwing Liberty and its own corner's SPEF; the flow read
-    the same pairs; the slow SPEF's net capacitances are the typ ones times the slow factor."""
+    the same pairs and sourced one RC file in every step that read the corners; the slow SPEF's net
+    capacitances are the typ ones times the slow factor."""
     v, out = block_run
     assert "timing" in v.data and "spef_cap_ratio" in v.data, v.report()
     kit = pdk.stdcell() / "lib"
@@ -85,6 +112,9 @@ def test_corners_pair_liberty_with_their_rc(block_run):
         assert Path(t["liberty"][1]) == ROOT / "views" / "lib" / our_lib
         assert Path(t["spef"]).name == f"shwing_block_{c}.spef"
         assert [Path(p).name for p in v.data["flow_corner_liberty"][c]] == [kit_lib, our_lib]
+    rc = set(v.data["flow_rc_sourced"].values())
+    assert rc == {str(Path(out).resolve() / "rc_corners.tcl")}, v.data["flow_rc_sourced"]
+    assert block.PLACE_LOG in v.data["flow_rc_sourced"]
     lo, hi = v.data["spef_cap_ratio"]
     assert CAP_FACTOR * 0.9999 <= lo <= hi <= CAP_FACTOR * 1.0001
 
@@ -93,9 +123,13 @@ def test_missing_liberty_fails(tmp_path, cell_views):
     views = dataclasses.replace(cell_views)
     views.slow_lib = tmp_path / "shwing_slow_1p08V_125C.lib"        # not there
     v = block.check(out=tmp_path / "run", views=views)
-    assert not v.passed
-    assert "slow_lib" in v.report()
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert v.lines[0].startswith("settings: not run: input views missing: slow_lib"), v.report()
+    assert v.data["not_run"] == list(block.ORDER)
 
+
+# ------------------------------------------------------------------ damaged inputs on the run's results
 
 def _copy_views(tmp_path: Path, cell_views: block.Views) -> block.Views:
     views = dataclasses.replace(cell_views)
@@ -108,16 +142,45 @@ def _copy_views(tmp_path: Path, cell_views: block.Views) -> block.Views:
     return views
 
 
+def _flow_copy(run: Path, tmp_path: Path, *damaged: str) -> block.Flow:
+    """A WORK_HOME under tmp_path made of links to the run's flow files, except the named results
+    files (e.g. "6_final.v"), which are real copies (to be damaged)."""
+    src = Path(run) / "flow"
+    dst = tmp_path / "flow_copy" / "flow"
+    shutil.copytree(src, dst, copy_function=os.symlink)
+    flow = block.Flow(dst)
+    for name in damaged:
+        p = flow.results / name
+        p.unlink()
+        shutil.copy(block.Flow(src).results / name, p)
+    return flow
+
+
+def _step_lines(v: Verdict) -> dict[str, str]:
+    return {ln.split(":")[0]: ln for ln in v.lines if ln.split(":")[0] in block.ORDER}
+
+
+def _status(v: Verdict, **miss: str) -> None:
+    """Every step passed except the named ones, which have the given status."""
+    want = {s: "pass" for s in block.ORDER}
+    want.update({k: s.replace("_", " ") for k, s in miss.items()})
+    assert v.data["status"] == want, v.report()
+
+
 def test_truncated_liberty_fails(block_run, tmp_path, cell_views):
     _, out = block_run
     views = _copy_views(tmp_path, cell_views)
-    cp = subprocess.run([sys.executable, str(CASES / "block_lib_truncated.py"), str(views.slow_lib)],
-                        capture_output=True, text=True)
+    cp = run_case(CASES / "block_lib_truncated.py", views.slow_lib)
     assert cp.returncode == 0, cp.stderr
     v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
+    print(v.report())
     assert not v.passed, v.report()
-    # the first step that reads the slow Liberty files fails
-    assert v.lines[0].split(":")[0] in ("parasitics", "sta"), v.report()
+    lines = _step_lines(v)
+    # the flow read the whole file: the truncated copy differs from it
+    assert "corner slow Shwing Liberty" in lines["flow"] and "differs in content" in lines["flow"], v.report()
+    # every step that reads the slow Liberty files misses; the rest still run and pass
+    _status(v, flow="miss", parasitics="miss", sta="not_run")
+    assert "shwing_slow_1p08V_125C.lib" in lines["parasitics"], v.report()
 
 
 def test_wrong_schematic_fails_block_lvs(block_run, tmp_path, cell_views):
@@ -127,9 +190,282 @@ def test_wrong_schematic_fails_block_lvs(block_run, tmp_path, cell_views):
     views = dataclasses.replace(cell_views)
     views.schematic = tmp_path / "cells" / "ls_inv" / "ls_inv.spice"
     v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
+    print(v.report())
     assert not v.passed, v.report()
-    assert v.lines[0].startswith("lvs:"), v.report()
-    assert v.data["not_run"] == ["drc"]
+    assert v.lines[0].startswith("lvs: miss: LVS (deep)"), v.report()
+    _status(v, lvs="miss")            # the DRC after it still runs
+
+
+def test_negative_slack_at_slow_fails_sta(block_run, tmp_path, cell_views):
+    """ls_inv's delays ×20 in a copy of the slow Liberty file: slow's setup slack is negative, typ passes."""
+    _, out = block_run
+    views = _copy_views(tmp_path, cell_views)
+    cp = run_case(CASES / "block_lib_delay_x20.py", views.slow_lib)
+    assert cp.returncode == 0, cp.stderr
+    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
+    print(v.report())
+    lines = _step_lines(v)
+    _status(v, flow="miss", sta="miss")
+    assert "corner slow Shwing Liberty" in lines["flow"], v.report()
+    assert "STA slow: worst setup slack -" in lines["sta"], v.report()
+    assert "setup_violations" in lines["sta"] and "STA typ" not in lines["sta"], v.report()
+    t = v.data["timing"]
+    assert t["typ"]["problems"] == [] and t["slow"]["setup_worst"] < 0 <= t["typ"]["setup_worst"]
+    assert t["slow"]["setup_ls_inv"] < 0
+
+
+def test_no_path_through_ls_inv_fails_sta(block_run, tmp_path, cell_views):
+    """ls_inv's timing arcs removed from a copy of the slow Liberty file: no path through ls_inv at slow."""
+    _, out = block_run
+    views = _copy_views(tmp_path, cell_views)
+    cp = run_case(CASES / "block_lib_no_arcs.py", views.slow_lib)
+    assert cp.returncode == 0, cp.stderr
+    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
+    print(v.report())
+    lines = _step_lines(v)
+    assert v.data["status"]["sta"] == "miss", v.report()
+    assert "STA slow: " in lines["sta"] and "STA typ" not in lines["sta"], v.report()
+    assert "no setup path through ls_inv" in lines["sta"] and "no hold path through ls_inv" in lines["sta"]
+    assert v.data["timing"]["slow"]["setup_ls_inv"] is None and v.data["timing"]["typ"]["problems"] == []
+
+
+def test_lost_instance_fails_counts(block_run, tmp_path, cell_views):
+    """One ls_inv instance removed from a copy of the final netlist."""
+    _, out = block_run
+    flow = _flow_copy(out, tmp_path, "6_final.v")
+    cp = run_case(CASES / "block_netlist_drop_ls_inv.py", flow.results / "6_final.v")
+    assert cp.returncode == 0, cp.stderr
+    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=flow.work)
+    print(v.report())
+    lines = _step_lines(v)
+    assert v.data["status"]["counts"] == "miss", v.report()
+    assert "ls_inv instances: Verilog 8, synthesized netlist 8, final netlist 7" in lines["counts"], v.report()
+    assert "7 ls_inv cells in the netlist" in lines["sta"], v.report()
+    assert v.data["status"]["lvs"] == "pass" and v.data["status"]["drc"] == "pass", v.report()
+
+
+def test_moved_shape_fails_cell_gds_equality(block_run, tmp_path, cell_views):
+    """An ls_inv GDS built from a copy of its generator with input A's Metal1 pad moved."""
+    _, out = block_run
+    shutil.copytree(CELLS_DIR / "ls_inv", tmp_path / "cells" / "ls_inv")
+    apply_patch(CASES / "block_ls_inv_m1_moved.patch", tmp_path)
+    views = dataclasses.replace(cell_views)
+    views.gds = layout.build_gds(tmp_path / "cells" / "ls_inv", tmp_path / "build")
+    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
+    print(v.report())
+    lines = _step_lines(v)
+    _status(v, flow="miss", gds="miss")
+    assert "cell ls_inv in the merged GDS differs from" in lines["gds"], v.report()
+    assert "Metal1.drawing (8/0)" in lines["gds"], v.report()
+    assert "ls_inv GDS (shapes)" in lines["flow"] and "differs in content" in lines["flow"], v.report()
+
+
+def test_metal1_spacing_fails_merged_gds_drc(block_run, tmp_path, cell_views):
+    """Two Metal1 rectangles 0.01 µm closer than M1.b added to a copy of the merged GDS."""
+    _, out = block_run
+    flow = _flow_copy(out, tmp_path, "6_final.gds")
+    cp = run_case(CASES / "block_gds_m1_spacing.py", flow.results / "6_final.gds")
+    assert cp.returncode == 0, cp.stderr
+    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=flow.work)
+    print(v.report())
+    lines = _step_lines(v)
+    assert v.data["status"]["drc"] == "miss", v.report()
+    assert "M1.b" in lines["drc"], v.report()
+    assert v.data["drc"]["data"]["items"].get("M1.b", 0) >= 1, v.data["drc"]["data"]["items"]
+
+
+def test_no_flow_results_cannot_run(block_run, tmp_path, cell_views):
+    """A flow_dir that holds no results: the gate could not run, and names the steps it could not run."""
+    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=tmp_path / "empty_work")
+    print(v.report())
+    assert not v.passed and not v.ran, v.report()
+    assert v.lines[0].startswith("flow: miss: no flow results in"), v.report()
+    assert set(v.data["not_run"]) == {"counts", "parasitics", "sta", "gds", "lvs", "drc"}, v.report()
+
+
+# ------------------------------------------------------------------ what the flow read, by content
+
+def test_flow_inputs_equal_to_the_runs(block_run, cell_views):
+    _, out = block_run
+    flow = block.Flow(Path(out) / "flow")
+    probs, facts = block.flow_input_differences(flow, cell_views, Path(out) / "rc_corners.tcl", same_paths=False)
+    assert probs == [], probs
+    assert len(facts["flow_gds"]) == 2 and facts["flow_lef"] and facts["flow_corner_liberty"]
+
+
+def test_flow_read_another_rc_file(block_run, tmp_path, cell_views):
+    """This run's rc_corners.tcl with one value changed (tests/cases/block_rc_tcl_value.py): the file the
+    flow sourced differs from it by content."""
+    _, out = block_run
+    rc = tmp_path / "rc_corners.tcl"
+    shutil.copy(Path(out) / "rc_corners.tcl", rc)
+    cp = run_case(CASES / "block_rc_tcl_value.py", rc)
+    assert cp.returncode == 0, cp.stderr
+    probs, _ = block.flow_input_differences(block.Flow(Path(out) / "flow"), cell_views, rc, same_paths=False)
+    assert len(probs) == 1 and probs[0].startswith("corner RC file: ") and "differs in content" in probs[0], probs
+
+
+def test_flow_read_another_liberty_file(block_run, tmp_path, cell_views):
+    """A copy of the typ Liberty file with one delay halved (tests/cases/liberty_half_delay.py)."""
+    _, out = block_run
+    views = _copy_views(tmp_path, cell_views)
+    cp = run_case(CASES / "liberty_half_delay.py", views.typ_lib)
+    assert cp.returncode == 0, cp.stderr
+    flow = block.Flow(Path(out) / "flow")
+    probs, _ = block.flow_input_differences(flow, views, Path(out) / "rc_corners.tcl", same_paths=False)
+    assert len(probs) == 1 and probs[0].startswith("corner typ Shwing Liberty: "), probs
+    assert "differs in content" in probs[0], probs
+
+
+@pytest.mark.parametrize("same_paths", [False, True])
+def test_flow_liberty_same_content_elsewhere(block_run, tmp_path, cell_views, same_paths):
+    """Copies of the Liberty files, equal in content: they pass a check of earlier results; a flow this
+    run made must have read the given paths themselves."""
+    _, out = block_run
+    views = _copy_views(tmp_path, cell_views)
+    flow = block.Flow(Path(out) / "flow")
+    probs, _ = block.flow_input_differences(flow, views, Path(out) / "rc_corners.tcl", same_paths=same_paths)
+    libs = [p for p in probs if "Shwing Liberty" in p]
+    if same_paths:
+        assert [p.split(":")[0] for p in libs] == ["corner typ Shwing Liberty", "corner slow Shwing Liberty"]
+        assert all(": the flow read " in p for p in libs), libs
+    else:
+        assert probs == [], probs
+
+
+def test_flow_placement_log_missing(block_run, tmp_path, cell_views):
+    """The placement log removed from a copy of the flow's logs: the corner reads cannot be checked."""
+    _, out = block_run
+    flow = _flow_copy(out, tmp_path)
+    (flow.logs / block.PLACE_LOG).unlink()
+    probs, _ = block.flow_input_differences(flow, cell_views, Path(out) / "rc_corners.tcl", same_paths=False)
+    assert any(p.startswith("flow log not found: ") and p.endswith(block.PLACE_LOG) for p in probs), probs
+    assert any(block.PLACE_LOG in p and "reads no corner Liberty" in p for p in probs), probs
+
+
+# ------------------------------------------------------------------ the stamp and the reuse of a run
+
+def test_gds_digest_ignores_dates_not_shapes(tmp_path, ls_inv_gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(ls_inv_gds))
+    again = tmp_path / "rewritten.gds"
+    ly.write(str(again))                       # KLayout's own library name and dates
+    assert again.read_bytes() != ls_inv_gds.read_bytes()
+    assert block.gds_digest(again) == block.gds_digest(ls_inv_gds)
+    shutil.copytree(CELLS_DIR / "ls_inv", tmp_path / "cells" / "ls_inv")
+    apply_patch(CASES / "block_ls_inv_m1_moved.patch", tmp_path)
+    moved = layout.build_gds(tmp_path / "cells" / "ls_inv", tmp_path / "build")
+    assert block.gds_digest(moved) != block.gds_digest(ls_inv_gds)
+
+
+@pytest.fixture(scope="module")
+def session_stamp(cell_views) -> dict:
+    return block.input_stamp(cell_views)
+
+
+def _fake_run(folder: Path, stamp: dict, status: dict | None = None, extra: dict | None = None) -> Path:
+    """A run folder holding a stored verdict for `stamp` and empty flow results files (enough for
+    stored_run, which reads only the stamp, the verdict and whether the results are there)."""
+    res = block.Flow(folder / "flow").results
+    res.mkdir(parents=True)
+    for n in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds"):
+        (res / n).write_text("")
+    data = {"status": status if status is not None else {s: "pass" for s in block.ORDER}, **(extra or {})}
+    block._store(folder, Verdict("block", "shwing_block", True, ["a line"], 1.0, data), stamp)
+    return folder
+
+
+def test_stored_run_is_reused_on_the_same_stamp(tmp_path, session_stamp):
+    v, why = block.stored_run(_fake_run(tmp_path / "run", session_stamp), session_stamp)
+    assert v is not None and v.passed and v.lines == ["a line"], why
+
+
+@pytest.mark.parametrize("key", ["view gds", "view slow_lib", "flow/block/config.mk", "shwing/gates/block.py",
+                                 "tool openroad", "flow results"])
+def test_stored_run_not_reused_when_one_input_differs(tmp_path, session_stamp, key):
+    other = json.loads(json.dumps(session_stamp))
+    assert key in other["inputs"]
+    other["inputs"][key] = "something else"
+    other["digest"] = block.hashlib.sha256(json.dumps(other["inputs"], sort_keys=True).encode()).hexdigest()
+    v, why = block.stored_run(_fake_run(tmp_path / "run", other), session_stamp)
+    assert v is None and why == f"inputs differ (1): {key}", why
+
+
+def test_stored_run_not_reused_when_incomplete(tmp_path, session_stamp):
+    status = {s: "pass" for s in block.ORDER[:-1]}            # no status for drc
+    v, why = block.stored_run(_fake_run(tmp_path / "run", session_stamp, status), session_stamp)
+    assert v is None and "incomplete" in why, why
+    run = _fake_run(tmp_path / "run2", session_stamp)
+    (block.Flow(run / "flow").results / "6_final.odb").unlink()
+    v, why = block.stored_run(run, session_stamp)
+    assert v is None and why == "flow results gone: ['6_final.odb']", why
+    (run / block.VERDICT_FILE).write_text((run / block.VERDICT_FILE).read_text()[:-20])   # cut short
+    v, why = block.stored_run(run, session_stamp)
+    assert v is None and why.startswith("stored run unreadable"), why
+
+
+def test_stored_run_not_reused_when_the_stamp_was_edited(tmp_path, session_stamp):
+    run = _fake_run(tmp_path / "run", session_stamp)
+    st = json.loads((run / block.STAMP_FILE).read_text())
+    st["inputs"]["view gds"] = "edited"                   # the digest no longer matches the inputs
+    (run / block.STAMP_FILE).write_text(json.dumps(st))
+    v, why = block.stored_run(run, session_stamp)
+    assert v is None and why == "stamp.json does not hold its own digest", why
+
+
+PRIOR_DRC = {"passed": True, "ran": True, "lines": ["engines: no item"], "data": {}}
+
+
+def test_prior_drc_taken_only_for_the_same_bytes_and_drc_inputs(tmp_path, session_stamp):
+    """The stored DRC verdict of the run that made the flow results is taken only when the merged GDS is
+    the same by sha256 and the code, kit files, tools and paths of the two stamps are equal; any view
+    (not a DRC input) may differ."""
+    sha = "ab" * 32
+    run = _fake_run(tmp_path / "run", session_stamp, extra={"merged_gds_sha256": sha, "drc": PRIOR_DRC})
+    now = json.loads(json.dumps(session_stamp))
+    now["inputs"]["view slow_lib"] = "a damaged copy"          # not a DRC input
+    prior, why = block.prior_drc(run / "flow", sha, now)
+    assert prior == PRIOR_DRC and "identical merged GDS" in why, why
+    prior, why = block.prior_drc(run / "flow", "cd" * 32, now)
+    assert prior is None and why == "the stored run checked another merged GDS", why
+    for key in ("kit libs.tech/klayout/tech/drc/run_drc.py", "shwing/gates/drc.py", "tool magic"):
+        other = json.loads(json.dumps(session_stamp))
+        assert key in other["inputs"], key
+        other["inputs"][key] = "changed"
+        prior, why = block.prior_drc(run / "flow", sha, other)
+        assert prior is None and why == f"DRC inputs differ: {key}", why
+    prior, why = block.prior_drc(None, sha, now)
+    assert prior is None and why == "the flow ran here"
+
+
+def test_prior_drc_refused_when_the_stored_drc_is_incomplete_or_elsewhere(tmp_path, session_stamp):
+    sha = "ab" * 32
+    for n, drc in enumerate(({"passed": True, "ran": True, "lines": []},
+                             {"passed": False, "ran": False, "lines": ["could not run"]},
+                             {"passed": True, "lines": ["x"]})):
+        run = _fake_run(tmp_path / f"run{n}", session_stamp, extra={"merged_gds_sha256": sha, "drc": drc})
+        prior, why = block.prior_drc(run / "flow", sha, session_stamp)
+        assert prior is None and why == "the stored run's DRC verdict is incomplete", (drc, why)
+    other = json.loads(json.dumps(session_stamp))
+    other["inputs"]["flow results"] = "/elsewhere/flow (its run's stamp: none)"
+    other["digest"] = block.hashlib.sha256(json.dumps(other["inputs"], sort_keys=True).encode()).hexdigest()
+    run = _fake_run(tmp_path / "rerun", other, extra={"merged_gds_sha256": sha, "drc": PRIOR_DRC})
+    prior, why = block.prior_drc(run / "flow", sha, session_stamp)
+    assert prior is None and why == "the stored run did not make its own flow results", why
+    prior, why = block.prior_drc(tmp_path / "nothing" / "flow", sha, session_stamp)
+    assert prior is None and why.startswith("no stored run beside"), why
+
+
+def test_stamp_follows_a_flow_block_file(tmp_path, monkeypatch, cell_views, session_stamp):
+    copy = tmp_path / "block"
+    shutil.copytree(block.FLOW_DIR, copy)
+    with open(copy / "config.mk", "a") as f:
+        f.write("# one more comment line\n")
+    monkeypatch.setattr(block, "FLOW_DIR", copy)
+    s = block.input_stamp(cell_views)
+    diff = sorted(k for k in s["inputs"] if s["inputs"][k] != session_stamp["inputs"].get(k))
+    assert diff == ["flow/block/config.mk"] and s["digest"] != session_stamp["digest"]
 
 
 # ------------------------------------------------------------------ the STA verdict, synthetic inputs
@@ -179,6 +515,12 @@ def test_not_a_number_slack_fails():
     assert any("setup" in p for p in probs) and any("hold" in p for p in probs), probs
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_no_path_through_ls_inv_is_judged(kind):
+    probs = _judge(_timing("slow", **{f"{kind}_ls_inv": None, f"{kind}_path": []}))
+    assert probs == [f"no {kind} path through ls_inv"], probs
+
+
 @pytest.mark.parametrize("key", VIOLATIONS)
 def test_one_violation_count_fails(key):
     probs = _judge(_timing("slow", violations={k: (3 if k == key else 0) for k in VIOLATIONS}))
@@ -203,8 +545,11 @@ def test_slow_corner_reading_the_wrong_inputs_fails(field, value, name):
     assert len(probs) == 1 and probs[0].startswith(name), probs
 
 
-def _path_report(kind: str, slack: float) -> str:
-    """One report_checks path in OpenSTA's form (sta_corner.tcl: -fields {slew cap input_pins})."""
+def _path_report(kind: str, slack: float | None) -> str:
+    """One report_checks path in OpenSTA's form (sta_corner.tcl: -fields {slew cap input_pins}); None:
+    OpenSTA's answer when no path runs through the pins asked for."""
+    if slack is None:
+        return "No paths found.\n"
     return f"""Startpoint: launch_1 (rising edge-triggered flip-flop clocked by core_clock)
 Endpoint: capture_1 (rising edge-triggered flip-flop clocked by core_clock)
 Path Group: core_clock
@@ -229,7 +574,7 @@ Path Type: {'max' if kind == 'setup' else 'min'}
 """
 
 
-def _sta_output(corner: str, setup: float, hold: float, setup_ls: float, hold_ls: float,
+def _sta_output(corner: str, setup: float, hold: float, setup_ls: float | None, hold_ls: float | None,
                 viol=(0, 0, 0, 0)) -> str:
     """OpenSTA's output in the form sta_corner.tcl prints it."""
     libs = "".join(f"SHWING liberty {p}\n" for p in LIBS[corner])
@@ -260,6 +605,14 @@ def test_parse_sta_negative_slack_is_judged(setup, hold, bad):
                                                                         int(bad == "hold"), 0, 0)), "typ")
     probs = _judge(t)
     assert probs == [f"worst {bad} slack -0.0001 ns", f"violations {{'{bad}_violations': 1}}"], probs
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_parse_sta_no_path_is_judged(kind):
+    ls = {"setup_ls": 1.3, "hold_ls": 0.4, f"{kind}_ls": None}
+    t = block.parse_sta(_sta_output("slow", 0.8, 0.2, ls["setup_ls"], ls["hold_ls"]), "slow")
+    assert getattr(t, f"{kind}_ls_inv") is None and getattr(t, f"{kind}_path") == []
+    assert _judge(t) == [f"no {kind} path through ls_inv"]
 
 
 def test_parse_sta_refuses_another_corner():

@@ -1,26 +1,43 @@
-"""DRC gate (SPEC 8.2, 8.8): the kit's run_drc.py, read from its reports.
+"""DRC gate (SPEC 8.2, 8.8): the kit's run_drc.py, Magic's DRC and the exact cut-size check, each read
+from its own reports; the gate passes only when all three pass.
 
-Each kit DRC run takes about 15 s, so the runs are module fixtures shared by the tests: the cell built
-from source, its abutment array, copies built from patched generators (tests/cases/drc_*.patch), and
-the probe run that regenerates the category list. Damaged reports are copies of the clean run's files.
+Each kit DRC run takes about 15-20 s (Magic about 1 s, the cut-size script about 3 s, beside it), so the
+runs are module fixtures shared by the tests: the cell built from source, its abutment array, copies
+built from patched generators (tests/cases/drc_*.patch) or made by a case script from the built cell
+(tests/cases/drc_cnt_resize.py), and the probe run that regenerates the category list. Damaged reports
+are copies of the clean run's files. Each case asserts which engine flags it and which does not, so a
+change in either engine shows, and that the gate's report names the rule.
 """
 from __future__ import annotations
 
-import os
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from conftest import apply_patch, run_case, without_tool
 from shwing import CELLS_DIR, ROOT, pdk, template
 from shwing.array import build_array, cell_frame
 from shwing.cli import main as cli_main
-from shwing.gates import drc
+from shwing.gates import drc, magicdrc
 from shwing.layout import build_gds
+from shwing.verdict import Verdict
 
 CASES = ROOT / "tests" / "cases"
+PRB = pdk.layer("prBoundary.boundary")
+M1 = pdk.layer("Metal1.drawing")
+M1_TEXT = pdk.layer("Metal1.text")
+CONT = pdk.layer("Cont.drawing")
+
+
+def flagged(v) -> dict[str, set[str]]:
+    """The rule names each engine flagged in a gate verdict; every engine must have run."""
+    e = v.data["engines"]
+    assert all(e[k]["ran"] for k in ("klayout", "magic", "cutsize")), v.report()
+    return {"klayout": set(e["klayout"]["items"]), "magic": set(e["magic"]["by_rule"]),
+            "cutsize": set(e["cutsize"]["items"])}
 
 
 @pytest.fixture(scope="module")
@@ -40,15 +57,11 @@ def array(cell_gds, tmp_path_factory):
 
 
 def patched_gds(tmp_path_factory, name: str) -> Path:
-    """ls_inv built from a copy of its generator with tests/cases/<name>.patch applied (patch -p1 in
-    the copy's root); the project's own cells/ls_inv is not touched."""
+    """ls_inv built from a copy of its generator with tests/cases/<name>.patch applied (conftest's
+    apply_patch checks its deliberate-test-bug header); the project's own cells/ls_inv is not touched."""
     root = tmp_path_factory.mktemp(name)
     shutil.copytree(CELLS_DIR / "ls_inv", root / "cells" / "ls_inv")
-    patch = (CASES / f"{name}.patch").read_text()
-    assert patch.startswith("Deliberate test bug:"), f"{name}.patch is not headed as a deliberate test bug"
-    cp = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-d", str(root)],
-                        input=patch, text=True, capture_output=True)
-    assert cp.returncode == 0, f"patch did not apply:\n{cp.stdout}{cp.stderr}"
+    apply_patch(CASES / f"{name}.patch", root)
     assert (root / "cells" / "ls_inv" / "layout.py").read_text() != (CELLS_DIR / "ls_inv" / "layout.py").read_text()
     return build_gds(root / "cells" / "ls_inv", root / "out")
 
@@ -75,16 +88,29 @@ def clean_copy(clean, tmp_path) -> drc.DeckRun:
 
 # ------------------------------------------------------------------ passes
 
+def _assert_clean(v) -> None:
+    """Every engine ran and passed, and the two DRC engines differ on no rule."""
+    print(v.report())
+    assert v.passed, v.report()
+    assert flagged(v) == {"klayout": set(), "magic": set(), "cutsize": set()}
+    assert v.data["only"] == {"klayout": {}, "magic": {}}
+    assert not any("engines differ" in ln for ln in v.lines)
+    assert v.data["engines"]["magic"]["n_items"] == 0 and not v.data["engines"]["magic"]["findings"]
+    assert v.data["engines"]["cutsize"]["cuts"]["Cont"] > 0
+    assert v.data["drc_seconds"] > 0 and set(v.data["seconds"]) == {"array", "klayout", "magic", "cutsize"}
+
+
 def test_cell_passes(clean):
-    print(clean.report())
-    assert clean.passed, clean.report()
+    _assert_clean(clean)
     assert clean.data["n_items"] == 0
     assert clean.data["n_categories"] == len(drc.read_categories())
 
 
 def test_array_passes(array):
-    print(array.report())
-    assert array.passed, array.report()
+    _assert_clean(array)
+    # 12 copies of 15 cuts, less the tap cuts of the two shared rails (4 copies × 3 taps each), which
+    # lie on each other and are merged before they are measured.
+    assert array.data["engines"]["cutsize"]["cuts"]["Cont"] == 12 * 15 - 2 * 4 * 3
 
 
 def test_category_list_is_the_decks(tmp_path):
@@ -102,8 +128,8 @@ def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
     ly.read(str(out))
     top = ly.cell(info["top"])
     cell = ly.cell("ls_inv")
-    frame = cell.bbox_per_layer(ly.find_layer(189, 4))
-    assert info["frame"] == "prBoundary 189/4"
+    frame = cell.bbox_per_layer(ly.find_layer(*PRB))
+    assert info["frame"] == f"prBoundary {PRB[0]}/{PRB[1]}"
     w, h = frame.width(), frame.height()
     assert (w * ly.dbu, h * ly.dbu) == pytest.approx(info["pitch"])
     assert round(h * ly.dbu, 3) == 3.78 and round(w * ly.dbu / 0.48, 6) == int(round(w * ly.dbu / 0.48))
@@ -123,7 +149,7 @@ def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
     # Rows share rails: row 1 is flipped, so every copy's VDD label lies on y = h or 3h and every VSS
     # label on y = 0 or 2h (unflipped rows would put VDD at h, 2h, 3h).
     rails = {"VDD": set(), "VSS": set()}
-    it = top.begin_shapes_rec(ly.find_layer(8, 25))
+    it = top.begin_shapes_rec(ly.find_layer(*M1_TEXT))
     while not it.at_end():
         sh = it.shape()
         if sh.is_text() and sh.text.string in rails:
@@ -138,9 +164,9 @@ def _a_y_gap(gds: Path) -> float:
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cells()[0]
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(8, 0))).merged()
+    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
     nets = {}
-    for sh in top.shapes(ly.find_layer(8, 25)).each():
+    for sh in top.shapes(ly.find_layer(*M1_TEXT)).each():
         if sh.is_text() and sh.text.string in ("A", "Y"):
             p = sh.text.trans.disp
             nets[sh.text.string] = m1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
@@ -154,6 +180,8 @@ def test_m1b_cut_fails(m1b_cut):
     assert round(_a_y_gap(m1b_cut_gds), 4) == round(pdk.rule("M1_b") - 0.005, 4)
     assert not m1b_cut.passed
     assert m1b_cut.data["items"].get("M1.b", 0) >= 1, m1b_cut.report()
+    assert flagged(m1b_cut) == {"klayout": {"M1.b"}, "magic": {"M1.b"}, "cutsize": set()}, m1b_cut.report()
+    assert any("M1.b×" in ln for ln in m1b_cut.lines) and any("(M1.b) ×" in ln for ln in m1b_cut.lines)
 
 
 def test_truncated_gds_fails(cell_gds, tmp_path):
@@ -163,17 +191,55 @@ def test_truncated_gds_fails(cell_gds, tmp_path):
     v = drc.check(bad, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
     assert not v.passed
-    assert cli_main(["drc", str(bad), "--top", "ls_inv", "--run-dir", str(tmp_path / "run2")]) == 1
+    assert not v.ran and "Unexpected end-of-file" in v.lines[0]
+    # The gate could not read the layout: the CLI exits 2 (could not run), not 1.
+    assert cli_main(["drc", str(bad), "--top", "ls_inv", "--run-dir", str(tmp_path / "run2")]) == 2
 
 
 def test_klayout_missing_fails(cell_gds, tmp_path, monkeypatch):
-    keep = [d for d in os.environ["PATH"].split(":") if d and not (Path(d) / "klayout").exists()]
-    monkeypatch.setenv("PATH", ":".join(keep))
-    assert shutil.which("klayout") is None
+    """klayout off PATH (magic stays): the kit's deck and the cut-size script could not run, the gate
+    fails and says so; Magic still ran."""
+    without_tool(monkeypatch, tmp_path, "klayout")
+    assert shutil.which("klayout") is None and shutil.which("magic")
     v = drc.check(cell_gds, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
-    assert not v.passed
-    assert "klayout" in " ".join(v.lines)
+    assert not v.passed and not v.ran
+    e = v.data["engines"]
+    assert not e["klayout"]["ran"] and not e["cutsize"]["ran"] and e["magic"]["passed"]
+    assert any("tool not found on PATH: klayout" in ln for ln in v.lines), v.report()
+    assert any(p.startswith("klayout: ") and "klayout" in p[9:] for p in v.data["problems"]), v.data["problems"]
+
+
+def test_magic_missing_fails(cell_gds, tmp_path, monkeypatch):
+    """magic off PATH: Magic's engine could not run, so the gate fails (never a skip) and names magic;
+    the kit's deck and the cut-size script still ran and passed."""
+    without_tool(monkeypatch, tmp_path, "magic")
+    assert shutil.which("magic") is None and shutil.which("klayout")
+    v = drc.check(cell_gds, "ls_inv", run_dir=tmp_path / "run")
+    print(v.report())
+    assert not v.passed and not v.ran
+    e = v.data["engines"]
+    assert not e["magic"]["ran"] and e["klayout"]["passed"] and e["cutsize"]["passed"]
+    assert any("tool not found on PATH: magic" in ln for ln in v.lines), v.report()
+    assert any("engines not compared" in ln and "Magic" in ln for ln in v.lines), v.report()
+
+
+def test_cutsize_missing_fails(clean, monkeypatch):
+    """shwing.gates.cutsize unimportable: the third engine could not run and the gate fails, never skips."""
+    import shwing.gates
+    monkeypatch.delattr(shwing.gates, "cutsize", raising=False)
+    monkeypatch.setitem(sys.modules, "shwing.gates.cutsize", None)      # the import raises ImportError
+    cut = drc._cutsize(Path("x.gds"), "ls_inv", Path("unused"), "ls_inv")
+    assert not cut.ran and "cut-size check could not run" in cut.lines[0]
+    e = clean.data["engines"]
+    kit = Verdict("drc", "ls_inv", e["klayout"]["passed"], e["klayout"]["lines"], data=e["klayout"])
+    mag = Verdict("drc-magic", "ls_inv", e["magic"]["passed"], e["magic"]["lines"], data=e["magic"])
+    v = drc.combine({"klayout": kit, "magic": mag, "cutsize": cut}, "ls_inv", [], Path("."),
+                    {"klayout": 0.0, "magic": 0.0, "cutsize": 0.0}, 0.0)
+    print(v.report())
+    assert kit.passed and mag.passed
+    assert not v.passed and not v.ran
+    assert any("cut-size check could not run" in ln for ln in v.lines)
 
 
 def test_cut_lyrdb_fails(clean_copy):
@@ -264,8 +330,8 @@ def _m1_edge_distances(gds: Path) -> tuple[float, float]:
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cells()[0]
-    frame = top.bbox_per_layer(ly.find_layer(189, 4))
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(8, 0)))
+    frame = top.bbox_per_layer(ly.find_layer(*PRB))
+    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1)))
     inner = [b for b in (p.bbox() for p in m1.each()) if b.width() < frame.width()]   # not the rails
     return (min(b.left - frame.left for b in inner) * ly.dbu, min(frame.right - b.right for b in inner) * ly.dbu)
 
@@ -312,7 +378,7 @@ def _assert_only_on(v, gds: Path, kind: str) -> None:
     ly = kdb.Layout()
     ly.read(str(gds))
     frame, source = cell_frame(ly, ly.top_cells()[0])
-    assert source == "prBoundary 189/4"
+    assert source == f"prBoundary {PRB[0]}/{PRB[1]}"
     assert (frame.left, frame.bottom) == (0, 0), frame      # copies tile from the origin
     w, h = frame.width() * ly.dbu, frame.height() * ly.dbu
     ny = NY
@@ -330,16 +396,35 @@ def _assert_only_on(v, gds: Path, kind: str) -> None:
         assert 0 <= b.bottom and b.top <= ny * h + 1e-6, b
         rows.add(int(b.center().y // h))
     assert rows == set(range(ny)), f"items in rows {sorted(rows)} only"
+    _assert_magic_near(v, [x for x, k in edges.items() if k == kind])
+
+
+def _assert_magic_near(v, xs: list[float], ys: list[float] | None = None, y_half: float = 0.0) -> None:
+    """Every error box Magic listed lies within M1_b of one of the x lines (and, if given, within M1_b of
+    a band y ± y_half), and each x line has a box near it."""
+    margin = pdk.rule("M1_b") + 1e-6
+    boxes = [b for bs in v.data["engines"]["magic"]["boxes"].values() for b in bs]
+    assert boxes, v.report()
+    near = set()
+    for x0, y0, x1, y1 in boxes:
+        hits = [x for x in xs if x - margin <= x0 and x1 <= x + margin]
+        assert hits, f"Magic box ({x0} {y0}; {x1} {y1}) is not at x = {xs}"
+        near.update(hits)
+        if ys is not None:
+            assert any(y - y_half - margin <= y0 and y1 <= y + y_half + margin for y in ys), \
+                f"Magic box ({x0} {y0}; {x1} {y1}) is not at y = {ys}"
+    assert near == set(xs), f"no Magic box at x = {sorted(set(xs) - near)}"
 
 
 def test_cnt_b_cut_fails(cnt_b_cut):
     """PMOS drain contacts Cnt_b - 0.005 µm apart: the gate fails and names Cnt.b, and nothing else."""
     cnt_b_cut_gds, cnt_b_cut = cnt_b_cut
     print(cnt_b_cut.report())
-    assert round(_min_space(cnt_b_cut_gds, (6, 0)), 4) == round(pdk.rule("Cnt_b") - 0.005, 4)
+    assert round(_min_space(cnt_b_cut_gds, CONT), 4) == round(pdk.rule("Cnt_b") - 0.005, 4)
     assert not cnt_b_cut.passed
     assert set(cnt_b_cut.data["items"]) == {"Cnt.b"}, cnt_b_cut.report()
     assert any("Cnt.b×" in ln for ln in cnt_b_cut.lines), cnt_b_cut.report()
+    assert flagged(cnt_b_cut) == {"klayout": {"Cnt.b"}, "magic": {"Cnt.b"}, "cutsize": set()}, cnt_b_cut.report()
 
 
 def test_m1b_at_rule_passes(m1b_at_rule):
@@ -347,8 +432,7 @@ def test_m1b_at_rule_passes(m1b_at_rule):
     m1b_at_rule_gds, m1b_at_rule = m1b_at_rule
     print(m1b_at_rule.report())
     assert round(_a_y_gap(m1b_at_rule_gds), 4) == round(pdk.rule("M1_b"), 4)
-    assert m1b_at_rule.passed, m1b_at_rule.report()
-    assert m1b_at_rule.data["n_items"] == 0
+    _assert_clean(m1b_at_rule)
 
 
 def test_left_edge_fails_only_where_left_edges_meet(left_edge, cell_gds):
@@ -368,9 +452,10 @@ def test_left_edge_fails_only_where_left_edges_meet(left_edge, cell_gds):
     _, clean_right = _m1_edge_distances(cell_gds)
     assert round(left, 4) == round(template.value("edge_m1") - 0.005, 4) and round(right, 4) == round(clean_right, 4)
     assert round(2 * left, 4) == round(pdk.rule("M1_b") - 0.01, 4)
-    assert alone.passed, alone.report()
+    _assert_clean(alone)
     assert not arr.passed
     assert set(arr.data["items"]) == {"M1.b"}, arr.report()
+    assert flagged(arr) == {"klayout": {"M1.b"}, "magic": {"M1.b"}, "cutsize": set()}, arr.report()
     _assert_only_on(arr, gds, "left|left")
 
 
@@ -384,7 +469,284 @@ def test_right_edge_fails_only_where_right_edges_meet(right_edge, cell_gds):
     left, right = _m1_edge_distances(gds)
     clean_left, _ = _m1_edge_distances(cell_gds)
     assert round(right, 4) == round(template.value("edge_m1") - 0.005, 4) and round(left, 4) == round(clean_left, 4)
-    assert alone.passed, alone.report()
+    _assert_clean(alone)
     assert not arr.passed
     assert set(arr.data["items"]) == {"M1.b"}, arr.report()
+    assert flagged(arr) == {"klayout": {"M1.b"}, "magic": {"M1.b"}, "cutsize": set()}, arr.report()
     _assert_only_on(arr, gds, "right|right")
+
+
+# ------------------------------------------------------------------ cases where the engines differ
+
+@pytest.fixture(scope="module")
+def m1e_cut(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_m1e_wide_pair_cut")
+
+
+@pytest.fixture(scope="module")
+def m1e_at_rule(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_m1e_wide_pair_at_rule")
+
+
+def _wide_pair(gds: Path) -> tuple[list[float], float, float]:
+    """([widths], space, parallel run) in µm of the two Metal1 lines the M1.e cases add beyond the
+    original 3-site frame."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
+    x_from = int(round(3 * template.value("site_w") / ly.dbu))
+    lines = sorted((p.bbox() for p in m1.each() if p.bbox().left >= x_from), key=lambda b: b.left)
+    assert len(lines) == 2 and all(p.is_box() for p in m1.each() if p.bbox().left >= x_from), lines
+    a, b = lines
+    run = min(a.top, b.top) - max(a.bottom, b.bottom)
+    return [a.width() * ly.dbu, b.width() * ly.dbu], (b.left - a.right) * ly.dbu, run * ly.dbu
+
+
+def test_m1e_wide_pair_cut_fails_on_magic_only(m1e_cut):
+    """Two lines wider than M1_e_w, parallel run beyond M1_e_cr, M1_e - 0.005 µm apart: the kit's deck
+    passes them, Magic flags M1.e; the gate fails, names M1.e and lists the engines' difference."""
+    gds, v = m1e_cut
+    print(v.report())
+    widths, space, run = _wide_pair(gds)
+    assert all(w > pdk.rule("M1_e_w") for w in widths) and run > pdk.rule("M1_e_cr")
+    assert round(space, 4) == round(pdk.rule("M1_e") - 0.005, 4) and space >= pdk.rule("M1_b")
+    assert not v.passed and v.ran
+    assert flagged(v) == {"klayout": set(), "magic": {"M1.e"}, "cutsize": set()}, v.report()
+    assert v.data["only"] == {"klayout": {}, "magic": {"M1.e": 2}}
+    assert any(ln.startswith("engines differ on M1.e: Magic flags it") for ln in v.lines), v.report()
+    assert any("(M1.e) ×2" in ln for ln in v.lines), v.report()
+
+
+def test_m1e_wide_pair_at_rule_passes(m1e_at_rule):
+    """The same pair exactly M1_e apart: every engine passes (the gate is not stricter than M1.e)."""
+    gds, v = m1e_at_rule
+    widths, space, run = _wide_pair(gds)
+    assert all(w > pdk.rule("M1_e_w") for w in widths) and run > pdk.rule("M1_e_cr")
+    assert round(space, 4) == round(pdk.rule("M1_e"), 4)
+    _assert_clean(v)
+
+
+@pytest.fixture(scope="module")
+def m1e_pad(tmp_path_factory):
+    return patched_run(tmp_path_factory, "drc_m1e_pad_cut")
+
+
+def test_m1e_wide_pad_with_contact_fails_on_kit_only(m1e_pad):
+    """A's pad drawn wider than M1_e_w, holding its poly contact, M1_e - 0.005 µm from the (narrow) Y
+    strap over a run beyond M1_e_cr: the kit's deck flags M1.e, Magic does not; the gate fails, names
+    M1.e and lists the engines' difference."""
+    gds, v = m1e_pad
+    print(v.report())
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
+    pads = {}
+    for sh in top.shapes(ly.find_layer(*M1_TEXT)).each():
+        if sh.is_text() and sh.text.string in ("A", "Y"):
+            p = sh.text.trans.disp
+            pads[sh.text.string] = m1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    a, y = pads["A"].bbox(), pads["Y"].bbox()
+    assert pads["A"].count() == 1 and a.width() * ly.dbu > pdk.rule("M1_e_w")
+    assert y.width() * ly.dbu <= pdk.rule("M1_e_w")
+    assert round((a.left - y.right) * ly.dbu, 4) == round(pdk.rule("M1_e") - 0.005, 4)
+    assert (min(a.top, y.top) - max(a.bottom, y.bottom)) * ly.dbu > pdk.rule("M1_e_cr")
+    cuts = kdb.Region(top.begin_shapes_rec(ly.find_layer(*CONT)))
+    assert cuts.inside(pads["A"]).count() == 1                           # A's poly contact
+    assert not v.passed and v.ran
+    assert flagged(v) == {"klayout": {"M1.e"}, "magic": set(), "cutsize": set()}, v.report()
+    assert v.data["only"] == {"klayout": {"M1.e": 1}, "magic": {}}
+    assert any(ln.startswith("engines differ on M1.e: the kit's deck flags it") for ln in v.lines), v.report()
+    assert any("M1.e×1" in ln for ln in v.lines), v.report()
+
+
+def resized_run(cell_gds, tmp_path_factory, mode: str) -> tuple[Path, object]:
+    """(GDS, gate verdict) of a copy of the built cell whose NMOS source cut tests/cases/drc_cnt_resize.py
+    resized (MODE short_x, short_y or long)."""
+    root = tmp_path_factory.mktemp(f"cnt_{mode}")
+    out = root / "ls_inv.gds"
+    cp = run_case(CASES / "drc_cnt_resize.py", cell_gds, out, mode)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    return out, drc.check(out, "ls_inv", run_dir=root / "drc")
+
+
+@pytest.fixture(scope="module")
+def cnt_short_x(cell_gds, tmp_path_factory):
+    return resized_run(cell_gds, tmp_path_factory, "short_x")
+
+
+@pytest.fixture(scope="module")
+def cnt_short_y(cell_gds, tmp_path_factory):
+    return resized_run(cell_gds, tmp_path_factory, "short_y")
+
+
+@pytest.fixture(scope="module")
+def cnt_long(cell_gds, tmp_path_factory):
+    return resized_run(cell_gds, tmp_path_factory, "long")
+
+
+def _off_cuts(gds: Path) -> list[tuple[float, float]]:
+    """(width, height) in µm of every Cont cut that is not Cnt_a square."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    a = int(round(pdk.rule("Cnt_a") / ly.dbu))
+    cuts = [p.bbox() for p in kdb.Region(top.begin_shapes_rec(ly.find_layer(*CONT))).merged().each()]
+    return [(b.width() * ly.dbu, b.height() * ly.dbu) for b in cuts if (b.width(), b.height()) != (a, a)]
+
+
+@pytest.mark.parametrize("mode, size", [("short_x", (-0.005, 0.0)), ("short_y", (0.0, -0.005))])
+def test_short_contact_fails_on_magic_not_kit(mode, size, request):
+    """A contact one grid step short of Cnt.a in x, or in y: the kit's deck passes it (it takes it for a
+    contact bar), Magic flags Cnt.a (and CntB.a), the cut-size check flags Cnt.a; the gate fails, names
+    Cnt.a and lists the engines' difference."""
+    gds, v = request.getfixturevalue(f"cnt_{mode}")
+    print(v.report())
+    a = pdk.rule("Cnt_a")
+    assert [tuple(round(s, 4) for s in c) for c in _off_cuts(gds)] == [(round(a + size[0], 4), round(a + size[1], 4))]
+    assert not v.passed and v.ran
+    assert flagged(v) == {"klayout": set(), "magic": {"Cnt.a", "CntB.a"},
+                          "cutsize": {"Cnt.a", "CntB.a", "CntB.a1"}}, v.report()
+    assert set(v.data["only"]["magic"]) == {"Cnt.a", "CntB.a"} and v.data["only"]["klayout"] == {}
+    assert any(ln.startswith("engines differ on Cnt.a: Magic flags it") for ln in v.lines), v.report()
+    assert any("(Cnt.a) ×1" in ln for ln in v.lines), v.report()
+
+
+def test_long_contact_fails_on_kit_not_magic(cnt_long):
+    """A contact Cnt.a + 0.005 µm square: the kit's deck flags Cnt.a, Magic passes it (the engines
+    disagree the other way), the cut-size check flags Cnt.a; the gate fails and names Cnt.a."""
+    gds, v = cnt_long
+    print(v.report())
+    a = pdk.rule("Cnt_a")
+    assert [tuple(round(s, 4) for s in c) for c in _off_cuts(gds)] == [(round(a + 0.005, 4),) * 2]
+    assert not v.passed and v.ran
+    assert flagged(v) == {"klayout": {"Cnt.a", "CntB.a", "CntB.a1"}, "magic": set(),
+                          "cutsize": {"Cnt.a"}}, v.report()
+    assert v.data["only"]["magic"] == {} and set(v.data["only"]["klayout"]) == {"Cnt.a", "CntB.a", "CntB.a1"}
+    assert any(ln.startswith("engines differ on Cnt.a: the kit's deck flags it") for ln in v.lines), v.report()
+    assert any("Cnt.a×1" in ln for ln in v.lines), v.report()
+
+
+# ------------------------------------------------------------------ abutment: a rail short of the edge
+
+@pytest.fixture(scope="module")
+def rail_short(tmp_path_factory):
+    return _edge_case(tmp_path_factory, "drc_rail_short")
+
+
+def test_rail_short_of_edge_fails_in_array(rail_short, cell_gds):
+    """The VDD rail ends 0.01 µm short of the right edge: the cell alone passes every engine; in the
+    array both DRC engines flag M1.b, only at the VDD rails where a right edge meets a left or a right
+    edge, and the report names M1.b."""
+    gds, alone, arr = rail_short
+    print(alone.report())
+    print(arr.report())
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    frame = top.bbox_per_layer(ly.find_layer(*PRB))
+    rails = [p.bbox() for p in kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged().each()
+             if p.bbox().width() > frame.width() / 2]
+    vdd = max(rails, key=lambda b: b.top)
+    assert (frame.right - vdd.right) * ly.dbu == pytest.approx(0.01) and vdd.left == frame.left
+    _assert_clean(alone)
+    assert not arr.passed and arr.ran
+    assert flagged(arr) == {"klayout": {"M1.b"}, "magic": {"M1.b"}, "cutsize": set()}, arr.report()
+    assert any("M1.b×" in ln for ln in arr.lines) and any("(M1.b) ×" in ln for ln in arr.lines), arr.report()
+    # Where: the VDD rails lie on y = h and 3h (rows 0/1 share one; row 2's is the top edge).
+    w, h = frame.width() * ly.dbu, frame.height() * ly.dbu
+    edges = _column_edges(NX, w)
+    gaps = [x for x, k in edges.items() if k in ("right|left", "right|right")]
+    assert len(gaps) == 2
+    half = pdk.rule("M1_b")
+    boxes = _report_boxes(Path(arr.data["run_dir"]))
+    seen = set()
+    for cat, b in boxes:
+        at = [x for x in gaps if b.left - 1e-6 <= x <= b.right + 1e-6 or abs(b.center().x - x) < half]
+        assert len(at) == 1, f"{cat} item at {b} is not at a right|left or right|right boundary"
+        assert any(abs(b.center().y - y) < template.value("rail_w") / 2 + half for y in (h, 3 * h)), b
+        seen.add(at[0])
+    assert seen == set(gaps), f"kit items only at x = {sorted(seen)}"
+    _assert_magic_near(arr, gaps, [h, 3 * h], template.value("rail_w") / 2)
+
+
+# ------------------------------------------------------------------ Magic's output read strictly
+
+@pytest.fixture
+def magic_copy(clean, m1e_cut, tmp_path):
+    """copy('clean' | 'm1e') -> a MagicRun on a copy of that run's Magic folder, for damaging."""
+    def copy(which: str) -> magicdrc.MagicRun:
+        v = clean if which == "clean" else m1e_cut[1]
+        src = Path(v.data["engines"]["magic"]["run_dir"])
+        dst = tmp_path / which
+        shutil.copytree(src, dst)
+        return magicdrc.MagicRun(dst, Path("ls_inv.gds"), "ls_inv", 0, 0.0)
+    return copy
+
+
+def test_magic_copy_reads_as_its_run(magic_copy):
+    """The undamaged copies read as their runs did (so the damage below is what fails them)."""
+    assert magicdrc.evaluate(magic_copy("clean")).passed
+    v = magicdrc.evaluate(magic_copy("m1e"))
+    assert v.ran and not v.passed and v.data["by_rule"] == {"M1.e": 2}
+
+
+def test_magic_output_cut_fails(magic_copy):
+    run = magic_copy("clean")
+    lines = run.log.read_text().splitlines()
+    run.log.write_text("\n".join(lines[: lines.index("SHWING-DRC-UNITS microns noprint")]) + "\n")
+    v = magicdrc.evaluate(run)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "no done marker" in v.lines[0]
+
+
+def test_magic_output_unknown_line_fails(magic_copy):
+    run = magic_copy("clean")
+    text = run.log.read_text()
+    run.log.write_text(text.replace("SHWING-DONE", "Some line Magic never printed here\nSHWING-DONE"))
+    v = magicdrc.evaluate(run)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "unread Magic output: 'Some line Magic never printed here'" in v.lines[0]
+
+
+def test_magic_output_box_missing_fails(magic_copy):
+    run = magic_copy("m1e")
+    lines = run.log.read_text().splitlines()
+    first = next(i for i, ln in enumerate(lines) if ln.startswith("SHWING-DRC-BOX "))
+    run.log.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
+    v = magicdrc.evaluate(run)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "error boxes of 'Metal1 > 0.3um with runlength > 1.0um spacing to unrelated m1 < 0.22 (M1.e)' missing" \
+        in v.lines[0], v.lines
+
+
+def test_magic_output_rule_dropped_fails(magic_copy):
+    """The M1.e entry taken out of the list (the rule count and the cell's count left): not read as clean."""
+    run = magic_copy("m1e")
+    lines = [ln for ln in run.log.read_text().splitlines()
+             if not ln.startswith(("SHWING-DRC-RULE ", "SHWING-DRC-BOX "))]
+    run.log.write_text("\n".join(lines) + "\n")
+    v = magicdrc.evaluate(run)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "Magic listed 0 rules, its total says 1" in v.lines[0]
+
+
+def test_magic_unknown_layer_fails(cell_gds, tmp_path):
+    """A shape on a layer that neither the kit's layer map nor Magic's GDS reader knows: Magic's engine
+    fails and names the layer (it did not check that shape)."""
+    assert (255, 0) not in pdk.layers().values()
+    ly = kdb.Layout()
+    ly.read(str(cell_gds))
+    ly.cell("ls_inv").shapes(ly.layer(255, 0)).insert(kdb.DBox(0.5, 1.0, 0.7, 1.2))
+    bad = tmp_path / "ls_inv.gds"
+    ly.write(str(bad))
+    v = magicdrc.check(bad, "ls_inv", tmp_path / "magic")
+    print(v.report())
+    assert v.ran and not v.passed
+    assert v.data["findings"] == ["Magic's GDS reader does not know layer 255/0 (boundary in cell ls_inv): "
+                                  "Magic did not check that shape"]

@@ -1,6 +1,8 @@
 """LEF gate (SPEC 2.3, 8.6, 8.8): passes on the committed LEF, refuses damaged copies (each of its two
 terms on its own: committed == regenerated, and every pin shape on its net's GDS metal), fails on
-unreadable input. Damage patches (tests/cases/lef_*.patch) are applied to copies of the committed LEF."""
+unreadable input. Damage patches (tests/cases/lef_*.patch) and the script tests/cases/lef_truncated.py
+are applied to copies of the committed LEF; each must-fail test asserts that the report names the pin,
+layer or line damaged."""
 from __future__ import annotations
 
 import shutil
@@ -9,11 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from shwing import CELLS_DIR
+from shwing import CELLS_DIR, pdk
 from shwing.gates import lef as lefgate
 from shwing.views import lef as lefview
 
-from conftest import CASES, apply_patch
+from conftest import CASES, apply_patch, run_case
 
 
 def test_committed_lef_passes(ls_inv_gds):
@@ -25,8 +27,8 @@ PORTS = tomllib.loads((CELLS_DIR / "ls_inv" / "cell.toml").read_text())["ports"]
 
 
 def damaged_lef(tmp_path: Path, patch: str) -> Path:
-    """A copy of the committed LEF in tmp_path with tests/cases/<patch> applied."""
-    assert (CASES / patch).read_text().startswith("Deliberate test bug:"), patch
+    """A copy of the committed LEF in tmp_path with tests/cases/<patch> applied (apply_patch checks its
+    deliberate-test-bug header)."""
     shutil.copy(lefview.committed_path("ls_inv"), tmp_path / "ls_inv.lef")
     apply_patch(CASES / patch, tmp_path)
     out = tmp_path / "ls_inv.lef"
@@ -36,20 +38,39 @@ def damaged_lef(tmp_path: Path, patch: str) -> Path:
 
 def test_pin_moved_off_its_shape_fails(ls_inv_gds, tmp_path):
     v = lefgate.check("ls_inv", ls_inv_gds, damaged_lef(tmp_path, "lef_pin_off_shape.patch"))
-    assert not v.passed
-    assert any("pin A" in ln and "off the GDS shape" in ln for ln in v.lines), v.report()
+    assert not v.passed and v.ran
+    assert "pin A: Metal1 RECT 0.57 1.395 0.83 1.745 is off the GDS shape of A" in v.lines, v.report()
+
+
+def test_layer_numbers_are_the_kits():
+    """Each LEF metal's drawing, pin and text layers are the kit's layer map's, read by name."""
+    for name in lefgate.LEF_LAYERS:
+        assert lefgate.layer_numbers(name) == {p: pdk.layer(f"{name}.{p}") for p in ("drawing", "pin", "text")}
+    assert lefgate.layer_numbers("Metal1")["drawing"] == pdk.layer("Metal1.drawing")
 
 
 def test_truncated_lef_fails(ls_inv_gds, tmp_path):
-    text = lefview.committed_path("ls_inv").read_text()
-    (tmp_path / "ls_inv.lef").write_text(text[: len(text) // 2])
-    v = lefgate.check("ls_inv", ls_inv_gds, tmp_path / "ls_inv.lef")
-    assert not v.passed
+    """A LEF cut in half cannot be read: the gate could not run, and names the line it could not parse."""
+    lef = tmp_path / "ls_inv.lef"
+    shutil.copy(lefview.committed_path("ls_inv"), lef)
+    cp = run_case(CASES / "lef_truncated.py", lef)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    v = lefgate.check("ls_inv", ls_inv_gds, lef)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "unparsed line in PORT of ls_inv/Y: LAYER Meta" in v.report(), v.report()
 
 
 def test_missing_gds_fails(tmp_path):
     v = lefgate.check("ls_inv", tmp_path / "none.gds", lefview.committed_path("ls_inv"))
-    assert not v.passed and "could not run" in v.lines[0]
+    assert not v.passed and not v.ran
+    assert v.lines[0] == f"gate could not run: FileNotFoundError: no GDS: {tmp_path / 'none.gds'}", v.report()
+
+
+def test_missing_lef_fails(ls_inv_gds, tmp_path):
+    v = lefgate.check("ls_inv", ls_inv_gds, tmp_path / "none.lef")
+    assert not v.passed and not v.ran
+    assert f"no committed LEF: {tmp_path / 'none.lef'}" in v.report(), v.report()
 
 
 def test_pin_on_wrong_layer_fails(ls_inv_gds, tmp_path):
@@ -58,6 +79,7 @@ def test_pin_on_wrong_layer_fails(ls_inv_gds, tmp_path):
     print(v.report())
     assert not v.passed
     assert "pin Y: no Metal2 of net Y in the GDS" in v.data["pin_problems"], v.report()
+    assert "pin Y: no Metal2 of net Y in the GDS" in v.lines, v.report()
 
 
 @pytest.mark.parametrize("patch, pin", [("lef_pin_off_shape.patch", "A"), ("lef_pin_wrong_layer.patch", "Y")])
@@ -102,3 +124,4 @@ def test_pin_term_alone_fails(ls_inv_gds, tmp_path, monkeypatch):
     assert v.data["equal"] is True
     assert v.data["pin_problems"] == problems
     assert not v.passed
+    assert all(p in v.lines for p in problems), v.report()

@@ -2,7 +2,9 @@
 
 One regeneration per module (fixture `regen`) is compared with the committed files and with damaged
 copies of them; the damage is done by the deliberate-test-bug scripts tests/cases/liberty_*.py, each
-run on a copy (a script rather than a diff, because the figures change with every regeneration). The
+run on a copy by conftest's run_case, which checks the script's header (a script rather than a diff,
+because the figures change with every regeneration). Each must-fail test asserts that the report names
+the damaged entry or table, and the corner. The
 gate's bench term runs the independent bench (shwing/bench.py; its own entry-by-entry cases are in
 tests/test_bench.py).
 
@@ -15,17 +17,15 @@ import argparse
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import CASES, run_case
 from shwing import BUILD_DIR, spice, unmet
 from shwing.gates import liberty as gate
 from shwing.views import libparse
 from shwing.views import liberty as libview
-
-CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -35,13 +35,10 @@ def regen(tmp_path_factory, ls_inv_pex) -> dict[str, str]:
 
 def damaged_copy(tmp_path: Path, script: str, corner: str = "typ") -> Path:
     """A copy of views/lib with the deliberate-test-bug script applied to one corner's file."""
-    case = CASES / script
-    assert "Deliberate test bug" in case.read_text().splitlines()[0]
     lib_dir = tmp_path / "lib"
     shutil.copytree(libview.LIB_DIR, lib_dir)
-    cp = subprocess.run([sys.executable, str(case), str(libview.path_for(corner, lib_dir))],
-                        text=True, capture_output=True)
-    assert cp.returncode == 0, cp.stderr
+    cp = run_case(CASES / script, libview.path_for(corner, lib_dir))
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     return lib_dir
 
 
@@ -115,7 +112,10 @@ def test_halved_delay_fails(regen, tmp_path):
     assert not v.passed
     worst = v.data["corners"]["typ"]["worst"]
     assert "cell_rise" in worst and "[1,1]" in worst, worst
-    assert v.data["corners"]["slow"]["failures"] == 0
+    assert v.data["corners"]["typ"]["failures"] == 1 and v.data["corners"]["slow"]["failures"] == 0
+    assert any(ln.strip().startswith("library(") and "/cell(ls_inv)/pin(Y)/timing(A)/cell_rise(" in ln
+               and "/values[1,1]: committed " in ln for ln in v.lines), v.report()
+    assert f"typ: {libview.path_for('typ').name}: 1 finding(s)" in v.report(), v.report()
 
 
 def test_bench_term_alone_fails_on_a_halved_table(tmp_path, ls_inv_pex):
@@ -148,12 +148,25 @@ def test_stale_unmet_key_fails(gate_on_committed, tmp_path, monkeypatch):
     assert not srt.passed and srt.unlisted == [listed[0]]
 
 
-@pytest.mark.parametrize("script", ["liberty_truncated.py", "liberty_garbled.py",
-                                    "liberty_missing_entry.py", "liberty_extra_entry.py"])
-def test_damaged_liberty_fails(regen, tmp_path, script):
+@pytest.mark.parametrize("script,named", [
+    ("liberty_truncated.py", "committed file: unreadable: line "),
+    ("liberty_garbled.py", "committed file: unreadable: line "),      # the dropped brace: the file ends early
+    ("liberty_missing_entry.py", "/cell(ls_inv)/pin(Y)/internal_power(A)/fall_power("),
+    ("liberty_extra_entry.py", "/cell(ls_inv)/leakage_power(A&!A): not in the regeneration"),
+], ids=["truncated", "garbled", "missing_entry", "extra_entry"])
+def test_damaged_liberty_fails(regen, tmp_path, script, named):
+    """Each damage of the typ file fails the gate; the report names the typ file and the damaged entry
+    (or the file as unreadable), and the slow file is not named."""
     lib_dir = damaged_copy(tmp_path, script)
     v = gate.compare(regen, lib_dir, None, tmp_path)
     assert not v.passed, v.report()
+    assert f"typ: {libview.path_for('typ').name}: 1 finding(s)" in v.report(), v.report()
+    assert named in v.report(), v.report()
+    assert v.data["corners"]["slow"]["failures"] == 0, v.report()
+    if script == "liberty_missing_entry.py":
+        assert "missing from the committed file" in v.report(), v.report()
+    if script == "liberty_garbled.py":
+        assert "end of file inside library(" in v.report(), v.report()
 
 
 def test_truncated_liberty_is_reported_unreadable(regen, tmp_path):
@@ -168,7 +181,8 @@ def test_missing_liberty_file_fails(regen, tmp_path):
     shutil.copy(libview.path_for("slow"), lib_dir)
     v = gate.compare(regen, lib_dir, None, tmp_path)
     assert not v.passed
-    assert "committed file missing" in v.report()
+    assert f"typ: could not run: committed file missing: {libview.path_for('typ', lib_dir)}" in v.lines, v.report()
+    assert not v.ran
 
 
 def test_gate_default_is_the_extracted_netlist():
@@ -181,7 +195,7 @@ def test_gate_default_is_the_extracted_netlist():
 def test_gate_missing_netlist_fails(tmp_path):
     v = gate.check(tmp_path / "absent.pex.spice", "ls_inv", None, tmp_path)
     assert not v.passed
-    assert "netlist not found" in v.report()
+    assert f"netlist not found: {tmp_path / 'absent.pex.spice'}" in v.report(), v.report()
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -220,13 +234,11 @@ def _walk(g):
 def planted(tmp_path: Path, regen: dict[str, str], corner: str, settings: dict[str, float]) -> Path:
     """A folder of Liberty files equal to the regeneration, with `settings` {WHERE: value} written into
     the given corner's file by the deliberate-test-bug script."""
-    assert "Deliberate test bug" in SET_FIGURE.read_text().splitlines()[0]
     lib_dir = tmp_path / "lib"
     lib_dir.mkdir(exist_ok=True)
     libview.write_all(regen, lib_dir)
     args = [f"{w}={v:.9g}" for w, v in settings.items()]
-    cp = subprocess.run([sys.executable, str(SET_FIGURE), str(libview.path_for(corner, lib_dir)), *args],
-                        text=True, capture_output=True)
+    cp = run_case(SET_FIGURE, libview.path_for(corner, lib_dir), *args)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     return lib_dir
 

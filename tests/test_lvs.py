@@ -1,7 +1,11 @@
-"""The LVS gate (SPEC 8.3, 8.8): both engines on ls_inv, and the damaged copies each must catch.
+"""The LVS gate (SPEC 8.3, 8.8): both engines on ls_inv and on cases with interchangeable devices, and
+the damaged copies each must catch.
 
-ls_inv is built from source into a temporary folder once for the module; every case runs on copies.
+ls_inv, the differential pair (tests/cases/lvs_pair) and the two-finger NMOS (tests/cases/lvs_fingers)
+are built from their generators into a temporary folder once for the module; every case runs on copies.
 Full gate runs (Magic + netgen, then the kit's KLayout deck) are shared through module-scoped fixtures.
+Every must-fail test checks that the report names the planted fault (property and device, port, pin,
+line).
 """
 from __future__ import annotations
 
@@ -198,29 +202,33 @@ def within_tolerance(request, work, gds):
 
 def test_past_tolerance_fails(past_tolerance):
     """W below, L above, L below just past the tolerance: both engines fail and name the property."""
-    (_patch, _dev, _model, prop, past, _inside), v = past_tolerance
+    (_patch, dev, model, prop, past, _inside), v = past_tolerance
     print(v.report())
     assert not v.passed
     ng = v.data["netgen"]
     assert not ng["passed"]
-    assert any(x.startswith(f"property {prop}:") for x in ng["reasons"]), ng["reasons"]
+    # netgen names the schematic device without its X: XMN -> sg13_lv_nmos:MN
+    assert any(x.startswith(f"property {prop}:") and f"vs schematic {model}:{dev[1:]} {float(past) * 1e-6:g}"
+               in x for x in ng["reasons"]), ng["reasons"]
     assert not any(x.startswith("property ") and not x.startswith(f"property {prop}:") for x in ng["reasons"])
     assert ng["final"] == "Final result: Circuits match uniquely."   # only the property errors catch it
     kl = v.data["klayout"]
     assert not kl["passed"]
-    assert any(f"{prop.upper()}={float(past):.5g}" in x for x in kl["reasons"]), kl["reasons"]
+    assert any(f"{prop.upper()}={float(past):.5g}" in x and f"/ {dev[1:]}:" in x for x in kl["reasons"]), \
+        kl["reasons"]
 
 
 def test_within_tolerance_passes_netgen(within_tolerance):
     """One step inside the tolerance, netgen passes; the KLayout deck compares W and L exactly, so it
     fails and names the value, and with it the gate."""
-    (_patch, _dev, _model, prop, _past, inside), v = within_tolerance
+    (_patch, dev, _model, prop, _past, inside), v = within_tolerance
     print(v.report())
     ng = v.data["netgen"]
     assert ng["passed"], ng["reasons"]
     kl = v.data["klayout"]
     assert not kl["passed"]
-    assert any(f"{prop.upper()}={float(inside):.5g}" in x for x in kl["reasons"]), kl["reasons"]
+    assert any(f"{prop.upper()}={float(inside):.5g}" in x and f"/ {dev[1:]}:" in x for x in kl["reasons"]), \
+        kl["reasons"]
     assert not v.passed
 
 
@@ -229,12 +237,13 @@ def test_w_over_fails(w_over):
     assert not w_over.passed
     ng = w_over.data["netgen"]
     assert not ng["passed"]
-    assert any(x.startswith("property w:") for x in ng["reasons"]), ng["reasons"]
+    assert any(x.startswith("property w:") and "vs schematic sg13_lv_nmos:MN 6.061e-07" in x
+               for x in ng["reasons"]), ng["reasons"]
     # netgen's final line still reads as a match: only reading the property errors catches it
     assert ng["final"] == "Final result: Circuits match uniquely."
     kl = w_over.data["klayout"]
     assert not kl["passed"]           # the KLayout deck compares W exactly, so it catches this too
-    assert any("W=0.6061" in x for x in kl["reasons"]), kl["reasons"]
+    assert any("W=0.6061" in x and "/ MN:" in x for x in kl["reasons"]), kl["reasons"]
 
 
 def test_port_swap_fails(swapped):
@@ -254,8 +263,9 @@ def test_empty_schematic_fails(work, gds):
     s.write_text("")
     v = lvs.check(g, s, top=CELL, run_dir=work / "empty" / "run")
     assert not v.passed
-    assert not v.data["netgen"]["passed"] and not v.data["klayout"]["passed"]
-    assert "empty" in v.report()
+    for e in ("netgen", "klayout"):
+        assert not v.data[e]["passed"]
+        assert f"schematic is empty: {CELL}.spice" in " ".join(v.data[e]["reasons"]), v.data[e]["reasons"]
 
 
 def test_truncated_gds_fails(work, gds):
@@ -265,7 +275,10 @@ def test_truncated_gds_fails(work, gds):
     v = lvs.check(g, s, top=CELL, run_dir=work / "trunc" / "run")
     print(v.report())
     assert not v.passed
-    assert not v.data["netgen"]["passed"] and not v.data["klayout"]["passed"]
+    for e in ("netgen", "klayout"):
+        assert not v.data[e]["passed"]
+        assert f"GDS {CELL}.gds cannot be read: Unexpected end-of-file" in " ".join(v.data[e]["reasons"]), \
+            v.data[e]["reasons"]
 
 
 def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path):
@@ -298,25 +311,27 @@ def test_cut_netgen_report_fails(good):
     """Every cut of a real passing report, at each line and inside the last lines, fails."""
     text, js = _report(good)
     lines = text.splitlines(keepends=True)
+    named = re.compile(r"netgen report is empty|'Final result' lines \(cut or garbled report\)|"
+                       r"the report is cut|^Final result: ")
     for k in range(len(lines)):
         cut = "".join(lines[:k])
         problems, _ = lvs.parse_netgen_report(cut, js, CELL)
-        assert problems, f"report cut after {k} lines was accepted"
+        assert any(named.search(p) for p in problems), f"report cut after {k} lines: {problems}"
     final = text.rindex("Final result:")
     for k in (final + 5, final + 20, len(text.rstrip()) - 1):
         problems, _ = lvs.parse_netgen_report(text[:k], js, CELL)
-        assert problems, f"report cut at byte {k} was accepted"
+        assert any(named.search(p) for p in problems), f"report cut at byte {k}: {problems}"
     problems, _ = lvs.parse_netgen_report(text, js[: len(js) // 2], CELL)
-    assert any("JSON" in p for p in problems)
+    assert any(p.startswith("netgen JSON unreadable") for p in problems), problems
     problems, _ = lvs.parse_netgen_report(text, None, CELL)
-    assert problems
+    assert "netgen wrote no JSON report" in problems
 
 
 def test_garbled_netgen_report_fails(good):
     text, js = _report(good)
     garbled = text.replace("Cell pin lists are equivalent.", "Cell pin lists are equivalent. ?!", 1)
     problems, _ = lvs.parse_netgen_report(garbled, js, CELL)
-    assert problems
+    assert any(p.endswith("not understood: Cell pin lists are equivalent. ?!") for p in problems), problems
 
 
 def test_property_errors_after_match_fail(w_over):
@@ -325,10 +340,10 @@ def test_property_errors_after_match_fail(w_over):
     assert "Final result: Circuits match uniquely." in text
     assert "Property errors were found." in text
     problems, _ = lvs.parse_netgen_report(text, js, CELL)
-    assert any("property" in p.lower() for p in problems)
+    assert any(p.startswith("property w:") and "sg13_lv_nmos:MN" in p for p in problems), problems
     # the text alone, without its JSON twin, still fails on the property line
     problems, _ = lvs.parse_netgen_report(text, None, CELL)
-    assert any("property w" in p for p in problems)
+    assert any(p.startswith("property w:") and "sg13_lv_nmos:MN" in p for p in problems), problems
 
 
 def test_klayout_cdl_conversion():
@@ -337,9 +352,9 @@ def test_klayout_cdl_conversion():
     mos = [ln for ln in cdl.splitlines() if ln.startswith("M")]
     assert [ln.split()[5] for ln in mos] == ["sg13_lv_nmos", "sg13_lv_pmos"]
     assert not [ln for ln in cdl.splitlines() if ln.startswith("X")]
-    with pytest.raises(lvs.LvsError):
+    with pytest.raises(lvs.LvsError, match="XR1: model unknown_model is neither"):
         lvs.to_klayout_cdl(".subckt t a b\nXR1 a b sub unknown_model w=1u\n.ends\n")
-    with pytest.raises(lvs.LvsError):
+    with pytest.raises(lvs.LvsError, match="card not converted .*include other.spice"):
         lvs.to_klayout_cdl(".subckt t a b\n.include other.spice\n.ends\n")
 
 
@@ -406,3 +421,219 @@ def test_rail_swap_fails(rails_swapped):
     assert not kl["passed"]
     assert "port order: GDS labels A Y VDD VSS vs schematic A Y VSS VDD" in kl["reasons"], kl["reasons"]
     assert not any("Netlists don't match" in x for x in kl["reasons"])  # the deck itself matched
+
+
+# ---------------------------------------------------------------------------------------------------
+# Interchangeable devices: a differential pair and parallel fingers drawn by the project
+# (tests/cases/lvs_pair, tests/cases/lvs_fingers), and two series stacks compared as netlists
+# (tests/cases/lvs_stack). netgen resolves the pair's symmetry by property value and pin name, merges
+# the fingers, and breaks the stacks' symmetry arbitrarily; the gate must pass all three and still
+# refuse a W past the tolerance, a swap, and a misspelt line.
+
+PAIR, FINGERS, STACK = "lvs_pair", "lvs_fingers", "lvs_stack"
+PAIR_SYMMETRY = ["Resolving symmetries by property value.", "Resolving symmetries by pin name."]
+
+
+def case_copy(work: Path, gds: Path, cell: str, name: str, schematic: str | None = None,
+              patch: str | None = None) -> tuple[Path, Path]:
+    """A copy of a case's GDS and schematic (tests/cases/<cell>/<schematic>), a patch applied to the
+    schematic copy."""
+    d = work / name
+    d.mkdir()
+    g = d / f"{cell}.gds"
+    shutil.copyfile(gds, g)
+    s = d / f"{cell}.spice"
+    text = (CASES / cell / (schematic or f"{cell}.spice")).read_text()
+    if patch:
+        text = apply_patch((CASES / patch).read_text(), text)
+    s.write_text(text)
+    return g, s
+
+
+@pytest.fixture(scope="module")
+def pair_gds(work) -> Path:
+    return layout.build_gds(CASES / PAIR, work / "pair_build")
+
+
+@pytest.fixture(scope="module")
+def fingers_gds(work) -> Path:
+    return layout.build_gds(CASES / FINGERS, work / "fingers_build")
+
+
+@pytest.fixture(scope="module")
+def pair_good(work, pair_gds):
+    g, s = case_copy(work, pair_gds, PAIR, "pair_good")
+    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+
+
+@pytest.fixture(scope="module")
+def pair_w_over(work, pair_gds):
+    g, s = case_copy(work, pair_gds, PAIR, "pair_w_over", patch="lvs_pair_w_over.patch")
+    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+
+
+@pytest.fixture(scope="module")
+def pair_w_within(work, pair_gds):
+    """The W patch moved one 0.0001 µm step back, inside netgen's tolerance."""
+    g, s = case_copy(work, pair_gds, PAIR, "pair_w_within", patch="lvs_pair_w_over.patch")
+    text = s.read_text()
+    assert text.count(" w=0.7475u ") == 1
+    s.write_text(text.replace(" w=0.7475u ", " w=0.7474u "))
+    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+
+
+@pytest.fixture(scope="module", params=["lvs_fingers.spice", "lvs_fingers_split.spice"],
+                ids=["one_device_ng2", "two_devices"])
+def fingers_good(request, work, fingers_gds):
+    name = "fingers_" + request.param.removesuffix(".spice")
+    g, s = case_copy(work, fingers_gds, FINGERS, name, schematic=request.param)
+    return request.param, lvs.check(g, s, top=FINGERS, run_dir=s.parent / "run")
+
+
+def test_pair_passes_both_engines(pair_good):
+    """The differential pair against its own schematic: netgen resolves the two devices by property
+    value and by pin name, matches uniquely, and the gate passes; the KLayout deck passes too."""
+    print(pair_good.report())
+    assert pair_good.passed, pair_good.report()
+    ng = pair_good.data["netgen"]
+    assert ng["passed"] and pair_good.data["klayout"]["passed"]
+    assert ng["symmetry_lines"] == PAIR_SYMMETRY
+    assert ng["top_summary"] == "Netlists match uniquely."
+    assert ng["final"] == "Final result: Circuits match uniquely."
+    assert ng["layout_ports"] == ["inp", "inn", "outp", "outn", "tail", "VSS"]
+    assert pair_good.data["klayout"]["layout_label_order"] == ["inp", "inn", "outp", "outn", "tail", "VSS"]
+
+
+def test_pair_report_with_a_misspelt_symmetry_line_fails(pair_good):
+    """The real report parses clean; with either symmetry line misspelt, or a word added to it, the
+    parser says the line is not understood."""
+    text, js = _report(pair_good)
+    assert lvs.parse_netgen_report(text, js, PAIR)[0] == []
+    for line in PAIR_SYMMETRY:
+        assert text.count(line) == 1
+        for bad in (line.replace("symmetries", "symetries"), line.replace(".", ""),
+                    line.replace("by ", "by the "), line + " again"):
+            problems, _ = lvs.parse_netgen_report(text.replace(line, bad), js, PAIR)
+            assert any(p.endswith(f"not understood: {bad}") for p in problems), (bad, problems)
+
+
+@pytest.mark.parametrize("line", ["Netlists do not match.", "Netlists match uniquely with port errors.",
+                                  "Netlists match uniquely with property errors.",
+                                  "Netlists match with 1 symmetry with property errors.",
+                                  "Circuit 1 parallel/series network does not match Circuit 2",
+                                  "Port matching may fail to disambiguate symmetries.",
+                                  "Symmetry group split by property (element 0)"])
+def test_pair_report_with_a_trouble_line_fails(pair_good, line):
+    """A line that means trouble (netgen's own forms), or one whose place in a report netgen's source
+    does not show, put after the pair's symmetry lines, fails and is named."""
+    text, js = _report(pair_good)
+    anchor = PAIR_SYMMETRY[-1] + "\n"
+    problems, _ = lvs.parse_netgen_report(text.replace(anchor, anchor + line + "\n", 1), js, PAIR)
+    assert any(p == f"report says: {line}" or p.endswith(f"not understood: {line}") for p in problems), \
+        problems
+
+
+def test_pair_w_patch_is_just_past_netgen_tolerance():
+    """0.7475u against the layout's 0.74 µm is past the setup's tolerance with netgen's measure
+    (difference over the mean); 0.7474u is within."""
+    tol = lvs.netgen_tolerance("sg13_lv_nmos")["w"]
+    orig = (CASES / PAIR / f"{PAIR}.spice").read_text()
+    patched = apply_patch((CASES / "lvs_pair_w_over.patch").read_text(), orig)
+    assert _device_value(orig, "XMN", "w") == 0.74 and _device_value(patched, "XMN", "w") == 0.7475
+    assert _device_value(patched, "XMP", "w") == 0.74
+    rel = lambda x: 2 * abs(x - 0.74) / (x + 0.74)
+    assert rel(0.7475) > tol >= rel(0.7474)
+
+
+def test_pair_w_over_fails(pair_w_over):
+    """XMN's W 0.7475u against 0.74 µm drawn: netgen names the property w and the schematic device MN
+    (netgen drops the X), the KLayout deck names device MN and its W."""
+    print(pair_w_over.report())
+    assert not pair_w_over.passed
+    ng = pair_w_over.data["netgen"]
+    assert not ng["passed"]
+    props = [x for x in ng["reasons"] if x.startswith("property ")]
+    assert len(props) == 1 and props[0].startswith("property w: layout "), ng["reasons"]
+    assert "vs schematic sg13_lv_nmos:MN 7.475e-07 (delta=1.01%, cutoff=1%)" in props[0], props
+    kl = pair_w_over.data["klayout"]
+    assert not kl["passed"]
+    assert any("MN" in x and "W=0.7475" in x for x in kl["reasons"]), kl["reasons"]
+
+
+def test_pair_w_within_passes_netgen(pair_w_within):
+    """One step inside the tolerance netgen passes the pair; the KLayout deck compares W exactly and
+    fails naming device MN and W=0.7474, and so the gate fails."""
+    print(pair_w_within.report())
+    assert pair_w_within.data["netgen"]["passed"], pair_w_within.data["netgen"]["reasons"]
+    kl = pair_w_within.data["klayout"]
+    assert not kl["passed"]
+    assert any("MN" in x and "W=0.7474" in x for x in kl["reasons"]), kl["reasons"]
+    assert not pair_w_within.passed
+
+
+def test_fingers_pass_both_engines(fingers_good):
+    """Two fingers drawn, against the kit's CDL form (one device, w=1.48u ng=2) and against two
+    devices of 0.74u: netgen merges the layout's parallel fingers (and the two schematic devices) and
+    matches; the KLayout deck (its default simplify combines devices) matches too."""
+    schematic, v = fingers_good
+    print(v.report())
+    assert v.passed, v.report()
+    text, _ = _report(v)
+    merged = [ln for ln in text.splitlines() if "Merged" in ln]
+    expect = ["Class lvs_fingers (0):  Merged 1 parallel devices."]
+    if schematic == "lvs_fingers_split.spice":
+        expect.append("Class lvs_fingers (1):  Merged 1 parallel devices.")
+    assert merged == expect
+    assert v.data["netgen"]["layout_ports"] == ["A", "Y", "VSS"]
+
+
+@pytest.fixture(scope="module")
+def stack_netlists(work) -> tuple[Path, Path]:
+    d = work / "stack"
+    d.mkdir()
+    for f in ("lvs_stack.layout.spice", "lvs_stack.spice"):
+        shutil.copyfile(CASES / STACK / f, d / f)
+    return d / "lvs_stack.layout.spice", d / "lvs_stack.spice"
+
+
+def test_stack_symmetries_match(stack_netlists, work):
+    """Two A-over-B stacks in parallel: no property or name breaks the symmetry, netgen breaks it
+    arbitrarily and says "Netlists match with 3 symmetries." before a unique final result; that is a
+    match, and the parser passes it."""
+    lay, sch = stack_netlists
+    problems, facts = lvs.netgen_compare(lay, sch, STACK, work / "stack" / "run")
+    assert problems == [], problems
+    assert facts["top_summary"] == "Netlists match with 3 symmetries."
+    assert facts["symmetry_lines"] == PAIR_SYMMETRY + ["Resolving symmetries by net name."]
+    assert facts["final"] == "Final result: Circuits match uniquely."
+    text = Path(facts["report"]).read_text()
+    bad = text.replace("Netlists match with 3 symmetries.", "Netlists match with 3 symetries.")
+    problems, _ = lvs.parse_netgen_report(bad, Path(facts["report"]).with_suffix(".json").read_text(), STACK)
+    assert any(p.endswith("not understood: Netlists match with 3 symetries.") for p in problems), problems
+
+
+def test_stack_swap_fails(stack_netlists, work):
+    """One stack's gates swapped in the layout-side netlist: the symmetry steps do not hide it; netgen
+    says the netlists do not match and the pins A and B are named."""
+    lay, sch = stack_netlists
+    bad = work / "stack" / "swap.layout.spice"
+    bad.write_text(apply_patch((CASES / "lvs_stack_swap.patch").read_text(), lay.read_text()))
+    problems, facts = lvs.netgen_compare(bad, sch, STACK, work / "stack" / "swap")
+    print(problems)
+    assert "report says: Netlists do not match." in problems
+    assert any(re.fullmatch(r"report says: A\s+\|B \*\*Mismatch\*\*", p) for p in problems), problems
+    assert any(re.fullmatch(r"report says: B\s+\|A \*\*Mismatch\*\*", p) for p in problems), problems
+    assert facts["final"] == "Final result: Top level cell failed pin matching."
+
+
+def test_netgen_forms_name_their_source():
+    """Every known line form names where netgen prints it; no form of trouble is also a form of a
+    matched report."""
+    for form, where in lvs.NETGEN_OK_FORMS + lvs.NETGEN_TROUBLE_FORMS:
+        re.compile(form)
+        assert where.strip(), form
+    ok = [re.compile(f + "$") for f, _ in lvs.NETGEN_OK_FORMS]
+    for line in ("Netlists do not match.", "Netlists match uniquely with port errors.",
+                 "Netlists match uniquely with property errors.", "Final result: Circuits match uniquely. x",
+                 "Netlists match with 2 symmetries with property errors.", "Property errors were found."):
+        assert not any(r.match(line) for r in ok), line

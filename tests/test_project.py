@@ -78,15 +78,34 @@ def test_spec_1_1_requirements_are_what_is_imported():
 
 
 def test_spec_8_10_test_inputs():
-    """Every file in tests/cases is the project's own: a deliberate-test-bug patch or script, headed so,
-    and named by a test; tests/fixtures (files taken from elsewhere) holds nothing unlisted."""
+    """Every file in tests/cases is the project's own: a deliberate-test-bug patch or script, or a test
+    case drawn or written here (a correct layout or netlist a gate must pass), headed so in its first
+    lines, and named by a test (by its own name or its folder's); tests/fixtures (files taken from
+    elsewhere) holds nothing unlisted."""
     tests = "\n".join(p.read_text() for p in TESTS.glob("test_*.py"))
-    for f in (TESTS / "cases").iterdir():
-        first = f.read_text().splitlines()[0]
-        assert re.match(r'^(""")?Deliberate test bug:', first), f.name
-        assert f.name in tests or f.stem in tests, f"{f.name} is used by no test"
+    head = re.compile(r'^\W{0,4}\s*(Deliberate test bug|Test case):')
+    for f in sorted((TESTS / "cases").rglob("*")):
+        if f.is_dir() or "__pycache__" in f.parts:
+            continue
+        first = f.read_text().splitlines()[:3]
+        assert any(head.match(ln) for ln in first), f"{f.relative_to(TESTS)} is not headed as a test bug or case"
+        top = f.relative_to(TESTS / "cases").parts[0]
+        assert f.name in tests or f.stem in tests or top in tests, f"{f.name} is used by no test"
     fixtures = TESTS / "fixtures"
     if fixtures.exists():
         listing = (fixtures / "README.md").read_text()
         for f in fixtures.iterdir():
             assert f.name == "README.md" or f.name in listing, f"{f.name} has no source in fixtures/README.md"
+
+
+def test_build_prints_a_line_as_each_gate_ends(capsys):
+    """make build says at once when each gate ends (SPEC 2.8's CI runs for minutes), with the verdict's
+    word, and a check that could not run says so."""
+    from shwing import build
+    from shwing.verdict import Verdict, could_not_run
+    build.ended(Verdict("drc", "ls_inv", True, [], 12.3))
+    build.ended(could_not_run("lvs", "ls_inv", "netgen not found"))
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 2
+    assert out[0].endswith("ls_inv drc: PASS in 12 s")
+    assert out[1].endswith("ls_inv lvs: FAIL (could not run) in 0 s")

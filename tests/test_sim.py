@@ -4,6 +4,7 @@ The netlist is ls_inv's Magic extraction with parasitics, made this session (fix
 gate's own default is build/ls_inv/ls_inv.pex.spice. The damaged netlists come from the deliberate-test-bug
 patches tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
 wrong), a slow pull-up (one case wrong at every corner) and a resistive pull-down (one corner wrong).
+Each must-fail test asserts that the report names the failing corner and case (or the missing input).
 """
 from __future__ import annotations
 
@@ -19,8 +20,6 @@ from shwing.gates import sim
 from shwing.views import verilog as vview
 
 CASES = Path(__file__).parent / "cases"
-
-
 
 
 @pytest.fixture(scope="module")
@@ -45,31 +44,37 @@ def test_empty_netlist_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("")
     v = sim.check(empty, "ls_inv", None, tmp_path / "run")
-    assert not v.passed
-    assert "no .subckt ls_inv" in v.report()
+    assert not v.passed and not v.ran
+    assert f"netlist {empty} has no .subckt ls_inv" in v.report(), v.report()
 
 
 def test_broken_netlist_fails(tmp_path):
+    """The NMOS gate on VDD: with A low both devices conduct, so every case whose output should be high
+    reads between the rails, at both corners; A=1 still matches."""
     dst = tmp_path / "cells" / "ls_inv"
     dst.mkdir(parents=True)
     shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", dst / "ls_inv.spice")
     apply_patch(CASES / "sim_nmos_gate_on_vdd.patch", tmp_path)
     v = sim.check(dst / "ls_inv.spice", "ls_inv", None, tmp_path / "run")
-    assert not v.passed, v.report()
-    assert "MISS" in v.report()
+    assert not v.passed and v.ran, v.report()
+    assert _failed(v) == {"typ": ["A=0", "A 0->1", "A 1->0"], "slow": ["A=0", "A 0->1", "A 1->0"]}, v.report()
+    for corner in ("typ", "slow"):
+        assert any(ln.startswith(f"{corner} A=0: ngspice invalid->invalid (") and ln.endswith("Verilog 1->1  MISS")
+                   for ln in v.lines), v.report()
+        assert f"{corner}: 1/4 cases match the Verilog model" in v.report(), v.report()
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch, ls_inv_pex):
     without_tool(monkeypatch, tmp_path, "ngspice")
     v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "run")
-    assert not v.passed
-    assert "ngspice" in v.report()
+    assert not v.passed and not v.ran
+    assert "ngspice" in v.lines[0] and "not found" in v.lines[0], v.report()
 
 
 def test_missing_netlist_fails(tmp_path):
     v = sim.check(tmp_path / "absent.pex.spice", "ls_inv", None, tmp_path / "run")
-    assert not v.passed
-    assert "netlist not found" in v.report()
+    assert not v.passed and not v.ran
+    assert f"netlist not found: {tmp_path / 'absent.pex.spice'}" in v.lines, v.report()
 
 
 def test_default_netlist_is_the_extracted_one():
@@ -100,7 +105,9 @@ def test_one_vector_fails_alone(tmp_path):
     v = sim.check(_patched_schematic(tmp_path, "sim_pmos_series_2meg.patch"), "ls_inv", None, tmp_path / "run")
     assert not v.passed
     assert _failed(v) == {"typ": ["A 1->0"], "slow": ["A 1->0"]}, v.report()
-    assert "typ A 1->0: ngspice 0->0" in v.report() and "MISS" in v.report()
+    for corner in ("typ", "slow"):
+        assert any(ln.startswith(f"{corner} A 1->0: ngspice 0->0 (") and ln.endswith("Verilog 0->1  MISS")
+                   for ln in v.lines), v.report()
 
 
 def test_one_corner_fails_alone(tmp_path):
@@ -118,6 +125,7 @@ def test_one_corner_fails_alone(tmp_path):
     assert vdd["typ"] - highs["typ"] < sim.LEVEL * vdd["typ"]
     assert vdd["slow"] - highs["slow"] > sim.LEVEL * vdd["slow"]
     assert "slow A=0: ngspice invalid" in v.report()
+    assert not any(ln.startswith("typ ") and "MISS" in ln for ln in v.lines), v.report()
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -172,9 +180,10 @@ def test_verdict_terms_each_alone():
 def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex, good):
     """The delays the sim gate reports, against the independent bench's own linear-ramp run of the same
     experiment (shwing.bench.linear_ramp_delays: its own deck, runner and crossing code): input ramp of
-    the nominal transition, nominal load, half-supply crossings. Within 2 % (fixed before the two were
-    compared; the two differ only in their numerics), which catches a factor of 2 and a rise reported as
-    a fall (ls_inv's rise and fall delays differ by more than 5 % here, asserted)."""
+    the nominal transition, nominal load, half-supply crossings. Within 2 %, this test's own limit (the
+    SPEC gives none for it; the two runs set up the same experiment and differ only in their numerics),
+    which catches a factor of 2 and a rise reported as a fall (ls_inv's rise and fall delays differ by
+    more than 5 % here, asserted)."""
     from shwing import bench
     v = good
     assert v.passed, v.report()

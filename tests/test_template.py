@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import re
 
+import pytest
+
 from shwing import pdk, template
 
 
@@ -48,3 +50,53 @@ def test_rule_values_are_read_not_retyped():
     # no bare rule value written into the table's code (only the grid and a half)
     nums = {float(n) for n in re.findall(r"(?<![\w.])\d+\.\d+(?![\w.])", src)}
     assert nums <= {0.005, 0.5}, nums
+
+
+def test_layer_numbers_are_read_not_retyped():
+    """No GDS layer number is written in the code of the modules that read layers (the template, the LEF
+    writer and gate, the XOR gate): no tuple of two integer literals, and no find_layer / layer call with
+    an integer literal; each reads the kit's layer map by name (shwing.pdk.layer). Docstrings and
+    comments are not code and may quote a number as read."""
+    import ast
+
+    from shwing.gates import lef as lefgate
+    from shwing.gates import xor
+    from shwing.views import lef as lefview
+    found = []
+    for mod in (template, lefgate, lefview, xor):
+        tree = ast.parse(open(mod.__file__).read())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Tuple) and len(node.elts) == 2 and all(
+                    isinstance(e, ast.Constant) and type(e.value) is int for e in node.elts):
+                found.append(f"{mod.__name__} line {node.lineno}: tuple of two integers")
+            if isinstance(node, ast.Call) and getattr(node.func, "attr", getattr(node.func, "id", "")) in (
+                    "find_layer", "layer") and node.args and isinstance(node.args[0], ast.Constant) \
+                    and type(node.args[0].value) is int:
+                found.append(f"{mod.__name__} line {node.lineno}: layer called with a number")
+    assert not found, found
+
+
+def test_kit_row_layers_are_the_kits():
+    """The kit-row figures read through the kit's layer map (NWell, the Metal1 rail pin, the two pSD
+    bands of sg13g2_inv_1) lie where a row's do: NWell's lower edge inside the row, the rail narrower
+    than the row, the p-tap's pSD band below the PMOS half's."""
+    row = template._kit_row()
+    h = template.value("row_h")
+    assert 0 < row["nwell_y"] < h
+    assert 0 < row["rail_w"] < h / 2
+    assert row["psd_tap_y"] < row["psd_y0"] < row["psd_y1"] < h
+
+
+def test_a_contact_smaller_than_one_cut_is_refused():
+    """Magic's GDS writer puts no cut in a contact area smaller than one cut, so the drawing refuses it:
+    one grid step under Cnt.a in x, and in y, is refused; exactly Cnt.a is drawn."""
+    from shwing.layout import Drawing
+    step = template.GRID
+    cnt = pdk.rule("Cnt_a")
+    d = Drawing("probe", 2.0, 2.0)
+    d.add("ndiffc", 0, 0, cnt, cnt)
+    for w, h in ((cnt - step, cnt), (cnt, cnt - step)):
+        with pytest.raises(ValueError, match=r"smaller than one cut \(Cnt\.a\)"):
+            d.add("ndiffc", 0, 0, round(w, 3), round(h, 3))
+    with pytest.raises(ValueError, match=r"V1\.a"):
+        d.add("via1", 0, 0, round(pdk.rule("V1_a") - step, 3), 1.0)

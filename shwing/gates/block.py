@@ -4,40 +4,71 @@ the kit's DRC and LVS.
 
 `shwing block [--out DIR] [--lef F] [--gds F] [--typ-lib F] [--slow-lib F] [--schematic F] [--flow-dir D]`
 
-Steps, in order; the first step that fails ends the run (the rest are reported as not run):
-  settings    the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7 does not
-              name being a difference; the flow's resolved settings (`make print-...`): two corners,
-              each with its own Liberty pair, the corner RC file and the checked SDC; the corner table of
-              flow/block/rc_corners.toml (each corner's Liberty pair and RC as SPEC 2's table pairs them)
-              and its slow-corner RC factors against the process specification's numbers in that file;
-              writes DIR/rc_corners.tcl (the platform's setRC.tcl values per corner).
+Every step runs, in this order, whatever an earlier one found; a step whose inputs do not exist (an
+earlier step missed) is reported "not run" with the reason. The verdict passes only when every step
+passes; its report gives each step that did not pass, its reason, and one line of every step's status
+(pass / miss / not run). With --flow-dir (the WORK_HOME of an earlier run, e.g. build/block/flow) the
+flow is not run and its results are checked again: every check still runs, the flow's inputs compared
+by content.
+  settings    writes DIR/rc_corners.tcl (the platform's setRC.tcl values per corner) from the corner table
+              of flow/block/rc_corners.toml (each corner's Liberty pair and RC as SPEC 2's table pairs
+              them; the slow-corner RC factors against the process specification's numbers in that
+              file); then the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7
+              does not name being a difference, and the flow's resolved settings (`make print-...`): two
+              corners, each with its own Liberty pair, the corner RC file and the checked SDC.
   flow        make synth, floorplan, place, cts, route, finish (GDS merge) with WORK_HOME=DIR/flow,
-              NUM_CORES=2, each timed; the flow's logs must show each corner reading its own Liberty
-              files and the corner RC file sourced.
-  counts      ls_inv instances in the block's Verilog, the synthesized netlist, the final netlist and the
-              final database must all be equal.
+              NUM_CORES=2, each timed (or the results of --flow-dir). Then what the flow's logs show it
+              read (flow_input_differences): each corner's kit and Shwing Liberty files, equal by sha256
+              to this run's; the one RC file every corner-reading step sourced, equal by content to the
+              DIR/rc_corners.tcl this run wrote; ls_inv's LEF by sha256 and GDS by gds_digest; the SDC
+              the flow wrote back (1_synth.sdc) against SPEC 2.7. A file the flow read that is gone, or a
+              log that is missing, is a miss. When the flow ran here the paths must be the given ones.
+  counts      ls_inv instances in the block's Verilog, the synthesized netlist and the final netlist must
+              be equal (the final database's count is read in lvs, the merged GDS's in gds).
   parasitics  OpenROAD, both corners: estimate_parasitics -global_routing on the final database with
               each corner's set_layer_rc, one SPEF per corner; every net's slow/typ capacitance ratio must
               lie within the table's capacitance factors.
   sta         OpenSTA once per corner on the final netlist: that corner's kit and Shwing Liberty files,
-              the SDC, that corner's SPEF. Every driver annotated; setup and hold paths through ls_inv
-              reported; worst setup and hold slack >= 0; no max-transition or max-capacitance violator.
-  gds         the merged GDS holds the top cell and an ls_inv cell equal (XOR of every layer) to the
-              ls_inv GDS given; no shape on datatype 16.
+              the SDC, that corner's SPEF; both corners are run and judged (judge_timing): every driver
+              annotated; a setup and a hold path through ls_inv; worst setup and hold slack >= 0; no
+              setup, hold, max-transition or max-capacitance violator.
+  gds         the merged GDS holds the top cell and an ls_inv cell equal (XOR of every layer, each named
+              from the kit's layer map) to the ls_inv GDS given; no shape on datatype 16; as many ls_inv
+              placed as instantiated.
   lvs         OpenROAD write_cdl -include_fillers from the final database (fillers included), with the
               kit's CDL and Shwing's schematic (shwing.gates.lvs.to_klayout_cdl); the kit's run_lvs.py in
               deep mode; passes only on the log's "Netlists match" line, the summary's PASS, the block's
-              ports in the extracted netlist, and as many ls_inv instances extracted as placed.
-  drc         shwing.gates.drc.check on the merged GDS (the kit's run_drc.py --no_density --mp=1, read
-              from its report: no item, every rule category present).
+              ports in the extracted netlist, and as many ls_inv instances in the database and extracted
+              as instantiated.
+  drc         shwing.gates.drc.check on the merged GDS (its verdict and every line of its report). With
+              --flow-dir, when the run that made those flow results stored its verdict and checked the
+              same merged GDS (sha256) with the same code, kit files and tools (prior_drc), its DRC
+              verdict is taken and the report says so: the same check of the same bytes is not run twice.
 
-The verdict's data holds each step's seconds, the flow's per-log times, the slack per corner (setup and
-hold, worst and through ls_inv), the cell counts, and the corner pairing as read from the runs.
+A missing input view, a --flow-dir without results, or a tool that is missing or times out makes a
+verdict that could not run (Verdict.ran False). The verdict's data holds each step's status, reason and seconds, the flow's per-log
+times, what the flow's logs show it read, the slack per corner (setup and hold, worst and through
+ls_inv), the cell counts and the input stamp's digest.
+
+The stamp (input_stamp): DIR/stamp.json holds the sha256 of every input the run used, and
+DIR/verdict.json the verdict (passed, ran, lines, data) with the stamp's digest; both are written at the
+end of a run whose inputs did not change while it ran. It covers: ls_inv's views (LEF, typ and slow
+Liberty, schematic by file; the GDS by its shapes, without the dates Magic writes); every file of
+flow/block/; every file of shwing/ (the code); ORFS's flow/Makefile, flow/scripts/ and every file of its
+ihp-sg13g2 platform folder; the kit's stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC and LVS
+decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and of
+the kit's Python with its klayout module, and this Python's klayout module; PDK_ROOT, FLOW_HOME and
+PYTHON_EXE; and whether the flow ran in DIR or which --flow-dir was checked. It does not cover the
+system's libraries or anything a tool reads that is not named here. stored_run(DIR, stamp) gives the
+stored verdict back only when the stamps are equal, the run made its own flow and the verdict is complete;
+tests/test_block.py uses it to take `make build`'s build/block instead of running the block again.
 """
 from __future__ import annotations
 
 import argparse
 import dataclasses
+import hashlib
+import json
 import math
 import os
 import re
@@ -82,6 +113,12 @@ RC_FACTOR_TOL = 1e-6
 # Tolerance of the gate, each side of the table's capacitance factors, on a net's slow/typ capacitance
 # ratio (the SPEF files give 6 significant digits).
 CAP_RATIO_TOL = 1e-3
+# Tolerance of the gate (not of SPEC 2.7) on the clock period OpenSTA reports (sta_corner.tcl prints it
+# with 6 decimals).
+STA_PERIOD_TOL = 1e-6
+# The least worst slack, setup and hold, at each corner: 0 ns, the gate's own limit (SPEC 2.7 gives the
+# constraints, not a slack margin).
+MIN_SLACK = 0.0
 
 # SPEC 2, table: each corner pairs the kit's Liberty file with Shwing's of the same PVT point (the
 # corner table is shwing.spice.CORNERS; tests/test_sdc.py compares it with SPEC 2's values).
@@ -509,14 +546,157 @@ def run_flow(flow: Flow, views: Views, rc_tcl: Path, steps: dict) -> None:
 
 def flow_corner_reads(flow: Flow) -> dict[str, list[str]]:
     """The Liberty files each corner read in the flow's placement step (read_liberty -corner lines)."""
-    log = flow.logs / "3_3_place_gp.log"
-    if not log.is_file():
-        raise BlockError(f"flow log not found: {log}")
-    text = log.read_text(errors="replace")
+    text = _flow_log(flow, PLACE_LOG)
     reads: dict[str, list[str]] = {}
     for m in re.finditer(r"^read_liberty -corner (\S+) (\S+)$", text, flags=re.M):
         reads.setdefault(m.group(1), []).append(m.group(2))
     return reads
+
+
+PLACE_LOG = "3_3_place_gp.log"
+MERGE_LOG = "6_1_merge.log"
+
+
+def _flow_log(flow: Flow, name: str) -> str:
+    log = flow.logs / name
+    if not log.is_file():
+        raise BlockError(f"flow log not found: {log}")
+    return log.read_text(errors="replace")
+
+
+def sha256_file(path: Path | str) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def gds_digest(path: Path | str) -> str:
+    """sha256 of a GDS file's content as klayout.db reads it: the database unit, and per cell (by name)
+    its shapes per layer/datatype and its instances (child name, transformation, array), each sorted.
+    The file's dates, library name and record order are left out, so two writes of one layout by Magic
+    (which dates every file) give the same digest."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    h = hashlib.sha256(f"dbu {ly.dbu!r}\n".encode())
+    layers = sorted(((ly.get_info(i).layer, ly.get_info(i).datatype), i) for i in ly.layer_indexes())
+    for cell in sorted(ly.each_cell(), key=lambda c: c.name):
+        h.update(f"cell {cell.name}\n".encode())
+        for (lay, dt), li in layers:
+            shapes = sorted(str(s) for s in cell.shapes(li).each())
+            if shapes:
+                h.update((f"layer {lay}/{dt}\n" + "\n".join(shapes) + "\n").encode())
+        insts = sorted(f"{i.cell.name} {i.dcplx_trans} {i.a} {i.b} {i.na} {i.nb}" for i in cell.each_inst())
+        h.update(("\n".join(insts) + "\n").encode())
+    return h.hexdigest()
+
+
+def _same_file(what: str, used: Path, given: Path, same_paths: bool, digest=sha256_file) -> list[str]:
+    """[] when the file the flow read (used) holds what the gate was given; else the difference."""
+    given = Path(given).resolve()
+    if same_paths and Path(used).resolve() != given:
+        return [f"{what}: the flow read {used}, not {given}"]
+    if not Path(used).is_file():
+        return [f"{what}: cannot compare: {used}, which the flow read, no longer exists"]
+    if digest(used) != digest(given):
+        return [f"{what}: {used} (read by the flow) differs in content from {given} (given)"]
+    return []
+
+
+def flow_input_differences(flow: Flow, views: Views, rc_tcl: Path, same_paths: bool) -> tuple[list[str], dict]:
+    """What the flow's logs show it read, against what this run was given: each corner's kit and Shwing
+    Liberty files (by content), the corner RC file sourced (by content against the rc_corners.tcl this
+    run wrote), ls_inv's LEF (by content) and GDS (by gds_digest) and the SDC as the flow wrote it back
+    (against SPEC 2.7). same_paths: the flow ran in this run, so the paths must be the given ones too.
+    Returns (differences, what was read); anything that cannot be read or compared is a difference."""
+    probs: list[str] = []
+    facts: dict = {}
+    platform = flow_home() / "platforms" / PLATFORM
+
+    def under_platform(p: str) -> bool:
+        return Path(p).is_relative_to(platform)
+
+    # Liberty files per corner (placement log).
+    try:
+        reads = flow_corner_reads(flow)
+        facts["flow_corner_liberty"] = reads
+        if sorted(reads) != sorted(CORNERS):
+            probs.append(f"the flow's placement read Liberty files for corners {sorted(reads)}, "
+                         f"not {sorted(CORNERS)}")
+        for c in CORNERS:
+            got, want = reads.get(c, []), corner_libs(views, c)
+            if len(got) != len(want):
+                probs.append(f"corner {c}: the flow read {len(got)} Liberty files {got}, not {len(want)}")
+                continue
+            for g, w, whose in zip(got, want, ("kit", "Shwing")):
+                probs += _same_file(f"corner {c} {whose} Liberty", Path(g), w, same_paths)
+    except BlockError as exc:
+        probs.append(str(exc))
+
+    # The corner RC file: the first file each corner-reading log sources (ORFS load.tcl sources
+    # LAYER_PARASITICS_FILE right after read_sdc).
+    sourced: dict[str, str | None] = {}
+    for log in sorted(flow.logs.glob("*.log")):
+        text = log.read_text(errors="replace")
+        if not re.search(r"^read_liberty -corner ", text, flags=re.M):
+            continue
+        m = re.search(r"^source (\S+)$", text, flags=re.M)
+        sourced[log.name] = m.group(1) if m else None
+    facts["flow_rc_sourced"] = sourced
+    if PLACE_LOG not in sourced:
+        probs.append(f"the placement log {PLACE_LOG} is missing or reads no corner Liberty file")
+    rc_files = sorted({p for p in sourced.values() if p})
+    lacking = sorted(n for n, p in sourced.items() if p is None)
+    if lacking:
+        probs.append(f"flow logs that source no RC file: {lacking}")
+    if len(rc_files) != 1:
+        probs.append(f"the flow's logs source {len(rc_files)} different first files {rc_files}, not one RC file")
+    elif under_platform(rc_files[0]):
+        probs.append(f"the flow sourced the platform's {rc_files[0]}, not the corner RC file")
+    elif not rc_tcl.is_file():
+        probs.append(f"cannot compare the flow's RC file {rc_files[0]}: this run wrote no {rc_tcl.name}")
+    else:
+        probs += _same_file("corner RC file", Path(rc_files[0]), rc_tcl, same_paths)
+
+    # ls_inv's LEF (the first step that reads LEFs) and GDS (the merge step).
+    lefs: list[str] = []
+    for log in sorted(flow.logs.glob("*.log")):
+        lefs = re.findall(r"LEF file: (\S+), created", log.read_text(errors="replace"))
+        if lefs:
+            break
+    ours = [p for p in lefs if not under_platform(p)]
+    facts["flow_lef"] = ours
+    if len(ours) != 1:
+        probs.append(f"the flow read {len(ours)} LEF files besides the platform's ({ours}), not 1")
+    else:
+        probs += _same_file(f"{CELL} LEF", Path(ours[0]), views.lef, same_paths)
+    try:
+        text = _flow_log(flow, MERGE_LOG)
+        gdss = re.findall(r"^\s+(/\S+\.gds)\s*$", text, flags=re.M)
+        kit_gds = pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"
+        ours = [p for p in gdss if Path(p) != kit_gds]
+        facts["flow_gds"] = gdss
+        if str(kit_gds) not in gdss:
+            probs.append(f"the merge step did not read the kit's {kit_gds.name} (read {gdss})")
+        if len(ours) != 1:
+            probs.append(f"the merge step read {len(ours)} GDS files besides the kit's ({ours}), not 1")
+        else:
+            probs += _same_file(f"{CELL} GDS (shapes)", Path(ours[0]), views.gds, same_paths, gds_digest)
+    except BlockError as exc:
+        probs.append(str(exc))
+
+    # The SDC as the flow wrote it back after synthesis.
+    sdc = flow.results / "1_synth.sdc"
+    if not sdc.is_file():
+        probs.append(f"the flow wrote no {sdc.name}")
+    else:
+        ins, outs = verilog_ports(FLOW_DIR / f"{DESIGN}.v")
+        d = sdc_differences(parse_sta_sdc(sdc.read_text()), ins, outs)
+        if d:
+            probs.append(f"the flow's {sdc.name} differs from SPEC 2.7: " + "; ".join(d))
+    return probs, facts
 
 
 # ------------------------------------------------------------------------------------ STA
@@ -528,8 +708,8 @@ class CornerTiming:
     spef: str
     setup_worst: float
     hold_worst: float
-    setup_ls_inv: float
-    hold_ls_inv: float
+    setup_ls_inv: float | None      # None: OpenSTA reported no path through ls_inv
+    hold_ls_inv: float | None
     setup_path: list[str]
     hold_path: list[str]
     violations: dict
@@ -545,10 +725,13 @@ def _section(text: str, name: str) -> str:
     return m.group(1)
 
 
-def _path(text: str, kind: str, corner: str) -> tuple[float, list[str]]:
-    """(slack, cells on the path) of one report_checks path that must run through ls_inv."""
-    if "No paths found" in text:
-        raise BlockError(f"{corner}: no {kind} path through ls_inv")
+def _path(text: str, kind: str, corner: str) -> tuple[float | None, list[str]]:
+    """(slack, cells on the path) of one report_checks path that must run through ls_inv; (None, [])
+    when OpenSTA found no path through it (judge_timing names that a miss)."""
+    if re.search(r"^No paths found\.?\s*$", text, flags=re.M):
+        if re.search(r"slack \((MET|VIOLATED)\)", text):
+            raise BlockError(f"{corner}: the {kind} report says both 'No paths found' and a slack")
+        return None, []
     pt = re.search(r"^Path Type: (\w+)", text, flags=re.M)
     if not pt or pt.group(1) != ("max" if kind == "setup" else "min"):
         raise BlockError(f"{corner}: the {kind} report is not a {'max' if kind == 'setup' else 'min'} path")
@@ -599,7 +782,8 @@ def parse_sta(text: str, corner: str) -> CornerTiming:
 
 def judge_timing(t: CornerTiming, libs: list[str], spef: str, cells: int) -> list[str]:
     """Problems of one corner's STA: the Liberty files and SPEF it read, annotation, the ls_inv count,
-    the clock period, worst setup and hold slack (>= 0) and the violation counts; empty when it passes."""
+    the clock period, a setup and a hold path through ls_inv, worst setup and hold slack (>= MIN_SLACK)
+    and the violation counts; empty when it passes."""
     probs = []
     if t.liberty != libs:
         probs.append(f"read {t.liberty}, not {libs}")
@@ -609,11 +793,14 @@ def judge_timing(t: CornerTiming, libs: list[str], spef: str, cells: int) -> lis
         probs.append(f"{t.unannotated} drivers without parasitics")
     if t.ls_inv_cells != cells:
         probs.append(f"{t.ls_inv_cells} {CELL} cells in the netlist")
-    if not math.isclose(t.clock_period, CLOCK_PERIOD, abs_tol=1e-6):
+    if not math.isclose(t.clock_period, CLOCK_PERIOD, abs_tol=STA_PERIOD_TOL):
         probs.append(f"clock period {t.clock_period}")
-    if not t.setup_worst >= 0:
+    for kind, slack in (("setup", t.setup_ls_inv), ("hold", t.hold_ls_inv)):
+        if slack is None:
+            probs.append(f"no {kind} path through {CELL}")
+    if not t.setup_worst >= MIN_SLACK:
         probs.append(f"worst setup slack {t.setup_worst} ns")
-    if not t.hold_worst >= 0:
+    if not t.hold_worst >= MIN_SLACK:
         probs.append(f"worst hold slack {t.hold_worst} ns")
     bad = {k: n for k, n in t.violations.items() if n}
     if bad:
@@ -657,7 +844,15 @@ def spef_caps(path: Path) -> dict[str, float]:
 
 # ------------------------------------------------------------------------------------ GDS, LVS
 
+def _layer_name(key: tuple[int, int]) -> str:
+    """'Metal1.drawing (8/0)': the kit's layer map's name for a GDS layer/datatype, and the numbers."""
+    names = [n for n, k in pdk.layers().items() if k == key]
+    return f"{names[0] if names else 'not in the kit layer map'} ({key[0]}/{key[1]})"
+
+
 def gds_checks(merged: Path, cell_gds: Path) -> dict:
+    """The merged GDS's top cell, its ls_inv cell XORed with the given ls_inv GDS on every layer, no shape
+    on datatype 16, and the ls_inv instances placed."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(merged))
@@ -684,11 +879,12 @@ def gds_checks(merged: Path, cell_gds: Path) -> dict:
         n_shapes += b.count()
         x = a ^ b
         if not x.is_empty():
-            diffs[f"{key[0]}/{key[1]}"] = x.count()
+            diffs[_layer_name(key)] = x.count()
     if n_shapes == 0:
         raise BlockError(f"{cell_gds}: {CELL} has no shapes")
     if diffs:
-        raise BlockError(f"{CELL} in the merged GDS differs from {cell_gds.name} on layers {diffs}")
+        raise BlockError(f"cell {CELL} in the merged GDS differs from {cell_gds} (XOR, polygons per layer): "
+                         + ", ".join(f"{k}: {n}" for k, n in diffs.items()))
     top = ly.cell(DESIGN)
     dt16 = {f"{k[0]}/{k[1]}": sum(1 for _ in top.begin_shapes_rec(i)) for k, i in layers.items() if k[1] == 16}
     dt16 = {k: n for k, n in dt16.items() if n}
@@ -748,7 +944,177 @@ def run_lvs(gds: Path, netlist: Path, folder: Path, ports: list[str]) -> dict:
             "log": str(run.log), "extracted_ports": ext_ports}
 
 
+# ------------------------------------------------------------------------------------ the stamp
+
+STAMP_FILE = "stamp.json"
+VERDICT_FILE = "verdict.json"
+FLOW_RUN_HERE = "the flow run in this folder"
+
+
+def _files(folder: Path) -> list[Path]:
+    return sorted(p for p in Path(folder).rglob("*")
+                  if p.is_file() and "__pycache__" not in p.parts and p.suffix != ".pyc")
+
+
+def _version(cmd: list[str]) -> str:
+    """'exit N: <first line the tool printed>', 'missing', or 'not run: <why>'."""
+    import subprocess
+    if shutil.which(cmd[0]) is None and not Path(cmd[0]).is_file():
+        return "missing"
+    try:
+        cp = subprocess.run(cmd, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL,
+                            env=pdk.env())
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        return f"not run: {type(exc).__name__}"
+    text = (cp.stdout or "") + (cp.stderr or "")
+    return f"exit {cp.returncode}: {text.strip().splitlines()[0] if text.strip() else ''}"
+
+
+def input_stamp(views: Views, flow_dir: Path | None = None) -> dict:
+    """{"inputs": {name: sha256 or version}, "digest": sha256 of them} of every input the gate uses:
+    ls_inv's views (LEF, both Liberty files and the schematic by file; the GDS by gds_digest, without
+    its dates), every file of flow/block/ and of shwing/ (the code; __pycache__ left out), ORFS's
+    flow Makefile, scripts/ and the whole ihp-sg13g2 platform folder, the kit's files the flow and the
+    checks read (both corners' stdcell Liberty, the stdcell GDS and CDL, the KLayout DRC and LVS decks,
+    the Magic technology folder), the versions the tools print (openroad, yosys, sta, klayout, magic,
+    the kit's Python and its klayout module), the paths PDK_ROOT, FLOW_HOME and PYTHON_EXE, and where
+    the flow results came from (FLOW_RUN_HERE, or the flow_dir checked again)."""
+    inp: dict[str, str] = {}
+    for k, v in dataclasses.asdict(views).items():
+        inp[f"view {k}"] = gds_digest(v) if k == "gds" else sha256_file(v)
+    for p in _files(FLOW_DIR):
+        inp[f"flow/block/{p.relative_to(FLOW_DIR)}"] = sha256_file(p)
+    code = ROOT / "shwing"
+    for p in _files(code):
+        inp[f"shwing/{p.relative_to(code)}"] = sha256_file(p)
+    home = flow_home()
+    orfs = [home / "Makefile"] + _files(home / "scripts") + _files(home / "platforms" / PLATFORM)
+    for p in orfs:
+        inp[f"orfs {p.relative_to(home)}"] = sha256_file(p)
+    kit = [kit_lib(c) for c in CORNERS] + [pdk.stdcell() / "gds" / "sg13g2_stdcell.gds", kit_cdl()]
+    kit += _files(pdk.drc_dir()) + _files(pdk.lvs_dir()) + _files(pdk.kit() / "libs.tech" / "magic")
+    for p in kit:
+        inp[f"kit {p.relative_to(pdk.kit())}"] = sha256_file(p)
+    py = pdk.kit_python()
+    for name, cmd in {"openroad": ["openroad", "-version"], "yosys": ["yosys", "-V"],
+                      "sta": ["sta", "-version"], "klayout": ["klayout", "-v"],
+                      "magic": ["magic", "--version"],
+                      "kit python": [py, "-c", "import sys, klayout.db as k; print(sys.version.split()[0], "
+                                               "k.__version__)"]}.items():
+        inp[f"tool {name}"] = _version(cmd)
+    import klayout.db as kdb
+    inp["tool klayout.db (this Python)"] = kdb.__version__
+    inp["env PDK_ROOT"] = str(pdk.pdk_root())
+    inp["env FLOW_HOME"] = str(home)
+    inp["env PYTHON_EXE"] = py
+    if flow_dir is None:
+        inp["flow results"] = FLOW_RUN_HERE
+    else:
+        st = Path(flow_dir).parent / STAMP_FILE
+        inp["flow results"] = f"{flow_dir} (its run's stamp: " + \
+            (json.loads(st.read_text()).get("digest", "none") if st.is_file() else "none") + ")"
+    digest = hashlib.sha256(json.dumps(inp, sort_keys=True).encode()).hexdigest()
+    return {"inputs": inp, "digest": digest}
+
+
+def stored_run(run_dir: Path | str, stamp: dict) -> tuple[Verdict | None, str]:
+    """The verdict an earlier run stored in run_dir, when, and only when, it was made by a flow run in
+    that folder from exactly the inputs of `stamp` (input_stamp) and is complete (every step has a
+    status, its flow results are there); else (None, why not)."""
+    run_dir = Path(run_dir)
+    try:
+        st = json.loads((run_dir / STAMP_FILE).read_text())
+        vd = json.loads((run_dir / VERDICT_FILE).read_text())
+    except FileNotFoundError as exc:
+        return None, f"no {Path(exc.filename).name} in {run_dir}"
+    except (OSError, ValueError) as exc:
+        return None, f"stored run unreadable: {type(exc).__name__}: {exc}"
+    inputs = st.get("inputs")
+    if not isinstance(inputs, dict) or \
+            hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest() != st.get("digest"):
+        return None, f"{STAMP_FILE} does not hold its own digest"
+    if st["digest"] != stamp["digest"]:
+        keys = sorted(k for k in set(inputs) | set(stamp["inputs"]) if inputs.get(k) != stamp["inputs"].get(k))
+        return None, f"inputs differ ({len(keys)}): {', '.join(keys[:6])}{' ...' if len(keys) > 6 else ''}"
+    if vd.get("stamp") != st["digest"]:
+        return None, f"{VERDICT_FILE} was not written for this stamp"
+    need = {"gate": str, "subject": str, "passed": bool, "ran": bool, "lines": list, "seconds": float,
+            "data": dict}
+    bad = [k for k, t in need.items() if not isinstance(vd.get(k), t)]
+    if bad:
+        return None, f"{VERDICT_FILE} lacks {bad}"
+    status = vd["data"].get("status", {})
+    if sorted(status) != sorted(ORDER) or not set(status.values()) <= set(STATUS):
+        return None, f"{VERDICT_FILE} is incomplete: step status {status}"
+    flow = Flow(run_dir / "flow")
+    gone = [n for n in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds") if not (flow.results / n).is_file()]
+    if gone:
+        return None, f"flow results gone: {gone}"
+    return Verdict(**{k: vd[k] for k in need}), f"stamp {st['digest'][:16]} matches; verdict complete"
+
+
+# The inputs of the DRC step besides the merged GDS itself: the code, the kit's files, the tools' versions
+# and the environment's paths (input_stamp's keys with these prefixes).
+DRC_INPUT_KEYS = ("shwing/", "kit ", "tool ", "env ")
+
+
+def prior_drc(flow_dir: Path | None, merged_sha256: str, stamp: dict | None) -> tuple[dict | None, str]:
+    """The DRC verdict that the run which made flow_dir's results stored, when the merged GDS checked now
+    is byte for byte the one it checked (sha256) and the DRC step's other inputs (DRC_INPUT_KEYS of the
+    two stamps: code, kit decks, tools, paths) are equal: the same check on the same input, whose answer is
+    taken instead of running the kit's deck, Magic and the cut-size script again. Else (None, why not)."""
+    if flow_dir is None or stamp is None:
+        return None, "the flow ran here" if flow_dir is None else "no input stamp"
+    run_dir = Path(flow_dir).parent
+    try:
+        st = json.loads((run_dir / STAMP_FILE).read_text())
+        vd = json.loads((run_dir / VERDICT_FILE).read_text())
+    except (OSError, ValueError) as exc:
+        return None, f"no stored run beside {flow_dir}: {type(exc).__name__}"
+    inputs = st.get("inputs") if isinstance(st, dict) else None
+    if not isinstance(inputs, dict) or vd.get("stamp") != st.get("digest") or \
+            hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest() != st.get("digest"):
+        return None, "the stored run's stamp or verdict does not hold together"
+    if inputs.get("flow results") != FLOW_RUN_HERE:
+        return None, "the stored run did not make its own flow results"
+    d = vd.get("data", {})
+    prior = d.get("drc")
+    if d.get("merged_gds_sha256") != merged_sha256 or not isinstance(prior, dict):
+        return None, "the stored run checked another merged GDS"
+    if not all(isinstance(prior.get(k), t) for k, t in (("passed", bool), ("ran", bool), ("lines", list))) \
+            or not prior["lines"] or not prior["ran"]:
+        return None, "the stored run's DRC verdict is incomplete"
+    keys = sorted(k for k in set(inputs) | set(stamp["inputs"]) if k.startswith(DRC_INPUT_KEYS))
+    differ = [k for k in keys if inputs.get(k) != stamp["inputs"].get(k)]
+    if differ:
+        return None, f"DRC inputs differ: {', '.join(differ[:4])}"
+    return prior, (f"verdict of the identical merged GDS (sha256 {merged_sha256[:16]}) taken from the run "
+                   f"in {run_dir}, made with the same code, kit files and tools")
+
+
+def _store(out: Path, v: Verdict, stamp: dict) -> None:
+    (out / STAMP_FILE).write_text(json.dumps({"digest": stamp["digest"], "inputs": stamp["inputs"]},
+                                             indent=1, sort_keys=True))
+    (out / VERDICT_FILE).write_text(json.dumps(
+        {"stamp": stamp["digest"], "gate": v.gate, "subject": v.subject, "passed": v.passed, "ran": v.ran,
+         "seconds": float(v.seconds), "lines": v.lines, "data": v.data}, indent=1, default=str))
+
+
 # ------------------------------------------------------------------------------------ the gate
+
+ORDER = ("settings", "flow", "counts", "parasitics", "sta", "gds", "lvs", "drc")
+STATUS = ("pass", "miss", "not run")
+
+
+class NotRun(Exception):
+    """A step whose inputs do not exist (an earlier step missed); it is reported, never passed."""
+
+
+def _need(*paths: Path) -> None:
+    gone = [str(p) for p in paths if not Path(p).is_file()]
+    if gone:
+        raise NotRun(f"its inputs do not exist: {', '.join(gone)}")
+
 
 def _fresh(out: Path) -> Path:
     out = Path(out)
@@ -764,218 +1130,281 @@ def _fresh(out: Path) -> Path:
 
 def check(out: Path | str | None = None, views: Views | None = None,
           flow_dir: Path | str | None = None) -> Verdict:
-    """Run the gate. flow_dir: a WORK_HOME of an earlier run whose flow results are checked again
-    instead of running the flow (the checks still run in full, into out)."""
+    """Run the gate into out (default build/block; emptied first). flow_dir: the WORK_HOME of an
+    earlier run whose flow results are checked again instead of running the flow; every check runs
+    all the same. Writes out/stamp.json (input_stamp) and out/verdict.json (stored_run reads them)."""
     views = views or Views.default()
-    out = Path(out) if out else BUILD_DIR / "block"
-    subject = DESIGN
-    with timed(NAME, subject) as box:
-        box.verdict = _check(out.resolve(), views, Path(flow_dir).resolve() if flow_dir else None)
-    return box.verdict
+    out = (Path(out) if out else BUILD_DIR / "block").resolve()
+    flow_dir = Path(flow_dir).resolve() if flow_dir else None
+    box_stamp: dict = {}
+    with timed(NAME, DESIGN) as box:
+        box.verdict = _check(out, views, flow_dir, box_stamp)
+    v = box.verdict
+    stamp = box_stamp.get("stamp")
+    if stamp and (out / ".shwing_block_run").is_file():
+        try:
+            after = input_stamp(views, flow_dir)
+        except Exception as exc:             # an input gone during the run
+            after = {"digest": None, "inputs": {}, "error": f"{type(exc).__name__}: {exc}"}
+        if after["digest"] != stamp["digest"]:
+            keys = sorted(k for k in set(stamp["inputs"]) | set(after["inputs"])
+                          if stamp["inputs"].get(k) != after["inputs"].get(k))
+            v.lines.append("not stored for reuse: the inputs changed during the run "
+                           f"({after.get('error') or ', '.join(keys[:6])})")
+        else:
+            _store(out, v, stamp)
+    return v
 
 
-def _check(out: Path, views: Views, flow_dir: Path | None) -> Verdict:
+def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> Verdict:
     steps: dict[str, float] = {}
-    data: dict = {"steps": steps, "out": str(out)}
-    lines: list[str] = []
-    order = ["settings", "flow", "counts", "parasitics", "sta", "gds", "lvs", "drc"]
-    done: list[str] = []
+    status: dict[str, str] = {}
+    why: dict[str, str] = {}
+    data: dict = {"steps": steps, "status": status, "why": why, "out": str(out),
+                  "flow_results": FLOW_RUN_HERE if flow_dir is None else str(flow_dir)}
+    info: list[str] = []
+    could_not_run: list[str] = []
 
-    def finish(passed: bool, why: list[str]) -> Verdict:
-        not_run = [s for s in order if s not in done]
-        ln = list(why) + lines
-        if not_run and not passed:
-            ln.append(f"not run after the failure: {', '.join(not_run)}")
-        ln.append("step seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in steps.items()))
-        data["not_run"] = not_run
-        return Verdict(NAME, DESIGN, passed, ln, data=data)
+    def finish() -> Verdict:
+        for s in ORDER:
+            if s not in status:
+                status[s], why[s] = "not run", why.get(s, "the gate stopped before it")
+        lines = [f"{s}: {status[s]}: {why[s]}" for s in ORDER if status[s] != "pass"]
+        lines += info
+        lines.append("steps: " + ", ".join(f"{s} {status[s]}" for s in ORDER))
+        lines.append("step seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in steps.items()))
+        data["not_run"] = [s for s in ORDER if status[s] == "not run"]
+        data["misses"] = {s: why[s] for s in ORDER if status[s] == "miss"}
+        passed = all(status[s] == "pass" for s in ORDER)
+        return Verdict(NAME, DESIGN, passed, lines, data=data, ran=not could_not_run)
 
+    if flow_dir and flow_dir.is_relative_to(out):
+        why["settings"] = f"--flow-dir {flow_dir} lies inside the run folder {out}, which is emptied"
+        could_not_run.append("flow_dir")
+        return finish()
+    out = _fresh(out)
     missing = views.missing()
     if missing:
-        return finish(False, ["input views missing: " + "; ".join(missing)])
-    if flow_dir and flow_dir.is_relative_to(out):
-        return finish(False, [f"--flow-dir {flow_dir} lies inside the run folder {out}, which is emptied"])
-    out = _fresh(out)
+        why["settings"] = "input views missing: " + "; ".join(missing)
+        could_not_run.append("views")
+        return finish()
+    try:
+        box_stamp["stamp"] = input_stamp(views, flow_dir)
+        data["stamp"] = box_stamp["stamp"]["digest"]
+    except Exception as exc:
+        data["stamp"] = f"not computed: {type(exc).__name__}: {exc}"
+        info.append(f"input stamp not computed ({type(exc).__name__}: {exc}); the run is not stored for reuse")
     flow = Flow(flow_dir if flow_dir else out / "flow")
     rc_tcl = out / "rc_corners.tcl"
+    merged = flow.results / "6_final.gds"
+    odb = flow.results / "6_final.odb"
+    final_v = flow.results / "6_final.v"
+    sdc_file = FLOW_DIR / "constraint.sdc"
+    sta_dir = out / "sta"
+    sta_dir.mkdir(parents=True, exist_ok=True)
+    rtl = count_instances((FLOW_DIR / f"{DESIGN}.v").read_text(), CELL)
+    data["ls_inv"] = {"rtl": rtl}
 
-    def step(name: str, fn):
+    def step(name: str, fn) -> None:
         t0 = time.monotonic()
         try:
-            return fn()
+            fn()
+            status[name] = "pass"
+        except NotRun as exc:
+            status[name], why[name] = "not run", str(exc)
+        except BlockError as exc:
+            status[name], why[name] = "miss", str(exc)
+        except tools.ToolError as exc:
+            status[name], why[name] = "miss", f"could not run: {exc}"
+            could_not_run.append(name)
+        except Exception as exc:             # a crash is a miss, never a pass
+            status[name], why[name] = "miss", f"{type(exc).__name__}: {exc}"
         finally:
             steps[name] = round(time.monotonic() - t0, 2)
-            done.append(name)
 
-    try:
-        # ---- settings
-        def settings():
-            table = load_rc_table()
-            setrc = flow_home() / "platforms" / PLATFORM / "setRC.tcl"
-            tcl, values = rc_corners_tcl(setrc.read_text(), table)
-            rc_tcl.write_text(tcl)
-            data["rc"] = {c: {k: list(v) for k, v in vals.items()} for c, vals in values.items()}
-            data["rc_slow_scale"] = table["slow_scale"]
-            sdc = parse_sta_sdc(read_sdc_as_sta(FLOW_DIR / "constraint.sdc", views, out / "sdc"))
-            data["sdc"] = sdc
-            ins, outs = verilog_ports(FLOW_DIR / f"{DESIGN}.v")
-            diff = sdc_differences(sdc, ins, outs)
-            if not flow_dir:
-                flow.work.mkdir(parents=True, exist_ok=True)
-            s = flow_settings(out / "settings", views, rc_tcl)
-            data["flow_settings"] = s
-            diff += settings_differences(s, views, rc_tcl)
-            if diff:
-                raise BlockError("settings differ from SPEC 2 / 2.7: " + "; ".join(diff))
-            lines.append(f"SDC as OpenSTA reads it: period {CLOCK_PERIOD} ns, I/O delay "
-                         f"{CLOCK_PERIOD * IO_DELAY_FRACTION} ns, derate {DERATE_EARLY}/{DERATE_LATE}, "
-                         f"max transition {MAX_TRANSITION} ns")
-        step("settings", settings)
+    # ---- settings: the RC file first (the flow and the parasitics need it), then the SDC and make's view
+    def settings():
+        table = load_rc_table()
+        data["rc_slow_scale"] = table["slow_scale"]
+        setrc = flow_home() / "platforms" / PLATFORM / "setRC.tcl"
+        tcl, values = rc_corners_tcl(setrc.read_text(), table)
+        rc_tcl.write_text(tcl)
+        data["rc"] = {c: {k: list(v) for k, v in vals.items()} for c, vals in values.items()}
+        sdc = parse_sta_sdc(read_sdc_as_sta(sdc_file, views, out / "sdc"))
+        data["sdc"] = sdc
+        ins, outs = verilog_ports(FLOW_DIR / f"{DESIGN}.v")
+        diff = sdc_differences(sdc, ins, outs)
+        s = flow_settings(out / "settings", views, rc_tcl)
+        data["flow_settings"] = s
+        diff += settings_differences(s, views, rc_tcl)
+        if diff:
+            raise BlockError("settings differ from SPEC 2 / 2.7: " + "; ".join(diff))
+        info.append(f"SDC as OpenSTA reads it: period {CLOCK_PERIOD} ns, I/O delay "
+                    f"{CLOCK_PERIOD * IO_DELAY_FRACTION} ns, derate {DERATE_EARLY}/{DERATE_LATE}, "
+                    f"max transition {MAX_TRANSITION} ns")
+    step("settings", settings)
 
-        # ---- flow
-        def run():
-            if flow_dir:
-                lines.append(f"flow not run: results of {flow_dir} checked again")
-                if not (flow.results / "6_final.gds").is_file():
-                    raise BlockError(f"no flow results in {flow_dir}")
-            else:
+    # ---- flow: run it (or take flow_dir's results), then what its logs show it read
+    def run():
+        if flow_dir:
+            info.append(f"flow not run here: the results of {flow_dir} checked again")
+            if not flow.results.is_dir():
+                could_not_run.append("flow")
+                raise BlockError(f"no flow results in {flow_dir}")
+        else:
+            _need(rc_tcl)
+            flow.work.mkdir(parents=True, exist_ok=True)
+            try:
                 run_flow(flow, views, rc_tcl, steps)
-            data["flow_logs"] = log_seconds(flow.logs)
-            reads = flow_corner_reads(flow)
-            data["flow_corner_liberty"] = reads
-            if not flow_dir:
-                want = {c: [str(p) for p in corner_libs(views, c)] for c in CORNERS}
-                if reads != want:
-                    raise BlockError(f"the flow's corners read {reads}, not {want}")
-                gp = (flow.logs / "3_3_place_gp.log").read_text(errors="replace")
-                if f"source {rc_tcl}" not in gp:
-                    raise BlockError("the flow's placement log does not show the corner RC file sourced")
-        step("flow", run)
-        total_flow = sum(v for k, v in steps.items() if k.startswith("flow."))
-        if not flow_dir:
-            lines.append(f"flow (make {' '.join(MAKE_STEPS)}) {total_flow:.1f} s: " +
-                         ", ".join(f"{k[5:]} {v:.1f}" for k, v in steps.items() if k.startswith("flow.")))
+            finally:
+                total = sum(v for k, v in steps.items() if k.startswith("flow."))
+                info.append(f"flow (make {' '.join(MAKE_STEPS)}) {total:.1f} s: " +
+                            ", ".join(f"{k[5:]} {v:.1f}" for k, v in steps.items() if k.startswith("flow.")))
+        data["flow_logs"] = log_seconds(flow.logs)
+        probs, facts = flow_input_differences(flow, views, rc_tcl, same_paths=flow_dir is None)
+        data.update(facts)
+        if probs:
+            raise BlockError("the flow's inputs are not this run's: " + "; ".join(probs))
+        info.append("the flow's logs show each corner's Liberty pair, the corner RC file, ls_inv's LEF and "
+                    "GDS equal in content to this run's")
+    step("flow", run)
 
-        # ---- counts
-        def counts():
-            rtl = count_instances((FLOW_DIR / f"{DESIGN}.v").read_text(), CELL)
-            synth = count_instances((flow.results / "1_2_yosys.v").read_text(), CELL)
-            final = count_instances((flow.results / "6_final.v").read_text(), CELL)
-            c = {"rtl": rtl, "synth": synth, "final_v": final}
-            data["ls_inv"] = c
-            if rtl == 0:
-                raise BlockError(f"the block's Verilog instantiates no {CELL}")
-            if synth != rtl or final != rtl:
-                raise BlockError(f"{CELL} instances: {c} (must all equal the {rtl} instantiated)")
-        step("counts", counts)
+    # ---- counts
+    def counts():
+        _need(flow.results / "1_2_yosys.v", final_v)
+        synth = count_instances((flow.results / "1_2_yosys.v").read_text(), CELL)
+        final = count_instances(final_v.read_text(), CELL)
+        data["ls_inv"].update(synth=synth, final_v=final)
+        if rtl == 0:
+            raise BlockError(f"the block's Verilog instantiates no {CELL}")
+        if synth != rtl or final != rtl:
+            raise BlockError(f"{CELL} instances: Verilog {rtl}, synthesized netlist {synth}, final netlist "
+                             f"{final} (each must equal the {rtl} instantiated)")
+    step("counts", counts)
 
-        # ---- parasitics
-        sta_dir = out / "sta"
-        sta_dir.mkdir(parents=True, exist_ok=True)
-        sdc_file = FLOW_DIR / "constraint.sdc"
+    # ---- parasitics
+    spefs = {c: sta_dir / f"{DESIGN}_{c}.spef" for c in CORNERS}
 
-        def parasitics():
-            base = sta_dir / DESIGN
-            for c in CORNERS:
-                p = sta_dir / f"{DESIGN}_{c}.spef"
-                if p.exists():
-                    p.unlink()
-            cp = _tool(["openroad", "-no_init", "-exit", str(FLOW_DIR / "parasitics.tcl")], sta_dir,
-                       "parasitics.log",
-                       {"SHWING_ODB": str(flow.results / "6_final.odb"), "SHWING_SDC": str(sdc_file),
-                        "SHWING_RC_TCL": str(rc_tcl),
-                        "SHWING_TYP_LIBS": " ".join(str(p) for p in corner_libs(views, "typ")),
-                        "SHWING_SLOW_LIBS": " ".join(str(p) for p in corner_libs(views, "slow")),
-                        "SHWING_SPEF_BASE": str(base)})
-            _no_errors(cp.stdout, "OpenROAD (parasitics)")
-            if "SHWING parasitics done" not in cp.stdout:
-                raise BlockError("the parasitics script did not finish")
-            spefs = {c: sta_dir / f"{DESIGN}_{c}.spef" for c in CORNERS}
-            for c, p in spefs.items():
-                if not p.is_file():
-                    raise BlockError(f"no SPEF written for corner {c}: {p.name}")
-            typ, slow = spef_caps(spefs["typ"]), spef_caps(spefs["slow"])
-            probs, span = judge_cap_ratios(typ, slow, data["rc_slow_scale"])
-            if probs:
-                raise BlockError("; ".join(probs))
-            data["spef"] = {c: str(p) for c, p in spefs.items()}
-            data["spef_cap_ratio"] = [round(x, 5) for x in span]
-            data["nets"] = len(typ)
-            return spefs
-        spefs = step("parasitics", parasitics)
+    def parasitics():
+        _need(odb, rc_tcl)
+        cp = _tool(["openroad", "-no_init", "-exit", str(FLOW_DIR / "parasitics.tcl")], sta_dir,
+                   "parasitics.log",
+                   {"SHWING_ODB": str(odb), "SHWING_SDC": str(sdc_file), "SHWING_RC_TCL": str(rc_tcl),
+                    "SHWING_TYP_LIBS": " ".join(str(p) for p in corner_libs(views, "typ")),
+                    "SHWING_SLOW_LIBS": " ".join(str(p) for p in corner_libs(views, "slow")),
+                    "SHWING_SPEF_BASE": str(sta_dir / DESIGN)})
+        _no_errors(cp.stdout, "OpenROAD (parasitics)")
+        if "SHWING parasitics done" not in cp.stdout:
+            raise BlockError("the parasitics script did not finish")
+        for c, p in spefs.items():
+            if not p.is_file():
+                raise BlockError(f"no SPEF written for corner {c}: {p.name}")
+        data["spef"] = {c: str(p) for c, p in spefs.items()}
+        typ, slow = spef_caps(spefs["typ"]), spef_caps(spefs["slow"])
+        data["nets"] = len(typ)
+        probs, span = judge_cap_ratios(typ, slow, data["rc_slow_scale"])
+        data["spef_cap_ratio"] = [round(x, 5) for x in span]
+        if probs:
+            raise BlockError("; ".join(probs))
+    step("parasitics", parasitics)
 
-        # ---- sta
-        def sta():
-            timing = {}
-            for c in CORNERS:
-                libs = corner_libs(views, c)
+    # ---- sta: both corners run and are judged, whatever the other gives
+    def sta():
+        if "spef" not in data:
+            raise NotRun("the parasitics step wrote no SPEF pair")
+        _need(final_v, *spefs.values())
+        timing, probs = {}, []
+        for c in CORNERS:
+            libs = corner_libs(views, c)
+            try:
                 cp = _tool(["sta", "-no_init", "-exit", str(FLOW_DIR / "sta_corner.tcl")], sta_dir,
                            f"sta_{c}.log",
                            {"SHWING_CORNER": c, "SHWING_LIBS": " ".join(str(p) for p in libs),
-                            "SHWING_NETLIST": str(flow.results / "6_final.v"), "SHWING_TOP": DESIGN,
+                            "SHWING_NETLIST": str(final_v), "SHWING_TOP": DESIGN,
                             "SHWING_SDC": str(sdc_file), "SHWING_SPEF": str(spefs[c])})
                 t = parse_sta(cp.stdout, c)
-                timing[c] = dataclasses.asdict(t)
-                probs = judge_timing(t, [str(p) for p in libs], str(spefs[c]), data["ls_inv"]["rtl"])
-                lines.append(f"{c}: worst slack setup {t.setup_worst:.4f} hold {t.hold_worst:.4f} ns; "
-                             f"through {CELL}: setup {t.setup_ls_inv:.4f} ns on "
-                             f"{' > '.join(x.split()[0] for x in t.setup_path)}; "
-                             f"hold {t.hold_ls_inv:.4f} ns on {' > '.join(x.split()[0] for x in t.hold_path)}")
-                if probs:
-                    raise BlockError(f"STA {c}: " + "; ".join(probs))
-            data["timing"] = timing
-            data["slack"] = {c: {"setup": timing[c]["setup_worst"], "hold": timing[c]["hold_worst"],
-                                 "setup_through_ls_inv": timing[c]["setup_ls_inv"],
-                                 "hold_through_ls_inv": timing[c]["hold_ls_inv"]} for c in CORNERS}
-        step("sta", sta)
+            except BlockError as exc:
+                probs.append(f"{c}: {exc}")
+                continue
+            timing[c] = dataclasses.asdict(t)
+            p = judge_timing(t, [str(x) for x in libs], str(spefs[c]), rtl)
+            timing[c]["problems"] = p
+            info.append(f"{c}: worst slack setup {t.setup_worst:.4f} hold {t.hold_worst:.4f} ns; through {CELL}: "
+                        f"setup {_ns(t.setup_ls_inv)} on {' > '.join(x.split()[0] for x in t.setup_path) or '-'}; "
+                        f"hold {_ns(t.hold_ls_inv)} on {' > '.join(x.split()[0] for x in t.hold_path) or '-'}")
+            if p:
+                probs.append(f"STA {c}: " + "; ".join(p))
+        data["timing"] = timing
+        data["slack"] = {c: {"setup": t["setup_worst"], "hold": t["hold_worst"],
+                             "setup_through_ls_inv": t["setup_ls_inv"],
+                             "hold_through_ls_inv": t["hold_ls_inv"]} for c, t in timing.items()}
+        if probs:
+            raise BlockError(" | ".join(probs))
+    step("sta", sta)
 
-        # ---- gds
-        merged = flow.results / "6_final.gds"
+    # ---- gds
+    def gds():
+        _need(merged)
+        info_ = gds_checks(merged, Path(views.gds))
+        data["gds"] = info_
+        if info_["ls_inv_placed_in_gds"] != rtl:
+            raise BlockError(f"{info_['ls_inv_placed_in_gds']} {CELL} instances in the merged GDS, not {rtl}")
+    step("gds", gds)
 
-        def gds():
-            info = gds_checks(merged, Path(views.gds))
-            data["gds"] = info
-            if info["ls_inv_placed_in_gds"] != data["ls_inv"]["rtl"]:
-                raise BlockError(f"{info['ls_inv_placed_in_gds']} {CELL} instances in the merged GDS")
-        step("gds", gds)
+    # ---- lvs
+    def lvs():
+        _need(odb, merged)
+        folder = out / "lvs"
+        netlist, cells, fills = lvs_netlist(flow, views, folder)
+        data["cells"] = cells
+        data["fillers_in_lvs_netlist"] = fills
+        data["ls_inv"]["odb"] = cells.get(CELL, 0)
+        ins, outs = verilog_ports(FLOW_DIR / f"{DESIGN}.v")
+        res = run_lvs(merged, netlist, folder, [CLOCK_PORT] + ins + outs + ["VDD", "VSS"])
+        data["lvs"] = res
+        data["ls_inv"]["lvs_extracted"] = res["extracted_ls_inv"]
+        probs = []
+        if cells.get(CELL, 0) != rtl:
+            probs.append(f"{cells.get(CELL, 0)} {CELL} instances in the final database, not {rtl}")
+        if not res["match"]:
+            probs.append("LVS (deep): " + "; ".join(res["problems"][:6]))
+        if res["extracted_ls_inv"] != rtl:
+            probs.append(f"LVS extracted {res['extracted_ls_inv']} {CELL} instances, not {rtl}")
+        if probs:
+            raise BlockError("; ".join(probs))
+        info.append(f"LVS (kit run_lvs.py, deep) on the merged GDS against the netlist with {fills} "
+                    "fillers: Netlists match")
+    step("lvs", lvs)
 
-        # ---- lvs
-        def lvs():
-            folder = out / "lvs"
-            netlist, counts, fills = lvs_netlist(flow, views, folder)
-            data["cells"] = counts
-            data["fillers_in_lvs_netlist"] = fills
-            if counts.get(CELL, 0) != data["ls_inv"]["rtl"]:
-                raise BlockError(f"{counts.get(CELL, 0)} {CELL} instances in the final database")
-            data["ls_inv"]["odb"] = counts.get(CELL, 0)
-            ins, outs = verilog_ports(FLOW_DIR / f"{DESIGN}.v")
-            res = run_lvs(merged, netlist, folder, [CLOCK_PORT] + ins + outs + ["VDD", "VSS"])
-            data["lvs"] = res
-            data["ls_inv"]["lvs_extracted"] = res["extracted_ls_inv"]
-            if not res["match"]:
-                raise BlockError("LVS (deep): " + "; ".join(res["problems"][:6]))
-            if res["extracted_ls_inv"] != data["ls_inv"]["rtl"]:
-                raise BlockError(f"LVS extracted {res['extracted_ls_inv']} {CELL} instances")
-            lines.append(f"LVS (kit run_lvs.py, deep) on the merged GDS against the netlist with {fills} "
-                         "fillers: Netlists match")
-        step("lvs", lvs)
-
-        # ---- drc
-        def drc():
-            from shwing.gates import drc as drc_gate
-            v = drc_gate.check(merged, top=DESIGN, run_dir=out / "drc")
-            data["drc"] = {"passed": v.passed, "lines": v.lines, "data": v.data}
-            if not v.passed:
-                raise BlockError("DRC: " + "; ".join(v.lines[:4]))
-            lines.append("DRC (kit run_drc.py --no_density) on the merged GDS: " + v.lines[-1])
-        step("drc", drc)
-    except (BlockError, tools.ToolError, OSError, KeyError, ValueError) as exc:
-        return finish(False, [f"{done[-1] if done else 'start'}: {type(exc).__name__}: {exc}"])
+    # ---- drc
+    def drc():
+        from shwing.gates import drc as drc_gate
+        _need(merged)
+        digest = sha256_file(merged)
+        data["merged_gds_sha256"] = digest
+        prior, whence = prior_drc(flow_dir, digest, box_stamp.get("stamp"))
+        if prior is not None:
+            data["drc"] = dict(prior, reused=whence)
+            if not prior["passed"]:
+                raise BlockError("DRC (" + whence + "): " + "; ".join(prior["lines"]))
+            info.append(f"DRC (shwing.gates.drc) on the merged GDS, {whence}: " + prior["lines"][-1])
+            return
+        v = drc_gate.check(merged, top=DESIGN, run_dir=out / "drc")
+        data["drc"] = {"passed": v.passed, "ran": getattr(v, "ran", True), "lines": v.lines, "data": v.data}
+        if not v.passed:
+            raise BlockError("DRC: " + "; ".join(v.lines))
+        info.append("DRC (shwing.gates.drc) on the merged GDS: " + v.lines[-1])
+    step("drc", drc)
 
     cells = data.get("cells", {})
-    lines.insert(0, f"{data['ls_inv']['rtl']} {CELL} instances kept through synthesis, placement and "
-                    f"routing ({data['ls_inv']}); {sum(cells.values())} instances in all")
-    return finish(True, [])
+    if all(status.get(s) == "pass" for s in ORDER):
+        info.insert(0, f"{rtl} {CELL} instances kept through synthesis, placement and routing "
+                       f"({data['ls_inv']}); {sum(cells.values())} instances in all")
+    return finish()
+
+
+def _ns(x: float | None) -> str:
+    return "no path" if x is None else f"{x:.4f} ns"
 
 
 # ------------------------------------------------------------------------------------ CLI

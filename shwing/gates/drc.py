@@ -1,26 +1,49 @@
-"""DRC gate (SPEC 8.2): the kit's run_drc.py with --no_density reports zero errors, read from its reports.
+"""DRC gate (SPEC 8.2): three engines on the same layout, the cell or its abutment array; the gate passes
+only when every one of them passes. Nothing is waived: the stricter verdict of the engines is taken.
 
-The kit's script is run as
+1. The kit's KLayout DRC deck, run as
     $PYTHON_EXE run_drc.py --path=F --topcell=T --run_dir=D --no_density --mp=1 --density_thr=2
 with the kit's environment (shwing.pdk.env). --mp=1 runs the main table deck and the sg13g2_maximal deck
 one after the other (with --mp above 1 a crashed table can drop out of the merged report);
 --disable_extra_rules is never passed (it drops the maximal deck's rules); --density_thr only sets the
-KLayout thread count of both decks (the script's default is every core of the machine).
-
-The exit code of the script is not trusted. The gate passes only when all of these hold:
+KLayout thread count of both decks (the script's default is every core of the machine). The exit code of
+the script is not trusted. This engine passes only when all of these hold:
 - the merged report D/<stem>_<top>_full.lyrdb parses, holds exactly the rule categories listed in
   shwing/data/drc_categories.txt (the deck's full set; see generate_categories) and no item;
 - the main deck's log and the maximal deck's log each end their run with the deck's "completed" line,
   and the script's own log gives its total run time;
 - the maximal deck's printed total of errors is present and equals the items its rules put in the report.
-Anything missing, unread or malformed fails.
+Anything missing, unread or malformed fails. Known misses of this deck (tests/test_drc.py draws each):
+M1.e between two lines that are both wider than M1_e_w; a contact a few nm short of Cnt.a in one
+direction (the deck takes any non-square contact for a contact bar and checks no size rule on it unless
+it breaks a bar rule such as CntB.h1).
+2. Magic's DRC with the kit's Magic technology (shwing.gates.magicdrc: drc(full), euclidean). It catches
+both of the deck's misses above. Known misses: its GDS reader ignores most forbidden layers; it checks only
+inside the cell's bounding box; it passes contacts larger than Cnt.a (the kit's deck refuses them); its M1.e
+passed a wide line that holds a contact beside a narrow one (the kit's deck flags it; tests/test_drc.py
+draws it). On the kit's own DRC unit structures Magic applies generic rules where the deck has relaxed
+forms (the digital-boundary and SRAM forms of Cnt.c and NW.f1, some latch-up and buried-layer rules; as
+the project's tool notes, section DRC, record): a layout that needs a relaxed form is redrawn to the
+generic rule.
+3. The exact cut-size check (shwing.gates.cutsize, a KLayout script): every contact and via cut has its
+exact size wherever it lies. If that module cannot be imported, the gate fails ("cut-size check could not
+run"); it is never skipped.
 
-`--array` checks an abutment array of the cell instead (shwing.array.build_array: columns alternate R0
-and MY, rows alternate R0 and MX, sharing rails).
+Both engines' rule names are reported, and every rule that one of the two DRC engines flags and the other
+does not is listed with its rule ("engines differ on M1.e: Magic flags it (...), the kit's deck does
+not"). The verdict's data keeps the kit
+deck's keys as before (items, n_items, n_categories, missing, extra, returncode, run_dir, deck_seconds),
+with problems covering every engine, and adds engines {klayout, magic, cutsize}, only {klayout, magic},
+seconds per engine (and for building the array) and drc_seconds (the gate's wall time; Magic and the
+cut-size script run beside the kit's deck).
+
+`--array` checks an abutment array of the cell instead (shwing.array.build_array: columns R0, R0, MY
+repeating, rows alternate R0 and MX, sharing rails), with all three engines.
 """
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
 import dataclasses
 import re
 import shutil
@@ -33,10 +56,12 @@ import klayout.db as kdb
 
 from shwing import BUILD_DIR, pdk, tools
 from shwing.array import build_array
-from shwing.verdict import Verdict, timed
+from shwing.gates import magicdrc
+from shwing.verdict import Verdict, could_not_run, timed
 
 NAME = "drc"
-HELP = "the kit's KLayout DRC (run_drc.py --no_density) reports zero errors, read from its reports"
+HELP = ("the kit's KLayout DRC (run_drc.py --no_density), Magic's DRC and the exact cut-size check all "
+        "report zero errors, read from their reports")
 
 CATEGORIES_FILE = Path(__file__).resolve().parent.parent / "data" / "drc_categories.txt"
 DECK_TIMEOUT = 1800.0
@@ -272,12 +297,90 @@ def _fresh(folder: Path, owned: bool) -> Path:
     return folder
 
 
+ENGINE_TITLES = {"klayout": "the kit's deck (KLayout run_drc.py)", "magic": "Magic (kit technology, drc(full))",
+                 "cutsize": "exact cut sizes (KLayout script)"}
+
+
+def _kit(layout: Path, cell: str, folder: Path, expected: list[str] | None, subject: str) -> Verdict:
+    """The kit deck's verdict; a run that cannot start or be read is a verdict that could not run."""
+    with timed(NAME, subject) as box:
+        box.verdict = _evaluate(run_deck(layout, cell, folder), expected, subject)
+    return box.verdict
+
+
+def _cutsize(layout: Path, cell: str, folder: Path, subject: str) -> Verdict:
+    """The exact cut-size check (shwing.gates.cutsize); if it cannot be imported it could not run."""
+    try:
+        from shwing.gates import cutsize
+    except ImportError as exc:
+        return could_not_run("cutsize", subject, f"cut-size check could not run: {type(exc).__name__}: {exc}")
+    return cutsize.check(layout, cell, folder)
+
+
+def _names(v: Verdict, engine: str) -> dict[str, int]:
+    """{rule name: count} an engine flagged (Magic: the names pulled from its why-strings)."""
+    key = "by_rule" if engine == "magic" else "items"
+    return dict(v.data.get(key, {}))
+
+
+def _state(v: Verdict) -> str:
+    return "PASS" if v.passed else ("FAIL" if v.ran else "FAIL (could not run)")
+
+
+def combine(engines: dict[str, Verdict], subject: str, head: list[str], base: Path,
+            seconds: dict[str, float], total: float) -> Verdict:
+    """One verdict from the engines' verdicts: it passes only when every engine passed. seconds: each
+    engine's time; total: the gate's wall time (Magic and the cut sizes run beside the kit's deck)."""
+    kit, mag, cut = engines["klayout"], engines["magic"], engines["cutsize"]
+    lines = list(head)
+    for key, v in engines.items():
+        lines.append(f"{ENGINE_TITLES[key]}: {_state(v)}")
+        lines += ["  " + ln for ln in v.lines]
+    only: dict[str, dict[str, int]] = {"klayout": {}, "magic": {}}
+    if kit.ran and mag.ran:
+        k, m = _names(kit, "klayout"), _names(mag, "magic")
+        only = {"klayout": {r: c for r, c in k.items() if r not in m},
+                "magic": {r: c for r, c in m.items() if r not in k}}
+        for r, c in sorted(only["klayout"].items()):
+            lines.append(f"engines differ on {r}: the kit's deck flags it ({c} items), Magic does not")
+        for r, c in sorted(only["magic"].items()):
+            whys = [w for w, names in mag.data.get("rules", {}).items() if r in names or w == r]
+            lines.append(f"engines differ on {r}: Magic flags it ({c} error boxes: "
+                         f"{'; '.join(whys)}), the kit's deck does not")
+    else:
+        lines.append("engines not compared: "
+                     + ", ".join(ENGINE_TITLES[e] for e, v in (("klayout", kit), ("magic", mag)) if not v.ran)
+                     + " could not run")
+    passed = all(v.passed for v in engines.values())
+    ran = all(v.ran for v in engines.values())
+    n_kit, n_mag = kit.data.get("n_items"), mag.data.get("n_items")
+    n_cut = cut.data.get("n_bad")
+    cuts = sum(cut.data.get("cuts", {}).values()) if cut.ran else None
+    lines.append(f"DRC {'PASS' if passed else 'FAIL'}: kit deck {n_kit if kit.ran else 'not run'} items, "
+                 f"Magic {n_mag if mag.ran else 'not run'} error boxes, cut sizes "
+                 f"{f'{n_cut} bad of {cuts} cuts' if cut.ran else 'not run'}; "
+                 f"{total:.1f} s (kit {seconds['klayout']:.1f} s, Magic {seconds['magic']:.1f} s, "
+                 f"cut sizes {seconds['cutsize']:.1f} s); reports in {base}")
+    problems = [f"{e}: {v.lines[0] if v.lines else 'no report'}" for e, v in engines.items() if not v.ran]
+    problems = list(kit.data.get("problems", [])) + problems
+    data = {"items": dict(kit.data.get("items", {})), "n_items": kit.data.get("n_items", 0),
+            "n_categories": kit.data.get("n_categories", 0), "missing": kit.data.get("missing", []),
+            "extra": kit.data.get("extra", []), "problems": problems,
+            "returncode": kit.data.get("returncode"), "run_dir": kit.data.get("run_dir"),
+            "deck_seconds": kit.data.get("deck_seconds"),
+            "engines": {e: {**v.data, "passed": v.passed, "ran": v.ran, "lines": v.lines, "seconds": v.seconds}
+                        for e, v in engines.items()},
+            "only": only, "seconds": dict(seconds), "drc_seconds": total, "base": str(base)}
+    return Verdict(NAME, subject, passed and ran, lines, data=data, ran=ran)
+
+
 def check(gds: Path | str, top: str | None = None, run_dir: Path | str | None = None,
           array: bool = False, nx: int = 4, ny: int = 3,
           expected: list[str] | None = None) -> Verdict:
     gds = Path(gds)
     subject = f"{gds.name}{' array' if array else ''}"
     with timed(NAME, subject) as box:
+        t0 = time.monotonic()
         if not gds.is_file():
             raise ReportError(f"layout not found: {gds}")
         top = top_cell(gds, top)
@@ -286,17 +389,24 @@ def check(gds: Path | str, top: str | None = None, run_dir: Path | str | None = 
         base = _fresh(BUILD_DIR / "drc" / f"{gds.stem}_{top}{'_array' if array else ''}"
                       if owned else Path(run_dir), owned)
         layout, cell = gds, top
-        lines = []
+        head = []
         if array:
             info = build_array(gds, top, base / f"{top}_array.gds", nx, ny)
             layout, cell = base / f"{top}_array.gds", info["top"]
             w, h = info["pitch"]
-            lines.append(f"array {nx}x{ny} of {top}, pitch {w} x {h} µm from its {info['frame']}; "
-                         "columns R0, R0, MY repeating; rows R0/MX")
-        run = run_deck(layout, cell, base / "run")
-        v = _evaluate(run, expected, subject)
-        v.lines = lines + v.lines
-        box.verdict = v
+            head.append(f"array {nx}x{ny} of {top}, pitch {w} x {h} µm from its {info['frame']}; "
+                        "columns R0, R0, MY repeating; rows R0/MX")
+        seconds = {"array": time.monotonic() - t0}
+        # Magic and the cut-size script (one process each, a few seconds) run one after the other
+        # beside the kit's deck (two threads), not after it.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            others = pool.submit(lambda: (magicdrc.check(layout, cell, base / "magic"),
+                                          _cutsize(layout, cell, base / "cutsize", subject)))
+            kit = _kit(layout, cell, base / "run", expected, subject)
+            mag, cut = others.result()
+        engines = {"klayout": kit, "magic": mag, "cutsize": cut}
+        seconds.update({e: v.seconds for e, v in engines.items()})
+        box.verdict = combine(engines, subject, head, base, seconds, time.monotonic() - t0)
     return box.verdict
 
 
@@ -318,7 +428,7 @@ def run(args) -> Verdict:
 
 def generate_categories(workdir: Path | str) -> list[str]:
     """Run the deck, with the gate's options, on a layout made here (one 1 µm × 1 µm Metal1 square,
-    GDS 8/0, in cell `catprobe`) and return the rule categories of its merged report, in report order.
+    on the kit's Metal1.drawing layer, in cell `catprobe`) and return the rule categories of its merged report, in report order.
 
     The deck writes a category for every rule it runs whether or not the rule finds anything: runs on
     an empty cell, this square, the kit's sg13g2_inv_1 and sg13g2_dfrbp_1 cells, every kit cell placed
@@ -328,7 +438,7 @@ def generate_categories(workdir: Path | str) -> list[str]:
     ly = kdb.Layout()
     ly.dbu = 0.001
     cell = ly.create_cell("catprobe")
-    cell.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    cell.shapes(ly.layer(*pdk.layer("Metal1.drawing"))).insert(kdb.Box(0, 0, 1000, 1000))
     gds = workdir / "catprobe.gds"
     ly.write(str(gds))
     run = run_deck(gds, "catprobe", _fresh(workdir / "run", owned=False))

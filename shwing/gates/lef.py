@@ -1,5 +1,11 @@
 """LEF gate (SPEC 2.3, 8.6, 8.8): the committed LEF equals the one regenerated from the GDS, and every
 pin shape of the committed LEF lies on the GDS's metal of that pin's net, on the layer it names.
+
+Limits: the text equality is SPEC 2.3's and is exact. The SIZE check (SIZE against the prBoundary) is
+the gate's own, with 1e-6 µm for the float rounding of the LEF's three decimals (the SPEC gives no
+tolerance here; any real difference is at least one 0.005 µm grid step). A pin shape must lie wholly on
+its net's metal, with no tolerance. Layer numbers are read by name from the kit's layer map
+(shwing.pdk.layer), never written here.
 """
 from __future__ import annotations
 
@@ -10,16 +16,22 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from shwing import BUILD_DIR, CELLS_DIR
+from shwing import BUILD_DIR, CELLS_DIR, pdk
 from shwing.verdict import Verdict, timed
 from shwing.views import lef as lefview
 
 NAME = "lef"
 HELP = "committed LEF equals the regenerated one; LEF pins lie on their GDS shapes"
 
-# LEF layer name -> GDS drawing layer (the kit's layer table)
-LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
-PIN_PURPOSE = {(8, 0): (8, 2), (10, 0): (10, 2), (30, 0): (30, 2), (50, 0): (50, 2), (67, 0): (67, 2)}
+# LEF layer names of the metals a pin may be on; each one's drawing, pin and text layers are read from
+# the kit's layer map by name (e.g. "Metal1.drawing", 8/0 in the kit's map)
+LEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+SIZE_TOL = 1e-6      # µm, the gate's own: float rounding of the LEF's three decimals (see the docstring)
+
+
+def layer_numbers(lef_layer: str) -> dict[str, tuple[int, int]]:
+    """{'drawing', 'pin', 'text'} -> (GDS layer, datatype) of a LEF metal, from the kit's layer map."""
+    return {p: pdk.layer(f"{lef_layer}.{p}") for p in ("drawing", "pin", "text")}
 
 
 def parse_lef(text: str) -> dict:
@@ -84,16 +96,17 @@ def _net_regions(gds: Path, top: str) -> tuple[dict, float, tuple]:
     if cell is None:
         raise ValueError(f"top cell {top} not in {gds.name}")
     out: dict = {}
-    for lname, ld in LEF_LAYERS.items():
-        li = ly.find_layer(*ld)
-        lp = ly.find_layer(*PIN_PURPOSE[ld])
+    for lname in LEF_LAYERS:
+        lds = layer_numbers(lname)
+        li = ly.find_layer(*lds["drawing"])
+        lp = ly.find_layer(*lds["pin"])
         reg = kdb.Region()
         if li is not None:
             reg += kdb.Region(cell.begin_shapes_rec(li))
         if lp is not None:
             reg += kdb.Region(cell.begin_shapes_rec(lp))
         reg.merge()
-        texts = ly.find_layer(ld[0], 25)
+        texts = ly.find_layer(*lds["text"])
         nets: dict[str, kdb.Region] = {}
         if texts is not None:
             for sh in cell.shapes(texts).each():
@@ -102,7 +115,7 @@ def _net_regions(gds: Path, top: str) -> tuple[dict, float, tuple]:
                     nets.setdefault(sh.text_string, kdb.Region())
                     nets[sh.text_string] += hit
         out[lname] = {k: v.merged() for k, v in nets.items()}
-    bound = ly.find_layer(189, 4)
+    bound = ly.find_layer(*pdk.layer("prBoundary.boundary"))
     bb = kdb.Region(cell.begin_shapes_rec(bound)).bbox() if bound is not None else kdb.Box()
     return out, ly.dbu, (bb.width() * ly.dbu, bb.height() * ly.dbu)
 
@@ -116,7 +129,7 @@ def check_pins(lef_text: str, gds: Path, cell: str, ports: list[str]) -> list[st
         return [f"MACRO {cell} not in the LEF"]
     mac = macros[cell]
     nets, dbu, size = _net_regions(gds, cell)
-    if mac["size"] is None or any(abs(a - b) > 1e-6 for a, b in zip(mac["size"], size)):
+    if mac["size"] is None or any(abs(a - b) > SIZE_TOL for a, b in zip(mac["size"], size)):
         problems.append(f"SIZE {mac['size']} differs from the prBoundary {size}")
     if sorted(mac["pins"]) != sorted(ports):
         problems.append(f"pins {sorted(mac['pins'])} differ from the cell's ports {sorted(ports)}")

@@ -26,7 +26,7 @@ import time
 from pathlib import Path
 
 from shwing import BUILD_DIR, bench, spice, unmet
-from shwing.verdict import Verdict, fail, timed
+from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import libparse
 from shwing.views import liberty as libview
 
@@ -214,15 +214,16 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
     of simulating again (their netlist's sha256 must be the netlist's)."""
     t0 = time.monotonic()
     lines, data, ok = [], {"corners": {}}, True
+    ran = True            # False once a part of the check could not run (no file, no regeneration, no bench)
     for corner in spice.CORNERS:
         path = libview.path_for(corner, lib_dir)
         if corner not in regenerated:
-            ok = False
-            lines.append(f"{corner}: no regeneration")
+            ok, ran = False, False
+            lines.append(f"{corner}: could not run: no regeneration")
             continue
         if not path.is_file():
-            ok = False
-            lines.append(f"{corner}: committed file missing: {path}")
+            ok, ran = False, False
+            lines.append(f"{corner}: could not run: committed file missing: {path}")
             continue
         cmp = compare_texts(path.read_text(), regenerated[corner])
         d = {"figures": cmp.figures, "failures": len(cmp.findings),
@@ -230,19 +231,24 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
         data["corners"][corner] = d
         if not cmp.passed:
             ok = False
-            lines.append(f"{corner}: {path.name}: {len(cmp.findings)} difference(s) in {cmp.figures} figures")
+            if cmp.figures == 0:
+                lines.append(f"{corner}: {path.name}: {len(cmp.findings)} finding(s), no figure compared")
+            else:
+                lines.append(f"{corner}: {path.name}: {len(cmp.findings)} finding(s) over {cmp.figures} "
+                             "figures")
             for f in sorted(cmp.findings, key=lambda f: -f.score)[:5]:
                 lines.append(f"  {f.line()}")
         else:
             lines.append(f"{corner}: {path.name}: {cmp.figures} figures within 1 % / 0.5 ps")
-        if cmp.worst is not None and cmp.worst.score == 0:
+        if cmp.worst is not None and cmp.worst.score == 0 and cmp.passed:
             lines.append(f"  worst figure: none differs (all {cmp.figures} equal)")
-        elif cmp.worst is not None:
+        elif cmp.worst is not None and cmp.worst.score > 0:
             lines.append(f"  worst figure: {cmp.worst.line()}")
     if netlist is not None:
         wd = Path(workdir or BUILD_DIR / "gate_liberty")
         ok = _bench(Path(netlist), lib_dir, wd, cell, lines, data, measured) and ok
-    return Verdict(NAME, cell, ok, lines, time.monotonic() - t0, data)
+        ran = ran and not data.get("bench_could_not_run")
+    return Verdict(NAME, cell, ok, lines, time.monotonic() - t0, data, ran=ran)
 
 
 def bench_key(cell: str, check) -> str:
@@ -271,6 +277,7 @@ def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list
             checks = bench.compare(meas, path)
         except Exception as exc:            # an unreadable file or a failed run is a failure
             ok = False
+            data.setdefault("bench_could_not_run", []).append(corner)
             lines.append(f"bench {corner}: could not run: {type(exc).__name__}: {exc}")
             continue
         worst = max(checks, key=lambda c: c.ratio)
@@ -295,9 +302,9 @@ def check(netlist, cell: str = "ls_inv", lib_dir: Path | None = None, workdir: P
     workdir = Path(workdir or BUILD_DIR / "gate_liberty" / cell)
     with timed(NAME, cell) as box:
         if netlist is None:
-            box.verdict = fail(NAME, cell, "no netlist given")
+            box.verdict = could_not_run(NAME, cell, "no netlist given")
         elif not Path(netlist).is_file():
-            box.verdict = fail(NAME, cell, f"netlist not found: {netlist}")
+            box.verdict = could_not_run(NAME, cell, f"netlist not found: {netlist}")
         else:
             regen = libview.regenerate(Path(netlist), (cell,), workdir / "char")
             box.verdict = compare(regen, lib_dir, Path(netlist), workdir, cell)

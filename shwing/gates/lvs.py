@@ -7,29 +7,41 @@ Engine "netgen": Magic extracts the layout (shwing.extract.extract_lvs: extract 
 with the kit's setup (libs.tech/netgen/ihp-sg13g2_setup.tcl). netgen exits 0 on a mismatch and prints
 "Circuits match uniquely." before listing property errors, so the engine reads the whole report and
 passes only when
-  - every line of the report is one this parser knows (a short, cut or garbled report fails),
+  - every line of the report is of one of netgen's own forms listed below (NETGEN_OK_FORMS, read from
+    netgen's source), or a matched row of its tables; a line of a trouble form, or of no known form,
+    fails (so a short, cut or garbled report fails),
   - the one "Final result:" line is "Circuits match uniquely." followed only by netgen's closing ".",
   - no property error, mismatch or unmatched element is reported anywhere, the top cell's summary says
-    "Netlists match uniquely." and its pin lists are equivalent,
+    "Netlists match uniquely." or "Netlists match with N symmetries." (interchangeable devices or nets
+    that netgen, after trying property values, pin names and net names, paired arbitrarily) and its pin
+    lists are equivalent,
   - the JSON twin of the report agrees (top cell present, no bad nets/elements/properties),
   - the extracted top subcircuit's port list equals the schematic's .subckt port list in ORDER: netgen
     pairs pins by name, so a port swap in the .subckt line is caught only by this check.
+Interchangeable devices (a differential pair, parallel fingers) make netgen print "Resolving symmetries
+by property value." and "... by pin name." before its summary, or merge parallel devices ("Class X (0):
+Merged 1 parallel devices."); these are forms of a matched report.
 The setup's MOS tolerance (tolerance {w 0.01} {l 0.01} for sg13_lv_nmos/pmos) is read from the file
-(netgen_tolerance()). Runs of this netgen showed it applies the tolerance to the difference over the
-mean of the two values: a layout w 0.74u matched a schematic 0.74743u and gave a property error against
-0.74745u; against ls_inv's 0.60u, 0.6060u matched and 0.6061u printed "delta=1.01%, cutoff=1%".
+(netgen_tolerance()). It applies to the difference over the mean of the two values (base/netcmp.c
+PropertyCheckMismatch: 2|a-b|/(a+b)); in `.venv/bin/python -m pytest -n 2 tests/test_lvs.py` on
+2026-12-17, against ls_inv's 0.60 µm NMOS 0.6060u matched and 0.6061u printed "delta=1.01%, cutoff=1%",
+and against the differential pair's 0.74 µm 0.7474u matched and 0.7475u gave a property error.
 
 Engine "klayout": the kit's run_lvs.py (libs.tech/klayout/tech/lvs) run with $PYTHON_EXE, flat mode, no
 option that relaxes the comparison (no --ignore_top_ports_mismatch, --purge, --combine_devices,
 --net_only). run_lvs.py exits 0 on a mismatch, so the engine reads the deck's log and passes only on its
 "Congratulations! Netlists match." line with the run's closing "LVS Total Run time" line, no
 "Netlists don't match" line and the run summary's Status PASS. The deck's reader builds MOS devices from
-CDL `M` lines only (a run with the project's `X... sg13_lv_nmos` lines found no devices and failed), so
-the schematic is converted by to_klayout_cdl() into the run folder. The deck's extracted netlist lists
-the top pins in KLayout's own net order (for the kit's inverter VSS VDD Y A, whatever the label order in
-the GDS), so its pin order says nothing about the layout; the engine checks that its extracted pins are
-exactly the schematic's ports by name, and checks the order of the layout's pins, read as the order of
-the pin labels (on the deck's label layers) in the GDS file, against the schematic's port order.
+CDL `M` lines only (run_kit_lvs on ls_inv with its schematic's `X... sg13_lv_nmos` lines as the netlist,
+run from Python on 2026-12-17: "Netlists don't match", circuit ls_inv without a schematic match), so the
+schematic is converted by to_klayout_cdl() into the run folder. The deck's extracted netlist lists the
+top pins in KLayout's own net order (runs of check() and run_kit_lvs on 2026-12-17: ls_inv VSS VDD Y A,
+lvs_pair VSS outp tail outn inp inn, whatever the label order in the GDS), so its pin order says nothing
+about the layout; the engine checks that its extracted pins are exactly the schematic's ports by name,
+and checks the order of the layout's pins, read as the order of the pin labels (on the deck's label
+layers) in the GDS file, against the schematic's port order. The deck simplifies both netlists by
+default (its log: "simplify: ENABLED"); in check() on lvs_fingers on 2026-12-17 the two drawn fingers
+came out of its extraction as one device of W=1.48u.
 """
 from __future__ import annotations
 
@@ -44,7 +56,7 @@ from pathlib import Path
 
 from shwing import BUILD_DIR, extract, pdk, tools
 from shwing.spice import subckt_ports
-from shwing.verdict import Verdict, fail, timed
+from shwing.verdict import Verdict, could_not_run, timed
 
 NAME = "lvs"
 HELP = "LVS with Magic+netgen and with the kit's KLayout deck; passes only when both pass"
@@ -175,40 +187,157 @@ def setup_devices(setup: Path | None = None) -> set[str]:
 
 # ----------------------------------------------------------------------------------------------------
 # netgen report
+#
+# The line forms below are netgen's own, read from its source: repository RTimothyEdwards/netgen as
+# stored in the reference index, commit 00b3292dcca995944b2a9a183fefb3544776cad4 (base/netcmp.c also
+# read at edbe5d6e863408a944e7f19583f8e588e511155d), and compared with the message strings of the netgen
+# that runs here (1.5.321: `strings /usr/local/lib/netgen/tcl/tclnetgen.so`, and its
+# /usr/local/lib/netgen/tcl/netgen.tcl, read 2026-12-17). The stored source is older than 1.5.321: it
+# prints "Resolving automorphisms by ..." where 1.5.321 prints "Resolving symmetries by ...", has no
+# "by net name" step, and words the parallel merge "Class %s:  Merged %d devices."; both wordings are
+# listed. Every form is a whole line (trailing blanks dropped). Each entry names the file and function
+# that prints it: paths are the repository's; "netgen.tcl proc lvs" is the installed 1.5.321 script
+# (the repository's tcltk/netgen.tcl.in was not read); a form found only in 1.5.321's library says so.
+# Forms read but left out, so that they stay misses: the hierarchy steps (flattening, compare queue;
+# the gate compares one flat cell), a pin row marked "(disconnected)" (a pin that reaches no device),
+# and 1.5.321's "Symmetry group split by property (element %s)", "Symmetry group broken by name match
+# (pin %s)" and "Port matching may fail to disambiguate symmetries.", whose place in a report the
+# stored source does not show (the last was seen in a report of netlists that do not match).
 
-_KNOWN = [
-    r"", r"\.",
-    r"Subcircuit pins:", r"Subcircuit summary:",
-    r"Cell pin lists are equivalent\.",
-    r"Netlists match uniquely\.",
-    r"-+",
-    r"Number of devices: \d+ +\|Number of devices: \d+",
-    r"Number of nets: \d+ +\|Number of nets: \d+",
-    r"\S+ \(\d+\) +\|\S+ \(\d+\)",
+NETGEN_SOURCE = ("RTimothyEdwards/netgen @ 00b3292dcca995944b2a9a183fefb3544776cad4 (stored source), "
+                 "checked against the strings of netgen 1.5.321's tclnetgen.so")
+
+_SYM = r"(?:symmetries|automorphisms)"
+_NAME = r"[^\s|]+"
+
+# Lines a report of a matched circuit holds: (form, where netgen prints it).
+NETGEN_OK_FORMS: list[tuple[str, str]] = [
+    (r"", "blank lines: base/netcmp.c DescribeContents and MatchPins, netgen.tcl proc lvs"),
+    (r"\.", "the lone '.' closing every matched report of netgen 1.5.321 here; its printing line was "
+            "not found in the stored source"),
+    (r"Subcircuit summary:", "base/netcmp.c FirstElementPass"),
+    (r"Subcircuit pins:", "base/netcmp.c MatchPins"),
+    (r"Cell pin lists are equivalent\.", "tcltk/tclnetgen.c _netcmp_equate (pins), MatchPins result 1"),
+    (r"Cells have no pins;  pin matching not needed\.", "tcltk/tclnetgen.c _netcmp_equate (pins), "
+                                                        "MatchPins result 2"),
+    (rf"Device classes {_NAME} and {_NAME} are equivalent\.", "tcltk/tclnetgen.c _netcmp_equate (classes)"),
+    (rf"Resolving {_SYM} by property value\.", "base/netcmp.c ResolveAutomorphsByProperty"),
+    (rf"Resolving {_SYM} by pin name\.", "base/netcmp.c ResolveAutomorphsByPin"),
+    (r"Resolving symmetries by net name\.", "netgen 1.5.321's resolve step by net name (tclnetgen.so, "
+                                            "beside the two above); not in the stored source"),
+    (r"Netlists match uniquely\.", "tcltk/tclnetgen.c _netcmp_run (resolve), no symmetry left"),
+    (r"Netlists match with \d+ symmetr(?:y|ies)\.", "tcltk/tclnetgen.c _netcmp_run (resolve): symmetries "
+     "that property values and names could not break, then broken arbitrarily by ResolveAutomorphisms "
+     "(the devices or nets in them are interchangeable)"),
+    (rf"Class {_NAME} \(\d+\):  Merged \d+ (?:parallel|series) devices\.", "netgen 1.5.321 (tclnetgen.so)"),
+    (rf"Class {_NAME}:  Merged \d+ devices\.", "base/netgen.c CombineParallel (stored source's wording)"),
+    (r"No more changes can be made to series/parallel networks\.", "base/netcmp.c PropertySortAndCombine"),
+    (r"Final result: Circuits match uniquely\.", "netgen.tcl proc lvs ('Final result: ') then "
+                                                 "tcltk/tclnetgen.c _netcmp_verify (only)"),
 ]
-_KNOWN_RE = [re.compile(k + r"\s*$") for k in _KNOWN]
-_HEADER = re.compile(r"^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)\s*$")
-_BLACKBOX = re.compile(r"^Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes\.$")
-_PLACEHOLDER = re.compile(r"^Warning: Equate pins:  cell (\S+) is a placeholder, treated as a black box\.$")
-_CLASSES = re.compile(r"^Device classes (\S+) and (\S+) are equivalent\.$")
+# Lines that are netgen's own but mean trouble: each one found is a problem (form, where printed).
+NETGEN_TROUBLE_FORMS: list[tuple[str, str]] = [
+    (r"Netlists do not match\.", "tcltk/tclnetgen.c _netcmp_run, _netcmp_verify"),
+    (r"Netlists match uniquely with port errors\.", "tcltk/tclnetgen.c _netcmp_run"),
+    (r"Netlists match .* with property errors\.|Netlists match uniquely with property errors\.",
+     "tcltk/tclnetgen.c _netcmp_run"),
+    (r"Netlists match uniquely with port and property errors\.", "netgen 1.5.321 (tclnetgen.so)"),
+    (r"Final result: .*", "netgen.tcl proc lvs: any final result but a unique match"),
+    (r"Property errors were found\.", "netgen 1.5.321 _netcmp_verify (tclnetgen.so)"),
+    (r"The following cells had property errors:", "netgen.tcl proc lvs"),
+    (r"The following subcells failed to match:", "netgen.tcl proc lvs"),
+    (r"   Networks match locally but not globally\.|   Probably connections are swapped\.|"
+     r"   Check the end of logfile .*", "netgen.tcl proc lvs"),
+    (rf"{_NAME} vs\. {_NAME}:", "base/netcmp.c PropertyCheckMismatch: the two devices of a property error"),
+    (r" \S+ circuit1: .*", "base/netcmp.c PropertyCheckMismatch: one property's two values"),
+    (r" \S+ \(unresolved expressions\.\)", "base/netcmp.c PropertyCheckMismatch"),
+    (r"Circuit [12] \S+ instance \S+ "
+     r"(?:property \".*\" has no match|has no property match) in circuit [12]\.",
+     "base/netcmp.c PropertyMatch"),
+    (r"Circuit [12] parallel/series network does not match Circuit [12]", "base/netcmp.c PropertyMatch"),
+    (r"Circuit [12] instance \S+ network:", "base/netcmp.c DumpNetwork"),
+    (r"Cell pin lists for \S+ and \S+ (?:do not match|altered to match)\.",
+     "tcltk/tclnetgen.c _netcmp_equate"),
+    (r"Attempt to match empty cell to non-empty cell\.", "tcltk/tclnetgen.c _netcmp_equate"),
+    (r"Circuit [12] cell \S+ is a black box; will not flatten Circuit [12]", "netgen 1.5.321 (tclnetgen.so)"),
+]
+_OK_RE = [(re.compile(f + r"$"), w) for f, w in NETGEN_OK_FORMS]
+_TROUBLE_RE = [(re.compile(f + r"$"), w) for f, w in NETGEN_TROUBLE_FORMS]
+# Table lines (base/netcmp.c FirstElementPass, FirstNodePass, MatchPins): a header, rules, and rows of
+# two columns split by '|'. A row is known only in its matched form; its other forms (**Mismatch**,
+# (no matching element), (no matching pin), **no match**, **not a pin**, (disconnected)) are trouble.
+_HEADER = re.compile(rf"^Circuit 1: ({_NAME})\s*\|Circuit 2: ({_NAME})$")
+_RULE = re.compile(r"^-+(\|-+)?$")
+_ROW = re.compile(r"^(.*?)\s*\|(.*)$")
+_COUNT = re.compile(r"^Number of (devices|nets): (\d+)$")
+_CLASS_COUNT = re.compile(rf"^({_NAME}) \((\d+)(?:->(\d+))?\)$")
+_PIN = re.compile(rf"^({_NAME})$")
+# Device cells compared as black boxes: tcltk/tclnetgen.c _netcmp_compare, _netcmp_equate (pins);
+# 1.5.321 words them "black boxes" and drops the file number, the stored source "black-boxes", "(%d)".
+_BLACKBOX = re.compile(rf"^Circuit 1 cell ({_NAME}) and Circuit 2 cell ({_NAME}) are black[- ]boxes\.$")
+_PLACEHOLDER = re.compile(rf"^Warning: Equate pins:  cell ({_NAME})(?: \(\d+\))? is a placeholder, "
+                          r"treated as a black[- ]box\.$")
+_PROP_PAIR = re.compile(rf"^({_NAME}) vs\. ({_NAME}):$")
+_PROP_VALUE = re.compile(r"^\s*(\S+)\s+circuit1: (\S+)\s+circuit2: (\S+)\s+\((.*)\)\s*$")
 _BAD_WORDS = re.compile(r"property error|do not match|mismatch|failed|not equivalent|unmatched|no matching"
-                        r"|illegal|error", re.I)
+                        r"|no match|not a pin|not pin|disconnected|illegal|error", re.I)
+_TOP_MATCH = re.compile(r"^Netlists match (uniquely|with \d+ symmetr(?:y|ies))\.$")
+
+
+def _table_row(s: str, section: str | None) -> str | None:
+    """None if s is a matched row of a netgen table, else what is wrong with it."""
+    m = _ROW.match(s)
+    if not m:
+        return "not a table row"
+    left, right = m.group(1).strip(), m.group(2).strip()
+    c1, c2 = _COUNT.match(left), _COUNT.match(right)
+    if c1 or c2:
+        if not (c1 and c2 and c1.group(1) == c2.group(1) and c1.group(2) == c2.group(2)):
+            return "counts differ"
+        return None
+    if section == "Subcircuit summary:":
+        a, b = _CLASS_COUNT.match(left), _CLASS_COUNT.match(right)
+        if not (a and b):
+            return "device class without a match"
+        # "(M->C)": M devices before the parallel/series merge, C after; C is what must agree
+        if a.group(1).lower() != b.group(1).lower() or \
+                (a.group(3) or a.group(2)) != (b.group(3) or b.group(2)):
+            return "device class or count differs"
+        return None
+    if section == "Subcircuit pins:":
+        a, b = _PIN.match(left), _PIN.match(right)
+        if not (a and b) or a.group(1).lower() != b.group(1).lower():
+            return "pin without its match"
+        return None
+    return "row outside a known table"
 
 
 def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set[str] | None = None
                         ) -> tuple[list[str], dict]:
-    """Problems found in netgen's report (empty list: a full, clean, unique match of top), and facts."""
+    """Problems found in netgen's report (empty list: a full, clean match of top), and facts.
+
+    Every line must be one of netgen's forms above (NETGEN_OK_FORMS, the tables, the device black-box
+    lines); a line of a trouble form is a problem, and a line of no known form is a problem of its own
+    ("line N not understood"). The top cell's summary must be "Netlists match uniquely." or "Netlists
+    match with N symmetries." (facts["symmetry_lines"] keeps the resolve lines that came before it)."""
     devices = devices if devices is not None else setup_devices()
     problems: list[str] = []
-    facts: dict = {"top_summary": None, "top_pins_equivalent": False, "final": None}
+    facts: dict = {"top_summary": None, "top_pins_equivalent": False, "final": None, "symmetry_lines": []}
     if not text.strip():
         return ["netgen report is empty"], facts
     lines = text.splitlines()
-    for ln in lines:          # property details first: they say what differs
-        m = re.match(r"^\s*(\S+)\s+circuit1: (\S+)\s+circuit2: (\S+)\s+\((.*)\)", ln)
+    pair_of_devices: tuple[str, str] | None = None
+    for ln in lines:          # property details first: they say what differs and on which devices
+        p = _PROP_PAIR.match(ln.rstrip())
+        if p:
+            pair_of_devices = (p.group(1), p.group(2))
+            continue
+        m = _PROP_VALUE.match(ln)
         if m:
-            problems.append(f"property {m.group(1)}: layout {m.group(2)} vs schematic {m.group(3)} ({m.group(4)})")
-    # netgen's own words for trouble, wherever they stand
+            d1, d2 = pair_of_devices or ("(device not named)", "(device not named)")
+            problems.append(f"property {m.group(1)}: layout {d1} {m.group(2)} vs schematic {d2} {m.group(3)} "
+                            f"({m.group(4)})")
+    # netgen's own words for trouble, wherever they stand (table rows included)
     for ln in lines:
         if _BAD_WORDS.search(ln):
             problems.append(f"report says: {ln.strip()}")
@@ -226,48 +355,61 @@ def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set
         if tail != ["."] and (facts["final"] == "Final result: Circuits match uniquely." or tail):
             problems.append("after the final result: " + (" / ".join(tail[:3]) if tail else
                                                           "nothing (the report is cut)"))
-    # walk every line; each must be known
+    # walk every line; each must be of a known form
     in_table = False
     pair: tuple[str, str] | None = None
     section = None
+    cell_list = False           # the indented cell names after "The following ... :"
     for n, ln in enumerate(lines, 1):
         s = ln.rstrip()
         if s in ("Subcircuit pins:", "Subcircuit summary:"):
             section = s
+            in_table = False
             continue
         h = _HEADER.match(s)
         if h:
             pair = (h.group(1), h.group(2))
             in_table = True
             continue
-        if in_table and re.match(r"^-+(\|-+)?$", s):
+        if in_table and _RULE.match(s):
             if "|" not in s:       # the closing rule of a table
                 in_table = False
             continue
-        if in_table and "|" in s:
+        if in_table:
+            why = _table_row(s, section)
+            if why is not None:
+                problems.append(f"line {n}: {why}: {s.strip()[:80]}" if _BAD_WORDS.search(s) is None
+                                else f"report says: {s.strip()}")
             continue
+        if cell_list and s.startswith(" ") and s.strip():
+            problems.append(f"report lists a cell with errors: {s.strip()}")
+            continue
+        cell_list = False
         if pair == (top, top) and section == "Subcircuit summary:" and s.startswith("Netlists "):
             facts["top_summary"] = s
         if pair == (top, top) and section == "Subcircuit pins:" and s == "Cell pin lists are equivalent.":
             facts["top_pins_equivalent"] = True
+        if _PROP_PAIR.match(s) or _PROP_VALUE.match(s):
+            continue       # a property error, already counted above with its devices
+        if s.startswith("Final result:") and s != "Final result: Circuits match uniquely.":
+            continue       # already counted above
         m = _BLACKBOX.match(s) or _PLACEHOLDER.match(s)
         if m:
-            names = [g for g in m.groups()]
-            if not all(nm in devices for nm in names):
+            if not all(nm in devices for nm in m.groups()):
                 problems.append(f"line {n}: a non-device cell is a black box: {s}")
             continue
-        c = _CLASSES.match(s)
-        if c:
+        ok = next((w for r, w in _OK_RE if r.match(s)), None)
+        if ok is not None:
+            if s.startswith("Resolving "):
+                facts["symmetry_lines"].append(s)
             continue
-        if s.startswith("Final result:"):
+        bad = next((w for r, w in _TROUBLE_RE if r.match(s)), None)
+        if bad is not None:
+            problems.append(f"report says: {s.strip()}")
+            cell_list = s.startswith("The following ")
             continue
-        if any(k.match(s) for k in _KNOWN_RE):
-            continue
-        if s in ("Property errors were found.", "The following cells had property errors:") or \
-                (s.startswith(" ") and finals and n - 1 > finals[0]):
-            continue       # already counted as problems above
         problems.append(f"line {n} not understood: {s.strip()[:80]}")
-    if facts["top_summary"] != "Netlists match uniquely.":
+    if not (facts["top_summary"] and _TOP_MATCH.match(facts["top_summary"])):
         problems.append(f"top cell {top}: summary says {facts['top_summary'] or 'nothing'}")
     if not facts["top_pins_equivalent"]:
         problems.append(f"top cell {top}: pin lists not reported equivalent")
@@ -374,48 +516,62 @@ def _safe(p: Path) -> str:
     return s
 
 
+def netgen_compare(netlist: Path, schematic: Path, top: str, folder: Path) -> tuple[list[str], dict]:
+    """netgen on two netlists (the first read as the layout) with the kit's setup, its report and JSON
+    read by parse_netgen_report; returns (problems, facts). The schematic is copied into folder first."""
+    exe = tools.require("netgen")
+    setup = pdk.netgen_setup()
+    if not setup.is_file():
+        raise LvsError(f"kit netgen setup not found: {setup}")
+    folder.mkdir(parents=True, exist_ok=True)
+    sch_copy = folder / f"{top}.schematic.spice"
+    shutil.copyfile(schematic, sch_copy)
+    report, js = folder / "netgen.out", folder / "netgen.json"
+    for f in (report, js):
+        if f.exists():
+            f.unlink()
+    cp = tools.run([exe, "-batch", "lvs", f"{_safe(Path(netlist).resolve())} {top}",
+                    f"{_safe(sch_copy.resolve())} {top}",
+                    _safe(setup), _safe(report.resolve()), "-json"], cwd=folder, timeout=NETGEN_TIMEOUT,
+                   log="netgen.stdout.txt")
+    facts: dict = {"report": str(report)}
+    problems: list[str] = []
+    if cp.returncode != 0:
+        problems.append(f"netgen exited {cp.returncode}")
+    if "LVS Done." not in (cp.stdout or ""):
+        problems.append("netgen did not finish (no 'LVS Done.'): " +
+                        " | ".join([ln for ln in (cp.stdout or "").splitlines() if ln.strip()][-2:]))
+    if not report.is_file():
+        problems.append("netgen wrote no report")
+    else:
+        found, more = parse_netgen_report(report.read_text(), js.read_text() if js.is_file() else None, top)
+        facts.update(more)
+        problems += found
+    return problems, facts
+
+
 def run_netgen(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResult:
     t0 = time.monotonic()
     res = EngineResult("netgen", False, [])
     try:
         folder.mkdir(parents=True, exist_ok=True)
         sch_ports = schematic_ports(schematic, top)
-        exe = tools.require("netgen")
-        setup = pdk.netgen_setup()
-        if not setup.is_file():
-            raise LvsError(f"kit netgen setup not found: {setup}")
+        tools.require("netgen")
+        if not pdk.netgen_setup().is_file():
+            raise LvsError(f"kit netgen setup not found: {pdk.netgen_setup()}")
         ext = extract.extract_lvs(gds, top, folder)
         res.data["extract_seconds"] = ext.seconds
         res.data["layout_ports"] = ext.ports
         res.data["schematic_ports"] = sch_ports
-        sch_copy = folder / f"{top}.schematic.spice"
-        shutil.copyfile(schematic, sch_copy)
-        report, js = folder / "netgen.out", folder / "netgen.json"
-        for f in (report, js):
-            if f.exists():
-                f.unlink()
-        cp = tools.run([exe, "-batch", "lvs", f"{_safe(ext.netlist)} {top}", f"{_safe(sch_copy)} {top}",
-                        _safe(setup), _safe(report), "-json"], cwd=folder, timeout=NETGEN_TIMEOUT,
-                       log="netgen.stdout.txt")
-        res.data["report"] = str(report)
-        problems: list[str] = []
-        if cp.returncode != 0:
-            problems.append(f"netgen exited {cp.returncode}")
-        if "LVS Done." not in (cp.stdout or ""):
-            problems.append("netgen did not finish (no 'LVS Done.'): " +
-                            " | ".join([ln for ln in (cp.stdout or "").splitlines() if ln.strip()][-2:]))
-        if not report.is_file():
-            problems.append("netgen wrote no report")
-        else:
-            found, facts = parse_netgen_report(report.read_text(), js.read_text() if js.is_file() else None,
-                                               top)
-            res.data.update(facts)
-            problems += found
+        problems, facts = netgen_compare(ext.netlist, schematic, top, folder)
+        res.data.update(facts)
         if ext.ports != sch_ports:
             problems.insert(0, f"port order: layout {' '.join(ext.ports)} vs schematic {' '.join(sch_ports)}")
         res.passed = not problems
         res.reasons = problems if problems else [
-            f"Circuits match uniquely, no property errors, ports {' '.join(sch_ports)} in order"]
+            f"Circuits match uniquely, no property errors, ports {' '.join(sch_ports)} in order"
+            + (f"; {len(facts['symmetry_lines'])} symmetry step(s): {facts['top_summary']}"
+               if facts.get("symmetry_lines") else "")]
     except Exception as exc:
         res.passed, res.reasons = False, [f"could not run: {type(exc).__name__}: {exc}"]
     res.seconds = time.monotonic() - t0
@@ -574,6 +730,7 @@ def check(gds: Path | str, schematic: Path | str, top: str | None = None,
         data = {e.engine: {"passed": e.passed, "reasons": e.reasons, "seconds": e.seconds, **e.data}
                 for e in (a, b)}
         data["run_dir"] = str(folder)
+        data["netgen_forms_read_from"] = NETGEN_SOURCE
         try:
             data["netgen_tolerance"] = netgen_tolerance("sg13_lv_nmos")
         except Exception as exc:
@@ -591,5 +748,5 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
 
 def run(args: argparse.Namespace) -> Verdict:
     if not args.gds.is_file():
-        return fail(NAME, str(args.gds), f"GDS not found: {args.gds}")
+        return could_not_run(NAME, str(args.gds), f"GDS not found: {args.gds}")
     return check(args.gds, args.schematic, top=args.top, run_dir=args.run_dir)

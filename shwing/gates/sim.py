@@ -10,6 +10,15 @@ corner was simulated, every reading at every corner is a valid level equal to th
 the delay from the input's to the output's half-supply crossing was measured for each case whose output
 switches (that delay is reported). evaluate() judges readings already made, so its terms can be tested
 without a simulator run.
+
+Limits: SPEC 8.4 says the netlist "matches the cell's Verilog model at typ and slow" and gives no level,
+time or tolerance; every number below is the gate's own. LEVEL (10 % of the supply from a rail) reads a
+node as a logic value only when it is near a rail, so a node stuck between the rails (a fight, a
+divider) is no value at all. T_EDGE leaves 2 ns for the static levels to settle, BEFORE reads them just
+before the edge, and T_END gives the output 4 ns after the edge to settle, more than twenty times the
+delays the gate reported for ls_inv's schematic (111 to 170 ps at the two corners in
+`python -m shwing sim cells/ls_inv/ls_inv.spice`, run 2026-12-17). A missing netlist or model is a
+verdict of a check that could not run (Verdict.ran False).
 """
 from __future__ import annotations
 
@@ -17,15 +26,15 @@ from pathlib import Path
 
 from shwing import BUILD_DIR, spice
 from shwing.char import cell_toml, kit_conventions
-from shwing.verdict import Verdict, fail, timed
+from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import verilog as vview
 
 NAME = "sim"
 HELP = "ngspice at typ and slow on the (extracted) netlist against the Verilog model (SPEC 8.4)"
-T_EDGE = 2e-9          # s, the toggle edge starts
-T_END = 6e-9           # s, final reading
-BEFORE = 0.05e-9       # s, the first reading is this long before the edge
-LEVEL = 0.10           # a logic level lies within this fraction of the supply from its rail
+T_EDGE = 2e-9          # s, the toggle edge starts (the gate's own; SPEC 8.4 gives no time)
+T_END = 6e-9           # s, final reading (the gate's own)
+BEFORE = 0.05e-9       # s, the first reading is this long before the edge (the gate's own)
+LEVEL = 0.10           # a logic level lies within this fraction of the supply from its rail (the gate's own)
 
 
 def default_netlist(cell: str = "ls_inv") -> Path:
@@ -107,13 +116,13 @@ def check(netlist, cell: str = "ls_inv", verilog: Path | None = None, workdir: P
 
 def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
     if netlist is None:
-        return fail(NAME, cell, "no netlist given")
+        return could_not_run(NAME, cell, "no netlist given")
     netlist = Path(netlist)
     subject = cell
     if not netlist.is_file():
-        return fail(NAME, subject, f"netlist not found: {netlist}")
+        return could_not_run(NAME, subject, f"netlist not found: {netlist}")
     if not verilog.is_file():
-        return fail(NAME, subject, f"Verilog model not found: {verilog}")
+        return could_not_run(NAME, subject, f"Verilog model not found: {verilog}")
     the_cases = vview.cases(cell)
     model = vview.icarus_eval(verilog, cell, the_cases, workdir / "icarus")
     text = netlist.read_text()

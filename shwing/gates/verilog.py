@@ -5,9 +5,12 @@ Checks, each of which fails the gate:
 - views/verilog/shwing.v exists and equals the text regenerated from the committed typ Liberty file
   and cell.toml;
 - every cell's specify delays (rise, fall) equal the Liberty cell_rise / cell_fall at the nominal
-  point stated in the file header, to the file's precision (half of 1 ps);
+  point stated in the file header, to the file's precision (half of 1 ps). SPEC 2.4 says only that the
+  delays come from the Liberty file and gives no tolerance; half a unit of the file's last decimal is
+  the gate's own limit, the most that rounding the Liberty figure to the file's DECIMALS can move it;
 - every cell's function, found by simulating the committed model with Icarus Verilog over every input
-  vector and every single-input toggle, equals cell.toml's function. A missing iverilog fails.
+  vector and every single-input toggle, equals cell.toml's function.
+A missing model, Liberty file or iverilog is a verdict of a check that could not run (Verdict.ran False).
 """
 from __future__ import annotations
 
@@ -15,7 +18,7 @@ import difflib
 from pathlib import Path
 
 from shwing import BUILD_DIR, char
-from shwing.verdict import Verdict, fail, timed
+from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import libparse
 from shwing.views import verilog as vview
 
@@ -44,10 +47,10 @@ def check(cells: str | list[str] = "ls_inv", verilog: Path | None = None, lib_di
 def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path) -> Verdict:
     subject = ",".join(cells)
     if not verilog.is_file():
-        return fail(NAME, subject, f"Verilog model missing: {verilog}")
+        return could_not_run(NAME, subject, f"Verilog model missing: {verilog}")
     lib_path = vview.liberty_path(lib_dir)
     if not lib_path.is_file():
-        return fail(NAME, subject, f"Liberty file missing: {lib_path}")
+        return could_not_run(NAME, subject, f"Liberty file missing: {lib_path}")
     text = verilog.read_text()
     lines, ok, data = [], True, {"cells": {}}
     fresh = vview.render(CELLS, lib_path)      # the whole file, every cell of the library
@@ -61,7 +64,7 @@ def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path)
         lines.append("committed file equals the regenerated one")
     lib = libparse.parse_file(lib_path)
     spec = vview.read_specify(text)
-    half = 0.5 * 10 ** -vview.DECIMALS
+    half = 0.5 * 10 ** -vview.DECIMALS      # ns, the gate's own limit (SPEC 2.4 gives none): see the docstring
     for cell in cells:
         want = vview.delays(lib, cell)
         got = spec.get(cell, {})
@@ -97,8 +100,10 @@ def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path)
             if tog is not None:
                 end[tog] ^= 1
             if before != str(table[tuple(vec)]) or after != str(table[tuple(end)]):
-                bad.append(f"{vec}{'' if tog is None else ' toggling ' + toml['inputs'][tog]}: "
-                           f"model {before}->{after}, cell.toml {table[tuple(vec)]}->{table[tuple(end)]}")
+                case = ",".join(f"{a}={b}" for a, b in zip(toml["inputs"], vec))
+                if tog is not None:
+                    case += f" toggling {toml['inputs'][tog]}"
+                bad.append(f"{case}: model {before}->{after}, cell.toml {table[tuple(vec)]}->{table[tuple(end)]}")
         if bad:
             ok = False
             lines.append(f"{cell}: function differs from cell.toml's {toml['function']!r}:")

@@ -1,6 +1,7 @@
 """XOR gate (SPEC 8.7): no cell equals a kit cell on Activ, GatPoly and Metal1.
 
-The cell's Activ (1/0), GatPoly (5/0) and Metal1 (8/0), flattened and merged, are compared with those
+The cell's Activ, GatPoly and Metal1 drawing layers (read by name from the kit's layer map,
+shwing.pdk.layer: "Activ.drawing" and so on), flattened and merged, are compared with those
 of every cell in the kit's sg13g2_stdcell GDS, in all eight orientations of the cell (R0, R90, R180,
 R270, MX, MY and the two diagonal mirrors). Both sides are first moved so that the lower-left corner of
 the bounding box of the three layers together lies at the origin. The cell "equals" a kit cell when
@@ -25,7 +26,14 @@ from shwing.verdict import Verdict, timed
 NAME = "xor"
 HELP = "no cell equals a kit standard cell on Activ, GatPoly and Metal1 in any orientation"
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+LAYERS = ("Activ", "GatPoly", "Metal1")      # compared on each one's drawing layer (SPEC 8.7)
+
+
+def layer_numbers() -> dict[str, tuple[int, int]]:
+    """{'Activ': (GDS layer, datatype), ...} of the three layers' drawing purpose, from the kit's layer map."""
+    return {n: pdk.layer(f"{n}.drawing") for n in LAYERS}
+
+
 ORIENTATIONS = {          # KLayout's fixpoint transformations
     "R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
     "MX": kdb.Trans.M0,     # mirror about the x axis
@@ -74,7 +82,10 @@ def _read(path: Path) -> kdb.Layout:
     if not Path(path).is_file():
         raise XorError(f"layout not found: {path}")
     ly = kdb.Layout()
-    ly.read(str(path))          # a damaged file raises here
+    try:
+        ly.read(str(path))          # a damaged file raises here
+    except RuntimeError as exc:
+        raise XorError(f"{Path(path).name} is not a readable GDS: {str(exc).splitlines()[0]}") from exc
     return ly
 
 
@@ -83,7 +94,7 @@ def cell_shapes(ly: kdb.Layout, cell: kdb.Cell, to_dbu: float) -> Shape3:
     mag = ly.dbu / to_dbu
     scale = kdb.ICplxTrans(mag) if abs(mag - 1) > 1e-12 else None
     regions = {}
-    for name, (layer, dt) in LAYERS.items():
+    for name, (layer, dt) in layer_numbers().items():
         li = ly.find_layer(layer, dt)
         r = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
         if scale is not None:

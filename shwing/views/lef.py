@@ -1,8 +1,9 @@
 """The LEF writer: one MACRO a cell, read from the cell's GDS.
 
 Each pin's ports are the merged Metal1 shapes connected to the pin's label (the rails with their
-straps for VDD and VSS, as in the kit's own LEF); any other Metal1 is OBS. SIZE is the prBoundary
-(189/4). Layer numbers are the kit's (Metal1 8/0 drawing, 8/2 pin, 8/25 text).
+straps for VDD and VSS, as in the kit's own LEF); any other Metal1 is OBS. SIZE is the prBoundary.
+Layer numbers are read by name from the kit's layer map (shwing.pdk.layer: "Metal1.drawing",
+"Metal1.pin", "Metal1.text", "prBoundary.boundary"), never written here.
 """
 from __future__ import annotations
 
@@ -11,12 +12,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from shwing import CELLS_DIR
+from shwing import CELLS_DIR, pdk
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-BOUNDARY = (189, 4)
+# kit layer-map names of the layers read
+METAL1 = "Metal1.drawing"
+METAL1_PIN = "Metal1.pin"
+METAL1_TEXT = "Metal1.text"
+BOUNDARY = "prBoundary.boundary"
 
 
 def _fmt(v: float) -> str:
@@ -24,8 +26,8 @@ def _fmt(v: float) -> str:
     return "0" if s in ("-0", "") else s
 
 
-def _region(ly: kdb.Layout, cell: kdb.Cell, ld: tuple[int, int]) -> kdb.Region:
-    li = ly.find_layer(*ld)
+def _region(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    li = ly.find_layer(*pdk.layer(name))
     if li is None:
         return kdb.Region()
     return kdb.Region(cell.begin_shapes_rec(li))
@@ -40,13 +42,13 @@ def pin_geometry(gds: Path, top: str | None = None) -> dict:
         raise ValueError(f"top cell {top} not in {gds}")
     bound = _region(ly, cell, BOUNDARY)
     if bound.is_empty():
-        raise ValueError(f"{gds.name}: no prBoundary (189/4)")
+        raise ValueError(f"{gds.name}: no shape on {BOUNDARY}")
     bb = bound.bbox()
     if bb.left != 0 or bb.bottom != 0:
         raise ValueError(f"{gds.name}: prBoundary does not start at the origin")
     m1 = (_region(ly, cell, METAL1) + _region(ly, cell, METAL1_PIN)).merged()
     labels = {}
-    li = ly.find_layer(*METAL1_TEXT)
+    li = ly.find_layer(*pdk.layer(METAL1_TEXT))
     if li is not None:
         for sh in cell.shapes(li).each():
             if sh.is_text():

@@ -43,13 +43,28 @@ abutment array) and LVS, so a committed view never locks a layout fault in.
 Each runs alone on any GDS or netlist given on the command line, e.g.
 
     python -m shwing drc FILE.gds
+    python -m shwing cutsize FILE.gds --top CELL
     python -m shwing lvs FILE.gds SCHEMATIC.spice
     python -m shwing lef --cell ls_inv
 
-and exits 0 on a pass, 1 on a miss (a check that could not run is a miss). A check that misses today
+and exits 0 on a pass, 1 on a miss, and 2 when the check could not run (a missing tool, file or report,
+an unread line, a crash or a time-out: never a pass). A check that misses today
 passes its gate only when the unmet list names it by a `miss:` key (UNMET.md, shwing/unmet.py); the build
 table then shows `PASS+N listed` and prints each listed miss, and a listed key whose check passes fails
 the gate, so the list stays exact.
+
+The DRC gate runs three engines on every cell and on its abutment array, and fails on a miss of any:
+the kit's KLayout deck (run_drc.py --no_density), Magic's DRC with the kit's Magic technology file, and
+Shwing's exact cut-size check (`shwing/decks/cutsize.py`, a KLayout script run with `klayout -b`: every
+cut of Cont, Via1 to Via4, TopVia1 and TopVia2 against its exact-size rule, contact bars as the CntB rules
+allow). Each engine misses something the others catch (the gate's docstring says what); the report names
+each engine's rules, and a rule flagged by one engine and not the other is listed, never waived.
+`make build` prints a line as each gate ends, then the table.
+
+The routed block runs once in CI: `make build` stores its verdict in build/block with a stamp of every
+input it used (shwing/gates/block.py says which), and `make test` takes that verdict only when the
+stamp of its own inputs is the same; otherwise it runs the block itself. The block's damage tests check
+the stored flow results again with every check running.
 
 Every gate's damaged copies and limit cases are in `tests/`, planted by the deliberate-test-bug patches
 and scripts in `tests/cases/` (each headed so, each applied to a copy): for every limit a case just past

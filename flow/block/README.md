@@ -5,6 +5,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) into `build/block/`, t
 corners with OpenSTA and checks its merged GDS with the kit's DRC and LVS. Nothing is written into the
 repository outside `build/` or into `$FLOW_HOME`.
 
+Every step of the gate runs, whatever an earlier one found, and the report gives each step's status
+(pass, miss, or not run with the reason); with `--flow-dir` the flow's results of an earlier run are
+checked again and every check runs, the flow's inputs being compared by content with the ones given.
+The run folder holds `stamp.json` (the sha256 of every input the run used; block.py's docstring lists
+them) and `verdict.json`; tests/test_block.py takes `build/block` instead of running the block again
+only when that stamp equals the one of its own inputs.
+
 | file | what |
 |---|---|
 | `shwing_block.v` | four lanes: kit flip-flop `sg13g2_dfrbpq_1` → `ls_inv` → `ls_inv` → `sg13g2_dfrbpq_1`; every reg-to-reg path runs through two ls_inv |
@@ -34,5 +41,10 @@ Choices and findings behind them:
   SPEC 2.7, and on any command SPEC 2.7 does not name (a capacitance, fanout or load limit, ...); it
   also fails when the flow's `SDC_FILE` is not this folder's `constraint.sdc`, or its corners read
   another corner's Liberty or another RC file (tests/test_sdc.py plants each).
+- ORFS's `scripts/detail_place.tcl` sources the platform's `setRC.tcl` (no `-corner`) after
+  `load.tcl` has sourced `rc_corners.tcl`, and does not print it in its log (read in the script
+  2026-12-17): in the detailed-placement step the platform's values are set after the corner ones
+  (what that does to each corner there was not checked). Every later step's log shows
+  `source .../rc_corners.tcl` again, and the gate's parasitics and STA use only `rc_corners.tcl`.
 - The merged GDS carries pins on datatype 2 and labels on 25, as the platform's `sg13g2.lyt` says; the
   gate fails on any shape on datatype 16.
