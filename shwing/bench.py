@@ -67,7 +67,7 @@ REL_TOL_TIME = 0.05          # SPEC 2.2: 5 % or 2 ps, whichever is larger, on an
 ABS_TOL_TIME = 2e-12         # s, SPEC 2.2
 # SPEC 2.2 names no tolerance for energy, capacitance or leakage; these three are the bench's own, fixed
 # before any comparison was run: 10 % of the point's per-cycle internal energy (a single edge's figure can
-# be near zero or below it), and SPEC 2.2's 5 % for capacitance and leakage.
+# be near zero or below it), and for capacitance and leakage the same 5 % that SPEC 2.2 sets on delays.
 REL_TOL_POWER = 0.10
 REL_TOL_CAP = 0.05
 REL_TOL_LEAK = 0.05
@@ -106,8 +106,9 @@ class Driver:
 DRIVERS = (
     # a 2:1 inverter at the short channel: edges of about 25 ps at typ into ls_inv, inside the low end of
     # the tables' slew index (the kit inv_1's sizes gave 14.6 ps, below it, so were not used; the runs
-    # that chose these sizes were made by hand while this module was written, and their commands and
-    # dates were not recorded; `python -m pytest tests/test_bench.py` prints the edges of today's runs)
+    # that chose these sizes were made outside the tests while this module was written, and their
+    # commands and dates were not recorded; `python -m pytest tests/test_bench.py` prints the edges of
+    # each run)
     Driver("strong", 0.42, 0.84, 0.13, 20e-12),
     # a 2:1 inverter at the kit's least width (wmin 0.15 um) on a slow ramp: edges of 100 to 170 ps.
     # (A first choice, long-channel devices of L 1 um, pushed the cell's input 0.3 V past the rail

@@ -36,7 +36,7 @@ def run(args) -> int:
         table += build_cell(cell, args.update_views)
     if not args.no_block:
         from shwing.gates import block
-        progress(f"block: running the routed block (OpenROAD-flow-scripts, then STA, LVS and DRC) ...")
+        progress("block: running the routed block (OpenROAD-flow-scripts, then STA, LVS and DRC) ...")
         table.append(ended(_as(block.check(), "block", "block")))
     else:
         table.append(ended(fail("block", "block", "not run (--no-block)")))

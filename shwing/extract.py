@@ -4,7 +4,7 @@ Python writes the Magic Tcl and runs `magic -dnull -noconsole -rcfile <kit magic
 The kit's Magic notes ("IHP SG13G2 Open PDK technology files", Device extraction) say to use the default
 extract style `ngspice()` for the magic/netgen flow; it is set explicitly here. In that style the MOS
 devices come out as subcircuit calls `X.. d g s b sg13_lv_nmos ... w=0.6u l=0.13u`, the same form and
-units (µm with a `u` suffix) as the project's hand-written schematics.
+units (µm with a `u` suffix) as the project's schematics (written for each cell, not derived from its layout).
 
 - extract_lvs(gds, top, outdir): `ext2spice lvs` (hierarchical, no parasitics) -> outdir/<top>.lvs.spice
 - extract_pex(gds, top, outdir): capacitance with `ext2spice cthresh 0` and resistance from

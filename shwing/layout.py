@@ -75,7 +75,8 @@ class Drawing:
         rule = CUT_RULE.get(layer)
         if rule and min(rect.x2 - rect.x1, rect.y2 - rect.y1) < pdk.rule(rule) - 1e-9:
             # Magic's GDS writer puts no cut at all in a contact area smaller than one cut (seen with a
-            # 0.155 µm ndiffc, issue 6's DRC cases, 2026-12-17): the contact would vanish unseen.
+            # 0.155 µm ndiffc drawn by a patched copy of ls_inv's generator and built with
+            # shwing.layout.build_gds, 2026-12-17): the contact would vanish unseen.
             raise ValueError(f"{layer} rectangle {rect.x2 - rect.x1:.3f} x {rect.y2 - rect.y1:.3f} µm is "
                              f"smaller than one cut ({rule.replace('_', '.')}): Magic would write no cut")
         self.shapes.append(rect)

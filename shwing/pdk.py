@@ -67,10 +67,14 @@ def kit_python() -> str:
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-@functools.lru_cache(maxsize=None)
 def rules() -> dict[str, float]:
-    tech_json = klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
-    default_json = drc_dir() / "rule_decks" / "sg13g2_tech_default.json"
+    """The kit's DRC rule table of the kit under PDK_ROOT as it is now (see the module's docstring)."""
+    return _rules(klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json",
+                  drc_dir() / "rule_decks" / "sg13g2_tech_default.json")
+
+
+@functools.lru_cache(maxsize=None)
+def _rules(tech_json: Path, default_json: Path) -> dict[str, float]:
     tech = json.loads(tech_json.read_text()).get("drc_rules", {})
     default = json.loads(default_json.read_text())["drc_rules"]
     merged = dict(tech)
@@ -86,12 +90,16 @@ def rule(name: str) -> float:
     return float(r[name])
 
 
-@functools.lru_cache(maxsize=None)
 def layers() -> dict[str, tuple[int, int]]:
     """The kit's layer map: 'Metal1.drawing' -> (8, 0), read from its KLayout layer properties file
-    (libs.tech/klayout/tech/sg13g2.lyp: each <name> with its <source> 'layer/datatype')."""
+    (libs.tech/klayout/tech/sg13g2.lyp: each <name> with its <source> 'layer/datatype') of the kit
+    under PDK_ROOT as it is now."""
+    return _layers(klayout_tech() / "tech" / "sg13g2.lyp")
+
+
+@functools.lru_cache(maxsize=None)
+def _layers(lyp: Path) -> dict[str, tuple[int, int]]:
     import xml.etree.ElementTree as ET
-    lyp = klayout_tech() / "tech" / "sg13g2.lyp"
     out: dict[str, tuple[int, int]] = {}
     for props in ET.parse(lyp).getroot().iter("properties"):
         name, source = props.findtext("name"), props.findtext("source")

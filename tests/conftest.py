@@ -19,8 +19,8 @@ CASES = Path(__file__).parent / "cases"
 
 def apply_patch(patch: Path, target: Path) -> None:
     """Apply a deliberate-test-bug patch (paths relative to target) to the copy in target."""
-    head = patch.read_text().splitlines()[:3]
-    assert any("Deliberate test bug" in ln for ln in head), f"{patch.name} is not headed as a deliberate test bug"
+    head = patch.read_text().splitlines()[:1]
+    assert head and head[0].startswith("Deliberate test bug:"), f"{patch.name} is not headed as a deliberate test bug"
     if shutil.which("patch") is None:
         raise RuntimeError("patch(1) not found")
     cp = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=target,

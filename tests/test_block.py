@@ -93,8 +93,9 @@ def test_block_gate_passes(block_run):
             assert any(p.endswith("(ls_inv)") for p in path)
     assert d["status"] == {s: "pass" for s in block.ORDER}
     assert d["flow_results"] == block.FLOW_RUN_HERE
-    for step in (*block.ORDER, *(f"flow.{t}" for t in block.MAKE_STEPS)):
-        assert d["steps"][step] > 0 or step in ("counts", "gds", "flow")
+    for step in block.ORDER:
+        assert d["status"][step] == "pass", (step, d["why"].get(step))
+    assert {f"flow.{t}" for t in block.MAKE_STEPS} <= set(d["steps"]), d["steps"]   # every make target ran
     assert d["not_run"] == []
 
 

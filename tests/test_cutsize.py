@@ -23,7 +23,7 @@ spec.loader.exec_module(draw)
 
 RULE = {name: f"{key.rpartition('_')[0]}.{key.rpartition('_')[2]}" for name, key, _ in cutsize.CUT_LAYERS}
 ALL = [name for name, _, _ in cutsize.CUT_LAYERS]
-FULL = ["Cont", "Via1", "Via3", "TopVia1", "TopVia2"]      # every side and axis; Via2, Via4 one case each
+FULL = ["Cont", "Via1", "Via3", "TopVia1", "Vmim", "TopVia2"]      # every side and axis; Via2, Via4 one case each
 
 
 def um(n_nm: int) -> str:
@@ -164,8 +164,11 @@ def test_garbled_layout_fails(truncate, tmp_path):
     cp = run_case(CASES / "cut_gds_garbled.py", gds, *(["--truncate"] if truncate else []))
     assert cp.returncode == 0, cp.stdout + cp.stderr
     v = cutsize.check(gds, draw.TOP, tmp_path / "run")
-    assert not v.passed, text(v)
-    assert "klayout exited" in text(v)
+    assert not v.passed and not v.ran, text(v)
+    assert "klayout exited 1" in text(v)
+    # KLayout's stream reader names what is wrong with the copy
+    reader = "Unexpected end-of-file" if truncate else "Stream has unknown format"
+    assert reader in text(v) and "in Layout.read" in text(v), text(v)
     assert not (tmp_path / "run" / cutsize.REPORT_FILE).exists()
 
 
@@ -173,7 +176,7 @@ def test_missing_top_cell_fails(tmp_path):
     a = draw.size_nm("Cont")
     gds = draw.lone("Cont", a, a, tmp_path / "one.gds")
     v = cutsize.check(gds, "no_such_cell", tmp_path / "run")
-    assert not v.passed, text(v)
+    assert not v.passed and not v.ran, text(v)
     assert "no_such_cell" in text(v) and "klayout exited" in text(v)
 
 

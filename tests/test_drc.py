@@ -1,12 +1,14 @@
 """DRC gate (SPEC 8.2, 8.8): the kit's run_drc.py, Magic's DRC and the exact cut-size check, each read
 from its own reports; the gate passes only when all three pass.
 
-Each kit DRC run takes about 15-20 s (Magic about 1 s, the cut-size script about 3 s, beside it), so the
-runs are module fixtures shared by the tests: the cell built from source, its abutment array, copies
-built from patched generators (tests/cases/drc_*.patch) or made by a case script from the built cell
-(tests/cases/drc_cnt_resize.py), and the probe run that regenerates the category list. Damaged reports
-are copies of the clean run's files. Each case asserts which engine flags it and which does not, so a
-change in either engine shows, and that the gate's report names the rule.
+Each kit DRC run takes about 15-20 s (Magic about 1 s, the cut-size script about 3 s, beside it;
+`shwing drc --array` on 2026-12-17 took 18.6 s, 1.2 s and 3.4 s), so the runs are module fixtures shared
+by the tests: the cell built from source, its abutment array, copies built from patched generators
+(tests/cases/drc_*.patch) or made by a case script from the built cell (tests/cases/drc_cnt_resize.py),
+and the probe run that regenerates the category list. Every damaged layout, report, log or Magic output
+is a copy that a deliberate-test-bug script (tests/cases/drc_*.py, run with conftest.run_case) damages.
+Each case asserts which engine flags it and which does not, so a change in either engine shows, and that
+the gate's report names the rule (or the file or line at fault).
 """
 from __future__ import annotations
 
@@ -79,11 +81,18 @@ def m1b_cut(tmp_path_factory):
 
 @pytest.fixture
 def clean_copy(clean, tmp_path) -> drc.DeckRun:
-    """A copy of the clean cell's run folder, for damaging."""
+    """A copy of the clean cell's kit-deck run folder, for damaging."""
     src = Path(clean.data["run_dir"])
     dst = tmp_path / "run"
     shutil.copytree(src, dst)
     return drc.DeckRun(dst, "ls_inv", "ls_inv", clean.data["returncode"], 0.0)
+
+
+def damage(script: str, *args) -> None:
+    """Run tests/cases/<script> (a deliberate-test-bug script) on a copy named in args."""
+    cp = run_case(CASES / script, *args)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    print(cp.stdout.strip())
 
 
 # ------------------------------------------------------------------ passes
@@ -97,7 +106,7 @@ def _assert_clean(v) -> None:
     assert not any("engines differ" in ln for ln in v.lines)
     assert v.data["engines"]["magic"]["n_items"] == 0 and not v.data["engines"]["magic"]["findings"]
     assert v.data["engines"]["cutsize"]["cuts"]["Cont"] > 0
-    assert v.data["drc_seconds"] > 0 and set(v.data["seconds"]) == {"array", "klayout", "magic", "cutsize"}
+    assert set(v.data["seconds"]) == {"array", "klayout", "magic", "cutsize"}
 
 
 def test_cell_passes(clean):
@@ -185,9 +194,12 @@ def test_m1b_cut_fails(m1b_cut):
 
 
 def test_truncated_gds_fails(cell_gds, tmp_path):
+    """A copy of the built GDS cut to half its length (tests/cases/drc_gds_truncated.py): the gate could
+    not run and says why."""
     bad = tmp_path / "ls_inv.gds"
-    data = cell_gds.read_bytes()
-    bad.write_bytes(data[: len(data) // 2])
+    shutil.copyfile(cell_gds, bad)
+    damage("drc_gds_truncated.py", bad)
+    assert 0 < bad.stat().st_size < cell_gds.stat().st_size
     v = drc.check(bad, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
     assert not v.passed
@@ -242,45 +254,77 @@ def test_cutsize_missing_fails(clean, monkeypatch):
     assert any("cut-size check could not run" in ln for ln in v.lines)
 
 
+def test_clean_copy_reads_as_its_run(clean_copy):
+    """The undamaged copy of the clean run folder passes (so the damage below is what fails it)."""
+    v = drc.evaluate(clean_copy)
+    assert v.passed and v.ran, v.report()
+
+
 def test_cut_lyrdb_fails(clean_copy):
-    text = clean_copy.lyrdb.read_text()
-    clean_copy.lyrdb.write_text(text[: len(text) // 2])
-    with pytest.raises(drc.ReportError):
+    """The merged report cut at half its length: it does not parse, and the verdict names the report."""
+    damage("drc_deck_report_damage.py", clean_copy.run_dir, "cut_lyrdb")
+    with pytest.raises(drc.ReportError, match=r"report ls_inv_ls_inv_full\.lyrdb does not parse: "):
         drc.parse_lyrdb(clean_copy.lyrdb)
     v = drc.evaluate(clean_copy)
-    assert not v.passed, v.report()
+    print(v.report())
+    assert not v.passed and not v.ran, v.report()
+    assert "report ls_inv_ls_inv_full.lyrdb does not parse" in v.lines[0], v.report()
 
 
 def test_garbled_lyrdb_fails(clean_copy):
-    text = clean_copy.lyrdb.read_text()
-    i = text.index("<items>")
-    clean_copy.lyrdb.write_text(text[:i] + "<items><item>\x01garbled</item" + text[i + 7:])
-    with pytest.raises(drc.ReportError):
+    """An unclosed item holding a control character at the start of the items section: the report does
+    not parse (the XML parser names the bad token), and the verdict names the report."""
+    damage("drc_deck_report_damage.py", clean_copy.run_dir, "garble_lyrdb")
+    with pytest.raises(drc.ReportError,
+                       match=r"report ls_inv_ls_inv_full\.lyrdb does not parse: not well-formed \(invalid token\)"):
         drc.parse_lyrdb(clean_copy.lyrdb)
-    assert not drc.evaluate(clean_copy).passed
+    v = drc.evaluate(clean_copy)
+    print(v.report())
+    assert not v.passed and not v.ran, v.report()
+    assert "report ls_inv_ls_inv_full.lyrdb does not parse" in v.lines[0], v.report()
 
 
 def test_lyrdb_missing_one_category_fails(clean_copy):
-    text = clean_copy.lyrdb.read_text()
-    start = text.index("<name>M1.b</name>")
-    a = text.rindex("<category>", 0, start)
-    b = text.index("</category>", start) + len("</category>")
-    clean_copy.lyrdb.write_text(text[:a] + text[b:])
+    damage("drc_deck_report_damage.py", clean_copy.run_dir, "drop_category", "M1.b")
     names, counts = drc.parse_lyrdb(clean_copy.lyrdb)       # still a well-formed report
     assert "M1.b" not in names and not counts
     v = drc.evaluate(clean_copy)
     print(v.report())
     assert not v.passed
     assert v.data["missing"] == ["M1.b"]
+    assert any("rule categories missing from the report: M1.b" in ln for ln in v.lines), v.report()
 
 
-def test_unfinished_deck_log_fails(clean_copy):
-    log = clean_copy.run_dir / "ls_inv_ls_inv_sg13g2_maximal.log"
-    lines = log.read_text().splitlines()
-    log.write_text("\n".join(ln for ln in lines if "completed in" not in ln) + "\n")
-    v = drc.evaluate(clean_copy)
-    assert not v.passed
-    assert any("did not finish" in ln for ln in v.lines)
+@pytest.mark.parametrize("deck", ["main", "sg13g2_maximal"])
+def test_unfinished_deck_log_fails(deck, clean, clean_copy, monkeypatch, capsys):
+    """A deck's log without its "completed" line (tests/cases/drc_deck_report_damage.py unfinished): the
+    kit deck's verdict and the gate's are marked as not run, the report says "FAIL (could not run)" and
+    names the deck, and the CLI exits 2 with "could not run"."""
+    damage("drc_deck_report_damage.py", clean_copy.run_dir, "unfinished", deck)
+    v = drc.evaluate(clean_copy, subject="ls_inv")
+    print(v.report())
+    want = f"{deck} deck log has no 'completed' line: the deck did not finish"
+    assert not v.passed and not v.ran
+    assert want in v.lines and v.data["problems"] == [want], v.report()
+    assert v.report().startswith("drc ls_inv: FAIL (could not run)")
+    # The gate's verdict with the clean run's Magic and cut-size verdicts beside this one.
+    e = clean.data["engines"]
+    mag = Verdict("drc-magic", "ls_inv", e["magic"]["passed"], e["magic"]["lines"], data=e["magic"])
+    cut = Verdict("cutsize", "ls_inv", e["cutsize"]["passed"], e["cutsize"]["lines"], data=e["cutsize"])
+    gate = drc.combine({"klayout": v, "magic": mag, "cutsize": cut}, "ls_inv", [], clean_copy.run_dir,
+                       {"klayout": 0.0, "magic": 0.0, "cutsize": 0.0}, 0.0)
+    print(gate.report())
+    assert mag.passed and cut.passed
+    assert not gate.passed and not gate.ran
+    assert "the kit's deck (KLayout run_drc.py): FAIL (could not run)" in gate.lines, gate.report()
+    assert any(want in ln for ln in gate.lines) and want in gate.data["problems"], gate.report()
+    assert gate.report().startswith("drc ls_inv: FAIL (could not run)")
+    # The CLI on that verdict (drc.check stood in for by it): exit 2, "could not run".
+    monkeypatch.setattr(drc, "check", lambda *a, **k: gate)
+    capsys.readouterr()                                     # drop what the test printed above
+    assert cli_main(["drc", "unused.gds", "--top", "ls_inv"]) == 2
+    out = capsys.readouterr().out
+    assert "drc ls_inv: FAIL (could not run)" in out and want in out, out
 
 
 # ------------------------------------------------------------------ damaged generators at the rules' edges
@@ -694,8 +738,7 @@ def test_magic_copy_reads_as_its_run(magic_copy):
 
 def test_magic_output_cut_fails(magic_copy):
     run = magic_copy("clean")
-    lines = run.log.read_text().splitlines()
-    run.log.write_text("\n".join(lines[: lines.index("SHWING-DRC-UNITS microns noprint")]) + "\n")
+    damage("drc_magic_output_damage.py", run.log, "cut")
     v = magicdrc.evaluate(run)
     print(v.report())
     assert not v.passed and not v.ran
@@ -704,19 +747,36 @@ def test_magic_output_cut_fails(magic_copy):
 
 def test_magic_output_unknown_line_fails(magic_copy):
     run = magic_copy("clean")
-    text = run.log.read_text()
-    run.log.write_text(text.replace("SHWING-DONE", "Some line Magic never printed here\nSHWING-DONE"))
+    damage("drc_magic_output_damage.py", run.log, "unknown_line")
     v = magicdrc.evaluate(run)
     print(v.report())
     assert not v.passed and not v.ran
     assert "unread Magic output: 'Some line Magic never printed here'" in v.lines[0]
 
 
+def test_magic_output_type_list_read_after_its_heading(magic_copy):
+    """The clean output holds the list of types not handled by extraction right after its heading, and
+    it reads clean (the pair of the stray case below)."""
+    run = magic_copy("clean")
+    lines = run.log.read_text().splitlines()
+    i = lines.index(magicdrc.TYPES_HEAD)
+    assert magicdrc.TYPES_LINE.fullmatch(lines[i + 1]), lines[i + 1]
+    assert magicdrc.evaluate(run).passed
+
+
+def test_magic_output_stray_type_list_fails(magic_copy):
+    """A line in the form of that type list put before the done marker, away from its heading: unread."""
+    run = magic_copy("clean")
+    damage("drc_magic_output_damage.py", run.log, "stray_types")
+    v = magicdrc.evaluate(run)
+    print(v.report())
+    assert not v.passed and not v.ran
+    assert "unread Magic output: 'metal1 via1 metal2'" in v.lines[0], v.lines
+
+
 def test_magic_output_box_missing_fails(magic_copy):
     run = magic_copy("m1e")
-    lines = run.log.read_text().splitlines()
-    first = next(i for i, ln in enumerate(lines) if ln.startswith("SHWING-DRC-BOX "))
-    run.log.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
+    damage("drc_magic_output_damage.py", run.log, "drop_box")
     v = magicdrc.evaluate(run)
     print(v.report())
     assert not v.passed and not v.ran
@@ -727,9 +787,7 @@ def test_magic_output_box_missing_fails(magic_copy):
 def test_magic_output_rule_dropped_fails(magic_copy):
     """The M1.e entry taken out of the list (the rule count and the cell's count left): not read as clean."""
     run = magic_copy("m1e")
-    lines = [ln for ln in run.log.read_text().splitlines()
-             if not ln.startswith(("SHWING-DRC-RULE ", "SHWING-DRC-BOX "))]
-    run.log.write_text("\n".join(lines) + "\n")
+    damage("drc_magic_output_damage.py", run.log, "drop_rule")
     v = magicdrc.evaluate(run)
     print(v.report())
     assert not v.passed and not v.ran
@@ -738,13 +796,12 @@ def test_magic_output_rule_dropped_fails(magic_copy):
 
 def test_magic_unknown_layer_fails(cell_gds, tmp_path):
     """A shape on a layer that neither the kit's layer map nor Magic's GDS reader knows: Magic's engine
-    fails and names the layer (it did not check that shape)."""
+    fails and names the layer (it did not check that shape). The shape is added to a copy of the built
+    GDS by tests/cases/drc_unknown_layer.py."""
     assert (255, 0) not in pdk.layers().values()
-    ly = kdb.Layout()
-    ly.read(str(cell_gds))
-    ly.cell("ls_inv").shapes(ly.layer(255, 0)).insert(kdb.DBox(0.5, 1.0, 0.7, 1.2))
     bad = tmp_path / "ls_inv.gds"
-    ly.write(str(bad))
+    shutil.copyfile(cell_gds, bad)
+    damage("drc_unknown_layer.py", bad)
     v = magicdrc.check(bad, "ls_inv", tmp_path / "magic")
     print(v.report())
     assert v.ran and not v.passed

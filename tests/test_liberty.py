@@ -376,7 +376,7 @@ def test_slew_derate_convention():
 
 def test_bench_runs_of_another_netlist_are_refused(regen, tmp_path, bench_measured):
     """Bench runs handed to the gate must be of the netlist it is given: runs of the extracted netlist
-    against the hand-written schematic fail the gate at each corner."""
+    against the schematic (not derived from the layout) fail the gate at each corner."""
     from shwing import CELLS_DIR
     v = gate.compare(regen, libview.LIB_DIR, CELLS_DIR / "ls_inv" / "ls_inv.spice", tmp_path,
                      measured=bench_measured)

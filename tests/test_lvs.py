@@ -5,18 +5,21 @@ ls_inv, the differential pair (tests/cases/lvs_pair) and the two-finger NMOS (te
 are built from their generators into a temporary folder once for the module; every case runs on copies.
 Full gate runs (Magic + netgen, then the kit's KLayout deck) are shared through module-scoped fixtures.
 Every must-fail test checks that the report names the planted fault (property and device, port, pin,
-line).
+line). Every fault is planted in a copy by a deliberate-test-bug file of tests/cases/: a schematic or
+generator patch (lvs_*.patch, applied by apply_patch below), netgen's report, its JSON or a schematic
+damaged by lvs_file_damage.py, a GDS cut by cut_gds_garbled.py (both run by conftest's run_case).
 """
 from __future__ import annotations
 
+import itertools
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import without_tool
-from shwing import CELLS_DIR, ROOT, layout
+from conftest import run_case, without_tool
+from shwing import CELLS_DIR, ROOT, cli, layout, pdk
 from shwing.gates import lvs
 
 CELL = "ls_inv"
@@ -127,6 +130,26 @@ def _report(v) -> tuple[str, str]:
     return rep.read_text(), rep.with_suffix(".json").read_text()
 
 
+_copies = itertools.count()
+
+
+def damaged(tmp: Path, src: Path, kind: str, *args: str) -> tuple[str, str]:
+    """A copy of src in tmp damaged by tests/cases/lvs_file_damage.py KIND ARGS: (the copy's text, the
+    script's output line: the damaged line, or what was cut)."""
+    copy = tmp / f"{next(_copies)}_{Path(src).name}"
+    shutil.copyfile(src, copy)
+    cp = run_case(CASES / "lvs_file_damage.py", copy, kind, *args)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    return copy.read_text(), cp.stdout.strip()
+
+
+def damaged_report(v, tmp: Path, kind: str, *args: str) -> tuple[str, str, str]:
+    """(damaged report text, its untouched JSON twin, the script's line) for verdict v's netgen report."""
+    rep = Path(v.data["netgen"]["report"])
+    text, said = damaged(tmp, rep, kind, *args)
+    return text, rep.with_suffix(".json").read_text(), said
+
+
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -142,7 +165,8 @@ def test_ls_inv_passes_both_engines(good):
 
 
 # W or L of one device just past netgen's tolerance, above and below: (patch, device, model, property,
-# value past the tolerance, the value one 0.0001 µm step back towards the layout's, which is within).
+# value past the tolerance, the value one 0.0001 µm step back towards the layout's, which is within and
+# is planted by the twin patch named by within_patch()).
 TOLERANCE_CASES = [
     ("lvs_w_over.patch", "XMN", "sg13_lv_nmos", "w", "0.6061", "0.6060"),
     ("lvs_w_under.patch", "XMN", "sg13_lv_nmos", "w", "0.5940", "0.5941"),
@@ -156,13 +180,20 @@ def _device_value(text: str, dev: str, prop: str) -> float:
     return float(re.search(rf"^{dev} .* {prop}=([0-9.]+)u", text, flags=re.M).group(1))
 
 
+# Each past-the-tolerance patch and its twin one step back inside the tolerance.
+WITHIN = {"lvs_w_over.patch": "lvs_w_over_within.patch", "lvs_w_under.patch": "lvs_w_under_within.patch",
+          "lvs_l_over.patch": "lvs_l_over_within.patch", "lvs_l_under.patch": "lvs_l_under_within.patch"}
+
+
+def within_patch(patch: str) -> str:
+    """lvs_w_over.patch -> lvs_w_over_within.patch: the twin patch one step back inside the tolerance."""
+    return WITHIN[patch]
+
+
 def within_copy(work: Path, gds: Path, case) -> tuple[Path, Path]:
-    """A copy with the patch applied and its value moved one step back inside the tolerance."""
-    patch, dev, _model, prop, past, inside = case
-    g, s = copy_case(work, gds, f"{patch.removesuffix('.patch')}_within", patch)
-    text = s.read_text()
-    assert text.count(f" {prop}={past}u ") == 1
-    s.write_text(text.replace(f" {prop}={past}u ", f" {prop}={inside}u "))
+    """A copy with the patch's twin applied: its value one step back inside the tolerance."""
+    patch, dev, _model, prop, _past, inside = case
+    g, s = copy_case(work, gds, within_patch(patch).removesuffix(".patch"), within_patch(patch))
     assert _device_value(s.read_text(), dev, prop) == float(inside)
     return g, s
 
@@ -170,17 +201,20 @@ def within_copy(work: Path, gds: Path, case) -> tuple[Path, Path]:
 @pytest.mark.parametrize("case", TOLERANCE_CASES, ids=TOLERANCE_IDS)
 def test_patch_is_just_past_netgen_tolerance(case):
     """Each patch's value is just past the setup's tolerance with netgen's measure (difference over the
-    mean), and the value one 0.0001 µm step back is within it."""
+    mean), and its twin's value, one 0.0001 µm step back, is within it; the two change the same line."""
     patch, dev, model, prop, past, inside = case
     tol = lvs.netgen_tolerance(model)[prop]
     orig = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
     patched = apply_patch((CASES / patch).read_text(), orig)
-    a, b = _device_value(orig, dev, prop), _device_value(patched, dev, prop)
-    assert b == float(past)
-    assert round(abs(float(inside) - b), 6) == 0.0001 and abs(float(inside) - a) < abs(b - a)
+    twin = apply_patch((CASES / within_patch(patch)).read_text(), orig)
+    a, b, c = (_device_value(x, dev, prop) for x in (orig, patched, twin))
+    assert b == float(past) and c == float(inside)
+    assert [i for i, (x, y) in enumerate(zip(orig.splitlines(), patched.splitlines())) if x != y] == \
+        [i for i, (x, y) in enumerate(zip(orig.splitlines(), twin.splitlines())) if x != y]
+    assert round(abs(c - b), 6) == 0.0001 and abs(c - a) < abs(b - a)
     rel = lambda x: 2 * abs(x - a) / (x + a)     # netgen's measure: difference over the mean
     assert rel(b) > tol
-    assert rel(float(inside)) <= tol
+    assert rel(c) <= tol
 
 
 @pytest.fixture(scope="module", params=TOLERANCE_CASES[1:], ids=TOLERANCE_IDS[1:])
@@ -194,7 +228,7 @@ def past_tolerance(request, work, gds):
 
 @pytest.fixture(scope="module", params=TOLERANCE_CASES, ids=TOLERANCE_IDS)
 def within_tolerance(request, work, gds):
-    """The full gate on each patched copy moved one step back inside netgen's tolerance."""
+    """The full gate on each copy with a twin patch, one step back inside netgen's tolerance."""
     case = request.param
     g, s = within_copy(work, gds, case)
     return case, lvs.check(g, s, top=CELL, run_dir=s.parent / "run")
@@ -247,20 +281,23 @@ def test_w_over_fails(w_over):
 
 
 def test_port_swap_fails(swapped):
+    """A and Y swapped in the .subckt line: both engines' port-order checks name both ports in both
+    orders."""
     print(swapped.report())
     assert not swapped.passed
     ng = swapped.data["netgen"]
     assert ng["final"] == "Final result: Circuits match uniquely."     # netgen alone would pass it
-    assert ng["reasons"][0].startswith("port order:"), ng["reasons"]
+    assert ng["reasons"][0] == "port order: layout A Y VDD VSS vs schematic Y A VDD VSS", ng["reasons"]
     kl = swapped.data["klayout"]
     assert not kl["passed"]
-    assert any(x.startswith("port order:") for x in kl["reasons"]), kl["reasons"]
+    assert "port order: GDS labels A Y VDD VSS vs schematic Y A VDD VSS" in kl["reasons"], kl["reasons"]
     assert not any("Netlists don't match" in x for x in kl["reasons"])  # the deck itself matched
 
 
 def test_empty_schematic_fails(work, gds):
     g, s = copy_case(work, gds, "empty")
-    s.write_text("")
+    cp = run_case(CASES / "lvs_file_damage.py", s, "empty")
+    assert cp.returncode == 0 and s.read_text() == "", cp.stdout + cp.stderr
     v = lvs.check(g, s, top=CELL, run_dir=work / "empty" / "run")
     assert not v.passed
     for e in ("netgen", "klayout"):
@@ -270,8 +307,8 @@ def test_empty_schematic_fails(work, gds):
 
 def test_truncated_gds_fails(work, gds):
     g, s = copy_case(work, gds, "trunc")
-    data = g.read_bytes()
-    g.write_bytes(data[: len(data) // 2])
+    cp = run_case(CASES / "cut_gds_garbled.py", g, "--truncate")
+    assert cp.returncode == 0 and g.stat().st_size == gds.stat().st_size // 2, cp.stdout + cp.stderr
     v = lvs.check(g, s, top=CELL, run_dir=work / "trunc" / "run")
     print(v.report())
     assert not v.passed
@@ -281,22 +318,36 @@ def test_truncated_gds_fails(work, gds):
             v.data[e]["reasons"]
 
 
-def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path):
+def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path, capsys):
+    """netgen off PATH: the netgen engine could not run, so the verdict is marked could-not-run and names
+    netgen; the CLI on the same files exits 2 and prints the same engine line."""
     g, s = copy_case(work, gds, "no_netgen")
     without_tool(monkeypatch, tmp_path, "netgen")
     v = lvs.check(g, s, top=CELL, run_dir=work / "no_netgen" / "run")
     print(v.report())
-    assert not v.passed
+    assert not v.passed and not v.ran
+    assert not v.data["netgen"]["ran"] and v.data["klayout"]["ran"]
+    assert v.lines[0].startswith("netgen: FAIL (could not run) ("), v.lines
+    assert "tool not found on PATH: netgen" in v.lines[0], v.lines
     assert "tool not found on PATH: netgen" in " ".join(v.data["netgen"]["reasons"])
     assert v.data["klayout"]["passed"]        # one engine passing is not enough
+    capsys.readouterr()
+    rc = cli.main(["lvs", str(g), str(s), "--run-dir", str(work / "no_netgen" / "cli_run")])
+    out = capsys.readouterr().out
+    assert rc == 2, out
+    assert re.search(r"^  netgen: FAIL \(could not run\) \(.*tool not found on PATH: netgen", out, flags=re.M), out
+    assert re.search(r"^lvs ls_inv: FAIL \(could not run\) ", out, flags=re.M), out
 
 
 def test_magic_missing_fails(work, gds, monkeypatch, tmp_path):
+    """Magic off PATH: the netgen engine (which extracts with Magic) could not run and names magic."""
     g, s = copy_case(work, gds, "no_magic")
     without_tool(monkeypatch, tmp_path, "magic")
     v = lvs.check(g, s, top=CELL, run_dir=work / "no_magic" / "run")
     print(v.report())
-    assert not v.passed
+    assert not v.passed and not v.ran
+    assert not v.data["netgen"]["ran"]
+    assert v.lines[0].startswith("netgen: FAIL (could not run) ("), v.lines
     assert "tool not found on PATH: magic" in " ".join(v.data["netgen"]["reasons"])
 
 
@@ -307,31 +358,56 @@ def test_full_report_parses_clean(good):
     assert facts["top_summary"] == "Netlists match uniquely."
 
 
-def test_cut_netgen_report_fails(good):
-    """Every cut of a real passing report, at each line and inside the last lines, fails."""
+def test_cut_netgen_report_fails(good, tmp_path):
+    """Copies of a real passing report cut after each line and inside the last lines, and of its JSON
+    cut at half its length: each fails and the problem says the report is cut (or its JSON unreadable)."""
     text, js = _report(good)
-    lines = text.splitlines(keepends=True)
+    rep = Path(good.data["netgen"]["report"])
     named = re.compile(r"netgen report is empty|'Final result' lines \(cut or garbled report\)|"
                        r"the report is cut|^Final result: ")
-    for k in range(len(lines)):
-        cut = "".join(lines[:k])
+    for k in range(len(text.splitlines())):
+        cut, said = damaged(tmp_path, rep, "cut_lines", str(k))
+        assert said.endswith(f"cut after {k} lines") and cut == "".join(text.splitlines(keepends=True)[:k])
         problems, _ = lvs.parse_netgen_report(cut, js, CELL)
         assert any(named.search(p) for p in problems), f"report cut after {k} lines: {problems}"
     final = text.rindex("Final result:")
     for k in (final + 5, final + 20, len(text.rstrip()) - 1):
-        problems, _ = lvs.parse_netgen_report(text[:k], js, CELL)
-        assert any(named.search(p) for p in problems), f"report cut at byte {k}: {problems}"
-    problems, _ = lvs.parse_netgen_report(text, js[: len(js) // 2], CELL)
+        cut, _ = damaged(tmp_path, rep, "cut_chars", str(k))
+        assert cut == text[:k]
+        problems, _ = lvs.parse_netgen_report(cut, js, CELL)
+        assert any(named.search(p) for p in problems), f"report cut at character {k}: {problems}"
+    half, _ = damaged(tmp_path, rep.with_suffix(".json"), "half")
+    assert half == js[: len(js) // 2]
+    problems, _ = lvs.parse_netgen_report(text, half, CELL)
     assert any(p.startswith("netgen JSON unreadable") for p in problems), problems
     problems, _ = lvs.parse_netgen_report(text, None, CELL)
     assert "netgen wrote no JSON report" in problems
 
 
-def test_garbled_netgen_report_fails(good):
-    text, js = _report(good)
-    garbled = text.replace("Cell pin lists are equivalent.", "Cell pin lists are equivalent. ?!", 1)
+def test_garbled_netgen_report_fails(good, tmp_path):
+    """A copy of the real report with " ?!" added to one line: the line is named as not understood."""
+    garbled, js, said = damaged_report(good, tmp_path, "append",
+                                       "Device classes ls_inv and ls_inv are equivalent.", "?!")
+    assert said == "Device classes ls_inv and ls_inv are equivalent. ?!"
     problems, _ = lvs.parse_netgen_report(garbled, js, CELL)
-    assert any(p.endswith("not understood: Cell pin lists are equivalent. ?!") for p in problems), problems
+    assert any(p.endswith(f"not understood: {said}") for p in problems), problems
+
+
+def test_property_pair_without_value_fails(w_over, good, tmp_path):
+    """A property error's "X vs. Y:" line with no value line under it is a problem naming both devices:
+    in a copy of the W-patched run's report with its value line deleted, and in a copy of the passing
+    report with a lone pair line put after its top summary."""
+    text, js, said = damaged_report(w_over, tmp_path, "drop_values")
+    assert said == "sg13_lv_nmos:0 vs. sg13_lv_nmos:MN:"
+    assert not any(re.search(r"circuit1: .* circuit2: ", ln) for ln in text.splitlines())
+    problems, _ = lvs.parse_netgen_report(text, js, CELL)
+    n = text.splitlines().index(said) + 1
+    assert f"line {n}: property error {said} has no value line after it" in problems, problems
+    assert not any(p.startswith("property w:") for p in problems), problems
+    text, js, said = damaged_report(good, tmp_path, "insert_after", "Netlists match uniquely.", "A:0 vs. B:1:")
+    problems, _ = lvs.parse_netgen_report(text, js, CELL)
+    n = text.splitlines().index(said) + 1
+    assert f"line {n}: property error A:0 vs. B:1: has no value line after it" in problems, problems
 
 
 def test_property_errors_after_match_fail(w_over):
@@ -363,8 +439,8 @@ def test_magic_truncated_gds_caught_without_precheck(work, gds, monkeypatch):
     extraction's scan of Magic's output catches it even with the klayout.db pre-check out of the way."""
     from shwing import extract
     g, _ = copy_case(work, gds, "trunc_magic")
-    data = g.read_bytes()
-    g.write_bytes(data[: len(data) // 2])
+    cp = run_case(CASES / "cut_gds_garbled.py", g, "--truncate")
+    assert cp.returncode == 0 and g.stat().st_size == gds.stat().st_size // 2, cp.stdout + cp.stderr
     monkeypatch.setattr(extract, "check_gds", lambda gds, top: None)
     with pytest.raises(extract.ExtractError, match="Unexpected EOF"):
         extract.extract_lvs(g, CELL, work / "trunc_magic" / "out")
@@ -384,13 +460,14 @@ def test_extract_pex_has_r_and_c(work, gds):
 
 
 def _gate_contacts(gds: Path) -> int:
-    """Contacts (Cont 6/0) on GatPoly (5/0) in the GDS's top cell."""
+    """Contacts (Cont.drawing) on GatPoly (GatPoly.drawing) in the GDS's top cell, layers from the kit's
+    layer map."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cells()[0]
-    cont = kdb.Region(top.begin_shapes_rec(ly.find_layer(6, 0)))
-    poly = kdb.Region(top.begin_shapes_rec(ly.find_layer(5, 0)))
+    cont = kdb.Region(top.begin_shapes_rec(ly.find_layer(*pdk.layer("Cont.drawing"))))
+    poly = kdb.Region(top.begin_shapes_rec(ly.find_layer(*pdk.layer("GatPoly.drawing"))))
     return cont.interacting(poly).count()
 
 
@@ -474,11 +551,8 @@ def pair_w_over(work, pair_gds):
 
 @pytest.fixture(scope="module")
 def pair_w_within(work, pair_gds):
-    """The W patch moved one 0.0001 µm step back, inside netgen's tolerance."""
-    g, s = case_copy(work, pair_gds, PAIR, "pair_w_within", patch="lvs_pair_w_over.patch")
-    text = s.read_text()
-    assert text.count(" w=0.7475u ") == 1
-    s.write_text(text.replace(" w=0.7475u ", " w=0.7474u "))
+    """XMN's W one 0.0001 µm step inside netgen's tolerance (lvs_pair_w_within.patch)."""
+    g, s = case_copy(work, pair_gds, PAIR, "pair_w_within", patch="lvs_pair_w_within.patch")
     return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
 
 
@@ -504,17 +578,30 @@ def test_pair_passes_both_engines(pair_good):
     assert pair_good.data["klayout"]["layout_label_order"] == ["inp", "inn", "outp", "outn", "tail", "VSS"]
 
 
-def test_pair_report_with_a_misspelt_symmetry_line_fails(pair_good):
-    """The real report parses clean; with either symmetry line misspelt, or a word added to it, the
-    parser says the line is not understood."""
+# (symmetry line of the pair's report, damage, its argument, the line the damage must leave)
+MISSPELT = [(line, kind, arg, f(line)) for line in PAIR_SYMMETRY for kind, arg, f in (
+    ("misspell", None, lambda s: s.replace("symmetries", "symetries")),
+    ("no_stop", None, lambda s: s.removesuffix(".")),
+    ("add_word", None, lambda s: s.replace("by ", "by the ")),
+    ("append", "again", lambda s: s + " again"))]
+
+
+def test_pair_report_parses_clean(pair_good):
     text, js = _report(pair_good)
     assert lvs.parse_netgen_report(text, js, PAIR)[0] == []
     for line in PAIR_SYMMETRY:
-        assert text.count(line) == 1
-        for bad in (line.replace("symmetries", "symetries"), line.replace(".", ""),
-                    line.replace("by ", "by the "), line + " again"):
-            problems, _ = lvs.parse_netgen_report(text.replace(line, bad), js, PAIR)
-            assert any(p.endswith(f"not understood: {bad}") for p in problems), (bad, problems)
+        assert text.splitlines().count(line) == 1
+
+
+@pytest.mark.parametrize("line,kind,arg,bad", MISSPELT,
+                         ids=[f"{k}-{ln.split()[-1].strip('.')}" for ln, k, _, _ in MISSPELT])
+def test_pair_report_with_a_misspelt_symmetry_line_fails(pair_good, tmp_path, line, kind, arg, bad):
+    """A copy of the real report with a symmetry line misspelt, its full stop dropped, or a word added
+    in it or after it: the parser names the line as not understood."""
+    text, js, said = damaged_report(pair_good, tmp_path, kind, line, *([arg] if arg else []))
+    assert said == bad
+    problems, _ = lvs.parse_netgen_report(text, js, PAIR)
+    assert any(p.endswith(f"not understood: {bad}") for p in problems), (bad, problems)
 
 
 @pytest.mark.parametrize("line", ["Netlists do not match.", "Netlists match uniquely with port errors.",
@@ -523,24 +610,26 @@ def test_pair_report_with_a_misspelt_symmetry_line_fails(pair_good):
                                   "Circuit 1 parallel/series network does not match Circuit 2",
                                   "Port matching may fail to disambiguate symmetries.",
                                   "Symmetry group split by property (element 0)"])
-def test_pair_report_with_a_trouble_line_fails(pair_good, line):
+def test_pair_report_with_a_trouble_line_fails(pair_good, tmp_path, line):
     """A line that means trouble (netgen's own forms), or one whose place in a report netgen's source
-    does not show, put after the pair's symmetry lines, fails and is named."""
-    text, js = _report(pair_good)
-    anchor = PAIR_SYMMETRY[-1] + "\n"
-    problems, _ = lvs.parse_netgen_report(text.replace(anchor, anchor + line + "\n", 1), js, PAIR)
+    does not show, put after the pair's symmetry lines in a copy of the report, fails and is named."""
+    text, js, said = damaged_report(pair_good, tmp_path, "insert_after", PAIR_SYMMETRY[-1], line)
+    assert said == line
+    problems, _ = lvs.parse_netgen_report(text, js, PAIR)
     assert any(p == f"report says: {line}" or p.endswith(f"not understood: {line}") for p in problems), \
         problems
 
 
 def test_pair_w_patch_is_just_past_netgen_tolerance():
-    """0.7475u against the layout's 0.74 µm is past the setup's tolerance with netgen's measure
-    (difference over the mean); 0.7474u is within."""
+    """0.7475u (lvs_pair_w_over.patch) against the layout's 0.74 µm is past the setup's tolerance with
+    netgen's measure (difference over the mean); 0.7474u (lvs_pair_w_within.patch) is within."""
     tol = lvs.netgen_tolerance("sg13_lv_nmos")["w"]
     orig = (CASES / PAIR / f"{PAIR}.spice").read_text()
     patched = apply_patch((CASES / "lvs_pair_w_over.patch").read_text(), orig)
+    twin = apply_patch((CASES / "lvs_pair_w_within.patch").read_text(), orig)
     assert _device_value(orig, "XMN", "w") == 0.74 and _device_value(patched, "XMN", "w") == 0.7475
-    assert _device_value(patched, "XMP", "w") == 0.74
+    assert _device_value(twin, "XMN", "w") == 0.7474
+    assert _device_value(patched, "XMP", "w") == 0.74 and _device_value(twin, "XMP", "w") == 0.74
     rel = lambda x: 2 * abs(x - 0.74) / (x + 0.74)
     assert rel(0.7475) > tol >= rel(0.7474)
 
@@ -606,9 +695,10 @@ def test_stack_symmetries_match(stack_netlists, work):
     assert facts["top_summary"] == "Netlists match with 3 symmetries."
     assert facts["symmetry_lines"] == PAIR_SYMMETRY + ["Resolving symmetries by net name."]
     assert facts["final"] == "Final result: Circuits match uniquely."
-    text = Path(facts["report"]).read_text()
-    bad = text.replace("Netlists match with 3 symmetries.", "Netlists match with 3 symetries.")
-    problems, _ = lvs.parse_netgen_report(bad, Path(facts["report"]).with_suffix(".json").read_text(), STACK)
+    rep = Path(facts["report"])
+    bad, said = damaged(work / "stack", rep, "misspell", "Netlists match with 3 symmetries.")
+    assert said == "Netlists match with 3 symetries."
+    problems, _ = lvs.parse_netgen_report(bad, rep.with_suffix(".json").read_text(), STACK)
     assert any(p.endswith("not understood: Netlists match with 3 symetries.") for p in problems), problems
 
 

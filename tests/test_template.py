@@ -54,16 +54,17 @@ def test_rule_values_are_read_not_retyped():
 
 def test_layer_numbers_are_read_not_retyped():
     """No GDS layer number is written in the code of the modules that read layers (the template, the LEF
-    writer and gate, the XOR gate): no tuple of two integer literals, and no find_layer / layer call with
+    writer and gate, the XOR gate, the abutment array, the DRC engines, the block gate): no tuple of two integer literals, and no find_layer / layer call with
     an integer literal; each reads the kit's layer map by name (shwing.pdk.layer). Docstrings and
     comments are not code and may quote a number as read."""
     import ast
 
+    from shwing import array
+    from shwing.gates import block, cutsize, drc, magicdrc, xor
     from shwing.gates import lef as lefgate
-    from shwing.gates import xor
     from shwing.views import lef as lefview
     found = []
-    for mod in (template, lefgate, lefview, xor):
+    for mod in (template, lefgate, lefview, xor, array, drc, block, magicdrc, cutsize):
         tree = ast.parse(open(mod.__file__).read())
         for node in ast.walk(tree):
             if isinstance(node, ast.Tuple) and len(node.elts) == 2 and all(

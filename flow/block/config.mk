@@ -33,7 +33,7 @@ export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(KIT_STDCELL)/gds/sg13g2_stdcell.gds $(LS_INV_GDS)
 export LAYER_PARASITICS_FILE ?= $(WORK_HOME)/rc_corners.tcl
 
-# Synthesis: every cell is instantiated by hand; nothing for ABC to map.
+# Synthesis: every cell is instantiated by name in the Verilog; nothing for ABC to map.
 export SYNTH_ARGS = -noabc
 
 # Keep every ls_inv: set_dont_touch right after synthesis, stored in the database for all later steps.

@@ -1,6 +1,6 @@
 // The routed test block (SPEC 2.7, 8.5): kit flip-flops (sg13g2_dfrbpq_1) feed ls_inv instances
 // and those feed kit flip-flops again, so that every reg-to-reg path from the launch to the capture
-// rank runs through two ls_inv instances. Every cell is instantiated by hand, written out without a
+// rank runs through two ls_inv instances. Every cell is instantiated by name, written out without a
 // generate loop so that OpenSTA's Verilog reader reads this file as it is. The ls_inv instances carry
 // (* keep *) for synthesis and are set dont_touch for OpenROAD by preserve_ls_inv.tcl.
 module shwing_block (

@@ -9,7 +9,8 @@ earlier step missed) is reported "not run" with the reason. The verdict passes o
 passes; its report gives each step that did not pass, its reason, and one line of every step's status
 (pass / miss / not run). With --flow-dir (the WORK_HOME of an earlier run, e.g. build/block/flow) the
 flow is not run and its results are checked again: every check still runs, the flow's inputs compared
-by content.
+by content; the DRC of a merged GDS that the run which made those results already checked, byte for byte
+with the same code, kit files and tools, is taken from that run (see drc below).
   settings    writes DIR/rc_corners.tcl (the platform's setRC.tcl values per corner) from the corner table
               of flow/block/rc_corners.toml (each corner's Liberty pair and RC as SPEC 2's table pairs
               them; the slow-corner RC factors against the process specification's numbers in that
@@ -1132,7 +1133,8 @@ def check(out: Path | str | None = None, views: Views | None = None,
           flow_dir: Path | str | None = None) -> Verdict:
     """Run the gate into out (default build/block; emptied first). flow_dir: the WORK_HOME of an
     earlier run whose flow results are checked again instead of running the flow; every check runs
-    all the same. Writes out/stamp.json (input_stamp) and out/verdict.json (stored_run reads them)."""
+    all the same (the DRC of an unchanged merged GDS is taken from the run that made it: prior_drc).
+    Writes out/stamp.json (input_stamp) and out/verdict.json (stored_run reads them)."""
     views = views or Views.default()
     out = (Path(out) if out else BUILD_DIR / "block").resolve()
     flow_dir = Path(flow_dir).resolve() if flow_dir else None
@@ -1390,7 +1392,9 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
             info.append(f"DRC (shwing.gates.drc) on the merged GDS, {whence}: " + prior["lines"][-1])
             return
         v = drc_gate.check(merged, top=DESIGN, run_dir=out / "drc")
-        data["drc"] = {"passed": v.passed, "ran": getattr(v, "ran", True), "lines": v.lines, "data": v.data}
+        data["drc"] = {"passed": v.passed, "ran": v.ran, "lines": v.lines, "data": v.data}
+        if not v.ran:
+            raise tools.ToolError("DRC: " + "; ".join(v.lines))
         if not v.passed:
             raise BlockError("DRC: " + "; ".join(v.lines))
         info.append("DRC (shwing.gates.drc) on the merged GDS: " + v.lines[-1])

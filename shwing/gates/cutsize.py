@@ -43,7 +43,7 @@ from shwing import pdk, tools
 from shwing.verdict import Verdict, timed
 
 NAME = "cutsize"
-HELP = "every contact and via cut has its exact size (Cnt.a, CntB.a/a1, V1.a, Vn.a, TV1.a, TV2.a), by a KLayout script"
+HELP = "every contact and via cut has its exact size (Cnt.a, CntB.a/a1, V1.a, Vn.a, TV1.a (TopVia1, Vmim), TV2.a), by a KLayout script"
 
 SCRIPT = Path(__file__).resolve().parent.parent / "decks" / "cutsize.py"
 TIMEOUT = 600.0
@@ -60,6 +60,9 @@ CUT_LAYERS = [
     ("Via3", "Vn_a", False),
     ("Via4", "Vn_a", False),
     ("TopVia1", "TV1_a", False),
+    # "SG13G2 Layout Rules", MIM section: within a MIM capacitor Vmim stands in for TopVia1, so its
+    # cuts are TopVia1's size
+    ("Vmim", "TV1_a", False),
     ("TopVia2", "TV2_a", False),
 ]
 BAR_WIDTH, BAR_LENGTH = "CntB_a", "CntB_a1"

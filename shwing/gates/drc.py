@@ -18,7 +18,9 @@ M1.e between two lines that are both wider than M1_e_w; a contact a few nm short
 direction (the deck takes any non-square contact for a contact bar and checks no size rule on it unless
 it breaks a bar rule such as CntB.h1).
 2. Magic's DRC with the kit's Magic technology (shwing.gates.magicdrc: drc(full), euclidean). It catches
-both of the deck's misses above. Known misses: its GDS reader ignores most forbidden layers; it checks only
+both of the deck's misses above. Known misses: its DRC flags no forbidden layer (SG13G2 Layout Rules 3.2;
+its reader calls most of them unknown, which fails this engine, but reads EmPoly 55/0 without a word:
+shwing.gates.magicdrc says which run showed it); it checks only
 inside the cell's bounding box; it passes contacts larger than Cnt.a (the kit's deck refuses them); its M1.e
 passed a wide line that holds a contact beside a narrow one (the kit's deck flags it; tests/test_drc.py
 draws it). On the kit's own DRC unit structures Magic applies generic rules where the deck has relaxed
@@ -33,7 +35,8 @@ Both engines' rule names are reported, and every rule that one of the two DRC en
 does not is listed with its rule ("engines differ on M1.e: Magic flags it (...), the kit's deck does
 not"). The verdict's data keeps the kit
 deck's keys as before (items, n_items, n_categories, missing, extra, returncode, run_dir, deck_seconds),
-with problems covering every engine, and adds engines {klayout, magic, cutsize}, only {klayout, magic},
+with problems holding the kit deck's problems (each a sign that the deck did not finish or its
+reports were not read) and one line for each engine that could not run, and adds engines {klayout, magic, cutsize}, only {klayout, magic},
 seconds per engine (and for building the array) and drc_seconds (the gate's wall time; Magic and the
 cut-size script run beside the kit's deck).
 
@@ -269,7 +272,7 @@ def _evaluate(run: DeckRun, expected: list[str] | None, subject: str | None) -> 
         shown = ", ".join(f"{n}×{c}" for n, c in counts.most_common(12))
         lines.append(f"{n_items} DRC items in {len(counts)} rules: {shown}"
                      f"{' ...' if len(counts) > 12 else ''}")
-    if run.returncode not in (0, 1):
+    if run.returncode not in {0, 1}:
         problems.append(f"run_drc.py exited {run.returncode}")
     elif run.returncode == 1 and not n_items:
         problems.append("run_drc.py exited 1 with no item in the report (the run broke)")
@@ -281,7 +284,8 @@ def _evaluate(run: DeckRun, expected: list[str] | None, subject: str | None) -> 
                    data={"items": dict(counts), "n_items": n_items, "n_categories": len(names),
                          "missing": missing, "extra": extra, "problems": problems,
                          "returncode": run.returncode, "run_dir": str(run.run_dir),
-                         "deck_seconds": run.seconds})
+                         "deck_seconds": run.seconds},
+                   ran=not problems)      # every problem above says the deck did not finish or was not read
 
 
 # ---------------------------------------------------------------- the gate

@@ -77,9 +77,11 @@ class EngineResult:
     reasons: list[str]
     seconds: float = 0.0
     data: dict = dataclasses.field(default_factory=dict)
+    ran: bool = True          # False: the engine could not run (a tool, file or report missing or unread)
 
     def line(self) -> str:
-        head = f"{self.engine}: {'PASS' if self.passed else 'FAIL'} ({self.seconds:.1f} s)"
+        word = "PASS" if self.passed else ("FAIL" if self.ran else "FAIL (could not run)")
+        head = f"{self.engine}: {word} ({self.seconds:.1f} s)"
         return head + ("" if not self.reasons else ": " + "; ".join(self.reasons[:4]))
 
 
@@ -279,6 +281,7 @@ _PLACEHOLDER = re.compile(rf"^Warning: Equate pins:  cell ({_NAME})(?: \(\d+\))?
                           r"treated as a black[- ]box\.$")
 _PROP_PAIR = re.compile(rf"^({_NAME}) vs\. ({_NAME}):$")
 _PROP_VALUE = re.compile(r"^\s*(\S+)\s+circuit1: (\S+)\s+circuit2: (\S+)\s+\((.*)\)\s*$")
+_UNRESOLVED = re.compile(r"^ \S+ \(unresolved expressions\.\)$")
 _BAD_WORDS = re.compile(r"property error|do not match|mismatch|failed|not equivalent|unmatched|no matching"
                         r"|no match|not a pin|not pin|disconnected|illegal|error", re.I)
 _TOP_MATCH = re.compile(r"^Netlists match (uniquely|with \d+ symmetr(?:y|ies))\.$")
@@ -318,7 +321,8 @@ def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set
 
     Every line must be one of netgen's forms above (NETGEN_OK_FORMS, the tables, the device black-box
     lines); a line of a trouble form is a problem, and a line of no known form is a problem of its own
-    ("line N not understood"). The top cell's summary must be "Netlists match uniquely." or "Netlists
+    ("line N not understood"). A property error's "X vs. Y:" line with no value line under it is a
+    problem naming X and Y. The top cell's summary must be "Netlists match uniquely." or "Netlists
     match with N symmetries." (facts["symmetry_lines"] keeps the resolve lines that came before it)."""
     devices = devices if devices is not None else setup_devices()
     problems: list[str] = []
@@ -327,12 +331,18 @@ def parse_netgen_report(text: str, json_text: str | None, top: str, devices: set
         return ["netgen report is empty"], facts
     lines = text.splitlines()
     pair_of_devices: tuple[str, str] | None = None
-    for ln in lines:          # property details first: they say what differs and on which devices
+    waiting: tuple[int, str] | None = None    # a "X vs. Y:" line not yet followed by a value line
+    for n, ln in enumerate(lines + [""], 1):  # property details first: what differs, on which devices
         p = _PROP_PAIR.match(ln.rstrip())
+        m = _PROP_VALUE.match(ln)
+        if waiting and not m and not _UNRESOLVED.match(ln.rstrip()):
+            # PropertyCheckMismatch prints a value line (or an unresolved one) under every pair line
+            problems.append(f"line {waiting[0]}: property error {waiting[1]} has no value line after it")
         if p:
             pair_of_devices = (p.group(1), p.group(2))
+            waiting = (n, ln.rstrip())
             continue
-        m = _PROP_VALUE.match(ln)
+        waiting = None
         if m:
             d1, d2 = pair_of_devices or ("(device not named)", "(device not named)")
             problems.append(f"property {m.group(1)}: layout {d1} {m.group(2)} vs schematic {d2} {m.group(3)} "
@@ -573,7 +583,7 @@ def run_netgen(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResu
             + (f"; {len(facts['symmetry_lines'])} symmetry step(s): {facts['top_summary']}"
                if facts.get("symmetry_lines") else "")]
     except Exception as exc:
-        res.passed, res.reasons = False, [f"could not run: {type(exc).__name__}: {exc}"]
+        res.passed, res.ran, res.reasons = False, False, [f"could not run: {type(exc).__name__}: {exc}"]
     res.seconds = time.monotonic() - t0
     return res
 
@@ -705,7 +715,7 @@ def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineRes
         res.reasons = problems if problems else [
             f"Netlists match, pins {' '.join(sch_ports)} labelled in order"]
     except Exception as exc:
-        res.passed, res.reasons = False, [f"could not run: {type(exc).__name__}: {exc}"]
+        res.passed, res.ran, res.reasons = False, False, [f"could not run: {type(exc).__name__}: {exc}"]
     res.seconds = time.monotonic() - t0
     return res
 
@@ -727,21 +737,22 @@ def check(gds: Path | str, schematic: Path | str, top: str | None = None,
         folder.mkdir(parents=True)
         a = run_netgen(gds, schematic, top, folder / "netgen")
         b = run_klayout(gds, schematic, top, folder / "klayout")
-        data = {e.engine: {"passed": e.passed, "reasons": e.reasons, "seconds": e.seconds, **e.data}
-                for e in (a, b)}
+        data = {e.engine: {"passed": e.passed, "ran": e.ran, "reasons": e.reasons, "seconds": e.seconds,
+                           **e.data} for e in (a, b)}
         data["run_dir"] = str(folder)
         data["netgen_forms_read_from"] = NETGEN_SOURCE
         try:
             data["netgen_tolerance"] = netgen_tolerance("sg13_lv_nmos")
         except Exception as exc:
             data["netgen_tolerance"] = f"unread: {exc}"
-        box.verdict = Verdict(NAME, top, a.passed and b.passed, [a.line(), b.line()], data=data)
+        box.verdict = Verdict(NAME, top, a.passed and b.passed, [a.line(), b.line()], data=data,
+                              ran=a.ran and b.ran)
     return box.verdict
 
 
 def add_arguments(p: argparse.ArgumentParser) -> None:
     p.add_argument("gds", type=Path, help="layout (GDS)")
-    p.add_argument("schematic", type=Path, help="hand-written schematic (.spice with .subckt TOP)")
+    p.add_argument("schematic", type=Path, help="schematic (.spice with .subckt TOP), not derived from the layout")
     p.add_argument("--top", help="top cell (default: the GDS's only top cell)")
     p.add_argument("--run-dir", type=Path, help="run folder (default build/<top>/lvs; emptied first)")
 

@@ -9,26 +9,34 @@ error boxes, in µm: the kit's magicrc sets `units microns`), the per-cell error
 SHWING-ERROR.
 
 The output is read strictly: every line is one of the script's own lines or one of the lines Magic is
-known to print in these runs (KNOWN below); any other line is a miss and is named. A step without its OK
-marker, a missing done or end marker, a rule whose box lines do not add up, a top-cell count that says
-errors where the list has none (or the other way), an exit code other than 0, a crash or a time-out fail
-the verdict (a run that could not be read is marked as not run).
+known to print (KNOWN below); the list of types Magic does not extract is read only in the lines right
+after its heading (TYPES_HEAD). Any other line is a miss and is named. A step without its OK marker, a
+missing done or end marker, a rule whose box lines do not add up, a top-cell count that says errors where
+the list has none (or the other way), an exit code other than 0, a crash or a time-out fail the verdict
+(a run that could not be read is marked as not run).
 
 Magic's why-strings end with the rule name in brackets, e.g. "... (M1.e)"; they are reported as given,
-with the names pulled out (rule_names). The verdict reads the errors Magic lists for the top cell; in
-runs here that list took in errors inside subcells (a short contact in each copy of an array), while the
-per-cell counts also hold errors of cells checked on their own (via cells of a routed block), which are
-shown but not counted. Boxes of errors inside subcells can come out misplaced (a run gave one at negative
-coordinates for an instance at x = 10 µm), so boxes are shown as Magic gives them and only counted.
+with the names pulled out (rule_names). The verdict reads the errors Magic lists for the top cell. In a
+run of 2026-12-17 (`shwing drc --array` on the short_x copy of tests/cases/drc_cnt_resize.py) that list
+took in the short contact of each of the 12 copies in the array, while the per-cell counts also held one
+error for ls_inv checked on its own; such counts of other cells are shown but not counted. Boxes are
+shown as Magic gives them and only counted, not placed: a run not recorded gave one at negative
+coordinates for an instance at x = 10 µm (runs of 2026-12-17, magicdrc.check on a top cell holding that
+short_x copy at x = 10 µm as R0, MY, MX and R180, gave every box in place).
 A GDS read that meets a layer Magic's reader does not know is a finding that fails the verdict; one that
 rescales Magic's grid is shown as a note (see RESCALED).
 
-What this engine misses (runs of 2026-12-17: `pytest tests/test_drc.py`, and this script run by hand on
-small drawn layouts): its GDS reader ignores most forbidden layers; `drc check` looks only inside the
-selected cell's bounding box; contacts larger than Cnt.a pass; its M1.e (widespacing) passed a wide
-Metal1 line holding a contact beside a narrow line, and a narrow line with a jog on its far side beside a
-wide one, both of which the kit's deck flagged. The gate (shwing.gates.drc) runs it beside the kit's deck
-and the exact cut-size check and takes the stricter verdict.
+What this engine misses. Contacts larger than Cnt.a pass, and its M1.e (widespacing) passed a wide
+Metal1 line holding a contact beside a narrow line; the kit's deck flagged both (`pytest
+tests/test_drc.py`, 2026-12-17: test_long_contact_fails_on_kit_not_magic,
+test_m1e_wide_pad_with_contact_fails_on_kit_only). Its DRC flags no forbidden layer (SG13G2 Layout Rules,
+section 3.2): in a run of 2026-12-17 (magicdrc.check on the built ls_inv with one box added on each
+forbidden layer the kit's layer map names) its reader called 3/0, 13/0, 35/0, 62/0 and 139/0 unknown
+(findings here, so the verdict fails) and read 55/0 (EmPoly) with no message and no error. `drc check`
+looks only inside the selected cell's bounding box (the project's tool notes, section DRC; a run not
+recorded). In a run not recorded, a narrow line with a jog on its far side beside a wide one passed its
+M1.e where the kit's deck flagged it. The gate (shwing.gates.drc) runs it beside the kit's deck and the
+exact cut-size check and takes the stricter verdict.
 """
 from __future__ import annotations
 
@@ -52,7 +60,9 @@ TIMEOUT = 1800.0
 SCRIPT, LOG = "magic_drc.tcl", "magic_drc.out"
 SHOWN = 12             # rules listed with their first box in the verdict's lines
 
-# Lines Magic 8.3.629 printed in the runs of this script on this machine; anything else is a miss.
+# Lines Magic 8.3.629 printed in runs of this script; anything else is a miss. All but the last were
+# printed in `pytest tests/test_drc.py` (2026-12-17); the "Using technology" line was not, it comes from a
+# run not recorded.
 KNOWN = [re.compile(p) for p in (
     r"",
     r"Magic \d+\.\d+ revision \d+ - Compiled on .*",
@@ -65,8 +75,6 @@ KNOWN = [re.compile(p) for p in (
     r"Sourcing design \.magicrc for technology ihp-sg13g2 \.\.\.",
     r"\d+ Magic internal units = \d+ Lambda",
     r"Input style sg13g2\(\): scaleFactor=\d+, multiplier=\d+",
-    r"The following types are not handled by extraction and will be treated as non-electrical types:",
-    r" {4}(?:[a-z0-9]+ )+",                  # the list of types that follows that line
     r"Scaled tech values by \d+ / \d+ to match internal grid scaling",
     r"Loading ihp-sg13g2 Device Generator Menu \.\.\.",
     r'Loading "[^"]+" from command line\.',
@@ -79,9 +87,15 @@ KNOWN = [re.compile(p) for p in (
     r"No errors found\.",
     r'Using technology "ihp-sg13g2", version [\d.]+',
 )]
-# GDS read messages that are read, not missed. A rescale (a coordinate off Magic's grid: in runs here, a
-# pin label at the centre of a pin an odd number of grid steps wide) is a note: Magic rescales its rules
-# with its grid and checks on; shapes off the 0.005 µm grid are the kit deck's Offgrid rules' business.
+# The heading of the list of types that Magic's extraction does not handle, and the list's lines: such a
+# line is read only right after the heading or after another line of the list.
+TYPES_HEAD = "The following types are not handled by extraction and will be treated as non-electrical types:"
+TYPES_LINE = re.compile(r" {4}(?:[a-z0-9]+ )+")
+# GDS read messages that are read, not missed. A rescale (a coordinate off Magic's grid, such as a label
+# at the centre of a pin an odd number of grid steps wide; in a run of 2026-12-17, magicdrc.check on the
+# built ls_inv with a Metal1 label added at (0.001, 0.001) µm, Magic rescaled by 5 / 1) is a note: Magic
+# rescales its rules with its grid and checks on; shapes off the 0.005 µm grid are the kit deck's
+# Offgrid rules' business.
 # A layer the reader does not know is a finding that fails the verdict: Magic did not check its shapes.
 RESCALED = re.compile(r"CIF file read warning: CIF style \S+: units rescaled by factor of (\d+) / (\d+)")
 UNKNOWN_LAYER = re.compile(r'Error while reading cell "([^"]+)" \(byte position \d+\): '
@@ -156,10 +170,14 @@ def read_output(text: str, top: str) -> dict:
     counts: dict[str, int] = {}
     oks, units, n_rules, end, done, findings, notes = [], None, None, False, False, [], []
     current, left = None, 0
+    in_types = False            # the line before was TYPES_HEAD or a line of its list
     for i, ln in enumerate(lines, 1):
         if left and not ln.startswith("SHWING-DRC-BOX "):
             raise ReportError(f"line {i}: {left} error boxes of '{current}' missing")
-        if ln.startswith("SHWING-OK: "):
+        after_types, in_types = in_types, False
+        if ln == TYPES_HEAD or (after_types and TYPES_LINE.fullmatch(ln)):
+            in_types = True
+        elif ln.startswith("SHWING-OK: "):
             oks.append(ln[len("SHWING-OK: "):])
         elif ln.startswith("SHWING-ERROR"):
             problems.append(ln.strip())

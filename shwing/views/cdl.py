@@ -1,4 +1,4 @@
-"""The CDL writer: the library's schematic netlist, one .subckt a cell, from each cell's hand-written
+"""The CDL writer: the library's schematic netlist, one .subckt a cell, from each cell's own
 schematic (cells/<name>/<name>.spice). The subckt line must list the ports in cell.toml's order."""
 from __future__ import annotations
 

@@ -21,7 +21,7 @@ TOP = "cuts"
 # The metal below and above each via layer, for drawing a via in its place (the cut is what is checked).
 METALS = {"Cont": ("Activ", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
           "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"),
-          "TopVia2": ("TopMetal1", "TopMetal2")}
+          "Vmim": ("MIM", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
 
 def nm(um: float) -> int:

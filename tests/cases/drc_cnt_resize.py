@@ -5,7 +5,8 @@ MODE long: its left and bottom edges one step out (Cnt.a + 0.005 µm square), an
 edge one step further left so that the Activ still encloses the cut by Cnt.c.
 The source strap on Metal1 still encloses the cut by at least M1.c1 on every side in each mode. The cut
 is written into the GDS directly: the cell's generator paints contacts in Magic, whose GDS writer puts
-cuts of exactly Cnt.a into a contact area (a drawn area 0.155 µm wide came out with no cut at all).
+cuts of exactly Cnt.a into a contact area (in a run outside the tests, not recorded, a drawn area
+0.155 µm wide came out with no cut at all).
 Usage: python3 drc_cnt_resize.py IN.gds OUT.gds MODE
 """
 from __future__ import annotations

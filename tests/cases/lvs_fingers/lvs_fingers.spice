@@ -1,4 +1,4 @@
-* Test case: lvs_fingers: one NMOS drawn as two parallel fingers, an LVS test case written by hand; not derived
+* Test case: lvs_fingers: one NMOS drawn as two parallel fingers, an LVS test case written for this test, not derived
 * from the layout. Written as the kit's standard-cell CDL writes a multi-finger device: one device with
 * the total width and ng = the number of fingers (e.g. MN1 in the kit's sg13g2_buf_8: w=5.92u ng=8).
 * Devices are the kit's sg13_lv_nmos subcircuit model (drain gate source bulk); bulk is VSS.

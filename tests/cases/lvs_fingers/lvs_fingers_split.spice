@@ -1,4 +1,4 @@
-* Test case: lvs_fingers: one NMOS drawn as two parallel fingers, an LVS test case written by hand; not derived
+* Test case: lvs_fingers: one NMOS drawn as two parallel fingers, an LVS test case written for this test, not derived
 * from the layout. Written as two devices, one a finger, each with the finger's width.
 * Devices are the kit's sg13_lv_nmos subcircuit model (drain gate source bulk); bulk is VSS.
 .subckt lvs_fingers A Y VSS

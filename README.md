@@ -20,7 +20,7 @@ miss; it exits non-zero on any miss.
 
 | path | what |
 |---|---|
-| `cells/<name>/` | one folder a cell: `cell.toml` (pins, function, parameters), hand-written schematic `<name>.spice`, layout generator `layout.py`, `notes.md` |
+| `cells/<name>/` | one folder a cell: `cell.toml` (pins, function, parameters), schematic `<name>.spice` (not derived from the layout), layout generator `layout.py`, `notes.md` |
 | `shwing/template.py` | the slice template's rule table (SPEC 3.1): each number computed from the kit's rule table or LEF, with the rule names it answers to |
 | `shwing/layout.py`, `shwing/templates/draw.tcl.j2` | a cell's drawing rendered to Magic Tcl through jinja2, run with `magic -dnull -noconsole`, which writes the GDS |
 | `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL |
@@ -64,7 +64,8 @@ each engine's rules, and a rule flagged by one engine and not the other is liste
 The routed block runs once in CI: `make build` stores its verdict in build/block with a stamp of every
 input it used (shwing/gates/block.py says which), and `make test` takes that verdict only when the
 stamp of its own inputs is the same; otherwise it runs the block itself. The block's damage tests check
-the stored flow results again with every check running.
+the stored flow results again with every check running (the DRC of a merged GDS unchanged byte for
+byte, with the same code, kit files and tools, is taken from the stored verdict, and the report says so).
 
 Every gate's damaged copies and limit cases are in `tests/`, planted by the deliberate-test-bug patches
 and scripts in `tests/cases/` (each headed so, each applied to a copy): for every limit a case just past

@@ -16,5 +16,5 @@ Choices:
   (shwing/template.py: pmos_y0..pmos_y1 allows 1.24 µm, so Wp = 1.20 µm and Wn = 0.60 µm).
 - The cell carries its own substrate and well taps in the rails, one contact a site, as the kit's
   cells do; it needs no tap cell beside it.
-- The schematic (ls_inv.spice) is written by hand and is not derived from the layout; LVS compares
+- The schematic (ls_inv.spice) is written as a schematic and is not derived from the layout; LVS compares
   the two.

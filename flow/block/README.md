@@ -7,7 +7,9 @@ repository outside `build/` or into `$FLOW_HOME`.
 
 Every step of the gate runs, whatever an earlier one found, and the report gives each step's status
 (pass, miss, or not run with the reason); with `--flow-dir` the flow's results of an earlier run are
-checked again and every check runs, the flow's inputs being compared by content with the ones given.
+checked again and every check runs, the flow's inputs being compared by content with the ones given;
+the DRC verdict of a merged GDS byte for byte the same as the one the earlier run checked, with the same
+code, kit files and tools, is taken from that run's stored verdict (shwing/gates/block.py, prior_drc).
 The run folder holds `stamp.json` (the sha256 of every input the run used; block.py's docstring lists
 them) and `verdict.json`; tests/test_block.py takes `build/block` instead of running the block again
 only when that stamp equals the one of its own inputs.
