@@ -65,7 +65,8 @@ class Drawing:
     def hint(self, mask, x1, y1, x2, y2):
         """A mask layer rectangle that Magic does not paint but writes as drawn (its MASKHINTS_<mask>
         property, e.g. PSD for pSD 14/0). Magic 8.3.629 writes only the first rectangle of such a
-        property (seen in a run with two), so one rectangle a mask is allowed."""
+        property (seen in a run with two; that run's command and date were not recorded), so one rectangle a
+        mask is allowed."""
         if any(h.layer == mask for h in self.hints):
             raise ValueError(f"a second {mask} mask hint would be dropped by Magic")
         self.hints.append(Rect(mask, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3)))

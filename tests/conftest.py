@@ -38,6 +38,18 @@ def run_case(script: Path, *args) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, str(script), *map(str, args)], text=True, capture_output=True)
 
 
+def load_case(script: Path):
+    """Import a deliberate-test-bug module (tests/cases/*.py whose functions damage a copy of an object in
+    memory); its docstring's first line must head it as a deliberate test bug."""
+    import importlib.util
+    head = Path(script).read_text().lstrip('"\' \n').splitlines()[:1]
+    assert head and head[0].startswith("Deliberate test bug"), f"{Path(script).name} is not headed as a deliberate test bug"
+    spec = importlib.util.spec_from_file_location(f"case_{Path(script).stem}", script)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 @pytest.fixture(scope="session")
 def ls_inv_gds(tmp_path_factory) -> Path:
     out = tmp_path_factory.mktemp("ls_inv_build")

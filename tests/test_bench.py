@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, run_case, without_tool
-from shwing import bench, spice, unmet
+from shwing import CELLS_DIR, bench, spice, unmet
 from shwing.views import liberty as libview
 CELL = "ls_inv"
 CORNERS = ("typ", "slow")
@@ -351,8 +351,11 @@ def test_missing_netlist_raises(tmp_path):
 
 
 def test_netlist_without_the_cell_raises(tmp_path):
+    """A copy of ls_inv's schematic whose subcircuit tests/cases/bench_no_cell.py renames `other`."""
     other = tmp_path / "other.spice"
-    other.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    shutil.copy(CELLS_DIR / CELL / f"{CELL}.spice", other)
+    cp = run_case(CASES / "bench_no_cell.py", other, CELL, "other")
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     with pytest.raises(bench.BenchError, match=f"no .subckt {CELL}"):
         bench.simulate(other, CELL, "typ", tmp_path)
 

@@ -9,7 +9,9 @@ It prints which it used. The damage cases check that run's flow results again (`
 runs), each with its damaged copy, into its own folder; a damaged flow result is a copy in a tree of
 links to the run's other files, so the run's own files are never written. The STA verdict
 (block.judge_timing, block.parse_sta) and the parasitics window (block.judge_cap_ratios) are also tried
-on synthetic inputs, without the flow.
+on synthetic inputs, without the flow. Every damage is planted by a headed case file in tests/cases/
+on a copy (stored-run folders and the stamp's config.mk included: block_run_damage.py,
+block_config_comment.py).
 """
 from __future__ import annotations
 
@@ -335,10 +337,14 @@ def test_flow_liberty_same_content_elsewhere(block_run, tmp_path, cell_views, sa
 
 
 def test_flow_placement_log_missing(block_run, tmp_path, cell_views):
-    """The placement log removed from a copy of the flow's logs: the corner reads cannot be checked."""
+    """The placement log removed from a copy of the flow's logs (tests/cases/block_run_damage.py
+    place_log_gone): the corner reads cannot be checked."""
     _, out = block_run
     flow = _flow_copy(out, tmp_path)
-    (flow.logs / block.PLACE_LOG).unlink()
+    cp = run_case(CASES / "block_run_damage.py", flow.work.parent, "place_log_gone")
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    assert not (flow.logs / block.PLACE_LOG).exists()
+    assert (block.Flow(Path(out) / "flow").logs / block.PLACE_LOG).is_file()       # the run's own log stays
     probs, _ = block.flow_input_differences(flow, cell_views, Path(out) / "rc_corners.tcl", same_paths=False)
     assert any(p.startswith("flow log not found: ") and p.endswith(block.PLACE_LOG) for p in probs), probs
     assert any(block.PLACE_LOG in p and "reads no corner Liberty" in p for p in probs), probs
@@ -398,19 +404,20 @@ def test_stored_run_not_reused_when_incomplete(tmp_path, session_stamp):
     v, why = block.stored_run(_fake_run(tmp_path / "run", session_stamp, status), session_stamp)
     assert v is None and "incomplete" in why, why
     run = _fake_run(tmp_path / "run2", session_stamp)
-    (block.Flow(run / "flow").results / "6_final.odb").unlink()
+    cp = run_case(CASES / "block_run_damage.py", run, "odb_gone")
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why == "flow results gone: ['6_final.odb']", why
-    (run / block.VERDICT_FILE).write_text((run / block.VERDICT_FILE).read_text()[:-20])   # cut short
+    cp = run_case(CASES / "block_run_damage.py", run, "verdict_cut")         # cut short
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why.startswith("stored run unreadable"), why
 
 
 def test_stored_run_not_reused_when_the_stamp_was_edited(tmp_path, session_stamp):
     run = _fake_run(tmp_path / "run", session_stamp)
-    st = json.loads((run / block.STAMP_FILE).read_text())
-    st["inputs"]["view gds"] = "edited"                   # the digest no longer matches the inputs
-    (run / block.STAMP_FILE).write_text(json.dumps(st))
+    cp = run_case(CASES / "block_run_damage.py", run, "stamp_edited")   # the digest no longer matches
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why == "stamp.json does not hold its own digest", why
 
@@ -461,8 +468,8 @@ def test_prior_drc_refused_when_the_stored_drc_is_incomplete_or_elsewhere(tmp_pa
 def test_stamp_follows_a_flow_block_file(tmp_path, monkeypatch, cell_views, session_stamp):
     copy = tmp_path / "block"
     shutil.copytree(block.FLOW_DIR, copy)
-    with open(copy / "config.mk", "a") as f:
-        f.write("# one more comment line\n")
+    cp = run_case(CASES / "block_config_comment.py", copy / "config.mk")
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     monkeypatch.setattr(block, "FLOW_DIR", copy)
     s = block.input_stamp(cell_views)
     diff = sorted(k for k in s["inputs"] if s["inputs"][k] != session_stamp["inputs"].get(k))

@@ -1,6 +1,6 @@
 """Cut-size gate (shwing.gates.cutsize): exact cuts pass; cuts one 5 nm grid step off their exact-size
 rule, on each side and along each axis, fail naming the rule and the size; contact bars pass or fail as
-the CntB rules say; a garbled layout, a missing klayout and a damaged report fail.
+the CntB rules say; a garbled layout, a missing klayout, a klayout time-out and a damaged report fail.
 
 The damaging layouts and report damages are the deliberate-test-bug scripts tests/cases/cut_*.py; the
 clean layouts are drawn with tests/cases/cut_draw.py.
@@ -9,12 +9,13 @@ from __future__ import annotations
 
 import importlib.util
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, run_case, without_tool
-from shwing import pdk
+from shwing import pdk, tools
 from shwing.gates import cutsize
 
 spec = importlib.util.spec_from_file_location("cut_draw", CASES / "cut_draw.py")
@@ -111,6 +112,7 @@ def test_off_size_cut_fails(cut, axis, steps, tmp_path):
         assert v.data["items"] == {RULE[cut]: 1}
     elif w != h:     # a non-square Cont shorter than a bar: Cnt.a and CntB.a1 (and CntB.a if narrow)
         assert v.data["items"].get("CntB.a1") == 1
+        assert "CntB.a1 (a contact bar is at least" in text(v), text(v)
 
 
 @pytest.mark.parametrize("axis", ["x", "y"])
@@ -122,6 +124,7 @@ def test_short_cont_off_activ_fails(axis, tmp_path):
     w, h = (a - draw.STEP, a) if axis == "x" else (a, a - draw.STEP)
     assert v.data["items"].get("Cnt.a") == 1
     assert f"Cont cut {um(w)} x {um(h)} µm" in text(v)
+    assert f"Cnt.a (a Cont cut is {um(a)} x {um(a)})" in text(v), text(v)
 
 
 BARS = [("short", "x", "CntB.a1"), ("short", "y", "CntB.a1"), ("narrow", "x", "CntB.a"),
@@ -153,6 +156,13 @@ def test_one_bad_cut_among_many_fails(tmp_path):
     assert "Cnt.a" in v.data["items"]
     assert f"Cont cut {um(a)} x {um(a + st)} µm" in text(v)
     assert f"Cont {pdk.layer('Cont.drawing')}: 24 cuts checked" in text(v)
+    # the report names the bad cut's place (the drawn one, not read back from data), its rule and the count
+    x_um, y_um = (1000 + 2 * p + a // 2) / 1000, (2 * (1000 + p) + a + st) / 2000
+    assert (f"Cont cut {um(a)} x {um(a + st)} µm at ({x_um:.3f}, {y_um:.3f}): Cnt.a (a Cont cut is "
+            f"{um(a)} x {um(a)})") in text(v), text(v)
+    assert any(ln.startswith(f"Cont {pdk.layer('Cont.drawing')}: 24 cuts checked (") and ln.endswith(", 1 bad")
+               for ln in v.lines), text(v)
+    assert "bad cuts by rule: Cnt.a×1" in text(v), text(v)
 
 
 # ---------------------------------------------------------------- a check that cannot run
@@ -190,13 +200,26 @@ def test_klayout_off_path_fails(tmp_path, monkeypatch):
 
 
 def test_klayout_time_out_fails(tmp_path, monkeypatch):
-    """A time-out far below KLayout's start-up: the run is stopped and the verdict names the time-out."""
+    """A klayout run that times out, without waiting on the clock: subprocess.run, as shwing.tools.run
+    calls it, raises for the klayout command the TimeoutExpired it raises when a run passes its time-out
+    (every other command runs as it would). The verdict could not run, names the time-out, and the gate
+    reads no report."""
     a = draw.size_nm("Cont")
     gds = draw.lone("Cont", a, a, tmp_path / "one.gds")
-    monkeypatch.setattr(cutsize, "TIMEOUT", 0.01)
+    real, seen = subprocess.run, []
+
+    def timing_out(cmd, *args, **kw):
+        if cmd and cmd[0] == "klayout":
+            seen.append(kw.get("timeout"))
+            raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
+        return real(cmd, *args, **kw)
+
+    monkeypatch.setattr(tools.subprocess, "run", timing_out)
     v = cutsize.check(gds, draw.TOP, tmp_path / "run")
-    assert not v.passed, text(v)
-    assert "timed out" in text(v)
+    assert seen == [cutsize.TIMEOUT]            # the gate's own time-out was passed to the run
+    assert not v.passed and not v.ran, text(v)
+    assert f"klayout timed out after {cutsize.TIMEOUT} s" in text(v), text(v)
+    assert not (tmp_path / "run" / cutsize.REPORT_FILE).exists()
 
 
 def test_layout_without_cuts_fails(tmp_path):

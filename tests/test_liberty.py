@@ -134,18 +134,25 @@ def test_bench_term_alone_fails_on_a_halved_table(tmp_path, ls_inv_pex):
 
 def test_stale_unmet_key_fails(gate_on_committed, tmp_path, monkeypatch):
     """A key on the unmet list whose bench check passes fails the gate (the row would be stale), and so
-    does a listed miss taken off the list (it becomes an unlisted miss)."""
+    does a listed miss taken off the list (it becomes an unlisted miss). Each is planted in a copy of
+    UNMET.md by tests/cases/unmet_add_row.py and unmet_drop_key.py, and the sort's report lines name it."""
     good = next(k for k, d in gate_on_committed.data["bench"].items() if d["passed"])
     made = {k: d["passed"] for k, d in gate_on_committed.data["bench"].items()}
     copy = tmp_path / "UNMET.md"
-    copy.write_text(unmet.PATH.read_text() + f"\n| test | a passing check listed | x | `miss:{good}` |\n")
+    shutil.copy(unmet.PATH, copy)
+    cp = run_case(CASES / "unmet_add_row.py", copy, good)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     srt = unmet.sort(made, "bench ls_inv ", copy)
     assert not srt.passed and srt.stale == [good]
+    assert f"stale unmet-list key (its check passed or was not made): {good}" in srt.lines(), srt.lines()
     listed = sorted(unmet.listed("bench ls_inv "))
     assert listed, "the unmet list names no bench miss"
-    copy.write_text(unmet.PATH.read_text().replace(f"`miss:{listed[0]}`", ""))
+    shutil.copy(unmet.PATH, copy)
+    cp = run_case(CASES / "unmet_drop_key.py", copy, listed[0])
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     srt = unmet.sort(made, "bench ls_inv ", copy)
     assert not srt.passed and srt.unlisted == [listed[0]]
+    assert f"MISS (not on the unmet list): {listed[0]}" in srt.lines(), srt.lines()
 
 
 @pytest.mark.parametrize("script,named", [
@@ -278,7 +285,8 @@ def test_relative_limit_each_side(regen, tmp_path, corner, where, factor, passes
         assert v.data["corners"][corner]["failures"] == 1, v.report()
         name = re.sub(r"\[.*", "", where)
         assert name in v.data["corners"][corner]["worst"], v.report()
-        assert f"{corner}: " in v.report()
+        assert f"{corner}: {libview.path_for(corner).name}: 1 finding(s)" in v.report(), v.report()
+        assert f"worst figure: {v.data['corners'][corner]['worst']}" in v.report(), v.report()
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -293,6 +301,9 @@ def test_absolute_time_limit_each_side(regen, tmp_path, corner, delta, passes):
     assert v.passed == passes, v.report()
     if not passes:
         assert "cell_rise" in v.data["corners"][corner]["worst"] and "[0,0]" in v.data["corners"][corner]["worst"]
+        assert f"{corner}: {libview.path_for(corner).name}: 1 finding(s)" in v.report(), v.report()
+        assert any(ln.strip().startswith("library(") and "/cell(ls_inv)/pin(Y)/timing(A)/cell_rise(" in ln
+                   and "/values[0,0]: committed " in ln for ln in v.lines), v.report()
 
 
 def test_one_figure_of_many_fails_alone(regen, tmp_path):
@@ -305,6 +316,12 @@ def test_one_figure_of_many_fails_alone(regen, tmp_path):
     assert v.data["corners"]["typ"]["failures"] == 0
     assert v.data["corners"]["slow"]["failures"] == 1
     assert "cell_fall" in v.data["corners"]["slow"]["worst"] and "[2,3]" in v.data["corners"]["slow"]["worst"]
+    name = libview.path_for("slow").name
+    assert f"slow: {name}: 1 finding(s)" in v.report(), v.report()
+    assert any(ln.startswith(f"typ: {libview.path_for('typ').name}: ") and ln.endswith("figures within 1 % / 0.5 ps")
+               for ln in v.lines), v.report()
+    assert any(ln.strip().startswith("library(") and "/cell(ls_inv)/pin(Y)/timing(A)/cell_fall(" in ln
+               and "/values[2,3]: committed " in ln for ln in v.lines), v.report()
 
 
 @pytest.mark.parametrize("order", ["rise_worse", "fall_worse"])

@@ -727,3 +727,19 @@ def test_netgen_forms_name_their_source():
                  "Netlists match uniquely with property errors.", "Final result: Circuits match uniquely. x",
                  "Netlists match with 2 symmetries with property errors.", "Property errors were found."):
         assert not any(r.match(line) for r in ok), line
+
+
+def test_unread_reports_mean_could_not_run():
+    """A problem that says an engine did not finish or its report was not read makes the engine's run one
+    that could not run (the CLI exits 2); a report read in full that says the circuits differ is a miss."""
+    could_not = ["netgen exited 1", "netgen did not finish (no 'LVS Done.'): x", "netgen wrote no report",
+                 "netgen report is empty", "netgen wrote no JSON report", "netgen JSON unreadable: x",
+                 "line 12 not understood: Resolving symetries by pin name.",
+                 "report has 0 'Final result' lines (cut or garbled report)", "run_lvs.py exited 2",
+                 "the deck wrote no log", "the deck's log has no closing 'LVS Total Run time' line (run cut short)",
+                 "the deck's log does not say flat mode", "run summary Status missing",
+                 "no .SUBCKT ls_inv in the deck's extracted netlist"]
+    misses = ["property w: layout sg13_lv_nmos:0 6.061e-07 vs schematic sg13_lv_nmos:MN 6e-07 (delta=1.01%)",
+              "report says: Netlists do not match.", "port order: layout A Y VDD VSS vs schematic Y A VDD VSS",
+              "run summary Status FAIL", "log says Netlists don't match"]
+    assert lvs.unread(could_not + misses) == could_not

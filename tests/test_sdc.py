@@ -13,16 +13,20 @@ numeric tolerances are tried on each side with synthetic inputs:
 - SDC numbers: 0.5e-6 (OpenSTA's write_sdc writes 6 decimals: a difference of 1e-6 fails, 0.4e-6 passes);
 - rc_corners.toml's slow factors against max/target: 1e-6 (2e-6 off fails, 0.5e-6 off passes).
 Neither tolerance is written in SPEC 2.7; both are the gate's.
+The SDC commands added to, taken from or moved in a synthetic write_sdc text are planted by
+tests/cases/sdc_text_damage.py on a copy of that text; a slow factor set on each side of the tolerance by
+tests/cases/block_rc_factor.py on a copy of rc_corners.toml.
 """
 from __future__ import annotations
 
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch
+from conftest import apply_patch, run_case
 from shwing import ROOT, pdk
 from shwing.gates import block
 
@@ -192,7 +196,7 @@ def test_changed_sdc_term_is_caught(tmp_path, patch, term):
 # ------------------------------------------------------------------ SDC tolerance, synthetic
 
 def _written(period=PERIOD, inputs=None, outputs=None, early=DERATE["early"], late=DERATE["late"],
-             max_tr=MAX_TRANSITION, extra=()) -> str:
+             max_tr=MAX_TRANSITION) -> str:
     """Text in the form of OpenSTA's write_sdc output (as sdc_check.tcl writes it), but with 7 decimals,
     so that the gate's tolerance is tried rather than write_sdc's rounding."""
     inputs = {p: IO_DELAY for p in INPUTS} | (inputs or {})
@@ -204,12 +208,21 @@ def _written(period=PERIOD, inputs=None, outputs=None, early=DERATE["early"], la
         lines += [f"set_{kind}_delay {f(v)} -clock [get_clocks {{core_clock}}] -add_delay [get_ports {{{p}}}]"
                   for p, v in ports.items()]
     lines += [f"set_timing_derate -early {f(early)}", f"set_timing_derate -late {f(late)}",
-              f"set_max_transition {f(max_tr)} [current_design]", *extra]
+              f"set_max_transition {f(max_tr)} [current_design]"]
     return "\n".join(lines) + "\n"
 
 
 def _diff(text: str) -> list[str]:
     return block.sdc_differences(block.parse_sta_sdc(text), INPUTS, OUTPUTS)
+
+
+def _damaged(tmp_path: Path, mode: str) -> str:
+    """A copy of _written()'s text, damaged by tests/cases/sdc_text_damage.py MODE."""
+    copy = tmp_path / f"sdc_{mode}.sdc"
+    copy.write_text(_written())
+    cp = run_case(CASES / "sdc_text_damage.py", copy, mode)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    return copy.read_text()
 
 
 def test_synthetic_sdc_agrees():
@@ -236,27 +249,24 @@ def test_sdc_tolerance_each_side(term, sign):
     assert _diff(_written(**kw(sign * 0.4e-6))) == []
 
 
-@pytest.mark.parametrize("line, name", [
-    ("set_max_capacitance 0.200000 [current_design]", "set_max_capacitance"),
-    ("set_max_capacitance 0.100000 [get_ports {q[1]}]", "set_max_capacitance"),
-    ("set_max_fanout 8.000000 [current_design]", "set_max_fanout"),
-    ("set_load -pin_load 0.010000 [get_ports {q[0]}]", "set_load"),
-    ("set_max_transition 0.300000 [get_ports {d[0]}]", "set_max_transition 0.300000 [get_ports"),
-    ("set_timing_derate -cell_delay -early 0.900000", "set_timing_derate -cell_delay"),
-    ("set_timing_derate -early 0.950000", "sets derate early again"),
-    ("set_input_transition 0.100000 [get_ports {d[2]}]", "set_input_transition"),
-    ("set_clock_uncertainty 0.100000 core_clock", "set_clock_uncertainty"),
+@pytest.mark.parametrize("mode, name", [
+    ("max_capacitance_design", "set_max_capacitance 0.200000 [current_design]"),
+    ("max_capacitance_port", "set_max_capacitance 0.100000 [get_ports {q[1]}]"),
+    ("max_fanout", "set_max_fanout"),
+    ("load", "set_load"),
+    ("max_transition_port", "set_max_transition 0.300000 [get_ports"),
+    ("derate_cell_delay", "set_timing_derate -cell_delay"),
+    ("derate_early_again", "sets derate early again"),
+    ("input_transition", "set_input_transition"),
+    ("clock_uncertainty", "set_clock_uncertainty"),
 ])
-def test_sdc_command_not_in_spec_is_a_difference(line, name):
-    diff = _diff(_written(extra=[line]))
+def test_sdc_command_not_in_spec_is_a_difference(tmp_path, mode, name):
+    diff = _diff(_damaged(tmp_path, mode))
     assert len(diff) == 1 and name in diff[0], diff
 
 
-def test_missing_sdc_terms_are_differences():
-    text = "\n".join(ln for ln in _written().splitlines()
-                     if not ln.startswith(("set_timing_derate -late", "set_max_transition",
-                                           "set_output_delay 0.4000000 -clock [get_clocks {core_clock}] "
-                                           "-add_delay [get_ports {q[0]}]")))
+def test_missing_sdc_terms_are_differences(tmp_path):
+    text = _damaged(tmp_path, "drop_terms")
     diff = _diff(text)
     assert any(d.startswith("timing derate late None") for d in diff), diff
     assert any(d.startswith("max transition {}") for d in diff), diff
@@ -264,16 +274,13 @@ def test_missing_sdc_terms_are_differences():
     assert len(diff) == 3, diff
 
 
-def test_clock_on_another_port_and_a_missing_input_delay():
-    text = _written().replace("[get_ports {clk}]", "[get_ports {d[0]}]")
-    diff = _diff(text)
+def test_clock_on_another_port_and_a_missing_input_delay(tmp_path):
+    diff = _diff(_damaged(tmp_path, "clock_on_d0"))
     assert diff == ["clock core_clock on port d[0], not clk"], diff
-    text = "\n".join(ln for ln in _written().splitlines() if not ln.endswith("[get_ports {rst_n}]"))
-    diff = _diff(text)
+    diff = _diff(_damaged(tmp_path, "drop_rst_n_input_delay"))
     assert diff == ["input_delay missing on ['rst_n']"], diff
-    text = _written(extra=["set_input_delay 0.4000000 -clock [get_clocks {core_clock}] -add_delay "
-                           "[get_ports {clk}]"])
-    assert _diff(text) == ["input_delay on ['clk'], not non-clock inputs"]
+    diff = _diff(_damaged(tmp_path, "input_delay_on_clk"))
+    assert diff == ["input_delay on ['clk'], not non-clock inputs"], diff
 
 
 # ------------------------------------------------------------------ flow settings, damaged copies
@@ -332,22 +339,23 @@ def test_rc_table_pairs_each_corner_as_spec_2():
         assert table["corner"][c] == {"liberty_kit": kit_lib, "liberty_ours": our_lib, "rc": RC[c]}
 
 
-def _rc_error(path: Path) -> str:
-    with pytest.raises(block.BlockError) as e:
+def _rc_error(path: Path, match: str) -> str:
+    """The RC table check's refusal of `path`, which must hold the text `match`."""
+    with pytest.raises(block.BlockError, match=re.escape(match)) as e:
         block.load_rc_table(path)
     return str(e.value)
 
 
 def test_changed_slow_factor_is_caught(tmp_path):
     copy = _flow_copy(tmp_path, "block_rc_slow_factor.patch")
-    msg = _rc_error(copy / "rc_corners.toml")
+    msg = _rc_error(copy / "rc_corners.toml", "Metal3.c: table 1.205885 vs max/target")
     assert "Metal3.c" in msg, msg
     assert msg.count(": table ") == 1, msg          # Metal3.c only
 
 
 def test_slow_paired_with_typical_rc_is_caught(tmp_path):
     copy = _flow_copy(tmp_path, "block_rc_slow_typical.patch")
-    msg = _rc_error(copy / "rc_corners.toml")
+    msg = _rc_error(copy / "rc_corners.toml", "corner slow: rc 'typical', not 'maximum'")
     assert "corner slow: rc 'typical', not 'maximum'" in msg, msg
     assert "corner typ" not in msg, msg
 
@@ -359,17 +367,22 @@ def test_slow_paired_with_typical_rc_is_caught(tmp_path):
 ])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_slow_factor_tolerance_each_side(tmp_path, layer, kind, spec, sign):
-    """A factor 2e-6 off the process specification's max/target fails naming it; 0.5e-6 off passes."""
-    src = (block.FLOW_DIR / "rc_corners.toml").read_text()
-    row = re.search(rf"^{layer} = \{{ r = (\S+), c = (\S+) \}}$", src, re.M)
-    assert row, layer
+    """A factor 2e-6 off the process specification's max/target fails naming it; 0.5e-6 off passes.
+    Each factor is set in a copy of rc_corners.toml by tests/cases/block_rc_factor.py."""
+    src = block.FLOW_DIR / "rc_corners.toml"
+    before = tomllib.loads(src.read_text())["slow_scale"]
+    assert layer in before, layer
 
     def with_factor(v: float) -> Path:
-        r, c = (f"{v:.10f}", row.group(2)) if kind == "r" else (row.group(1), f"{v:.10f}")
         path = tmp_path / f"rc_{v:.10f}.toml"
-        path.write_text(src.replace(row.group(0), f"{layer} = {{ r = {r}, c = {c} }}"))
+        shutil.copy(src, path)
+        cp = run_case(CASES / "block_rc_factor.py", path, layer, kind, f"{v:.10f}")
+        assert cp.returncode == 0, cp.stdout + cp.stderr
+        after = tomllib.loads(path.read_text())["slow_scale"]
+        want = {**before, layer: {**before[layer], kind: float(f"{v:.10f}")}}
+        assert after == want, (after, want)          # that factor set, nothing else changed
         return path
 
-    msg = _rc_error(with_factor(spec + sign * 2e-6))
+    msg = _rc_error(with_factor(spec + sign * 2e-6), f"{layer}.{kind}: table ")
     assert f"{layer}.{kind}:" in msg and msg.count(": table ") == 1, msg
     block.load_rc_table(with_factor(spec + sign * 0.5e-6))

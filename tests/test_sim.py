@@ -4,7 +4,10 @@ The netlist is ls_inv's Magic extraction with parasitics, made this session (fix
 gate's own default is build/ls_inv/ls_inv.pex.spice. The damaged netlists come from the deliberate-test-bug
 patches tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
 wrong), a slow pull-up (one case wrong at every corner) and a resistive pull-down (one corner wrong).
-Each must-fail test asserts that the report names the failing corner and case (or the missing input).
+An empty netlist is made by tests/cases/sim_empty_netlist.py (run on a copy by conftest's run_case),
+and the verdict's terms are tried on measurements damaged by tests/cases/sim_measurements.py (imported
+by path once its header is checked, and applied to a copy). Each must-fail test asserts that the report
+names the failing corner and case (or the missing input).
 """
 from __future__ import annotations
 
@@ -14,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, without_tool
+from conftest import apply_patch, load_case, run_case, without_tool
 from shwing import BUILD_DIR, CELLS_DIR, spice
 from shwing.gates import sim
 from shwing.views import verilog as vview
@@ -42,7 +45,9 @@ def test_sim_passes_on_the_netlist(good):
 
 def test_empty_netlist_fails(tmp_path):
     empty = tmp_path / "empty.spice"
-    empty.write_text("")
+    shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", empty)
+    cp = run_case(CASES / "sim_empty_netlist.py", empty)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
     v = sim.check(empty, "ls_inv", None, tmp_path / "run")
     assert not v.passed and not v.ran
     assert f"netlist {empty} has no .subckt ls_inv" in v.report(), v.report()
@@ -118,6 +123,10 @@ def test_one_corner_fails_alone(tmp_path):
     failed = _failed(v)
     assert failed["typ"] == [], v.report()
     assert failed["slow"] == ["A=0", "A 0->1", "A 1->0"], v.report()
+    for case in ("A=0", "A 0->1", "A 1->0"):
+        assert any(ln.startswith(f"slow {case}: ngspice ") and ln.endswith("MISS") for ln in v.lines), v.report()
+    assert "slow: 1/4 cases match the Verilog model" in v.report(), v.report()
+    assert "typ: 4/4 cases match the Verilog model" in v.report(), v.report()
     highs = {c: [x["spice"] for x in v.data["corners"][c]["cases"] if x["case"] == "A=0"][0][0]
              for c in ("typ", "slow")}
     vdd = {c: spice.CORNERS[c].vdd for c in highs}
@@ -156,24 +165,31 @@ def _good_measurements() -> tuple[list, list, dict]:
     return cases, model, meas
 
 
+def _measurement_damage():
+    """tests/cases/sim_measurements.py, loaded once its docstring heads it as a deliberate test bug."""
+    return load_case(CASES / "sim_measurements.py")
+
+
 def test_verdict_terms_each_alone():
     """Term 1 (levels) alone, term 2 (a delay measured for each switching case) alone, at one corner
-    only, and a corner left out: each fails; the ideal readings pass."""
+    only, and a corner left out: each fails; the ideal readings pass. The damaged readings come from
+    tests/cases/sim_measurements.py, applied to a copy of the ideal ones."""
+    damage = _measurement_damage()
     cases, model, meas = _good_measurements()
     assert [(list(v), t) for v, t in cases] == [([0], None), ([1], None), ([0], 0), ([1], 0)]
     ok, lines, _ = sim.evaluate("ls_inv", cases, model, meas)
     assert ok, lines
-    bad = {c: dict(m) for c, m in meas.items()}
-    bad["slow"]["after0"] = 0.5 * spice.CORNERS["slow"].vdd
+    bad = damage.set_reading(meas, "slow", "after0", 0.5 * spice.CORNERS["slow"].vdd)
+    assert meas["slow"]["after0"] == spice.CORNERS["slow"].vdd        # the ideal readings are untouched
     ok, lines, data = sim.evaluate("ls_inv", cases, model, bad)
     assert not ok and data["corners"]["typ"]["matched"] == 4 and data["corners"]["slow"]["matched"] == 3
     assert any(ln.startswith("slow A=0:") and "MISS" in ln for ln in lines), lines
-    bad = {c: dict(m) for c, m in meas.items()}
-    del bad["typ"]["delay3"]
+    bad = damage.drop_reading(meas, "typ", "delay3")
+    assert "delay3" in meas["typ"]
     ok, lines, data = sim.evaluate("ls_inv", cases, model, bad)
     assert not ok and data["corners"]["typ"]["matched"] == 4 and data["corners"]["typ"]["unmeasured"] == 1
     assert any(ln.startswith("typ A 1->0: output delay not measured") for ln in lines), lines
-    ok, lines, _ = sim.evaluate("ls_inv", cases, model, {"typ": meas["typ"]})
+    ok, lines, _ = sim.evaluate("ls_inv", cases, model, damage.drop_corner(meas, "slow"))
     assert not ok and "corners not simulated: slow" in lines
 
 

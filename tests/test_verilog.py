@@ -1,9 +1,9 @@
 """The Verilog view (SPEC 2.4) and its use by the sim gate (SPEC 8.4).
 
-The damaged model comes from tests/cases/verilog_invert_function.patch, applied to a copy; delays are set
-in a copy by tests/cases/verilog_set_delay.py and a Liberty delay halved by
-tests/cases/liberty_half_delay.py, each run by conftest's run_case (which checks its header). Each
-must-fail test asserts that the report names the damaged case, delay or file. The netlist is ls_inv's
+The damaged models come from tests/cases/verilog_invert_function.patch and verilog_comment_edit.patch,
+applied to a copy; delays are set in a copy by tests/cases/verilog_set_delay.py and a Liberty delay
+halved by tests/cases/liberty_half_delay.py, each run by conftest's run_case (which checks its header).
+Each must-fail test asserts that the report names the damaged case, delay, line or file. The netlist is ls_inv's
 Magic extraction with parasitics, made this session (fixture ls_inv_pex).
 """
 from __future__ import annotations
@@ -167,12 +167,13 @@ def test_specify_delay_limit_each_side(tmp_path, edge, delta, passes):
 
 
 def test_equality_term_alone(tmp_path):
-    """A copy that differs from the regeneration only in a comment: delays and function pass, the
-    equality term fails and says so."""
-    model = model_copy(tmp_path)
-    model.write_text(model.read_text().replace("// Shwing cell library", "// Shwing cell library (edited)", 1))
+    """A copy that differs from the regeneration only in a comment (tests/cases/verilog_comment_edit.patch):
+    delays and function pass, the equality term fails and says so."""
+    model = model_copy(tmp_path, "verilog_comment_edit.patch")
     v = gate.check("ls_inv", model, None, tmp_path / "run")
     assert not v.passed
     assert "committed file differs from the regenerated one" in v.report()
+    assert "-// Shwing cell library (edited): Verilog models" in v.report(), v.report()
+    assert "+// Shwing cell library: Verilog models" in v.report(), v.report()
     assert v.data["cells"]["ls_inv"]["A->Y"]["off"] == []
     assert "function equals" in v.report()

@@ -1,6 +1,6 @@
 """The routed test block gate (SPEC 2.7, 8.5): OpenROAD-flow-scripts places and routes flow/block/ on
 ihp-sg13g2, then the routed block is timed, its ls_inv instances counted, and its merged GDS checked with
-the kit's DRC and LVS.
+the DRC gate (the kit's deck, Magic and the exact cut sizes) and the kit's LVS.
 
 `shwing block [--out DIR] [--lef F] [--gds F] [--typ-lib F] [--slow-lib F] [--schematic F] [--flow-dir D]`
 
@@ -1219,8 +1219,9 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         except tools.ToolError as exc:
             status[name], why[name] = "miss", f"could not run: {exc}"
             could_not_run.append(name)
-        except Exception as exc:             # a crash is a miss, never a pass
-            status[name], why[name] = "miss", f"{type(exc).__name__}: {exc}"
+        except Exception as exc:             # a crash: the check could not run, never a pass
+            status[name], why[name] = "miss", f"could not run: {type(exc).__name__}: {exc}"
+            could_not_run.append(name)
         finally:
             steps[name] = round(time.monotonic() - t0, 2)
 

@@ -436,7 +436,9 @@ def generate_categories(workdir: Path | str) -> list[str]:
 
     The deck writes a category for every rule it runs whether or not the rule finds anything: runs on
     an empty cell, this square, the kit's sg13g2_inv_1 and sg13g2_dfrbp_1 cells, every kit cell placed
-    side by side, and a layout with violations gave the same 862 names in the same order."""
+    side by side, and a layout with violations gave the same 862 names in the same order (runs of an
+    earlier session whose commands and dates were not recorded; tests/test_drc.py regenerates the list on
+    the square at every run and compares)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()

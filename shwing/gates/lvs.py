@@ -33,7 +33,8 @@ option that relaxes the comparison (no --ignore_top_ports_mismatch, --purge, --c
 "Congratulations! Netlists match." line with the run's closing "LVS Total Run time" line, no
 "Netlists don't match" line and the run summary's Status PASS. The deck's reader builds MOS devices from
 CDL `M` lines only (run_kit_lvs on ls_inv with its schematic's `X... sg13_lv_nmos` lines as the netlist,
-run from Python on 2026-12-17: "Netlists don't match", circuit ls_inv without a schematic match), so the
+run from Python, `lvs.run_kit_lvs(gds, schematic, "ls_inv", folder, "flat", 600)`, on 2026-12-17:
+"Netlists don't match", circuit ls_inv without a schematic match), so the
 schematic is converted by to_klayout_cdl() into the run folder. The deck's extracted netlist lists the
 top pins in KLayout's own net order (runs of check() and run_kit_lvs on 2026-12-17: ls_inv VSS VDD Y A,
 lvs_pair VSS outp tail outn inp inn, whatever the label order in the GDS), so its pin order says nothing
@@ -204,7 +205,8 @@ def setup_devices(setup: Path | None = None) -> set[str]:
 # the gate compares one flat cell), a pin row marked "(disconnected)" (a pin that reaches no device),
 # and 1.5.321's "Symmetry group split by property (element %s)", "Symmetry group broken by name match
 # (pin %s)" and "Port matching may fail to disambiguate symmetries.", whose place in a report the
-# stored source does not show (the last was seen in a report of netlists that do not match).
+# stored source does not show (the last was seen in a report of netlists that do not match, in a run of
+# tests/test_lvs.py on 2026-12-17 whose command line was not recorded).
 
 NETGEN_SOURCE = ("RTimothyEdwards/netgen @ 00b3292dcca995944b2a9a183fefb3544776cad4 (stored source), "
                  "checked against the strings of netgen 1.5.321's tclnetgen.so")
@@ -560,6 +562,20 @@ def netgen_compare(netlist: Path, schematic: Path, top: str, folder: Path) -> tu
     return problems, facts
 
 
+# Problems that say an engine's run did not finish or its reports could not be read (the check could not
+# run), as against a report read in full that says the circuits differ (a miss).
+_UNREAD = re.compile(r"^(netgen exited|netgen did not finish|netgen wrote no report|netgen report is empty"
+                     r"|netgen wrote no JSON report|netgen JSON unreadable|line \d+ not understood"
+                     r"|report has \d+ 'Final result' lines|run_lvs\.py exited|the deck wrote no log"
+                     r"|the deck's log has no closing|the deck's log does not say|run summary Status missing"
+                     r"|no \.SUBCKT )")
+
+
+def unread(problems: list[str]) -> list[str]:
+    """The problems that say the run did not finish or a report was not read in full."""
+    return [p for p in problems if _UNREAD.match(p)]
+
+
 def run_netgen(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResult:
     t0 = time.monotonic()
     res = EngineResult("netgen", False, [])
@@ -577,7 +593,7 @@ def run_netgen(gds: Path, schematic: Path, top: str, folder: Path) -> EngineResu
         res.data.update(facts)
         if ext.ports != sch_ports:
             problems.insert(0, f"port order: layout {' '.join(ext.ports)} vs schematic {' '.join(sch_ports)}")
-        res.passed = not problems
+        res.passed, res.ran = not problems, not unread(problems)
         res.reasons = problems if problems else [
             f"Circuits match uniquely, no property errors, ports {' '.join(sch_ports)} in order"
             + (f"; {len(facts['symmetry_lines'])} symmetry step(s): {facts['top_summary']}"
@@ -711,7 +727,7 @@ def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineRes
             res.data["layout_label_order"] = order
             if order != sch_ports:
                 problems.append(f"port order: GDS labels {' '.join(order)} vs schematic {' '.join(sch_ports)}")
-        res.passed = not problems
+        res.passed, res.ran = not problems, not unread(problems)
         res.reasons = problems if problems else [
             f"Netlists match, pins {' '.join(sch_ports)} labelled in order"]
     except Exception as exc:

@@ -35,7 +35,7 @@ miss; it exits non-zero on any miss.
 `lib/shwing_slow_1p08V_125C.lib` (named and conditioned as the kit's own Liberty files),
 `verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. The gates
 regenerate each from source and compare. After a change to a cell, `python -m shwing build
---update-views` writes them anew, and does so only for a cell that passed the kit's DRC (cell and
+--update-views` writes them anew, and does so only for a cell that passed the DRC gate (all three engines, cell and
 abutment array) and LVS, so a committed view never locks a layout fault in.
 
 ## Gates
@@ -56,7 +56,7 @@ the gate, so the list stays exact.
 The DRC gate runs three engines on every cell and on its abutment array, and fails on a miss of any:
 the kit's KLayout deck (run_drc.py --no_density), Magic's DRC with the kit's Magic technology file, and
 Shwing's exact cut-size check (`shwing/decks/cutsize.py`, a KLayout script run with `klayout -b`: every
-cut of Cont, Via1 to Via4, TopVia1 and TopVia2 against its exact-size rule, contact bars as the CntB rules
+cut of Cont, Via1 to Via4, TopVia1, Vmim and TopVia2 against its exact-size rule, contact bars as the CntB rules
 allow). Each engine misses something the others catch (the gate's docstring says what); the report names
 each engine's rules, and a rule flagged by one engine and not the other is listed, never waived.
 `make build` prints a line as each gate ends, then the table.
@@ -64,8 +64,9 @@ each engine's rules, and a rule flagged by one engine and not the other is liste
 The routed block runs once in CI: `make build` stores its verdict in build/block with a stamp of every
 input it used (shwing/gates/block.py says which), and `make test` takes that verdict only when the
 stamp of its own inputs is the same; otherwise it runs the block itself. The block's damage tests check
-the stored flow results again with every check running (the DRC of a merged GDS unchanged byte for
-byte, with the same code, kit files and tools, is taken from the stored verdict, and the report says so).
+the stored flow results again: every check runs on them, except that the DRC verdict of a merged GDS
+unchanged byte for byte, with the same code, kit files and tools, is the one stored by the run that
+checked it, and the report says so.
 
 Every gate's damaged copies and limit cases are in `tests/`, planted by the deliberate-test-bug patches
 and scripts in `tests/cases/` (each headed so, each applied to a copy): for every limit a case just past
