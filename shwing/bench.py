@@ -42,7 +42,9 @@ the Liberty convention's shape), not to move a figure towards the tables. Disagr
 failing checks; those there are today are listed misses (UNMET.md, SPEC 2.2), not tuned away.
 
 API: simulate(netlist, cell, corner, workdir[, liberty]) -> Measurements; compare(measurements,
-liberty_path) -> [Check]; linear_ramp_delays(...) for the sim gate's delays.
+liberty_path) -> [Check]; linear_ramp_delays(...): half-supply delays of the cell driven by an ideal
+linear ramp, which tests/test_sim.py compares with the delays the sim gate reports (the gate itself
+does not call it).
 """
 from __future__ import annotations
 
@@ -73,7 +75,10 @@ REL_TOL_CAP = 0.05
 REL_TOL_LEAK = 0.05
 
 T_EDGE1 = 0.2e-9             # s, first ramp starts (driver input rises: the cell's input falls)
-WINDOW = 6e-9                # s, each edge's window; the second ramp starts at T_EDGE1 + WINDOW
+WINDOW = 6e-9                # s, each edge's window
+T_EDGE2 = T_EDGE1 + WINDOW   # s, second ramp starts
+T_END = T_EDGE1 + 2 * WINDOW  # s, the transient ends
+WINDOWS = ((T_EDGE1, T_EDGE2), (T_EDGE2, T_END))   # the two edges' windows (start, end) in s
 MAX_STEP = 0.5e-12           # s, ngspice's largest time step
 STATIC_SPAN = 0.1e-9         # s, static supply power is averaged over this span at a window's end
 SETTLED = 1e-3               # the output must be within this fraction of Vdd of a rail at each window's end
@@ -140,12 +145,9 @@ class LibGroup:
     def label(self) -> str:
         return f"{self.kind}({','.join(self.args)}) at line {self.line}"
 
-    def values_of(self, name: str) -> list:
-        return [v for k, v, _ in self.attrs if k == name]
-
     def get(self, name: str):
         """The one value of attribute name, or None when absent; repeated raises."""
-        vals = self.values_of(name)
+        vals = [v for k, v, _ in self.attrs if k == name]
         if len(vals) > 1:
             raise LibertyReadError(f"{self.label()}: attribute {name} given {len(vals)} times")
         return vals[0] if vals else None
@@ -547,21 +549,53 @@ def _netlist_into(netlist: Path, folder: Path, cell: str) -> tuple:
     return "dut.spice", ports
 
 
-def _instance(name: str, ports: list, pins: CellPins, node: dict, cell: str) -> str:
+# ----------------------------------------------------------------------------------------------------
+# simulation
+
+def _instance(name: str, ports: list, node: dict, cell: str) -> str:
+    """An instance line wired by port name (the ports checked by _prepare to be the cell's pins)."""
+    return f"{name} " + " ".join(node[p] for p in ports) + f" {cell}"
+
+
+@dataclasses.dataclass
+class _Run:
+    """What a run of one corner starts from (see _prepare)."""
+    corner: CornerPVT
+    lib: LibGroup
+    pins: CellPins
+    folder: Path
+    netlist_name: str
+    ports: list
+
+
+def _prepare(netlist, cell: str, corner: str, workdir, liberty, prefix: str) -> _Run:
+    """The corner, the Liberty file (`liberty`, default the committed file of the corner) and the cell's
+    pins in it, and a fresh folder workdir/<prefix>_<corner> holding the netlist; the .subckt's ports
+    must be the Liberty cell's pins and pg_pins."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    lib = read_liberty(liberty or default_liberty(corner))
+    pins = cell_pins(lib, cell)
+    folder = Path(workdir) / f"{prefix}_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    name, ports = _netlist_into(Path(netlist), folder, cell)
     want = {pins.input, pins.output, pins.power, pins.ground}
     if set(ports) != want:
         raise BenchError(f".subckt {cell} ports {ports} are not the Liberty cell's pins and pg_pins "
                          f"{sorted(want)}")
-    return f"{name} " + " ".join(node[p] for p in ports) + f" {cell}"
+    return _Run(CORNERS[corner], lib, pins, folder, name, ports)
 
 
-# ----------------------------------------------------------------------------------------------------
-# simulation
+def _deck_head(title: str, c: CornerPVT, netlist_name: str) -> list:
+    """A deck's first lines: title, the kit's models at the corner, the netlist, the temperature."""
+    return [f"* {title}", f".lib {models_lib()} {c.mos}", f".include {netlist_name}", f".temp {c.temp:g}"]
+
 
 @dataclasses.dataclass
 class Point:
     """One driver setting and load: the waveforms of the cell's input, output, input current and
-    supply current, and the two edge windows (the input falls in the first, rises in the second)."""
+    supply current (the input falls in the first of WINDOWS, rises in the second)."""
     driver: str
     load: float                         # F
     t: np.ndarray
@@ -569,7 +603,6 @@ class Point:
     vout: np.ndarray
     iin: np.ndarray                     # A into the cell's input
     isup: np.ndarray                    # A out of the cell's own supply
-    windows: tuple                      # ((start, end), (start, end)) in s
 
     @property
     def name(self) -> str:
@@ -587,7 +620,6 @@ class Measurements:
     pins: CellPins
     points: list
     leakage: list                       # [(input level 0/1, output level 0/1, static power W)]
-    folder: str
 
 
 def default_liberty(corner: str) -> Path:
@@ -598,34 +630,30 @@ def default_liberty(corner: str) -> Path:
     return ROOT / "views" / "lib" / f"shwing_{c.name}_{v}V_{t}C.lib"
 
 
-def _deck(corner: str, netlist_name: str, ports: list, pins: CellPins, cell: str) -> str:
-    c = CORNERS[corner]
+def _deck(r: _Run, cell: str) -> str:
+    c, pins, ports = r.corner, r.pins, r.ports
     vdd = c.vdd
-    t2 = T_EDGE1 + WINDOW
-    t_end = T_EDGE1 + 2 * WINDOW
-    L = [f"* independent bench for {cell} at {corner} ({c.mos}, {vdd:g} V, {c.temp:g} C)",
-         f".lib {models_lib()} {c.mos}",
-         f".include {netlist_name}",
-         f".temp {c.temp:g}",
-         f"vdrv vdrv 0 {vdd:g}"]
+    L = _deck_head(f"independent bench for {cell} at {c.name} ({c.mos}, {vdd:g} V, {c.temp:g} C)", c,
+                   r.netlist_name)
+    L.append(f"vdrv vdrv 0 {vdd:g}")
     vecs = []
     for d_i, d in enumerate(DRIVERS):
         L.append(f"vramp{d_i} ramp{d_i} 0 PWL(0 0 {T_EDGE1:.6e} 0 {T_EDGE1 + d.ramp:.6e} {vdd:g} "
-                 f"{t2:.6e} {vdd:g} {t2 + d.ramp:.6e} 0)")
+                 f"{T_EDGE2:.6e} {vdd:g} {T_EDGE2 + d.ramp:.6e} 0)")
         for l_i, load in enumerate(LOADS):
             k = f"{d_i}{l_i}"
             L += [f"xdp{k} drv{k} ramp{d_i} vdrv vdrv sg13_lv_pmos w={d.wp}u l={d.l}u ng=1 m=1",
                   f"xdn{k} drv{k} ramp{d_i} 0 0 sg13_lv_nmos w={d.wn}u l={d.l}u ng=1 m=1",
                   f"vsense{k} drv{k} in{k} 0",
                   f"vsup{k} sup{k} 0 {vdd:g}",
-                  _instance(f"xdut{k}", ports, pins, {pins.input: f"in{k}", pins.output: f"out{k}",
-                                                      pins.power: f"sup{k}", pins.ground: "0"}, cell),
+                  _instance(f"xdut{k}", ports, {pins.input: f"in{k}", pins.output: f"out{k}",
+                                                pins.power: f"sup{k}", pins.ground: "0"}, cell),
                   f"cload{k} out{k} 0 {load:.6e}"]
             vecs += [f"v(in{k})", f"v(out{k})", f"i(vsense{k})", f"i(vsup{k})"]
     leak_vecs = []
     for s, level in enumerate((0.0, vdd)):
         L += [f"vlin{s} lin{s} 0 {level:g}", f"vlsup{s} lsup{s} 0 {vdd:g}",
-              _instance(f"xleak{s}", ports, pins,
+              _instance(f"xleak{s}", ports,
                         {pins.input: f"lin{s}", pins.output: f"lout{s}", pins.power: f"lsup{s}", pins.ground: "0"},
                         cell)]
         leak_vecs += [f"i(vlsup{s})", f"v(lout{s})"]
@@ -634,7 +662,7 @@ def _deck(corner: str, netlist_name: str, ports: list, pins: CellPins, cell: str
           "set wr_vecnames",
           "op",
           "wrdata leak.dat " + " ".join(leak_vecs),
-          f"tran {MAX_STEP:.3e} {t_end:.6e} 0 {MAX_STEP:.3e}",
+          f"tran {MAX_STEP:.3e} {T_END:.6e} 0 {MAX_STEP:.3e}",
           "wrdata tran.dat " + " ".join(vecs),
           "quit",
           ".endc",
@@ -649,32 +677,23 @@ def _sha256(path: Path) -> str:
 def simulate(netlist, cell: str, corner: str, workdir, liberty=None) -> Measurements:
     """One deck at one corner: the cell at every driver setting and load, and its leakage states.
     Pin names come from `liberty` (default: the committed file of the corner) and the netlist."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
-    lib = read_liberty(liberty or default_liberty(corner))
-    pins = cell_pins(lib, cell)
-    folder = Path(workdir) / f"bench_{corner}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    name, ports = _netlist_into(Path(netlist), folder, cell)
-    run_ngspice(_deck(corner, name, ports, pins, cell), folder, ["tran.dat", "leak.dat"])
+    r = _prepare(netlist, cell, corner, workdir, liberty, "bench")
+    c, folder = r.corner, r.folder
+    run_ngspice(_deck(r, cell), folder, ["tran.dat", "leak.dat"])
     w = read_wrdata(folder / "tran.dat")
     t = w["time"]
-    if t.size < 1000 or t[-1] < T_EDGE1 + 2 * WINDOW - 1e-12:
+    if t.size < 1000 or t[-1] < T_END - 1e-12:
         raise BenchError(f"{folder}: transient ended early at {t[-1]:.4g} s with {t.size} points")
-    t2 = T_EDGE1 + WINDOW
-    windows = ((T_EDGE1, t2), (t2, t2 + WINDOW))
     points = []
     for d_i, d in enumerate(DRIVERS):
         for l_i, load in enumerate(LOADS):
             k = f"{d_i}{l_i}"
             try:
                 p = Point(d.name, load, t, w[f"v(in{k})"], w[f"v(out{k})"], w[f"i(vsense{k})"],
-                          -w[f"i(vsup{k})"], windows)
+                          -w[f"i(vsup{k})"])
             except KeyError as exc:
                 raise BenchError(f"{folder}: tran.dat lacks {exc}") from None
-            for a, b in windows:
+            for a, b in WINDOWS:
                 end = p.vout[np.searchsorted(t, b) - 1]
                 if min(abs(end), abs(end - c.vdd)) > SETTLED * c.vdd:
                     raise BenchError(f"{corner} {p.name}: output {end:.5g} V at {b:.3g} s is not settled "
@@ -691,8 +710,8 @@ def simulate(netlist, cell: str, corner: str, workdir, liberty=None) -> Measurem
             raise BenchError(f"{corner}: output {v_out:.4g} V with the input held {'high' if s else 'low'} is "
                              f"not a logic level")
         leakage.append((s, int(v_out > c.vdd / 2), -i_sup * c.vdd))
-    return Measurements(cell, corner, c.vdd, c.temp, str(netlist), _sha256(Path(netlist)), pins, points,
-                        leakage, str(folder))
+    return Measurements(cell, corner, c.vdd, c.temp, str(netlist), _sha256(Path(netlist)), r.pins, points,
+                        leakage)
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -784,21 +803,26 @@ class Check:
     load: float = float("nan")     # F
 
     @property
+    def is_word(self) -> bool:
+        """A word compared for equality (timing_sense), not a number."""
+        return isinstance(self.simulated, str) or isinstance(self.table, str)
+
+    @property
     def passed(self) -> bool:
-        if isinstance(self.simulated, str) or isinstance(self.table, str):
+        if self.is_word:
             return self.simulated == self.table
         return abs(self.simulated - self.table) <= self.tolerance
 
     @property
     def ratio(self) -> float:
         """|simulated - table| / tolerance (0 or inf for a word or a zero tolerance)."""
-        if isinstance(self.simulated, str) or isinstance(self.table, str) or self.tolerance == 0:
+        if self.is_word or self.tolerance == 0:
             return 0.0 if self.passed else float("inf")
         return abs(self.simulated - self.table) / self.tolerance
 
     def line(self) -> str:
         verdict = "ok" if self.passed else "MISS"
-        if isinstance(self.simulated, str) or isinstance(self.table, str):
+        if self.is_word:
             return (f"{self.corner} {self.kind} ({self.point}): bench {self.simulated}, Liberty {self.table} "
                     f"{verdict}")
         scale, u = {"s": (1e12, "ps"), "J": (1e15, "fJ"), "F": (1e15, "fF"), "W": (1e12, "pW")}.get(
@@ -827,12 +851,10 @@ def when_holds(expr: str, levels: dict) -> bool:
     s = expr.strip()
     while pos < len(s):
         m = _WHEN.match(s, pos)
-        if m is None or m.end() == pos:
-            raise LibertyReadError(f"when {expr!r}: cannot read {s[pos:]!r}")
+        if m is None:
+            raise LibertyReadError(f"when {expr!r}: cannot read {s[pos:].lstrip()!r}")
         toks.append(m.group("op") or m.group("name"))
         pos = m.end()
-        while pos < len(s) and s[pos] == " ":
-            pos += 1
     k = 0
 
     def primary():
@@ -857,21 +879,20 @@ def when_holds(expr: str, levels: dict) -> bool:
             val = not val
         return val
 
-    def conj():
+    def chain(ops: tuple, operand, combine):
+        """operand (op operand)*, folded left to right with combine; every operand is read."""
         nonlocal k
-        val = primary()
-        while k < len(toks) and toks[k] in ("&", "*"):
+        val = operand()
+        while k < len(toks) and toks[k] in ops:
             k += 1
-            val = primary() and val
+            val = combine(operand(), val)
         return val
 
+    def conj():
+        return chain(("&", "*"), primary, lambda x, y: x and y)
+
     def disj():
-        nonlocal k
-        val = conj()
-        while k < len(toks) and toks[k] in ("|", "+"):
-            k += 1
-            val = conj() or val
-        return val
+        return chain(("|", "+"), conj, lambda x, y: x or y)
 
     out = disj()
     if k != len(toks):
@@ -908,7 +929,7 @@ def compare(meas: Measurements, liberty_path) -> list:
     cap = {"rise": [], "fall": []}
     for p in meas.points:
         per_point = {}
-        for window in p.windows:
+        for window in WINDOWS:
             e = measure_edge(p, window, vdd, h)
             per_point[e.in_dir] = e
             slew_l, load_l = e.slew_in / h.time, p.load / h.cap
@@ -959,49 +980,37 @@ def compare(meas: Measurements, liberty_path) -> list:
 
 
 # ----------------------------------------------------------------------------------------------------
-# linear ramp delays (for the sim gate's reported delays)
+# linear ramp delays (compared in tests/test_sim.py with the delays the sim gate reports)
 
 def linear_ramp_delays(netlist, cell: str, corner: str, transition_s: float, load_f: float, workdir,
                        liberty=None) -> dict:
     """Delays from the input's to the output's half-supply crossing, the input driven by an ideal linear
     ramp whose slew_lower..slew_upper time (thresholds from `liberty`, default the committed file) is
     transition_s, the output loaded by load_f. {"rise": output rising, "fall": output falling} in s."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner!r}")
     if not (transition_s > 0 and load_f >= 0):
         raise BenchError(f"transition {transition_s} s and load {load_f} F must be positive")
-    c = CORNERS[corner]
-    lib = read_liberty(liberty or default_liberty(corner))
-    h = read_header(lib)
-    pins = cell_pins(lib, cell)
-    folder = Path(workdir) / f"ramp_{corner}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    name, ports = _netlist_into(Path(netlist), folder, cell)
+    r = _prepare(netlist, cell, corner, workdir, liberty, "ramp")
+    c, pins, folder = r.corner, r.pins, r.folder
+    h = read_header(r.lib)
     span = {e: (h.pct[f"slew_upper_threshold_pct_{e}"] - h.pct[f"slew_lower_threshold_pct_{e}"]) / 100
             for e in ("rise", "fall")}
     ramp_r, ramp_f = transition_s / span["rise"], transition_s / span["fall"]
-    t2 = T_EDGE1 + WINDOW
-    deck = "\n".join([
-        f"* linear-ramp delays of {cell} at {corner}",
-        f".lib {models_lib()} {c.mos}",
-        f".include {name}",
-        f".temp {c.temp:g}",
+    deck = "\n".join(_deck_head(f"linear-ramp delays of {cell} at {corner}", c, r.netlist_name) + [
         f"vsup sup 0 {c.vdd:g}",
-        f"vin in 0 PWL(0 0 {T_EDGE1:.6e} 0 {T_EDGE1 + ramp_r:.6e} {c.vdd:g} {t2:.6e} {c.vdd:g} "
-        f"{t2 + ramp_f:.6e} 0)",
-        _instance("xdut", ports, pins, {pins.input: "in", pins.output: "out", pins.power: "sup",
-                                        pins.ground: "0"}, cell),
+        f"vin in 0 PWL(0 0 {T_EDGE1:.6e} 0 {T_EDGE1 + ramp_r:.6e} {c.vdd:g} {T_EDGE2:.6e} {c.vdd:g} "
+        f"{T_EDGE2 + ramp_f:.6e} 0)",
+        _instance("xdut", r.ports, {pins.input: "in", pins.output: "out", pins.power: "sup",
+                                    pins.ground: "0"}, cell),
         f"cload out 0 {load_f:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {MAX_STEP:.3e} {T_EDGE1 + 2 * WINDOW:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {MAX_STEP:.3e} {T_END:.6e} 0 {MAX_STEP:.3e}",
         "wrdata ramp.dat v(in) v(out)", "quit", ".endc", ".end", ""])
     run_ngspice(deck, folder, ["ramp.dat"])
     w = read_wrdata(folder / "ramp.dat")
     t, vin, vout = w["time"], w["v(in)"], w["v(out)"]
     half = c.vdd / 2
     out = {}
-    for a, b, in_rising in ((T_EDGE1, t2, True), (t2, t2 + WINDOW, False)):
+    for (a, b), in_rising in zip(WINDOWS, (True, False)):
         up = np.interp(b, t, vout) > np.interp(a, t, vout)
         d = crossing(t, vout, half, up, a, b) - crossing(t, vin, half, in_rising, a, b)
         out["rise" if up else "fall"] = d

@@ -6,12 +6,11 @@ Verilog, CDL; then every gate, and one table of cell x gate with each verdict an
 """
 from __future__ import annotations
 
-import sys
 import time
 from pathlib import Path
 
 from shwing import BUILD_DIR, CELLS_DIR, layout
-from shwing.verdict import Verdict, could_not_run, fail
+from shwing.verdict import Verdict, could_not_run, fail, state
 
 HELP = "build every cell from source, sign it off, print the cell x gate table"
 
@@ -47,15 +46,17 @@ def run(args) -> int:
 def progress(text: str) -> None:
     """One line to standard output at once (the build runs for minutes; each gate says when it ends)."""
     print(f"[build {time.strftime('%H:%M:%S')}] {text}", flush=True)
-    sys.stdout.flush()
+
+
+def _word(v: Verdict) -> str:
+    """PASS, PASS+n listed (n listed misses, UNMET.md), FAIL, or FAIL (could not run)."""
+    n = len(v.data.get("listed_misses", []))
+    return f"PASS+{n} listed" if v.passed and n else state(v.passed, v.ran)
 
 
 def ended(v: Verdict) -> Verdict:
     """Print the line of a gate that has just ended, and hand its verdict on."""
-    n = len(v.data.get("listed_misses", []))
-    word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else \
-        ("FAIL" if v.ran else "FAIL (could not run)")
-    progress(f"{v.subject} {v.gate}: {word} in {v.seconds:.0f} s")
+    progress(f"{v.subject} {v.gate}: {_word(v)} in {v.seconds:.0f} s")
     return v
 
 
@@ -138,10 +139,7 @@ def render(table: list[Verdict]) -> str:
             if v is None:
                 row.append("-")
                 continue
-            n = len(v.data.get("listed_misses", []))
-            word = ("PASS" if not n else f"PASS+{n} listed") if v.passed else \
-                ("FAIL" if v.ran else "FAIL (could not run)")
-            row.append(f"{word} {v.seconds:.0f}s")
+            row.append(f"{_word(v)} {v.seconds:.0f}s")
         rows.append(row)
     widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
     lines = ["  ".join(x.ljust(w) for x, w in zip(r, widths)) for r in rows]

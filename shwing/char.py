@@ -131,7 +131,7 @@ def cell_toml(cell: str) -> dict:
         return tomllib.load(fh)
 
 
-def _slew_seconds(slew_lib: float, conv: dict) -> float:
+def slew_seconds(slew_lib: float, conv: dict) -> float:
     """The slew_lower..slew_upper time in seconds of a table slew given in library units. Liberty's
     convention: the time between the slew thresholds is the table value times slew_derate_from_library."""
     return slew_lib * conv["scale"]["time"] * conv["slew_derate_from_library"]
@@ -146,7 +146,7 @@ def _shape_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, to
     sc = conv["scale"]
     span_r = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
     span_f = (conv["slew_upper_threshold_pct_fall"] - conv["slew_lower_threshold_pct_fall"]) / 100
-    s = _slew_seconds(conv["slews"][SHAPE_SLEW_INDEX], conv)
+    s = slew_seconds(conv["slews"][SHAPE_SLEW_INDEX], conv)
     tr, tf = s / span_r, s / span_f
     t1 = _whole_ps(T0 + tr + SHAPE_SETTLE)
     t2 = _whole_ps(t1 + tf + SHAPE_SETTLE)
@@ -244,7 +244,7 @@ def _arc_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, toml
     c = spice.CORNERS[corner]
     vdd = c.vdd
     sc = conv["scale"]
-    slews_s = [_slew_seconds(s, conv) for s in conv["slews"]]
+    slews_s = [slew_seconds(s, conv) for s in conv["slews"]]
     ramps_r = [shapes["rise"]["tau"][-1] * s for s in slews_s]
     ramps_f = [shapes["fall"]["tau"][-1] * s for s in slews_s]
     settle = SETTLE_BASE + SETTLE_PER_F * load * sc["cap"]

@@ -1,9 +1,10 @@
 """Drawing a slice: shape primitives in µm, the Magic Tcl that paints them, and the Magic run.
 
 A cell's generator (cells/<name>/layout.py) is a pure function of its parameters that returns a
-Drawing; shwing.layout renders it through templates/draw.tcl.j2 and runs `magic -dnull -noconsole`
-with the kit's magicrc, which writes the GDS. Magic's layer names are the kit's Magic technology's
-(ndiff, pdiff, poly, ndiffc, pdiffc, polycont, psd, psc, nsd, nsc, nwell, m1, via1, m2).
+Drawing; shwing.layout renders it through templates/draw.tcl.j2 and runs it with Magic
+(shwing.extract.run_magic: `magic -dnull -noconsole` with the kit's magicrc), which writes the GDS.
+Magic's layer names are the kit's Magic technology's (ndiff, pdiff, poly, ndiffc, pdiffc, polycont,
+psd, psc, nsd, nsc, nwell, m1, via1, m2).
 """
 from __future__ import annotations
 
@@ -14,7 +15,9 @@ from pathlib import Path
 
 import jinja2
 
-from shwing import pdk, template, tools
+from shwing import extract, pdk, template, tools
+
+DRAW_TIMEOUT = 300      # seconds for Magic to draw one cell
 
 T = template.value
 
@@ -146,8 +149,9 @@ def load_cell(cell_dir: Path):
 def render_tcl(d: Drawing, gds: Path) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    return env.get_template("draw.tcl.j2").render(cell=d.cell, shapes=d.shapes, pins=d.pins, hints=d.hints,
-                                                  width=d.width, height=d.height, gds=str(gds))
+    return env.get_template("draw.tcl.j2").render(cell=extract.tcl_quote(d.cell), shapes=d.shapes, pins=d.pins,
+                                                  hints=d.hints, width=d.width, height=d.height,
+                                                  gds=extract.tcl_quote(str(gds)))
 
 
 def build_gds(cell_dir: Path, out_dir: Path) -> Path:
@@ -164,8 +168,7 @@ def build_gds(cell_dir: Path, out_dir: Path) -> Path:
         gds.unlink()
     tcl = out_dir / f"{d.cell}_draw.tcl"
     tcl.write_text(render_tcl(d, gds.resolve()))
-    cp = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(tcl.resolve())],
-                   cwd=out_dir, timeout=300, log=f"{d.cell}_draw.log")
+    cp = extract.run_magic(tcl, out_dir, f"{d.cell}_draw.log", DRAW_TIMEOUT)
     if cp.returncode != 0 or not gds.exists():
         raise tools.ToolError(f"magic did not write {gds.name} (exit {cp.returncode}); "
                               f"see {out_dir / (d.cell + '_draw.log')}")

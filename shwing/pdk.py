@@ -62,6 +62,11 @@ def stdcell() -> Path:
     return kit() / "libs.ref" / "sg13g2_stdcell"
 
 
+def stdcell_gds() -> Path:
+    """The kit's standard-cell library GDS (every sg13g2_stdcell cell)."""
+    return stdcell() / "gds" / "sg13g2_stdcell.gds"
+
+
 def kit_python() -> str:
     """The Python that has the klayout module and docopt for run_drc.py and run_lvs.py."""
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")

@@ -53,7 +53,7 @@ def _kit_row() -> dict[str, float]:
     past the cell's sides. The layers are found by name in the kit's layer map (shwing.pdk.layer)."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(str(pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"))
+    ly.read(str(pdk.stdcell_gds()))
     cell = ly.cell("sg13g2_inv_1")
     dbu = ly.dbu
 

@@ -6,6 +6,11 @@ import time
 from contextlib import contextmanager
 
 
+def state(passed: bool, ran: bool) -> str:
+    """The word a report gives a check: PASS, FAIL, or FAIL (could not run)."""
+    return "PASS" if passed else ("FAIL" if ran else "FAIL (could not run)")
+
+
 @dataclasses.dataclass
 class Verdict:
     gate: str                 # e.g. "drc", "lvs-netgen"
@@ -22,8 +27,7 @@ class Verdict:
             raise ValueError("a check that could not run cannot pass")
 
     def report(self) -> str:
-        word = "PASS" if self.passed else ("FAIL" if self.ran else "FAIL (could not run)")
-        head = f"{self.gate} {self.subject}: {word} ({self.seconds:.1f} s)"
+        head = f"{self.gate} {self.subject}: {state(self.passed, self.ran)} ({self.seconds:.1f} s)"
         return "\n".join([head] + ["  " + ln for ln in self.lines])
 
     def __bool__(self) -> bool:   # a verdict is never used as a truth value by accident

@@ -1,13 +1,17 @@
-"""Shared fixtures: the cell built once a session into a temporary folder, and the damage-patch helper.
+"""Shared fixtures: the cell built once a session into a temporary folder, the appliers of the damage
+cases, and the collection guard for expected failures.
 
-A damage patch (tests/cases/*.patch) is a unified diff whose first lines say it is a deliberate test
-bug; it is applied with `patch` to a copy, never to the project's own files.
+A damage case (tests/cases/*.patch, or a script or module in tests/cases/*.py) says on its first line that
+it is a deliberate test bug (check_head); it is applied to a copy, never to the project's own files.
 """
 from __future__ import annotations
 
+import importlib.util
 import os
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,33 +21,37 @@ from shwing import CELLS_DIR, ROOT, layout
 CASES = Path(__file__).parent / "cases"
 
 
+def check_head(case: Path) -> str:
+    """The text of a tests/cases file whose first line (a patch's, or a script's docstring's) heads it as a
+    deliberate test bug ("Deliberate test bug: ..."); fails the test otherwise."""
+    text = Path(case).read_text()
+    head = text.lstrip('"\' \n').splitlines()[:1]
+    assert head and head[0].startswith("Deliberate test bug:"), f"{Path(case).name} is not headed as a deliberate test bug"
+    return text
+
+
 def apply_patch(patch: Path, target: Path) -> None:
     """Apply a deliberate-test-bug patch (paths relative to target) to the copy in target."""
-    head = patch.read_text().splitlines()[:1]
-    assert head and head[0].startswith("Deliberate test bug:"), f"{patch.name} is not headed as a deliberate test bug"
+    check_head(patch)
     if shutil.which("patch") is None:
         raise RuntimeError("patch(1) not found")
-    cp = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=target,
-                        text=True, capture_output=True)
+    cp = subprocess.run(["patch", "-p1", "--fuzz=0", "--no-backup-if-mismatch", "-i", str(Path(patch).resolve())],
+                        cwd=target, text=True, capture_output=True)
     if cp.returncode != 0:
-        raise RuntimeError(f"{patch.name} did not apply: {cp.stdout}{cp.stderr}")
+        raise RuntimeError(f"{Path(patch).name} did not apply: {cp.stdout}{cp.stderr}")
 
 
 def run_case(script: Path, *args) -> subprocess.CompletedProcess:
-    """Run a deliberate-test-bug script (tests/cases/*.py) on a copy named in args; its docstring's first
-    line must head it as a deliberate test bug. Returns the finished process (the caller checks it)."""
-    import sys
-    head = Path(script).read_text().lstrip('"\' \n').splitlines()[:1]
-    assert head and head[0].startswith("Deliberate test bug"), f"{Path(script).name} is not headed as a deliberate test bug"
+    """Run a deliberate-test-bug script (tests/cases/*.py) on a copy named in args. Returns the finished
+    process (the caller checks it)."""
+    check_head(script)
     return subprocess.run([sys.executable, str(script), *map(str, args)], text=True, capture_output=True)
 
 
 def load_case(script: Path):
     """Import a deliberate-test-bug module (tests/cases/*.py whose functions damage a copy of an object in
-    memory); its docstring's first line must head it as a deliberate test bug."""
-    import importlib.util
-    head = Path(script).read_text().lstrip('"\' \n').splitlines()[:1]
-    assert head and head[0].startswith("Deliberate test bug"), f"{Path(script).name} is not headed as a deliberate test bug"
+    memory)."""
+    check_head(script)
     spec = importlib.util.spec_from_file_location(f"case_{Path(script).stem}", script)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
@@ -123,3 +131,22 @@ def bench_measured(tmp_path_factory, ls_inv_pex) -> dict:
             result = {c: f.result() for c, f in futs.items()}
         store.write_bytes(pickle.dumps(result))
         return result
+
+
+def pytest_collection_modifyitems(config, items):
+    """A test that is expected to fail is a listed miss: its xfail is strict and its reason names UNMET.md
+    and a SPEC row that the unmet list holds. No test is skipped by a mark (a missing tool fails)."""
+    from shwing import unmet
+    rows = set(re.findall(r"^\| (\d[\w.]*) \|", unmet.PATH.read_text(), flags=re.M))
+    bad = []
+    for item in items:
+        for m in item.iter_markers("xfail"):
+            reason = m.kwargs.get("reason", "")
+            spec = re.search(r"SPEC (\d[\w.]*\w)", reason)
+            if not m.kwargs.get("strict") or "UNMET.md" not in reason or not spec or spec.group(1) not in rows:
+                bad.append(f"{item.nodeid}: xfail not strict or not naming an UNMET.md row: {reason!r}")
+        for name in ("skip", "skipif"):
+            if any(True for _ in item.iter_markers(name)):
+                bad.append(f"{item.nodeid}: marked {name}")
+    if bad:
+        raise pytest.UsageError("tests expected to fail or skipped outside the unmet list:\n" + "\n".join(bad))

@@ -29,10 +29,10 @@ SMALL = "strong driver, 1 fF"       # a point where the delay is below 40 ps at 
 # Committed-file checks that miss: the keys the unmet list (UNMET.md, row SPEC 2.2) names, read here so
 # that the list is the one place they are written; (corner, entry type) -> the keys of that entry.
 LISTED = sorted(unmet.listed(f"bench {CELL} "))
-KNOWN_MISSES: dict[tuple, str] = {}
+_LISTED_BY_ENTRY: dict[tuple, list] = {}
 for _k in LISTED:
-    _corner, _kind = _k.split()[2:4]
-    KNOWN_MISSES[(_corner, _kind)] = "; ".join(x for x in (KNOWN_MISSES.get((_corner, _kind)), _k) if x)
+    _LISTED_BY_ENTRY.setdefault(tuple(_k.split()[2:4]), []).append(_k)
+KNOWN_MISSES = {entry: "; ".join(keys) for entry, keys in _LISTED_BY_ENTRY.items()}
 KIND_COUNT = {"cell_rise": 4, "cell_fall": 4, "rise_transition": 4, "fall_transition": 4, "rise_power": 4,
               "fall_power": 4, "rise_capacitance": 4, "fall_capacitance": 4, "capacitance": 4,
               "leakage_power": 2, "cell_leakage_power": 1, "timing_sense": 1}
@@ -226,8 +226,6 @@ def test_rise_fall_swap_fails(measured, baseline, tmp_path, corner, name):
     copy = damaged(tmp_path, corner, "bench_swap.py", *SWAPS[name])
     dam = bench.compare(measured[corner], copy)
     fams = {"leakage_power"} if name == "leakage" else set(SWAPS[name])
-    if name == "power":
-        fams = {"rise_power", "fall_power"}
     assert_caught(baseline[corner], dam, fams)
 
 
@@ -257,6 +255,15 @@ def test_min_for_max_fails(measured, baseline, tmp_path, corner, table, axis):
 
 # --- limits on each side ------------------------------------------------------------------------------
 
+def assert_limit_verdict(c, kind: str, point: str, passes: bool) -> None:
+    """The check at a planted limit case passes or misses as planted, and its line names the entry and
+    point with that verdict; a case that passes would fail under the lesser of 5 % and 2 ps."""
+    assert c.passed is passes, c.line()
+    assert c.line().startswith(f"typ {kind} ({point}") and c.line().endswith("ok" if passes else "MISS"), c.line()
+    if passes:
+        assert abs(c.simulated - c.table) > min(0.05 * c.table, 2e-12)
+
+
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
 @pytest.mark.parametrize("side", [+1, -1], ids=["table-above", "table-below"])
 @pytest.mark.parametrize("x,passes", [(0.051, False), (0.049, True)], ids=["5.1pct", "4.9pct"])
@@ -267,10 +274,7 @@ def test_limit_5_percent(measured, baseline, tmp_path, kind, side, x, passes):
     c = find(bench.compare(measured["typ"], copy), kind, LARGE)
     assert c.table == pytest.approx(target, rel=1e-9)
     assert c.tolerance == pytest.approx(0.05 * c.table) and c.tolerance > 2e-12, c.line()
-    assert c.passed is passes, c.line()
-    assert c.line().startswith(f"typ {kind} ({LARGE}") and c.line().endswith("ok" if passes else "MISS"), c.line()
-    if passes:      # the lesser of 5 % and 2 ps would fail this one
-        assert abs(c.simulated - c.table) > min(0.05 * c.table, 2e-12)
+    assert_limit_verdict(c, kind, LARGE, passes)
 
 
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
@@ -284,10 +288,7 @@ def test_limit_2_ps(measured, baseline, tmp_path, kind, side, d, passes):
     c = find(bench.compare(measured["typ"], copy), kind, SMALL)
     assert c.table == pytest.approx(target, rel=1e-9)
     assert c.tolerance == pytest.approx(2e-12), c.line()
-    assert c.passed is passes, c.line()
-    assert c.line().startswith(f"typ {kind} ({SMALL}") and c.line().endswith("ok" if passes else "MISS"), c.line()
-    if passes:      # the lesser of 5 % and 2 ps would fail this one
-        assert abs(c.simulated - c.table) > min(0.05 * c.table, 2e-12)
+    assert_limit_verdict(c, kind, SMALL, passes)
 
 
 # --- one item failing while the rest pass ----------------------------------------------------------
@@ -298,15 +299,10 @@ def test_off_at_one_corner_only(measured, baseline, tmp_path, bad_corner):
     for corner in CORNERS:
         lib = copy if corner == bad_corner else libview.path_for(corner)
         checks = bench.compare(measured[corner], lib)
-        newly, changed = verdict_changes(baseline[corner], checks)
         if corner == bad_corner:
-            assert newly and all(c.kind == "cell_fall" and c.corner == bad_corner for c in newly), \
-                "\n".join(c.line() for c in checks if c.kind == "cell_fall")
-            assert all(c.line().startswith(f"{bad_corner} cell_fall (") and c.line().endswith("MISS")
-                       for c in newly), "\n".join(c.line() for c in newly)
-            assert all(c.kind == "cell_fall" for c in changed)
+            assert_caught(baseline[corner], checks, {"cell_fall"})
         else:
-            assert not changed
+            assert not verdict_changes(baseline[corner], checks)[1]
 
 
 @pytest.mark.parametrize("bad,good", [("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")])

@@ -50,13 +50,19 @@ def cell_views(ls_inv_gds) -> block.Views:
 
 
 @pytest.fixture(scope="session")
-def block_run(tmp_path_factory, cell_views) -> tuple[Verdict, Path]:
+def session_stamp(cell_views) -> dict:
+    """block.input_stamp of this session's inputs (a flow run here, ls_inv's views of cell_views)."""
+    return block.input_stamp(cell_views)
+
+
+@pytest.fixture(scope="session")
+def block_run(tmp_path_factory, cell_views, session_stamp) -> tuple[Verdict, Path]:
     """(verdict, run folder) of the block run this session uses: build/block when its stored stamp equals
     this session's input stamp and its verdict is complete, else a run made here (once for all xdist
     workers)."""
     base = tmp_path_factory.getbasetemp()
     shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
-    stamp = block.input_stamp(cell_views)
+    stamp = session_stamp
     with open(shared / "block_run.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         why = []
@@ -163,6 +169,20 @@ def _step_lines(v: Verdict) -> dict[str, str]:
     return {ln.split(":")[0]: ln for ln in v.lines if ln.split(":")[0] in block.ORDER}
 
 
+def _recheck(tmp_path: Path, views: block.Views, flow_dir: Path) -> tuple[Verdict, dict[str, str]]:
+    """The gate run into tmp_path/run on the flow results in flow_dir (every check runs), its report
+    printed; the verdict and its step lines (_step_lines)."""
+    v = block.check(out=tmp_path / "run", views=views, flow_dir=flow_dir)
+    print(v.report())
+    return v, _step_lines(v)
+
+
+def _plant(case: str, *args) -> None:
+    """Run the headed case script tests/cases/<case> on the copy named in args; it must succeed."""
+    cp = run_case(CASES / case, *args)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+
+
 def _status(v: Verdict, **miss: str) -> None:
     """Every step passed except the named ones, which have the given status."""
     want = {s: "pass" for s in block.ORDER}
@@ -173,12 +193,9 @@ def _status(v: Verdict, **miss: str) -> None:
 def test_truncated_liberty_fails(block_run, tmp_path, cell_views):
     _, out = block_run
     views = _copy_views(tmp_path, cell_views)
-    cp = run_case(CASES / "block_lib_truncated.py", views.slow_lib)
-    assert cp.returncode == 0, cp.stderr
-    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
-    print(v.report())
+    _plant("block_lib_truncated.py", views.slow_lib)
+    v, lines = _recheck(tmp_path, views, out / "flow")
     assert not v.passed, v.report()
-    lines = _step_lines(v)
     # the flow read the whole file: the truncated copy differs from it
     assert "corner slow Shwing Liberty" in lines["flow"] and "differs in content" in lines["flow"], v.report()
     # every step that reads the slow Liberty files misses; the rest still run and pass
@@ -192,8 +209,7 @@ def test_wrong_schematic_fails_block_lvs(block_run, tmp_path, cell_views):
     apply_patch(CASES / "block_schematic_wn.patch", tmp_path)
     views = dataclasses.replace(cell_views)
     views.schematic = tmp_path / "cells" / "ls_inv" / "ls_inv.spice"
-    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
-    print(v.report())
+    v, _ = _recheck(tmp_path, views, out / "flow")
     assert not v.passed, v.report()
     assert v.lines[0].startswith("lvs: miss: LVS (deep)"), v.report()
     _status(v, lvs="miss")            # the DRC after it still runs
@@ -203,11 +219,8 @@ def test_negative_slack_at_slow_fails_sta(block_run, tmp_path, cell_views):
     """ls_inv's delays ×20 in a copy of the slow Liberty file: slow's setup slack is negative, typ passes."""
     _, out = block_run
     views = _copy_views(tmp_path, cell_views)
-    cp = run_case(CASES / "block_lib_delay_x20.py", views.slow_lib)
-    assert cp.returncode == 0, cp.stderr
-    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
-    print(v.report())
-    lines = _step_lines(v)
+    _plant("block_lib_delay_x20.py", views.slow_lib)
+    v, lines = _recheck(tmp_path, views, out / "flow")
     _status(v, flow="miss", sta="miss")
     assert "corner slow Shwing Liberty" in lines["flow"], v.report()
     assert "STA slow: worst setup slack -" in lines["sta"], v.report()
@@ -221,11 +234,8 @@ def test_no_path_through_ls_inv_fails_sta(block_run, tmp_path, cell_views):
     """ls_inv's timing arcs removed from a copy of the slow Liberty file: no path through ls_inv at slow."""
     _, out = block_run
     views = _copy_views(tmp_path, cell_views)
-    cp = run_case(CASES / "block_lib_no_arcs.py", views.slow_lib)
-    assert cp.returncode == 0, cp.stderr
-    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
-    print(v.report())
-    lines = _step_lines(v)
+    _plant("block_lib_no_arcs.py", views.slow_lib)
+    v, lines = _recheck(tmp_path, views, out / "flow")
     assert v.data["status"]["sta"] == "miss", v.report()
     assert "STA slow: " in lines["sta"] and "STA typ" not in lines["sta"], v.report()
     assert "no setup path through ls_inv" in lines["sta"] and "no hold path through ls_inv" in lines["sta"]
@@ -236,11 +246,8 @@ def test_lost_instance_fails_counts(block_run, tmp_path, cell_views):
     """One ls_inv instance removed from a copy of the final netlist."""
     _, out = block_run
     flow = _flow_copy(out, tmp_path, "6_final.v")
-    cp = run_case(CASES / "block_netlist_drop_ls_inv.py", flow.results / "6_final.v")
-    assert cp.returncode == 0, cp.stderr
-    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=flow.work)
-    print(v.report())
-    lines = _step_lines(v)
+    _plant("block_netlist_drop_ls_inv.py", flow.results / "6_final.v")
+    v, lines = _recheck(tmp_path, cell_views, flow.work)
     assert v.data["status"]["counts"] == "miss", v.report()
     assert "ls_inv instances: Verilog 8, synthesized netlist 8, final netlist 7" in lines["counts"], v.report()
     assert "7 ls_inv cells in the netlist" in lines["sta"], v.report()
@@ -254,9 +261,7 @@ def test_moved_shape_fails_cell_gds_equality(block_run, tmp_path, cell_views):
     apply_patch(CASES / "block_ls_inv_m1_moved.patch", tmp_path)
     views = dataclasses.replace(cell_views)
     views.gds = layout.build_gds(tmp_path / "cells" / "ls_inv", tmp_path / "build")
-    v = block.check(out=tmp_path / "run", views=views, flow_dir=out / "flow")
-    print(v.report())
-    lines = _step_lines(v)
+    v, lines = _recheck(tmp_path, views, out / "flow")
     _status(v, flow="miss", gds="miss")
     assert "cell ls_inv in the merged GDS differs from" in lines["gds"], v.report()
     assert "Metal1.drawing (8/0)" in lines["gds"], v.report()
@@ -267,11 +272,8 @@ def test_metal1_spacing_fails_merged_gds_drc(block_run, tmp_path, cell_views):
     """Two Metal1 rectangles 0.01 µm closer than M1.b added to a copy of the merged GDS."""
     _, out = block_run
     flow = _flow_copy(out, tmp_path, "6_final.gds")
-    cp = run_case(CASES / "block_gds_m1_spacing.py", flow.results / "6_final.gds")
-    assert cp.returncode == 0, cp.stderr
-    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=flow.work)
-    print(v.report())
-    lines = _step_lines(v)
+    _plant("block_gds_m1_spacing.py", flow.results / "6_final.gds")
+    v, lines = _recheck(tmp_path, cell_views, flow.work)
     assert v.data["status"]["drc"] == "miss", v.report()
     assert "M1.b" in lines["drc"], v.report()
     assert v.data["drc"]["data"]["items"].get("M1.b", 0) >= 1, v.data["drc"]["data"]["items"]
@@ -279,10 +281,10 @@ def test_metal1_spacing_fails_merged_gds_drc(block_run, tmp_path, cell_views):
 
 def test_no_flow_results_cannot_run(block_run, tmp_path, cell_views):
     """A flow_dir that holds no results: the gate could not run, and names the steps it could not run."""
-    v = block.check(out=tmp_path / "run", views=cell_views, flow_dir=tmp_path / "empty_work")
-    print(v.report())
+    v, _ = _recheck(tmp_path, cell_views, tmp_path / "empty_work")
     assert not v.passed and not v.ran, v.report()
-    assert v.lines[0].startswith("flow: miss: no flow results in"), v.report()
+    assert v.lines[0].startswith(f"flow: miss: could not run: no flow results in {tmp_path / 'empty_work'}"), \
+        v.report()
     assert set(v.data["not_run"]) == {"counts", "parasitics", "sta", "gds", "lvs", "drc"}, v.report()
 
 
@@ -302,8 +304,7 @@ def test_flow_read_another_rc_file(block_run, tmp_path, cell_views):
     _, out = block_run
     rc = tmp_path / "rc_corners.tcl"
     shutil.copy(Path(out) / "rc_corners.tcl", rc)
-    cp = run_case(CASES / "block_rc_tcl_value.py", rc)
-    assert cp.returncode == 0, cp.stderr
+    _plant("block_rc_tcl_value.py", rc)
     probs, _ = block.flow_input_differences(block.Flow(Path(out) / "flow"), cell_views, rc, same_paths=False)
     assert len(probs) == 1 and probs[0].startswith("corner RC file: ") and "differs in content" in probs[0], probs
 
@@ -312,8 +313,7 @@ def test_flow_read_another_liberty_file(block_run, tmp_path, cell_views):
     """A copy of the typ Liberty file with one delay halved (tests/cases/liberty_half_delay.py)."""
     _, out = block_run
     views = _copy_views(tmp_path, cell_views)
-    cp = run_case(CASES / "liberty_half_delay.py", views.typ_lib)
-    assert cp.returncode == 0, cp.stderr
+    _plant("liberty_half_delay.py", views.typ_lib)
     flow = block.Flow(Path(out) / "flow")
     probs, _ = block.flow_input_differences(flow, views, Path(out) / "rc_corners.tcl", same_paths=False)
     assert len(probs) == 1 and probs[0].startswith("corner typ Shwing Liberty: "), probs
@@ -341,8 +341,7 @@ def test_flow_placement_log_missing(block_run, tmp_path, cell_views):
     place_log_gone): the corner reads cannot be checked."""
     _, out = block_run
     flow = _flow_copy(out, tmp_path)
-    cp = run_case(CASES / "block_run_damage.py", flow.work.parent, "place_log_gone")
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _plant("block_run_damage.py", flow.work.parent, "place_log_gone")
     assert not (flow.logs / block.PLACE_LOG).exists()
     assert (block.Flow(Path(out) / "flow").logs / block.PLACE_LOG).is_file()       # the run's own log stays
     probs, _ = block.flow_input_differences(flow, cell_views, Path(out) / "rc_corners.tcl", same_paths=False)
@@ -364,11 +363,6 @@ def test_gds_digest_ignores_dates_not_shapes(tmp_path, ls_inv_gds):
     apply_patch(CASES / "block_ls_inv_m1_moved.patch", tmp_path)
     moved = layout.build_gds(tmp_path / "cells" / "ls_inv", tmp_path / "build")
     assert block.gds_digest(moved) != block.gds_digest(ls_inv_gds)
-
-
-@pytest.fixture(scope="module")
-def session_stamp(cell_views) -> dict:
-    return block.input_stamp(cell_views)
 
 
 def _fake_run(folder: Path, stamp: dict, status: dict | None = None, extra: dict | None = None) -> Path:
@@ -394,7 +388,7 @@ def test_stored_run_not_reused_when_one_input_differs(tmp_path, session_stamp, k
     other = json.loads(json.dumps(session_stamp))
     assert key in other["inputs"]
     other["inputs"][key] = "something else"
-    other["digest"] = block.hashlib.sha256(json.dumps(other["inputs"], sort_keys=True).encode()).hexdigest()
+    other["digest"] = block._digest(other["inputs"])
     v, why = block.stored_run(_fake_run(tmp_path / "run", other), session_stamp)
     assert v is None and why == f"inputs differ (1): {key}", why
 
@@ -404,20 +398,17 @@ def test_stored_run_not_reused_when_incomplete(tmp_path, session_stamp):
     v, why = block.stored_run(_fake_run(tmp_path / "run", session_stamp, status), session_stamp)
     assert v is None and "incomplete" in why, why
     run = _fake_run(tmp_path / "run2", session_stamp)
-    cp = run_case(CASES / "block_run_damage.py", run, "odb_gone")
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _plant("block_run_damage.py", run, "odb_gone")
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why == "flow results gone: ['6_final.odb']", why
-    cp = run_case(CASES / "block_run_damage.py", run, "verdict_cut")         # cut short
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _plant("block_run_damage.py", run, "verdict_cut")         # cut short
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why.startswith("stored run unreadable"), why
 
 
 def test_stored_run_not_reused_when_the_stamp_was_edited(tmp_path, session_stamp):
     run = _fake_run(tmp_path / "run", session_stamp)
-    cp = run_case(CASES / "block_run_damage.py", run, "stamp_edited")   # the digest no longer matches
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _plant("block_run_damage.py", run, "stamp_edited")   # the digest no longer matches
     v, why = block.stored_run(run, session_stamp)
     assert v is None and why == "stamp.json does not hold its own digest", why
 
@@ -457,7 +448,7 @@ def test_prior_drc_refused_when_the_stored_drc_is_incomplete_or_elsewhere(tmp_pa
         assert prior is None and why == "the stored run's DRC verdict is incomplete", (drc, why)
     other = json.loads(json.dumps(session_stamp))
     other["inputs"]["flow results"] = "/elsewhere/flow (its run's stamp: none)"
-    other["digest"] = block.hashlib.sha256(json.dumps(other["inputs"], sort_keys=True).encode()).hexdigest()
+    other["digest"] = block._digest(other["inputs"])
     run = _fake_run(tmp_path / "rerun", other, extra={"merged_gds_sha256": sha, "drc": PRIOR_DRC})
     prior, why = block.prior_drc(run / "flow", sha, session_stamp)
     assert prior is None and why == "the stored run did not make its own flow results", why
@@ -468,8 +459,7 @@ def test_prior_drc_refused_when_the_stored_drc_is_incomplete_or_elsewhere(tmp_pa
 def test_stamp_follows_a_flow_block_file(tmp_path, monkeypatch, cell_views, session_stamp):
     copy = tmp_path / "block"
     shutil.copytree(block.FLOW_DIR, copy)
-    cp = run_case(CASES / "block_config_comment.py", copy / "config.mk")
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _plant("block_config_comment.py", copy / "config.mk")
     monkeypatch.setattr(block, "FLOW_DIR", copy)
     s = block.input_stamp(cell_views)
     diff = sorted(k for k in s["inputs"] if s["inputs"][k] != session_stamp["inputs"].get(k))

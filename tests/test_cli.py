@@ -70,7 +70,7 @@ def test_damaged_verilog_exits_1(tmp_path, capsys):
 def test_kit_copy_exits_1_as_a_subprocess(ls_inv_gds, tmp_path):
     copy = tmp_path / "ls_inv.gds"
     shutil.copy(ls_inv_gds, copy)
-    kit_gds = pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"
+    kit_gds = pdk.stdcell_gds()
     cp = run_case(CASES / "xor_kit_copy.py", copy, "ls_inv", kit_gds, "sg13g2_nand2_1", "R90")
     assert cp.returncode == 0, cp.stdout + cp.stderr
     cp = shwing("xor", copy)

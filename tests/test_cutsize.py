@@ -2,8 +2,8 @@
 rule, on each side and along each axis, fail naming the rule and the size; contact bars pass or fail as
 the CntB rules say; a garbled layout, a missing klayout, a klayout time-out and a damaged report fail.
 
-The damaging layouts and report damages are the deliberate-test-bug scripts tests/cases/cut_*.py; the
-clean layouts are drawn with tests/cases/cut_draw.py.
+The damaging layouts and report damages are the deliberate-test-bug scripts tests/cases/cut_*.py (and
+truncate_half.py); the clean layouts are drawn with tests/cases/cut_draw.py.
 """
 from __future__ import annotations
 
@@ -169,9 +169,11 @@ def test_one_bad_cut_among_many_fails(tmp_path):
 
 @pytest.mark.parametrize("truncate", [False, True], ids=["overwritten", "truncated"])
 def test_garbled_layout_fails(truncate, tmp_path):
+    """A copy overwritten with text at its start (cut_gds_garbled.py) or cut to half its length
+    (truncate_half.py)."""
     a = draw.size_nm("Cont")
     gds = draw.lone("Cont", a, a, tmp_path / "copy.gds")
-    cp = run_case(CASES / "cut_gds_garbled.py", gds, *(["--truncate"] if truncate else []))
+    cp = run_case(CASES / ("truncate_half.py" if truncate else "cut_gds_garbled.py"), gds)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     v = cutsize.check(gds, draw.TOP, tmp_path / "run")
     assert not v.passed and not v.ran, text(v)

@@ -3,12 +3,13 @@ from its own reports; the gate passes only when all three pass.
 
 Each kit DRC run takes about 15-20 s (Magic about 1 s, the cut-size script about 3 s, beside it;
 `shwing drc --array` on 2026-12-17 took 18.6 s, 1.2 s and 3.4 s), so the runs are module fixtures shared
-by the tests: the cell built from source, its abutment array, copies built from patched generators
-(tests/cases/drc_*.patch) or made by a case script from the built cell (tests/cases/drc_cnt_resize.py),
-and the probe run that regenerates the category list. Every damaged layout, report, log or Magic output
-is a copy that a deliberate-test-bug script (tests/cases/drc_*.py, run with conftest.run_case) damages.
-Each case asserts which engine flags it and which does not, so a change in either engine shows, and that
-the gate's report names the rule (or the file or line at fault).
+by the tests: the gate on the cell built from source (conftest's ls_inv_gds, built once a session) and
+on its abutment array, on copies built from patched generators (tests/cases/drc_*.patch) or made by a
+case script from the built cell (tests/cases/drc_cnt_resize.py), and the probe run that regenerates the
+category list. Every damaged layout, report, log or Magic output is a copy that a deliberate-test-bug
+script (tests/cases/drc_*.py and truncate_half.py, run with conftest.run_case) damages. Each case
+asserts which engine flags it and which does not, so a change in either engine shows, and that the
+gate's report names the rule (or the file or line at fault).
 """
 from __future__ import annotations
 
@@ -34,6 +35,29 @@ M1_TEXT = pdk.layer("Metal1.text")
 CONT = pdk.layer("Cont.drawing")
 
 
+def read_gds(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout read with klayout.db, and its first top cell."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly, ly.top_cells()[0]
+
+
+def shapes(ly: kdb.Layout, cell: kdb.Cell, layer: tuple[int, int]) -> kdb.Region:
+    """Every shape of layer under cell, through all its instances (not merged)."""
+    return kdb.Region(cell.begin_shapes_rec(ly.find_layer(*layer)))
+
+
+def label_nets(ly: kdb.Layout, top: kdb.Cell, names=("A", "Y")) -> dict[str, kdb.Region]:
+    """{label: the merged Metal1 under it} for the Metal1 labels of names in the top cell."""
+    m1 = shapes(ly, top, M1).merged()
+    nets = {}
+    for sh in top.shapes(ly.find_layer(*M1_TEXT)).each():
+        if sh.is_text() and sh.text.string in names:
+            p = sh.text.trans.disp
+            nets[sh.text.string] = m1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    return nets
+
+
 def flagged(v) -> dict[str, set[str]]:
     """The rule names each engine flagged in a gate verdict; every engine must have run."""
     e = v.data["engines"]
@@ -43,19 +67,13 @@ def flagged(v) -> dict[str, set[str]]:
 
 
 @pytest.fixture(scope="module")
-def cell_gds(tmp_path_factory) -> Path:
-    """ls_inv rebuilt from source (SPEC 8.1)."""
-    return build_gds(CELLS_DIR / "ls_inv", tmp_path_factory.mktemp("ls_inv"))
+def clean(ls_inv_gds, tmp_path_factory):
+    return drc.check(ls_inv_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_cell"))
 
 
 @pytest.fixture(scope="module")
-def clean(cell_gds, tmp_path_factory):
-    return drc.check(cell_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_cell"))
-
-
-@pytest.fixture(scope="module")
-def array(cell_gds, tmp_path_factory):
-    return drc.check(cell_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_array"), array=True)
+def array(ls_inv_gds, tmp_path_factory):
+    return drc.check(ls_inv_gds, "ls_inv", run_dir=tmp_path_factory.mktemp("drc_array"), array=True)
 
 
 def patched_gds(tmp_path_factory, name: str) -> Path:
@@ -130,11 +148,10 @@ def test_category_list_is_the_decks(tmp_path):
 
 # ------------------------------------------------------------------ the array builder
 
-def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
+def test_array_builder_tiles_mirrored(ls_inv_gds, tmp_path):
     out = tmp_path / "arr.gds"
-    info = build_array(cell_gds, "ls_inv", out, 4, 3)
-    ly = kdb.Layout()
-    ly.read(str(out))
+    info = build_array(ls_inv_gds, "ls_inv", out, 4, 3)
+    ly, _ = read_gds(out)
     top = ly.cell(info["top"])
     cell = ly.cell("ls_inv")
     frame = cell.bbox_per_layer(ly.find_layer(*PRB))
@@ -170,15 +187,9 @@ def test_array_builder_tiles_mirrored(cell_gds, tmp_path):
 # ------------------------------------------------------------------ damaged inputs must fail
 
 def _a_y_gap(gds: Path) -> float:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
-    nets = {}
-    for sh in top.shapes(ly.find_layer(*M1_TEXT)).each():
-        if sh.is_text() and sh.text.string in ("A", "Y"):
-            p = sh.text.trans.disp
-            nets[sh.text.string] = m1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    """The space between the Metal1 of net A and that of net Y, in µm."""
+    ly, top = read_gds(gds)
+    nets = label_nets(ly, top)
     pairs = nets["A"].separation_check(nets["Y"], 1000)
     return min(ep.distance() for ep in pairs.each()) * ly.dbu
 
@@ -193,13 +204,13 @@ def test_m1b_cut_fails(m1b_cut):
     assert any("M1.b×" in ln for ln in m1b_cut.lines) and any("(M1.b) ×" in ln for ln in m1b_cut.lines)
 
 
-def test_truncated_gds_fails(cell_gds, tmp_path):
-    """A copy of the built GDS cut to half its length (tests/cases/drc_gds_truncated.py): the gate could
-    not run and says why."""
+def test_truncated_gds_fails(ls_inv_gds, tmp_path):
+    """A copy of the built GDS cut to half its length (tests/cases/truncate_half.py): the gate could not
+    run and says why."""
     bad = tmp_path / "ls_inv.gds"
-    shutil.copyfile(cell_gds, bad)
-    damage("drc_gds_truncated.py", bad)
-    assert 0 < bad.stat().st_size < cell_gds.stat().st_size
+    shutil.copyfile(ls_inv_gds, bad)
+    damage("truncate_half.py", bad)
+    assert 0 < bad.stat().st_size < ls_inv_gds.stat().st_size
     v = drc.check(bad, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
     assert not v.passed
@@ -208,12 +219,12 @@ def test_truncated_gds_fails(cell_gds, tmp_path):
     assert cli_main(["drc", str(bad), "--top", "ls_inv", "--run-dir", str(tmp_path / "run2")]) == 2
 
 
-def test_klayout_missing_fails(cell_gds, tmp_path, monkeypatch):
+def test_klayout_missing_fails(ls_inv_gds, tmp_path, monkeypatch):
     """klayout off PATH (magic stays): the kit's deck and the cut-size script could not run, the gate
     fails and says so; Magic still ran."""
     without_tool(monkeypatch, tmp_path, "klayout")
     assert shutil.which("klayout") is None and shutil.which("magic")
-    v = drc.check(cell_gds, "ls_inv", run_dir=tmp_path / "run")
+    v = drc.check(ls_inv_gds, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
     assert not v.passed and not v.ran
     e = v.data["engines"]
@@ -222,12 +233,12 @@ def test_klayout_missing_fails(cell_gds, tmp_path, monkeypatch):
     assert any(p.startswith("klayout: ") and "klayout" in p[9:] for p in v.data["problems"]), v.data["problems"]
 
 
-def test_magic_missing_fails(cell_gds, tmp_path, monkeypatch):
+def test_magic_missing_fails(ls_inv_gds, tmp_path, monkeypatch):
     """magic off PATH: Magic's engine could not run, so the gate fails (never a skip) and names magic;
     the kit's deck and the cut-size script still ran and passed."""
     without_tool(monkeypatch, tmp_path, "magic")
     assert shutil.which("magic") is None and shutil.which("klayout")
-    v = drc.check(cell_gds, "ls_inv", run_dir=tmp_path / "run")
+    v = drc.check(ls_inv_gds, "ls_inv", run_dir=tmp_path / "run")
     print(v.report())
     assert not v.passed and not v.ran
     e = v.data["engines"]
@@ -260,23 +271,18 @@ def test_clean_copy_reads_as_its_run(clean_copy):
     assert v.passed and v.ran, v.report()
 
 
-def test_cut_lyrdb_fails(clean_copy):
-    """The merged report cut at half its length: it does not parse, and the verdict names the report."""
-    damage("drc_deck_report_damage.py", clean_copy.run_dir, "cut_lyrdb")
-    with pytest.raises(drc.ReportError, match=r"report ls_inv_ls_inv_full\.lyrdb does not parse: "):
-        drc.parse_lyrdb(clean_copy.lyrdb)
-    v = drc.evaluate(clean_copy)
-    print(v.report())
-    assert not v.passed and not v.ran, v.report()
-    assert "report ls_inv_ls_inv_full.lyrdb does not parse" in v.lines[0], v.report()
+# cut_lyrdb: the merged report cut at half its length. garble_lyrdb: an unclosed item holding a control
+# character at the start of the items section (the XML parser names the bad token).
+LYRDB_DAMAGE = [("cut_lyrdb", r"report ls_inv_ls_inv_full\.lyrdb does not parse: "),
+                ("garble_lyrdb", r"report ls_inv_ls_inv_full\.lyrdb does not parse: not well-formed \(invalid token\)")]
 
 
-def test_garbled_lyrdb_fails(clean_copy):
-    """An unclosed item holding a control character at the start of the items section: the report does
-    not parse (the XML parser names the bad token), and the verdict names the report."""
-    damage("drc_deck_report_damage.py", clean_copy.run_dir, "garble_lyrdb")
-    with pytest.raises(drc.ReportError,
-                       match=r"report ls_inv_ls_inv_full\.lyrdb does not parse: not well-formed \(invalid token\)"):
+@pytest.mark.parametrize("mode, parse_error", LYRDB_DAMAGE, ids=[m for m, _ in LYRDB_DAMAGE])
+def test_damaged_lyrdb_fails(clean_copy, mode, parse_error):
+    """The merged report damaged by tests/cases/drc_deck_report_damage.py MODE: it does not parse, and
+    the verdict could not run and names the report."""
+    damage("drc_deck_report_damage.py", clean_copy.run_dir, mode)
+    with pytest.raises(drc.ReportError, match=parse_error):
         drc.parse_lyrdb(clean_copy.lyrdb)
     v = drc.evaluate(clean_copy)
     print(v.report())
@@ -362,20 +368,16 @@ def right_edge(tmp_path_factory):
 
 def _min_space(gds: Path, layer: tuple[int, int]) -> float:
     """The smallest space (or notch) between shapes of one layer of the GDS's top cell, in µm."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
-    reg = kdb.Region(top.begin_shapes_rec(ly.find_layer(*layer))).merged()
+    ly, top = read_gds(gds)
+    reg = shapes(ly, top, layer).merged()
     return min(ep.distance() for ep in reg.space_check(1000).each()) * ly.dbu
 
 
 def _m1_edge_distances(gds: Path) -> tuple[float, float]:
     """(left, right): how close Metal1 other than the rails comes to the cell's left and right edge."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
+    ly, top = read_gds(gds)
     frame = top.bbox_per_layer(ly.find_layer(*PRB))
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1)))
+    m1 = shapes(ly, top, M1)
     inner = [b for b in (p.bbox() for p in m1.each()) if b.width() < frame.width()]   # not the rails
     return (min(b.left - frame.left for b in inner) * ly.dbu, min(frame.right - b.right for b in inner) * ly.dbu)
 
@@ -419,9 +421,8 @@ def _column_edges(nx: int, w: float) -> dict[float, str]:
 def _assert_only_on(v, gds: Path, kind: str) -> None:
     """Every item of the array run v (an NX × NY array of gds's cell) lies across a column boundary
     where `kind` edges meet, and every row of the array has one there; none lies elsewhere."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    frame, source = cell_frame(ly, ly.top_cells()[0])
+    ly, top = read_gds(gds)
+    frame, source = cell_frame(ly, top)
     assert source == f"prBoundary {PRB[0]}/{PRB[1]}"
     assert (frame.left, frame.bottom) == (0, 0), frame      # copies tile from the origin
     w, h = frame.width() * ly.dbu, frame.height() * ly.dbu
@@ -479,7 +480,7 @@ def test_m1b_at_rule_passes(m1b_at_rule):
     _assert_clean(m1b_at_rule)
 
 
-def test_left_edge_fails_only_where_left_edges_meet(left_edge, cell_gds):
+def test_left_edge_fails_only_where_left_edges_meet(left_edge, ls_inv_gds):
     """Source straps one grid step inside edge_m1 at the left edge: the cell alone passes, the array
     fails with M1.b only across the left|left boundary (MY | R0), in every row, nowhere else.
 
@@ -493,7 +494,7 @@ def test_left_edge_fails_only_where_left_edges_meet(left_edge, cell_gds):
     print(alone.report())
     print(arr.report())
     left, right = _m1_edge_distances(gds)
-    _, clean_right = _m1_edge_distances(cell_gds)
+    _, clean_right = _m1_edge_distances(ls_inv_gds)
     assert round(left, 4) == round(template.value("edge_m1") - 0.005, 4) and round(right, 4) == round(clean_right, 4)
     assert round(2 * left, 4) == round(pdk.rule("M1_b") - 0.01, 4)
     _assert_clean(alone)
@@ -503,7 +504,7 @@ def test_left_edge_fails_only_where_left_edges_meet(left_edge, cell_gds):
     _assert_only_on(arr, gds, "left|left")
 
 
-def test_right_edge_fails_only_where_right_edges_meet(right_edge, cell_gds):
+def test_right_edge_fails_only_where_right_edges_meet(right_edge, ls_inv_gds):
     """A's pad stretched one grid step inside edge_m1 at the right edge: the cell alone passes, the
     array fails with M1.b only across the right|right boundary (R0 | MY), in every row, nowhere else.
     (Why no right|left-only case: see the left-edge test.)"""
@@ -511,7 +512,7 @@ def test_right_edge_fails_only_where_right_edges_meet(right_edge, cell_gds):
     print(alone.report())
     print(arr.report())
     left, right = _m1_edge_distances(gds)
-    clean_left, _ = _m1_edge_distances(cell_gds)
+    clean_left, _ = _m1_edge_distances(ls_inv_gds)
     assert round(right, 4) == round(template.value("edge_m1") - 0.005, 4) and round(left, 4) == round(clean_left, 4)
     _assert_clean(alone)
     assert not arr.passed
@@ -535,10 +536,8 @@ def m1e_at_rule(tmp_path_factory):
 def _wide_pair(gds: Path) -> tuple[list[float], float, float]:
     """([widths], space, parallel run) in µm of the two Metal1 lines the M1.e cases add beyond the
     original 3-site frame."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
+    ly, top = read_gds(gds)
+    m1 = shapes(ly, top, M1).merged()
     x_from = int(round(3 * template.value("site_w") / ly.dbu))
     lines = sorted((p.bbox() for p in m1.each() if p.bbox().left >= x_from), key=lambda b: b.left)
     assert len(lines) == 2 and all(p.is_box() for p in m1.each() if p.bbox().left >= x_from), lines
@@ -582,21 +581,14 @@ def test_m1e_wide_pad_with_contact_fails_on_kit_only(m1e_pad):
     M1.e and lists the engines' difference."""
     gds, v = m1e_pad
     print(v.report())
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
-    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged()
-    pads = {}
-    for sh in top.shapes(ly.find_layer(*M1_TEXT)).each():
-        if sh.is_text() and sh.text.string in ("A", "Y"):
-            p = sh.text.trans.disp
-            pads[sh.text.string] = m1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    ly, top = read_gds(gds)
+    pads = label_nets(ly, top)
     a, y = pads["A"].bbox(), pads["Y"].bbox()
     assert pads["A"].count() == 1 and a.width() * ly.dbu > pdk.rule("M1_e_w")
     assert y.width() * ly.dbu <= pdk.rule("M1_e_w")
     assert round((a.left - y.right) * ly.dbu, 4) == round(pdk.rule("M1_e") - 0.005, 4)
     assert (min(a.top, y.top) - max(a.bottom, y.bottom)) * ly.dbu > pdk.rule("M1_e_cr")
-    cuts = kdb.Region(top.begin_shapes_rec(ly.find_layer(*CONT)))
+    cuts = shapes(ly, top, CONT)
     assert cuts.inside(pads["A"]).count() == 1                           # A's poly contact
     assert not v.passed and v.ran
     assert flagged(v) == {"klayout": {"M1.e"}, "magic": set(), "cutsize": set()}, v.report()
@@ -605,38 +597,36 @@ def test_m1e_wide_pad_with_contact_fails_on_kit_only(m1e_pad):
     assert any("M1.e×1" in ln for ln in v.lines), v.report()
 
 
-def resized_run(cell_gds, tmp_path_factory, mode: str) -> tuple[Path, object]:
+def resized_run(src: Path, tmp_path_factory, mode: str) -> tuple[Path, object]:
     """(GDS, gate verdict) of a copy of the built cell whose NMOS source cut tests/cases/drc_cnt_resize.py
     resized (MODE short_x, short_y or long)."""
     root = tmp_path_factory.mktemp(f"cnt_{mode}")
     out = root / "ls_inv.gds"
-    cp = run_case(CASES / "drc_cnt_resize.py", cell_gds, out, mode)
+    cp = run_case(CASES / "drc_cnt_resize.py", src, out, mode)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     return out, drc.check(out, "ls_inv", run_dir=root / "drc")
 
 
 @pytest.fixture(scope="module")
-def cnt_short_x(cell_gds, tmp_path_factory):
-    return resized_run(cell_gds, tmp_path_factory, "short_x")
+def cnt_short_x(ls_inv_gds, tmp_path_factory):
+    return resized_run(ls_inv_gds, tmp_path_factory, "short_x")
 
 
 @pytest.fixture(scope="module")
-def cnt_short_y(cell_gds, tmp_path_factory):
-    return resized_run(cell_gds, tmp_path_factory, "short_y")
+def cnt_short_y(ls_inv_gds, tmp_path_factory):
+    return resized_run(ls_inv_gds, tmp_path_factory, "short_y")
 
 
 @pytest.fixture(scope="module")
-def cnt_long(cell_gds, tmp_path_factory):
-    return resized_run(cell_gds, tmp_path_factory, "long")
+def cnt_long(ls_inv_gds, tmp_path_factory):
+    return resized_run(ls_inv_gds, tmp_path_factory, "long")
 
 
 def _off_cuts(gds: Path) -> list[tuple[float, float]]:
     """(width, height) in µm of every Cont cut that is not Cnt_a square."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
+    ly, top = read_gds(gds)
     a = int(round(pdk.rule("Cnt_a") / ly.dbu))
-    cuts = [p.bbox() for p in kdb.Region(top.begin_shapes_rec(ly.find_layer(*CONT))).merged().each()]
+    cuts = [p.bbox() for p in shapes(ly, top, CONT).merged().each()]
     return [(b.width() * ly.dbu, b.height() * ly.dbu) for b in cuts if (b.width(), b.height()) != (a, a)]
 
 
@@ -679,19 +669,16 @@ def rail_short(tmp_path_factory):
     return _edge_case(tmp_path_factory, "drc_rail_short")
 
 
-def test_rail_short_of_edge_fails_in_array(rail_short, cell_gds):
+def test_rail_short_of_edge_fails_in_array(rail_short, ls_inv_gds):
     """The VDD rail ends 0.01 µm short of the right edge: the cell alone passes every engine; in the
     array both DRC engines flag M1.b, only at the VDD rails where a right edge meets a left or a right
     edge, and the report names M1.b."""
     gds, alone, arr = rail_short
     print(alone.report())
     print(arr.report())
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
+    ly, top = read_gds(gds)
     frame = top.bbox_per_layer(ly.find_layer(*PRB))
-    rails = [p.bbox() for p in kdb.Region(top.begin_shapes_rec(ly.find_layer(*M1))).merged().each()
-             if p.bbox().width() > frame.width() / 2]
+    rails = [p.bbox() for p in shapes(ly, top, M1).merged().each() if p.bbox().width() > frame.width() / 2]
     vdd = max(rails, key=lambda b: b.top)
     assert (frame.right - vdd.right) * ly.dbu == pytest.approx(0.01) and vdd.left == frame.left
     _assert_clean(alone)
@@ -736,24 +723,6 @@ def test_magic_copy_reads_as_its_run(magic_copy):
     assert v.ran and not v.passed and v.data["by_rule"] == {"M1.e": 2}
 
 
-def test_magic_output_cut_fails(magic_copy):
-    run = magic_copy("clean")
-    damage("drc_magic_output_damage.py", run.log, "cut")
-    v = magicdrc.evaluate(run)
-    print(v.report())
-    assert not v.passed and not v.ran
-    assert "no done marker" in v.lines[0]
-
-
-def test_magic_output_unknown_line_fails(magic_copy):
-    run = magic_copy("clean")
-    damage("drc_magic_output_damage.py", run.log, "unknown_line")
-    v = magicdrc.evaluate(run)
-    print(v.report())
-    assert not v.passed and not v.ran
-    assert "unread Magic output: 'Some line Magic never printed here'" in v.lines[0]
-
-
 def test_magic_output_type_list_read_after_its_heading(magic_copy):
     """The clean output holds the list of types not handled by extraction right after its heading, and
     it reads clean (the pair of the stray case below)."""
@@ -764,43 +733,38 @@ def test_magic_output_type_list_read_after_its_heading(magic_copy):
     assert magicdrc.evaluate(run).passed
 
 
-def test_magic_output_stray_type_list_fails(magic_copy):
-    """A line in the form of that type list put before the done marker, away from its heading: unread."""
-    run = magic_copy("clean")
-    damage("drc_magic_output_damage.py", run.log, "stray_types")
+# (the run copied, the damage of tests/cases/drc_magic_output_damage.py, what the verdict's first line says)
+MAGIC_DAMAGE = [
+    ("clean", "cut", "no done marker"),
+    ("clean", "unknown_line", "unread Magic output: 'Some line Magic never printed here'"),
+    # a line in the form of the type list put before the done marker, away from its heading: unread
+    ("clean", "stray_types", "unread Magic output: 'metal1 via1 metal2'"),
+    ("m1e", "drop_box", "error boxes of 'Metal1 > 0.3um with runlength > 1.0um spacing to unrelated m1 < 0.22 "
+                        "(M1.e)' missing"),
+    # the M1.e entry taken out of the list (the rule count and the cell's count left): not read as clean
+    ("m1e", "drop_rule", "Magic listed 0 rules, its total says 1"),
+]
+
+
+@pytest.mark.parametrize("which, mode, said", MAGIC_DAMAGE, ids=[m for _, m, _ in MAGIC_DAMAGE])
+def test_magic_output_damaged_fails(magic_copy, which, mode, said):
+    """A copy of a Magic run's output damaged by MODE: the verdict could not run and its first line says
+    what is wrong."""
+    run = magic_copy(which)
+    damage("drc_magic_output_damage.py", run.log, mode)
     v = magicdrc.evaluate(run)
     print(v.report())
     assert not v.passed and not v.ran
-    assert "unread Magic output: 'metal1 via1 metal2'" in v.lines[0], v.lines
+    assert said in v.lines[0], v.lines
 
 
-def test_magic_output_box_missing_fails(magic_copy):
-    run = magic_copy("m1e")
-    damage("drc_magic_output_damage.py", run.log, "drop_box")
-    v = magicdrc.evaluate(run)
-    print(v.report())
-    assert not v.passed and not v.ran
-    assert "error boxes of 'Metal1 > 0.3um with runlength > 1.0um spacing to unrelated m1 < 0.22 (M1.e)' missing" \
-        in v.lines[0], v.lines
-
-
-def test_magic_output_rule_dropped_fails(magic_copy):
-    """The M1.e entry taken out of the list (the rule count and the cell's count left): not read as clean."""
-    run = magic_copy("m1e")
-    damage("drc_magic_output_damage.py", run.log, "drop_rule")
-    v = magicdrc.evaluate(run)
-    print(v.report())
-    assert not v.passed and not v.ran
-    assert "Magic listed 0 rules, its total says 1" in v.lines[0]
-
-
-def test_magic_unknown_layer_fails(cell_gds, tmp_path):
+def test_magic_unknown_layer_fails(ls_inv_gds, tmp_path):
     """A shape on a layer that neither the kit's layer map nor Magic's GDS reader knows: Magic's engine
     fails and names the layer (it did not check that shape). The shape is added to a copy of the built
     GDS by tests/cases/drc_unknown_layer.py."""
     assert (255, 0) not in pdk.layers().values()
     bad = tmp_path / "ls_inv.gds"
-    shutil.copyfile(cell_gds, bad)
+    shutil.copyfile(ls_inv_gds, bad)
     damage("drc_unknown_layer.py", bad)
     v = magicdrc.check(bad, "ls_inv", tmp_path / "magic")
     print(v.report())

@@ -1,6 +1,6 @@
 """LEF gate (SPEC 2.3, 8.6, 8.8): passes on the committed LEF, refuses damaged copies (each of its two
 terms on its own: committed == regenerated, and every pin shape on its net's GDS metal), fails on
-unreadable input. Damage patches (tests/cases/lef_*.patch) and the script tests/cases/lef_truncated.py
+unreadable input. Damage patches (tests/cases/lef_*.patch) and the script tests/cases/truncate_half.py
 are applied to copies of the committed LEF; each must-fail test asserts that the report names the pin,
 layer or line damaged."""
 from __future__ import annotations
@@ -50,10 +50,11 @@ def test_layer_numbers_are_the_kits():
 
 
 def test_truncated_lef_fails(ls_inv_gds, tmp_path):
-    """A LEF cut in half cannot be read: the gate could not run, and names the line it could not parse."""
+    """A LEF cut in half (tests/cases/truncate_half.py; in the committed LEF the cut falls in PIN Y's
+    LAYER line) cannot be read: the gate could not run, and names the line it could not parse."""
     lef = tmp_path / "ls_inv.lef"
     shutil.copy(lefview.committed_path("ls_inv"), lef)
-    cp = run_case(CASES / "lef_truncated.py", lef)
+    cp = run_case(CASES / "truncate_half.py", lef)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     v = lefgate.check("ls_inv", ls_inv_gds, lef)
     print(v.report())

@@ -176,12 +176,6 @@ def test_damaged_liberty_fails(regen, tmp_path, script, named):
         assert "end of file inside library(" in v.report(), v.report()
 
 
-def test_truncated_liberty_is_reported_unreadable(regen, tmp_path):
-    lib_dir = damaged_copy(tmp_path, "liberty_truncated.py")
-    v = gate.compare(regen, lib_dir, None, tmp_path)
-    assert "unreadable" in v.report()
-
-
 def test_missing_liberty_file_fails(regen, tmp_path):
     lib_dir = tmp_path / "lib"
     lib_dir.mkdir()
@@ -383,12 +377,13 @@ def _cell_data(text: str) -> dict:
 
 def test_slew_derate_convention():
     """Liberty: the time between the slew thresholds is the table value times slew_derate_from_library
-    (a table slew of 0.1 ns with derate 0.5 is a 50 ps threshold time); checked on each side of 1."""
+    (a table slew of 0.1 ns with derate 0.5 is a 50 ps threshold time); checked at a derate of 0.5 and
+    at 1, the top of its range (0, 1] (a derate of 1 leaves the slew as it is, 0.5 halves it)."""
     from shwing import char
     conv = dict(char.kit_conventions("typ"))
     for derate in (0.5, 1.0):
         conv["slew_derate_from_library"] = derate
-        assert char._slew_seconds(0.1, conv) == pytest.approx(0.1e-9 * derate)
+        assert char.slew_seconds(0.1, conv) == pytest.approx(0.1e-9 * derate)
 
 
 def test_bench_runs_of_another_netlist_are_refused(regen, tmp_path, bench_measured):

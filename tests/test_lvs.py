@@ -1,13 +1,15 @@
 """The LVS gate (SPEC 8.3, 8.8): both engines on ls_inv and on cases with interchangeable devices, and
 the damaged copies each must catch.
 
-ls_inv, the differential pair (tests/cases/lvs_pair) and the two-finger NMOS (tests/cases/lvs_fingers)
-are built from their generators into a temporary folder once for the module; every case runs on copies.
-Full gate runs (Magic + netgen, then the kit's KLayout deck) are shared through module-scoped fixtures.
-Every must-fail test checks that the report names the planted fault (property and device, port, pin,
-line). Every fault is planted in a copy by a deliberate-test-bug file of tests/cases/: a schematic or
-generator patch (lvs_*.patch, applied by apply_patch below), netgen's report, its JSON or a schematic
-damaged by lvs_file_damage.py, a GDS cut by cut_gds_garbled.py (both run by conftest's run_case).
+ls_inv is conftest's ls_inv_gds (built once a session); the differential pair (tests/cases/lvs_pair) and
+the two-finger NMOS (tests/cases/lvs_fingers) are built from their generators into a temporary folder once
+for the module; every case runs on copies (case_copy). Full gate runs (Magic + netgen, then the kit's
+KLayout deck) are shared through module-scoped fixtures. Every must-fail test checks that the report
+names the planted fault (property and device, port, pin, line). Every fault is planted in a copy by a
+deliberate-test-bug file of tests/cases/: a schematic, netlist or generator patch (lvs_*.patch, applied to
+a copy by conftest's apply_patch), netgen's report, its JSON or a schematic damaged by lvs_file_damage.py,
+a GDS cut by truncate_half.py (both run by conftest's run_case). Only the tolerance tests read patched
+text that is never written (patched_text, which checks the patch's header with conftest's check_head).
 """
 from __future__ import annotations
 
@@ -18,20 +20,22 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_case, without_tool
+from conftest import apply_patch, check_head, run_case, without_tool
 from shwing import CELLS_DIR, ROOT, cli, layout, pdk
 from shwing.gates import lvs
+from shwing.spice import subckt_ports
 
 CELL = "ls_inv"
 CASES = ROOT / "tests" / "cases"
+SCHEMATIC = CELLS_DIR / CELL / f"{CELL}.spice"
 
 
-def apply_patch(patch_text: str, src: str) -> str:
-    """Apply a one-file unified diff (text before '---' is its description) to src; exact context.
-    The patch's first line must head it as a deliberate test bug."""
+def patched_text(patch: str, src: str) -> str:
+    """src with the one-file unified diff tests/cases/<patch> applied in memory (text before '---' is its
+    description; exact context), for text that is never written. conftest's check_head checks the
+    patch's deliberate-test-bug header."""
     lines = src.splitlines()
-    plines = patch_text.splitlines()
-    assert plines and plines[0].startswith("Deliberate test bug:"), "patch not headed 'Deliberate test bug:'"
+    plines = check_head(CASES / patch).splitlines()
     start = next(i for i, ln in enumerate(plines) if ln.startswith("--- "))
     assert plines[start + 1].startswith("+++ ")
     out: list[str] = []
@@ -65,64 +69,62 @@ def work(tmp_path_factory) -> Path:
     return tmp_path_factory.mktemp("lvs")
 
 
-@pytest.fixture(scope="module")
-def gds(work) -> Path:
-    """ls_inv built from source (cells/ls_inv) by the project's generator into the module's folder."""
-    return layout.build_gds(CELLS_DIR / CELL, work / "build")
-
-
-def copy_case(work: Path, gds: Path, name: str, patch: str | None = None) -> tuple[Path, Path]:
+def case_copy(work: Path, name: str, gds: Path | None = None, source: Path = SCHEMATIC,
+              patch: str | None = None) -> tuple[Path | None, Path]:
+    """(GDS copy, netlist copy) in the new folder work/name: the GDS (if given) under its own name, the
+    netlist `source` at its path under the project, so that tests/cases/<patch> (if given) applies to the
+    copy with conftest's apply_patch."""
     d = work / name
     d.mkdir()
-    g = d / f"{CELL}.gds"
-    shutil.copyfile(gds, g)
-    s = d / f"{CELL}.spice"
-    text = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
+    g = None
+    if gds is not None:
+        g = d / Path(gds).name
+        shutil.copyfile(gds, g)
+    s = d / Path(source).relative_to(ROOT)
+    s.parent.mkdir(parents=True)
+    shutil.copyfile(source, s)
     if patch:
-        text = apply_patch((CASES / patch).read_text(), text)
-    s.write_text(text)
+        apply_patch(CASES / patch, d)
+        assert s.read_text() != Path(source).read_text()
     return g, s
 
 
-@pytest.fixture(scope="module")
-def good(work, gds):
-    g, s = copy_case(work, gds, "good")
-    return lvs.check(g, s, top=CELL, run_dir=work / "good" / "run")
+def gate_on_copy(work: Path, name: str, gds: Path, top: str = CELL, **kw):
+    """The full gate on a case_copy in work/name (keywords as case_copy's), run in work/name/run."""
+    g, s = case_copy(work, name, gds, **kw)
+    return lvs.check(g, s, top=top, run_dir=work / name / "run")
 
 
 @pytest.fixture(scope="module")
-def w_over(work, gds):
-    g, s = copy_case(work, gds, "w_over", "lvs_w_over.patch")
-    return lvs.check(g, s, top=CELL, run_dir=work / "w_over" / "run")
+def good(work, ls_inv_gds):
+    return gate_on_copy(work, "good", ls_inv_gds)
 
 
-@pytest.fixture(scope="module")
-def swapped(work, gds):
-    g, s = copy_case(work, gds, "swap", "lvs_port_swap.patch")
-    return lvs.check(g, s, top=CELL, run_dir=work / "swap" / "run")
+# (patch, the schematic's port order it plants): both swaps keep every device's nets, so both engines
+# match the circuits and only the port-order checks can catch them.
+SWAPS = [("lvs_port_swap.patch", "Y A VDD VSS"), ("lvs_rail_swap.patch", "A Y VSS VDD")]
 
 
-@pytest.fixture(scope="module")
-def rails_swapped(work, gds):
-    g, s = copy_case(work, gds, "rail_swap", "lvs_rail_swap.patch")
-    return lvs.check(g, s, top=CELL, run_dir=work / "rail_swap" / "run")
+@pytest.fixture(scope="module", params=SWAPS, ids=["port_swap", "rail_swap"])
+def swapped(request, work, ls_inv_gds):
+    patch, order = request.param
+    return order, gate_on_copy(work, patch.removesuffix(".patch"), ls_inv_gds, patch=patch)
 
 
 @pytest.fixture(scope="module")
 def no_polycont_gds(work) -> Path:
-    """ls_inv built from a copy of its generator with lvs_no_polycont.patch applied."""
-    cell = work / "no_polycont" / "cells" / CELL
-    shutil.copytree(CELLS_DIR / CELL, cell)
-    src = (cell / "layout.py").read_text()
-    (cell / "layout.py").write_text(apply_patch((CASES / "lvs_no_polycont.patch").read_text(), src))
-    return layout.build_gds(cell, work / "no_polycont" / "build")
+    """ls_inv built from a copy of its generator with lvs_no_polycont.patch applied (conftest's
+    apply_patch); the project's own cells/ls_inv is not touched."""
+    root = work / "no_polycont_build"
+    shutil.copytree(CELLS_DIR / CELL, root / "cells" / CELL)
+    apply_patch(CASES / "lvs_no_polycont.patch", root)
+    assert (root / "cells" / CELL / "layout.py").read_text() != (CELLS_DIR / CELL / "layout.py").read_text()
+    return layout.build_gds(root / "cells" / CELL, root / "out")
 
 
 @pytest.fixture(scope="module")
 def no_polycont(work, no_polycont_gds):
-    s = work / "no_polycont" / f"{CELL}.spice"
-    shutil.copyfile(CELLS_DIR / CELL / f"{CELL}.spice", s)
-    return lvs.check(no_polycont_gds, s, top=CELL, run_dir=work / "no_polycont" / "run")
+    return gate_on_copy(work, "no_polycont", no_polycont_gds)
 
 
 def _report(v) -> tuple[str, str]:
@@ -148,8 +150,6 @@ def damaged_report(v, tmp: Path, kind: str, *args: str) -> tuple[str, str, str]:
     rep = Path(v.data["netgen"]["report"])
     text, said = damaged(tmp, rep, kind, *args)
     return text, rep.with_suffix(".json").read_text(), said
-
-
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -193,7 +193,7 @@ def within_patch(patch: str) -> str:
 def within_copy(work: Path, gds: Path, case) -> tuple[Path, Path]:
     """A copy with the patch's twin applied: its value one step back inside the tolerance."""
     patch, dev, _model, prop, _past, inside = case
-    g, s = copy_case(work, gds, within_patch(patch).removesuffix(".patch"), within_patch(patch))
+    g, s = case_copy(work, within_patch(patch).removesuffix(".patch"), gds, patch=within_patch(patch))
     assert _device_value(s.read_text(), dev, prop) == float(inside)
     return g, s
 
@@ -204,9 +204,9 @@ def test_patch_is_just_past_netgen_tolerance(case):
     mean), and its twin's value, one 0.0001 µm step back, is within it; the two change the same line."""
     patch, dev, model, prop, past, inside = case
     tol = lvs.netgen_tolerance(model)[prop]
-    orig = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
-    patched = apply_patch((CASES / patch).read_text(), orig)
-    twin = apply_patch((CASES / within_patch(patch)).read_text(), orig)
+    orig = SCHEMATIC.read_text()
+    patched = patched_text(patch, orig)
+    twin = patched_text(within_patch(patch), orig)
     a, b, c = (_device_value(x, dev, prop) for x in (orig, patched, twin))
     assert b == float(past) and c == float(inside)
     assert [i for i, (x, y) in enumerate(zip(orig.splitlines(), patched.splitlines())) if x != y] == \
@@ -217,25 +217,46 @@ def test_patch_is_just_past_netgen_tolerance(case):
     assert rel(c) <= tol
 
 
-@pytest.fixture(scope="module", params=TOLERANCE_CASES[1:], ids=TOLERANCE_IDS[1:])
-def past_tolerance(request, work, gds):
-    """The full gate on each patched copy but lvs_w_over (the w_over fixture runs that one)."""
-    case = request.param
-    name = case[0].removesuffix(".patch")
-    g, s = copy_case(work, gds, name, case[0])
-    return case, lvs.check(g, s, top=CELL, run_dir=work / name / "run")
+@pytest.fixture(scope="module")
+def past_run(work, ls_inv_gds):
+    """run(case) -> the full gate on a copy with the case's patch (past the tolerance), each case run once
+    a module: the past_tolerance fixture and the report tests on lvs_w_over share them."""
+    runs = {}
+
+    def run(case):
+        patch = case[0]
+        if patch not in runs:
+            runs[patch] = gate_on_copy(work, patch.removesuffix(".patch"), ls_inv_gds, patch=patch)
+        return runs[patch]
+    return run
 
 
 @pytest.fixture(scope="module", params=TOLERANCE_CASES, ids=TOLERANCE_IDS)
-def within_tolerance(request, work, gds):
+def past_tolerance(request, past_run):
+    """The full gate on each patched copy."""
+    return request.param, past_run(request.param)
+
+
+@pytest.fixture(scope="module")
+def w_over(past_run):
+    """The gate's run on the lvs_w_over.patch copy (NMOS W 0.6061u against 0.60 µm drawn)."""
+    assert TOLERANCE_CASES[0][0] == "lvs_w_over.patch"
+    return past_run(TOLERANCE_CASES[0])
+
+
+@pytest.fixture(scope="module", params=TOLERANCE_CASES, ids=TOLERANCE_IDS)
+def within_tolerance(request, work, ls_inv_gds):
     """The full gate on each copy with a twin patch, one step back inside netgen's tolerance."""
     case = request.param
-    g, s = within_copy(work, gds, case)
-    return case, lvs.check(g, s, top=CELL, run_dir=s.parent / "run")
+    g, s = within_copy(work, ls_inv_gds, case)
+    return case, lvs.check(g, s, top=CELL, run_dir=g.parent / "run")
 
 
 def test_past_tolerance_fails(past_tolerance):
-    """W below, L above, L below just past the tolerance: both engines fail and name the property."""
+    """W above, W below, L above, L below just past the tolerance: both engines fail and name the
+    property; netgen's final line still reads as a match, so only reading its property errors catches
+    it, and the KLayout deck compares W and L exactly, so it catches it too. (For lvs_w_over: netgen
+    names "vs schematic sg13_lv_nmos:MN 6.061e-07", the deck "W=0.6061" and "/ MN:".)"""
     (_patch, dev, model, prop, past, _inside), v = past_tolerance
     print(v.report())
     assert not v.passed
@@ -266,36 +287,23 @@ def test_within_tolerance_passes_netgen(within_tolerance):
     assert not v.passed
 
 
-def test_w_over_fails(w_over):
-    print(w_over.report())
-    assert not w_over.passed
-    ng = w_over.data["netgen"]
-    assert not ng["passed"]
-    assert any(x.startswith("property w:") and "vs schematic sg13_lv_nmos:MN 6.061e-07" in x
-               for x in ng["reasons"]), ng["reasons"]
-    # netgen's final line still reads as a match: only reading the property errors catches it
-    assert ng["final"] == "Final result: Circuits match uniquely."
-    kl = w_over.data["klayout"]
-    assert not kl["passed"]           # the KLayout deck compares W exactly, so it catches this too
-    assert any("W=0.6061" in x and "/ MN:" in x for x in kl["reasons"]), kl["reasons"]
-
-
-def test_port_swap_fails(swapped):
-    """A and Y swapped in the .subckt line: both engines' port-order checks name both ports in both
-    orders."""
-    print(swapped.report())
-    assert not swapped.passed
-    ng = swapped.data["netgen"]
+def test_swap_fails(swapped):
+    """A and Y, or VDD and VSS, swapped in the .subckt line: both engines' port-order checks name the
+    ports in both orders; netgen alone, and the KLayout deck's own comparison, would pass it."""
+    order, v = swapped
+    print(v.report())
+    assert not v.passed
+    ng = v.data["netgen"]
     assert ng["final"] == "Final result: Circuits match uniquely."     # netgen alone would pass it
-    assert ng["reasons"][0] == "port order: layout A Y VDD VSS vs schematic Y A VDD VSS", ng["reasons"]
-    kl = swapped.data["klayout"]
+    assert ng["reasons"][0] == f"port order: layout A Y VDD VSS vs schematic {order}", ng["reasons"]
+    kl = v.data["klayout"]
     assert not kl["passed"]
-    assert "port order: GDS labels A Y VDD VSS vs schematic Y A VDD VSS" in kl["reasons"], kl["reasons"]
+    assert f"port order: GDS labels A Y VDD VSS vs schematic {order}" in kl["reasons"], kl["reasons"]
     assert not any("Netlists don't match" in x for x in kl["reasons"])  # the deck itself matched
 
 
-def test_empty_schematic_fails(work, gds):
-    g, s = copy_case(work, gds, "empty")
+def test_empty_schematic_fails(work, ls_inv_gds):
+    g, s = case_copy(work, "empty", ls_inv_gds)
     cp = run_case(CASES / "lvs_file_damage.py", s, "empty")
     assert cp.returncode == 0 and s.read_text() == "", cp.stdout + cp.stderr
     v = lvs.check(g, s, top=CELL, run_dir=work / "empty" / "run")
@@ -305,10 +313,10 @@ def test_empty_schematic_fails(work, gds):
         assert f"schematic is empty: {CELL}.spice" in " ".join(v.data[e]["reasons"]), v.data[e]["reasons"]
 
 
-def test_truncated_gds_fails(work, gds):
-    g, s = copy_case(work, gds, "trunc")
-    cp = run_case(CASES / "cut_gds_garbled.py", g, "--truncate")
-    assert cp.returncode == 0 and g.stat().st_size == gds.stat().st_size // 2, cp.stdout + cp.stderr
+def test_truncated_gds_fails(work, ls_inv_gds):
+    g, s = case_copy(work, "trunc", ls_inv_gds)
+    cp = run_case(CASES / "truncate_half.py", g)
+    assert cp.returncode == 0 and g.stat().st_size == ls_inv_gds.stat().st_size // 2, cp.stdout + cp.stderr
     v = lvs.check(g, s, top=CELL, run_dir=work / "trunc" / "run")
     print(v.report())
     assert not v.passed
@@ -318,10 +326,11 @@ def test_truncated_gds_fails(work, gds):
             v.data[e]["reasons"]
 
 
-def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path, capsys):
+def test_netgen_missing_fails(work, ls_inv_gds, monkeypatch, tmp_path, capsys):
     """netgen off PATH: the netgen engine could not run, so the verdict is marked could-not-run and names
-    netgen; the CLI on the same files exits 2 and prints the same engine line."""
-    g, s = copy_case(work, gds, "no_netgen")
+    netgen; the CLI on that verdict (lvs.check stood in for by it) exits 2 and prints the same engine
+    line."""
+    g, s = case_copy(work, "no_netgen", ls_inv_gds)
     without_tool(monkeypatch, tmp_path, "netgen")
     v = lvs.check(g, s, top=CELL, run_dir=work / "no_netgen" / "run")
     print(v.report())
@@ -331,6 +340,7 @@ def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path, capsys):
     assert "tool not found on PATH: netgen" in v.lines[0], v.lines
     assert "tool not found on PATH: netgen" in " ".join(v.data["netgen"]["reasons"])
     assert v.data["klayout"]["passed"]        # one engine passing is not enough
+    monkeypatch.setattr(lvs, "check", lambda *a, **k: v)
     capsys.readouterr()
     rc = cli.main(["lvs", str(g), str(s), "--run-dir", str(work / "no_netgen" / "cli_run")])
     out = capsys.readouterr().out
@@ -339,9 +349,9 @@ def test_netgen_missing_fails(work, gds, monkeypatch, tmp_path, capsys):
     assert re.search(r"^lvs ls_inv: FAIL \(could not run\) ", out, flags=re.M), out
 
 
-def test_magic_missing_fails(work, gds, monkeypatch, tmp_path):
+def test_magic_missing_fails(work, ls_inv_gds, monkeypatch, tmp_path):
     """Magic off PATH: the netgen engine (which extracts with Magic) could not run and names magic."""
-    g, s = copy_case(work, gds, "no_magic")
+    g, s = case_copy(work, "no_magic", ls_inv_gds)
     without_tool(monkeypatch, tmp_path, "magic")
     v = lvs.check(g, s, top=CELL, run_dir=work / "no_magic" / "run")
     print(v.report())
@@ -434,28 +444,53 @@ def test_klayout_cdl_conversion():
         lvs.to_klayout_cdl(".subckt t a b\n.include other.spice\n.ends\n")
 
 
-def test_magic_truncated_gds_caught_without_precheck(work, gds, monkeypatch):
-    """Magic's `gds read` returns normally on a cut file and only prints 'Unexpected EOF'; the
-    extraction's scan of Magic's output catches it even with the klayout.db pre-check out of the way."""
+def test_magic_truncated_gds_caught_without_precheck(work, ls_inv_gds, monkeypatch):
+    """Magic's `gds read` returns normally on a cut file (tests/cases/truncate_half.py) and only prints
+    'Unexpected EOF'; the extraction's scan of Magic's output catches it even with the klayout.db
+    pre-check out of the way."""
     from shwing import extract
-    g, _ = copy_case(work, gds, "trunc_magic")
-    cp = run_case(CASES / "cut_gds_garbled.py", g, "--truncate")
-    assert cp.returncode == 0 and g.stat().st_size == gds.stat().st_size // 2, cp.stdout + cp.stderr
+    g, _ = case_copy(work, "trunc_magic", ls_inv_gds)
+    cp = run_case(CASES / "truncate_half.py", g)
+    assert cp.returncode == 0 and g.stat().st_size == ls_inv_gds.stat().st_size // 2, cp.stdout + cp.stderr
     monkeypatch.setattr(extract, "check_gds", lambda gds, top: None)
     with pytest.raises(extract.ExtractError, match="Unexpected EOF"):
         extract.extract_lvs(g, CELL, work / "trunc_magic" / "out")
 
 
-def test_extract_pex_has_r_and_c(work, gds):
+def test_magic_exit_code_fails_extraction(work, ls_inv_gds, monkeypatch):
+    """Magic's exit code is read: the real extraction run on ls_inv, its exit code replaced by 1 (the run's
+    output and files kept; extract.run_magic is wrapped in this test only), fails the extraction and names
+    the code; the same run with its own code (0) passes."""
+    import subprocess
+
     from shwing import extract
-    g, _ = copy_case(work, gds, "pex")
-    ex = extract.extract_pex(g, CELL, work / "pex" / "out")
-    assert ex.netlist == work / "pex" / "out" / f"{CELL}.pex.spice"
-    assert ex.resistance
-    assert ex.ports == ["A", "Y", "VDD", "VSS"]
-    cards = [ln.split()[0][0] for ln in ex.netlist.read_text().splitlines() if ln.strip() and ln[0] in "XRC"]
+    real = extract.run_magic
+    ok = extract.extract_lvs(ls_inv_gds, CELL, work / "exit_code" / "real")
+    assert ok.returncode == 0
+
+    def exits_1(*a, **k):
+        cp = real(*a, **k)
+        return subprocess.CompletedProcess(cp.args, 1, cp.stdout, cp.stderr)
+    monkeypatch.setattr(extract, "run_magic", exits_1)
+    with pytest.raises(extract.ExtractError, match=r"Magic LVS extraction of ls_inv: magic exited 1"):
+        extract.extract_lvs(ls_inv_gds, CELL, work / "exit_code" / "faked")
+
+
+def test_extract_pex_has_r_and_c(work, ls_inv_gds, ls_inv_pex):
+    """The session's parasitic netlist (conftest's ls_inv_pex, extract_pex beside ls_inv_gds) holds the
+    extraction's resistance stamp, the ports in order, both devices, resistors and capacitors; the LVS
+    netlist of the same GDS holds neither resistors nor capacitors."""
+    from shwing import extract
+    assert ls_inv_pex == ls_inv_gds.parent / f"{CELL}.pex.spice"
+    text = ls_inv_pex.read_text()
+    # extract_pex returns only with the resistors of extresist in the netlist, and stamps it so
+    assert text.splitlines()[0] == ("* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist "
+                                    "(tolerance 10)")
+    assert subckt_ports(text, CELL) == ["A", "Y", "VDD", "VSS"]
+    cards = [ln.split()[0][0] for ln in text.splitlines() if ln.strip() and ln[0] in "XRC"]
     assert cards.count("X") == 2 and cards.count("R") > 0 and cards.count("C") > 0
-    lvs_net = extract.extract_lvs(g, CELL, work / "pex" / "out")
+    lvs_net = extract.extract_lvs(ls_inv_gds, CELL, work / "pex" / "out")
+    assert lvs_net.returncode == 0
     assert not [ln for ln in lvs_net.netlist.read_text().splitlines() if ln[:1] in ("R", "C")]
 
 
@@ -471,10 +506,10 @@ def _gate_contacts(gds: Path) -> int:
     return cont.interacting(poly).count()
 
 
-def test_no_polycont_fails(gds, no_polycont_gds, no_polycont):
+def test_no_polycont_fails(ls_inv_gds, no_polycont_gds, no_polycont):
     """A's only contact left out: A reaches no device; both engines fail and name A."""
     print(no_polycont.report())
-    assert _gate_contacts(gds) == 1 and _gate_contacts(no_polycont_gds) == 0
+    assert _gate_contacts(ls_inv_gds) == 1 and _gate_contacts(no_polycont_gds) == 0
     assert not no_polycont.passed
     ng = no_polycont.data["netgen"]
     assert not ng["passed"]
@@ -485,19 +520,6 @@ def test_no_polycont_fails(gds, no_polycont_gds, no_polycont):
     assert "log says Netlists don't match" in kl["reasons"], kl["reasons"]
     assert kl["extracted_ports"] is not None and "A" not in kl["extracted_ports"]
     assert any(x.startswith("extracted pins") and "A Y VDD VSS" in x for x in kl["reasons"]), kl["reasons"]
-
-
-def test_rail_swap_fails(rails_swapped):
-    """VDD and VSS swapped in the .subckt line: both engines' port-order checks name it."""
-    print(rails_swapped.report())
-    assert not rails_swapped.passed
-    ng = rails_swapped.data["netgen"]
-    assert ng["final"] == "Final result: Circuits match uniquely."     # netgen alone would pass it
-    assert ng["reasons"][0] == "port order: layout A Y VDD VSS vs schematic A Y VSS VDD", ng["reasons"]
-    kl = rails_swapped.data["klayout"]
-    assert not kl["passed"]
-    assert "port order: GDS labels A Y VDD VSS vs schematic A Y VSS VDD" in kl["reasons"], kl["reasons"]
-    assert not any("Netlists don't match" in x for x in kl["reasons"])  # the deck itself matched
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -511,22 +533,6 @@ PAIR, FINGERS, STACK = "lvs_pair", "lvs_fingers", "lvs_stack"
 PAIR_SYMMETRY = ["Resolving symmetries by property value.", "Resolving symmetries by pin name."]
 
 
-def case_copy(work: Path, gds: Path, cell: str, name: str, schematic: str | None = None,
-              patch: str | None = None) -> tuple[Path, Path]:
-    """A copy of a case's GDS and schematic (tests/cases/<cell>/<schematic>), a patch applied to the
-    schematic copy."""
-    d = work / name
-    d.mkdir()
-    g = d / f"{cell}.gds"
-    shutil.copyfile(gds, g)
-    s = d / f"{cell}.spice"
-    text = (CASES / cell / (schematic or f"{cell}.spice")).read_text()
-    if patch:
-        text = apply_patch((CASES / patch).read_text(), text)
-    s.write_text(text)
-    return g, s
-
-
 @pytest.fixture(scope="module")
 def pair_gds(work) -> Path:
     return layout.build_gds(CASES / PAIR, work / "pair_build")
@@ -537,31 +543,32 @@ def fingers_gds(work) -> Path:
     return layout.build_gds(CASES / FINGERS, work / "fingers_build")
 
 
+PAIR_SCHEMATIC = CASES / PAIR / f"{PAIR}.spice"
+
+
 @pytest.fixture(scope="module")
 def pair_good(work, pair_gds):
-    g, s = case_copy(work, pair_gds, PAIR, "pair_good")
-    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+    return gate_on_copy(work, "pair_good", pair_gds, PAIR, source=PAIR_SCHEMATIC)
 
 
 @pytest.fixture(scope="module")
 def pair_w_over(work, pair_gds):
-    g, s = case_copy(work, pair_gds, PAIR, "pair_w_over", patch="lvs_pair_w_over.patch")
-    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+    return gate_on_copy(work, "pair_w_over", pair_gds, PAIR, source=PAIR_SCHEMATIC,
+                        patch="lvs_pair_w_over.patch")
 
 
 @pytest.fixture(scope="module")
 def pair_w_within(work, pair_gds):
     """XMN's W one 0.0001 µm step inside netgen's tolerance (lvs_pair_w_within.patch)."""
-    g, s = case_copy(work, pair_gds, PAIR, "pair_w_within", patch="lvs_pair_w_within.patch")
-    return lvs.check(g, s, top=PAIR, run_dir=s.parent / "run")
+    return gate_on_copy(work, "pair_w_within", pair_gds, PAIR, source=PAIR_SCHEMATIC,
+                        patch="lvs_pair_w_within.patch")
 
 
 @pytest.fixture(scope="module", params=["lvs_fingers.spice", "lvs_fingers_split.spice"],
                 ids=["one_device_ng2", "two_devices"])
 def fingers_good(request, work, fingers_gds):
     name = "fingers_" + request.param.removesuffix(".spice")
-    g, s = case_copy(work, fingers_gds, FINGERS, name, schematic=request.param)
-    return request.param, lvs.check(g, s, top=FINGERS, run_dir=s.parent / "run")
+    return request.param, gate_on_copy(work, name, fingers_gds, FINGERS, source=CASES / FINGERS / request.param)
 
 
 def test_pair_passes_both_engines(pair_good):
@@ -624,9 +631,9 @@ def test_pair_w_patch_is_just_past_netgen_tolerance():
     """0.7475u (lvs_pair_w_over.patch) against the layout's 0.74 µm is past the setup's tolerance with
     netgen's measure (difference over the mean); 0.7474u (lvs_pair_w_within.patch) is within."""
     tol = lvs.netgen_tolerance("sg13_lv_nmos")["w"]
-    orig = (CASES / PAIR / f"{PAIR}.spice").read_text()
-    patched = apply_patch((CASES / "lvs_pair_w_over.patch").read_text(), orig)
-    twin = apply_patch((CASES / "lvs_pair_w_within.patch").read_text(), orig)
+    orig = PAIR_SCHEMATIC.read_text()
+    patched = patched_text("lvs_pair_w_over.patch", orig)
+    twin = patched_text("lvs_pair_w_within.patch", orig)
     assert _device_value(orig, "XMN", "w") == 0.74 and _device_value(patched, "XMN", "w") == 0.7475
     assert _device_value(twin, "XMN", "w") == 0.7474
     assert _device_value(patched, "XMP", "w") == 0.74 and _device_value(twin, "XMP", "w") == 0.74
@@ -705,9 +712,9 @@ def test_stack_symmetries_match(stack_netlists, work):
 def test_stack_swap_fails(stack_netlists, work):
     """One stack's gates swapped in the layout-side netlist: the symmetry steps do not hide it; netgen
     says the netlists do not match and the pins A and B are named."""
-    lay, sch = stack_netlists
-    bad = work / "stack" / "swap.layout.spice"
-    bad.write_text(apply_patch((CASES / "lvs_stack_swap.patch").read_text(), lay.read_text()))
+    _lay, sch = stack_netlists
+    _, bad = case_copy(work, "stack_swap", source=CASES / STACK / "lvs_stack.layout.spice",
+                       patch="lvs_stack_swap.patch")
     problems, facts = lvs.netgen_compare(bad, sch, STACK, work / "stack" / "swap")
     print(problems)
     assert "report says: Netlists do not match." in problems

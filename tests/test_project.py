@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from shwing import CELLS_DIR, ROOT, bench, pdk, spice
 
 TESTS = ROOT / "tests"
@@ -39,13 +41,13 @@ def test_spec_1_2_devices_and_models_are_the_kits():
 
 def test_spec_1_3_nothing_forbidden_is_committed():
     """No GDS, extraction output, waveform, routed result or log is tracked, and .gitignore hides each."""
-    forbidden = (".gds", ".gds.gz", ".oas", ".spef", ".def", ".raw", ".vcd", ".ext", ".mag", ".lyrdb",
-                 ".lvsdb", ".log", ".pex.spice", ".odb")
-    bad = [f for f in tracked() if f.endswith(forbidden)]
+    ignored = (".gds", ".gds.gz", ".oas", ".spef", ".def", ".raw", ".vcd", ".ext", ".mag", ".lyrdb",
+               ".lvsdb", ".log")
+    only_in_build = (".pex.spice", ".odb")          # written only under build/, which .gitignore hides
+    bad = [f for f in tracked() if f.endswith(ignored + only_in_build)]
     assert not bad, bad
     ignore = (ROOT / ".gitignore").read_text().split()
-    for suffix in (".gds", ".gds.gz", ".oas", ".spef", ".def", ".raw", ".vcd", ".ext", ".mag", ".lyrdb",
-                   ".lvsdb", ".log"):
+    for suffix in ignored:
         assert f"*{suffix}" in ignore, suffix
     assert "build/" in ignore
 
@@ -109,3 +111,27 @@ def test_build_prints_a_line_as_each_gate_ends(capsys):
     assert len(out) == 2
     assert out[0].endswith("ls_inv drc: PASS in 12 s")
     assert out[1].endswith("ls_inv lvs: FAIL (could not run) in 0 s")
+
+
+def test_an_expected_failure_outside_the_unmet_list_stops_the_run():
+    """The collection guard (tests/conftest.py) refuses an xfail that is not strict, one whose reason names
+    no UNMET.md row, and any skip mark; a strict xfail naming a listed row passes it."""
+    import pytest
+
+    from conftest import pytest_collection_modifyitems
+
+    class Item:
+        def __init__(self, name, marks):
+            self.nodeid, self.marks = name, marks
+
+        def iter_markers(self, name):
+            return iter([m for m in self.marks if m.name == name])
+
+    ok = Item("ok", [pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md, SPEC 2.2): x").mark])
+    pytest_collection_modifyitems(None, [ok])
+    for bad in (pytest.mark.xfail(strict=False, reason="listed miss (UNMET.md, SPEC 2.2): x").mark,
+                pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md, SPEC 99.9): x").mark,
+                pytest.mark.xfail(strict=True, reason="flaky").mark,
+                pytest.mark.skip(reason="no magic").mark):
+        with pytest.raises(pytest.UsageError, match="bad"):
+            pytest_collection_modifyitems(None, [ok, Item("bad", [bad])])

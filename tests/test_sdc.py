@@ -84,17 +84,6 @@ def test_sdc_as_read_matches_spec(tmp_path):
     assert block.parse_sta_sdc(text) == block.parse_sta_sdc(_written())
 
 
-def test_changed_clock_period_is_caught(tmp_path):
-    shutil.copytree(block.FLOW_DIR, tmp_path / "flow" / "block")
-    apply_patch(CASES / "block_sdc_period.patch", tmp_path)
-    text = block.read_sdc_as_sta(tmp_path / "flow" / "block" / "constraint.sdc", block.Views.default(),
-                                 tmp_path / "sta")
-    ins, outs = block.verilog_ports(block.FLOW_DIR / "shwing_block.v")
-    diff = block.sdc_differences(block.parse_sta_sdc(text), ins, outs)
-    assert any("clock period 2.5" in d for d in diff), diff
-    assert any("input_delay" in d for d in diff) and any("output_delay" in d for d in diff), diff
-
-
 def test_flow_settings_pair_each_corner(tmp_path):
     views = block.Views.default()
     rc = tmp_path / "rc_corners.tcl"
@@ -167,6 +156,12 @@ def _sdc_diff(tmp_path: Path, patch: str) -> list[str]:
     copy = _flow_copy(tmp_path, patch)
     text = block.read_sdc_as_sta(copy / "constraint.sdc", block.Views.default(), tmp_path / "sta")
     return block.sdc_differences(block.parse_sta_sdc(text), INPUTS, OUTPUTS)
+
+
+def test_changed_clock_period_is_caught(tmp_path):
+    diff = _sdc_diff(tmp_path, "block_sdc_period.patch")
+    assert any("clock period 2.5" in d for d in diff), diff
+    assert any("input_delay" in d for d in diff) and any("output_delay" in d for d in diff), diff
 
 
 def test_changed_input_delay_is_caught(tmp_path):
@@ -356,7 +351,6 @@ def test_changed_slow_factor_is_caught(tmp_path):
 def test_slow_paired_with_typical_rc_is_caught(tmp_path):
     copy = _flow_copy(tmp_path, "block_rc_slow_typical.patch")
     msg = _rc_error(copy / "rc_corners.toml", "corner slow: rc 'typical', not 'maximum'")
-    assert "corner slow: rc 'typical', not 'maximum'" in msg, msg
     assert "corner typ" not in msg, msg
 
 

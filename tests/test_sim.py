@@ -17,12 +17,19 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, load_case, run_case, without_tool
+from conftest import CASES, apply_patch, load_case, run_case, without_tool
 from shwing import BUILD_DIR, CELLS_DIR, spice
 from shwing.gates import sim
 from shwing.views import verilog as vview
 
-CASES = Path(__file__).parent / "cases"
+
+def _patched_schematic(tmp_path: Path, patch: str) -> Path:
+    """A copy of ls_inv's schematic with the deliberate-test-bug patch tests/cases/<patch> applied."""
+    dst = tmp_path / "cells" / "ls_inv"
+    dst.mkdir(parents=True)
+    shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", dst / "ls_inv.spice")
+    apply_patch(CASES / patch, tmp_path)
+    return dst / "ls_inv.spice"
 
 
 @pytest.fixture(scope="module")
@@ -56,11 +63,7 @@ def test_empty_netlist_fails(tmp_path):
 def test_broken_netlist_fails(tmp_path):
     """The NMOS gate on VDD: with A low both devices conduct, so every case whose output should be high
     reads between the rails, at both corners; A=1 still matches."""
-    dst = tmp_path / "cells" / "ls_inv"
-    dst.mkdir(parents=True)
-    shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", dst / "ls_inv.spice")
-    apply_patch(CASES / "sim_nmos_gate_on_vdd.patch", tmp_path)
-    v = sim.check(dst / "ls_inv.spice", "ls_inv", None, tmp_path / "run")
+    v = sim.check(_patched_schematic(tmp_path, "sim_nmos_gate_on_vdd.patch"), "ls_inv", None, tmp_path / "run")
     assert not v.passed and v.ran, v.report()
     assert _failed(v) == {"typ": ["A=0", "A 0->1", "A 1->0"], "slow": ["A=0", "A 0->1", "A 1->0"]}, v.report()
     for corner in ("typ", "slow"):
@@ -92,14 +95,6 @@ def test_default_netlist_is_the_extracted_one():
 # ---------------------------------------------------------------------------------------------------
 # One item failing while the rest pass (issue 3 item 3): one input vector at every corner, and one
 # corner at every vector whose output is high; the level limit on each side; each term of the verdict.
-
-def _patched_schematic(tmp_path: Path, patch: str) -> Path:
-    dst = tmp_path / "cells" / "ls_inv"
-    dst.mkdir(parents=True)
-    shutil.copy(CELLS_DIR / "ls_inv" / "ls_inv.spice", dst / "ls_inv.spice")
-    apply_patch(CASES / patch, tmp_path)
-    return dst / "ls_inv.spice"
-
 
 def _failed(v) -> dict[str, list[str]]:
     return {c: [x["case"] for x in d["cases"] if not x["passed"]] for c, d in v.data["corners"].items()}
@@ -165,16 +160,11 @@ def _good_measurements() -> tuple[list, list, dict]:
     return cases, model, meas
 
 
-def _measurement_damage():
-    """tests/cases/sim_measurements.py, loaded once its docstring heads it as a deliberate test bug."""
-    return load_case(CASES / "sim_measurements.py")
-
-
 def test_verdict_terms_each_alone():
     """Term 1 (levels) alone, term 2 (a delay measured for each switching case) alone, at one corner
     only, and a corner left out: each fails; the ideal readings pass. The damaged readings come from
     tests/cases/sim_measurements.py, applied to a copy of the ideal ones."""
-    damage = _measurement_damage()
+    damage = load_case(CASES / "sim_measurements.py")     # its header checked by load_case
     cases, model, meas = _good_measurements()
     assert [(list(v), t) for v, t in cases] == [([0], None), ([1], None), ([0], 0), ([1], 0)]
     ok, lines, _ = sim.evaluate("ls_inv", cases, model, meas)

@@ -45,25 +45,23 @@ def _dbu_units(value_um, dbu, what):
     return n
 
 
-def _bad_cut(poly, spec, bar, dbu):
-    """The rules one merged cut breaks (an empty list for a good cut)."""
+def _bad_cut(poly, rule, size, bar):
+    """The rules one merged cut breaks (an empty list for a good cut). size and bar's width and length
+    are in database units."""
     box = poly.bbox()
     w, h = box.width(), box.height()
-    size = _dbu_units(spec["size"], dbu, spec["rule"])
     rect = poly.is_box()
     if bar is None:
-        return [] if rect and w == size and h == size else [spec["rule"]]
-    bar_w = _dbu_units(bar["width"], dbu, bar["width_rule"])
-    bar_l = _dbu_units(bar["length"], dbu, bar["length_rule"])
+        return [] if rect and w == size and h == size else [rule]
     if not rect:
         return [bar["width_rule"]]
     if w == h:
-        return [] if w == size else [spec["rule"]]
+        return [] if w == size else [rule]
     short, long_ = min(w, h), max(w, h)
     broken = []
-    if long_ < bar_l:
-        broken += [spec["rule"], bar["length_rule"]]
-    if short != bar_w:
+    if long_ < bar["length"]:
+        broken += [rule, bar["length_rule"]]
+    if short != bar["width"]:
         broken.append(bar["width_rule"])
     return broken
 
@@ -90,13 +88,18 @@ def main():
         region = pya.Region()
         if index is not None:
             region = pya.Region(top.begin_shapes_rec(index))
-        region.merged_semantics = True
         merged = region.merged()
         count, nbad = 0, 0
-        spec_bar = bar if spec.get("bar") else None
+        # the layer's sizes in database units, converted once
+        size = _dbu_units(spec["size"], dbu, spec["rule"])
+        spec_bar = None
+        if spec.get("bar"):
+            spec_bar = {"width_rule": bar["width_rule"], "length_rule": bar["length_rule"],
+                        "width": _dbu_units(bar["width"], dbu, bar["width_rule"]),
+                        "length": _dbu_units(bar["length"], dbu, bar["length_rule"])}
         for poly in merged.each():
             count += 1
-            broken = _bad_cut(poly, spec, spec_bar, dbu)
+            broken = _bad_cut(poly, spec["rule"], size, spec_bar)
             if broken:
                 nbad += 1
                 box = poly.bbox()

@@ -51,17 +51,17 @@ verdict that could not run (Verdict.ran False). The verdict's data holds each st
 times, what the flow's logs show it read, the slack per corner (setup and hold, worst and through
 ls_inv), the cell counts and the input stamp's digest.
 
-The stamp (input_stamp): DIR/stamp.json holds the sha256 of every input the run used, and
-DIR/verdict.json the verdict (passed, ran, lines, data) with the stamp's digest; both are written at the
-end of a run whose inputs did not change while it ran. It covers: ls_inv's views (LEF, typ and slow
-Liberty, schematic by file; the GDS by its shapes, without the dates Magic writes); every file of
-flow/block/; every file of shwing/ (the code); ORFS's flow/Makefile, flow/scripts/ and every file of its
-ihp-sg13g2 platform folder; the kit's stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC and LVS
-decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and of
-the kit's Python with its klayout module, and this Python's klayout module; PDK_ROOT, FLOW_HOME and
-PYTHON_EXE; and whether the flow ran in DIR or which --flow-dir was checked. It does not cover the
-system's libraries or anything a tool reads that is not named here. stored_run(DIR, stamp) gives the
-stored verdict back only when the stamps are equal, the run made its own flow and the verdict is complete;
+The stamp (input_stamp): DIR/stamp.json holds the sha256 of every input the run used, and DIR/verdict.json
+the verdict (passed, ran, lines, data) with the stamp's digest; both are written at the end of a run that
+ran the flow itself (not with --flow-dir) and whose inputs did not change while it ran. It covers: ls_inv's
+views (LEF, typ and slow Liberty, schematic by file; the GDS by its shapes, without the dates Magic writes);
+every file of flow/block/; every file of shwing/ (the code); ORFS's flow/Makefile, flow/scripts/ and every
+file of its ihp-sg13g2 platform folder; the kit's stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC
+and LVS decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and
+of the kit's Python with its klayout module, and this Python's klayout module; PDK_ROOT, FLOW_HOME and
+PYTHON_EXE; and whether the flow ran in DIR or which --flow-dir was checked. It does not cover the system's
+libraries or anything a tool reads that is not named here. stored_run(DIR, stamp) gives the stored verdict
+back only when the stamps are equal, the run made its own flow and the verdict is complete;
 tests/test_block.py uses it to take `make build`'s build/block instead of running the block again.
 """
 from __future__ import annotations
@@ -426,11 +426,14 @@ def count_instances(verilog_text: str, master: str) -> int:
 
 # ------------------------------------------------------------------------------------ running tools
 
-def _tool(cmd: list[str], cwd: Path, log: str, env: dict, timeout: float = TOOL_TIMEOUT):
+def _tool(cmd: list[str], cwd: Path, log: str, env: dict, timeout: float = TOOL_TIMEOUT,
+          what: str | None = None):
+    """Run cmd in cwd, its output written to cwd/log; a non-zero exit raises BlockError naming `what`
+    (default cmd[0]), the log and the output's last lines (a missing tool or a time-out: ToolError)."""
     cp = tools.run(cmd, cwd=cwd, timeout=timeout, env_extra=env, log=log)
     if cp.returncode != 0:
         tail = "\n".join((cp.stdout or "").splitlines()[-8:])
-        raise BlockError(f"{cmd[0]} exited {cp.returncode} (log {Path(cwd) / log}):\n{tail}")
+        raise BlockError(f"{what or cmd[0]} exited {cp.returncode} (log {Path(cwd) / log}):\n{tail}")
     return cp
 
 
@@ -537,12 +540,11 @@ def run_flow(flow: Flow, views: Views, rc_tcl: Path, steps: dict) -> None:
     args = make_args(flow.work, views, rc_tcl)
     for target in MAKE_STEPS:
         t0 = time.monotonic()
-        cp = tools.run(args + [target], cwd=flow.work, timeout=MAKE_TIMEOUT, env_extra=_make_env(),
-                       log=f"make_{target}.log")
-        steps[f"flow.{target}"] = round(time.monotonic() - t0, 2)
-        if cp.returncode != 0:
-            tail = "\n".join((cp.stdout or "").splitlines()[-10:])
-            raise BlockError(f"make {target} exited {cp.returncode} (log {flow.work}/make_{target}.log):\n{tail}")
+        try:
+            _tool(args + [target], flow.work, f"make_{target}.log", _make_env(), MAKE_TIMEOUT,
+                  what=f"make {target}")
+        finally:
+            steps[f"flow.{target}"] = round(time.monotonic() - t0, 2)
 
 
 def flow_corner_reads(flow: Flow) -> dict[str, list[str]]:
@@ -563,14 +565,6 @@ def _flow_log(flow: Flow, name: str) -> str:
     if not log.is_file():
         raise BlockError(f"flow log not found: {log}")
     return log.read_text(errors="replace")
-
-
-def sha256_file(path: Path | str) -> str:
-    h = hashlib.sha256()
-    with open(path, "rb") as f:
-        for chunk in iter(lambda: f.read(1 << 20), b""):
-            h.update(chunk)
-    return h.hexdigest()
 
 
 def gds_digest(path: Path | str) -> str:
@@ -594,7 +588,7 @@ def gds_digest(path: Path | str) -> str:
     return h.hexdigest()
 
 
-def _same_file(what: str, used: Path, given: Path, same_paths: bool, digest=sha256_file) -> list[str]:
+def _same_file(what: str, used: Path, given: Path, same_paths: bool, digest=spice.sha256) -> list[str]:
     """[] when the file the flow read (used) holds what the gate was given; else the difference."""
     given = Path(given).resolve()
     if same_paths and Path(used).resolve() != given:
@@ -982,20 +976,20 @@ def input_stamp(views: Views, flow_dir: Path | None = None) -> dict:
     the flow results came from (FLOW_RUN_HERE, or the flow_dir checked again)."""
     inp: dict[str, str] = {}
     for k, v in dataclasses.asdict(views).items():
-        inp[f"view {k}"] = gds_digest(v) if k == "gds" else sha256_file(v)
+        inp[f"view {k}"] = gds_digest(v) if k == "gds" else spice.sha256(v)
     for p in _files(FLOW_DIR):
-        inp[f"flow/block/{p.relative_to(FLOW_DIR)}"] = sha256_file(p)
+        inp[f"flow/block/{p.relative_to(FLOW_DIR)}"] = spice.sha256(p)
     code = ROOT / "shwing"
     for p in _files(code):
-        inp[f"shwing/{p.relative_to(code)}"] = sha256_file(p)
+        inp[f"shwing/{p.relative_to(code)}"] = spice.sha256(p)
     home = flow_home()
     orfs = [home / "Makefile"] + _files(home / "scripts") + _files(home / "platforms" / PLATFORM)
     for p in orfs:
-        inp[f"orfs {p.relative_to(home)}"] = sha256_file(p)
+        inp[f"orfs {p.relative_to(home)}"] = spice.sha256(p)
     kit = [kit_lib(c) for c in CORNERS] + [pdk.stdcell() / "gds" / "sg13g2_stdcell.gds", kit_cdl()]
     kit += _files(pdk.drc_dir()) + _files(pdk.lvs_dir()) + _files(pdk.kit() / "libs.tech" / "magic")
     for p in kit:
-        inp[f"kit {p.relative_to(pdk.kit())}"] = sha256_file(p)
+        inp[f"kit {p.relative_to(pdk.kit())}"] = spice.sha256(p)
     py = pdk.kit_python()
     for name, cmd in {"openroad": ["openroad", "-version"], "yosys": ["yosys", "-V"],
                       "sta": ["sta", "-version"], "klayout": ["klayout", "-v"],
@@ -1014,8 +1008,48 @@ def input_stamp(views: Views, flow_dir: Path | None = None) -> dict:
         st = Path(flow_dir).parent / STAMP_FILE
         inp["flow results"] = f"{flow_dir} (its run's stamp: " + \
             (json.loads(st.read_text()).get("digest", "none") if st.is_file() else "none") + ")"
-    digest = hashlib.sha256(json.dumps(inp, sort_keys=True).encode()).hexdigest()
-    return {"inputs": inp, "digest": digest}
+    return {"inputs": inp, "digest": _digest(inp)}
+
+
+def _digest(inputs: dict) -> str:
+    """A stamp's digest: sha256 of its inputs as JSON, keys sorted."""
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+
+
+def _differing(a: dict, b: dict) -> list[str]:
+    """The keys, sorted, whose values differ between two stamps' inputs (a key one lacks included)."""
+    return sorted(k for k in set(a) | set(b) if a.get(k) != b.get(k))
+
+
+class _Unusable(Exception):
+    """Why a run folder's stored stamp and verdict cannot be used. kind: "unread" (a file missing or not
+    a JSON object; error: the exception's name), "digest" (the stamp does not hold its own digest) or
+    "verdict" (the verdict was not written for that stamp)."""
+
+    def __init__(self, kind: str, text: str, error: str = ""):
+        super().__init__(text)
+        self.kind, self.error = kind, error
+
+
+def _stored_pair(run_dir: Path) -> tuple[dict, dict]:
+    """(stamp, verdict) as _store wrote them into run_dir: both JSON objects, the stamp's inputs giving
+    its digest, the verdict written for that digest; else raises _Unusable."""
+    try:
+        st = json.loads((run_dir / STAMP_FILE).read_text())
+        vd = json.loads((run_dir / VERDICT_FILE).read_text())
+    except FileNotFoundError as exc:
+        raise _Unusable("unread", f"no {Path(exc.filename).name} in {run_dir}", type(exc).__name__)
+    except (OSError, ValueError) as exc:
+        raise _Unusable("unread", f"stored run unreadable: {type(exc).__name__}: {exc}", type(exc).__name__)
+    for name, x in ((STAMP_FILE, st), (VERDICT_FILE, vd)):
+        if not isinstance(x, dict):
+            raise _Unusable("unread", f"stored run unreadable: {name} is not a JSON object", "ValueError")
+    inputs = st.get("inputs")
+    if not isinstance(inputs, dict) or _digest(inputs) != st.get("digest"):
+        raise _Unusable("digest", f"{STAMP_FILE} does not hold its own digest")
+    if vd.get("stamp") != st["digest"]:
+        raise _Unusable("verdict", f"{VERDICT_FILE} was not written for this stamp")
+    return st, vd
 
 
 def stored_run(run_dir: Path | str, stamp: dict) -> tuple[Verdict | None, str]:
@@ -1024,21 +1058,12 @@ def stored_run(run_dir: Path | str, stamp: dict) -> tuple[Verdict | None, str]:
     status, its flow results are there); else (None, why not)."""
     run_dir = Path(run_dir)
     try:
-        st = json.loads((run_dir / STAMP_FILE).read_text())
-        vd = json.loads((run_dir / VERDICT_FILE).read_text())
-    except FileNotFoundError as exc:
-        return None, f"no {Path(exc.filename).name} in {run_dir}"
-    except (OSError, ValueError) as exc:
-        return None, f"stored run unreadable: {type(exc).__name__}: {exc}"
-    inputs = st.get("inputs")
-    if not isinstance(inputs, dict) or \
-            hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest() != st.get("digest"):
-        return None, f"{STAMP_FILE} does not hold its own digest"
+        st, vd = _stored_pair(run_dir)
+    except _Unusable as exc:
+        return None, str(exc)
     if st["digest"] != stamp["digest"]:
-        keys = sorted(k for k in set(inputs) | set(stamp["inputs"]) if inputs.get(k) != stamp["inputs"].get(k))
+        keys = _differing(st["inputs"], stamp["inputs"])
         return None, f"inputs differ ({len(keys)}): {', '.join(keys[:6])}{' ...' if len(keys) > 6 else ''}"
-    if vd.get("stamp") != st["digest"]:
-        return None, f"{VERDICT_FILE} was not written for this stamp"
     need = {"gate": str, "subject": str, "passed": bool, "ran": bool, "lines": list, "seconds": float,
             "data": dict}
     bad = [k for k, t in need.items() if not isinstance(vd.get(k), t)]
@@ -1068,14 +1093,12 @@ def prior_drc(flow_dir: Path | None, merged_sha256: str, stamp: dict | None) -> 
         return None, "the flow ran here" if flow_dir is None else "no input stamp"
     run_dir = Path(flow_dir).parent
     try:
-        st = json.loads((run_dir / STAMP_FILE).read_text())
-        vd = json.loads((run_dir / VERDICT_FILE).read_text())
-    except (OSError, ValueError) as exc:
-        return None, f"no stored run beside {flow_dir}: {type(exc).__name__}"
-    inputs = st.get("inputs") if isinstance(st, dict) else None
-    if not isinstance(inputs, dict) or vd.get("stamp") != st.get("digest") or \
-            hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest() != st.get("digest"):
+        st, vd = _stored_pair(run_dir)
+    except _Unusable as exc:
+        if exc.kind == "unread":
+            return None, f"no stored run beside {flow_dir}: {exc.error}"
         return None, "the stored run's stamp or verdict does not hold together"
+    inputs = st["inputs"]
     if inputs.get("flow results") != FLOW_RUN_HERE:
         return None, "the stored run did not make its own flow results"
     d = vd.get("data", {})
@@ -1085,8 +1108,7 @@ def prior_drc(flow_dir: Path | None, merged_sha256: str, stamp: dict | None) -> 
     if not all(isinstance(prior.get(k), t) for k, t in (("passed", bool), ("ran", bool), ("lines", list))) \
             or not prior["lines"] or not prior["ran"]:
         return None, "the stored run's DRC verdict is incomplete"
-    keys = sorted(k for k in set(inputs) | set(stamp["inputs"]) if k.startswith(DRC_INPUT_KEYS))
-    differ = [k for k in keys if inputs.get(k) != stamp["inputs"].get(k)]
+    differ = [k for k in _differing(inputs, stamp["inputs"]) if k.startswith(DRC_INPUT_KEYS)]
     if differ:
         return None, f"DRC inputs differ: {', '.join(differ[:4])}"
     return prior, (f"verdict of the identical merged GDS (sha256 {merged_sha256[:16]}) taken from the run "
@@ -1117,9 +1139,13 @@ def _need(*paths: Path) -> None:
         raise NotRun(f"its inputs do not exist: {', '.join(gone)}")
 
 
+# Written into each run folder as the run starts: a folder holding it may be emptied by the next run.
+RUN_MARKER = ".shwing_block_run"
+
+
 def _fresh(out: Path) -> Path:
     out = Path(out)
-    marker = out / ".shwing_block_run"
+    marker = out / RUN_MARKER
     if out.exists() and any(out.iterdir()):
         if not marker.is_file() and not out.resolve().is_relative_to(BUILD_DIR.resolve()):
             raise BlockError(f"output folder {out} is not empty and not an earlier block run")
@@ -1134,7 +1160,9 @@ def check(out: Path | str | None = None, views: Views | None = None,
     """Run the gate into out (default build/block; emptied first). flow_dir: the WORK_HOME of an
     earlier run whose flow results are checked again instead of running the flow; every check runs
     all the same (the DRC of an unchanged merged GDS is taken from the run that made it: prior_drc).
-    Writes out/stamp.json (input_stamp) and out/verdict.json (stored_run reads them)."""
+    A run that ran the flow (flow_dir None) writes out/stamp.json (input_stamp) and out/verdict.json
+    (stored_run reads them) when its inputs did not change while it ran; a --flow-dir run stores neither,
+    as nothing reads them (stored_run and prior_drc take only a run that made its own flow)."""
     views = views or Views.default()
     out = (Path(out) if out else BUILD_DIR / "block").resolve()
     flow_dir = Path(flow_dir).resolve() if flow_dir else None
@@ -1143,14 +1171,13 @@ def check(out: Path | str | None = None, views: Views | None = None,
         box.verdict = _check(out, views, flow_dir, box_stamp)
     v = box.verdict
     stamp = box_stamp.get("stamp")
-    if stamp and (out / ".shwing_block_run").is_file():
+    if flow_dir is None and stamp and (out / RUN_MARKER).is_file():
         try:
-            after = input_stamp(views, flow_dir)
+            after = input_stamp(views)
         except Exception as exc:             # an input gone during the run
             after = {"digest": None, "inputs": {}, "error": f"{type(exc).__name__}: {exc}"}
         if after["digest"] != stamp["digest"]:
-            keys = sorted(k for k in set(stamp["inputs"]) | set(after["inputs"])
-                          if stamp["inputs"].get(k) != after["inputs"].get(k))
+            keys = _differing(stamp["inputs"], after["inputs"])
             v.lines.append("not stored for reuse: the inputs changed during the run "
                            f"({after.get('error') or ', '.join(keys[:6])})")
         else:
@@ -1176,7 +1203,6 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         lines.append("steps: " + ", ".join(f"{s} {status[s]}" for s in ORDER))
         lines.append("step seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in steps.items()))
         data["not_run"] = [s for s in ORDER if status[s] == "not run"]
-        data["misses"] = {s: why[s] for s in ORDER if status[s] == "miss"}
         passed = all(status[s] == "pass" for s in ORDER)
         return Verdict(NAME, DESIGN, passed, lines, data=data, ran=not could_not_run)
 
@@ -1252,8 +1278,7 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         if flow_dir:
             info.append(f"flow not run here: the results of {flow_dir} checked again")
             if not flow.results.is_dir():
-                could_not_run.append("flow")
-                raise BlockError(f"no flow results in {flow_dir}")
+                raise tools.ToolError(f"no flow results in {flow_dir}")
         else:
             _need(rc_tcl)
             flow.work.mkdir(parents=True, exist_ok=True)
@@ -1383,7 +1408,7 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
     def drc():
         from shwing.gates import drc as drc_gate
         _need(merged)
-        digest = sha256_file(merged)
+        digest = spice.sha256(merged)
         data["merged_gds_sha256"] = digest
         prior, whence = prior_drc(flow_dir, digest, box_stamp.get("stamp"))
         if prior is not None:

@@ -60,7 +60,7 @@ import klayout.db as kdb
 from shwing import BUILD_DIR, pdk, tools
 from shwing.array import build_array
 from shwing.gates import magicdrc
-from shwing.verdict import Verdict, could_not_run, timed
+from shwing.verdict import Verdict, could_not_run, state, timed
 
 NAME = "drc"
 HELP = ("the kit's KLayout DRC (run_drc.py --no_density), Magic's DRC and the exact cut-size check all "
@@ -327,10 +327,6 @@ def _names(v: Verdict, engine: str) -> dict[str, int]:
     return dict(v.data.get(key, {}))
 
 
-def _state(v: Verdict) -> str:
-    return "PASS" if v.passed else ("FAIL" if v.ran else "FAIL (could not run)")
-
-
 def combine(engines: dict[str, Verdict], subject: str, head: list[str], base: Path,
             seconds: dict[str, float], total: float) -> Verdict:
     """One verdict from the engines' verdicts: it passes only when every engine passed. seconds: each
@@ -338,7 +334,7 @@ def combine(engines: dict[str, Verdict], subject: str, head: list[str], base: Pa
     kit, mag, cut = engines["klayout"], engines["magic"], engines["cutsize"]
     lines = list(head)
     for key, v in engines.items():
-        lines.append(f"{ENGINE_TITLES[key]}: {_state(v)}")
+        lines.append(f"{ENGINE_TITLES[key]}: {state(v.passed, v.ran)}")
         lines += ["  " + ln for ln in v.lines]
     only: dict[str, dict[str, int]] = {"klayout": {}, "magic": {}}
     if kit.ran and mag.ran:
@@ -360,7 +356,7 @@ def combine(engines: dict[str, Verdict], subject: str, head: list[str], base: Pa
     n_kit, n_mag = kit.data.get("n_items"), mag.data.get("n_items")
     n_cut = cut.data.get("n_bad")
     cuts = sum(cut.data.get("cuts", {}).values()) if cut.ran else None
-    lines.append(f"DRC {'PASS' if passed else 'FAIL'}: kit deck {n_kit if kit.ran else 'not run'} items, "
+    lines.append(f"DRC {state(passed, ran)}: kit deck {n_kit if kit.ran else 'not run'} items, "
                  f"Magic {n_mag if mag.ran else 'not run'} error boxes, cut sizes "
                  f"{f'{n_cut} bad of {cuts} cuts' if cut.ran else 'not run'}; "
                  f"{total:.1f} s (kit {seconds['klayout']:.1f} s, Magic {seconds['magic']:.1f} s, "

@@ -246,8 +246,8 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
             lines.append(f"  worst figure: {cmp.worst.line()}")
     if netlist is not None:
         wd = Path(workdir or BUILD_DIR / "gate_liberty")
-        ok = _bench(Path(netlist), lib_dir, wd, cell, lines, data, measured) and ok
-        ran = ran and not data.get("bench_could_not_run")
+        bench_ok, bench_ran = _bench(Path(netlist), lib_dir, wd, cell, lines, data, measured)
+        ok, ran = ok and bench_ok, ran and bench_ran
     return Verdict(NAME, cell, ok, lines, time.monotonic() - t0, data, ran=ran)
 
 
@@ -257,11 +257,12 @@ def bench_key(cell: str, check) -> str:
 
 
 def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict,
-           measured: dict | None = None) -> bool:
+           measured: dict | None = None) -> tuple[bool, bool]:
     """The independent bench (shwing.bench) at every corner against the committed files: every check
     passes, or misses and is listed on the unmet list (shwing.unmet); a corner that cannot be simulated
-    or compared fails."""
-    ok = True
+    or compared fails. Returns (passed, ran): ran is False when a corner could not be simulated or
+    compared."""
+    ok = ran = True
     made: dict[str, bool] = {}
     data["bench"] = {}
     for corner in spice.CORNERS:
@@ -276,8 +277,7 @@ def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list
                                      f"{cell} in {netlist}")
             checks = bench.compare(meas, path)
         except Exception as exc:            # an unreadable file or a failed run is a failure
-            ok = False
-            data.setdefault("bench_could_not_run", []).append(corner)
+            ok = ran = False
             lines.append(f"bench {corner}: could not run: {type(exc).__name__}: {exc}")
             continue
         worst = max(checks, key=lambda c: c.ratio)
@@ -294,7 +294,7 @@ def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list
     data["listed_misses"] = srt.listed
     data["bench_unlisted"], data["bench_stale"] = srt.unlisted, srt.stale
     lines += srt.lines()
-    return ok and srt.passed
+    return ok and srt.passed, ran
 
 
 def check(netlist, cell: str = "ls_inv", lib_dir: Path | None = None, workdir: Path | None = None) -> Verdict:

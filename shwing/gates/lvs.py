@@ -57,7 +57,7 @@ from pathlib import Path
 
 from shwing import BUILD_DIR, extract, pdk, tools
 from shwing.spice import subckt_ports
-from shwing.verdict import Verdict, could_not_run, timed
+from shwing.verdict import Verdict, could_not_run, state, timed
 
 NAME = "lvs"
 HELP = "LVS with Magic+netgen and with the kit's KLayout deck; passes only when both pass"
@@ -81,8 +81,7 @@ class EngineResult:
     ran: bool = True          # False: the engine could not run (a tool, file or report missing or unread)
 
     def line(self) -> str:
-        word = "PASS" if self.passed else ("FAIL" if self.ran else "FAIL (could not run)")
-        head = f"{self.engine}: {word} ({self.seconds:.1f} s)"
+        head = f"{self.engine}: {state(self.passed, self.ran)} ({self.seconds:.1f} s)"
         return head + ("" if not self.reasons else ": " + "; ".join(self.reasons[:4]))
 
 
@@ -243,8 +242,7 @@ NETGEN_OK_FORMS: list[tuple[str, str]] = [
 NETGEN_TROUBLE_FORMS: list[tuple[str, str]] = [
     (r"Netlists do not match\.", "tcltk/tclnetgen.c _netcmp_run, _netcmp_verify"),
     (r"Netlists match uniquely with port errors\.", "tcltk/tclnetgen.c _netcmp_run"),
-    (r"Netlists match .* with property errors\.|Netlists match uniquely with property errors\.",
-     "tcltk/tclnetgen.c _netcmp_run"),
+    (r"Netlists match .* with property errors\.", "tcltk/tclnetgen.c _netcmp_run"),
     (r"Netlists match uniquely with port and property errors\.", "netgen 1.5.321 (tclnetgen.so)"),
     (r"Final result: .*", "netgen.tcl proc lvs: any final result but a unique match"),
     (r"Property errors were found\.", "netgen 1.5.321 _netcmp_verify (tclnetgen.so)"),
@@ -265,8 +263,9 @@ NETGEN_TROUBLE_FORMS: list[tuple[str, str]] = [
     (r"Attempt to match empty cell to non-empty cell\.", "tcltk/tclnetgen.c _netcmp_equate"),
     (r"Circuit [12] cell \S+ is a black box; will not flatten Circuit [12]", "netgen 1.5.321 (tclnetgen.so)"),
 ]
-_OK_RE = [(re.compile(f + r"$"), w) for f, w in NETGEN_OK_FORMS]
-_TROUBLE_RE = [(re.compile(f + r"$"), w) for f, w in NETGEN_TROUBLE_FORMS]
+# Each form is matched as a whole line, every alternative of it too.
+_OK_RE = [(re.compile(f"(?:{f})$"), w) for f, w in NETGEN_OK_FORMS]
+_TROUBLE_RE = [(re.compile(f"(?:{f})$"), w) for f, w in NETGEN_TROUBLE_FORMS]
 # Table lines (base/netcmp.c FirstElementPass, FirstNodePass, MatchPins): a header, rules, and rows of
 # two columns split by '|'. A row is known only in its matched form; its other forms (**Mismatch**,
 # (no matching element), (no matching pin), **no match**, **not a pin**, (disconnected)) are trouble.

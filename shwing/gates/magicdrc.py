@@ -50,7 +50,7 @@ from pathlib import Path
 
 import jinja2
 
-from shwing import BUILD_DIR, pdk, tools
+from shwing import BUILD_DIR, extract, tools
 from shwing.verdict import Verdict, timed
 
 NAME = "drc-magic"
@@ -122,35 +122,26 @@ class MagicRun:
         return self.run_dir / LOG
 
 
-def _tcl_safe(s: str) -> str:
-    if not s or re.search(r'[\s{}\[\]$"\\;]', s):
-        raise ReportError(f"path or name unsafe for the Magic script: {s!r}")
-    return s
-
-
 def script(gds: Path, top: str) -> str:
+    """The DRC script for gds/top; the path and the name pass shwing.extract.tcl_quote."""
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent.parent / "templates"),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return env.get_template("magic_drc.tcl.j2").render(gds=_tcl_safe(str(gds)), top=_tcl_safe(top))
+    return env.get_template("magic_drc.tcl.j2").render(gds=extract.tcl_quote(str(gds)),
+                                                       top=extract.tcl_quote(top))
 
 
 def run_magic(gds: Path | str, top: str, run_dir: Path | str) -> MagicRun:
-    """Run the script on gds/top in run_dir (new or empty); raises ToolError when Magic or the kit's
-    magicrc is missing or Magic times out."""
+    """Run the script on gds/top in run_dir (new or empty) with shwing.extract.run_magic; raises ToolError
+    when Magic or the kit's magicrc is missing or Magic times out. Magic's exit code is kept in the run."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists() and any(run_dir.iterdir()):
         raise ReportError(f"run folder {run_dir} is not empty (an old output would be read)")
     run_dir.mkdir(parents=True, exist_ok=True)
     if not gds.is_file():
         raise ReportError(f"layout not found: {gds}")
-    tools.require("magic")
-    rc = pdk.magicrc()
-    if not rc.is_file():
-        raise tools.ToolError(f"the kit's magicrc not found: {rc}")
     (run_dir / SCRIPT).write_text(script(gds, top))
     t0 = time.monotonic()
-    cp = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(run_dir / SCRIPT)],
-                   cwd=run_dir, timeout=TIMEOUT, log=LOG)
+    cp = extract.run_magic(run_dir / SCRIPT, run_dir, LOG, TIMEOUT)
     return MagicRun(run_dir, gds, top, cp.returncode, time.monotonic() - t0)
 
 

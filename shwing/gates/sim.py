@@ -25,7 +25,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from shwing import BUILD_DIR, spice
-from shwing.char import cell_toml, kit_conventions
+from shwing.char import cell_toml, kit_conventions, slew_seconds
 from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import verilog as vview
 
@@ -58,10 +58,12 @@ def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, the_case
     if ports is None or sorted(ports) != sorted(toml["ports"]):
         raise spice.SpiceError(f".subckt {cell} ports {ports} differ from cell.toml's {toml['ports']}")
     conv = kit_conventions(corner)
-    span = (conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100
-    # rail to rail; its slew_lower..slew_upper part is the nominal transition
     slew, load_lib = vview.nominal()
-    edge = slew * conv["scale"]["time"] * conv["slew_derate_from_library"] / span
+    # a rising and a falling edge, each rail to rail, whose part between that direction's slew
+    # thresholds lasts the nominal transition (Liberty's convention, shwing.char.slew_seconds)
+    edge = {e: slew_seconds(slew, conv) / ((conv[f"slew_upper_threshold_pct_{e}"]
+                                            - conv[f"slew_lower_threshold_pct_{e}"]) / 100)
+            for e in ("rise", "fall")}
     load = load_lib * conv["scale"]["cap"]
     lines = spice.header(corner, [netlist_name], f"logic check of {cell}")
     lines.append(f"VDD vdd 0 {vdd:g}")
@@ -74,7 +76,8 @@ def _deck(corner: str, netlist_name: str, netlist_text: str, cell: str, the_case
             v0 = bit * vdd
             if tog == i:
                 v1 = vdd - v0
-                lines.append(f"V{n} {n} 0 PWL(0 {v0:g} {T_EDGE:.4e} {v0:g} {T_EDGE + edge:.4e} {v1:g})")
+                e = edge["rise" if v1 > v0 else "fall"]
+                lines.append(f"V{n} {n} 0 PWL(0 {v0:g} {T_EDGE:.4e} {v0:g} {T_EDGE + e:.4e} {v1:g})")
             else:
                 lines.append(f"V{n} {n} 0 {v0:g}")
         lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {cell}")

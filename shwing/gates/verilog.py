@@ -71,16 +71,15 @@ def _check(cells: list[str], verilog: Path, lib_dir: Path | None, workdir: Path)
         toml = char.cell_toml(cell)
         out = toml["outputs"][0]
         cd = data["cells"][cell] = {}
-        for a, (r, f) in want.items():
+        for a in want:
             g = got.get((a, out))
             if g is None:
                 ok = False
                 lines.append(f"{cell}: no specify path {a} => {out}")
                 continue
-            tr = libparse.interpolate(libparse.timing_tables(lib, cell, out, a)["cell_rise"],
-                                      *vview.nominal())
-            tf = libparse.interpolate(libparse.timing_tables(lib, cell, out, a)["cell_fall"],
-                                      *vview.nominal())
+            tabs = libparse.timing_tables(lib, cell, out, a)
+            tr = libparse.interpolate(tabs["cell_rise"], *vview.nominal())
+            tf = libparse.interpolate(tabs["cell_fall"], *vview.nominal())
             off = [e for e, x, y in (("rise", g[0], tr), ("fall", g[1], tf)) if abs(x - y) > half + 1e-12]
             ok = ok and not off
             cd[f"{a}->{out}"] = {"verilog": g, "liberty": (tr, tf), "off": off}

@@ -105,7 +105,7 @@ def cell_shapes(ly: kdb.Layout, cell: kdb.Cell, to_dbu: float) -> Shape3:
 
 def kit_cells(dbu: float | None = None) -> tuple[list[Shape3], float]:
     """Every cell of the kit's sg13g2_stdcell GDS, as Shape3 in the kit's database unit."""
-    gds = pdk.stdcell() / "gds" / "sg13g2_stdcell.gds"
+    gds = pdk.stdcell_gds()
     ly = _read(gds)
     dbu = dbu or ly.dbu
     cells = [cell_shapes(ly, c, dbu) for c in ly.each_cell()]

@@ -11,14 +11,22 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power")
 
 
-def cell_span(text: str) -> tuple:
-    start = text.index("cell (ls_inv)")
-    depth, i = 0, text.index("{", start)
+def close_brace(text: str, i: int) -> int:
+    """Index of the `}` that closes the `{` at text[i] (a brace left open is an error)."""
+    if text[i] != "{":
+        raise SystemExit(f"no opening brace at {i}")
+    depth = 0
     while True:
         depth += {"{": 1, "}": -1}.get(text[i], 0)
         if depth == 0:
-            return start, i
+            return i
         i += 1
+
+
+def cell_span(text: str) -> tuple:
+    """(start of `cell (ls_inv)`, index of the brace that closes its group)."""
+    start = text.index("cell (ls_inv)")
+    return start, close_brace(text, text.index("{", start))
 
 
 def table_values(text: str, kind: str) -> tuple:

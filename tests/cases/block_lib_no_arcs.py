@@ -8,6 +8,9 @@ Usage: python3 block_lib_no_arcs.py FILE   (FILE is rewritten in place: give it 
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).parent))
+from bench_scale import close_brace  # noqa: E402
+
 
 def drop_groups(text: str, cell: str, group: str) -> tuple[str, int]:
     """The text without every `group () { ... }` (braces matched) inside `cell`; and how many went."""
@@ -18,15 +21,7 @@ def drop_groups(text: str, cell: str, group: str) -> tuple[str, int]:
         nxt = text.find("\n  cell (", start + 1)
         if i < 0 or (0 <= nxt < i):
             return text, n
-        depth, j = 0, text.index("{", i)
-        while True:
-            if text[j] == "{":
-                depth += 1
-            elif text[j] == "}":
-                depth -= 1
-                if depth == 0:
-                    break
-            j += 1
+        j = close_brace(text, text.index("{", i))
         line0 = text.rindex("\n", 0, i)
         text = text[:line0] + text[j + 1:]
         n += 1

@@ -16,30 +16,16 @@ import re
 import sys
 from pathlib import Path
 
-
-def _cell_span(text: str) -> tuple[int, int]:
-    start = text.index("cell (ls_inv)")
-    depth, i = 0, text.index("{", start)
-    while True:
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return start, i
-        i += 1
+sys.path.insert(0, str(Path(__file__).parent))
+from bench_scale import cell_span, table_values  # noqa: E402
 
 
 def set_figure(text: str, where: str, value: str) -> str:
-    c0, c1 = _cell_span(text)
+    c0, c1 = cell_span(text)
     m = re.fullmatch(r"(\w+)\[(\d+)\]\[(\d+)\]", where)
     if m:
         name, row, col = m.group(1), int(m.group(2)), int(m.group(3))
-        t = text.index(f"{name} (", c0)
-        if t > c1:
-            raise SystemExit(f"no table {name} in cell ls_inv")
-        vals = text.index("values (", t)
-        end = text.index(");", vals)
+        vals, end = table_values(text, name)
         rows = list(re.finditer(r'"([^"]*)"', text[vals:end]))
         r = rows[row]
         nums = [x.strip() for x in r.group(1).split(",")]

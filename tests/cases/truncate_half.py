@@ -1,6 +1,7 @@
-"""Deliberate test bug: cuts a copy of a built GDS file to half its length, so that the stream ends in
-the middle of a record.
-Usage: python3 drc_gds_truncated.py COPY.gds
+"""Deliberate test bug: cuts a copy of a file to the first half of its bytes, as an interrupted write would
+leave it. A GDS stream cut so ends in the middle of a record; a LEF (ASCII text) ends in the middle of a
+line.
+Usage: python3 truncate_half.py COPY
 """
 import sys
 from pathlib import Path
