@@ -16,7 +16,10 @@ HELP = "build every cell from source, sign it off, print the cell x gate table"
 
 
 def cells() -> list[str]:
-    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "cell.toml").is_file())
+    """The cells with a layout generator: each is drawn, viewed and signed off. A cell with a schematic
+    only (ls_drv until its layout issue) is benched by the drvbench gate instead; UNMET.md lists its
+    layout as not built."""
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "cell.toml").is_file() and (p / "layout.py").is_file())
 
 
 def add_arguments(p) -> None:
@@ -33,6 +36,11 @@ def run(args) -> int:
     table: list[Verdict] = []
     for cell in names:
         table += build_cell(cell, args.update_views)
+    from shwing.gates import drvbench
+    progress("ls_drv: running the driver bench (SPEC 2.5, 7.1: ls_drv, chain and buf_8 at typ and slow, 1 and 5 pF) ...")
+    v = ended(_as(drvbench.check(), "drvbench", "ls_drv"))
+    print(v.report(), flush=True)
+    table.append(v)
     if not args.no_block:
         from shwing.gates import block
         progress("block: running the routed block (OpenROAD-flow-scripts, then STA, LVS and DRC) ...")

@@ -11,7 +11,7 @@ import argparse
 import importlib
 import sys
 
-GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block"]
+GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block", "drvbench"]
 COMMANDS = ["build"]
 
 

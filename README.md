@@ -21,6 +21,8 @@ miss; it exits non-zero on any miss.
 | path | what |
 |---|---|
 | `cells/<name>/` | one folder a cell: `cell.toml` (pins, function, parameters), schematic `<name>.spice` (not derived from the layout), layout generator `layout.py`, `notes.md` |
+| `cells/ls_drv/` | the low-swing driver, schematic only so far: `ls_drv.spice` written from the paper, `notes.md` (each point the paper leaves open, with the choice made), `states.py` (the node states of the paper's Section III), `size.py` (the sizing search) with its record `sizing.toml` and report `sizing.md`, and the bench report `bench.md` |
+| `shwing/drvbench.py`, `shwing/gates/drvbench.py` | the driver bench of SPEC 2.5 and 7.1 (any ls_drv netlist, a two-inverter chain of the same gate width, the kit's sg13g2_buf_8; typ and slow, 1 and 5 pF) and its gate, which judges SPEC 7.5's targets and prints SPEC 7.2's claims |
 | `shwing/template.py` | the slice template's rule table (SPEC 3.1): each number computed from the kit's rule table or LEF, with the rule names it answers to |
 | `shwing/layout.py`, `shwing/templates/draw.tcl.j2` | a cell's drawing rendered to Magic Tcl through jinja2, run with `magic -dnull -noconsole`, which writes the GDS |
 | `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL |
@@ -73,6 +75,20 @@ and scripts in `tests/cases/` (each headed so, each applied to a copy): for ever
 it on each side that must fail and one just inside that must pass, and for every check over several
 corners, pins, arcs, orientations or vectors a case where one item alone fails. The independent bench
 (`shwing/bench.py`) shares nothing with the characterizer but the kit's models and the netlist.
+
+## The driver bench
+
+`make build` runs it after the cells and prints its table; alone:
+
+    python -m shwing drvbench [NETLIST]                       # ls_drv's schematic by default
+    python -m shwing drvbench --report cells/ls_drv/bench.md  # and write the committed report
+
+Each driver is driven through the input inverter of SPEC 2.5 at 500 MHz with 100 ps edges. A driver
+that does not switch or does not settle is reported as a miss, never as a number; a miss is on the
+unmet list or fails the gate. The sizes in `cells/ls_drv/ls_drv.spice` come from
+`python cells/ls_drv/size.py --apply` (and `--vdd 0.96` for the SPEC 7.2 comparison), a deterministic
+search that runs ngspice on as many cores as it is given (`--workers`, one thread a run); it takes
+minutes and is not part of CI, which checks that the schematic carries its result.
 
 ## Environment
 

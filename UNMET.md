@@ -14,7 +14,6 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
 | 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 1.8 to 4.1 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.82 ps, 1.91 x the allowed), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
-| 2.5 | bench conditions: 500 MHz, 100 ps edges, 1 pF and 5 pF through ls_inv | not built | needs ls_drv (SPEC 4.1) |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
 | 2.9 | characterizer shown on kit cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlists) against the kit's tables within SPEC 2.2's tolerance | not built | the characterizer has been run on ls_inv only |
@@ -22,9 +21,9 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
 | 3.1a | pin tracks on the kit technology LEF's routing tracks | not met | the slice template puts ls_inv's pins on the site centres (Metal2 offset 0.24 µm), while the kit's technology LEF has Metal2 at pitch 0.48 µm and offset 0, and the platform's make_tracks.tcl makes Metal2 at 0.42 µm and Metal3 at 0.48 µm; neither the difference nor its effect on routing is stated or gated yet (issue "Views as the kit's") |
 | 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
-| 4.1 | `ls_drv` | not built | next cell after the spine |
-| 4.2 | `ls_drv_ad` | not built | needs ls_drv |
-| 4.3 | `ls_rx` | not built | not started: the receiver is sized against ls_drv's swing, which is not built yet |
+| 4.1 | `ls_drv`: layout, views (LEF, Liberty, Verilog, CDL) and sign-off (DRC, LVS, extraction, the routed block) | not built | the circuit (cells/ls_drv/ls_drv.spice, each open point of the paper with its choice in cells/ls_drv/notes.md), its sizes (cells/ls_drv/size.py, sizing.md) and the driver bench on the schematic are built; the layout is the issue "ls_drv layout", which draws it at these sizes; `shwing build` draws only cells with a layout.py |
+| 4.2 | `ls_drv_ad` | not built | not started: it adds MU9/MD9 and MU6/MD6 to ls_drv, whose layout comes first (SPEC 8's order) |
+| 4.3 | `ls_rx` | not built | not started: the receiver is sized against ls_drv's swing, known so far on the schematic only (0.529 V at typ 5 pF, cells/ls_drv/bench.md); SPEC 8's order puts ls_drv's layout and routed block first |
 | 4.4 | `cml_buf`, `cml_latch`, `cml_bias` | not built | not started: SPEC 8's order puts the central cells (ls_drv) first |
 | 4.5 | current-mode block LEF and table | not built | no current-mode cell yet |
 | 5.1 | `pairsym` deck | not built | not started: no cell has a differential pair yet |
@@ -38,17 +37,17 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 6.4 | 4:1 pseudo-NMOS current-mode multiplexer | not built | release 2 |
 | 6.5 | extracted-capacitance symmetry check | not built | release 2 |
 | 6.6 | fast corner for every cell | not built | release 2 |
-| 7.1 | `ls_drv` bench against sg13g2_buf_8 and a two-inverter chain | not built | needs ls_drv |
-| 7.2 | the paper's claims compared and printed | not built | needs ls_drv |
+| 7.1 | the driver bench on ls_drv's extracted netlist | not built | the bench runs on the schematic with lumped loads (cells/ls_drv/bench.md); the extracted netlist needs the layout (issue "ls_drv layout"); the harness takes it as it is (`python -m shwing drvbench NETLIST`) |
 | 7.3 | bus macro skew report | not built | no bus macro yet |
 | 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and the runs that made them |
-| 7.5 | targets of `ls_drv`: worst-edge delay ≤ 217 ps, power ≤ 0.6 × the two-inverter chain, swing at 1 pF and 5 pF within 5 %, swing ≥ 0.5 V at slow, gate width per µm² ≥ sg13g2_buf_16's | not built | needs ls_drv |
+| 7.5 | targets of `ls_drv` on its extracted netlist | not built | judged on the schematic's figures until the layout exists (the gate drvbench, cells/ls_drv/bench.md); gate width per µm² of layout against sg13g2_buf_16's needs the layout (issue "ls_drv layout") |
+| 7.5 | worst-edge delay of `ls_drv` at typ, 5 pF, at most 217 ps (on the schematic) | not met | 221.5 ps (rise 221.5 ps, fall 221.4 ps), 4.5 ps over; the sizing search (cells/ls_drv/size.py, objective: this delay) stopped there within its constraints (total gate width at most Table I's, power at most 0.6 × the chain's, swings), 835 candidates, and the swing at slow is on its 0.5 V limit (0.500 V). Runs: `python cells/ls_drv/size.py --apply` and `python -m shwing drvbench`, 2026-12-17. The other SPEC 7.5 terms are met on the schematic: power 0.558 × the chain's, swings at 1 and 5 pF 2.3 % apart, swing at slow 0.500 V at both loads. Listed for the gate: `miss:drvbench ls_drv worst delay typ 5pF` |
 | 7.6 | every view (GDS, LEF with antenna data, CDL, Liberty, Verilog) written for every cell by one command without sign-off; the README shows their use in OpenROAD-flow-scripts | not built | `shwing build --update-views` writes the views only after sign-off, the LEF has no antenna data, and the README does not yet show the views in a flow (issue "Views as the kit's") |
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
-| 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | need a cell with two inputs or an inner node: ls_drv |
+| 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | ls_drv has the inner nodes and the asymmetric gates (its schematic is built); the faults are planted in its layout (issue "ls_drv layout") |
 | 8.8 | a rise_capacitance / fall_capacitance swap in ls_inv's Liberty files, refused by the independent bench | not met (a self-made case, kept as `xfail(strict=True)` in tests/test_bench.py) | the two figures differ by 0.005 % (typ) and 0.007 % (slow) against the bench's 5 % tolerance, so no simulation can tell them apart on this symmetric inverter; the Liberty gate's figure-by-figure term (1 %) does not catch it either. Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
-| 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks and ls_drv |
+| 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks, and ls_drv's layout for its MU10–MU11/MD10–MD11 patches (issue "ls_drv layout") |
 | 9.1 | line monitor | not built | beyond release 2 |
 | 9.2 | HBT current-mode buffer and divider | not built | beyond release 2 |
-| 9.3 | `ls_drv` in two drive strengths | not built | needs ls_drv |
+| 9.3 | `ls_drv` in two drive strengths | not built | the drive for 5 pF lines is sized (cells/ls_drv/sizing.md); one for 1 pF lines is not |
