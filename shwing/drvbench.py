@@ -19,10 +19,14 @@ Figures, as SPEC 2.5 defines them, from the last of PERIODS whole periods:
 The drivers compared are non-inverting: X follows A.
 
 Misses, each reported as a miss and never as a number: the driver does not switch (its swing is below
-MIN_SWING of Vdd, or X falls when A rises), X does not cross its mid level before the next input edge,
-or the levels have not settled (the last period's high or low level differs from the one a period
-earlier by more than SETTLE_TOL of the swing). A netlist, model or driver that is missing, a garbled
-netlist, an ngspice error or a time-out is a failure to run (BenchError), never a figure.
+MIN_SWING of Vdd, or X is lower after A rises than after it falls: an inverting driver), X does not cross
+its mid level before the next input edge or crosses it before A crosses Vdd/2, or a level has not settled
+(the last period's high or low level moved more than SETTLE_TOL of the swing in the SETTLE_SPAN before
+it is read, or differs by more than that from the level a period earlier). These thresholds are the
+bench's own (SPEC 2.5 gives none); they were set while the harness was first run on the Table I-sized
+driver, the chain and buf_8 (2026-12-17), and not changed since. A netlist, model or driver that is
+missing, a garbled netlist, an ngspice error or a time-out is a failure to run (BenchError), never a
+figure.
 
 Measurement: ngspice's own `meas` (crossings by WHEN with TD, levels by FIND AT, charge by INTEG), in
 the deck's control block; ngspice also writes the waveform (wave.txt: v(src), v(a), v(x), i(vdrv)) that
@@ -51,13 +55,11 @@ SETTLED_PERIODS = 2        # the last periods over which power is averaged
 STEP = 2e-12               # s: ngspice's time step and largest step for the bench's runs
 LOADS = (1e-12, 5e-12)     # F (SPEC 2.5)
 IN_INV = {"wp": 10.0, "wn": 5.0, "l": 0.13}   # um: the input inverter (SPEC 2.5, the paper's XIN0)
-IN_FINGER_MAX = 2.0        # um: the input inverter's widest finger (as ls_drv's cell.toml finger_max)
 MIN_SWING = 0.10           # a swing below this fraction of Vdd does not switch
 SETTLE_TOL = 0.02          # a settled level moves at most this fraction of the swing over SETTLE_SPAN before it
                            # is read, and differs at most as much from the level read a period earlier
 SETTLE_SPAN = 100e-12      # s: 5 % of the period
 TAIL = 50e-12              # s: the run goes on this long after the last period, so its end level can be read
-RUN_TIMEOUT = 900          # s for one ngspice run
 PORTS = ("A", "X", "VDD", "VSS")   # the pins every driver netlist must have (in any order)
 
 KIT_BUF = "sg13g2_buf_8"
@@ -129,28 +131,63 @@ def chain(total_w: float, split: float, finger_max: float) -> Driver:
     return Driver("chain", CHAIN, None, "\n".join(lines) + "\n")
 
 
-# ---- a driver netlist's widths: read, and set (the sizing script and the gate's 0.96 V runs) ----
+# ---- a driver netlist's devices: read (widths, gate width), and their widths set ----
 
 def fmt_w(w: float) -> str:
     return f"{w:.3f}".rstrip("0").rstrip(".")
 
 
+_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+_W = re.compile(r"\bw\s*=\s*([0-9.]+(?:e[-+]?\d+)?)(u|n)?(?=\s|$)", re.I)
 _LINE = re.compile(r"^X(\S+)\s.*\bsg13_lv_[np]mos\b", re.I)   # a device line; its name without the X
 
 
-def read_sizes(text: str) -> dict[str, tuple[float, int]]:
-    """{paper name: (W um, ng)} of every sg13_lv device line of a netlist (the instance name without its X)."""
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str                # the instance name without its X (in ls_drv: the paper's transistor name)
+    w: float                 # um, all fingers of one instance
+    ng: int
+    m: int
+
+
+def devices(text: str, cell: str) -> dict[str, Device]:
+    """Every sg13_lv MOS instance of .subckt cell (continuation lines joined). A device line whose W cannot be
+    read, a .option scale (not read here), or a cell without such a device raises BenchError; W is read
+    in um with a u suffix, nm with n, metres without one."""
+    try:
+        body = spice.subckt_body(text, cell)
+    except spice.SpiceError as exc:
+        raise BenchError(str(exc)) from None
+    if body is None:
+        raise BenchError(f"no .subckt {cell} in the netlist")
+    if re.search(r"^\s*\.opt\w*\s.*\bscale\s*=", text, re.I | re.M):
+        raise BenchError("the netlist sets .option scale, which the bench does not read")
     out = {}
-    for ln in text.splitlines():
-        m = _LINE.match(ln)
-        if not m:
+    for ln in body:
+        tok = ln.split()
+        if not tok or tok[0][0] not in "xX" or not any(t.lower() in _MOS for t in tok):
             continue
-        w = re.search(r"\bw=([0-9.]+)u\b", ln)
-        ng = re.search(r"\bng=(\d+)\b", ln)
-        if not w or not ng:
-            raise ValueError(f"device line without w=...u and ng=: {ln}")
-        out[m.group(1)] = (float(w.group(1)), int(ng.group(1)))
+        w = _W.search(ln)
+        if not w:
+            raise BenchError(f"device line without a readable w=: {ln.strip()}")
+        scale = {"u": 1.0, "n": 1e-3, None: 1e6}[w.group(2).lower() if w.group(2) else None]
+        ng, m = re.search(r"\bng\s*=\s*(\d+)\b", ln), re.search(r"\bm\s*=\s*(\d+)\b", ln)
+        name = tok[0][1:]
+        out[name] = Device(name, float(w.group(1)) * scale, int(ng.group(1)) if ng else 1, int(m.group(1)) if m else 1)
+    if not out:
+        raise BenchError(f".subckt {cell} has no sg13_lv MOS device")
     return out
+
+
+def read_sizes(text: str, cell: str = "ls_drv") -> dict[str, tuple[float, int]]:
+    """{device name: (W um, ng)} of the cell's devices."""
+    return {d.name: (d.w, d.ng) for d in devices(text, cell).values()}
+
+
+def gate_width(netlist: Path | str, cell: str) -> float:
+    """The sum of the MOS gate widths (um, all fingers and multipliers) of .subckt cell in a file or text."""
+    text = Path(netlist).read_text() if isinstance(netlist, Path) else netlist
+    return sum(d.w * d.m for d in devices(text, cell).values())
 
 
 def with_sizes(text: str, sizes: dict[str, tuple[float, int]]) -> str:
@@ -176,40 +213,6 @@ def with_sizes(text: str, sizes: dict[str, tuple[float, int]]) -> str:
     return "".join(out)
 
 
-
-_DEVICE = re.compile(r"^\s*x\S+\s+.*\b(sg13_lv_nmos|sg13_lv_pmos)\b.*\bw\s*=\s*([0-9.eE+-]+)(u|n)?", re.I)
-
-
-def gate_width(netlist: Path | str, cell: str) -> float:
-    """The sum of the MOS gate widths (um, all fingers) inside .subckt cell of a netlist file or text."""
-    text = Path(netlist).read_text() if isinstance(netlist, Path) else netlist
-    body = _subckt_body(text, cell)
-    total = 0.0
-    for ln in body:
-        m = _DEVICE.match(ln)
-        if m:
-            scale = {"u": 1.0, "n": 1e-3, None: 1e6}[m.group(3).lower() if m.group(3) else None]
-            mult = re.search(r"\bm\s*=\s*(\d+)", ln)
-            total += float(m.group(2)) * scale * (int(mult.group(1)) if mult else 1)
-    if total <= 0:
-        raise BenchError(f".subckt {cell} has no sg13_lv MOS device")
-    return total
-
-
-def _subckt_body(text: str, cell: str) -> list[str]:
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            body = []
-            for b in lines[i + 1:]:
-                if b.split()[:1] and b.split()[0].lower() == ".ends":
-                    return body
-                body.append(b)
-            raise BenchError(f".subckt {cell} has no .ends")
-    raise BenchError(f"no .subckt {cell} in the netlist")
-
-
 @dataclasses.dataclass
 class Figures:
     driver: str
@@ -221,6 +224,8 @@ class Figures:
     delay_fall: float | None = None  # s, X falling
     power: float | None = None       # W, the driver's own supply
     misses: list[str] = dataclasses.field(default_factory=list)
+    settle: float | None = None      # the largest level movement of the settling checks over its tolerance
+                                     # (above 1: never settles); None when the run did not switch
 
     @property
     def ok(self) -> bool:
@@ -276,33 +281,31 @@ def _measures(vdd: float) -> list[tuple[str, str]]:
     ]
 
 
-def _instance(ports: list[str], cell: str) -> str:
+def stimulus(vdd: float, ports: list[str], cell: str, load: float) -> list[str]:
+    """SPEC 2.5's drive of one driver: the square-wave source, the input inverter on its own supply (vin),
+    the driver on its own (vdrv) with its pins by name (A on a, X on x), and the load on x."""
+    ng = lambda w: fingers(w, finger_max())   # noqa: E731
     node = {"A": "a", "X": "x", "VDD": "vdrv", "VSS": "0"}
-    return f"Xdrv {' '.join(node[p] for p in ports)} {cell}"
+    return [f"Vsrc src 0 PULSE(0 {vdd:g} {T0:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+            f"Vin vin 0 {vdd:g}",
+            f"Vdrv vdrv 0 {vdd:g}",
+            "* the input inverter of SPEC 2.5 (the paper's XIN0), on its own supply; fingers as ls_drv's",
+            f"XPIN0 a src vin vin sg13_lv_pmos w={IN_INV['wp']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wp'])} m=1",
+            f"XNIN0 a src 0 0 sg13_lv_nmos w={IN_INV['wn']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wn'])} m=1",
+            f"Xdrv {' '.join(node[p] for p in ports)} {cell}",
+            f"Cload x 0 {load:g}"]
 
 
 def deck(driver: Driver, cond: Condition, netlist_file: str, ports: list[str], step: float = STEP) -> str:
-    c = spice.CORNERS[cond.corner]
     vdd = cond.supply
-    ng = lambda w: fingers(w, IN_FINGER_MAX)   # noqa: E731
     t_end = _t_rise(PERIODS) + TAIL
-    lines = [f"* Shwing driver bench (SPEC 2.5): {driver.name} at {cond.label} ({c.mos}, {vdd:g} V, {c.temp:g} C)",
-             f".lib {spice.models_lib()} {c.mos}",
-             f".include {netlist_file}",
-             f".temp {c.temp:g}",
-             f".options minbreak={spice.MINBREAK:g}",
-             f"Vsrc src 0 PULSE(0 {vdd:g} {T0:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-             f"Vin vin 0 {vdd:g}",
-             f"Vdrv vdrv 0 {vdd:g}",
-             "* the input inverter of SPEC 2.5 (the paper's XIN0), on its own supply",
-             f"XPIN0 a src vin vin sg13_lv_pmos w={IN_INV['wp']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wp'])} m=1",
-             f"XNIN0 a src 0 0 sg13_lv_nmos w={IN_INV['wn']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wn'])} m=1",
-             _instance(ports, driver.cell),
-             f"Cload x 0 {cond.load:g}",
-             f".tran {step:g} {t_end:g} 0 {step:g}",
-             ".control",
-             "run",
-             "wrdata wave.txt v(src) v(a) v(x) i(vdrv)"]
+    lines = spice.header(cond.corner, [netlist_file], f"Shwing driver bench (SPEC 2.5): {driver.name} at {cond.label}",
+                         cond.vdd)
+    lines += stimulus(vdd, ports, driver.cell, cond.load)
+    lines += [f".tran {step:g} {t_end:g} 0 {step:g}",
+              ".control",
+              "run",
+              "wrdata wave.txt v(src) v(a) v(x) i(vdrv)"]
     meas = _measures(vdd)
     for name, cmd in meas[:6]:
         lines.append(cmd)
@@ -315,24 +318,11 @@ def deck(driver: Driver, cond: Condition, netlist_file: str, ports: list[str], s
 
 
 _RESULT = re.compile(r"^SHWING (\w+)=(\S*)\s*$")
-_MEAS_ERR = (re.compile(r"^Error: measure\s+(\w+)\s"),
-             re.compile(r"^Error: &(\w+): no such variable"),
-             re.compile(r"^\s*meas\s+tran\s+(\w+)\s.*failed!"))
-
-
 def _read(output: str, names: list[str]) -> dict[str, float | None]:
     """The SHWING lines of a run; a failed measurement is None. An ngspice error that is not a failed
     measurement of this bench, or a missing result line, raises BenchError."""
     known = set(names)
-    bad = []
-    for ln in output.splitlines():
-        s = ln.rstrip()
-        if not re.search(r"error|failed!", s, re.I):
-            continue
-        m = next((p.match(s) for p in _MEAS_ERR if p.match(s)), None)
-        if m and m.group(1) in known:
-            continue
-        bad.append(s.strip())
+    bad = spice.ngspice_errors(output, names)
     if bad:
         raise BenchError("ngspice: " + " | ".join(bad[:4]))
     got: dict[str, float | None] = {}
@@ -363,10 +353,10 @@ def _netlist(driver: Driver, folder: Path) -> tuple[str, list[str]]:
         if Path(driver.netlist).resolve().is_relative_to(pdk.kit().resolve()):
             path = str(driver.netlist)          # a kit file stays where the kit installs it
         else:
-            name = f"{driver.cell}.spice"
-            kept = [ln for ln in text.splitlines() if not re.match(r"^\s*\.end\s*$", ln, re.I)]
-            (folder / name).write_text("\n".join(kept) + "\n")
-            path = name
+            try:
+                path = spice.prepare_netlist(Path(driver.netlist), folder, driver.cell)
+            except spice.SpiceError as exc:
+                raise BenchError(f"{driver.name}: {exc}") from None
     ports = spice.subckt_ports(text, driver.cell)
     if ports is None:
         raise BenchError(f"{driver.name}: no .subckt {driver.cell} in {driver.netlist or 'its netlist'}")
@@ -383,7 +373,7 @@ def simulate(driver: Driver, cond: Condition, folder: Path, step: float = STEP) 
     spice.write_spiceinit(folder)
     (folder / "deck.cir").write_text(deck(driver, cond, path, ports, step))
     try:
-        cp = tools.run([tools.require("ngspice"), "-b", "deck.cir"], cwd=folder, timeout=RUN_TIMEOUT,
+        cp = tools.run([tools.require("ngspice"), "-b", "deck.cir"], cwd=folder, timeout=spice.RUN_TIMEOUT,
                        log="ngspice.log")
     except tools.ToolError as exc:
         raise BenchError(str(exc)) from exc
@@ -415,6 +405,9 @@ def judge_run(name: str, cond: Condition, folder: Path, r: dict) -> Figures:
                         f"at least {MIN_SWING:.0%} of Vdd needed)")
         return f
     tol = SETTLE_TOL * swing
+    moves = [abs(r["vh"] - r["vh_prev"]), abs(r["vl"] - r["vl_prev"]), abs(r["vh"] - r["vh_early"]),
+             abs(r["vl"] - r["vl_early"])]
+    f.settle = max(moves) / tol
     for what, now, before, span in (("high", r["vh"], r["vh_prev"], "over the last period"),
                                     ("low", r["vl"], r["vl_prev"], "over the last period"),
                                     ("high", r["vh"], r["vh_early"], f"in the {SETTLE_SPAN * 1e12:g} ps before it is read"),
@@ -431,16 +424,17 @@ def judge_run(name: str, cond: Condition, folder: Path, r: dict) -> Figures:
         if tx is None or not start <= tx <= end:
             f.misses.append(f"{edge} edge: X does not cross the middle of its swing before the next input edge")
             continue
+        if tx < ta:
+            f.misses.append(f"{edge} edge: X crosses the middle of its swing {(ta - tx) * 1e12:.1f} ps before A "
+                            "crosses Vdd/2")
+            continue
         setattr(f, f"delay_{edge}", tx - ta)
     return f
 
 
 def workers_default() -> int:
-    """The cores this process may use (a taskset or cgroup limit counts), at least one."""
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
+    """The cores this process may use (a taskset limit counts), at least one."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def simulate_many(jobs: list[tuple[Driver, Condition, Path]], workers: int | None = None,

@@ -38,7 +38,7 @@ class Corner:
     @property
     def tag(self) -> str:
         """The kit's corner spelling, e.g. typ_1p20V_25C, slow_1p08V_125C."""
-        v = f"{self.vdd:.2f}".replace(".", "p")
+        v = volts_tag(self.vdd)
         t = f"{self.temp:g}".replace("-", "m")
         return f"{self.name}_{v}V_{t}C"
 
@@ -90,6 +90,31 @@ def subckt_ports(text: str, cell: str) -> list[str] | None:
     return None
 
 
+def subckt_body(text: str, cell: str) -> list[str] | None:
+    """The lines inside `.subckt cell ... .ends`, continuation lines joined; None when there is no such
+    .subckt. A .subckt without its .ends raises SpiceError."""
+    lines, out, inside = text.splitlines(), [], False
+    for ln in lines:
+        tok = ln.split()
+        if not inside:
+            inside = len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell
+            continue
+        if tok[:1] and tok[0].lower() == ".ends":
+            return out
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        elif tok and not tok[0].startswith("*"):
+            out.append(ln)
+    if inside:
+        raise SpiceError(f".subckt {cell} has no .ends")
+    return None
+
+
+def volts_tag(v: float) -> str:
+    """A supply as the kit spells it in names: 1.2 -> 1p20."""
+    return f"{v:.2f}".replace(".", "p")
+
+
 def prepare_netlist(netlist: Path, folder: Path, cell: str) -> str:
     """Copy the netlist into the run folder without top-level `.end` cards; return its file name.
 
@@ -107,10 +132,12 @@ def prepare_netlist(netlist: Path, folder: Path, cell: str) -> str:
     return name
 
 
-def header(corner: str, includes: list[str], title: str) -> list[str]:
-    """The first cards of a deck: title, the kit's MOS corner section, the netlists, temperature."""
+def header(corner: str, includes: list[str], title: str, vdd: float | None = None) -> list[str]:
+    """The first cards of a deck: title, the kit's MOS corner section, the netlists, temperature. The title
+    names the supply the deck uses (vdd, when it is not the corner's own)."""
     c = CORNERS[corner]
-    lines = [f"* {title} ({c.tag}: {c.mos}, {c.vdd:g} V, {c.temp:g} C)",
+    supply = f"{c.vdd:g} V" if vdd is None else f"{vdd:g} V, not the corner's {c.vdd:g} V"
+    lines = [f"* {title} ({c.tag}: {c.mos}, {supply}, {c.temp:g} C)",
              f".lib {models_lib()} {c.mos}"]
     lines += [f".include {inc}" for inc in includes]
     # minbreak: time points closer than this count as one breakpoint; without it, a step landing one
@@ -149,7 +176,25 @@ def parse_measures(output: str) -> dict[str, float]:
     return out
 
 
-_MEAS_FAIL = re.compile(r"^(?:Error: measure\s+(\w+)\b|\.meas\w*\s+\w+\s+(\w+)\b.*failed!)", re.I)
+# a failed measurement: ngspice's error line, its "... failed!" line (a .meas card or a control-block meas),
+# and the error of an echo of the measurement's $& value
+_MEAS_FAIL = re.compile(r"^(?:Error: measure\s+(\w+)\b|\.?meas\w*\s+\w+\s+(\w+)\b.*failed!"
+                        r"|Error: &(\w+): no such variable)", re.I)
+
+
+def ngspice_errors(output: str, allowed=()) -> list[str]:
+    """The lines of ngspice's output that report an error, less the failed measurements named in allowed."""
+    ok = {n.lower() for n in allowed}
+    bad = []
+    for ln in output.splitlines():
+        s = ln.strip()
+        if not ("Error" in s or "error:" in s.lower() or "failed!" in s):
+            continue
+        m = _MEAS_FAIL.match(s)
+        if m and next(g for g in m.groups() if g).lower() in ok:
+            continue
+        bad.append(s)
+    return bad
 
 
 def run_deck(deck: str, folder: Path, expect: list[str] | None = None,
@@ -165,16 +210,7 @@ def run_deck(deck: str, folder: Path, expect: list[str] | None = None,
     exe = tools.require("ngspice")
     cp = tools.run([exe, "-b", "deck.cir"], cwd=folder, timeout=timeout, log="ngspice.log")
     text = cp.stdout or ""
-    allowed = {n.lower() for n in (optional or [])}
-    bad = []
-    for ln in text.splitlines():
-        s = ln.strip()
-        if not ("Error" in s or "error:" in s.lower() or "failed!" in s):
-            continue
-        m = _MEAS_FAIL.match(s)
-        if m and (m.group(1) or m.group(2) or "").lower() in allowed:
-            continue
-        bad.append(s)
+    bad = ngspice_errors(text, optional or [])
     if bad:
         raise SpiceError(f"ngspice in {folder}: " + " | ".join(bad[:4]))
     if cp.returncode != 0:

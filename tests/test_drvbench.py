@@ -606,3 +606,127 @@ def test_report_names_a_netlist_outside_the_project(tmp_path):
         v = Verdict("drvbench", "ls_drv", False, ["SPEC 7.5 MISS: hand-made"], data={"netlist": str(net)})
         gate.write_report(v, tmp_path / "bench.md", "hand-made")
         assert f"netlist `{shown}`, verdict FAIL" in (tmp_path / "bench.md").read_text()
+
+
+# ---------------------------------------------------------------------------------------------------
+# The bench's own limits in judge_run, each just inside and just past, on hand-made measurements
+
+def _measured(**change) -> dict:
+    """Measurements of a run that switches (0.6 V swing at typ), settles and meets both edges."""
+    t = {"fall": db._t_rise(db.LAST), "rise": db._t_fall(db.LAST)}
+    r = {"vh": 0.9, "vh_prev": 0.9, "vh_early": 0.9, "vl": 0.3, "vl_prev": 0.3, "vl_early": 0.3,
+         "ta_fall": t["fall"] + 100e-12, "tx_fall": t["fall"] + 300e-12,
+         "ta_rise": t["rise"] + 100e-12, "tx_rise": t["rise"] + 300e-12, "q_drv": -4e-12}
+    r.update(change)
+    return r
+
+
+def _run(**change) -> db.Figures:
+    return db.judge_run("ls_drv", gate.TYP5, Path("hand-made"), _measured(**change))
+
+
+def test_hand_made_run_passes():
+    f = _run()
+    assert f.ok and f.delay_rise == pytest.approx(200e-12) and f.delay_fall == pytest.approx(200e-12), f
+
+
+@pytest.mark.parametrize("level", ["vh_prev", "vl_prev", "vh_early", "vl_early"])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_limit_on_each_reading(level, sign):
+    """Each of the four settling comparisons alone, 0.1 % inside and 0.1 % past SETTLE_TOL of the swing,
+    the level moved up and down."""
+    tol = db.SETTLE_TOL * 0.6
+    base = _measured()[level]
+    inside = _run(**{level: base + sign * tol * 0.999})
+    past = _run(**{level: base + sign * tol * 1.001})
+    assert inside.ok, inside.misses
+    what = "high" if level.startswith("vh") else "low"
+    assert [m.split(" level")[0] for m in past.misses] == [f"never settles: {what}"], past.misses
+    assert past.settle == pytest.approx(1.001, rel=1e-6) and inside.settle == pytest.approx(0.999, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor,ok", [(1.001, True), (0.999, False)])
+def test_min_swing_limit(factor, ok):
+    """A swing just above MIN_SWING of Vdd switches; just below does not (and then has no figures)."""
+    vdd = gate.TYP5.supply
+    f = _run(vh=0.3 + db.MIN_SWING * vdd * factor, vh_prev=0.3 + db.MIN_SWING * vdd * factor,
+             vh_early=0.3 + db.MIN_SWING * vdd * factor)
+    assert f.ok == ok, f.misses
+    if not ok:
+        assert f.misses[0].startswith("does not switch:") and f.delay_rise is None and f.delay_fall is None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("shift,ok", [(-1e-12, True), (+1e-12, False)])
+def test_crossing_window_end(edge, shift, ok):
+    """X crossing its mid level 1 ps before the next input edge gives a delay; 1 ps after it, a miss."""
+    end = db._t_fall(db.LAST) if edge == "fall" else db._t_rise(db.LAST + 1)
+    f = _run(**{f"tx_{edge}": end + shift})
+    assert f.ok == ok, f.misses
+    if not ok:
+        assert f.misses == [f"{edge} edge: X does not cross the middle of its swing before the next input edge"]
+        assert getattr(f, f"delay_{edge}") is None and f.delay_worst is None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_that_does_not_cross_and_output_before_input(edge):
+    f = _run(**{f"ta_{edge}": None})
+    assert f.misses == [f"{edge} edge: the driver's input A does not cross Vdd/2"], f.misses
+    ta = _measured()[f"ta_{edge}"]
+    f = _run(**{f"tx_{edge}": ta - 1e-12})
+    assert f.misses == [f"{edge} edge: X crosses the middle of its swing 1.0 ps before A crosses Vdd/2"], f.misses
+
+
+# ---------------------------------------------------------------------------------------------------
+# SPEC 7.2's rows (claims), and the widths the bench reads from a netlist
+
+def test_claims_rows_for_runs_that_ran_missed_or_are_absent():
+    figs = passing_set()
+    for c in (gate.LOW1, gate.LOW5):
+        figs[("ls_drv", c)] = hand("ls_drv", c, rise=300e-12, fall=330e-12, power=2e-3)
+        figs[(gate.LOW_SIZES, c)] = hand(gate.LOW_SIZES, c, rise=300e-12, fall=300e-12, power=1e-3)
+    rows = [r for r in gate.claims(figs) if "no re-sizing" in r]
+    assert len(rows) == 2 and all("not run" not in r and "miss" not in r for r in rows), rows
+    assert "delay x1.100, power x2.000" in rows[0], rows[0]
+    figs[("ls_drv", gate.LOW5)].misses.append("never settles: hand-made")
+    del figs[(gate.LOW_SIZES, gate.LOW1)]
+    rows = [r for r in gate.claims(figs) if "no re-sizing" in r]
+    assert "typ 0.96V 5pF: miss (never settles)" in rows[0] and "no figure" in rows[0], rows[0]
+    assert "typ 0.96V 1pF: not run" in rows[1] and "no figure" in rows[1], rows[1]
+
+
+def test_committed_report_claims_match_a_fresh_run(gate_run):
+    """The SPEC 7.2 rows of cells/ls_drv/bench.md say what the fresh run's say, numbers aside (those are
+    compared figure by figure above)."""
+    words = lambda ln: re.sub(r"-?\d+\.\d+", "N", " ".join(ln.split()))   # noqa: E731
+    fresh = [words(ln) for ln in gate_run["verdict"].lines if ln.startswith("| ") and "claim" not in ln
+             and ("independent of load" in ln or "re-sizing" in ln)]
+    committed = [words(ln) for ln in REPORT.read_text().splitlines() if ln.startswith("| ")
+                 and ("independent of load" in ln or "re-sizing" in ln)]
+    assert fresh and committed == fresh, (committed, fresh)
+
+
+def test_gate_width_reads_every_device_form():
+    text = "\n".join([".subckt t A X VDD VSS", "XA X A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2",
+                      "XB X A VDD VDD sg13_lv_pmos l=0.13u ng=2", "+ w=3.5u m=1",
+                      "XC X A VSS VSS sg13_lv_nmos w=500n l=130n", "XD X A VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07",
+                      ".ends t"])
+    assert db.gate_width(text, "t") == pytest.approx(2 * 2 + 3.5 + 0.5 + 1.0)
+    with pytest.raises(db.BenchError, match="without a readable w="):
+        db.gate_width(text.replace("w=500n", "w={W}"), "t")
+    with pytest.raises(db.BenchError, match="scale"):
+        db.gate_width(".option scale=1e-6\n" + text, "t")
+
+
+def test_chain_has_ls_drvs_gate_width(figs):
+    """The chain of the session's run has the same total gate width as ls_drv's schematic (to the 5 nm grid
+    of its four devices)."""
+    total = db.gate_width(SCHEMATIC, "ls_drv")
+    chain = db.chain(total, float(record()["v1p20"]["split"]), db.finger_max())
+    assert db.gate_width(chain.text, chain.cell) == pytest.approx(total, abs=4 * 0.005)
+
+
+def test_gate_passes_on_the_committed_state(gate_run):
+    """The gate on the committed schematic, sizing record and unmet list: every check met or listed."""
+    v = gate_run["verdict"]
+    assert v.ran and v.passed, v.report()

@@ -1,8 +1,8 @@
 """The driver bench's conditions and limits against the specification's values (SPEC 2.5, 7.2, 7.5).
 
 Each value is written here as the specification words it, and the words are looked up in the
-specification's text (../shared/SPECIFICATION.md beside the project, as .ci/run places it), so a changed
-value in either place fails. A missing specification file fails too.
+specification's text, ../shared/SPECIFICATION.md beside the project (where the README names it; the CI
+command copies it there), so a changed value in either place fails. A missing specification file fails.
 """
 from __future__ import annotations
 
@@ -19,6 +19,7 @@ SPEC = ROOT.parent / "shared" / "SPECIFICATION.md"
 
 def spec_item(number: str) -> str:
     """The text of one numbered item (with its continuation lines), spaces folded."""
+    assert SPEC.is_file(), f"the specification is not at {SPEC} (the README names ../shared/SPECIFICATION.md)"
     text = SPEC.read_text()
     m = re.search(rf"^{re.escape(number)} (.*?)(?=^\d+\.\d+[a-z]? |^## |\Z)", text, re.M | re.S)
     assert m, f"SPEC {number} not found in {SPEC}"
@@ -65,5 +66,5 @@ def test_spec_7_2_second_supply_is_the_papers_ratio():
 
 def test_missing_specification_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(__import__(__name__), "SPEC", tmp_path / "absent.md")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(AssertionError, match="the specification is not at"):
         spec_item("2.5")

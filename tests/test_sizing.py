@@ -176,7 +176,9 @@ def test_settle_miss_counts_by_how_far_it_moved():
     checks = size.check_all([fig(TYP1), f, fig(SLOW1), fig(SLOW5)], f.power / 0.5, start_sizes(), FMAX)
     c = next(c for c in checks if c.name == "typ 5pF: switches and settles")
     assert not c.met and abs(c.violation - 1.5) < 0.05, c
-    assert size.miss_violation("rise edge: X does not cross the middle of its swing before the next input edge") == 1.0
+    other = fig(TYP5, misses=["rise edge: X does not cross the middle of its swing before the next input edge"])
+    assert size.run_violation(other) == 1.0
+    assert "power / chain's power, typ 5 pF" in failed(checks), "a run that missed gave its power to a term"
 
 
 # grid snapping and netlist rewriting

@@ -18,10 +18,23 @@ KEYS = list(states.PAPER) + [("pulse", n) for n in states.PULSES]
 
 
 @pytest.fixture(scope="module")
-def result(tmp_path_factory) -> dict:
-    """The checks of one run of the project's schematic."""
-    s = states.simulate(states.NETLIST, tmp_path_factory.mktemp("ls_drv_states"))
-    return states.checks(s)
+def run(tmp_path_factory):
+    """One run of the project's schematic."""
+    return states.simulate(states.NETLIST, tmp_path_factory.mktemp("ls_drv_states"))
+
+
+@pytest.fixture(scope="module")
+def result(run) -> dict:
+    return states.checks(run)
+
+
+def test_notes_table_is_this_runs(run):
+    """The node-state table in cells/ls_drv/notes.md is the one this run prints, row for row, so it is not
+    left behind when the schematic's widths change."""
+    notes = (states.CELLS_DIR / "ls_drv" / "notes.md").read_text().split("## Node states", 1)[1]
+    committed = [ln for ln in notes.splitlines() if ln.startswith("| ")]
+    fresh = [ln for ln in states.report(run).splitlines() if ln.startswith("| ")]
+    assert fresh and committed == fresh, "notes.md's node-state table differs from a fresh run of states.py"
 
 
 def test_every_stated_state_is_checked(result):

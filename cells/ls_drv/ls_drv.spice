@@ -15,38 +15,38 @@
 * at most finger_max (cell.toml) wide.
 .subckt ls_drv A X VDD VSS
 * XIM1: ou1 = !inn, gate of MU11
-XPXIM1 ou1 A VDD VDD sg13_lv_pmos w=3.11u l=0.13u ng=2 m=1
-XNXIM1 ou1 A VSS VSS sg13_lv_nmos w=3.04u l=0.13u ng=2 m=1
+XPXIM1 ou1 A VDD VDD sg13_lv_pmos w=2.41u l=0.13u ng=2 m=1
+XNXIM1 ou1 A VSS VSS sg13_lv_nmos w=4.905u l=0.13u ng=3 m=1
 * XIM2: od1 = !inn, gate of MD11
-XPXIM2 od1 A VDD VDD sg13_lv_pmos w=3.42u l=0.13u ng=2 m=1
-XNXIM2 od1 A VSS VSS sg13_lv_nmos w=0.395u l=0.13u ng=1 m=1
+XPXIM2 od1 A VDD VDD sg13_lv_pmos w=4.755u l=0.13u ng=3 m=1
+XNXIM2 od1 A VSS VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
 * XIF1: of1 = !out, the feedback loop
 XPXIF1 of1 X VDD VDD sg13_lv_pmos w=3.8u l=0.13u ng=2 m=1
-XNXIF1 of1 X VSS VSS sg13_lv_nmos w=0.97u l=0.13u ng=1 m=1
+XNXIF1 of1 X VSS VSS sg13_lv_nmos w=0.775u l=0.13u ng=1 m=1
 * upper half (pull-up path): ou3 = NAND(inn, of1); ou2 = !ou3 (MU4 strong, MU5 weak);
 * MU7 pulls gu low while ou2 is high; MU8 holds gu high while inn is low
-XMU0 ou3 A nu01 VSS sg13_lv_nmos w=3.89u l=0.13u ng=2 m=1
-XMU1 nu01 of1 VSS VSS sg13_lv_nmos w=3.89u l=0.13u ng=2 m=1
-XMU2 ou3 A VDD VDD sg13_lv_pmos w=2.41u l=0.13u ng=2 m=1
-XMU3 ou3 of1 VDD VDD sg13_lv_pmos w=2.41u l=0.13u ng=2 m=1
-XMU4 ou2 ou3 VDD VDD sg13_lv_pmos w=6.22u l=0.13u ng=4 m=1
-XMU5 ou2 ou3 VSS VSS sg13_lv_nmos w=0.215u l=0.13u ng=1 m=1
+XMU0 ou3 A nu01 VSS sg13_lv_nmos w=3.11u l=0.13u ng=2 m=1
+XMU1 nu01 of1 VSS VSS sg13_lv_nmos w=3.11u l=0.13u ng=2 m=1
+XMU2 ou3 A VDD VDD sg13_lv_pmos w=1.275u l=0.13u ng=1 m=1
+XMU3 ou3 of1 VDD VDD sg13_lv_pmos w=1.275u l=0.13u ng=1 m=1
+XMU4 ou2 ou3 VDD VDD sg13_lv_pmos w=4.98u l=0.13u ng=3 m=1
+XMU5 ou2 ou3 VSS VSS sg13_lv_nmos w=0.27u l=0.13u ng=1 m=1
 XMU7 gu ou2 VSS VSS sg13_lv_nmos w=4.35u l=0.13u ng=3 m=1
-XMU8 gu A VDD VDD sg13_lv_pmos w=1.77u l=0.13u ng=1 m=1
+XMU8 gu A VDD VDD sg13_lv_pmos w=1.275u l=0.13u ng=1 m=1
 * output pull-up MU10 and MU11, which joins gu to out: the diode-connected pair
-XMU10 X gu VDD VDD sg13_lv_pmos w=58.35u l=0.13u ng=30 m=1
-XMU11 gu ou1 X VDD sg13_lv_pmos w=41.265u l=0.13u ng=21 m=1
+XMU10 X gu VDD VDD sg13_lv_pmos w=72.89u l=0.13u ng=37 m=1
+XMU11 gu ou1 X VDD sg13_lv_pmos w=41.37u l=0.13u ng=21 m=1
 * lower half (pull-down path): od3 = NOR(inn, of1); od2 = !od3 (MD4 strong, MD5 weak);
 * MD7 pulls gd high while od2 is low; MD8 holds gd low while inn is high
-XMD0 od3 A nd01 VDD sg13_lv_pmos w=6.46u l=0.13u ng=4 m=1
-XMD1 nd01 of1 VDD VDD sg13_lv_pmos w=6.46u l=0.13u ng=4 m=1
-XMD2 od3 A VSS VSS sg13_lv_nmos w=2.21u l=0.13u ng=2 m=1
-XMD3 od3 of1 VSS VSS sg13_lv_nmos w=2.21u l=0.13u ng=2 m=1
-XMD4 od2 od3 VSS VSS sg13_lv_nmos w=4.83u l=0.13u ng=3 m=1
-XMD5 od2 od3 VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
-XMD7 gd od2 VDD VDD sg13_lv_pmos w=3.11u l=0.13u ng=2 m=1
-XMD8 gd A VSS VSS sg13_lv_nmos w=0.19u l=0.13u ng=1 m=1
+XMD0 od3 A nd01 VDD sg13_lv_pmos w=4.86u l=0.13u ng=3 m=1
+XMD1 nd01 of1 VDD VDD sg13_lv_pmos w=4.86u l=0.13u ng=3 m=1
+XMD2 od3 A VSS VSS sg13_lv_nmos w=0.815u l=0.13u ng=1 m=1
+XMD3 od3 of1 VSS VSS sg13_lv_nmos w=0.815u l=0.13u ng=1 m=1
+XMD4 od2 od3 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 m=1
+XMD5 od2 od3 VDD VDD sg13_lv_pmos w=0.425u l=0.13u ng=1 m=1
+XMD7 gd od2 VDD VDD sg13_lv_pmos w=3.89u l=0.13u ng=2 m=1
+XMD8 gd A VSS VSS sg13_lv_nmos w=0.17u l=0.13u ng=1 m=1
 * output pull-down MD10 and MD11, which joins gd to out: the diode-connected pair
-XMD10 X gd VSS VSS sg13_lv_nmos w=34.02u l=0.13u ng=18 m=1
-XMD11 gd od1 X VSS sg13_lv_nmos w=5.22u l=0.13u ng=3 m=1
+XMD10 X gd VSS VSS sg13_lv_nmos w=43.89u l=0.13u ng=22 m=1
+XMD11 gd od1 X VSS sg13_lv_nmos w=6.54u l=0.13u ng=4 m=1
 .ends ls_drv

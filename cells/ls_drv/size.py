@@ -92,7 +92,7 @@ TABLE_I = {
     "MD0": ("P", 5.0), "MD1": ("P", 5.0), "MD2": ("N", 4.0), "MD3": ("N", 4.0), "MD4": ("N", 8.0),
     "MD5": ("P", 0.28), "MD7": ("P", 4.0), "MD8": ("N", 0.28), "MD10": ("N", 28.0), "MD11": ("N", 4.3),
 }
-CAP_W = 222.14             # um: Table I's total gate width, as the hand-written ls_drv.spice had it
+CAP_W = round(sum(w for _, w in TABLE_I.values()), 6)   # um: Table I's total gate width (222.14)
 W_MIN = 0.15               # um per finger: Act.a (SG13G2 Layout Rules, 5.5) and the sg13_lv model's wmin
 GRID = 0.005               # um: the grid of a finger's width
 # SPEC 7.5's limits, as the drvbench gate judges them
@@ -169,13 +169,14 @@ class Check:
         return self.violation == 0
 
 
-def miss_violation(miss: str) -> float:
-    """A settle miss ("never settles: ... moves A mV ... (at most B mV ...)"): how far the level moved past
-    the tolerance, A / B - 1 (at least 1e-6); any other miss, or a settle miss without its two figures, 1.
+def run_violation(f) -> float:
+    """How far one run misses: 0 with no miss; a run that only fails to settle, how far its level moved past
+    the bench's tolerance, as a fraction of it (Figures.settle - 1, at least 1e-6); any other miss 1.
     Only a ranking aid: a miss always counts against its candidate."""
-    mv = [float(v) for v in re.findall(r"([0-9]+(?:\.[0-9]*)?) mV", miss)]
-    if "settle" in miss and len(mv) >= 2 and mv[-1] > 0:
-        return max(mv[0] / mv[-1] - 1.0, 1e-6)
+    if not f.misses:
+        return 0.0
+    if f.settle is not None and all(m.startswith("never settles") for m in f.misses):
+        return max(f.settle - 1.0, 1e-6)
     return 1.0
 
 
@@ -199,23 +200,24 @@ def check_all(figs: list, chain_power: float | None, sizes: dict[str, tuple[floa
     out = []
     for f in figs:
         out.append(Check(f"{f.condition.label}: switches and settles", float(len(f.misses)), "no miss",
-                         sum(miss_violation(m) for m in f.misses)))
-    t1, t5 = _find(figs, "typ", 1e-12), _find(figs, "typ", 5e-12)
+                         run_violation(f)))
+    figs_ok = [f for f in figs if f.ok]       # a run that missed gives no figure to the terms below
+    t1, t5 = _find(figs_ok, "typ", 1e-12), _find(figs_ok, "typ", 5e-12)
     if t5 is None or t5.power is None or not chain_power:
         out.append(Check("power / chain's power, typ 5 pF", None, f"<= {POWER_RATIO:g}", 1.0))
     else:
-        r = t5.power / chain_power
+        r = gate.power_ratio(t5.power, chain_power)
         out.append(Check("power / chain's power, typ 5 pF", r, f"<= {POWER_RATIO:g}", max(0.0, r / POWER_RATIO - 1)))
     if t1 is None or t5 is None or t1.swing is None or t5.swing is None or min(t1.swing, t5.swing) <= 0:
         out.append(Check("swing 1 pF vs 5 pF, typ: difference / the lesser", None, f"<= {SWING_MATCH:g}", 1.0))
     else:
-        r = abs(t1.swing - t5.swing) / min(t1.swing, t5.swing)
+        r = gate.swing_apart(t1.swing, t5.swing)
         out.append(Check("swing 1 pF vs 5 pF, typ: difference / the lesser", r, f"<= {SWING_MATCH:g}",
                          max(0.0, r / SWING_MATCH - 1)))
     for f in figs:
         floor = swing_floor(f.condition)
         if floor is not None:
-            s = f.swing
+            s = f.swing if f.ok else None
             out.append(Check(f"swing, {f.condition.label} (V)", s, f">= {floor:g}",
                              1.0 if s is None else max(0.0, (floor - s) / floor)))
     total = round(sum(w for w, _ in sizes.values()), 6)
@@ -414,6 +416,9 @@ def search(bench: Bench, x0: dict[str, float], log) -> tuple[dict, Eval, dict]:
 # ---- records ----
 
 def fig_record(f) -> dict:
+    """A run's figures; a run that missed is recorded by its misses only (a miss is never a number)."""
+    if f.misses:
+        return {"misses": list(f.misses)}
     r = {"swing_v": f.swing, "v_high_v": f.v_high, "v_low_v": f.v_low,
          "delay_rise_ps": None if f.delay_rise is None else f.delay_rise * 1e12,
          "delay_fall_ps": None if f.delay_fall is None else f.delay_fall * 1e12,
@@ -432,7 +437,7 @@ def eval_record(e: Eval) -> dict:
     if e.error:
         out["error"] = e.error
     t5 = _find(e.figs, "typ", 5e-12)
-    if t5 is not None and t5.delay_worst is not None:
+    if t5 is not None and t5.ok:
         out["delay_target"] = {"value_ps": round(t5.delay_worst * 1e12, 3), "limit_ps": DELAY_TARGET * 1e12,
                                "met": t5.delay_worst <= DELAY_TARGET}
     return {k: v for k, v in out.items() if v is not None}
@@ -477,7 +482,7 @@ def toml_text(d: dict, path: tuple = (), inline=("sizes", "table_i")) -> str:
 
 
 def run_key(vdd: float) -> str:
-    return "v" + f"{vdd:.2f}".replace(".", "p")
+    return "v" + spice.volts_tag(vdd)
 
 
 # ---- the report ----
@@ -514,15 +519,28 @@ def check_rows(rec: dict) -> list[str]:
 
 def report(data: dict) -> str:
     runs = sorted(data, key=lambda k: -data[k]["vdd"])      # the 1.2 V run first
-    doc = (__doc__ or "").split("\n\n")
     L = ["# ls_drv sizing", "",
          "Written by cells/ls_drv/size.py from cells/ls_drv/sizing.toml; every figure is from the driver bench of "
          "SPEC 2.5 (shwing/drvbench.py) in the run named beside it. The widths start from Table I of \"Adaptive "
          "Low/High Voltage Swing CMOS Driver for On-Chip Interconnects\" and are re-sized for sg13_lv at L 0.13 um "
          "(SPEC 4.1).", "",
-         "## Objective, constraints and search", ""]
-    L += [p.strip() + "\n" for p in doc[2:8]]
-    L += ["", "## Sizes (um; ng fingers)", ""]
+         "## Objective, constraints and search", "",
+         "The script's docstring gives every rule; in short:", "",
+         f"- Objective: the least worst-edge delay at typ, 5 pF (sized for 5 pF lines). SPEC 7.5's "
+         f"{DELAY_TARGET * 1e12:g} ps is its target, reported met or not.",
+         f"- Constraints, on every candidate: ls_drv switches and settles at every condition of the run; power at "
+         f"typ 5 pF at most {POWER_RATIO:g} x that of the two-inverter chain of the same total gate width; swings at "
+         f"typ 1 pF and 5 pF within {SWING_MATCH:.0%} of each other; swing at least {SLOW_SWING:g} V at slow, 1 pF "
+         f"and 5 pF (in a run at another supply: the typ swing at both loads, to that floor scaled by the supply); "
+         f"total gate width at most Table I's ({CAP_W:g} um); every finger at least {W_MIN:g} um, on the "
+         f"{GRID * 1e3:g} nm grid, ng = ceil(W / finger_max). SPEC 7.5's gate width per um2 needs a layout and is "
+         "not a constraint.",
+         f"- Search: deterministic coordinate search over {len(GROUPS)} device groups (the NAND/NOR stacks' pairs "
+         f"tied), widths times and divided by (1 + s) from s = {S_START:g}, s halved when no move helps, stopping "
+         f"below {S_FLOOR:g} or after {MAX_ROUNDS} rounds or {MAX_EVALS} candidates; candidates ranked by "
+         f"(constraint violation, delay); runs at a {SEARCH_STEP * 1e12:g} ps step, the chosen point measured again "
+         f"at the bench's {db.STEP * 1e12:g} ps.", ""]
+    L += ["## Sizes (um; ng fingers)", ""]
     hdr = "| device | type | Table I |" + "".join(f" {data[k]['vdd']:g} V choice | ng |" for k in runs)
     L += [hdr, "|---|---|---|" + "---|---|" * len(runs)]
     for d, (t, w) in TABLE_I.items():
@@ -574,9 +592,11 @@ def report(data: dict) -> str:
                       f"passed or failed (SPEC 7.2). The delay is read at the middle of each point's own swing; at "
                       f"this supply the optimum's swing is held to at least {floor:g} V (swing_floor)."]
             else:
-                L += ["", f"The 1.2 V sizes miss at {r['vdd']:g} V (the rows above): a driver that does not switch or "
-                      "settle is a miss, never a number (SPEC 2.5), so no ratio to the optimum is given. Compared "
-                      "and printed, not passed or failed (SPEC 7.2)."]
+                missed = ", ".join(k for k, f in o["figures"].items() if f.get("misses"))
+                L += ["", f"The 1.2 V sizes miss at {missed} (the rows above): a driver that does not switch or "
+                      "settle is a miss, never a number (SPEC 2.5), so no ratio to the optimum is given; the "
+                      "drvbench gate prints each condition's comparison. Compared and printed, not passed or "
+                      "failed (SPEC 7.2)."]
     L += ["", "SPEC 7.5's gate width per um2 of layout needs a layout and is not checked here.", ""]
     return "\n".join(L)
 
@@ -669,7 +689,7 @@ def main(argv=None) -> int:
         "vdd": args.vdd, "conditions": [c.label for c in conds],
         "command": "PYTHONPATH=. python3 cells/ls_drv/size.py"
                    + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
-        "date": datetime.date.today().isoformat(), "workers": args.workers, "cores": os.cpu_count(),
+        "date": datetime.date.today().isoformat(), "workers": args.workers, "cores": db.workers_default(),
         "wall_s": round(time.time() - t0, 1), "search_step_ps": SEARCH_STEP * 1e12, "measure_step_ps": db.STEP * 1e12,
         "start_from": start_from, "passes": passes, "rounds": totals["rounds"], "evaluations": bench.evals,
         "runs": bench.runs, "accepted": totals["accepted"], "stop": totals["stop"],

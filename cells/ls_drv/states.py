@@ -37,7 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from shwing import BUILD_DIR, CELLS_DIR, ROOT, spice
-from shwing.drvbench import EDGE, IN_FINGER_MAX, IN_INV, PERIOD, SETTLE_SPAN, STEP, T0, fingers
+from shwing.drvbench import EDGE, IN_INV, PERIOD, SETTLE_SPAN, STEP, T0, stimulus
 
 CELL = "ls_drv"
 NETLIST = CELLS_DIR / CELL / "ls_drv.spice"
@@ -139,15 +139,10 @@ def terminals(text: str) -> dict[str, tuple[str, str, str, str]]:
     """(type, gate, drain, source) of each of DEVICES, from its instance line X<name> in .subckt ls_drv
     (drain gate source bulk model); each terminal must be a node of NODES or a rail."""
     known = {n.lower(): n for n in NODES + ("VDD", "VSS")}
-    body, inside = {}, False
-    for ln in text.splitlines():
-        tok = ln.split()
-        if [t.lower() for t in tok[:2]] == [".subckt", CELL]:
-            inside = True
-        elif inside and tok[:1] and tok[0].lower() == ".ends":
-            break
-        elif inside and len(tok) >= 6 and tok[0][0] in "xX":
-            body[tok[0][1:].upper()] = tok
+    lines = spice.subckt_body(text, CELL)
+    if lines is None:
+        raise spice.SpiceError(f"no .subckt {CELL}")
+    body = {tok[0][1:].upper(): tok for tok in (ln.split() for ln in lines) if len(tok) >= 6 and tok[0][0] in "xX"}
     out = {}
     for dev in DEVICES:
         tok = body.get(dev)
@@ -162,20 +157,11 @@ def terminals(text: str) -> dict[str, tuple[str, str, str, str]]:
 
 def deck(netlist_file: str, ports: list[str]) -> str:
     vdd = spice.CORNERS[CORNER].vdd
-    ng = lambda w: fingers(w, IN_FINGER_MAX)   # noqa: E731
-    node = {"A": "a", "X": "x", "VDD": "vdrv", "VSS": "0"}
     vecs = " ".join(["v(a)", "v(x)"] + [f"v(xdrv.{n})" for n in NODES[2:]])
     i_vt = VT_CURRENT / 0.13
     lines = spice.header(CORNER, [netlist_file], f"ls_drv node states, {LOAD * 1e12:g} pF")
-    lines += [f"Vsrc src 0 PULSE(0 {vdd:g} {T0:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-              f"Vin vin 0 {vdd:g}",
-              f"Vdrv vdrv 0 {vdd:g}",
-              "* the bench's input inverter (SPEC 2.5, the paper's XIN0), on its own supply",
-              f"XPIN0 a src vin vin sg13_lv_pmos w={IN_INV['wp']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wp'])} m=1",
-              f"XNIN0 a src 0 0 sg13_lv_nmos w={IN_INV['wn']:g}u l={IN_INV['l']:g}u ng={ng(IN_INV['wn'])} m=1",
-              f"Xdrv {' '.join(node[p] for p in ports)} {CELL}",
-              f"Cload x 0 {LOAD:g}",
-              "* threshold devices, W 1 um, L 0.13 um, apart from the driver: swept after the transient",
+    lines += stimulus(vdd, ports, CELL, LOAD)
+    lines += ["* threshold devices, W 1 um, L 0.13 um, apart from the driver: swept after the transient",
               f"Vtdn tdn 0 {vdd / 2:g}", "Vtgn tgn 0 0", "XTN tdn tgn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
               f"Vtdp tdp 0 {-vdd / 2:g}", "Vtgp tgp 0 0", "XTP tdp tgp 0 0 sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
               f".tran {STEP:g} {T0 + PERIODS * PERIOD + EDGE:g} 0 {STEP:g}",

@@ -27,7 +27,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, ROOT, unmet
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, spice, unmet
 from shwing import drvbench as db
 from shwing.verdict import Verdict, could_not_run, timed
 
@@ -39,7 +39,7 @@ POWER_RATIO_MAX = 0.6        # SPEC 7.5: ls_drv's power at most 0.6 x the chain'
 SWING_MATCH = 0.05           # SPEC 7.5: swing at 1 pF and 5 pF within 5 % of each other
 SWING_MIN_SLOW = 0.5         # V, SPEC 7.5: swing at slow at least 0.5 V
 PAPER_VDD = (1.0, 0.8)       # V: the paper's two supplies; SPEC 7.2's second run is at 1.2 * 0.8 / 1.0
-LOW_VDD = round(1.2 * PAPER_VDD[1] / PAPER_VDD[0], 3)     # 0.96 V
+LOW_VDD = round(spice.CORNERS["typ"].vdd * PAPER_VDD[1] / PAPER_VDD[0], 3)     # 0.96 V
 SIZING = CELLS_DIR / "ls_drv" / "sizing.toml"
 LOW_SIZES = "ls_drv_0p96V_sizes"   # the driver name of ls_drv with the 0.96 V sizing run's widths
 PREFIX = "drvbench "
@@ -54,6 +54,17 @@ class Check:
     key: str                  # the unmet-list key, without the prefix
     passed: bool
     text: str                 # figure against limit
+
+
+def power_ratio(power: float, chain_power: float) -> float | None:
+    """SPEC 7.5's power term: ls_drv's power over the chain's (None without a positive chain power)."""
+    return power / chain_power if chain_power and chain_power > 0 else None
+
+
+def swing_apart(s1: float, s5: float) -> float | None:
+    """SPEC 7.5's swing-match term: how far apart the swings at 1 pF and 5 pF are, as a fraction of the
+    smaller, so that each lies within the limit of the other (None without two positive swings)."""
+    return abs(s1 - s5) / min(s1, s5) if s1 and s5 and min(s1, s5) > 0 else None
 
 
 def miss_key(driver: str, cond: db.Condition) -> str:
@@ -73,13 +84,13 @@ def judge(figs: dict) -> list[Check]:
                      f"worst-edge delay {_ps(w)} (rise {_ps(d5 and d5.delay_rise)}, fall {_ps(d5 and d5.delay_fall)})"
                      f" against at most {_ps(DELAY_MAX)}"))
     c5 = fig("chain", TYP5)
-    ratio = d5.power / c5.power if d5 and c5 and c5.power > 0 else None
+    ratio = power_ratio(d5.power, c5.power) if d5 and c5 else None
     out.append(Check("ls_drv power ratio to chain typ 5pF", ratio is not None and ratio <= POWER_RATIO_MAX,
                      f"power {_mw(d5 and d5.power)} against the chain's {_mw(c5 and c5.power)}: ratio "
                      f"{_num(ratio, 3)} against at most {POWER_RATIO_MAX}"))
     d1 = fig("ls_drv", TYP1)
     s1, s5 = (d1.swing if d1 else None), (d5.swing if d5 else None)
-    match = abs(s1 - s5) / min(s1, s5) if s1 and s5 and min(s1, s5) > 0 else None
+    match = swing_apart(s1, s5)
     out.append(Check("ls_drv swing 1pF vs 5pF typ", match is not None and match <= SWING_MATCH,
                      f"swing {_v(s1)} at 1 pF, {_v(s5)} at 5 pF: apart by {_pct(match)} of the smaller, "
                      f"against at most {SWING_MATCH:.0%}"))
@@ -92,12 +103,9 @@ def judge(figs: dict) -> list[Check]:
 
 
 def sizing(path: Path | None = None) -> dict:
-    """The sizing run's record (cells/ls_drv/size.py) as jobs() reads it: the chain's split of the 1.2 V run
-    ([v1p20] split) and the 0.96 V run's widths by paper name ([v0p96] sizes: {name: {w, ng}}). A missing
-    or unreadable file, or a missing run or key, raises."""
-    data = tomllib.loads(Path(path or SIZING).read_text())
-    low = "v" + f"{LOW_VDD:.2f}".replace(".", "p")
-    return {"chain_split": data["v1p20"]["split"], "low_vdd": {"devices": data[low]["sizes"]}}
+    """The sizing run's record (cells/ls_drv/sizing.toml, written by cells/ls_drv/size.py); a missing or
+    unreadable file raises."""
+    return tomllib.loads(Path(path or SIZING).read_text())
 
 
 def _sizes_netlist(schematic: Path, sizes: dict, out: Path) -> Path:
@@ -112,10 +120,10 @@ def jobs(netlist: Path, out: Path, record: dict) -> list[tuple]:
     """Every run: three drivers at the four conditions of SPEC 2.5, and ls_drv at 0.96 V with its own sizes
     and with the 0.96 V optimum's (SPEC 7.2)."""
     total = db.gate_width(Path(netlist), "ls_drv")
-    drivers = [db.ls_drv(netlist), db.chain(total, float(record["chain_split"]), db.finger_max()), db.buf_8()]
+    drivers = [db.ls_drv(netlist), db.chain(total, float(record["v1p20"]["split"]), db.finger_max()), db.buf_8()]
+    low_sizes = record["v" + spice.volts_tag(LOW_VDD)]["sizes"]      # the 0.96 V run's widths by paper name
     low = db.Driver(LOW_SIZES, "ls_drv",
-                    _sizes_netlist(CELLS_DIR / "ls_drv" / "ls_drv.spice", record["low_vdd"]["devices"],
-                                   out / "ls_drv_0p96V_sizes.spice"))
+                    _sizes_netlist(CELLS_DIR / "ls_drv" / "ls_drv.spice", low_sizes, out / f"{LOW_SIZES}.spice"))
     js = [(d, c, out / f"{d.name}_{_slug(c)}") for d in drivers for c in db.CONDITIONS]
     js += [(d, c, out / f"{d.name}_{_slug(c)}") for d in (drivers[0], low) for c in (LOW1, LOW5)]
     return js
@@ -185,7 +193,7 @@ def claims(figs: dict) -> list[str]:
     for drv in ("ls_drv", "chain"):
         for c1, c5 in ((TYP1, TYP5), (SLOW1, SLOW5)):
             a, b = f(drv, c1), f(drv, c5)
-            apart = _pct(abs(a.swing - b.swing) / min(a.swing, b.swing)) if a and b else "no figure"
+            apart = _pct(swing_apart(a.swing, b.swing)) if a and b else "no figure"
             rows.append(("swing independent of load", drv,
                          f"{said(drv, c1, _v(a and a.swing))}; {said(drv, c5, _v(b and b.swing))}", apart))
     for cond in (LOW5, LOW1):
@@ -197,7 +205,7 @@ def claims(figs: dict) -> list[str]:
             apart = "no figure"
         fig = lambda x: f"worst {_ps(x and x.delay_worst)}, power {_mw(x and x.power)}"   # noqa: E731
         rows.append(("no re-sizing across supplies", "ls_drv 1.2 V sizes / 0.96 V optimum",
-                     f"{said('ls_drv', cond, fig(a))} / {said('ls_drv@0.96V-sizes', cond, fig(b))}", apart))
+                     f"{said('ls_drv', cond, fig(a))} / {said(LOW_SIZES, cond, fig(b))}", apart))
     return ["SPEC 7.2, the paper's claims (printed, not judged):"] + _markdown(rows)
 
 

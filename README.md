@@ -84,8 +84,10 @@ corners, pins, arcs, orientations or vectors a case where one item alone fails. 
     python -m shwing drvbench --report cells/ls_drv/bench.md  # and write the committed report
 
 Each driver is driven through the input inverter of SPEC 2.5 at 500 MHz with 100 ps edges. A driver
-that does not switch or does not settle is reported as a miss, never as a number; a miss is on the
-unmet list or fails the gate. The sizes in `cells/ls_drv/ls_drv.spice` come from
+that does not switch or does not settle is reported as a miss, never as a number. A miss of ls_drv at
+a condition of SPEC 2.5, and a SPEC 7.5 target it misses, is on the unmet list or fails the gate; the
+chain and buf_8 are references, reported as they are (the unmet list says where they give no figure),
+and the 0.96 V runs of SPEC 7.2 are printed only. The sizes in `cells/ls_drv/ls_drv.spice` come from
 `python cells/ls_drv/size.py --apply` (and `--vdd 0.96` for the SPEC 7.2 comparison), a deterministic
 search that runs ngspice on as many cores as it is given (`--workers`, one thread a run); it takes
 minutes and is not part of CI, which checks that the schematic carries its result.

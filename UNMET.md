@@ -23,7 +23,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
 | 4.1 | `ls_drv`: layout, views (LEF, Liberty, Verilog, CDL) and sign-off (DRC, LVS, extraction, the routed block) | not built | the circuit (cells/ls_drv/ls_drv.spice, each open point of the paper with its choice in cells/ls_drv/notes.md), its sizes (cells/ls_drv/size.py, sizing.md) and the driver bench on the schematic are built; the layout is the issue "ls_drv layout", which draws it at these sizes; `shwing build` draws only cells with a layout.py |
 | 4.2 | `ls_drv_ad` | not built | not started: it adds MU9/MD9 and MU6/MD6 to ls_drv, whose layout comes first (SPEC 8's order) |
-| 4.3 | `ls_rx` | not built | not started: the receiver is sized against ls_drv's swing, known so far on the schematic only (0.529 V at typ 5 pF, cells/ls_drv/bench.md); SPEC 8's order puts ls_drv's layout and routed block first |
+| 4.3 | `ls_rx` | not built | not started: the receiver is sized against ls_drv's swing, known so far on the schematic only (0.548 V at typ 5 pF, cells/ls_drv/bench.md); SPEC 8's order puts ls_drv's layout and routed block first |
 | 4.4 | `cml_buf`, `cml_latch`, `cml_bias` | not built | not started: SPEC 8's order puts the central cells (ls_drv) first |
 | 4.5 | current-mode block LEF and table | not built | no current-mode cell yet |
 | 5.1 | `pairsym` deck | not built | not started: no cell has a differential pair yet |
@@ -38,10 +38,11 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 6.5 | extracted-capacitance symmetry check | not built | release 2 |
 | 6.6 | fast corner for every cell | not built | release 2 |
 | 7.1 | the driver bench on ls_drv's extracted netlist | not built | the bench runs on the schematic with lumped loads (cells/ls_drv/bench.md); the extracted netlist needs the layout (issue "ls_drv layout"); the harness takes it as it is (`python -m shwing drvbench NETLIST`) |
+| 7.1 | sg13g2_buf_8's figures under SPEC 2.5 (swing, delay, power, load energy) | none: reported as misses | at 500 MHz the kit's buf_8 settles at none of the four conditions, so the bench gives no buf_8 figure: at typ 1 pF its high level still moves 47.7 mV in the 100 ps before it is read (the bench's own settling limit is 2 % of the swing, 22.0 mV); at slow 1 pF 67.5 mV (limit 14.2 mV); at 5 pF its levels still move 31 to 43 mV from one period to the next at both corners (limits 5.2 and 2.5 mV). Run: `python -m shwing drvbench`, 2026-12-17 (cells/ls_drv/bench.md). The kit's cell is compared as the kit ships it; the row stays while SPEC 7.1's comparison has no buf_8 figure |
+| 7.2 | the no-re-sizing comparison at 0.96 V, 1 pF (ls_drv's 1.2 V sizes against the 0.96 V sizing optimum) | no figure: reported as a miss | the 1.2 V sizes do not settle at typ 0.96 V, 1 pF: the high level still moves 15.8 mV in the 100 ps before it is read (the bench allows 2 % of the swing, 9.7 mV). At 5 pF they settle and are compared: worst-edge delay 391.5 ps against the optimum's 339.6 ps (× 1.153), power 1.735 mW against 1.371 mW (× 1.265), at swings of 0.506 V and 0.421 V. Runs: `python cells/ls_drv/size.py --vdd 0.96` and `python -m shwing drvbench`, 2026-12-17 (cells/ls_drv/sizing.md, bench.md). Printed, never judged (SPEC 7.2); the row stays while the comparison has no 1 pF figure |
 | 7.3 | bus macro skew report | not built | no bus macro yet |
 | 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and the runs that made them |
-| 7.5 | targets of `ls_drv` on its extracted netlist | not built | judged on the schematic's figures until the layout exists (the gate drvbench, cells/ls_drv/bench.md); gate width per µm² of layout against sg13g2_buf_16's needs the layout (issue "ls_drv layout") |
-| 7.5 | worst-edge delay of `ls_drv` at typ, 5 pF, at most 217 ps (on the schematic) | not met | 221.5 ps (rise 221.5 ps, fall 221.4 ps), 4.5 ps over; the sizing search (cells/ls_drv/size.py, objective: this delay) stopped there within its constraints (total gate width at most Table I's, power at most 0.6 × the chain's, swings), 835 candidates, and the swing at slow is on its 0.5 V limit (0.500 V). Runs: `python cells/ls_drv/size.py --apply` and `python -m shwing drvbench`, 2026-12-17. The other SPEC 7.5 terms are met on the schematic: power 0.558 × the chain's, swings at 1 and 5 pF 2.3 % apart, swing at slow 0.500 V at both loads. Listed for the gate: `miss:drvbench ls_drv worst delay typ 5pF` |
+| 7.5 | targets of `ls_drv` on its extracted netlist | not built | judged on the schematic's figures until the layout exists (the gate drvbench, cells/ls_drv/bench.md: on the schematic every judged target is met, worst-edge delay 201.9 ps, power 0.572 × the chain's, swings 0.5 % apart, swing at slow 0.502 V at 1 pF and 0.516 V at 5 pF; run `python -m shwing drvbench`, 2026-12-17); gate width per µm² of layout against sg13g2_buf_16's needs the layout (issue "ls_drv layout") |
 | 7.6 | every view (GDS, LEF with antenna data, CDL, Liberty, Verilog) written for every cell by one command without sign-off; the README shows their use in OpenROAD-flow-scripts | not built | `shwing build --update-views` writes the views only after sign-off, the LEF has no antenna data, and the README does not yet show the views in a flow (issue "Views as the kit's") |
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |

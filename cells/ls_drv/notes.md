@@ -22,9 +22,9 @@ the text leaves open is listed below with the choice made.
   Wp 10 / Wn 5 µm (the paper's XIN0, Section III).
 - X: the output, the paper's out, a low-swing node. The paper gives its levels as "≈ (Vdd − |Vtp|)"
   and "≈ Vtn" (Section III). In the run of [Node states](#node-states) (typ, 5 pF, 500 MHz) X settles at
-  0.303 V and 0.832 V. The constant-current thresholds of the same run are Vtn 0.401 V and |Vtp| 0.408 V,
+  0.290 V and 0.838 V. The constant-current thresholds of the same run are Vtn 0.401 V and |Vtp| 0.408 V,
   so both levels lie outside Vtn ... Vdd − |Vtp|: with no DC load, the diode-connected MD10 and MU10 end
-  below threshold (their Vgs 0.303 V and 0.368 V in that table).
+  below threshold (their Vgs 0.290 V and 0.362 V in that table).
 - VDD, VSS: the supplies. Every PMOS bulk is on VDD and every NMOS bulk on VSS (point 11).
 
 The kit's names A and X are used for the pins (as the kit's buffers name them). Inside the cell the
@@ -72,8 +72,8 @@ taken. The schematic's comments say the same topology in short.
   MD7, MD10, and MD11 off, and MD8 on."
 - Not taken: the gate on ou1 or od1 (= !inn): MU8 would be off in the low state, which the text has on.
   The gate on of1: of1 is high while out is low, so MU8 would be off in the low state. The gate on out
-  (X): this also has MU8 on in the low state. But X is a low-swing node: at its high level (0.832 V in the
-  run below) MU8's Vsg is 0.37 V, near threshold, so MU8 would conduct a little against the diode pair.
+  (X): this also has MU8 on in the low state. But X is a low-swing node: at its high level (0.838 V in the
+  run below) MU8's Vsg is 0.36 V, near threshold, so MU8 would conduct a little against the diode pair.
   MU8 would also fight MU7 during the rising transition until X rises. Section III's stated states do not
   tell the two apart: a copy with MU8's gate on X (`sed 's/^XMU8 gu A /XMU8 gu X /'`), run with
   states.py on 2026-12-17 (Table I widths), passed all 38 checks. The choice rests on the reading above, not on the state check.
@@ -236,51 +236,51 @@ The "paper" column includes three kinds of entry:
   settled state after it.
 
 Run: `PYTHONPATH=. python3 cells/ls_drv/states.py`, 2026-12-17, on the schematic with the 1.2 V widths of
-sizing.md (sha256 96459181…). Output:
+sizing.md (sha256 ab5e7dc8…); tests/test_states.py checks that this table is the one a fresh run prints. Output:
 
 ```
 ls_drv node states: cells/ls_drv/ls_drv.spice; typ (1.2 V), 5 pF, 500 MHz, 100 ps edges, input inverter Wp 10 / Wn 5 um
-instants (period 4 of 4): settled low 7.500 ns, low-to-high (X mid) 7.812 ns, settled high 8.500 ns, high-to-low (X mid) 6.812 ns
+instants (period 4 of 4): settled low 7.500 ns, low-to-high (X mid) 7.791 ns, settled high 8.500 ns, high-to-low (X mid) 6.792 ns
 readings: A, ou*, od*, of1, gu, gd high > 0.800 V, low < 0.400 V (gu, gd '=X' within 50 mV of X); X high > 0.660 V, low < 0.540 V; a device is on when its Vgs (Vsg for a PMOS, in brackets) exceeds Vtn 0.401 V / |Vtp| 0.408 V, measured in this run; MU10 / MD10 '=X' when diode-connected
 ```
 
 | node | settled low | paper | low-to-high (X mid) | paper | settled high | paper | high-to-low (X mid) | paper |
 |---|---|---|---|---|---|---|---|---|
-| A | low 0.000 V | low | high 1.200 V | — | high 1.200 V | high | low 0.000 V | — |
-| X | low 0.303 V | low | mid 0.567 V | — | high 0.832 V | high | mid 0.567 V | — |
-| ou1 | high 1.200 V | high | low 0.012 V | low | low 0.000 V | — | high 1.178 V | — |
-| ou2 | low 0.000 V | low | high 1.200 V | high | low 0.001 V | low | low 0.000 V | — |
-| ou3 | high 1.200 V | — | low 0.000 V | low | high 1.199 V | high | high 1.202 V | — |
+| A | low 0.000 V | low | high 1.200 V | — | high 1.200 V | high | low 0.001 V | — |
+| X | low 0.290 V | low | mid 0.564 V | — | high 0.838 V | high | mid 0.564 V | — |
+| ou1 | high 1.200 V | high | low 0.009 V | low | low 0.000 V | — | high 1.142 V | — |
+| ou2 | low 0.000 V | low | high 1.200 V | high | low 0.000 V | low | low 0.001 V | — |
+| ou3 | high 1.200 V | — | low 0.000 V | low | high 1.199 V | high | high 1.203 V | — |
 | od1 | high 1.200 V | — | low 0.008 V | — | low 0.000 V | low | high 1.194 V | high |
-| od2 | high 1.200 V | high | high 1.199 V | — | high 1.200 V | high | low 0.000 V | low |
-| od3 | low 0.000 V | low | low 0.000 V | — | low 0.000 V | — | high 1.205 V | high |
-| of1 | high 1.200 V | — | high 1.195 V | — | low 0.004 V | — | low 0.113 V | — |
-| gu | high 1.200 V | — | low 0.017 V | — | high =X 0.832 V | — | high 1.161 V | — |
-| gd | low =X 0.303 V | — | low 0.122 V | — | low 0.001 V | — | high 1.145 V | — |
-| MU7 | off (0.000 V) | off | on (1.200 V) | on | off (0.001 V) | off | off (0.000 V) | — |
-| MU8 | on (1.200 V) | on | off (0.000 V) | — | off (0.000 V) | — | on (1.200 V) | — |
-| MU10 | off (0.000 V) | off | on (1.183 V) | on | off =X (0.368 V) | — | off (0.039 V) | — |
-| MU11 | off (0.000 V) | off | on (0.555 V) | on | on (0.832 V) | on | off (-0.017 V) | — |
-| MD7 | off (0.000 V) | off | off (0.001 V) | — | off (0.000 V) | off | on (1.200 V) | on |
-| MD8 | off (0.000 V) | — | on (1.200 V) | — | on (1.200 V) | on | off (0.000 V) | — |
-| MD10 | off =X (0.303 V) | — | off (0.122 V) | — | off (0.001 V) | off | on (1.145 V) | on |
-| MD11 | on (0.897 V) | on | off (-0.114 V) | — | off (-0.001 V) | off | on (0.627 V) | on |
+| od2 | high 1.200 V | high | high 1.200 V | — | high 1.200 V | high | low 0.000 V | low |
+| od3 | low 0.000 V | low | low 0.000 V | — | low 0.000 V | — | high 1.206 V | high |
+| of1 | high 1.200 V | — | high 1.201 V | — | low 0.004 V | — | low 0.130 V | — |
+| gu | high 1.199 V | — | low 0.021 V | — | high =X 0.838 V | — | high 1.108 V | — |
+| gd | low =X 0.290 V | — | low 0.161 V | — | low 0.003 V | — | high 1.132 V | — |
+| MU7 | off (0.000 V) | off | on (1.200 V) | on | off (0.000 V) | off | off (0.001 V) | — |
+| MU8 | on (1.200 V) | on | off (0.000 V) | — | off (0.000 V) | — | on (1.199 V) | — |
+| MU10 | off (0.001 V) | off | on (1.179 V) | on | off =X (0.362 V) | — | off (0.092 V) | — |
+| MU11 | off (-0.001 V) | off | on (0.555 V) | on | on (0.838 V) | on | off (-0.034 V) | — |
+| MD7 | off (0.000 V) | off | off (0.000 V) | — | off (0.000 V) | off | on (1.200 V) | on |
+| MD8 | off (0.000 V) | — | on (1.200 V) | — | on (1.200 V) | on | off (0.001 V) | — |
+| MD10 | off =X (0.290 V) | — | off (0.161 V) | — | off (0.003 V) | off | on (1.132 V) | on |
+| MD11 | on (0.910 V) | on | off (-0.153 V) | — | off (-0.003 V) | off | on (0.630 V) | on |
 
 ```
-pulse ou2: high for 648 ps, back 165 ps before the settled reading (brief: back at least 100 ps before)
-pulse od2: low for 428 ps, back 381 ps before the settled reading (brief: back at least 100 ps before)
+pulse ou2: high for 602 ps, back 217 ps before the settled reading (brief: back at least 100 ps before)
+pulse od2: low for 376 ps, back 445 ps before the settled reading (brief: back at least 100 ps before)
 paper's states: 38 of 38 as stated
 ```
 
 What the table shows:
 
 - Every state Section III gives is met.
-- of1 is still high (1.195 V) as X crosses the middle of its rising swing, and still low (0.113 V) on
+- of1 is still high (1.201 V) as X crosses the middle of its rising swing, and still low (0.130 V) on
   the falling one. This is the "delay in the feedback loop (XIF1)" that lets the pulse run.
 - The settled high and low are held by the diode pairs: gu = X with MU11 on, and gd = X with MD11 on.
-  Here MU10 and MD10 read off: their Vgs (0.368 V, 0.303 V) is below the thresholds, as said under
+  Here MU10 and MD10 read off: their Vgs (0.362 V, 0.290 V) is below the thresholds, as said under
   [Pins and function](#pins-and-function).
-- The pulses last 648 and 428 ps of the 1 ns half period.
+- The pulses last 602 and 376 ps of the 1 ns half period.
 
 The test (`python3 -m pytest -n 2 tests/test_states.py`) runs the same check on the schematic as it then
 is, whatever its widths. It has one test per stated state and pulse, plus the copy with MU11's gate on of1,
