@@ -42,10 +42,9 @@ import dataclasses
 import math
 import os
 import re
-import tomllib
 from pathlib import Path
 
-from shwing import CELLS_DIR, pdk, spice, tools
+from shwing import CELLS_DIR, char, pdk, spice, tools
 
 PERIOD = 2e-9              # s: 500 MHz (SPEC 2.5)
 EDGE = 100e-12             # s: linear 0-100 % edges of the source (SPEC 2.5)
@@ -108,7 +107,7 @@ def buf_8() -> Driver:
 
 def finger_max(cell: str = "ls_drv") -> float:
     """The widest finger (um) a device of the cell is split into: cell.toml's finger_max."""
-    return float(tomllib.loads((CELLS_DIR / cell / "cell.toml").read_text())["params"]["finger_max"])
+    return float(char.cell_toml(cell)["params"]["finger_max"])
 
 
 def fingers(w: float, finger_max: float) -> int:
@@ -117,14 +116,15 @@ def fingers(w: float, finger_max: float) -> int:
 
 def chain(total_w: float, split: float, finger_max: float) -> Driver:
     """Two 2:1 Wp:Wn inverters of kit devices whose gate widths add up to total_w (um); the second is
-    `split` times the first. Widths on a 0.005 um grid, each finger at most finger_max wide."""
+    `split` times the first. Widths on the kit's grid, each finger at most finger_max wide."""
+    grid = pdk.rule("grid")
     wn1 = total_w / (3.0 * (1.0 + split))
     sizes = {"1": (wn1, 2 * wn1), "2": (split * wn1, 2 * split * wn1)}
     lines = [f"* two-inverter chain: total gate width {total_w:g} um, second stage {split:g} x the first",
              f".subckt {CHAIN} A X VDD VSS"]
     for k, (wn, wp) in sizes.items():
         i, o = ("A", "n1") if k == "1" else ("n1", "X")
-        wn, wp = round(wn / 0.005) * 0.005, round(wp / 0.005) * 0.005
+        wn, wp = round(wn / grid) * grid, round(wp / grid) * grid
         lines += [f"XP{k} {o} {i} VDD VDD sg13_lv_pmos w={wp:.3f}u l=0.13u ng={fingers(wp, finger_max)} m=1",
                   f"XN{k} {o} {i} VSS VSS sg13_lv_nmos w={wn:.3f}u l=0.13u ng={fingers(wn, finger_max)} m=1"]
     lines.append(f".ends {CHAIN}")
@@ -307,24 +307,21 @@ def deck(driver: Driver, cond: Condition, netlist_file: str, ports: list[str], s
               "run",
               "wrdata wave.txt v(src) v(a) v(x) i(vdrv)"]
     meas = _measures(vdd)
-    for name, cmd in meas[:6]:
-        lines.append(cmd)
+    lines += [cmd for _, cmd in meas[:6]]                  # the levels, then the middle of the swing
     lines.append("let vmid = (vh + vl) / 2")
-    for name, cmd in meas[6:]:
-        lines.append(cmd)
+    lines += [cmd for _, cmd in meas[6:]]
     lines += [f'echo "SHWING {name}=$&{name}"' for name, _ in meas]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 _RESULT = re.compile(r"^SHWING (\w+)=(\S*)\s*$")
+
+
 def _read(output: str, names: list[str]) -> dict[str, float | None]:
-    """The SHWING lines of a run; a failed measurement is None. An ngspice error that is not a failed
-    measurement of this bench, or a missing result line, raises BenchError."""
+    """The SHWING lines of a run's output; a failed measurement is None; a missing or unreadable result
+    line raises BenchError."""
     known = set(names)
-    bad = spice.ngspice_errors(output, names)
-    if bad:
-        raise BenchError("ngspice: " + " | ".join(bad[:4]))
     got: dict[str, float | None] = {}
     for ln in output.splitlines():
         m = _RESULT.match(ln.strip())
@@ -370,16 +367,10 @@ def simulate(driver: Driver, cond: Condition, folder: Path, step: float = STEP) 
     folder = spice.fresh_folder(folder)
     path, ports = _netlist(driver, folder)
     names = [n for n, _ in _measures(cond.supply)]
-    spice.write_spiceinit(folder)
-    (folder / "deck.cir").write_text(deck(driver, cond, path, ports, step))
     try:
-        cp = tools.run([tools.require("ngspice"), "-b", "deck.cir"], cwd=folder, timeout=spice.RUN_TIMEOUT,
-                       log="ngspice.log")
-    except tools.ToolError as exc:
-        raise BenchError(str(exc)) from exc
-    r = _read(cp.stdout or "", names)
-    if cp.returncode != 0:
-        raise BenchError(f"ngspice exited {cp.returncode} in {folder}")
+        r = _read(spice.run_ngspice(deck(driver, cond, path, ports, step), folder, names), names)
+    except (spice.SpiceError, tools.ToolError) as exc:
+        raise BenchError(str(exc)) from None
     if not (folder / "wave.txt").is_file():
         raise BenchError(f"ngspice wrote no waveform in {folder}")
     return judge_run(driver.name, cond, folder, r)
@@ -393,8 +384,7 @@ def judge_run(name: str, cond: Condition, folder: Path, r: dict) -> Figures:
         if r.get(k) is None:
             raise BenchError(f"{name} {cond.label}: measurement {k} failed")
     f.v_high, f.v_low = r["vh"], r["vl"]
-    span = SETTLED_PERIODS * PERIOD
-    f.power = -vdd * r["q_drv"] / span
+    f.power = -vdd * r["q_drv"] / (SETTLED_PERIODS * PERIOD)
     swing = f.swing
     if swing < -MIN_SWING * vdd:
         f.misses.append(f"does not follow A: X is {-swing * 1e3:.1f} mV lower after A rises than after it falls "
@@ -405,15 +395,14 @@ def judge_run(name: str, cond: Condition, folder: Path, r: dict) -> Figures:
                         f"at least {MIN_SWING:.0%} of Vdd needed)")
         return f
     tol = SETTLE_TOL * swing
-    moves = [abs(r["vh"] - r["vh_prev"]), abs(r["vl"] - r["vl_prev"]), abs(r["vh"] - r["vh_early"]),
-             abs(r["vl"] - r["vl_early"])]
-    f.settle = max(moves) / tol
-    for what, now, before, span in (("high", r["vh"], r["vh_prev"], "over the last period"),
-                                    ("low", r["vl"], r["vl_prev"], "over the last period"),
-                                    ("high", r["vh"], r["vh_early"], f"in the {SETTLE_SPAN * 1e12:g} ps before it is read"),
-                                    ("low", r["vl"], r["vl_early"], f"in the {SETTLE_SPAN * 1e12:g} ps before it is read")):
+    settling = (("high", r["vh"], r["vh_prev"], "over the last period"),
+                ("low", r["vl"], r["vl_prev"], "over the last period"),
+                ("high", r["vh"], r["vh_early"], f"in the {SETTLE_SPAN * 1e12:g} ps before it is read"),
+                ("low", r["vl"], r["vl_early"], f"in the {SETTLE_SPAN * 1e12:g} ps before it is read"))
+    f.settle = max(abs(now - before) for _, now, before, _ in settling) / tol
+    for what, now, before, when in settling:
         if abs(now - before) > tol:
-            f.misses.append(f"never settles: {what} level moves {abs(now - before) * 1e3:.1f} mV {span} "
+            f.misses.append(f"never settles: {what} level moves {abs(now - before) * 1e3:.1f} mV {when} "
                             f"(at most {tol * 1e3:.1f} mV: {SETTLE_TOL:.0%} of the swing)")
     windows = {"fall": (_t_rise(LAST), _t_fall(LAST)), "rise": (_t_fall(LAST), _t_rise(LAST + 1))}
     for edge, (start, end) in windows.items():

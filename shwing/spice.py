@@ -197,24 +197,29 @@ def ngspice_errors(output: str, allowed=()) -> list[str]:
     return bad
 
 
-def run_deck(deck: str, folder: Path, expect: list[str] | None = None,
-             timeout: float = RUN_TIMEOUT, optional: list[str] | None = None) -> dict[str, float]:
-    """Write deck.cir and .spiceinit into folder, run ngspice -b there, return the measurements.
-
-    Every name in expect must be measured; an Error line or a failed measurement raises SpiceError,
-    except a failed measurement named in `optional` (then simply absent from the result)."""
+def run_ngspice(deck: str, folder: Path, allowed=(), timeout: float = RUN_TIMEOUT) -> str:
+    """Write deck.cir and .spiceinit into folder, run ngspice -b there and return its output. An Error line
+    (other than a failed measurement named in allowed) or a non-zero exit raises SpiceError; a missing
+    ngspice or a time-out raises tools.ToolError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "deck.cir").write_text(deck)
-    exe = tools.require("ngspice")
-    cp = tools.run([exe, "-b", "deck.cir"], cwd=folder, timeout=timeout, log="ngspice.log")
+    cp = tools.run([tools.require("ngspice"), "-b", "deck.cir"], cwd=folder, timeout=timeout, log="ngspice.log")
     text = cp.stdout or ""
-    bad = ngspice_errors(text, optional or [])
+    bad = ngspice_errors(text, allowed)
     if bad:
         raise SpiceError(f"ngspice in {folder}: " + " | ".join(bad[:4]))
     if cp.returncode != 0:
         raise SpiceError(f"ngspice in {folder} exited {cp.returncode}")
+    return text
+
+
+def run_deck(deck: str, folder: Path, expect: list[str] | None = None,
+             timeout: float = RUN_TIMEOUT, optional: list[str] | None = None) -> dict[str, float]:
+    """run_ngspice, then the .measure results. Every name in expect must be measured; a failed
+    measurement raises SpiceError, except one named in `optional` (then simply absent from the result)."""
+    text = run_ngspice(deck, folder, optional or [], timeout)
     meas = parse_measures(text)
     missing = [n for n in (expect or []) if n.lower() not in meas]
     if missing:

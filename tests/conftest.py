@@ -1,17 +1,21 @@
-"""Shared fixtures: the cell built once a session into a temporary folder, the appliers of the damage
-cases, and the collection guard for expected failures.
+"""Shared fixtures: the cell built once a session into a temporary folder, runs made once a session and
+shared by the xdist workers (run_once: the independent bench's, the driver bench gate's), the appliers of
+the damage cases, and the collection guard for expected failures.
 
 A damage case (tests/cases/*.patch, or a script or module in tests/cases/*.py) says on its first line that
 it is a deliberate test bug (check_head); it is applied to a copy, never to the project's own files.
 """
 from __future__ import annotations
 
+import fcntl
 import importlib.util
 import os
+import pickle
 import re
 import shutil
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -105,32 +109,75 @@ def without_tool(monkeypatch, tmp: Path, *tools: str) -> None:
             assert n < 10, f"cannot take {tool} off PATH"
 
 
-@pytest.fixture(scope="session")
-def bench_measured(tmp_path_factory, ls_inv_pex) -> dict:
-    """{corner: shwing.bench.Measurements} of ls_inv's extracted netlist, simulated once for the whole
-    test session (the xdist workers share them through a locked file keyed by the netlist and bench.py),
-    so the bench's tests and the Liberty gate's tests compare files with the same runs."""
-    import concurrent.futures
-    import fcntl
-    import hashlib
-    import pickle
-
-    from shwing import bench, spice
-    from shwing.views import liberty as libview
+def shared_base(tmp_path_factory) -> Path:
+    """The temporary folder every xdist worker of the session sees."""
     base = tmp_path_factory.getbasetemp()
-    shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
-    tag = hashlib.sha256(Path(ls_inv_pex).read_bytes() + Path(bench.__file__).read_bytes()).hexdigest()[:16]
-    store = shared / f"bench_measurements_{tag}.pickle"
-    with open(shared / f"bench_measurements_{tag}.lock", "w") as lock:
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+@contextmanager
+def sim_slot(tmp_path_factory):
+    """Hold the session's driver-bench simulation slot: no two of those runs (on any xdist worker) at once."""
+    with open(shared_base(tmp_path_factory) / "drvbench_sims.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
+
+
+def run_once(tmp_path_factory, name: str, make):
+    """make(folder) run once a session, under a lock; every xdist worker gets its result from a pickle."""
+    base = shared_base(tmp_path_factory)
+    store = base / f"{name}.pickle"
+    with open(base / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if store.is_file():
             return pickle.loads(store.read_bytes())
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-            futs = {c: ex.submit(bench.simulate, ls_inv_pex, "ls_inv", c, shared / f"bench_runs_{tag}",
-                                 libview.path_for(c)) for c in spice.CORNERS}
-            result = {c: f.result() for c, f in futs.items()}
+        result = make(base / name)
         store.write_bytes(pickle.dumps(result))
         return result
+
+
+@pytest.fixture(scope="session")
+def bench_measured(tmp_path_factory, ls_inv_pex) -> dict:
+    """{corner: shwing.bench.Measurements} of ls_inv's extracted netlist, simulated once for the whole
+    test session (run_once, keyed by the netlist and bench.py), so the bench's tests and the Liberty
+    gate's tests compare files with the same runs."""
+    import concurrent.futures
+    import hashlib
+
+    from shwing import bench, spice
+    from shwing.views import liberty as libview
+    tag = hashlib.sha256(Path(ls_inv_pex).read_bytes() + Path(bench.__file__).read_bytes()).hexdigest()[:16]
+
+    def make(folder):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+            futs = {c: ex.submit(bench.simulate, ls_inv_pex, "ls_inv", c, folder, libview.path_for(c))
+                    for c in spice.CORNERS}
+            return {c: f.result() for c, f in futs.items()}
+    return run_once(tmp_path_factory, f"bench_measurements_{tag}", make)
+
+
+@pytest.fixture(scope="session")
+def drvbench_run(tmp_path_factory) -> dict:
+    """The driver bench gate on the committed state (ls_drv's schematic, cells/ls_drv/sizing.toml, the unmet
+    list), run once a session (run_once) for tests/test_drvbench.py and tests/test_sizing.py: {"verdict"}."""
+    from shwing.gates import drvbench
+
+    def make(out):
+        with sim_slot(tmp_path_factory):
+            return {"verdict": drvbench.check(out=out, workers=2)}
+    return run_once(tmp_path_factory, "drvbench_gate", make)
+
+
+def bench_measurements(**change) -> dict:
+    """Measurements of one driver bench run, made by hand (shwing.drvbench's names): a 0.6 V swing at typ
+    that settles, both edges 200 ps; `change` replaces any of them."""
+    from shwing import drvbench as db
+    t = {"fall": db._t_rise(db.LAST), "rise": db._t_fall(db.LAST)}
+    r = {"vh": 0.9, "vh_prev": 0.9, "vh_early": 0.9, "vl": 0.3, "vl_prev": 0.3, "vl_early": 0.3,
+         "ta_fall": t["fall"] + 100e-12, "tx_fall": t["fall"] + 300e-12,
+         "ta_rise": t["rise"] + 100e-12, "tx_rise": t["rise"] + 300e-12, "q_drv": -4e-12}
+    r.update(change)
+    return r
 
 
 def pytest_collection_modifyitems(config, items):

@@ -1,7 +1,7 @@
 """The driver bench (SPEC 2.5, 7.1) and its gate's SPEC 7.5 terms (shwing/drvbench.py,
 shwing/gates/drvbench.py).
 
-- The gate is run once a session on the committed state (fixture gate_run: ls_drv's schematic, the
+- The gate is run once a session on the committed state (fixture drvbench_run: ls_drv's schematic, the
   sizing run's record cells/ls_drv/sizing.toml); every figure of every run is measured again from the
   run's waveform by tests/wavemeasure.py, which imports nothing from shwing, and the two must agree
   (delays 0.5 ps, levels and swing 1 mV, power and load energy 1 %). The comparison is shown to refuse
@@ -26,20 +26,17 @@ from __future__ import annotations
 
 import ast
 import dataclasses
-import fcntl
 import os
-import pickle
 import re
 import shutil
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
 
 import wavemeasure as wm
-from conftest import CASES, run_case
+from conftest import CASES, bench_measurements, run_case, run_once, sim_slot
 from shwing import CELLS_DIR, ROOT
 from shwing import drvbench as db
 from shwing.gates import drvbench as gate
@@ -67,45 +64,19 @@ def record() -> dict:
 
 
 # ---------------------------------------------------------------------------------------------------
-# Runs shared by the xdist workers, and one simulation slot for the whole file
-
-def _shared_base(tmp_path_factory) -> Path:
-    base = tmp_path_factory.getbasetemp()
-    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
-
-
-@contextmanager
-def sim_slot(tmp_path_factory):
-    """Hold the file's one simulation slot: no two tests (on any xdist worker) run ngspice at once."""
-    with open(_shared_base(tmp_path_factory) / "drvbench_sims.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        yield
-
+# Runs shared by the xdist workers (conftest's run_once), one simulation slot (conftest's sim_slot)
 
 def _once(tmp_path_factory, name: str, make):
-    """make(folder) run once for the session; the workers share its result through a pickle."""
-    base = _shared_base(tmp_path_factory)
-    store = base / f"drvbench_{name}.pickle"
-    with sim_slot(tmp_path_factory):
-        if store.is_file():
-            return pickle.loads(store.read_bytes())
-        result = make(base / f"drvbench_{name}")
-        store.write_bytes(pickle.dumps(result))
-        return result
+    """make(folder) run once a session, holding the simulation slot."""
+    def held(out):
+        with sim_slot(tmp_path_factory):
+            return make(out)
+    return run_once(tmp_path_factory, f"drvbench_{name}", held)
 
 
 @pytest.fixture(scope="module")
-def gate_run(tmp_path_factory) -> dict:
-    """The gate on the committed state (its default record, cells/ls_drv/sizing.toml), run once a
-    session: {"verdict"}."""
-    def make(out):
-        return {"verdict": gate.check(out=out, workers=2)}
-    return _once(tmp_path_factory, "gate", make)
-
-
-@pytest.fixture(scope="module")
-def figs(gate_run) -> dict:
-    v = gate_run["verdict"]
+def figs(drvbench_run) -> dict:
+    v = drvbench_run["verdict"]
     assert v.ran, v.report()
     return v.data["figures"]
 
@@ -141,8 +112,8 @@ def fake(fakes, cell: str, cond=gate.TYP5) -> db.Figures:
 # ---------------------------------------------------------------------------------------------------
 # The gate on the committed state, and the bench against the waveform
 
-def test_gate_runs_every_driver_and_condition(gate_run, figs):
-    v = gate_run["verdict"]
+def test_drvbench_runs_every_driver_and_condition(drvbench_run, figs):
+    v = drvbench_run["verdict"]
     low = [gate.LOW1, gate.LOW5]
     want = {(d, c) for d in ("ls_drv", "chain", "buf_8") for c in db.CONDITIONS}
     want |= {(d, c) for d in ("ls_drv", gate.LOW_SIZES) for c in low}
@@ -490,7 +461,7 @@ def test_listed_key_that_passed_is_stale(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("mode,fault", [
     ("truncate", "BenchError: .subckt ls_drv has no .ends"),
-    ("nokit", "ls_drv typ 5pF: could not run: ngspice: Error: unknown subckt: "),
+    ("nokit", "ls_drv typ 5pF: could not run: ngspice in "),
     ("rename", "BenchError: no .subckt ls_drv in the netlist"),
     ("absent", "FileNotFoundError: "),
 ])
@@ -511,7 +482,7 @@ def test_netlist_that_cannot_run(tmp_path, tmp_path_factory, mode, fault):
     for report in (v.report(), cli.stdout):
         assert fault in report, report
         if mode == "nokit":
-            assert "nokit_nmos" in report, report
+            assert "Error: unknown subckt: " in report and "nokit_nmos" in report, report
         if mode == "absent":
             assert str(copy) in report, report
 
@@ -570,29 +541,29 @@ def report_problems(text: str, figs: dict, checks: list) -> list[str]:
     return out
 
 
-def test_committed_report_matches_a_fresh_run(gate_run, figs):
+def test_committed_report_matches_a_fresh_run(drvbench_run, figs):
     text = REPORT.read_text()
-    problems = report_problems(text, figs, gate_run["verdict"].data["checks"])
+    problems = report_problems(text, figs, drvbench_run["verdict"].data["checks"])
     assert not problems, "\n".join(problems)
 
 
 @pytest.fixture(scope="module")
-def fresh_report(gate_run, figs, tmp_path_factory) -> Path:
+def fresh_report(drvbench_run, figs, tmp_path_factory) -> Path:
     """The report write_report makes from this session's run (it must pass report_problems)."""
     path = tmp_path_factory.mktemp("report") / "bench.md"
-    gate.write_report(gate_run["verdict"], path, "tests/test_drvbench.py fresh_report")
-    assert report_problems(path.read_text(), figs, gate_run["verdict"].data["checks"]) == []
+    gate.write_report(drvbench_run["verdict"], path, "tests/test_drvbench.py fresh_report")
+    assert report_problems(path.read_text(), figs, drvbench_run["verdict"].data["checks"]) == []
     return path
 
 
 @pytest.mark.parametrize("mode", ["power", "delay", "swap", "drop", "garble"])
-def test_damaged_report_is_refused(fresh_report, gate_run, figs, tmp_path, mode):
+def test_damaged_report_is_refused(fresh_report, drvbench_run, figs, tmp_path, mode):
     copy = tmp_path / "bench.md"
     shutil.copy(fresh_report, copy)
     cp = run_case(CASES / "drvbench_report_damage.py", mode, copy)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     assert copy.read_text() != fresh_report.read_text()
-    problems = report_problems(copy.read_text(), figs, gate_run["verdict"].data["checks"])
+    problems = report_problems(copy.read_text(), figs, drvbench_run["verdict"].data["checks"])
     expect = {"power": ": power ", "delay": ": rise ", "swap": ": rise ", "drop": ": not in the report",
               "garble": ": swing '0.6x3 V' does not read"}[mode]
     assert any(expect in p for p in problems), problems
@@ -611,18 +582,8 @@ def test_report_names_a_netlist_outside_the_project(tmp_path):
 # ---------------------------------------------------------------------------------------------------
 # The bench's own limits in judge_run, each just inside and just past, on hand-made measurements
 
-def _measured(**change) -> dict:
-    """Measurements of a run that switches (0.6 V swing at typ), settles and meets both edges."""
-    t = {"fall": db._t_rise(db.LAST), "rise": db._t_fall(db.LAST)}
-    r = {"vh": 0.9, "vh_prev": 0.9, "vh_early": 0.9, "vl": 0.3, "vl_prev": 0.3, "vl_early": 0.3,
-         "ta_fall": t["fall"] + 100e-12, "tx_fall": t["fall"] + 300e-12,
-         "ta_rise": t["rise"] + 100e-12, "tx_rise": t["rise"] + 300e-12, "q_drv": -4e-12}
-    r.update(change)
-    return r
-
-
 def _run(**change) -> db.Figures:
-    return db.judge_run("ls_drv", gate.TYP5, Path("hand-made"), _measured(**change))
+    return db.judge_run("ls_drv", gate.TYP5, Path("hand-made"), bench_measurements(**change))
 
 
 def test_hand_made_run_passes():
@@ -636,7 +597,7 @@ def test_settle_limit_on_each_reading(level, sign):
     """Each of the four settling comparisons alone, 0.1 % inside and 0.1 % past SETTLE_TOL of the swing,
     the level moved up and down."""
     tol = db.SETTLE_TOL * 0.6
-    base = _measured()[level]
+    base = bench_measurements()[level]
     inside = _run(**{level: base + sign * tol * 0.999})
     past = _run(**{level: base + sign * tol * 1.001})
     assert inside.ok, inside.misses
@@ -672,7 +633,7 @@ def test_crossing_window_end(edge, shift, ok):
 def test_input_that_does_not_cross_and_output_before_input(edge):
     f = _run(**{f"ta_{edge}": None})
     assert f.misses == [f"{edge} edge: the driver's input A does not cross Vdd/2"], f.misses
-    ta = _measured()[f"ta_{edge}"]
+    ta = bench_measurements()[f"ta_{edge}"]
     f = _run(**{f"tx_{edge}": ta - 1e-12})
     assert f.misses == [f"{edge} edge: X crosses the middle of its swing 1.0 ps before A crosses Vdd/2"], f.misses
 
@@ -695,11 +656,11 @@ def test_claims_rows_for_runs_that_ran_missed_or_are_absent():
     assert "typ 0.96V 1pF: not run" in rows[1] and "no figure" in rows[1], rows[1]
 
 
-def test_committed_report_claims_match_a_fresh_run(gate_run):
+def test_committed_report_claims_match_a_fresh_run(drvbench_run):
     """The SPEC 7.2 rows of cells/ls_drv/bench.md say what the fresh run's say, numbers aside (those are
     compared figure by figure above)."""
     words = lambda ln: re.sub(r"-?\d+\.\d+", "N", " ".join(ln.split()))   # noqa: E731
-    fresh = [words(ln) for ln in gate_run["verdict"].lines if ln.startswith("| ") and "claim" not in ln
+    fresh = [words(ln) for ln in drvbench_run["verdict"].lines if ln.startswith("| ") and "claim" not in ln
              and ("independent of load" in ln or "re-sizing" in ln)]
     committed = [words(ln) for ln in REPORT.read_text().splitlines() if ln.startswith("| ")
                  and ("independent of load" in ln or "re-sizing" in ln)]
@@ -722,11 +683,11 @@ def test_chain_has_ls_drvs_gate_width(figs):
     """The chain of the session's run has the same total gate width as ls_drv's schematic (to the 5 nm grid
     of its four devices)."""
     total = db.gate_width(SCHEMATIC, "ls_drv")
-    chain = db.chain(total, float(record()["v1p20"]["split"]), db.finger_max())
+    chain = db.chain(total, float(record()[gate.run_key(gate.TYP5.supply)]["split"]), db.finger_max())
     assert db.gate_width(chain.text, chain.cell) == pytest.approx(total, abs=4 * 0.005)
 
 
-def test_gate_passes_on_the_committed_state(gate_run):
+def test_gate_passes_on_the_committed_state(drvbench_run):
     """The gate on the committed schematic, sizing record and unmet list: every check met or listed."""
-    v = gate_run["verdict"]
+    v = drvbench_run["verdict"]
     assert v.ran and v.passed, v.report()

@@ -1,5 +1,6 @@
 """ls_drv's sizing (cells/ls_drv/size.py, its record sizing.toml): the schematic holds the recorded 1.2 V
-choice, the choice re-simulated at the bench's default step gives the recorded figures at typ 5 pF, a
+choice, the choice as the driver bench gate simulates it (the session's one run) gives the recorded figures
+at every condition, a
 record with one width changed no longer agrees with the schematic, and the constraint evaluator, the grid
 snapping and the netlist rewriting of size.py, on hand-made figures and sizes, each just inside and just
 past its limit."""
@@ -13,9 +14,10 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, load_case
+from conftest import CASES, bench_measurements, load_case
 from shwing import CELLS_DIR
 from shwing import drvbench as db
+from shwing.gates import drvbench as gate
 
 
 def _load_size():
@@ -28,6 +30,7 @@ def _load_size():
 
 size = _load_size()
 FMAX = db.finger_max()
+KEY = gate.run_key(gate.TYP5.supply)       # the 1.2 V run's table in sizing.toml
 TYP1, TYP5 = db.Condition("typ", 1e-12), db.Condition("typ", 5e-12)
 SLOW1, SLOW5 = db.Condition("slow", 1e-12), db.Condition("slow", 5e-12)
 
@@ -36,8 +39,8 @@ def record() -> dict:
     return tomllib.loads(size.TOML.read_text())
 
 
-def sizes_of(rec: dict, key: str = "v1p20") -> dict:
-    return {d: (v["w"], v["ng"]) for d, v in rec[key]["sizes"].items()}
+def sizes_of(rec: dict, key: str | None = None) -> dict:
+    return {d: (v["w"], v["ng"]) for d, v in rec[key or KEY]["sizes"].items()}
 
 
 # (a) the schematic holds the recorded 1.2 V choice
@@ -47,7 +50,7 @@ def test_schematic_has_the_recorded_choice():
     assert set(sizes) == set(size.TABLE_I)
     assert size.check_sizes(size.SPICE.read_text(), sizes) == []
     total = db.gate_width(size.SPICE, "ls_drv")
-    assert abs(total - record()["v1p20"]["chosen"]["total_w_um"]) < 1e-6
+    assert abs(total - record()[KEY]["chosen"]["total_w_um"]) < 1e-6
     assert total <= size.CAP_W
 
 
@@ -62,23 +65,22 @@ def test_record_with_one_width_changed_fails(tmp_path):
     assert len(bad) == 1 and bad[0].startswith("MD10:"), (line, bad)
 
 
-# (b) the chosen point, simulated again at the default step, gives the recorded figures at typ 5 pF
+# (b) the chosen point, as the driver bench gate simulates it (the session's shared run, conftest's
+# drvbench_run), gives the recorded figures at every condition, and the chain's recorded power
 
-def test_chosen_point_reproduces_the_record(tmp_path):
-    rec = record()["v1p20"]
-    want = rec["chosen"]["figures"]["typ 5pF"]
-    chain = db.chain(rec["chosen"]["total_w_um"], rec["split"], FMAX)
-    got, ch = db.simulate_many([(db.ls_drv(), TYP5, tmp_path / "ls_drv"), (chain, TYP5, tmp_path / "chain")],
-                               workers=2)
-    assert not isinstance(got, Exception), got
-    assert not isinstance(ch, Exception), ch
-    g = size.fig_record(got)
-    assert g["misses"] == want["misses"]
+@pytest.mark.parametrize("label", [c.label for c in db.CONDITIONS])
+def test_chosen_point_reproduces_the_record(drvbench_run, label):
+    rec = record()[KEY]
+    figs = {(f.driver, f.condition.label): f for f in drvbench_run["verdict"].data["figures"].values()}
+    want = rec["chosen"]["figures"][label]
+    g = size.fig_record(figs[("ls_drv", label)])
+    assert g.get("misses", []) == want.get("misses", [])
     for k in ("swing_v", "v_high_v", "v_low_v", "power_mw"):
         assert abs(g[k] - want[k]) <= 0.01 * abs(want[k]), (k, g[k], want[k])
     for k in ("delay_rise_ps", "delay_fall_ps", "delay_worst_ps"):
         assert abs(g[k] - want[k]) <= 0.5, (k, g[k], want[k])
-    assert abs(ch.power * 1e3 - rec["chosen"]["chain_power_mw"]) <= 0.01 * rec["chosen"]["chain_power_mw"]
+    chain = figs[("chain", "typ 5pF")]
+    assert abs(chain.power * 1e3 - rec["chosen"]["chain_power_mw"]) <= 0.01 * rec["chosen"]["chain_power_mw"]
 
 
 # the constraint evaluator on hand-made figures
@@ -161,11 +163,7 @@ def test_finger_limits():
 def _judged(vl_early: float):
     """Figures made by the bench's own judge from hand-made measurements: a 0.6 V swing whose low level
     moves (0.3 - vl_early) V in the last 100 ps before it is read."""
-    t = {"fall": db._t_rise(db.LAST), "rise": db._t_fall(db.LAST)}
-    r = {"vh": 0.9, "vh_prev": 0.9, "vh_early": 0.9, "vl": 0.3, "vl_prev": 0.3, "vl_early": vl_early,
-         "ta_fall": t["fall"] + 100e-12, "tx_fall": t["fall"] + 300e-12,
-         "ta_rise": t["rise"] + 100e-12, "tx_rise": t["rise"] + 300e-12, "q_drv": -4e-12}
-    return db.judge_run("ls_drv", TYP5, Path("."), r)
+    return db.judge_run("ls_drv", TYP5, Path("."), bench_measurements(vl_early=vl_early))
 
 
 def test_settle_miss_counts_by_how_far_it_moved():

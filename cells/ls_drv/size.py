@@ -74,7 +74,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, spice
+from shwing import BUILD_DIR, CELLS_DIR, pdk, spice
 from shwing import drvbench as db
 from shwing.gates import drvbench as gate
 
@@ -93,8 +93,8 @@ TABLE_I = {
     "MD5": ("P", 0.28), "MD7": ("P", 4.0), "MD8": ("N", 0.28), "MD10": ("N", 28.0), "MD11": ("N", 4.3),
 }
 CAP_W = round(sum(w for _, w in TABLE_I.values()), 6)   # um: Table I's total gate width (222.14)
-W_MIN = 0.15               # um per finger: Act.a (SG13G2 Layout Rules, 5.5) and the sg13_lv model's wmin
-GRID = 0.005               # um: the grid of a finger's width
+W_MIN = pdk.rule("Act_a")  # um per finger: Act.a (0.15 um, SG13G2 Layout Rules, 5.5), the sg13_lv model's wmin
+GRID = pdk.rule("grid")    # um: the kit's grid (0.005 um), a finger's width lies on it
 # SPEC 7.5's limits, as the drvbench gate judges them
 POWER_RATIO = gate.POWER_RATIO_MAX       # power at most this times the chain's (typ 5 pF)
 SWING_MATCH = gate.SWING_MATCH           # swings at 1 pF and 5 pF (typ) within 5 % of each other
@@ -203,17 +203,11 @@ def check_all(figs: list, chain_power: float | None, sizes: dict[str, tuple[floa
                          run_violation(f)))
     figs_ok = [f for f in figs if f.ok]       # a run that missed gives no figure to the terms below
     t1, t5 = _find(figs_ok, "typ", 1e-12), _find(figs_ok, "typ", 5e-12)
-    if t5 is None or t5.power is None or not chain_power:
-        out.append(Check("power / chain's power, typ 5 pF", None, f"<= {POWER_RATIO:g}", 1.0))
-    else:
-        r = gate.power_ratio(t5.power, chain_power)
-        out.append(Check("power / chain's power, typ 5 pF", r, f"<= {POWER_RATIO:g}", max(0.0, r / POWER_RATIO - 1)))
-    if t1 is None or t5 is None or t1.swing is None or t5.swing is None or min(t1.swing, t5.swing) <= 0:
-        out.append(Check("swing 1 pF vs 5 pF, typ: difference / the lesser", None, f"<= {SWING_MATCH:g}", 1.0))
-    else:
-        r = gate.swing_apart(t1.swing, t5.swing)
-        out.append(Check("swing 1 pF vs 5 pF, typ: difference / the lesser", r, f"<= {SWING_MATCH:g}",
-                         max(0.0, r / SWING_MATCH - 1)))
+    for name, r, limit in (("power / chain's power, typ 5 pF",
+                            gate.power_ratio(t5.power, chain_power) if t5 else None, POWER_RATIO),
+                           ("swing 1 pF vs 5 pF, typ: difference / the lesser",
+                            gate.swing_apart(t1.swing, t5.swing) if t1 and t5 else None, SWING_MATCH)):
+        out.append(Check(name, r, f"<= {limit:g}", 1.0 if r is None else max(0.0, r / limit - 1)))
     for f in figs:
         floor = swing_floor(f.condition)
         if floor is not None:
@@ -223,10 +217,10 @@ def check_all(figs: list, chain_power: float | None, sizes: dict[str, tuple[floa
     total = round(sum(w for w, _ in sizes.values()), 6)
     out.append(Check("total gate width (um)", total, f"<= {cap:g}", max(0.0, total / cap - 1)))
     small = sum((W_MIN - w / ng) / W_MIN for w, ng in sizes.values() if w / ng < W_MIN - 1e-9)
-    out.append(Check("fingers below 0.15 um", float(sum(1 for w, ng in sizes.values() if w / ng < W_MIN - 1e-9)),
+    out.append(Check(f"fingers below {W_MIN:g} um", float(sum(1 for w, ng in sizes.values() if w / ng < W_MIN - 1e-9)),
                      "none", small))
     off = sum(1 for w, ng in sizes.values() if abs(w / ng / GRID - round(w / ng / GRID)) > 1e-6)
-    out.append(Check("fingers off the 5 nm grid", float(off), "none", float(off)))
+    out.append(Check(f"fingers off the {GRID * 1e3:g} nm grid", float(off), "none", float(off)))
     badng = sum(1 for w, ng in sizes.values() if ng != db.fingers(w, fmax))
     out.append(Check("devices with ng other than ceil(W / finger_max)", float(badng), "none", float(badng)))
     return out
@@ -481,10 +475,6 @@ def toml_text(d: dict, path: tuple = (), inline=("sizes", "table_i")) -> str:
     return out
 
 
-def run_key(vdd: float) -> str:
-    return "v" + spice.volts_tag(vdd)
-
-
 # ---- the report ----
 
 def _f(v, nd=1):
@@ -577,7 +567,7 @@ def report(data: dict) -> str:
         unmet = [c["name"] for c in ch["checks"] if not c["met"]]
         dt = ch.get("delay_target", {})
         L += ["", "Met: " + ("every constraint" if not unmet else "all but: " + "; ".join(unmet)) +
-              (". Delay target of 217 ps: " + ("met" if dt.get("met") else "not met") if dt else "") + "."]
+              (f". Delay target of {DELAY_TARGET * 1e12:g} ps: " + ("met" if dt.get("met") else "not met") if dt else "") + "."]
         if "sizes_1p20" in r:
             o = r["sizes_1p20"]
             t5 = next(k for k in ch["figures"] if k.endswith(" 5pF"))
@@ -646,7 +636,7 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", type=Path, default=None, help="run folders (default build/sizing/<key>)")
     args = ap.parse_args(argv)
     t0 = time.time()
-    key = run_key(args.vdd)
+    key = gate.run_key(args.vdd)
     conds, vdd = conditions_for(args.vdd)
     if args.apply and vdd is not None:
         ap.error("--apply writes the 1.2 V choice only")
@@ -663,8 +653,9 @@ def main(argv=None) -> int:
     bench.split, _ = bench.choose_split(total0, SEARCH_STEP)
     split_search = bench.split
     log(f"  chain split for the search (at {total0:.3f} um): {bench.split}")
-    if vdd is not None and "v1p20" in data:
-        x12 = {g: data["v1p20"]["sizes"][ds[0]]["w"] for g, ds in GROUPS.items()}
+    k12 = gate.run_key(spice.CORNERS["typ"].vdd)           # the 1.2 V run's table
+    if vdd is not None and k12 in data:
+        x12 = {g: data[k12]["sizes"][ds[0]]["w"] for g, ds in GROUPS.items()}
         e_t, e_12 = bench.evaluate([table_x, x12])
         if better(e_12, e_t):
             x0, start_from = x12, "the recorded 1.2 V choice (it ranks better than Table I at this supply)"
@@ -701,8 +692,8 @@ def main(argv=None) -> int:
         "chosen": eval_record(chosen), "start": eval_record(start), "history": totals["history"],
         "walk_back": back,
     }
-    if vdd is not None and "v1p20" in data:
-        s12 = {d: (v["w"], v["ng"]) for d, v in data["v1p20"]["sizes"].items()}
+    if vdd is not None and k12 in data:
+        s12 = {d: (v["w"], v["ng"]) for d, v in data[k12]["sizes"].items()}
         x12 = {g: s12[ds[0]][0] for g, ds in GROUPS.items()}
         e12 = bench.evaluate([x12], step=db.STEP, split=split)[0]
         rec["sizes_1p20"] = eval_record(e12)

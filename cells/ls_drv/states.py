@@ -37,7 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from shwing import BUILD_DIR, CELLS_DIR, ROOT, spice
-from shwing.drvbench import EDGE, IN_INV, PERIOD, SETTLE_SPAN, STEP, T0, stimulus
+from shwing.drvbench import EDGE, IN_INV, PERIOD, PORTS, SETTLE_SPAN, STEP, T0, stimulus
 
 CELL = "ls_drv"
 NETLIST = CELLS_DIR / CELL / "ls_drv.spice"
@@ -214,8 +214,8 @@ def simulate(netlist: Path = NETLIST, folder: Path = FOLDER) -> States:
     text = (folder / name).read_text()
     ports = spice.subckt_ports(text, CELL)
     devices = terminals(text)
-    if sorted(ports) != ["A", "VDD", "VSS", "X"]:
-        raise spice.SpiceError(f".subckt {CELL} ports {ports}, want A X VDD VSS")
+    if ports is None or sorted(ports) != sorted(PORTS):
+        raise spice.SpiceError(f".subckt {CELL} ports {ports}, want {' '.join(PORTS)}")
     spice.run_deck(deck(name, ports), folder)
     vt = _read_vt((folder / "ngspice.log").read_text())
     wave = folder / "states.txt"
@@ -294,7 +294,7 @@ def report(s: States) -> str:
     bad = [m for ok, m in res.values() if not ok]
     path = s.netlist.resolve()
     path = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    lines = [f"ls_drv node states: {path}; {CORNER} ({vdd:g} V), {LOAD * 1e12:g} pF, 500 MHz, "
+    lines = [f"ls_drv node states: {path}; {CORNER} ({vdd:g} V), {LOAD * 1e12:g} pF, {1e-6 / PERIOD:g} MHz, "
              f"{EDGE * 1e12:g} ps edges, input inverter Wp {IN_INV['wp']:g} / Wn {IN_INV['wn']:g} um",
              f"instants (period {PERIODS} of {PERIODS}): {when}",
              f"readings: A, ou*, od*, of1, gu, gd high > {HIGH_FRAC * vdd:.3f} V, low < {LOW_FRAC * vdd:.3f} V "

@@ -67,16 +67,24 @@ def swing_apart(s1: float, s5: float) -> float | None:
     return abs(s1 - s5) / min(s1, s5) if s1 and s5 and min(s1, s5) > 0 else None
 
 
+def run_key(vdd: float) -> str:
+    """The table of a sizing run in sizing.toml: v1p20 for the run at 1.2 V."""
+    return "v" + spice.volts_tag(vdd)
+
+
+def _ok(figs: dict, driver: str, cond: db.Condition):
+    """The driver's Figures at the condition, or None when it did not run or missed there."""
+    f = figs.get((driver, cond))
+    return f if f is not None and f.ok else None
+
+
 def miss_key(driver: str, cond: db.Condition) -> str:
     return f"{driver} {cond.label}"
 
 
 def judge(figs: dict) -> list[Check]:
     """The SPEC 7.5 targets on ls_drv from {(driver, Condition): Figures}: one Check each."""
-    def fig(driver, cond):
-        f = figs.get((driver, cond))
-        return f if f is not None and f.ok else None
-
+    fig = lambda driver, cond: _ok(figs, driver, cond)   # noqa: E731
     out = []
     d5 = fig("ls_drv", TYP5)
     w = d5.delay_worst if d5 else None
@@ -118,10 +126,12 @@ def _sizes_netlist(schematic: Path, sizes: dict, out: Path) -> Path:
 
 def jobs(netlist: Path, out: Path, record: dict) -> list[tuple]:
     """Every run: three drivers at the four conditions of SPEC 2.5, and ls_drv at 0.96 V with its own sizes
-    and with the 0.96 V optimum's (SPEC 7.2)."""
+    and with the 0.96 V optimum's (SPEC 7.2). The 0.96 V optimum is the schematic with that run's widths,
+    whatever netlist is benched."""
     total = db.gate_width(Path(netlist), "ls_drv")
-    drivers = [db.ls_drv(netlist), db.chain(total, float(record["v1p20"]["split"]), db.finger_max()), db.buf_8()]
-    low_sizes = record["v" + spice.volts_tag(LOW_VDD)]["sizes"]      # the 0.96 V run's widths by paper name
+    split = float(record[run_key(spice.CORNERS["typ"].vdd)]["split"])
+    drivers = [db.ls_drv(netlist), db.chain(total, split, db.finger_max()), db.buf_8()]
+    low_sizes = record[run_key(LOW_VDD)]["sizes"]      # the 0.96 V run's widths by paper name
     low = db.Driver(LOW_SIZES, "ls_drv",
                     _sizes_netlist(CELLS_DIR / "ls_drv" / "ls_drv.spice", low_sizes, out / f"{LOW_SIZES}.spice"))
     js = [(d, c, out / f"{d.name}_{_slug(c)}") for d in drivers for c in db.CONDITIONS]
@@ -179,9 +189,7 @@ def table(results: list) -> list[str]:
 def claims(figs: dict) -> list[str]:
     """SPEC 7.2: the paper's claims beside this library's figures, printed and never judged. A run that
     missed (did not switch or settle) is written as a miss, without figures."""
-    def f(driver, cond):
-        x = figs.get((driver, cond))
-        return x if x is not None and x.ok else None
+    f = lambda driver, cond: _ok(figs, driver, cond)   # noqa: E731
 
     def said(driver, cond, figure: str) -> str:
         x = figs.get((driver, cond))
