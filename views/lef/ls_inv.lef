@@ -14,6 +14,8 @@ MACRO ls_inv
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.395 1.33 1.745 ;
@@ -22,6 +24,7 @@ MACRO ls_inv
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.615 0.65 0.845 3.13 ;

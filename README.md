@@ -33,7 +33,8 @@ miss; it exits non-zero on any miss.
 
 ## Committed views
 
-`views/` holds what a block needs from the library: `lef/<cell>.lef`, `lib/shwing_typ_1p20V_25C.lib` and
+`views/` holds what a block needs from the library: `lef/<cell>.lef` (with each signal pin's antenna data,
+ANTENNAGATEAREA and ANTENNADIFFAREA traced from the GDS as the kit's cells carry them), `lib/shwing_typ_1p20V_25C.lib` and
 `lib/shwing_slow_1p08V_125C.lib` (named and conditioned as the kit's own Liberty files),
 `verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. The gates
 regenerate each from source and compare. After a change to a cell, `python -m shwing build
