@@ -1,13 +1,13 @@
 """The main job: build every cell from source into build/<cell>/ and sign it off (SPEC 8.1 to 8.7: the
 view checks of SPEC 8.6 are the lef, liberty and verilog gates).
 
-Per cell: GDS through Magic, LEF, extracted netlists (LVS and parasitic), Liberty typ and slow,
-Verilog, CDL; then every gate, and one table of cell x gate with each verdict and its time.
+Per cell: GDS through Magic, LEF, extracted netlists (LVS, and parasitic at each corner's RC: typical for
+typ, maximum for slow, SPEC 2.10), Liberty typ and slow each from its corner's netlist, Verilog, CDL;
+then every gate, and one table of cell x gate with each verdict and its time.
 """
 from __future__ import annotations
 
 import time
-from pathlib import Path
 
 from shwing import BUILD_DIR, CELLS_DIR, layout
 from shwing.verdict import Verdict, could_not_run, fail, state
@@ -106,7 +106,7 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
     results.append(ended(v))
     v, _ = step("cdl-write", cell, lambda: cdl.write([cell], out / f"{cell}.cdl"))
     results.append(ended(v))
-    v, pex = step("extract", cell, lambda: extract.extract_pex(gds, cell, out))
+    v, pex = step("extract", cell, lambda: extract.extract_corners(gds, cell, out))
     results.append(ended(v))
     signed = [ended(_as(drc.check(gds, cell), "drc", cell)),
               ended(_as(drc.check(gds, cell, array=True), "drc-array", cell)),
@@ -115,7 +115,7 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
     results.append(ended(_as(xor.check(gds, cell), "xor", cell)))
     if pex is None:
         return results
-    v, regen = step("char", cell, lambda: libview.regenerate(Path(pex.netlist), (cell,), out / "char"))
+    v, regen = step("char", cell, lambda: libview.regenerate(pex, (cell,), out / "char"))
     results.append(ended(v))
     if regen is not None:
         libview.write_all(regen, out / "lib")
@@ -127,10 +127,10 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
             template.write_markdown()
     results.append(ended(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell)))
     if regen is not None:
-        lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)
+        lv = liberty.compare(regen, None, pex, out / "liberty_gate", cell)
         results.append(ended(_as(lv, "liberty", cell)))
     results.append(ended(_as(verilog.check(cell), "verilog", cell)))
-    results.append(ended(_as(sim.check(Path(pex.netlist), cell, None, out / "sim"), "sim", cell)))
+    results.append(ended(_as(sim.check(pex, cell, None, out / "sim"), "sim", cell)))
     return results
 
 

@@ -309,22 +309,24 @@ def _leak_deck(corner: str, netlist_name: str, netlist_text: str, cell: str, tom
     return "\n".join(lines), names
 
 
-def characterize_many(netlist: Path, cell: str, corners: list[str], workdir: Path,
+def characterize_many(netlist: Path | dict, cell: str, corners: list[str], workdir: Path,
                       workers: int = spice.MAX_WORKERS) -> dict[str, dict]:
-    """Characterize cell at each corner; all decks share one pool of at most two workers."""
-    netlist = Path(netlist)
+    """Characterize cell at each corner, on one netlist or on {corner: netlist} (SPEC 2.10: each corner's
+    own extraction); all decks share one pool of at most two workers."""
+    from shwing.extract import per_corner
+    nets = per_corner(netlist, corners)
     toml = cell_toml(cell)
     if len(toml.get("inputs", [])) != 1 or len(toml.get("outputs", [])) != 1:
         raise ValueError(f"{cell}: this characterizer handles one input and one output")
     workdir = spice.fresh_folder(workdir)
-    text = netlist.read_text() if netlist.is_file() else ""
+    texts = {c: n.read_text() if n.is_file() else "" for c, n in nets.items()}
     # stage 1: the input waveform model of each corner
     shape_jobs, window = [], {}
     for corner in corners:
         conv = kit_conventions(corner)
         folder = workdir / corner / "shape"
-        name = spice.prepare_netlist(netlist, folder, cell)
-        deck, window[corner] = _shape_deck(corner, name, text, cell, toml, conv)
+        name = spice.prepare_netlist(nets[corner], folder, cell)
+        deck, window[corner] = _shape_deck(corner, name, texts[corner], cell, toml, conv)
         shape_jobs.append((deck, folder, []))
     spice.run_many(shape_jobs, workers)
     shapes = {c: _read_shapes(workdir / c / "shape", kit_conventions(c), window[c]) for c in corners}
@@ -334,20 +336,20 @@ def characterize_many(netlist: Path, cell: str, corners: list[str], workdir: Pat
         conv = kit_conventions(corner)
         for j, load in enumerate(conv["loads"]):
             folder = workdir / corner / f"load{j}"
-            name = spice.prepare_netlist(netlist, folder, cell)
-            deck, names, times = _arc_deck(corner, name, text, cell, toml, load, conv, shapes[corner])
+            name = spice.prepare_netlist(nets[corner], folder, cell)
+            deck, names, times = _arc_deck(corner, name, texts[corner], cell, toml, load, conv, shapes[corner])
             jobs.append((deck, folder, names))
             plan.append((corner, "arc", j, times))
         folder = workdir / corner / "leak"
-        name = spice.prepare_netlist(netlist, folder, cell)
-        deck, names = _leak_deck(corner, name, text, cell, toml)
+        name = spice.prepare_netlist(nets[corner], folder, cell)
+        deck, names = _leak_deck(corner, name, texts[corner], cell, toml)
         jobs.append((deck, folder, names))
         plan.append((corner, "leak", None, None))
     results = spice.run_many(jobs, workers)
     out = {}
     for corner in corners:
         conv = kit_conventions(corner)
-        out[corner] = _assemble(corner, cell, toml, netlist, conv,
+        out[corner] = _assemble(corner, cell, toml, nets[corner], conv,
                                 [(p, r) for p, r in zip(plan, results) if p[0] == corner])
     return out
 

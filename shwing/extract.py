@@ -9,9 +9,16 @@ devices come out as subcircuit calls `X.. d g s b sg13_lv_nmos ... w=0.6u l=0.13
 units (µm with a `u` suffix) as the project's schematics (written for each cell, not derived from its layout).
 
 - extract_lvs(gds, top, outdir): `ext2spice lvs` (hierarchical, no parasitics) -> outdir/<top>.lvs.spice
-- extract_pex(gds, top, outdir): capacitance with `ext2spice cthresh 0` and resistance from
-  `extresist all` (`ext2spice extresist on`) -> outdir/<top>.pex.spice. If extresist fails, the
-  extraction fails: there is no capacitance-only fall-back.
+- extract_pex(gds, top, outdir, rc): capacitance with `ext2spice cthresh 0` and resistance from
+  `extresist all` (`ext2spice extresist on`) -> outdir/<top>.pex.spice (rc "typical", the kit's
+  ngspice() style) or outdir/<top>.maxrc.pex.spice (rc "maximum": the technology derived by
+  shwing.rcmax is loaded with `tech load` and its style selected; SPEC 2's table, SPEC 2.10). If
+  extresist fails, the extraction fails: there is no capacitance-only fall-back. A maximum-RC
+  extraction that cannot derive its technology (factor table or kit file missing or not understood)
+  fails too: it never falls back to typical. The netlist's first line names its RC (netlist_rc).
+- extract_corners(gds, top, outdir): {corner: netlist}, each corner's RC as flow/block/rc_corners.toml
+  pairs them (typ: typical, slow: maximum; corner_rc); corner_problems(netlists) says where a netlist
+  given for a corner carries another corner's RC.
 
 Magic keeps going after most errors in batch mode (a truncated GDS is reported as "Unexpected EOF" while
 `gds read` still returns normally), so every step is wrapped in `catch`, prints a SHWING-OK or SHWING-ERROR
@@ -35,6 +42,9 @@ from shwing import pdk, tools
 from shwing.spice import subckt_ports
 
 MAGIC_TIMEOUT = 600        # seconds for one Magic run
+KIT_STYLE = "ngspice()"    # the kit's extract style, typical variant
+RC_WORDS = ("typical", "maximum")      # rc_corners.toml's [corner.*] rc words
+RC_HEAD = re.compile(r"^\* shwing\.extract: interconnect RC (\w+)\b")
 
 
 class ExtractError(RuntimeError):
@@ -81,8 +91,9 @@ def tcl_quote(s: str) -> str:
     return s
 
 
-def _script(gds: Path, top: str, workdir: Path, steps: list[str]) -> str:
-    """Magic Tcl: read the GDS, check the top cell is there, load it, run steps, each under catch."""
+def _script(gds: Path, top: str, workdir: Path, steps: list[str], prelude: list[str] | None = None) -> str:
+    """Magic Tcl: the prelude steps (default: select the kit's extract style), read the GDS, check the
+    top cell is there, load it, run steps, each under catch."""
     g, t, w = tcl_quote(str(gds)), tcl_quote(top), tcl_quote(str(workdir))
     lines = [
         "# Written by shwing.extract; run with magic -dnull -noconsole -rcfile <kit magicrc>.",
@@ -95,7 +106,12 @@ def _script(gds: Path, top: str, workdir: Path, steps: list[str]) -> str:
         "  return 1",
         "}",
         f"cd {w}",
-        "shwing_step {extract style ngspice()}",
+    ]
+    lines += [f"shwing_step {{{s}}}" for s in (prelude or [f"extract style {KIT_STYLE}"])]
+    # Magic only prints a refusal of an unknown style and returns normally: print the style now in use
+    # after a marker, for _problems to read.
+    lines += ['puts "SHWING-STYLE"', "extract style"]
+    lines += [
         f"shwing_step {{gds read {g}}}",
         f"if {{[lsearch -exact [cellname list allcells] {t}] < 0}} {{",
         f'  puts "SHWING-ERROR: top cell {t} not in the GDS"',
@@ -127,12 +143,17 @@ def _run(script: str, workdir: Path, name: str) -> tuple[subprocess.CompletedPro
     return run_magic(tcl, workdir, f"{name}.out"), workdir / f"{name}.out"
 
 
-def _problems(cp: subprocess.CompletedProcess, steps: list[str]) -> list[str]:
+def _problems(cp: subprocess.CompletedProcess, steps: list[str], prelude: list[str] | None = None) -> list[str]:
     """Magic's exit code if not 0, every SHWING-ERROR, every other line with the word 'error' in it, and
-    every step without its OK marker (the style and the GDS read are steps too)."""
+    every step without its OK marker (the prelude, by default the style, and the GDS read are steps too)."""
     out = cp.stdout or ""
     bad = [] if cp.returncode == 0 else [f"magic exited {cp.returncode}"]
-    steps = ["extract style ngspice()"] + steps
+    prelude = prelude or [f"extract style {KIT_STYLE}"]
+    steps = prelude + steps
+    want = [s.split()[-1] for s in prelude if s.startswith("extract style ")]
+    used = re.search(r"^SHWING-STYLE\n(?:.*\n)*?The current style is \"([^\"]*)\"", out, re.M)
+    if want and (not used or used.group(1) != want[-1]):
+        bad.append(f"extract style in use {used.group(1) if used else 'not printed'}, not {want[-1]}")
     for ln in out.splitlines():
         if ln.startswith("SHWING-OK"):
             continue
@@ -179,29 +200,150 @@ def _finish(net: Path, top: str, log: Path, t0: float, returncode: int, **kw) ->
     return Extraction(net, top, ports, log, time.monotonic() - t0, returncode, **kw)
 
 
-def extract_pex(gds: Path | str, top: str, outdir: Path | str) -> Extraction:
-    """Parasitic netlist -> outdir/<top>.pex.spice: C (cthresh 0) and R (extresist); either missing
-    fails the extraction."""
+def pex_path(outdir: Path | str, top: str, rc: str = "typical") -> Path:
+    """Where extract_pex writes the netlist of this RC."""
+    return Path(outdir) / (f"{top}.pex.spice" if rc == "typical" else f"{top}.maxrc.pex.spice")
+
+
+def extract_pex(gds: Path | str, top: str, outdir: Path | str, rc: str = "typical",
+                rc_table: Path | None = None) -> Extraction:
+    """Parasitic netlist at the interconnect RC `rc` ("typical" or "maximum") -> pex_path(outdir, top, rc):
+    C (cthresh 0) and R (extresist); either missing fails the extraction, and so does a maximum RC whose
+    technology cannot be derived (shwing.rcmax, from rc_table: default flow/block/rc_corners.toml) or a
+    layout on a layer it keeps typical."""
+    from shwing import rcmax
+    if rc not in RC_WORDS:
+        raise ExtractError(f"interconnect RC {rc!r} is not one of {RC_WORDS}")
     t0 = time.monotonic()
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
     check_gds(gds, top)
-    work = _fresh(outdir / "magic_pex")
-    net = outdir / f"{top}.pex.spice"
+    work = _fresh(outdir / ("magic_pex" if rc == "typical" else "magic_pex_maxrc"))
+    net = pex_path(outdir, top, rc)
     if net.exists():
         net.unlink()
+    if rc == "typical":
+        prelude = [f"extract style {KIT_STYLE}"]
+        head = (f"* shwing.extract: interconnect RC typical (SPEC 2): the kit's Magic technology "
+                f"{rcmax.kit_tech().name}, extract style {KIT_STYLE}")
+    else:
+        try:
+            d = rcmax.derive(work / "tech", rc_table)
+        except rcmax.RcError as exc:
+            raise ExtractError(f"maximum-RC technology of {top}: {exc}") from exc
+        drawn = layers_drawn(gds, top, d.kept_layers)
+        if drawn:
+            raise ExtractError(f"{top} draws {', '.join(drawn)}, which the maximum-RC technology keeps "
+                               "typical (no factor in the table): refused")
+        prelude = [f"tech load {tcl_quote(str(d.tech))} -noprompt", f"extract style {d.style}"]
+        head = (f"* shwing.extract: interconnect RC maximum (SPEC 2): Magic style {d.style} of the "
+                f"technology shwing.rcmax derives from the kit's {rcmax.kit_tech().name} with the factors "
+                f"of {_rel(d.table)} [slow_scale]: {rcmax.summary(d)}")
     q = tcl_quote(str(net))
     steps_r = ["extract all", "ext2sim labels on", "ext2sim", "extresist tolerance 10", "extresist all",
                "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on", f"ext2spice -o {q}"]
-    cp, log = _run(_script(gds, top, work, steps_r), work, f"{top}_pex")
-    bad = _problems(cp, ["gds read " + str(gds), f"load {top}"] + steps_r)
+    name = f"{top}_pex" if rc == "typical" else f"{top}_pex_maxrc"
+    cp, log = _run(_script(gds, top, work, steps_r, prelude), work, name)
+    bad = _problems(cp, ["gds read " + str(gds), f"load {top}"] + steps_r, prelude)
     if not bad and not (work / f"{top}.res.ext").is_file():
         bad = [f"extresist wrote no {top}.res.ext"]
     if bad:
-        # No fall-back to a capacitance-only netlist: SPEC 8.4 simulates with R and C.
-        raise ExtractError(f"Magic parasitic extraction of {top} (R and C): " + " | ".join(bad[:5])
+        # No fall-back to a capacitance-only netlist: SPEC 8.4 simulates with R and C. What Magic wrote
+        # is removed, so no later step reads it as this RC's netlist.
+        if net.exists():
+            net.unlink()
+        raise ExtractError(f"Magic parasitic extraction of {top} (R and C, {rc} RC): " + " | ".join(bad[:5])
                            + f" (log {log})")
-    _stamp(net, "* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist (tolerance 10)")
+    _stamp(net, head + "\n* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist (tolerance 10)")
     return _finish(net, top, log, t0, cp.returncode, resistance=True)
+
+
+def _rel(p: Path) -> str:
+    from shwing import ROOT
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def layers_drawn(gds: Path, top: str, layers: list[str]) -> list[str]:
+    """Which of the kit layers (names, any purpose in the kit's layer map) hold a shape under top."""
+    import klayout.db as kdb
+    if not layers:
+        return []
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    found = []
+    for name in layers:
+        nums = [v for k, v in pdk.layers().items() if k.split(".")[0] == name]
+        if not nums:
+            raise ExtractError(f"layer {name} is not in the kit's layer map")
+        for (ln, dt) in nums:
+            li = ly.find_layer(ln, dt)
+            if li is not None and not cell.dbbox_per_layer(li).empty():
+                found.append(name)
+                break
+    return found
+
+
+def netlist_rc(netlist: Path | str) -> str | None:
+    """The interconnect RC named on the first line of a netlist extract_pex wrote ("typical" or
+    "maximum"); None for a netlist it did not write (a schematic)."""
+    p = Path(netlist)
+    if not p.is_file():
+        return None
+    with open(p) as fh:
+        m = RC_HEAD.match(fh.readline())
+    return m.group(1) if m else None
+
+
+def corner_rc(corner: str) -> str:
+    """The interconnect RC SPEC 2's table pairs with the corner, as flow/block/rc_corners.toml holds it
+    (read and checked by shwing.gates.block.load_rc_table)."""
+    from shwing.gates import block
+    return block.load_rc_table()["corner"][corner]["rc"]
+
+
+def extract_corners(gds: Path | str, top: str, outdir: Path | str, corners=None) -> dict[str, Path]:
+    """{corner: parasitic netlist at that corner's RC}; one extraction per RC the corners need."""
+    from shwing import spice
+    corners = list(corners or spice.CORNERS)
+    made: dict[str, Path] = {}
+    out = {}
+    for c in corners:
+        rc = corner_rc(c)
+        if rc not in made:
+            made[rc] = Path(extract_pex(gds, top, outdir, rc).netlist)
+        out[c] = made[rc]
+    return out
+
+
+def default_netlists(outdir: Path | str, top: str, corners=None) -> dict[str, Path]:
+    """{corner: where extract_corners writes that corner's netlist}."""
+    from shwing import spice
+    return {c: pex_path(outdir, top, corner_rc(c)) for c in (corners or spice.CORNERS)}
+
+
+def corner_problems(netlists: dict) -> list[str]:
+    """Each netlist given for a corner that extract_pex wrote at another corner's RC (a netlist with no
+    RC line, such as a schematic, has no parasitics to be wrong)."""
+    bad = []
+    for c, n in netlists.items():
+        rc = netlist_rc(n)
+        if rc is not None and rc != corner_rc(c):
+            bad.append(f"{c}: netlist {n} is extracted at {rc} RC, the corner's is {corner_rc(c)} (SPEC 2.10)")
+    return bad
+
+
+def per_corner(netlist, corners) -> dict[str, Path]:
+    """{corner: Path} from one netlist for every corner or from a {corner: netlist} mapping (which must
+    name every corner)."""
+    if isinstance(netlist, dict):
+        missing = [c for c in corners if c not in netlist]
+        if missing:
+            raise ValueError(f"no netlist given for corner(s) {missing}")
+        return {c: Path(netlist[c]) for c in corners}
+    return {c: Path(netlist) for c in corners}
 
 
 def _stamp(net: Path, line: str) -> None:

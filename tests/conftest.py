@@ -85,10 +85,22 @@ def root() -> Path:
 
 @pytest.fixture(scope="session")
 def ls_inv_pex(ls_inv_gds) -> Path:
-    """ls_inv's netlist with parasitics, extracted by Magic from the GDS built this session."""
+    """ls_inv's netlist with parasitics at typical RC, extracted by Magic from the GDS built this session."""
     from shwing import extract
     ex = extract.extract_pex(ls_inv_gds, "ls_inv", ls_inv_gds.parent)
     return Path(ex.netlist)
+
+
+@pytest.fixture(scope="session")
+def ls_inv_nets(ls_inv_gds, ls_inv_pex) -> dict[str, Path]:
+    """{corner: ls_inv's netlist with parasitics at that corner's RC} (SPEC 2.10): the typical one above,
+    and the maximum-RC one extracted beside it."""
+    from shwing import extract, spice
+    rcs = {c: extract.corner_rc(c) for c in spice.CORNERS}
+    made = {"typical": ls_inv_pex}
+    if "maximum" in rcs.values():
+        made["maximum"] = Path(extract.extract_pex(ls_inv_gds, "ls_inv", ls_inv_gds.parent, "maximum").netlist)
+    return {c: made[rc] for c, rc in rcs.items()}
 
 
 def without_tool(monkeypatch, tmp: Path, *tools: str) -> None:
@@ -137,20 +149,21 @@ def run_once(tmp_path_factory, name: str, make):
 
 
 @pytest.fixture(scope="session")
-def bench_measured(tmp_path_factory, ls_inv_pex) -> dict:
-    """{corner: shwing.bench.Measurements} of ls_inv's extracted netlist, simulated once for the whole
-    test session (run_once, keyed by the netlist and bench.py), so the bench's tests and the Liberty
-    gate's tests compare files with the same runs."""
+def bench_measured(tmp_path_factory, ls_inv_nets) -> dict:
+    """{corner: shwing.bench.Measurements} of ls_inv's extracted netlist at each corner's RC, simulated
+    once for the whole test session (run_once, keyed by the netlists and bench.py), so the bench's tests
+    and the Liberty gate's tests compare files with the same runs."""
     import concurrent.futures
     import hashlib
 
     from shwing import bench, spice
     from shwing.views import liberty as libview
-    tag = hashlib.sha256(Path(ls_inv_pex).read_bytes() + Path(bench.__file__).read_bytes()).hexdigest()[:16]
+    tag = hashlib.sha256(b"".join(Path(ls_inv_nets[c]).read_bytes() for c in spice.CORNERS)
+                         + Path(bench.__file__).read_bytes()).hexdigest()[:16]
 
     def make(folder):
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-            futs = {c: ex.submit(bench.simulate, ls_inv_pex, "ls_inv", c, folder, libview.path_for(c))
+            futs = {c: ex.submit(bench.simulate, ls_inv_nets[c], "ls_inv", c, folder, libview.path_for(c))
                     for c in spice.CORNERS}
             return {c: f.result() for c, f in futs.items()}
     return run_once(tmp_path_factory, f"bench_measurements_{tag}", make)

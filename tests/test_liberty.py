@@ -8,8 +8,9 @@ the damaged entry or table, and the corner. The
 gate's bench term runs the independent bench (shwing/bench.py; its own entry-by-entry cases are in
 tests/test_bench.py).
 
-The netlist is the one the committed views/lib files are generated from: ls_inv's Magic extraction
-with parasitics, made this session from the cell's source (fixture ls_inv_pex).
+The netlists are the ones the committed views/lib files are generated from: ls_inv's Magic extractions
+with parasitics, each corner's at its RC (typ typical, slow maximum; SPEC 2.10), made this session from
+the cell's source (fixture ls_inv_nets).
 """
 from __future__ import annotations
 
@@ -29,8 +30,8 @@ from shwing.views import liberty as libview
 
 
 @pytest.fixture(scope="module")
-def regen(tmp_path_factory, ls_inv_pex) -> dict[str, str]:
-    return libview.regenerate(ls_inv_pex, ("ls_inv",), tmp_path_factory.mktemp("char"))
+def regen(tmp_path_factory, ls_inv_nets) -> dict[str, str]:
+    return libview.regenerate(ls_inv_nets, ("ls_inv",), tmp_path_factory.mktemp("char"))
 
 
 def damaged_copy(tmp_path: Path, script: str, corner: str = "typ") -> Path:
@@ -61,10 +62,10 @@ def test_parser_reads_the_kits_liberty():
 
 
 @pytest.fixture(scope="module")
-def gate_on_committed(regen, tmp_path_factory, ls_inv_pex, bench_measured):
+def gate_on_committed(regen, tmp_path_factory, ls_inv_nets, bench_measured):
     """The gate on the committed files with the independent bench, on the session's bench runs (the
     gate's own simulation path runs in test_bench_term_alone_fails_on_a_halved_table)."""
-    return gate.compare(regen, libview.LIB_DIR, ls_inv_pex, tmp_path_factory.mktemp("gate"),
+    return gate.compare(regen, libview.LIB_DIR, ls_inv_nets, tmp_path_factory.mktemp("gate"),
                         measured=bench_measured)
 
 
@@ -118,13 +119,13 @@ def test_halved_delay_fails(regen, tmp_path):
     assert f"typ: {libview.path_for('typ').name}: 1 finding(s)" in v.report(), v.report()
 
 
-def test_bench_term_alone_fails_on_a_halved_table(tmp_path, ls_inv_pex):
+def test_bench_term_alone_fails_on_a_halved_table(tmp_path, ls_inv_nets):
     """The bench term alone: a copy with ls_inv's cell_rise table halved, compared with a 'regeneration'
     that is the copy itself, so the figure-by-figure term passes and only the bench can fail it. The
     misses are cell_rise checks that are not on the unmet list; no cell_fall check is among them."""
     lib_dir = damaged_copy(tmp_path, "liberty_half_cell_rise.py")
     regen_same = {c: libview.path_for(c, lib_dir).read_text() for c in spice.CORNERS}
-    v = gate.compare(regen_same, lib_dir, ls_inv_pex, tmp_path / "gate")
+    v = gate.compare(regen_same, lib_dir, ls_inv_nets, tmp_path / "gate")
     assert all(v.data["corners"][c]["failures"] == 0 for c in spice.CORNERS), v.report()
     assert not v.passed
     bad = v.data["bench_unlisted"]
@@ -187,10 +188,42 @@ def test_missing_liberty_file_fails(regen, tmp_path):
 
 
 def test_gate_default_is_the_extracted_netlist():
+    """Each corner's default is the build's extraction at the corner's RC (SPEC 2.10)."""
     ap = argparse.ArgumentParser()
     gate.add_arguments(ap)
     assert ap.parse_args([]).netlist is None
-    assert gate.default_netlist("ls_inv") == BUILD_DIR / "ls_inv" / "ls_inv.pex.spice"
+    assert gate.default_netlist("ls_inv") == {"typ": BUILD_DIR / "ls_inv" / "ls_inv.pex.spice",
+                                              "slow": BUILD_DIR / "ls_inv" / "ls_inv.maxrc.pex.spice"}
+
+
+def test_each_corner_from_its_own_extraction(regen, ls_inv_nets):
+    """SPEC 2.10: the regeneration's header names, per corner, the netlist it was characterized on and
+    that netlist's RC: typical at typ, maximum at slow; and the two netlists differ."""
+    assert ls_inv_nets["typ"] != ls_inv_nets["slow"]
+    for corner, rc in (("typ", "typical"), ("slow", "maximum")):
+        head = regen[corner].split("*/")[0]
+        assert f"ls_inv: {libview._rel(ls_inv_nets[corner])} (sha256 " in head, head
+        assert libview.RC_TEXT[rc] in head, head
+        other = libview.RC_TEXT["maximum" if rc == "typical" else "typical"]
+        assert other not in head, head
+
+
+def test_typical_rc_at_slow_is_refused(tmp_path, ls_inv_pex, ls_inv_nets, bench_measured):
+    """The typical-RC extraction given for the slow corner is refused by the regeneration and by the
+    gate's bench term at that corner (could not run), and so is the maximum-RC one given for typ."""
+    with pytest.raises(ValueError, match=r"slow: netlist .* is extracted at typical RC, the corner's is maximum"):
+        libview.regenerate({"typ": ls_inv_pex, "slow": ls_inv_pex}, ("ls_inv",), tmp_path / "char")
+    with pytest.raises(ValueError, match=r"typ: netlist .* is extracted at maximum RC, the corner's is typical"):
+        libview.regenerate(ls_inv_nets["slow"], ("ls_inv",), tmp_path / "char2")
+    regen_same = {c: libview.path_for(c).read_text() for c in spice.CORNERS}
+    v = gate.compare(regen_same, libview.LIB_DIR, {"typ": ls_inv_pex, "slow": ls_inv_pex}, tmp_path / "gate",
+                     measured=bench_measured)
+    assert not v.passed and not v.ran, v.report()
+    assert "bench slow: could not run: ValueError: slow: netlist" in v.report(), v.report()
+    assert "bench typ: could not run" not in v.report(), v.report()
+    v = gate.check({"typ": ls_inv_pex, "slow": ls_inv_pex}, "ls_inv", None, tmp_path / "check")
+    assert not v.passed and not v.ran
+    assert "is extracted at typical RC, the corner's is maximum (SPEC 2.10)" in v.report(), v.report()
 
 
 def test_gate_missing_netlist_fails(tmp_path):
@@ -372,7 +405,7 @@ def _cell_data(text: str) -> dict:
             "pin_cap": {k: float(pa.attr(k)) for k in ("rise_capacitance", "fall_capacitance", "capacitance")},
             "leakage": {g.attr("when"): float(g.attr("value")) for g in cell.all("leakage_power")},
             "cell_leakage_power": float(cell.attr("cell_leakage_power")),
-            "netlist": "n/a", "netlist_sha256": "0" * 64}
+            "netlist": "n/a", "netlist_sha256": "0" * 64, "rc": "typical"}
 
 
 def test_slew_derate_convention():

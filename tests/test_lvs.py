@@ -483,8 +483,10 @@ def test_extract_pex_has_r_and_c(work, ls_inv_gds, ls_inv_pex):
     from shwing import extract
     assert ls_inv_pex == ls_inv_gds.parent / f"{CELL}.pex.spice"
     text = ls_inv_pex.read_text()
-    # extract_pex returns only with the resistors of extresist in the netlist, and stamps it so
-    assert text.splitlines()[0] == ("* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist "
+    # extract_pex returns only with the resistors of extresist in the netlist, and stamps it so, after
+    # the line naming its RC (tests/test_extract.py)
+    assert text.splitlines()[0].startswith("* shwing.extract: interconnect RC typical (SPEC 2)")
+    assert text.splitlines()[1] == ("* shwing.extract: Magic ext2spice, cthresh 0, resistance from extresist "
                                     "(tolerance 10)")
     assert subckt_ports(text, CELL) == ["A", "Y", "VDD", "VSS"]
     cards = [ln.split()[0][0] for ln in text.splitlines() if ln.strip() and ln[0] in "XRC"]

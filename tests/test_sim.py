@@ -1,7 +1,8 @@
 """The sim gate (SPEC 8.4): ngspice at typ and slow against the Verilog model run in Icarus.
 
-The netlist is ls_inv's Magic extraction with parasitics, made this session (fixture ls_inv_pex); the
-gate's own default is build/ls_inv/ls_inv.pex.spice. The damaged netlists come from the deliberate-test-bug
+The netlists are ls_inv's Magic extractions with parasitics at each corner's RC, made this session
+(fixture ls_inv_nets); the gate's own
+default is the build's (build/ls_inv/ls_inv.pex.spice and ls_inv.maxrc.pex.spice). The damaged netlists come from the deliberate-test-bug
 patches tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
 wrong), a slow pull-up (one case wrong at every corner) and a resistive pull-down (one corner wrong).
 An empty netlist is made by tests/cases/sim_empty_netlist.py (run on a copy by conftest's run_case),
@@ -33,9 +34,9 @@ def _patched_schematic(tmp_path: Path, patch: str) -> Path:
 
 
 @pytest.fixture(scope="module")
-def good(tmp_path_factory, ls_inv_pex):
-    """The gate on ls_inv's extracted netlist, run once for the module."""
-    return sim.check(ls_inv_pex, "ls_inv", None, tmp_path_factory.mktemp("sim"))
+def good(tmp_path_factory, ls_inv_nets):
+    """The gate on ls_inv's extracted netlists, each corner's at its RC, run once for the module."""
+    return sim.check(ls_inv_nets, "ls_inv", None, tmp_path_factory.mktemp("sim"))
 
 
 def test_sim_passes_on_the_netlist(good):
@@ -72,9 +73,9 @@ def test_broken_netlist_fails(tmp_path):
         assert f"{corner}: 1/4 cases match the Verilog model" in v.report(), v.report()
 
 
-def test_missing_ngspice_fails(tmp_path, monkeypatch, ls_inv_pex):
+def test_missing_ngspice_fails(tmp_path, monkeypatch, ls_inv_nets):
     without_tool(monkeypatch, tmp_path, "ngspice")
-    v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "run")
+    v = sim.check(ls_inv_nets, "ls_inv", None, tmp_path / "run")
     assert not v.passed and not v.ran
     assert "ngspice" in v.lines[0] and "not found" in v.lines[0], v.report()
 
@@ -86,10 +87,22 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_default_netlist_is_the_extracted_one():
+    """Each corner's default is the build's extraction at the corner's RC (SPEC 2.10)."""
     ap = argparse.ArgumentParser()
     sim.add_arguments(ap)
     assert ap.parse_args([]).netlist is None
-    assert sim.default_netlist("ls_inv") == BUILD_DIR / "ls_inv" / "ls_inv.pex.spice"
+    assert sim.default_netlist("ls_inv") == {"typ": BUILD_DIR / "ls_inv" / "ls_inv.pex.spice",
+                                             "slow": BUILD_DIR / "ls_inv" / "ls_inv.maxrc.pex.spice"}
+
+
+def test_typical_rc_at_slow_is_refused(tmp_path, ls_inv_pex, ls_inv_nets):
+    """The typical-RC extraction given for the slow corner (or the maximum-RC one for typ) is refused:
+    could not run, naming the corner (SPEC 2.10)."""
+    for nets, corner, rc in (({"typ": ls_inv_pex, "slow": ls_inv_pex}, "slow", "typical"),
+                             ({"typ": ls_inv_nets["slow"], "slow": ls_inv_nets["slow"]}, "typ", "maximum")):
+        v = sim.check(nets, "ls_inv", None, tmp_path / f"run_{corner}")
+        assert not v.passed and not v.ran, v.report()
+        assert f"{corner}: netlist {nets[corner]} is extracted at {rc} RC" in v.report(), v.report()
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -183,7 +196,7 @@ def test_verdict_terms_each_alone():
     assert not ok and "corners not simulated: slow" in lines
 
 
-def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex, good):
+def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_nets, good):
     """The delays the sim gate reports, against the independent bench's own linear-ramp run of the same
     experiment (shwing.bench.linear_ramp_delays: its own deck, runner and crossing code): input ramp of
     the nominal transition, nominal load, half-supply crossings. Within 2 %, this test's own limit (the
@@ -195,7 +208,7 @@ def test_reported_delays_against_the_independent_bench(tmp_path, ls_inv_pex, goo
     assert v.passed, v.report()
     slew_ns, load_pf = vview.nominal()
     for corner in spice.CORNERS:
-        ref = bench.linear_ramp_delays(ls_inv_pex, "ls_inv", corner, slew_ns * 1e-9, load_pf * 1e-12,
+        ref = bench.linear_ramp_delays(ls_inv_nets[corner], "ls_inv", corner, slew_ns * 1e-9, load_pf * 1e-12,
                                        tmp_path / f"bench_{corner}")
         got = {k.split("(")[-1].rstrip(")"): ps * 1e-12 for k, ps in v.data["corners"][corner]["delay_ps"].items()}
         assert set(got) == {"rise", "fall"}

@@ -3,8 +3,8 @@
 The damaged models come from tests/cases/verilog_invert_function.patch and verilog_comment_edit.patch,
 applied to a copy; delays are set in a copy by tests/cases/verilog_set_delay.py and a Liberty delay
 halved by tests/cases/liberty_half_delay.py, each run by conftest's run_case (which checks its header).
-Each must-fail test asserts that the report names the damaged case, delay, line or file. The netlist is ls_inv's
-Magic extraction with parasitics, made this session (fixture ls_inv_pex).
+Each must-fail test asserts that the report names the damaged case, delay, line or file. The netlists are
+ls_inv's Magic extractions with parasitics at each corner's RC, made this session (fixture ls_inv_nets).
 """
 from __future__ import annotations
 
@@ -61,11 +61,11 @@ CASES_AND_INVERTED = [("A=0", "1->1", "0->0"), ("A=1", "0->0", "1->1"), ("A 0->1
                       ("A 1->0", "0->1", "1->0")]      # (case, ngspice levels, the inverted model's)
 
 
-def test_inverted_model_fails_the_sim_gate(tmp_path, ls_inv_pex):
+def test_inverted_model_fails_the_sim_gate(tmp_path, ls_inv_nets):
     """The model without its inversion: every case at every corner is a miss, and each is named with the
     netlist's levels against the model's."""
     model = model_copy(tmp_path, "verilog_invert_function.patch")
-    v = sim.check(ls_inv_pex, "ls_inv", model, tmp_path / "run")
+    v = sim.check(ls_inv_nets, "ls_inv", model, tmp_path / "run")
     assert not v.passed and v.ran, v.report()
     for corner in ("typ", "slow"):
         for case, spice_lv, model_lv in CASES_AND_INVERTED:
@@ -100,9 +100,9 @@ def test_delay_off_the_liberty_fails_the_verilog_gate(tmp_path):
     assert line.endswith("MISS rise"), v.report()
 
 
-def test_missing_model_fails(tmp_path, ls_inv_pex):
+def test_missing_model_fails(tmp_path, ls_inv_nets):
     absent = tmp_path / "absent.v"
-    v = sim.check(ls_inv_pex, "ls_inv", absent, tmp_path / "run")
+    v = sim.check(ls_inv_nets, "ls_inv", absent, tmp_path / "run")
     assert not v.passed and not v.ran
     assert f"Verilog model not found: {absent}" in v.lines, v.report()
     v = gate.check("ls_inv", absent, None, tmp_path / "run")
@@ -118,9 +118,9 @@ def test_missing_liberty_fails_the_verilog_gate(tmp_path):
     assert f"Liberty file missing: {libview.path_for('typ', lib_dir)}" in v.lines, v.report()
 
 
-def test_missing_iverilog_fails(tmp_path, monkeypatch, ls_inv_pex):
+def test_missing_iverilog_fails(tmp_path, monkeypatch, ls_inv_nets):
     without_tool(monkeypatch, tmp_path, "iverilog", "vvp")
-    v = sim.check(ls_inv_pex, "ls_inv", None, tmp_path / "run")
+    v = sim.check(ls_inv_nets, "ls_inv", None, tmp_path / "run")
     assert not v.passed and not v.ran
     assert "tool not found on PATH: iverilog" in v.report(), v.report()
     v = gate.check("ls_inv", None, None, tmp_path / "run2")

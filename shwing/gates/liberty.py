@@ -2,8 +2,10 @@
 characterization (SPEC 2.1), and every Liberty entry type of each cell against the independent bench
 (SPEC 2.2; shwing/bench.py).
 
-The netlist characterized is the extracted one (build/<cell>/<cell>.pex.spice) unless another is named;
-a missing netlist fails. Each corner's committed file views/lib/shwing_<corner>.lib is parsed and
+The netlists characterized are the build's extractions, each corner's at its own RC (typ:
+build/<cell>/<cell>.pex.spice, typical; slow: <cell>.maxrc.pex.spice, maximum; SPEC 2.10), unless another
+netlist is named (then for every corner); a missing netlist, or one extracted at another corner's RC than
+the one it is given for, fails. The bench simulates each corner on that corner's netlist. Each corner's committed file views/lib/shwing_<corner>.lib is parsed and
 compared with the regenerated text figure by figure: a time figure (delay and transition tables,
 input-transition indexes, max_transition) passes within 1 % or 0.5 ps, whichever is larger (SPEC 2.1);
 any other number within 1 % (SPEC 2.1); every other value must be equal. A group or attribute present
@@ -25,7 +27,7 @@ import math
 import time
 from pathlib import Path
 
-from shwing import BUILD_DIR, bench, spice, unmet
+from shwing import BUILD_DIR, bench, extract, spice, unmet
 from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import libparse
 from shwing.views import liberty as libview
@@ -39,13 +41,15 @@ TIME_ATTRS = {"max_transition", "default_max_transition"}
 TABLE_KINDS = TIME_TABLES | {"rise_power", "fall_power", "lu_table_template", "power_lut_template"}
 
 
-def default_netlist(cell: str = "ls_inv") -> Path:
-    return BUILD_DIR / cell / f"{cell}.pex.spice"
+def default_netlist(cell: str = "ls_inv") -> dict[str, Path]:
+    """{corner: the build's extraction at that corner's RC} (shwing.extract.default_netlists)."""
+    return extract.default_netlists(BUILD_DIR / cell, cell)
 
 
 def add_arguments(p) -> None:
     p.add_argument("--netlist", type=Path, default=None,
-                   help="netlist to characterize (default: build/ls_inv/ls_inv.pex.spice)")
+                   help="netlist to characterize at every corner (default: the build's extraction at each "
+                   "corner's RC, build/ls_inv/ls_inv.pex.spice and ls_inv.maxrc.pex.spice)")
     p.add_argument("--cell", default="ls_inv")
     p.add_argument("--lib-dir", type=Path, default=None, help="committed Liberty folder (default views/lib)")
     p.add_argument("--workdir", type=Path, default=None, help="run folder (default build/gate_liberty)")
@@ -206,12 +210,13 @@ def _check_tables(lib: libparse.Group, cmp: Comparison) -> None:
     walk(lib, _label(lib))
 
 
-def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: Path | None = None,
+def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist=None,
             workdir: Path | None = None, cell: str = "ls_inv", measured: dict | None = None) -> Verdict:
     """Compare committed files (lib_dir, default views/lib) with a regeneration {corner: text}; with a
-    netlist, also run the independent bench on each corner's committed file. `measured`
-    ({corner: shwing.bench.Measurements}) are bench runs of that same netlist already made, used instead
-    of simulating again (their netlist's sha256 must be the netlist's)."""
+    netlist (one for every corner, or {corner: netlist}), also run the independent bench on each corner's
+    committed file with that corner's netlist. `measured` ({corner: shwing.bench.Measurements}) are bench
+    runs of those same netlists already made, used instead of simulating again (each run's netlist sha256
+    must be its corner's netlist's)."""
     t0 = time.monotonic()
     lines, data, ok = [], {"corners": {}}, True
     ran = True            # False once a part of the check could not run (no file, no regeneration, no bench)
@@ -246,7 +251,7 @@ def compare(regenerated: dict[str, str], lib_dir: Path | None = None, netlist: P
             lines.append(f"  worst figure: {cmp.worst.line()}")
     if netlist is not None:
         wd = Path(workdir or BUILD_DIR / "gate_liberty")
-        bench_ok, bench_ran = _bench(Path(netlist), lib_dir, wd, cell, lines, data, measured)
+        bench_ok, bench_ran = _bench(netlist, lib_dir, wd, cell, lines, data, measured)
         ok, ran = ok and bench_ok, ran and bench_ran
     return Verdict(NAME, cell, ok, lines, time.monotonic() - t0, data, ran=ran)
 
@@ -256,7 +261,7 @@ def bench_key(cell: str, check) -> str:
     return f"bench {cell} {check.corner} {check.kind} ({check.point})"
 
 
-def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict,
+def _bench(netlist, lib_dir: Path | None, wd: Path, cell: str, lines: list, data: dict,
            measured: dict | None = None) -> tuple[bool, bool]:
     """The independent bench (shwing.bench) at every corner against the committed files: every check
     passes, or misses and is listed on the unmet list (shwing.unmet); a corner that cannot be simulated
@@ -265,9 +270,14 @@ def _bench(netlist: Path, lib_dir: Path | None, wd: Path, cell: str, lines: list
     ok = ran = True
     made: dict[str, bool] = {}
     data["bench"] = {}
+    nets = extract.per_corner(netlist, list(spice.CORNERS))
     for corner in spice.CORNERS:
         path = libview.path_for(corner, lib_dir)
+        netlist = nets[corner]
         try:
+            bad = extract.corner_problems({corner: netlist})
+            if bad:
+                raise ValueError(bad[0])
             if measured is None:
                 meas = bench.simulate(netlist, cell, corner, wd / "bench", path)
             else:
@@ -301,15 +311,21 @@ def check(netlist, cell: str = "ls_inv", lib_dir: Path | None = None, workdir: P
     """Regenerate from netlist, compare with the committed files, run the bench; never raises."""
     workdir = Path(workdir or BUILD_DIR / "gate_liberty" / cell)
     with timed(NAME, cell) as box:
-        if netlist is None:
+        nets = None if netlist is None else extract.per_corner(netlist, list(spice.CORNERS))
+        absent = [n for n in dict.fromkeys((nets or {}).values()) if not n.is_file()]
+        bad = extract.corner_problems(nets) if nets and not absent else []
+        if nets is None:
             box.verdict = could_not_run(NAME, cell, "no netlist given")
-        elif not Path(netlist).is_file():
-            box.verdict = could_not_run(NAME, cell, f"netlist not found: {netlist}")
+        elif absent:
+            box.verdict = could_not_run(NAME, cell, f"netlist not found: {absent[0]}")
+        elif bad:
+            box.verdict = could_not_run(NAME, cell, "; ".join(bad))
         else:
-            regen = libview.regenerate(Path(netlist), (cell,), workdir / "char")
-            box.verdict = compare(regen, lib_dir, Path(netlist), workdir, cell)
-            box.verdict.lines.insert(0, f"netlist {Path(netlist)}")
-            box.verdict.data["netlist"] = str(Path(netlist))
+            regen = libview.regenerate(nets, (cell,), workdir / "char")
+            box.verdict = compare(regen, lib_dir, nets, workdir, cell)
+            box.verdict.lines.insert(0, ", ".join(f"{c} netlist {n} ({extract.netlist_rc(n) or 'no'} RC)"
+                                                  for c, n in nets.items()))
+            box.verdict.data["netlist"] = {c: str(n) for c, n in nets.items()}
     return box.verdict
 
 

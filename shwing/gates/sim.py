@@ -1,5 +1,7 @@
-"""`shwing sim NETLIST`: ngspice on a netlist (the extracted one by default) at every corner against the
-cell's Verilog model run in Icarus Verilog (SPEC 8.4).
+"""`shwing sim NETLIST`: ngspice on a netlist at every corner against the cell's Verilog model run in
+Icarus Verilog (SPEC 8.4). By default each corner's netlist is the build's extraction at that corner's RC
+(typ: typical, slow: maximum; SPEC 2.10, shwing.extract); a netlist extracted at another corner's RC
+than the one it is given for is refused (could not run).
 
 Cases: every static input vector, and every vector with each input toggled once (for ls_inv: A=0, A=1,
 A 0->1, A 1->0). Each case is one cell instance in one ngspice deck per corner, its inputs driven by
@@ -24,7 +26,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from shwing import BUILD_DIR, spice
+from shwing import BUILD_DIR, extract, spice
 from shwing.char import cell_toml, kit_conventions, slew_seconds
 from shwing.verdict import Verdict, could_not_run, timed
 from shwing.views import verilog as vview
@@ -37,13 +39,15 @@ BEFORE = 0.05e-9       # s, the first reading is this long before the edge (the 
 LEVEL = 0.10           # a logic level lies within this fraction of the supply from its rail (the gate's own)
 
 
-def default_netlist(cell: str = "ls_inv") -> Path:
-    return BUILD_DIR / cell / f"{cell}.pex.spice"
+def default_netlist(cell: str = "ls_inv") -> dict[str, Path]:
+    """{corner: the build's extraction at that corner's RC} (SPEC 2.10; shwing.extract.default_netlists)."""
+    return extract.default_netlists(BUILD_DIR / cell, cell)
 
 
 def add_arguments(p) -> None:
     p.add_argument("netlist", nargs="?", type=Path, default=None,
-                   help="netlist to simulate (default: build/ls_inv/ls_inv.pex.spice)")
+                   help="netlist to simulate at every corner (default: the build's extraction at each "
+                   "corner's RC, build/ls_inv/ls_inv.pex.spice and ls_inv.maxrc.pex.spice)")
     p.add_argument("--cell", default="ls_inv")
     p.add_argument("--verilog", type=Path, default=None, help="Verilog model (default views/verilog/shwing.v)")
     p.add_argument("--workdir", type=Path, default=None)
@@ -110,7 +114,8 @@ def _case_name(ins, vec, tog) -> str:
 
 
 def check(netlist, cell: str = "ls_inv", verilog: Path | None = None, workdir: Path | None = None) -> Verdict:
-    """The gate on one netlist; anything that cannot run is a failing verdict."""
+    """The gate on one netlist for every corner or on {corner: netlist}; anything that cannot run is a
+    failing verdict."""
     with timed(NAME, cell) as box:
         box.verdict = _check(netlist, cell, Path(verilog or vview.VERILOG_PATH),
                              Path(workdir or BUILD_DIR / "gate_sim" / cell))
@@ -120,26 +125,33 @@ def check(netlist, cell: str = "ls_inv", verilog: Path | None = None, workdir: P
 def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
     if netlist is None:
         return could_not_run(NAME, cell, "no netlist given")
-    netlist = Path(netlist)
     subject = cell
-    if not netlist.is_file():
-        return could_not_run(NAME, subject, f"netlist not found: {netlist}")
+    try:
+        nets = extract.per_corner(netlist, list(spice.CORNERS))
+    except ValueError as exc:
+        return could_not_run(NAME, subject, str(exc))
+    for n in dict.fromkeys(nets.values()):
+        if not n.is_file():
+            return could_not_run(NAME, subject, f"netlist not found: {n}")
+    bad = extract.corner_problems(nets)
+    if bad:
+        return could_not_run(NAME, subject, "; ".join(bad))
     if not verilog.is_file():
         return could_not_run(NAME, subject, f"Verilog model not found: {verilog}")
     the_cases = vview.cases(cell)
     model = vview.icarus_eval(verilog, cell, the_cases, workdir / "icarus")
-    text = netlist.read_text()
     jobs, meta = [], []
     for corner in spice.CORNERS:
         folder = spice.fresh_folder(workdir / corner)
-        name = spice.prepare_netlist(netlist, folder, cell)
-        deck, expect, optional = _deck(corner, name, text, cell, the_cases)
+        name = spice.prepare_netlist(nets[corner], folder, cell)
+        deck, expect, optional = _deck(corner, name, nets[corner].read_text(), cell, the_cases)
         jobs.append((deck, folder, expect, optional))
         meta.append(corner)
     results = spice.run_many(jobs)
     ok, lines, data = evaluate(cell, the_cases, model, dict(zip(meta, results)))
-    lines.insert(0, f"netlist {netlist}, model {verilog}")
-    data["netlist"] = str(netlist)
+    lines.insert(0, ", ".join(f"{c} netlist {n} ({extract.netlist_rc(n) or 'no'} RC)" for c, n in nets.items())
+                 + f", model {verilog}")
+    data["netlist"] = {c: str(n) for c, n in nets.items()}
     return Verdict(NAME, subject, ok, lines, data=data)
 
 

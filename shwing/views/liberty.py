@@ -7,14 +7,16 @@ times the CoreSite height, both as the slice template (shwing.template) reads th
 significant digits; the file holds no date, so a regeneration from the same netlist is identical.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
-regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls), path_for(corner).
+regenerate(netlists, cells, workdir) -> {corner: text} (what the build calls, with {corner: netlist}: each
+corner characterized on its own extraction, SPEC 2.10), path_for(corner). The header names each cell's
+netlist and the interconnect RC its extraction was made at (shwing.extract.netlist_rc).
 """
 from __future__ import annotations
 
 import functools
 from pathlib import Path
 
-from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, spice, template
+from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, extract, spice, template
 from shwing.views import libparse
 
 LIB_DIR = VIEWS_DIR / "lib"
@@ -27,6 +29,10 @@ HEADER_COPY = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_p
                "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
                "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"]
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RC_TEXT = {"typical": "interconnect RC typical: Magic extraction with the kit's technology (shwing.extract)",
+           "maximum": "interconnect RC maximum: Magic extraction with the technology shwing.rcmax derives "
+                      "(SPEC 2, table)",
+           "none": "no interconnect RC: a netlist not extracted by shwing.extract"}
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -85,7 +91,8 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
          f" Shwing cell library, corner {c.tag}: {c.mos}, {c.vdd:g} V, {c.temp:g} C.",
          " Written by shwing.views.liberty from ngspice runs of shwing.char on:"]
     for cell, d in cells_data.items():
-        L.append(f"   {cell}: {_rel(d['netlist'])} (sha256 {d['netlist_sha256'][:16]})")
+        L.append(f"   {cell}: {_rel(d['netlist'])} (sha256 {d['netlist_sha256'][:16]}),")
+        L.append(f"     {RC_TEXT.get(d['rc'], d['rc'])}")
     L += [f" Units, thresholds, slew derate and nominal conditions are those of the kit's {c.kit_liberty}.",
           " Input edges: the cell's own output edge, normalized and scaled in time to each table slew.",
           " Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the",
@@ -165,18 +172,23 @@ def write_liberty(corner: str, cells_data: dict[str, dict], path: Path) -> Path:
     return path
 
 
-def regenerate(netlist: Path, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
+def regenerate(netlist: Path | dict, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
                corners: tuple[str, ...] | None = None) -> dict[str, str]:
-    """Characterize the cells from netlist at every corner and return {corner: Liberty text}.
+    """Characterize the cells from netlist (one for every corner, or {corner: netlist}) at every corner
+    and return {corner: Liberty text}. A netlist extracted at another corner's RC is refused (SPEC 2.10).
 
     Nothing is written to views/; the caller decides (the build writes, the gate compares)."""
     corners = tuple(corners or spice.CORNERS)
     workdir = Path(workdir or BUILD_DIR / "char")
+    nets = extract.per_corner(netlist, corners)
+    bad = extract.corner_problems(nets)
+    if bad:
+        raise ValueError("; ".join(bad))
     per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
     for cell in cells:
-        res = char.characterize_many(Path(netlist), cell, list(corners), workdir / cell)
+        res = char.characterize_many(nets, cell, list(corners), workdir / cell)
         for c in corners:
-            per_corner[c][cell] = res[c]
+            per_corner[c][cell] = dict(res[c], rc=extract.netlist_rc(nets[c]) or "none")
     return {c: render(c, per_corner[c]) for c in corners}
 
 
