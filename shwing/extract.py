@@ -15,11 +15,18 @@ units (µm with a `u` suffix) as the project's schematics (written for each cell
   shwing.rcmax is loaded with `tech load` and its style selected; SPEC 2's table, SPEC 2.10). If
   extresist fails, the extraction fails: there is no capacitance-only fall-back. A maximum-RC
   extraction that cannot derive its technology (factor table or kit file missing or not understood)
-  fails too: it never falls back to typical. The netlist's first line names its RC (netlist_rc).
+  fails too: it never falls back to typical; so does one of a layout drawing a layer the derived
+  technology keeps typical (TopMetal1/2: layers_drawn). A failed run leaves no netlist behind. The
+  netlist's first line names its RC (netlist_rc); the derived technology is written to
+  outdir/magic_pex_maxrc/tech/.
 - extract_corners(gds, top, outdir): {corner: netlist}, each corner's RC as flow/block/rc_corners.toml
   pairs them (typ: typical, slow: maximum; corner_rc); corner_problems(netlists) says where a netlist
   given for a corner carries another corner's RC.
 
+Magic refuses an unknown extract style by printing so and returning normally (seen with `extract style
+ngspice(zz)` in Magic 8.3.629, 2026-12-17), so each script prints the style in use after a marker and
+_problems compares it with the one selected. Magic's extresist crashes (exit -11) on a layout whose nets
+have no device (seen on a test structure of bare metal wires, 2026-12-17).
 Magic keeps going after most errors in batch mode (a truncated GDS is reported as "Unexpected EOF" while
 `gds read` still returns normally), so every step is wrapped in `catch`, prints a SHWING-OK or SHWING-ERROR
 marker, and any output line with "error" in it, a missing marker, an exit code of Magic other than 0

@@ -31,6 +31,15 @@ of GatPoly and Activ to substrate and wells (no row in Section 2.17). TopMetal1 
 factor in the table (the block routes on Metal1..Metal5), so their entries stay typical and
 unscaled_layers() names them: extract.py refuses a maximum-RC extraction of a layout that draws them.
 
+What the factors do to a netlist: a lone wire's resistance and capacitance grow by exactly its layer's
+factors (tests/test_extract.py, on a test structure). In a cell they do not: contacts keep their
+resistance, GatPoly and Activ their capacitance, and Magic splits fringe capacitance between coupling
+and substrate in a way that is not linear in the coefficients. ls_inv's nets grew by 12 to 23 % in total
+capacitance (Y 1.230, VDD 1.175, VSS 1.168, A 1.123) and its resistors by 0 to 22.6 %; with every
+capacitance coefficient of the typical variant, GatPoly's included, scaled by 1.2, its coupling
+capacitors grew by 15 to 26 %. (Both from ad hoc scripts on the two extractions of ls_inv in this
+worktree's build/, 2026-12-17; their commands were not recorded.)
+
 Anything in the extract section not understood (a capacitance keyword other than the five above, a
 second style, a layer of the table that no line names) raises RcError: the extraction then fails, never
 falls back to typical.

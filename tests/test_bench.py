@@ -215,7 +215,7 @@ SWAPS = {
 SWAP_MISSES = {
     ("typ", "capacitance"): "rise_capacitance 4.28759 fF and fall_capacitance 4.28739 fF differ by 0.005 %, "
                             "allowed 5 %",
-    ("slow", "capacitance"): "rise_capacitance 4.10412 fF and fall_capacitance 4.10383 fF differ by 0.007 %, "
+    ("slow", "capacitance"): "rise_capacitance 4.20396 fF and fall_capacitance 4.20368 fF differ by 0.007 %, "
                              "allowed 5 %",
 }
 

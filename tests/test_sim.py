@@ -1,9 +1,9 @@
 """The sim gate (SPEC 8.4): ngspice at typ and slow against the Verilog model run in Icarus.
 
 The netlists are ls_inv's Magic extractions with parasitics at each corner's RC, made this session
-(fixture ls_inv_nets); the gate's own
-default is the build's (build/ls_inv/ls_inv.pex.spice and ls_inv.maxrc.pex.spice). The damaged netlists come from the deliberate-test-bug
-patches tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
+(fixture ls_inv_nets); the gate's own default is the build's (build/ls_inv/ls_inv.pex.spice and
+ls_inv.maxrc.pex.spice). The damaged netlists come from the deliberate-test-bug patches
+tests/cases/sim_*.patch, each applied to a copy of the schematic: the NMOS gate on VDD (three cases
 wrong), a slow pull-up (one case wrong at every corner) and a resistive pull-down (one corner wrong).
 An empty netlist is made by tests/cases/sim_empty_netlist.py (run on a copy by conftest's run_case),
 and the verdict's terms are tried on measurements damaged by tests/cases/sim_measurements.py (imported

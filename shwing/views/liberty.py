@@ -30,8 +30,8 @@ HEADER_COPY = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_p
                "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"]
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RC_TEXT = {"typical": "interconnect RC typical: Magic extraction with the kit's technology (shwing.extract)",
-           "maximum": "interconnect RC maximum: Magic extraction with the technology shwing.rcmax derives "
-                      "(SPEC 2, table)",
+           "maximum": "interconnect RC maximum: Magic extraction with the kit's technology scaled by the "
+                      "process specification's max/target (shwing.rcmax; SPEC 2, table)",
            "none": "no interconnect RC: a netlist not extracted by shwing.extract"}
 POWER_TABLES = ("rise_power", "fall_power")
 

@@ -1,7 +1,8 @@
 /*
  Shwing cell library, corner slow_1p08V_125C: mos_ss, 1.08 V, 125 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
+   ls_inv: build/ls_inv/ls_inv.maxrc.pex.spice (sha256 8bad2bfa124d2b8e),
+     interconnect RC maximum: Magic extraction with the kit's technology scaled by the process specification's max/target (shwing.rcmax; SPEC 2, table)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
@@ -49,9 +50,9 @@ library (shwing_slow_1p08V_125C) {
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 302.743;
+    cell_leakage_power : 302.745;
     leakage_power () {
-      value : 101.821;
+      value : 101.824;
       when : "!A";
       related_pg_pin : "VDD";
     }
@@ -73,9 +74,9 @@ library (shwing_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00410398;
-      rise_capacitance : 0.00410412;
-      fall_capacitance : 0.00410383;
+      capacitance : 0.00420382;
+      rise_capacitance : 0.00420396;
+      fall_capacitance : 0.00420368;
     }
     pin (Y) {
       direction : "output";
@@ -91,44 +92,44 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0316883, 0.123922, 0.29157, 0.757706, 1.24322", \
-            "0.0606693, 0.169711, 0.33809, 0.804391, 1.28994", \
-            "0.0982618, 0.281864, 0.47331, 0.943808, 1.42946", \
-            "0.147306, 0.522857, 0.869283, 1.46612, 1.98023", \
-            "0.161845, 0.694099, 1.19598, 2.01662, 2.62874" \
+            "0.0326397, 0.124828, 0.292486, 0.758643, 1.24417", \
+            "0.0622022, 0.17064, 0.339023, 0.805348, 1.29092", \
+            "0.10114, 0.282957, 0.474306, 0.944819, 1.4305", \
+            "0.152987, 0.524241, 0.87004, 1.4673, 1.98149", \
+            "0.169679, 0.69643, 1.19599, 2.01733, 2.63002" \
           );
         }
         cell_fall (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0368267, 0.143122, 0.335611, 0.870714, 1.42804", \
-            "0.0693249, 0.194253, 0.387785, 0.923095, 1.48048", \
-            "0.119714, 0.318733, 0.538896, 1.07989, 1.63725", \
-            "0.222322, 0.607313, 0.982724, 1.66198, 2.25491", \
-            "0.308166, 0.84725, 1.37208, 2.27619, 2.97439" \
+            "0.0379482, 0.144177, 0.336673, 0.871789, 1.42913", \
+            "0.0710434, 0.195431, 0.388967, 0.924295, 1.48169", \
+            "0.122741, 0.320247, 0.540419, 1.08146, 1.63883", \
+            "0.22812, 0.609273, 0.984409, 1.66464, 2.25783", \
+            "0.316078, 0.85025, 1.37324, 2.27898, 2.9783" \
           );
         }
         rise_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0206828, 0.149742, 0.389705, 1.05744, 1.753", \
-            "0.0387417, 0.154353, 0.390056, 1.05744, 1.753", \
-            "0.0802932, 0.207781, 0.415988, 1.06076, 1.75323", \
-            "0.184294, 0.422304, 0.653262, 1.20932, 1.83687", \
-            "0.287003, 0.627497, 0.94735, 1.53318, 2.1063" \
+            "0.021636, 0.150769, 0.390744, 1.05852, 1.75411", \
+            "0.0396527, 0.15533, 0.391091, 1.05851, 1.75411", \
+            "0.0818043, 0.208861, 0.417037, 1.06183, 1.75435", \
+            "0.18763, 0.422717, 0.654722, 1.21106, 1.83828", \
+            "0.291804, 0.627988, 0.947473, 1.5361, 2.10926" \
           );
         }
         fall_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0220087, 0.161395, 0.420614, 1.14192, 1.89328", \
-            "0.0400075, 0.167282, 0.421213, 1.14192, 1.89328", \
-            "0.0806875, 0.224626, 0.452895, 1.14701, 1.89387", \
-            "0.183844, 0.43802, 0.700714, 1.3202, 1.9998", \
-            "0.28534, 0.641286, 0.99315, 1.6609, 2.29914" \
+            "0.0230604, 0.1625, 0.421725, 1.14305, 1.89443", \
+            "0.0411091, 0.16836, 0.422323, 1.14305, 1.89443", \
+            "0.0824276, 0.226023, 0.454162, 1.14817, 1.89503", \
+            "0.18756, 0.438916, 0.702982, 1.32276, 2.00178", \
+            "0.290684, 0.642583, 0.994247, 1.66546, 2.30383" \
           );
         }
       }
@@ -139,22 +140,22 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00431849, 0.00453121, 0.00455146, 0.00455847, 0.00455984", \
-            "0.00412115, 0.00442343, 0.00450491, 0.00454119, 0.00454904", \
-            "0.00421164, 0.00429469, 0.00441451, 0.00450015, 0.00452312", \
-            "0.00525296, 0.00463403, 0.00449206, 0.00448395, 0.00450368", \
-            "0.0069506, 0.00561272, 0.00506532, 0.00472695, 0.00464718" \
+            "0.00451126, 0.00471892, 0.0047396, 0.00474748, 0.00474776", \
+            "0.00430454, 0.0046094, 0.00469218, 0.00472912, 0.00473696", \
+            "0.00438542, 0.00447646, 0.00459941, 0.004687, 0.00471104", \
+            "0.00540951, 0.00480877, 0.00467112, 0.00466756, 0.00468836", \
+            "0.00709192, 0.00578174, 0.00524018, 0.00490624, 0.00482862" \
           );
         }
         fall_power (shwing_energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.000658475, -0.000396638, -0.000370677, -0.000360349, -0.000357694", \
-            "-0.000916106, -0.000532489, -0.000429982, -0.000383323, -0.000371782", \
-            "-0.000838695, -0.00070058, -0.000544568, -0.000435756, -0.000404872", \
-            "0.000225974, -0.000354076, -0.000482178, -0.00046532, -0.000435055", \
-            "0.00194125, 0.000692913, 0.00014258, -0.000198271, -0.000275285" \
+            "-0.000607227, -0.000351417, -0.000325222, -0.00031473, -0.000312032", \
+            "-0.000874788, -0.000489307, -0.000385534, -0.000338138, -0.000326405", \
+            "-0.00080738, -0.000661736, -0.000502656, -0.000391699, -0.000360202", \
+            "0.000243518, -0.000321448, -0.000445703, -0.000424801, -0.000392858", \
+            "0.00194836, 0.000722361, 0.000176432, -0.000160499, -0.000235457" \
           );
         }
       }

@@ -1,7 +1,8 @@
 /*
  Shwing cell library, corner typ_1p20V_25C: mos_tt, 1.2 V, 25 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
+   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 91f33efc46538abe),
+     interconnect RC typical: Magic extraction with the kit's technology (shwing.extract)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the

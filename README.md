@@ -24,6 +24,7 @@ miss; it exits non-zero on any miss.
 | `cells/ls_drv/` | the low-swing driver, schematic only so far: `ls_drv.spice` written from the paper, `notes.md` (each point the paper leaves open, with the choice made), `states.py` (the node states of the paper's Section III), `size.py` (the sizing search) with its record `sizing.toml` and report `sizing.md`, and the bench report `bench.md` |
 | `shwing/drvbench.py`, `shwing/gates/drvbench.py` | the driver bench of SPEC 2.5 and 7.1 (any ls_drv netlist, a two-inverter chain of the same gate width, the kit's sg13g2_buf_8; typ and slow, 1 and 5 pF) and its gate, which judges SPEC 7.5's targets and prints SPEC 7.2's claims |
 | `shwing/template.py` | the slice template's rule table (SPEC 3.1): each number computed from the kit's rule table or LEF, with the rule names it answers to |
+| `shwing/extract.py`, `shwing/rcmax.py` | Magic extraction (LVS; parasitic at typical and at maximum RC, the latter on the derived technology) |
 | `shwing/layout.py`, `shwing/templates/draw.tcl.j2` | a cell's drawing rendered to Magic Tcl through jinja2, run with `magic -dnull -noconsole`, which writes the GDS |
 | `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL |
 | `shwing/gates/` | one module a gate, each returning one `Verdict`; `shwing GATE ...` runs one alone |
@@ -35,8 +36,12 @@ miss; it exits non-zero on any miss.
 
 `views/` holds what a block needs from the library: `lef/<cell>.lef`, `lib/shwing_typ_1p20V_25C.lib` and
 `lib/shwing_slow_1p08V_125C.lib` (named and conditioned as the kit's own Liberty files),
-`verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. The gates
-regenerate each from source and compare. After a change to a cell, `python -m shwing build
+`verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. Each corner's
+Liberty is characterized on its own Magic extraction (SPEC 2.10): typ on the kit's Magic technology as it
+is (`build/<cell>/<cell>.pex.spice`), slow at maximum RC (`<cell>.maxrc.pex.spice`) on a copy of that
+technology written under build/ by `shwing/rcmax.py`, whose docstring says which values it scales by the
+process specification's max/target (`flow/block/rc_corners.toml`, the table the routed block's slow
+corner uses too) and which it keeps typical. The gates regenerate each from source and compare. After a change to a cell, `python -m shwing build
 --update-views` writes them anew, and does so only for a cell that passed the DRC gate (all three engines, cell and
 abutment array) and LVS, so a committed view never locks a layout fault in.
 

@@ -13,11 +13,10 @@ fails today stays in as `xfail(strict=True)` with its row here.
 |---|---|---|---|
 | 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
-| 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 1.8 to 4.1 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.82 ps, 1.91 x the allowed), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
+| 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 2.1 to 4.2 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.93 ps, 1.91 x the allowed; slow fall_transition +3.85 ps, 1.92 x), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m shwing build --cells ls_inv --no-block --update-views`, then `python -m shwing liberty` and shwing.bench.simulate/compare on each corner's netlist (slow on the maximum-RC extraction, SPEC 2.10), 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
 | 2.9 | characterizer shown on kit cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlists) against the kit's tables within SPEC 2.2's tolerance | not built | the characterizer has been run on ls_inv only |
-| 2.10 | slow Liberty from an extraction at maximum RC | not met | both corners are characterized from one extraction with the kit's typical Magic parasitics; the slow Liberty's interconnect RC is therefore typical (the routed block's slow corner does use maximum RC) |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
 | 3.1a | pin tracks on the kit technology LEF's routing tracks | not met | the slice template puts ls_inv's pins on the site centres (Metal2 offset 0.24 µm), while the kit's technology LEF has Metal2 at pitch 0.48 µm and offset 0, and the platform's make_tracks.tcl makes Metal2 at 0.42 µm and Metal3 at 0.48 µm; neither the difference nor its effect on routing is stated or gated yet (issue "Views as the kit's") |
 | 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
