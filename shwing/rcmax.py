@@ -6,14 +6,16 @@ included ihp-sg13g2-extract.tech) has one extract style, `ngspice`, with the var
 and (hrhc), (lrhc), (hrlc), (lrlc) (high/low resistance x high/low capacitance). ngspice(hrhc)'s metal
 sheet resistances are the process specification's maxima (135 and 103 mOhm/sq, as derived here; the
 test checks they agree), but its capacitances are the kit's own maximum-corner capacitance model, which
-raises Metal1..Metal5 area capacitance by 4 to 8 % (Metal1 to substrate 36.926 against 35.015 aF/um^2),
-not by the process specification's max/target (16 to 21 %), and its contact and via resistances are
-Section 2.14's maxima, which SPEC 2 does not name. So SPEC 2's maximum RC is derived here instead:
+raises Metal1..Metal5's area and overlap terms by 5.5 to 10 % (Metal1 to substrate 36.926 against 35.015
+aF/um^2; Metal2 over Metal1 73.947 against 67.225) and their fringe and sidewall terms by 8.7 to 12 %,
+not by the process specification's max/target (16 to 21 %: CAMET1/2 82/68), and its contact and via
+resistances are Section 2.14's maxima, which SPEC 2 does not name. (Ratios read from the kit's file
+with an ad hoc script, 2026-12-17.) So SPEC 2's maximum RC is derived here instead:
 
 derive(folder) copies the kit's technology file with every `include` pointing into the kit, except the
 extract section's, which is a copy of the kit's with
-- its style renamed STYLE (so an extraction that did not load this file cannot select it: Magic refuses
-  an unknown style, and extract.py checks the step);
+- its style renamed STYLE (so an extraction that did not load this file cannot select it: Magic
+  refuses an unknown style, if only by printing so, and extract.py checks the style in use);
 - in the lines that the () variant reads, for each layer with a factor in flow/block/rc_corners.toml
   [slow_scale] (read and checked by shwing.gates.block.load_rc_table: each factor is max / target of the
   process specification's Section 2.13 sheet resistance RSMETn, and the largest max / target of the
@@ -23,7 +25,9 @@ extract section's, which is a copy of the kit's with
   entry naming the layer's plane (defaultareacap, defaultperimeter, defaultsidewall's value, defaultoverlap,
   defaultsideoverlap) times its c (for an entry naming two such planes, the larger c). Fringe and
   sidewall terms are scaled with the area terms, as the block scales a layer's whole capacitance
-  (set_layer_rc) by the same factor; the kit's own maximum corner raises them too.
+  (set_layer_rc) by the same factor; the kit's own maximum corner raises them too. The factor is the
+  table's, one a layer, not one a pair of layers: Metal1's terms to substrate and to Activ rise by
+  82/68 (CAMET1/2), not by CAMET1SUB's 43/37 or CAMET1ACT's 69/59, as the block's Metal1 does.
 Kept typical, because SPEC 2's maximum names only sheet resistance and area capacitance of Sections
 2.13 and 2.17 and the table holds no other rows: contact and via resistances (Section 2.14; the block
 keeps its via resistances typical too), device terms (devresist), well resistance, and the capacitances
@@ -35,7 +39,7 @@ What the factors do to a netlist: a lone wire's resistance and capacitance grow 
 factors (tests/test_extract.py, on a test structure). In a cell they do not: contacts keep their
 resistance, GatPoly and Activ their capacitance, and Magic splits fringe capacitance between coupling
 and substrate in a way that is not linear in the coefficients. ls_inv's nets grew by 12 to 23 % in total
-capacitance (Y 1.230, VDD 1.175, VSS 1.168, A 1.123) and its resistors by 0 to 22.6 %; with every
+capacitance (Y 1.230, VDD 1.175, VSS 1.168, A 1.123) and its resistors by 0 to 22.5 %; with every
 capacitance coefficient of the typical variant, GatPoly's included, scaled by 1.2, its coupling
 capacitors grew by 15 to 26 %. (Both from ad hoc scripts on the two extractions of ls_inv in this
 worktree's build/, 2026-12-17; their commands were not recorded.)

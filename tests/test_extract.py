@@ -206,9 +206,7 @@ def test_structure_ratios_are_the_factors(structure, structure_typ, derived, tmp
 def test_one_layer_wrong_alone_fails(structure, structure_typ, derived, tmp_path, plane, kind, factor):
     """A derived file with one layer's factor applied twice (or undone: 110/135) fails the RC check on that
     layer and kind alone."""
-    work = tmp_path / "tech"
-    shutil.copytree(derived.tech.parent, work)
-    d = rcmax.derive(work)          # a fresh copy; its extract file is damaged below
+    d = rcmax.derive(tmp_path / "tech")          # a fresh derivation; its extract file is damaged below
     cp = run_case(CASES / "rcmax_layer_factor.py", d.extract_file, plane, kind, factor)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     mx = extract_structure(structure, tmp_path / "max", d)
