@@ -1,16 +1,17 @@
 """The main job: build every cell from source into build/<cell>/ and sign it off (SPEC 8.1 to 8.7: the
 view checks of SPEC 8.6 are the lef, liberty and verilog gates).
 
-Per cell: GDS through Magic, LEF, extracted netlists (LVS and parasitic), Liberty typ and slow,
-Verilog, CDL; then every gate, and one table of cell x gate with each verdict and its time.
+Per cell: its views through shwing.viewset.cell_views, the function `shwing views` uses (GDS through
+Magic, LEF, CDL, parasitic extraction, Liberty typ and slow); then every gate, and one table of cell x gate
+with each verdict and its time.
 """
 from __future__ import annotations
 
 import time
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, layout
-from shwing.verdict import Verdict, could_not_run, fail, state
+from shwing import BUILD_DIR, CELLS_DIR, viewset
+from shwing.verdict import Verdict, fail, state
 
 HELP = "build every cell from source, sign it off, print the cell x gate table"
 
@@ -51,9 +52,9 @@ def run(args) -> int:
     return 0 if all(v.passed for v in table) else 1
 
 
-def progress(text: str) -> None:
+def progress(text: str, who: str = "build") -> None:
     """One line to standard output at once (the build runs for minutes; each gate says when it ends)."""
-    print(f"[build {time.strftime('%H:%M:%S')}] {text}", flush=True)
+    print(f"[{who} {time.strftime('%H:%M:%S')}] {text}", flush=True)
 
 
 def _word(v: Verdict) -> str:
@@ -62,9 +63,9 @@ def _word(v: Verdict) -> str:
     return f"PASS+{n} listed" if v.passed and n else state(v.passed, v.ran)
 
 
-def ended(v: Verdict) -> Verdict:
-    """Print the line of a gate that has just ended, and hand its verdict on."""
-    progress(f"{v.subject} {v.gate}: {_word(v)} in {v.seconds:.0f} s")
+def ended(v: Verdict, who: str = "build") -> Verdict:
+    """Print the line of a gate or step that has just ended, and hand its verdict on."""
+    progress(f"{v.subject} {v.gate}: {_word(v)} in {v.seconds:.0f} s", who)
     return v
 
 
@@ -73,41 +74,25 @@ def _as(v: Verdict, gate: str, subject: str) -> Verdict:
     return v
 
 
-def step(name: str, cell: str, fn) -> tuple[Verdict, object]:
-    t0 = time.monotonic()
-    try:
-        out = fn()
-        v = Verdict(name, cell, True, [str(out)])
-    except Exception as exc:
-        out = None
-        v = could_not_run(name, cell, f"{type(exc).__name__}: {exc}")
-    v.seconds = time.monotonic() - t0
-    return v, out
-
-
 def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
-    """Build one cell into build/<cell>/ and run every cell gate; views are written only on request
-    and only after the kit's DRC and LVS passed (a golden file never locks a bug in)."""
-    from shwing import extract
+    """Build one cell into build/<cell>/ and run every cell gate. The views are made by
+    shwing.viewset.cell_views, the function `shwing views` uses (GDS, LEF, CDL, extraction, Liberty typ and
+    slow in build/<cell>/lib/); a gate whose input a failed step did not make is left out. The committed
+    views are written only on request and only after the kit's DRC and LVS passed (a golden file never
+    locks a bug in)."""
     from shwing.gates import drc, lvs, xor
     from shwing.gates import lef as lefgate
     from shwing.gates import liberty, sim, verilog
-    from shwing.views import cdl, lef
+    from shwing.views import lef
     from shwing.views import liberty as libview
     from shwing.views import verilog as vview
 
     cdir, out = CELLS_DIR / cell, BUILD_DIR / cell
-    results = []
-    v, gds = step("gds", cell, lambda: layout.build_gds(cdir, out))
-    results.append(ended(v))
+    cv = viewset.cell_views(cell, out, ended)
+    results = list(cv.steps)
+    gds, pex = cv.gds, cv.pex
     if gds is None:
         return results
-    v, _ = step("lef-write", cell, lambda: lef.write(cdir, gds, out / f"{cell}.lef"))
-    results.append(ended(v))
-    v, _ = step("cdl-write", cell, lambda: cdl.write([cell], out / f"{cell}.cdl"))
-    results.append(ended(v))
-    v, pex = step("extract", cell, lambda: extract.extract_pex(gds, cell, out))
-    results.append(ended(v))
     signed = [ended(_as(drc.check(gds, cell), "drc", cell)),
               ended(_as(drc.check(gds, cell, array=True), "drc-array", cell)),
               ended(_as(lvs.check(gds, cdir / f"{cell}.spice", cell), "lvs", cell))]
@@ -115,16 +100,13 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
     results.append(ended(_as(xor.check(gds, cell), "xor", cell)))
     if pex is None:
         return results
-    v, regen = step("char", cell, lambda: libview.regenerate(Path(pex.netlist), (cell,), out / "char"))
-    results.append(ended(v))
-    if regen is not None:
-        libview.write_all(regen, out / "lib")
-        if update_views and all(x.passed for x in signed):
-            libview.write_all(regen)
-            lef.write(cdir, gds, lef.committed_path(cell))
-            vview.write_verilog(cells())
-            from shwing import template
-            template.write_markdown()
+    regen = cv.liberty_texts() if cv.char is not None else None
+    if regen is not None and update_views and all(x.passed for x in signed):
+        libview.write_all(regen)
+        lef.write(cdir, gds, lef.committed_path(cell))
+        vview.write_verilog(cells())
+        from shwing import template
+        template.write_markdown()
     results.append(ended(_as(lefgate.check(cell, gds, lef.committed_path(cell)), "lef", cell)))
     if regen is not None:
         lv = liberty.compare(regen, None, Path(pex.netlist), out / "liberty_gate", cell)

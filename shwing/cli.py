@@ -1,6 +1,7 @@
 """A thin command line over the library: `shwing GATE ...` or `python -m shwing GATE ...`.
 
-Every gate module in shwing.gates exposes NAME, HELP, add_arguments(parser) and run(args) -> Verdict.
+Every gate module in shwing.gates exposes NAME, HELP, add_arguments(parser) and run(args) -> Verdict; the
+commands `build` (shwing.build) and `views` (shwing.viewset) expose HELP, add_arguments and run(args) -> exit code.
 The command prints the verdict's report and exits 0 on a pass, 1 on a miss, 2 when the gate could not run:
 a verdict marked so (Verdict.ran is False: a crash, a missing tool, file or report inside the gate), or an
 exception that escapes the gate's run(), which is printed as one line to standard error.
@@ -12,7 +13,7 @@ import importlib
 import sys
 
 GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block", "drvbench"]
-COMMANDS = ["build"]
+COMMANDS = {"build": "build", "views": "viewset"}     # command: module in shwing
 
 
 def _module(name: str):
@@ -28,8 +29,8 @@ def main(argv: list[str] | None = None) -> int:
         mods[name] = mod
         p = sub.add_parser(name, help=mod.HELP)
         mod.add_arguments(p)
-    for name in COMMANDS:
-        mod = importlib.import_module(f"shwing.{name}")
+    for name, module in COMMANDS.items():
+        mod = importlib.import_module(f"shwing.{module}")
         mods[name] = mod
         p = sub.add_parser(name, help=mod.HELP)
         mod.add_arguments(p)

@@ -24,6 +24,7 @@ from conftest import apply_patch, check_head, run_case, without_tool
 from shwing import CELLS_DIR, ROOT, cli, layout, pdk
 from shwing.gates import lvs
 from shwing.spice import subckt_ports
+from shwing.views import cdl as cdlview
 
 CELL = "ls_inv"
 CASES = ROOT / "tests" / "cases"
@@ -433,15 +434,16 @@ def test_property_errors_after_match_fail(w_over):
 
 
 def test_klayout_cdl_conversion():
+    """The schematic in the kit's CDL form (shwing.views.cdl.convert, what the klayout engine reads)."""
     text = (CELLS_DIR / CELL / f"{CELL}.spice").read_text()
-    cdl = lvs.to_klayout_cdl(text)
+    cdl = cdlview.convert(text)
     mos = [ln for ln in cdl.splitlines() if ln.startswith("M")]
     assert [ln.split()[5] for ln in mos] == ["sg13_lv_nmos", "sg13_lv_pmos"]
     assert not [ln for ln in cdl.splitlines() if ln.startswith("X")]
-    with pytest.raises(lvs.LvsError, match="XR1: model unknown_model is neither"):
-        lvs.to_klayout_cdl(".subckt t a b\nXR1 a b sub unknown_model w=1u\n.ends\n")
-    with pytest.raises(lvs.LvsError, match="card not converted .*include other.spice"):
-        lvs.to_klayout_cdl(".subckt t a b\n.include other.spice\n.ends\n")
+    with pytest.raises(cdlview.CdlError, match="XR1: model unknown_model is neither"):
+        cdlview.convert(".subckt t a b\nXR1 a b sub unknown_model w=1u\n.ends\n")
+    with pytest.raises(cdlview.CdlError, match="card not converted .*include other.spice"):
+        cdlview.convert(".subckt t a b\n.include other.spice\n.ends\n")
 
 
 def test_magic_truncated_gds_caught_without_precheck(work, ls_inv_gds, monkeypatch):

@@ -37,7 +37,7 @@ with the same code, kit files and tools, is taken from that run (see drc below).
               from the kit's layer map) to the ls_inv GDS given; no shape on datatype 16; as many ls_inv
               placed as instantiated.
   lvs         OpenROAD write_cdl -include_fillers from the final database (fillers included), with the
-              kit's CDL and Shwing's schematic (shwing.gates.lvs.to_klayout_cdl); the kit's run_lvs.py in
+              kit's CDL and Shwing's schematic (shwing.views.cdl.convert); the kit's run_lvs.py in
               deep mode; passes only on the log's "Netlists match" line, the summary's PASS, the block's
               ports in the extracted netlist, and as many ls_inv instances in the database and extracted
               as instantiated.
@@ -892,10 +892,10 @@ def gds_checks(merged: Path, cell_gds: Path) -> dict:
 def lvs_netlist(flow: Flow, views: Views, folder: Path) -> tuple[Path, dict[str, int], int]:
     """The block's CDL with fillers, the kit's CDL and Shwing's schematic in one file; per-master counts
     from the database; filler instances in the CDL."""
-    from shwing.gates.lvs import to_klayout_cdl
+    from shwing.views.cdl import convert
     folder.mkdir(parents=True, exist_ok=True)
     sch = folder / f"{CELL}.cdl"
-    sch.write_text(to_klayout_cdl(Path(views.schematic).read_text()))
+    sch.write_text(convert(Path(views.schematic).read_text()))
     top = folder / f"{DESIGN}_top.cdl"
     cp = _tool(["openroad", "-no_init", "-exit", str(FLOW_DIR / "write_cdl.tcl")], folder, "write_cdl.log",
                {"SHWING_ODB": str(flow.results / "6_final.odb"),

@@ -35,7 +35,8 @@ option that relaxes the comparison (no --ignore_top_ports_mismatch, --purge, --c
 CDL `M` lines only (run_kit_lvs on ls_inv with its schematic's `X... sg13_lv_nmos` lines as the netlist,
 run from Python, `lvs.run_kit_lvs(gds, schematic, "ls_inv", folder, "flat", 600)`, on 2026-12-17:
 "Netlists don't match", circuit ls_inv without a schematic match), so the
-schematic is converted by to_klayout_cdl() into the run folder. The deck's extracted netlist lists the
+schematic is converted into the run folder by shwing.views.cdl.convert (the CDL view's writer, in the kit's
+form). The deck's extracted netlist lists the
 top pins in KLayout's own net order (runs of check() and run_kit_lvs on 2026-12-17: ls_inv VSS VDD Y A,
 lvs_pair VSS outp tail outn inp inn, whatever the label order in the GDS), so its pin order says nothing
 about the layout; the engine checks that its extracted pins are exactly the schematic's ports by name,
@@ -57,6 +58,7 @@ from pathlib import Path
 
 from shwing import BUILD_DIR, extract, pdk, tools
 from shwing.spice import subckt_ports
+from shwing.views import cdl as cdlview
 from shwing.verdict import Verdict, could_not_run, state, timed
 
 NAME = "lvs"
@@ -64,7 +66,6 @@ HELP = "LVS with Magic+netgen and with the kit's KLayout deck; passes only when 
 
 NETGEN_TIMEOUT = 600
 KLAYOUT_TIMEOUT = 1200
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 class LvsError(RuntimeError):
@@ -103,58 +104,6 @@ def schematic_ports(schematic: Path, top: str) -> list[str]:
     if len(set(ports)) != len(ports):
         raise LvsError(f"schematic's .subckt {top} repeats a port: {' '.join(ports)}")
     return ports
-
-
-def _cards(text: str) -> list[str]:
-    """SPICE cards with '+' continuation lines joined; comments and blank lines kept as they are."""
-    cards: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+"):
-            if not cards or cards[-1].lstrip().startswith("*"):
-                raise LvsError(f"continuation line with nothing to continue: {ln!r}")
-            cards[-1] += " " + ln[1:].strip()
-        else:
-            cards.append(ln.rstrip())
-    return cards
-
-
-def to_klayout_cdl(text: str) -> str:
-    """The project's schematic in the CDL form the kit's KLayout deck reads.
-
-    `X<name> d g s b sg13_lv_nmos w=.. l=..` (a kit MOS model) becomes `M<name> d g s b sg13_lv_nmos w=..
-    l=..`; calls of subcircuits defined in the same text stay X lines; `M` lines, comments, `.subckt`,
-    `.ends` and `.end` are kept. Anything else raises LvsError rather than being dropped."""
-    cards = _cards(text)
-    defined = {c.split()[1].lower() for c in cards if c.split()[:1] and c.split()[0].lower() == ".subckt"
-               and len(c.split()) > 1}
-    out = ["* converted by shwing.gates.lvs.to_klayout_cdl for the kit's KLayout LVS deck"]
-    for c in cards:
-        tok = c.split()
-        if not tok or tok[0].startswith("*"):
-            out.append(c)
-            continue
-        head = tok[0].lower()
-        if head in (".subckt", ".ends", ".end"):
-            out.append(c)
-        elif head.startswith("x"):
-            pos = [t for t in tok[1:] if "=" not in t]
-            params = [t for t in tok[1:] if "=" in t]
-            if not pos:
-                raise LvsError(f"instance without a model: {c!r}")
-            model, nodes = pos[-1], pos[:-1]
-            if model.lower() in MOS_MODELS:
-                if len(nodes) != 4:
-                    raise LvsError(f"{tok[0]}: a MOS needs 4 nodes (d g s b), got {len(nodes)}")
-                out.append(" ".join(["M" + tok[0][1:], *nodes, model, *params]))
-            elif model.lower() in defined:
-                out.append(c)
-            else:
-                raise LvsError(f"{tok[0]}: model {model} is neither a kit MOS nor a subcircuit in the file")
-        elif head.startswith("m"):
-            out.append(c)
-        else:
-            raise LvsError(f"card not converted for the KLayout deck: {c!r}")
-    return "\n".join(out) + "\n"
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -656,7 +605,7 @@ class KitLvsRun:
 
 
 def run_kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, mode: str, timeout: float) -> KitLvsRun:
-    """The kit's run_lvs.py on gds against cdl (a netlist its deck reads, see to_klayout_cdl), in run_dir
+    """The kit's run_lvs.py on gds against cdl (a netlist its deck reads: shwing.views.cdl), in run_dir
     (emptied first), in `mode` (flat or deep). run_lvs.py exits 0 on a mismatch, so the reports are read:
     exactly one "Netlists match" line and no "don't match" line in the deck's log, its closing run-time
     line, the mode asked for, and PASS in the run summary. Shared by this gate and the block gate."""
@@ -708,7 +657,7 @@ def run_klayout(gds: Path, schematic: Path, top: str, folder: Path) -> EngineRes
         sch_ports = schematic_ports(schematic, top)
         extract.check_gds(gds, top)
         cdl = folder / f"{top}.cdl"
-        cdl.write_text(to_klayout_cdl(Path(schematic).read_text()))
+        cdl.write_text(cdlview.convert(Path(schematic).read_text()))
         run = run_kit_lvs(gds, cdl, top, folder / "run", "flat", KLAYOUT_TIMEOUT)
         problems = run.problems
         res.data["log"] = str(run.log)

@@ -7,7 +7,8 @@ times the CoreSite height, both as the slice template (shwing.template) reads th
 significant digits; the file holds no date, so a regeneration from the same netlist is identical.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
-regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls), path_for(corner).
+characterize_cells({cell: netlist}, workdir) -> {corner: {cell: data}} (what shwing.viewset calls for the
+build and the views command), regenerate(netlist, cells, workdir) -> {corner: text}, path_for(corner).
 """
 from __future__ import annotations
 
@@ -165,19 +166,27 @@ def write_liberty(corner: str, cells_data: dict[str, dict], path: Path) -> Path:
     return path
 
 
+def characterize_cells(netlists: dict[str, Path], workdir: Path | None = None,
+                       corners: tuple[str, ...] | None = None) -> dict[str, dict[str, dict]]:
+    """Characterize each cell from its own netlist ({cell: netlist}) at every corner:
+    {corner: {cell: data}}, the input of render()."""
+    corners = tuple(corners or spice.CORNERS)
+    workdir = Path(workdir or BUILD_DIR / "char")
+    per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
+    for cell, netlist in netlists.items():
+        res = char.characterize_many(Path(netlist), cell, list(corners), workdir / cell)
+        for c in corners:
+            per_corner[c][cell] = res[c]
+    return per_corner
+
+
 def regenerate(netlist: Path, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
                corners: tuple[str, ...] | None = None) -> dict[str, str]:
     """Characterize the cells from netlist at every corner and return {corner: Liberty text}.
 
     Nothing is written to views/; the caller decides (the build writes, the gate compares)."""
-    corners = tuple(corners or spice.CORNERS)
-    workdir = Path(workdir or BUILD_DIR / "char")
-    per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
-    for cell in cells:
-        res = char.characterize_many(Path(netlist), cell, list(corners), workdir / cell)
-        for c in corners:
-            per_corner[c][cell] = res[c]
-    return {c: render(c, per_corner[c]) for c in corners}
+    per_corner = characterize_cells({cell: netlist for cell in cells}, workdir, corners)
+    return {c: render(c, per_corner[c]) for c in per_corner}
 
 
 def write_all(texts: dict[str, str], lib_dir: Path | None = None) -> list[Path]:

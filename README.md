@@ -25,7 +25,8 @@ miss; it exits non-zero on any miss.
 | `shwing/drvbench.py`, `shwing/gates/drvbench.py` | the driver bench of SPEC 2.5 and 7.1 (any ls_drv netlist, a two-inverter chain of the same gate width, the kit's sg13g2_buf_8; typ and slow, 1 and 5 pF) and its gate, which judges SPEC 7.5's targets and prints SPEC 7.2's claims |
 | `shwing/template.py` | the slice template's rule table (SPEC 3.1): each number computed from the kit's rule table or LEF, with the rule names it answers to |
 | `shwing/layout.py`, `shwing/templates/draw.tcl.j2` | a cell's drawing rendered to Magic Tcl through jinja2, run with `magic -dnull -noconsole`, which writes the GDS |
-| `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL |
+| `shwing/views/` | one writer a view: LEF, Liberty, Verilog, CDL (the kit's form; the LVS gates read schematics through it too) |
+| `shwing/viewset.py` | every view of a cell, made one way for `make views` and `make build` |
 | `shwing/gates/` | one module a gate, each returning one `Verdict`; `shwing GATE ...` runs one alone |
 | `views/` | committed views: `lef/`, `lib/` (typ and slow), `verilog/` |
 | `flow/block/` | the routed test block (OpenROAD-flow-scripts on ihp-sg13g2) |
@@ -39,6 +40,60 @@ miss; it exits non-zero on any miss.
 regenerate each from source and compare. After a change to a cell, `python -m shwing build
 --update-views` writes them anew, and does so only for a cell that passed the DRC gate (all three engines, cell and
 abutment array) and LVS, so a committed view never locks a layout fault in.
+
+## Views without sign-off
+
+    make views    # every view of every cell into build/views/; no DRC, LVS or other gate is run
+
+(`python -m shwing views [--cells CELL ...] [--out DIR]` alone.) For each cell with a layout it draws the
+GDS with Magic, writes the LEF and the CDL, extracts the layout with Magic (R and C) and characterizes it
+with ngspice at typ and slow: the same steps, through the same function (`shwing/viewset.py`), as
+`make build`, which then signs the cell off. It writes into `build/views/`:
+
+| file | what |
+|---|---|
+| `gds/<cell>.gds`, `lef/<cell>.lef` | one file a cell |
+| `cdl/shwing.cdl` | every cell in the kit's CDL form (as `sg13g2_stdcell.cdl`): `.SUBCKT` in cell.toml's port order, `*.PININFO` with each pin's direction, `M` lines with m, w, l, ng |
+| `lib/shwing_typ_1p20V_25C.lib`, `lib/shwing_slow_1p08V_125C.lib` | every cell, one file a corner |
+| `verilog/shwing.v` | every cell, specify delays from the typ file above |
+| `dont_use.txt` | the cells synthesis and the resizer must not pick, each with its reason |
+| `orfs.mk` | the lines an OpenROAD-flow-scripts design needs (below) |
+
+Each cell's work files stay in `build/views/work/<cell>/`. The set is written whole or not at all: when a
+step fails (a tool missing from PATH, a garbled cell source, a failed extraction or simulation), the
+command removes the old set, exits 1 and names every file it did not write and the step that failed.
+
+In an OpenROAD-flow-scripts design on platform ihp-sg13g2, one line in the design's `config.mk`
+
+    include /path/to/shwing/build/views/orfs.mk
+
+gives (paths taken from where `orfs.mk` lies)
+
+    export ADDITIONAL_LEFS += .../build/views/lef/ls_inv.lef
+    export ADDITIONAL_GDS += .../build/views/gds/ls_inv.gds
+    export ADDITIONAL_TYP_LIBS += .../build/views/lib/shwing_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS += .../build/views/lib/shwing_slow_1p08V_125C.lib
+    export DONT_USE_CELLS += ls_inv
+
+The platform adds its own DONT_USE_CELLS after these. There is no fast-corner Liberty yet (SPEC 6.6,
+release 2), so ADDITIONAL_FAST_LIBS gets nothing: a block timed at the kit's fast corner has no figures
+for a Shwing cell.
+
+**Cells synthesis must not pick.** Each `cell.toml` says whether synthesis (abc) and the resizer may pick
+the cell (`synthesis = true` or `false`, with `synthesis_reason`); `make views` refuses a cell.toml
+that does not say. Every cell so far says false, and DONT_USE_CELLS lists it:
+- `ls_inv` is placed by name, as the driver's and the benches' inverter. Given beside the kit's library,
+  abc maps plain inverters onto it (`tests/test_views.py` shows this with yosys, and shows that with
+  `-dont_use ls_inv`, as OpenROAD-flow-scripts passes DONT_USE_CELLS, abc takes `sg13g2_inv_1`), and it has
+  no fast-corner Liberty.
+- `ls_drv` (no layout yet, so not in the views) and, when they come, `ls_rx` and the `cml_*` cells are
+  low-swing or current-mode cells: their levels are not CMOS rail to rail, and synthesis or the resizer
+  must never use them as logic or buffers.
+
+A cell placed by name must also be kept from the flow's buffer removal and resizing: set it dont_touch
+after synthesis, as `flow/block/preserve_ls_inv.tcl` does (../shared/TOOL-NOTES.md,
+OpenROAD-flow-scripts). The routed block (`flow/block/config.mk`) sets these variables itself from
+`build/ls_inv/`.
 
 ## Gates
 

@@ -43,7 +43,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 7.3 | bus macro skew report | not built | no bus macro yet |
 | 7.4 | datasheet of each cell | not built | ls_inv has notes.md only; no datasheet with figures and the runs that made them |
 | 7.5 | targets of `ls_drv` on its extracted netlist | not built | judged on the schematic's figures until the layout exists (the gate drvbench, cells/ls_drv/bench.md: on the schematic every judged target is met, worst-edge delay 201.9 ps, power 0.572 × the chain's, swings 0.5 % apart, swing at slow 0.502 V at 1 pF and 0.516 V at 5 pF; run `python -m shwing drvbench`, 2026-12-17); gate width per µm² of layout against sg13g2_buf_16's needs the layout (issue "ls_drv layout") |
-| 7.6 | every view (GDS, LEF with antenna data, CDL, Liberty, Verilog) written for every cell by one command without sign-off; the README shows their use in OpenROAD-flow-scripts | not built | `shwing build --update-views` writes the views only after sign-off, the LEF has no antenna data, and the README does not yet show the views in a flow (issue "Views as the kit's") |
+| 7.6 | LEF with antenna data among the views `make views` writes | not met | `make views` (shwing/viewset.py) writes GDS, LEF, CDL in the kit's form, Liberty typ and slow and Verilog for every cell with a layout into build/views/ without sign-off, with orfs.mk for OpenROAD-flow-scripts (README.md); its LEF comes from shwing.views.lef, which writes no antenna data yet (issue "Views as the kit's", item 2). Run: `python -m shwing views` and `python -m pytest tests/test_views.py`, 2026-12-17 |
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | ls_drv has the inner nodes and the asymmetric gates (its schematic is built); the faults are planted in its layout (issue "ls_drv layout") |
