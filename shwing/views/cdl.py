@@ -6,8 +6,8 @@ the parameters m, w, l, ng first, and `.ENDS`. Written from each cell's own sche
 convert() is the one conversion from a schematic in the project's form (kit MOS models called as
 subcircuits, `X<name> d g s b sg13_lv_nmos w=.. l=.. ng=.. m=..`) to this form. The kit's KLayout LVS deck
 builds MOS devices from `M` lines only (shwing/gates/lvs.py says how that was seen), so the LVS gate
-(its klayout engine) and the block gate read every schematic through it too; values are copied as the
-schematic writes them, never re-rounded. cell_text() and write() add the cell.toml checks and pin
+(its klayout engine) and the block gate read every schematic through it too. Values are copied as the
+schematic writes them (w=0.60u, where the kit's file writes the form w=600.00n), never re-rounded. cell_text() and write() add the cell.toml checks and pin
 directions: the `.SUBCKT` port list must be cell.toml's `ports` in order, and every port must be an
 input, an output, the power or the ground pin.
 """

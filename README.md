@@ -92,8 +92,9 @@ that does not say. Every cell so far says false, and DONT_USE_CELLS lists it:
 
 A cell placed by name must also be kept from the flow's buffer removal and resizing: set it dont_touch
 after synthesis, as `flow/block/preserve_ls_inv.tcl` does (../shared/TOOL-NOTES.md,
-OpenROAD-flow-scripts). The routed block (`flow/block/config.mk`) sets these variables itself from
-`build/ls_inv/`.
+OpenROAD-flow-scripts). The routed block (`flow/block/config.mk`) does not include `orfs.mk`: it sets
+these variables itself, from `build/ls_inv/` (LEF, GDS) and `views/lib/` (Liberty), and instantiates every
+cell by name with abc left out.
 
 ## Gates
 
