@@ -99,7 +99,10 @@ def cell_views(cell: str, folder: Path, report=lambda v: v) -> CellViews:
 
     def char():
         data = libview.characterize_cells({cell: Path(cv.pex.netlist)}, folder / "char")
-        return libview.write_all({c: libview.render(c, {cell: d[cell]}) for c, d in data.items()}, folder / "lib"), data
+        mine = {c: d[cell] for c, d in data.items()}
+        paths = libview.write_all({c: libview.render(c, {cell: d}) for c, d in mine.items()}, folder / "lib")
+        cv.char = mine
+        return " ".join(str(p) for p in paths)
 
     plan = [("gds", lambda: layout.build_gds(cdir, folder), "gds"),
             ("lef-write", lambda: lef.write(cdir, cv.gds, folder / f"{cell}.lef"), "lef"),
@@ -113,9 +116,6 @@ def cell_views(cell: str, folder: Path, report=lambda v: v) -> CellViews:
             break
         if attr:
             setattr(cv, attr, out)
-        else:
-            v.lines = [", ".join(str(p) for p in out[0])]
-            cv.char = {c: d[cell] for c, d in out[1].items()}
     return cv
 
 
