@@ -7,9 +7,11 @@ times the CoreSite height, both as the slice template (shwing.template) reads th
 significant digits; the file holds no date, so a regeneration from the same netlist is identical.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
-regenerate(netlists, cells, workdir) -> {corner: text} (what the build calls, with {corner: netlist}: each
-corner characterized on its own extraction, SPEC 2.10), path_for(corner). The header names each cell's
-netlist and the interconnect RC its extraction was made at (shwing.extract.netlist_rc).
+regenerate(netlists, cells, workdir) -> {corner: text} (one netlist for every corner, or {corner: netlist}:
+each corner characterized on its own extraction, SPEC 2.10), characterize_cells({cell: netlist(s)},
+workdir) -> {corner: {cell: data}} (what shwing.viewset calls for the build and the views command),
+path_for(corner). The header names each cell's netlist and the interconnect RC its extraction was made at
+(shwing.extract.netlist_rc).
 """
 from __future__ import annotations
 
@@ -172,24 +174,33 @@ def write_liberty(corner: str, cells_data: dict[str, dict], path: Path) -> Path:
     return path
 
 
+def characterize_cells(netlists: dict, workdir: Path | None = None,
+                       corners: tuple[str, ...] | None = None) -> dict[str, dict[str, dict]]:
+    """Characterize each cell from its own netlist ({cell: netlist for every corner, or {corner: netlist}})
+    at every corner: {corner: {cell: data}}, the input of render(). A netlist extracted at another corner's
+    RC is refused (SPEC 2.10)."""
+    corners = tuple(corners or spice.CORNERS)
+    workdir = Path(workdir or BUILD_DIR / "char")
+    per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
+    for cell, netlist in netlists.items():
+        nets = extract.per_corner(netlist, corners)
+        bad = extract.corner_problems(nets)
+        if bad:
+            raise ValueError("; ".join(bad))
+        res = char.characterize_many(nets, cell, list(corners), workdir / cell)
+        for c in corners:
+            per_corner[c][cell] = dict(res[c], rc=extract.netlist_rc(nets[c]) or "none")
+    return per_corner
+
+
 def regenerate(netlist: Path | dict, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
                corners: tuple[str, ...] | None = None) -> dict[str, str]:
     """Characterize the cells from netlist (one for every corner, or {corner: netlist}) at every corner
     and return {corner: Liberty text}. A netlist extracted at another corner's RC is refused (SPEC 2.10).
 
     Nothing is written to views/; the caller decides (the build writes, the gate compares)."""
-    corners = tuple(corners or spice.CORNERS)
-    workdir = Path(workdir or BUILD_DIR / "char")
-    nets = extract.per_corner(netlist, corners)
-    bad = extract.corner_problems(nets)
-    if bad:
-        raise ValueError("; ".join(bad))
-    per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
-    for cell in cells:
-        res = char.characterize_many(nets, cell, list(corners), workdir / cell)
-        for c in corners:
-            per_corner[c][cell] = dict(res[c], rc=extract.netlist_rc(nets[c]) or "none")
-    return {c: render(c, per_corner[c]) for c in corners}
+    per_corner = characterize_cells({cell: netlist for cell in cells}, workdir, corners)
+    return {c: render(c, per_corner[c]) for c in per_corner}
 
 
 def write_all(texts: dict[str, str], lib_dir: Path | None = None) -> list[Path]:
