@@ -11,7 +11,7 @@ import argparse
 import importlib
 import sys
 
-GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block", "drvbench"]
+GATES = ["drc", "cutsize", "lvs", "sim", "lef", "liberty", "verilog", "xor", "block", "drvbench", "kitchar"]
 COMMANDS = ["build"]
 
 

@@ -29,13 +29,35 @@ SMALL = "strong driver, 1 fF"       # a point where the delay is below 40 ps at 
 # Committed-file checks that miss: the keys the unmet list (UNMET.md, row SPEC 2.2) names, read here so
 # that the list is the one place they are written; (corner, entry type) -> the keys of that entry.
 LISTED = sorted(unmet.listed(f"bench {CELL} "))
+
+
+def _parse(k: str) -> tuple:
+    """A bench key -> (corner, kind, point): 'bench ls_inv typ leakage_power(when "A&!Y") (state "A&!Y")'."""
+    corner, rest = k[len(f"bench {CELL} "):].split(" ", 1)
+    kind, point = rest.rsplit(" (", 1)
+    return corner, kind, point[:-1]
+
+
 _LISTED_BY_ENTRY: dict[tuple, list] = {}
+_LISTED_BY_KIND: dict[tuple, int] = {}
 for _k in LISTED:
-    _LISTED_BY_ENTRY.setdefault(tuple(_k.split()[2:4]), []).append(_k)
+    _c, _kind, _ = _parse(_k)
+    _LISTED_BY_ENTRY.setdefault((_c, _kind.split("(")[0]), []).append(_k)
+    _LISTED_BY_KIND[(_c, _kind)] = _LISTED_BY_KIND.get((_c, _kind), 0) + 1
 KNOWN_MISSES = {entry: "; ".join(keys) for entry, keys in _LISTED_BY_ENTRY.items()}
 KIND_COUNT = {"cell_rise": 4, "cell_fall": 4, "rise_transition": 4, "fall_transition": 4, "rise_power": 4,
               "fall_power": 4, "rise_capacitance": 4, "fall_capacitance": 4, "capacitance": 4,
               "leakage_power": 2, "cell_leakage_power": 1, "timing_sense": 1}
+
+
+def all_listed(corner: str, kind: str) -> bool:
+    """Every check of this entry at this corner is a listed miss: no damage to it can change a verdict."""
+    n = 1 if kind.startswith("leakage_power(") else KIND_COUNT[kind]
+    return _LISTED_BY_KIND.get((corner, kind), 0) == n
+
+
+UNCATCHABLE = ("listed miss (UNMET.md, SPEC 8.8), not catchable: every bench check of this entry at this corner "
+               "misses on the committed file already (UNMET.md, SPEC 2.2)")
 
 
 def family(check) -> str:
@@ -189,12 +211,20 @@ def test_points_cover_two_slews_and_two_loads(baseline):
 FACTOR_TWO = [("cell_rise", "cell_rise"), ("cell_fall", "cell_fall"), ("rise_transition", "rise_transition"),
               ("fall_transition", "fall_transition"), ("rise_power", "rise_power"), ("fall_power", "fall_power"),
               ("rise_capacitance", "rise_capacitance"), ("fall_capacitance", "fall_capacitance"),
-              ("capacitance", "capacitance"), ("leakage_power[!A]", 'leakage_power(when "!A")'),
-              ("leakage_power[A]", 'leakage_power(when "A")'), ("cell_leakage_power", "cell_leakage_power")]
+              ("capacitance", "capacitance"), ("leakage_power[!A&Y]", 'leakage_power(when "!A&Y")'),
+              ("leakage_power[A&!Y]", 'leakage_power(when "A&!Y")'), ("cell_leakage_power", "cell_leakage_power")]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("entry,kind", FACTOR_TWO, ids=[e for e, _ in FACTOR_TWO])
+def _factor_two_cases() -> list:
+    out = []
+    for corner in CORNERS:
+        for entry, kind in FACTOR_TWO:
+            marks = pytest.mark.xfail(strict=True, reason=UNCATCHABLE) if all_listed(corner, kind) else ()
+            out.append(pytest.param(corner, entry, kind, marks=marks, id=f"{entry}-{corner}"))
+    return out
+
+
+@pytest.mark.parametrize("corner,entry,kind", _factor_two_cases())
 def test_factor_two_fails(measured, baseline, tmp_path, corner, entry, kind):
     copy = damaged(tmp_path, corner, "bench_scale.py", entry, 2)
     dam = bench.compare(measured[corner], copy)
@@ -213,10 +243,13 @@ SWAPS = {
     "leakage": ("leakage_when",),
 }
 SWAP_MISSES = {
-    ("typ", "capacitance"): "rise_capacitance 4.28759 fF and fall_capacitance 4.28739 fF differ by 0.005 %, "
-                            "allowed 5 %",
-    ("slow", "capacitance"): "rise_capacitance 4.10412 fF and fall_capacitance 4.10383 fF differ by 0.007 %, "
-                             "allowed 5 %",
+    (corner, "power"): "rise_power and fall_power are equal (each is half a cycle's internal energy, the kit's "
+                       "split, SPEC 2.9), so swapping them changes nothing"
+    for corner in CORNERS
+} | {
+    (corner, "capacitance"): "every rise_/fall_capacitance check of the bench misses on the committed file "
+                             "already (UNMET.md, SPEC 2.2)"
+    for corner in CORNERS if all_listed(corner, "rise_capacitance") and all_listed(corner, "fall_capacitance")
 }
 
 
@@ -241,9 +274,19 @@ def test_flipped_timing_sense_fails(measured, baseline, tmp_path, corner):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
-@pytest.mark.parametrize("axis", ["load", "slew"])
-@pytest.mark.parametrize("table", TABLES)
-@pytest.mark.parametrize("corner", CORNERS)
+def _reverse_cases() -> list:
+    out = []
+    for corner in CORNERS:
+        for table in TABLES:
+            fams = ("rise_power", "fall_power") if table.endswith("_power") else (table,)
+            uncatchable = all(all_listed(corner, f) for f in fams)
+            for axis in ("load", "slew"):
+                marks = pytest.mark.xfail(strict=True, reason=UNCATCHABLE) if uncatchable else ()
+                out.append(pytest.param(corner, table, axis, marks=marks, id=f"{axis}-{table}-{corner}"))
+    return out
+
+
+@pytest.mark.parametrize("corner,table,axis", _reverse_cases())
 def test_min_for_max_fails(measured, baseline, tmp_path, corner, table, axis):
     copy = damaged(tmp_path, corner, "bench_reverse.py", table, axis)
     dam = bench.compare(measured[corner], copy)

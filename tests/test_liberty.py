@@ -98,7 +98,8 @@ def test_opensta_reads_the_committed_files(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss, UNMET.md row SPEC 2.2: at the strong driver into 1 fF the "
-                   "bench's delays are above the tables by more than 2 ps at both corners")
+                   "bench's delays are above the tables by more than 2 ps at both corners, and at slow's weak driver "
+                   "into 1 fF its cell_fall is 8 % below")
 def test_independent_bench_within_5_percent(gate_on_committed):
     """SPEC 2.2 in full: every delay check of the bench, at every point and corner, within 5 % or 2 ps."""
     bad = [d["line"] for k, d in gate_on_committed.data["bench"].items()
@@ -248,7 +249,7 @@ def planted(tmp_path: Path, regen: dict[str, str], corner: str, settings: dict[s
 # 0.5 ps governs, and figures with the relative limit only (energy, capacitance, leakage).
 REL_TIME = "cell_rise[4][4]"
 ABS_TIME = "cell_rise[0][0]"
-REL_OTHER = ["rise_power[2][2]", "fall_power[4][0]", "rise_capacitance", "leakage[A]"]
+REL_OTHER = ["rise_power[2][2]", "fall_power[4][0]", "rise_capacitance", "leakage[A&!Y]"]
 
 
 def test_planted_figures_sit_where_their_limits_do(regen):
@@ -301,7 +302,7 @@ def test_absolute_time_limit_each_side(regen, tmp_path, corner, delta, passes):
 
 
 def test_one_figure_of_many_fails_alone(regen, tmp_path):
-    """One delay of the 25 of one table, at one corner, past its limit: exactly one finding, and it is
+    """One delay of the 49 of one table, at one corner, past its limit: exactly one finding, and it is
     that figure; every other figure of both corners passes."""
     x = _regen_figure(regen["slow"], "cell_fall[2][3]")
     lib_dir = planted(tmp_path, regen, "slow", {"cell_fall[2][3]": x * 1.011})
@@ -365,14 +366,18 @@ def _cell_data(text: str) -> dict:
     for k in ("rise_power", "fall_power"):
         tables[k] = libparse.table(ip.find(k), tm).values.tolist()
     pa = cell.find("pin", "A")
+    tg = next(g for g in _walk(cell) if g.kind == "timing")
     return {"cell": "ls_inv", "corner": "typ", "input": "A", "output": "Y", "function": "!A",
-            "power": "VDD", "ground": "VSS",
+            "power": "VDD", "ground": "VSS", "sense": tg.attr("timing_sense"),
+            "footprint": cell.attr("cell_footprint"),
             "index_1": list(tabs["cell_rise"].index_1), "index_2": list(tabs["cell_rise"].index_2),
             "tables": tables,
-            "pin_cap": {k: float(pa.attr(k)) for k in ("rise_capacitance", "fall_capacitance", "capacitance")},
+            "pin_cap": {**{k: float(pa.attr(k)) for k in ("rise_capacitance", "fall_capacitance", "capacitance")},
+                        **{k: tuple(libparse.floats(pa.attr(k))) for k in ("rise_capacitance_range",
+                                                                          "fall_capacitance_range")}},
             "leakage": {g.attr("when"): float(g.attr("value")) for g in cell.all("leakage_power")},
             "cell_leakage_power": float(cell.attr("cell_leakage_power")),
-            "netlist": "n/a", "netlist_sha256": "0" * 64}
+            "netlist": "n/a", "netlist_digest": "0" * 64}
 
 
 def test_slew_derate_convention():
@@ -395,3 +400,50 @@ def test_bench_runs_of_another_netlist_are_refused(regen, tmp_path, bench_measur
     assert not v.passed
     for corner in spice.CORNERS:
         assert f"bench {corner}: could not run: ValueError: the bench runs given are of ls_inv in" in v.report()
+
+
+# ---------------------------------------------------------------------------------------------------
+# The header's netlist digest (issue 8 item 5): what the numbers depend on, the same for two extractions
+# of one layout. Magic's ext2spice writes the coupling capacitors in an order, and under names, that
+# differ from run to run (two extractions of ls_inv, 2026-12-17: C0..C2 the same three capacitors in
+# another order); _as_another_extraction makes that difference and nothing else.
+
+def _as_another_extraction(text: str) -> str:
+    """The netlist with its capacitor lines in reverse order and renumbered C0, C1, ... in that order."""
+    lines = text.splitlines()
+    at = [i for i, ln in enumerate(lines) if re.match(r"C\d+ ", ln)]
+    body = [lines[i].split(" ", 1)[1] for i in at][::-1]
+    for n, (i, b) in enumerate(zip(at, body)):
+        lines[i] = f"C{n} {b}"
+    return "\n".join(lines) + "\n"
+
+
+def test_header_is_the_same_for_two_extractions(ls_inv_pex, regen, tmp_path):
+    from shwing import char
+    a, b = tmp_path / "a.pex.spice", tmp_path / "b.pex.spice"
+    a.write_text(ls_inv_pex.read_text())
+    b.write_text(_as_another_extraction(ls_inv_pex.read_text()))
+    assert len(re.findall(r"^C\d+ ", a.read_text(), flags=re.M)) >= 2
+    assert spice.sha256(a) != spice.sha256(b)                   # the file's hash differs ...
+    assert char.netlist_digest(a) == char.netlist_digest(b)     # ... the digest does not
+    data = _cell_data(regen["typ"])
+    texts = [libview.render("typ", {"ls_inv": dict(data, netlist="build/ls_inv/ls_inv.pex.spice",
+                                                   netlist_digest=char.netlist_digest(n))}) for n in (a, b)]
+    assert texts[0] == texts[1]
+    assert f"(netlist digest {char.netlist_digest(a)[:16]})" in texts[0]
+
+
+def test_header_digest_changes_with_a_value(ls_inv_pex, tmp_path):
+    """One capacitor 1 % larger (tests/cases/pex_cap_value.py on a copy): the digest changes."""
+    from shwing import char
+    copy = tmp_path / "c.pex.spice"
+    copy.write_text(ls_inv_pex.read_text())
+    cp = run_case(CASES / "pex_cap_value.py", copy)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    assert char.netlist_digest(copy) != char.netlist_digest(ls_inv_pex)
+
+
+def test_committed_header_names_the_digest():
+    for corner in spice.CORNERS:
+        text = libview.path_for(corner).read_text()
+        assert "netlist digest " in text and "sha256" not in text

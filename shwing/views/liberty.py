@@ -1,13 +1,21 @@
 """Liberty writer: one library per corner, named like the kit's (shwing_typ_1p20V_25C, ...).
 
-The library header (units, delay and slew thresholds, slew derate, nominal conditions) is read from the
-kit's Liberty file of the same corner and written out again, so Shwing's and the kit's files share
-their conventions. The cell area is the cell width (cell.toml `sites` times the kit's CoreSite width)
-times the CoreSite height, both as the slice template (shwing.template) reads them from the kit's LEF. Figures are written with six
-significant digits; the file holds no date, so a regeneration from the same netlist is identical.
+The library header (units, delay and slew thresholds, slew derate, nominal conditions, every default_*
+entry that names no group, in_place_swap_mode) is read from the kit's Liberty file of the same corner
+and written out again, so Shwing's and the kit's files share their conventions (SPEC 2.9). The table
+templates carry the kit's names and index values (TIMING_DELAY_7x7ds1, POWER_7x7ds1); each table
+writes its own index, index_2 being the cell's (shwing.char). Each cell has a cell_footprint of its own
+(cell.toml [liberty] footprint), which no kit cell has, so in_place_swap never swaps a Shwing cell with
+a kit cell. The cell area is the cell width (cell.toml `sites` times the kit's CoreSite width) times
+the CoreSite height, both as the slice template (shwing.template) reads them from the kit's LEF.
+Figures are written with six significant digits; the file holds no date. The header records, per cell,
+the netlist's digest (shwing.char.netlist_digest: what the numbers depend on, the same for two
+extractions that differ only in the order and names of their capacitors), so a regeneration from the
+same layout is identical.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
-regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls), path_for(corner).
+regenerate(netlist, cells, workdir) -> {corner: text} (what the build calls; netlist is one path or
+{corner: path}), path_for(corner).
 """
 from __future__ import annotations
 
@@ -18,8 +26,10 @@ from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, spice, template
 from shwing.views import libparse
 
 LIB_DIR = VIEWS_DIR / "lib"
-DELAY_TEMPLATE = "shwing_delay_5x5"
-POWER_TEMPLATE = "shwing_energy_5x5"
+DELAY_TEMPLATE = char.INDEX_TEMPLATE
+POWER_TEMPLATE = char.POWER_TEMPLATE
+# default_* entries of the kit's header that name a group of its (wire loads, conditions) are not copied
+DEFAULT_SKIP = ("default_wire_load", "default_wire_load_selection", "default_operating_conditions")
 HEADER_COPY = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
                "pulling_resistance_unit", "time_unit", "voltage_unit",
                "input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process",
@@ -48,6 +58,9 @@ def _kit_header(corner: str) -> list[tuple[str, object]]:
         if v is None:
             raise libparse.LibertyError(f"kit Liberty {spice.kit_liberty(corner).name}: no {k}")
         out.append((k, v))
+    for k, v in lib.attrs:
+        if (k.startswith("default_") and k not in DEFAULT_SKIP) or k == "in_place_swap_mode":
+            out.append((k, v))
     return out
 
 
@@ -85,17 +98,18 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
          f" Shwing cell library, corner {c.tag}: {c.mos}, {c.vdd:g} V, {c.temp:g} C.",
          " Written by shwing.views.liberty from ngspice runs of shwing.char on:"]
     for cell, d in cells_data.items():
-        L.append(f"   {cell}: {_rel(d['netlist'])} (sha256 {d['netlist_sha256'][:16]})")
-    L += [f" Units, thresholds, slew derate and nominal conditions are those of the kit's {c.kit_liberty}.",
-          " Input edges: the cell's own output edge, normalized and scaled in time to each table slew.",
-          " Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the",
-          " transition less the load capacitor's share and the static power; see shwing/char.py.",
+        L.append(f"   {cell}: {_rel(d['netlist'])} (netlist digest {d['netlist_digest'][:16]})")
+    L += [f" Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are",
+          f" those of the kit's {c.kit_liberty}; the conventions are shown on kit cells in views/kitchar.md.",
+          f" Input edges: the output edge of the kit's {char.SHAPE_CELL}, normalized and scaled in time to each",
+          " table slew. rise_power and fall_power are each half of a cycle's internal energy (from VDD, less",
+          " the load's C * Vdd * swing and the static power); see shwing/char.py.",
           "*/",
           f"library ({name}) {{"]
     for k, v in _kit_header(corner):
         if isinstance(v, list):
             L.append(f"  {k} ({','.join(v)});")
-        elif k.endswith("_unit"):
+        elif k.endswith("_unit") or k == "default_wire_load_mode":
             L.append(f'  {k} : "{v}";')
         else:
             L.append(f"  {k} : {v};")
@@ -107,17 +121,18 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
           f"  default_operating_conditions : {name};"]
     pw, gd = first["power"], first["ground"]
     L += [f"  voltage_map ({pw}, {_n(c.vdd)});", f"  voltage_map ({gd}, 0);"]
-    L += [f"  lu_table_template ({DELAY_TEMPLATE}) {{",
-          "    variable_1 : input_net_transition;",
-          "    variable_2 : total_output_net_capacitance;",
-          f'    index_1 ("{_row(first["index_1"])}");',
-          f'    index_2 ("{_row(first["index_2"])}");',
-          "  }",
-          f"  power_lut_template ({POWER_TEMPLATE}) {{",
+    conv = char.kit_conventions(corner)
+    L += [f"  power_lut_template ({POWER_TEMPLATE}) {{",
           "    variable_1 : input_transition_time;",
           "    variable_2 : total_output_net_capacitance;",
-          f'    index_1 ("{_row(first["index_1"])}");',
-          f'    index_2 ("{_row(first["index_2"])}");',
+          f'    index_1 ("{_row(conv["power_index"][0])}");',
+          f'    index_2 ("{_row(conv["power_index"][1])}");',
+          "  }",
+          f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_row(conv["slews"])}");',
+          f'    index_2 ("{_row(conv["loads"])}");',
           "  }"]
     for cell, d in cells_data.items():
         if d["corner"] != corner:
@@ -125,6 +140,7 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
         a, y = d["input"], d["output"]
         L += [f"  cell ({cell}) {{",
               f"    area : {_n(cell_area(cell))};",
+              f'    cell_footprint : "{d["footprint"]}";',
               f"    cell_leakage_power : {_n(d['cell_leakage_power'])};"]
         for when, val in d["leakage"].items():
             L += ["    leakage_power () {", f"      value : {_n(val)};", f'      when : "{when}";',
@@ -137,15 +153,18 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
               f"      max_transition : {_n(max(d['index_1']))};",
               f"      capacitance : {_n(pc['capacitance'])};",
               f"      rise_capacitance : {_n(pc['rise_capacitance'])};",
+              f"      rise_capacitance_range ({_row(pc['rise_capacitance_range'])});",
               f"      fall_capacitance : {_n(pc['fall_capacitance'])};",
+              f"      fall_capacitance_range ({_row(pc['fall_capacitance_range'])});",
               "    }"]
         L += [f"    pin ({y}) {{", '      direction : "output";',
               f'      function : "{d["function"]}";',
               f'      related_power_pin : "{pw}";', f'      related_ground_pin : "{gd}";',
+              f"      min_capacitance : {_n(min(d['index_2']))};",
               f"      max_capacitance : {_n(max(d['index_2']))};",
               "      timing () {",
               f'        related_pin : "{a}";',
-              "        timing_sense : negative_unate;",
+              f"        timing_sense : {d['sense']};",
               "        timing_type : combinational;"]
         for k in TIME_TABLES:
             L += _table(k, DELAY_TEMPLATE, "        ", d, d["tables"][k])
@@ -165,7 +184,7 @@ def write_liberty(corner: str, cells_data: dict[str, dict], path: Path) -> Path:
     return path
 
 
-def regenerate(netlist: Path, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
+def regenerate(netlist, cells: tuple[str, ...] = ("ls_inv",), workdir: Path | None = None,
                corners: tuple[str, ...] | None = None) -> dict[str, str]:
     """Characterize the cells from netlist at every corner and return {corner: Liberty text}.
 
@@ -174,7 +193,8 @@ def regenerate(netlist: Path, cells: tuple[str, ...] = ("ls_inv",), workdir: Pat
     workdir = Path(workdir or BUILD_DIR / "char")
     per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
     for cell in cells:
-        res = char.characterize_many(Path(netlist), cell, list(corners), workdir / cell)
+        nets = {c: Path(netlist[c]) for c in corners} if isinstance(netlist, dict) else Path(netlist)
+        res = char.characterize_many(nets, cell, list(corners), workdir / cell)
         for c in corners:
             per_corner[c][cell] = res[c]
     return {c: render(c, per_corner[c]) for c in corners}

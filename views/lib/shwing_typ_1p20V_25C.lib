@@ -1,11 +1,12 @@
 /*
  Shwing cell library, corner typ_1p20V_25C: mos_tt, 1.2 V, 25 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
- Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
- Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
- Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
- transition less the load capacitor's share and the static power; see shwing/char.py.
+   ls_inv: build/ls_inv/ls_inv.pex.spice (netlist digest 0e1acbc676903039)
+ Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are
+ those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib; the conventions are shown on kit cells in views/kitchar.md.
+ Input edges: the output edge of the kit's sg13g2_inv_1, normalized and scaled in time to each
+ table slew. rise_power and fall_power are each half of a cycle's internal energy (from VDD, less
+ the load's C * Vdd * swing and the static power); see shwing/char.py.
 */
 library (shwing_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -27,6 +28,20 @@ library (shwing_typ_1p20V_25C) {
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  default_wire_load_area : 0.29;
+  default_wire_load_capacitance : 0.0003;
+  default_wire_load_mode : "top";
+  default_wire_load_resistance : 0.0057;
+  in_place_swap_mode : match_footprint;
   operating_conditions (shwing_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -35,29 +50,30 @@ library (shwing_typ_1p20V_25C) {
   default_operating_conditions : shwing_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  lu_table_template (shwing_delay_5x5) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
-  }
-  power_lut_template (shwing_energy_5x5) {
+  power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 47.4415;
+    cell_footprint : "shwing_ls_inv";
+    cell_leakage_power : 57.2798;
     leakage_power () {
-      value : 37.7127;
-      when : "!A";
+      value : 76.8469;
+      when : "A&!Y";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 57.1702;
-      when : "A";
+      value : 37.7127;
+      when : "!A&Y";
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -73,88 +89,103 @@ library (shwing_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00428749;
-      rise_capacitance : 0.00428759;
-      fall_capacitance : 0.00428739;
+      capacitance : 0.00334849;
+      rise_capacitance : 0.00339032;
+      rise_capacitance_range (0.003277, 0.00368067);
+      fall_capacitance : 0.00330665;
+      fall_capacitance_range (0.00318403, 0.00362882);
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
+      min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (shwing_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0230716, 0.0828298, 0.189946, 0.487608, 0.797617", \
-            "0.0430782, 0.125113, 0.234737, 0.532624, 0.842685", \
-            "0.0650551, 0.211814, 0.354938, 0.666449, 0.977197", \
-            "0.0855479, 0.367272, 0.644426, 1.11155, 1.47735", \
-            "0.0799883, 0.466936, 0.8546, 1.51746, 1.99642" \
+            "0.0225646, 0.0823622, 0.122776, 0.1895, 0.301146, 0.487172, 0.797183", \
+            "0.0423827, 0.122756, 0.165038, 0.232468, 0.344269, 0.530392, 0.840464", \
+            "0.0526258, 0.155551, 0.202877, 0.273706, 0.386975, 0.57328, 0.883417", \
+            "0.0648693, 0.20597, 0.265239, 0.347191, 0.46858, 0.658791, 0.969622", \
+            "0.0772595, 0.275869, 0.357202, 0.46362, 0.609127, 0.818367, 1.13968", \
+            "0.085363, 0.364065, 0.48007, 0.629156, 0.8238, 1.08338, 1.44772", \
+            "0.0792391, 0.465535, 0.630548, 0.844111, 1.12051, 1.47616, 1.94301" \
           );
         }
-        cell_fall (shwing_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0258459, 0.0905153, 0.2057, 0.525715, 0.858995", \
-            "0.0498831, 0.137826, 0.25646, 0.576711, 0.91004", \
-            "0.0847747, 0.236213, 0.39043, 0.728241, 1.0627", \
-            "0.157304, 0.441055, 0.727204, 1.22463, 1.62206", \
-            "0.220923, 0.608861, 1.0028, 1.69327, 2.20376" \
+            "0.0256136, 0.0904332, 0.133893, 0.205631, 0.325661, 0.525652, 0.858934", \
+            "0.0496735, 0.136931, 0.183105, 0.256045, 0.376298, 0.57637, 0.909704", \
+            "0.0644414, 0.174133, 0.226121, 0.303604, 0.426296, 0.626794, 0.960142", \
+            "0.085762, 0.232901, 0.297149, 0.38701, 0.52007, 0.72665, 1.06156", \
+            "0.116214, 0.320063, 0.405977, 0.52051, 0.679524, 0.909174, 1.25928", \
+            "0.160204, 0.44368, 0.56367, 0.720036, 0.927987, 1.21029, 1.61013", \
+            "0.225552, 0.6165, 0.785145, 1.00516, 1.2933, 1.67051, 2.1752" \
           );
         }
-        rise_transition (shwing_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0145838, 0.0968742, 0.252293, 0.684811, 1.13535", \
-            "0.0321151, 0.106627, 0.254392, 0.684811, 1.13535", \
-            "0.0644021, 0.165927, 0.297322, 0.697359, 1.13894", \
-            "0.146487, 0.339091, 0.529845, 0.904578, 1.28931", \
-            "0.231182, 0.498773, 0.764211, 1.22678, 1.61101" \
+            "0.0145581, 0.096876, 0.155429, 0.252294, 0.414488, 0.684811, 1.13535", \
+            "0.0308636, 0.106418, 0.160814, 0.254452, 0.414955, 0.684811, 1.13535", \
+            "0.0436046, 0.123871, 0.17524, 0.264025, 0.41947, 0.686047, 1.13537", \
+            "0.0639277, 0.160501, 0.211506, 0.295453, 0.441662, 0.697504, 1.1391", \
+            "0.0960265, 0.225827, 0.283601, 0.369552, 0.509223, 0.748721, 1.16845", \
+            "0.147679, 0.331236, 0.406964, 0.509124, 0.657655, 0.890876, 1.28402", \
+            "0.234092, 0.494899, 0.602205, 0.74082, 0.925497, 1.18418, 1.5775" \
           );
         }
-        fall_transition (shwing_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0145006, 0.0972516, 0.253567, 0.688636, 1.14183", \
-            "0.0313728, 0.108713, 0.256662, 0.688653, 1.14183", \
-            "0.0626533, 0.168604, 0.304927, 0.706128, 1.14776", \
-            "0.142852, 0.337806, 0.537059, 0.929608, 1.32282", \
-            "0.225823, 0.493836, 0.765905, 1.25145, 1.65463" \
+            "0.0146072, 0.0972688, 0.15613, 0.253568, 0.416718, 0.688636, 1.14183", \
+            "0.0304167, 0.109295, 0.163825, 0.257164, 0.417756, 0.688697, 1.14183", \
+            "0.0429035, 0.128035, 0.180724, 0.269874, 0.424764, 0.691198, 1.14211", \
+            "0.0629417, 0.164963, 0.219027, 0.305838, 0.453265, 0.708291, 1.14898", \
+            "0.0946676, 0.229457, 0.291131, 0.382692, 0.528465, 0.771627, 1.19094", \
+            "0.145846, 0.33364, 0.412896, 0.521423, 0.680056, 0.925605, 1.32831", \
+            "0.231707, 0.495983, 0.606185, 0.750236, 0.945266, 1.22146, 1.63858" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VDD";
-        rise_power (shwing_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00537106, 0.00573419, 0.00578191, 0.00580122, 0.00580469", \
-            "0.00524428, 0.00553703, 0.00568231, 0.00576042, 0.00578069", \
-            "0.00574539, 0.00551519, 0.00558403, 0.00569562, 0.00573629", \
-            "0.00876209, 0.00711707, 0.00643351, 0.00601602, 0.00591629", \
-            "0.0132235, 0.0102991, 0.00865279, 0.00726402, 0.00677309" \
+            "0.00210883, 0.00251577, 0.0025503, 0.00257272, 0.00258663, 0.00259534, 0.00260107", \
+            "0.00195262, 0.00228401, 0.00237616, 0.00245206, 0.00250802, 0.00254592, 0.00257062", \
+            "0.00206999, 0.00220524, 0.00229116, 0.00237763, 0.00245207, 0.00250752, 0.00254547", \
+            "0.0024426, 0.00223945, 0.00226962, 0.00232638, 0.0023956, 0.00246029, 0.00251144", \
+            "0.00337344, 0.00261807, 0.00251422, 0.0024567, 0.00244514, 0.00246637, 0.00250142", \
+            "0.00548364, 0.00384454, 0.00348393, 0.00317027, 0.0029253, 0.0027612, 0.00266967", \
+            "0.010016, 0.00704584, 0.00622224, 0.00541235, 0.00466172, 0.0040247, 0.00353248" \
           );
         }
-        fall_power (shwing_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0011218, -0.000685012, -0.000629171, -0.00060693, -0.000601766", \
-            "-0.00133815, -0.000927149, -0.000748727, -0.000655423, -0.000631694", \
-            "-0.000899896, -0.00102836, -0.000895524, -0.000742411, -0.000689864", \
-            "0.00200972, 0.000436519, -0.00016918, -0.000498575, -0.000560934", \
-            "0.00639547, 0.00346914, 0.0019209, 0.000654152, 0.000221662" \
+            "0.00210883, 0.00251577, 0.0025503, 0.00257272, 0.00258663, 0.00259534, 0.00260107", \
+            "0.00195262, 0.00228401, 0.00237616, 0.00245206, 0.00250802, 0.00254592, 0.00257062", \
+            "0.00206999, 0.00220524, 0.00229116, 0.00237763, 0.00245207, 0.00250752, 0.00254547", \
+            "0.0024426, 0.00223945, 0.00226962, 0.00232638, 0.0023956, 0.00246029, 0.00251144", \
+            "0.00337344, 0.00261807, 0.00251422, 0.0024567, 0.00244514, 0.00246637, 0.00250142", \
+            "0.00548364, 0.00384454, 0.00348393, 0.00317027, 0.0029253, 0.0027612, 0.00266967", \
+            "0.010016, 0.00704584, 0.00622224, 0.00541235, 0.00466172, 0.0040247, 0.00353248" \
           );
         }
       }

@@ -35,7 +35,12 @@ miss; it exits non-zero on any miss.
 
 `views/` holds what a block needs from the library: `lef/<cell>.lef`, `lib/shwing_typ_1p20V_25C.lib` and
 `lib/shwing_slow_1p08V_125C.lib` (named and conditioned as the kit's own Liberty files),
-`verilog/shwing.v` (specify delays read from the typ Liberty file) and `slice_template.md`. The gates
+`verilog/shwing.v` (specify delays read from the typ Liberty file), `slice_template.md` and `kitchar.md`
+(the characterizer on the kit's own cells against the kit's tables, SPEC 2.9: `python -m shwing kitchar
+--write`). The Liberty files follow the kit's conventions (shwing/char.py says how each was found): 7 x 7
+tables on the kit's index values, index_2 scaled with the cell's drive as the kit's cells do, the kit's
+default_* entries, and a cell_footprint of Shwing's own (`shwing_ls_inv`), which no kit cell has, so
+in_place_swap never exchanges a Shwing cell with a kit cell. The gates
 regenerate each from source and compare. After a change to a cell, `python -m shwing build
 --update-views` writes them anew, and does so only for a cell that passed the DRC gate (all three engines, cell and
 abutment array) and LVS, so a committed view never locks a layout fault in.
