@@ -215,3 +215,28 @@ def test_stale_unmet_key_fails(kit_results, verdict, tmp_path):
     assert cp.returncode == 0, cp.stdout + cp.stderr
     v = kitchar.judge(kit_results, unmet_path=copy)
     assert not v.passed and v.data["stale"] == [good], v.report()
+
+
+def test_footprint_of_shwing_cells_is_no_kits():
+    """ls_inv's cell_footprint is one that no kit cell carries at any corner (in_place_swap with
+    match_footprint then never swaps it with a kit cell), and the committed files write it."""
+    from shwing.views import libparse
+    from shwing.views import liberty as libview
+    own = char.shwing_cell("ls_inv").footprint
+    for corner in CORNERS:
+        kit = {c.attr("cell_footprint") for c in libparse.parse_file(spice.kit_liberty(corner)).all("cell")}
+        assert own not in kit and "inv" in kit
+        lib = libparse.parse_file(libview.path_for(corner))
+        assert lib.find("cell", "ls_inv").attr("cell_footprint") == own
+        assert lib.attr("in_place_swap_mode") == "match_footprint"
+
+
+def test_a_waveform_that_ends_early_is_refused(tmp_path):
+    """ngspice can abort a transient ("Timestep too small") without an Error line; a waveform-model file
+    that ends before the run's end is refused, never read as a shape."""
+    import numpy as np
+    conv = char.kit_conventions("typ")
+    t = np.linspace(0, 3e-9, 3001)
+    np.savetxt(tmp_path / "shape.dat", np.c_[t, np.where(t < 1e-9, 1.2, 0.0)])
+    with pytest.raises(spice.SpiceError, match="the waveform ends at"):
+        char._read_shapes(tmp_path, conv, 2e-9, 6e-9)
