@@ -240,3 +240,21 @@ def test_a_waveform_that_ends_early_is_refused(tmp_path):
     np.savetxt(tmp_path / "shape.dat", np.c_[t, np.where(t < 1e-9, 1.2, 0.0)])
     with pytest.raises(spice.SpiceError, match="the waveform ends at"):
         char._read_shapes(tmp_path, conv, 2e-9, 6e-9)
+
+
+def test_truncated_kit_liberty_could_not_run(kit_results, tmp_path):
+    """A copy of the kit's slow file cut short inside inv_2's first table: every cell at slow could not be
+    compared, the verdict says so, and the typ rows are still made."""
+    copy = tmp_path / spice.kit_liberty("slow").name
+    shutil.copy(spice.kit_liberty("slow"), copy)
+    cp = run_case(CASES / "kitchar_truncated.py", copy, "sg13g2_inv_2")
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    v = kitchar.judge(kit_results, {"slow": copy})
+    assert not v.passed and not v.ran, v.report()
+    for cell in kitchar.CELLS:
+        assert any(ln.startswith(f"{cell} slow: could not run: LibertyError: ") for ln in v.lines), v.report()
+    assert all(" typ " in k for k in v.data["rows"]) and len(v.data["rows"]) == len(verdict_rows_typ(kit_results))
+
+
+def verdict_rows_typ(kit_results) -> list:
+    return [k for (cell, corner) in kit_results if corner == "typ" for k in entries(cell)]
