@@ -8,7 +8,8 @@ exists in the kit's cornerMOSlv.lib.
 
 A run is `ngspice -b deck.cir` in its own folder, beside a copy of the kit's .spiceinit (which loads the
 PSP OSDI models through $PDK_ROOT/$PDK, so the kit's environment from pdk.env() is always passed) with
-`set num_threads=1` appended. Any line of ngspice's output with "Error" in it, a failed .measure, or a
+`set num_threads=1` appended. Any line of ngspice's output with "Error" in it, a transient it aborted
+("Timestep too small", "simulation(s) aborted": lines without "Error"), a failed .measure, or a
 requested measurement missing from the output is an error (SpiceError), never a zero.
 """
 from __future__ import annotations
@@ -182,12 +183,18 @@ _MEAS_FAIL = re.compile(r"^(?:Error: measure\s+(\w+)\b|\.?meas\w*\s+\w+\s+(\w+)\
                         r"|Error: &(\w+): no such variable)", re.I)
 
 
+_ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted", re.I)
+
+
 def ngspice_errors(output: str, allowed=()) -> list[str]:
     """The lines of ngspice's output that report an error, less the failed measurements named in allowed."""
     ok = {n.lower() for n in allowed}
     bad = []
     for ln in output.splitlines():
         s = ln.strip()
+        if _ABORTED.search(s):          # ngspice stops a transient this way without an Error line
+            bad.append(s)
+            continue
         if not ("Error" in s or "error:" in s.lower() or "failed!" in s):
             continue
         m = _MEAS_FAIL.match(s)

@@ -258,3 +258,12 @@ def test_truncated_kit_liberty_could_not_run(kit_results, tmp_path):
 
 def verdict_rows_typ(kit_results) -> list:
     return [k for (cell, corner) in kit_results if corner == "typ" for k in entries(cell)]
+
+
+def test_an_aborted_transient_is_an_error():
+    """ngspice's words when it gives up a transient carry no "Error" (seen on this machine: a deck of
+    linear ramps, 2026-12-17); the project's runner counts them as errors."""
+    out = ('doAnalyses: TRAN:  Timestep too small; time = 3.33425e-09, timestep = 1.25e-24: trouble with node '
+           '"vs6#branch"\n\ntran simulation(s) aborted\n')
+    assert len(spice.ngspice_errors(out)) == 2
+    assert spice.ngspice_errors("Measurements for Transient Analysis\n\nd1_0 = 1.2e-11\n") == []
