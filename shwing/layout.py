@@ -120,7 +120,7 @@ def rail_and_tap(d: Drawing, sites: int, name: str) -> None:
     d.add("m1", 0, yc - half, w, yc + half)
     d.add(diff, 0, yc - tap, w, yc + tap)
     for k in range(sites):
-        xc = T("pin_track_offset") + k * T("site_w")
+        xc = T("tap_cnt_offset") + k * T("tap_cnt_pitch")
         d.add(cut, r(xc - cnt / 2), r(yc - cnt / 2), r(xc + cnt / 2), r(yc + cnt / 2))
     d.pin(name, "m1", 0, yc - half, w, yc + half, "inout", use)
 
@@ -154,6 +154,15 @@ def render_tcl(d: Drawing, gds: Path) -> str:
                                                   gds=extract.tcl_quote(str(gds)))
 
 
+def off_track_pins(d: Drawing) -> list[str]:
+    """Signal pins of a drawing none of whose Metal1 rectangles holds a Via1 centred on one of the LEF's
+    Metal2 tracks inside the cell (SPEC 3.1a), sorted."""
+    sites = round(d.width / T("site_w"))
+    on = {p.name for p in d.pins if p.use == "signal" and p.layer == "m1"
+          and template.pin_on_track(p.x1, p.y1, p.x2, p.y2, sites) is not None}
+    return sorted({p.name for p in d.pins if p.use == "signal"} - on)
+
+
 def build_gds(cell_dir: Path, out_dir: Path) -> Path:
     """Draw the cell in cell_dir into out_dir/<cell>.gds through Magic; returns the GDS path."""
     meta, mod = load_cell(cell_dir)
@@ -161,6 +170,10 @@ def build_gds(cell_dir: Path, out_dir: Path) -> Path:
     names = [p.name for p in d.pins]
     if sorted(names) != sorted(meta["ports"]):
         raise ValueError(f"{d.cell}: drawn pins {names} differ from cell.toml ports {meta['ports']}")
+    off = off_track_pins(d)
+    if off:
+        raise ValueError(f"{d.cell}: signal pins {off} hold no Via1 on a Metal2 track of the kit's technology "
+                         "LEF inside the cell (SPEC 3.1a; shwing.template.pin_on_track)")
     d.pins.sort(key=lambda p: meta["ports"].index(p.name))    # Magic's port index = schematic order
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{d.cell}.gds"

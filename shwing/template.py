@@ -16,7 +16,7 @@ import math
 import re
 from pathlib import Path
 
-from shwing import pdk
+from shwing import pdk, tracks
 
 GRID = 0.005
 
@@ -79,14 +79,6 @@ def _kit_row() -> dict[str, float]:
             "psd_y1": round(psd[1].top * dbu, 3), "psd_side": round(-psd[1].left * dbu, 3)}
 
 
-def _lef_pitch(layer: str) -> float:
-    text = (pdk.stdcell() / "lef" / "sg13g2_tech.lef").read_text()
-    m = re.search(rf"LAYER\s+{layer}\b.*?PITCH\s+([\d.]+)", text, re.S)
-    if not m:
-        raise ValueError(f"PITCH of {layer} not found in the kit's technology LEF")
-    return float(m.group(1))
-
-
 @functools.lru_cache(maxsize=None)
 def table() -> dict[str, Entry]:
     r = pdk.rule
@@ -99,11 +91,22 @@ def table() -> dict[str, Entry]:
 
     add("site_w", site_w, ["LEF SITE CoreSite"], "slice width is a whole number of kit sites (SPEC 3.2)")
     add("row_h", row_h, ["LEF SITE CoreSite"], "slice height is a whole number of kit rows (SPEC 3.2)")
-    m2 = add("m2_pitch", _lef_pitch("Metal2"), ["LEF LAYER Metal2 PITCH"],
+    # Tracks (SPEC 3.1a): the kit technology LEF's Metal2 (vertical) and Metal3 (horizontal) tracks, at
+    # die origin + OFFSET + k * PITCH. OpenROAD's floorplan puts rows at whole sites and rows from the die
+    # origin (IFP-0028 snaps the core's corner), so inside a slice the tracks lie at OFFSET mod PITCH +
+    # k * PITCH, in every orientation the rows allow when the checks below hold.
+    lm2 = tracks.lef_layer("Metal2", "VERTICAL")
+    lm3 = tracks.lef_layer("Metal3", "HORIZONTAL")
+    m2 = add("m2_pitch", lm2.pitch, ["LEF LAYER Metal2 PITCH", "LEF LAYER Metal2 DIRECTION VERTICAL"],
              "slice pitch counted in vertical Metal2 tracks")
+    m2_off = add("m2_offset", lm2.offset, ["LEF LAYER Metal2 OFFSET"],
+                 "Metal2 tracks at x = die origin + m2_offset + k * m2_pitch")
     if abs(m2 - site_w) > 1e-9:
         raise ValueError("Metal2 pitch and site width differ: the slice pitch rule needs revising")
-    m3 = add("m3_pitch", _lef_pitch("Metal3"), ["LEF LAYER Metal3 PITCH"], "horizontal Metal3 tracks")
+    m3 = add("m3_pitch", lm3.pitch, ["LEF LAYER Metal3 PITCH", "LEF LAYER Metal3 DIRECTION HORIZONTAL"],
+             "horizontal Metal3 tracks")
+    m3_off = add("m3_offset", lm3.offset, ["LEF LAYER Metal3 OFFSET"],
+                 "Metal3 tracks at y = die origin + m3_offset + k * m3_pitch")
     # Rails: wide Metal1 straps centred on the row edges, shared by abutting rows and by kit cells.
     rail_w = add("rail_w", _kit_row()["rail_w"], ["M1.e", "M1.a", "kit GDS sg13g2_inv_1 VSS rail"],
                  "the kit's rail width, so rails meet kit neighbours flush; wider than M1.e's width, so "
@@ -115,6 +118,8 @@ def table() -> dict[str, Entry]:
                 "tap Activ height: one contact and its Activ enclosure on each side")
     add("tap_cnt_pitch", site_w, ["Cnt.b", "LEF SITE CoreSite"],
         "one tap contact per site, centred on it (site pitch > Cnt.a + Cnt.b)")
+    add("tap_cnt_offset", site_w / 2, ["LEF SITE CoreSite"], "tap contacts on the site centres: "
+        "x = tap_cnt_offset + k * tap_cnt_pitch, clear of the slice's sides")
     kit = _kit_row()
     psd_tap = add("psd_tap_y", kit["psd_tap_y"], ["pSD.c1", "kit GDS sg13g2_inv_1 pSD"],
                   "top of the p-tap's pSD band (the kit's), pSD.c1 over the tap Activ")
@@ -145,16 +150,28 @@ def table() -> dict[str, Entry]:
     add("edge_act", snap_up(r("Act_b") / 2), ["Act.b"], "Activ keeps half of Act.b from the slice edge")
     add("edge_poly", snap_up(r("Gat_b") / 2), ["Gat.b"], "GatPoly keeps half of Gat.b from the slice edge")
     add("edge_m1", snap_up(r("M1_b") / 2), ["M1.b"], "Metal1 (but the rails) keeps half of M1.b from the edge")
-    # Pin tracks: the vertical Metal2 tracks run on the site centres; a pin shape covers one of them
-    # wide enough for a Via1 with its Metal1 enclosure.
-    add("pin_track_offset", site_w / 2, ["LEF SITE CoreSite", "LEF LAYER Metal2 PITCH"],
-        "Metal2 pin tracks on the site centres: x = offset + k * m2_pitch")
+    # Pin tracks: a signal pin's Metal1 holds a Via1 centred on one of the LEF's Metal2 tracks inside the
+    # slice. The tracks on the slice's two sides (x = 0 and the width, when OFFSET mod PITCH is 0) are
+    # shared with the neighbours and carry no pin (Metal1 keeps edge_m1 from the sides).
+    pin_off = add("pin_track_offset", m2_off % m2, ["LEF LAYER Metal2 OFFSET", "LEF LAYER Metal2 PITCH"],
+                  "Metal2 pin tracks inside a slice: x = pin_track_offset + k * m2_pitch, those strictly "
+                  "inside the slice's sides")
+    if abs((2 * pin_off) % m2) > 1e-9 and abs((2 * pin_off) % m2 - m2) > 1e-9:
+        raise ValueError("a mirrored slice's Metal2 tracks would miss the LEF's: the pin track rule needs revising")
     add("pin_via_w", snap_up(r("V1_a") + 2 * r("V1_c")), ["V1.a", "V1.c"],
         "a pin's Metal1 spans at least one Via1 and V1.c across its track")
+    add("pin_via_h", snap_up(r("V1_a") + 2 * r("V1_c1")), ["V1.a", "V1.c1"],
+        "a pin's Metal1 spans at least one Via1 and V1.c1 along its track")
     # Metal3: reserved horizontal tracks for bias and low-swing nets, each with a free track on either
     # side so no other net runs beside it.
     n3 = int(round(row_h / m3))
-    add("m3_tracks", n3, ["LEF LAYER Metal3 PITCH"], "Metal3 tracks in one row: y = k * m3_pitch (LEF OFFSET 0)")
+    if abs(n3 * m3 - row_h) > 1e-9:
+        raise ValueError("the row height is not a whole number of Metal3 pitches: the Metal3 rule needs revising")
+    m3_in = m3_off % m3
+    if abs((2 * m3_in) % m3) > 1e-9 and abs((2 * m3_in) % m3 - m3) > 1e-9:
+        raise ValueError("a flipped row's Metal3 tracks would miss the LEF's: the Metal3 rule needs revising")
+    add("m3_tracks", n3, ["LEF LAYER Metal3 PITCH", "LEF LAYER Metal3 OFFSET"],
+        "Metal3 tracks in one row: y = m3_offset mod m3_pitch + k * m3_pitch")
     add("m3_bias_track", 2, ["Mn.b"], "Metal3 track of bias nets; tracks 1 and 3 stay free")
     add("m3_lowswing_track", 6, ["Mn.b"], "Metal3 track of low-swing nets; tracks 5 and 7 stay free")
     return {e.name: e for e in rows}
@@ -165,11 +182,26 @@ def value(name: str) -> float:
 
 
 def m3_track_y(k: int) -> float:
-    return round(k * value("m3_pitch"), 3)
+    return round(value("m3_offset") % value("m3_pitch") + k * value("m3_pitch"), 3)
 
 
 def pin_tracks(sites: int) -> list[float]:
-    return [round(value("pin_track_offset") + k * value("m2_pitch"), 3) for k in range(sites)]
+    """The LEF's Metal2 tracks strictly inside a slice of `sites` sites (SPEC 3.1a), left to right."""
+    w = round(sites * value("site_w"), 3)
+    xs = [round(value("pin_track_offset") + k * value("m2_pitch"), 3) for k in range(sites + 1)]
+    return [x for x in xs if 0 < x < w - 1e-9]
+
+
+def pin_on_track(x1: float, y1: float, x2: float, y2: float, sites: int) -> float | None:
+    """The first pin track inside the slice on which a Metal1 pin rectangle holds a Via1 (pin_via_w
+    across the track, pin_via_h along it), or None."""
+    half = value("pin_via_w") / 2
+    if y2 - y1 < value("pin_via_h") - 1e-9:
+        return None
+    for t in pin_tracks(sites):
+        if x1 <= t - half + 1e-9 and t + half <= x2 + 1e-9:
+            return t
+    return None
 
 
 def render_markdown() -> str:
@@ -179,12 +211,43 @@ def render_markdown() -> str:
     return "\n".join(lines) + "\n"
 
 
+def platform_tracks_markdown() -> str:
+    """What OpenROAD-flow-scripts' ihp-sg13g2 platform makes instead of the LEF's tracks, read from its
+    make_tracks.tcl ($FLOW_HOME), and what the routed block does."""
+    from shwing.gates.block import PLATFORM, flow_home
+    path = flow_home() / "platforms" / PLATFORM / "make_tracks.tcl"
+    plat = tracks.parse_make_tracks(path.read_text())
+    lef = tracks.lef_layers()
+    lines = [f"## Tracks of the flow's platform (SPEC 3.1a)\n",
+             f"OpenROAD-flow-scripts' platform `{PLATFORM}` makes its tracks with `platforms/{PLATFORM}/"
+             "make_tracks.tcl` (read when this table is written) instead of the technology LEF's; its "
+             "floorplan step sources that file unless MAKE_TRACKS names another. The routed block "
+             "(flow/block, `shwing block`) sets MAKE_TRACKS to a script written from the LEF, so it routes "
+             "on the LEF's tracks; the block gate reads the tracks back from the final design. x tracks are "
+             "the vertical ones (at x = offset + k * pitch from the die's origin).\n",
+             "| layer | LEF direction | LEF pitch, offset | platform x pitch, offset | platform y pitch, offset |",
+             "|---|---|---|---|---|"]
+    for name in sorted(set(lef) | set(plat), key=lambda n: list(lef).index(n) if n in lef else len(lef)):
+        ly, p = lef.get(name), plat.get(name)
+        cells = [name, ly.direction if ly else "-", f"{ly.pitch:g}, {ly.offset:g}" if ly else "-"]
+        cells += [f"{p[f'{a}_pitch']:g}, {p[f'{a}_offset']:g}" if p else "-" for a in ("x", "y")]
+        lines.append("| " + " | ".join(cells) + " |")
+    m2, pm2 = lef["Metal2"], plat.get("Metal2")
+    if pm2:
+        a, b = round(m2.pitch * 1000), round(pm2["x_pitch"] * 1000)
+        common = a * b // math.gcd(a, b) / 1000
+        lines.append(f"\nOn the platform's tracks, a pin on a LEF Metal2 track meets a platform Metal2 track only "
+                     f"where both grids meet, every {common:g} µm (when their offsets agree), so most Via1 cuts "
+                     "on such pins lie off one of the two grids; the routed block's report gives the counts.")
+    return "\n".join(lines) + "\n"
+
+
 def markdown_document() -> str:
     return ("# Slice template rule table (SPEC 3.1)\n\nWritten by shwing/template.py (`shwing build "
             "--update-views`); every value is computed from the kit's DRC rule table, LEF or GDS when the "
             "table is made. \"answers to\" names the kit's rules (as in the SG13G2 Layout Rules) or the kit "
             "file a number is read from. Lengths in µm; y = 0 is the VSS rail's centre line.\n\n"
-            + render_markdown())
+            + render_markdown() + "\n" + platform_tracks_markdown())
 
 
 def committed_markdown() -> Path:

@@ -1,9 +1,10 @@
 """ls_inv layout generator: a pure function of the parameters in cell.toml.
 
 One NMOS and one PMOS, single finger each, on one vertical gate; sources strapped to the rails,
-drains joined by the Y strap on the middle pin track, A brought out on a poly contact under the
-right-hand pin track. Every number comes from the slice template (shwing.template) or from the kit's
-rule table by rule name.
+drains joined by the Y strap on the right-hand pin track (the drain contacts centred on it), A brought
+out on a poly contact under the left-hand pin track, between the source straps. The pin tracks are the
+kit technology LEF's Metal2 tracks inside the cell (SPEC 3.1a, template.pin_tracks). Every number comes
+from the slice template (shwing.template) or from the kit's rule table by rule name.
 """
 from __future__ import annotations
 
@@ -25,14 +26,19 @@ def generate(p: dict) -> Drawing:
     ca, cb, cc, cf = R("Cnt_a"), R("Cnt_b"), R("Cnt_c"), R("Cnt_f")
     m1c1 = R("M1_c1")
     tracks = template.pin_tracks(sites)
+    if len(tracks) < 2:
+        raise ValueError(f"{sites} sites hold {len(tracks)} pin tracks inside the cell; A and Y need two")
+    xa_track, y_track = tracks[0], tracks[-1]
 
-    # Columns along x: source contacts, gate, drain contacts.
-    xa0 = T("edge_act")
-    xs0 = r(xa0 + cc)                    # Cnt.c: Activ encloses the contact
-    xg0 = r(xs0 + ca + cf)               # Cnt.f: contact to gate
-    xg1 = r(xg0 + l)
-    xd0 = r(xg1 + cf)
+    # Columns along x, from the drain contacts centred on Y's track leftwards: gate, source contacts.
+    xd0 = r(y_track - ca / 2)
+    xg1 = r(xd0 - cf)                    # Cnt.f: contact to gate
+    xg0 = r(xg1 - l)
+    xs0 = r(xg0 - cf - ca)
+    xa0 = r(xs0 - cc)                    # Cnt.c: Activ encloses the contact
     xa1 = r(xd0 + ca + cc)
+    if xa0 < T("edge_act") or xa1 > d.width - T("edge_act"):
+        raise ValueError("the devices do not fit between the cell's sides (edge_act)")
     rows = {"n": (T("nmos_y0"), r(T("nmos_y0") + wn), "ndiff", "ndiffc", 0.0),
             "p": (T("pmos_y0"), r(T("pmos_y0") + wp), "pdiff", "pdiffc", d.height)}
     drain_cuts = []
@@ -54,12 +60,11 @@ def generate(p: dict) -> Drawing:
     ny0, ny1 = rows["n"][0], rows["n"][1]
     py0, py1 = rows["p"][0], rows["p"][1]
     d.add("poly", xg0, r(ny0 - R("Gat_c")), xg1, r(py1 + R("Gat_c")))
-    # Input A: poly strip from the gate to a poly contact on the last pin track, midway between rows.
-    xa_track = tracks[-1]
+    # Input A: poly strip from a poly contact on the first pin track, midway between rows, to the gate.
     yc = template.snap_down((ny1 + py0) / 2)
     pc0 = r(xa_track - ca / 2)
     pad = R("Cnt_d")                      # GatPoly enclosure of Cont
-    d.add("poly", xg0, r(yc - ca / 2 - pad), r(pc0 + ca + pad), r(yc + ca / 2 + pad))
+    d.add("poly", r(pc0 - pad), r(yc - ca / 2 - pad), xg1, r(yc + ca / 2 + pad))
     d.add("polycont", pc0, r(yc - ca / 2), r(pc0 + ca), r(yc + ca / 2))
     # A's Metal1: M1.c1 round the contact, Via1 room on the track, M1.d area.
     ax0 = min(r(pc0 - m1c1), r(xa_track - T("pin_via_w") / 2))
@@ -69,8 +74,7 @@ def generate(p: dict) -> Drawing:
     ay0 = template.snap_down(yc - ah / 2)
     d.add("m1", ax0, ay0, ax1, r(ay0 + ah))
     d.pin("A", "m1", ax0, ay0, ax1, r(ay0 + ah), "input")
-    # Output Y: the drain strap, covering the middle pin track with Via1 room.
-    y_track = tracks[len(tracks) // 2]
+    # Output Y: the drain strap, covering its pin track with Via1 room.
     yx0 = min(xd0, r(y_track - T("pin_via_w") / 2))
     yx1 = max(r(xd0 + ca), r(y_track + T("pin_via_w") / 2))
     yy0 = r(min(c[0] for c in drain_cuts) - m1c1)

@@ -16,7 +16,7 @@ MACRO ls_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.07 1.395 1.33 1.745 ;
+        RECT 0.35 1.395 0.61 1.745 ;
     END
   END A
   PIN Y
@@ -24,7 +24,7 @@ MACRO ls_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 0.65 0.845 3.13 ;
+        RECT 0.855 0.65 1.065 3.13 ;
     END
   END Y
   PIN VDD
@@ -33,7 +33,7 @@ MACRO ls_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 2.19 0.385 3.56 ;
+        RECT 0.09 2.19 0.58 3.56 ;
         RECT 0 3.56 1.44 4 ;
     END
   END VDD
@@ -44,7 +44,7 @@ MACRO ls_inv
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.09 0.22 0.385 0.91 ;
+        RECT 0.09 0.22 0.58 0.91 ;
     END
   END VSS
 END ls_inv

@@ -1,7 +1,7 @@
 /*
  Shwing cell library, corner slow_1p08V_125C: mos_ss, 1.08 V, 125 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
+   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 0242b47c661241c7)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
@@ -49,14 +49,14 @@ library (shwing_slow_1p08V_125C) {
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 302.743;
+    cell_leakage_power : 302.731;
     leakage_power () {
-      value : 101.821;
+      value : 101.804;
       when : "!A";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 503.666;
+      value : 503.658;
       when : "A";
       related_pg_pin : "VDD";
     }
@@ -73,9 +73,9 @@ library (shwing_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00410398;
-      rise_capacitance : 0.00410412;
-      fall_capacitance : 0.00410383;
+      capacitance : 0.00400372;
+      rise_capacitance : 0.00400386;
+      fall_capacitance : 0.00400357;
     }
     pin (Y) {
       direction : "output";
@@ -91,44 +91,44 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0316883, 0.123922, 0.29157, 0.757706, 1.24322", \
-            "0.0606693, 0.169711, 0.33809, 0.804391, 1.28994", \
-            "0.0982618, 0.281864, 0.47331, 0.943808, 1.42946", \
-            "0.147306, 0.522857, 0.869283, 1.46612, 1.98023", \
-            "0.161845, 0.694099, 1.19598, 2.01662, 2.62874" \
+            "0.0310473, 0.123301, 0.290935, 0.757039, 1.24252", \
+            "0.0596383, 0.169086, 0.337454, 0.803721, 1.28924", \
+            "0.0963494, 0.281124, 0.472638, 0.943116, 1.42873", \
+            "0.143573, 0.521973, 0.868724, 1.46532, 1.97939", \
+            "0.156725, 0.692655, 1.19602, 2.01608, 2.62788" \
           );
         }
         cell_fall (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0368267, 0.143122, 0.335611, 0.870714, 1.42804", \
-            "0.0693249, 0.194253, 0.387785, 0.923095, 1.48048", \
-            "0.119714, 0.318733, 0.538896, 1.07989, 1.63725", \
-            "0.222322, 0.607313, 0.982724, 1.66198, 2.25491", \
-            "0.308166, 0.84725, 1.37208, 2.27619, 2.97439" \
+            "0.0360673, 0.142398, 0.334879, 0.869969, 1.42729", \
+            "0.0681835, 0.193474, 0.387, 0.922294, 1.47966", \
+            "0.117731, 0.317747, 0.537923, 1.0789, 1.63624", \
+            "0.218581, 0.606153, 0.981665, 1.66037, 2.25317", \
+            "0.303098, 0.845505, 1.37155, 2.2745, 2.97208" \
           );
         }
         rise_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0206828, 0.149742, 0.389705, 1.05744, 1.753", \
-            "0.0387417, 0.154353, 0.390056, 1.05744, 1.753", \
-            "0.0802932, 0.207781, 0.415988, 1.06076, 1.75323", \
-            "0.184294, 0.422304, 0.653262, 1.20932, 1.83687", \
-            "0.287003, 0.627497, 0.94735, 1.53318, 2.1063" \
+            "0.0200813, 0.149083, 0.389033, 1.05673, 1.75225", \
+            "0.0381686, 0.153736, 0.389387, 1.05673, 1.75225", \
+            "0.0793194, 0.207103, 0.415334, 1.06006, 1.75248", \
+            "0.182154, 0.422033, 0.652288, 1.20827, 1.83601", \
+            "0.283939, 0.627276, 0.947171, 1.53126, 2.10451" \
           );
         }
         fall_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0220087, 0.161395, 0.420614, 1.14192, 1.89328", \
-            "0.0400075, 0.167282, 0.421213, 1.14192, 1.89328", \
-            "0.0806875, 0.224626, 0.452895, 1.14701, 1.89387", \
-            "0.183844, 0.43802, 0.700714, 1.3202, 1.9998", \
-            "0.28534, 0.641286, 0.99315, 1.6609, 2.29914" \
+            "0.0213471, 0.16069, 0.419903, 1.14119, 1.89254", \
+            "0.0393064, 0.166605, 0.420504, 1.14119, 1.89254", \
+            "0.0795783, 0.223754, 0.45212, 1.14627, 1.89312", \
+            "0.18148, 0.43747, 0.699247, 1.31869, 1.99865", \
+            "0.281958, 0.640598, 0.992375, 1.65798, 2.29637" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00431849, 0.00453121, 0.00455146, 0.00455847, 0.00455984", \
-            "0.00412115, 0.00442343, 0.00450491, 0.00454119, 0.00454904", \
-            "0.00421164, 0.00429469, 0.00441451, 0.00450015, 0.00452312", \
-            "0.00525296, 0.00463403, 0.00449206, 0.00448395, 0.00450368", \
-            "0.0069506, 0.00561272, 0.00506532, 0.00472695, 0.00464718" \
+            "0.00419598, 0.00441036, 0.00443028, 0.00443751, 0.00443888", \
+            "0.00400553, 0.0043043, 0.00438459, 0.00442023, 0.00442808", \
+            "0.00410254, 0.00417913, 0.00429625, 0.00438027, 0.00440324", \
+            "0.00515576, 0.00452408, 0.00437855, 0.00436731, 0.00438487", \
+            "0.00686399, 0.0055071, 0.00495537, 0.00461247, 0.00453053" \
           );
         }
         fall_power (shwing_energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.000658475, -0.000396638, -0.000370677, -0.000360349, -0.000357694", \
-            "-0.000916106, -0.000532489, -0.000429982, -0.000383323, -0.000371782", \
-            "-0.000838695, -0.00070058, -0.000544568, -0.000435756, -0.000404872", \
-            "0.000225974, -0.000354076, -0.000482178, -0.00046532, -0.000435055", \
-            "0.00194125, 0.000692913, 0.00014258, -0.000198271, -0.000275285" \
+            "-0.000694501, -0.000430122, -0.000404431, -0.000394236, -0.000391618", \
+            "-0.000944667, -0.000564204, -0.000462921, -0.000416902, -0.000405524", \
+            "-0.000860337, -0.000728529, -0.000575325, -0.000468376, -0.000438008", \
+            "0.000214103, -0.000376747, -0.000508127, -0.000494848, -0.000466049", \
+            "0.00193711, 0.000673207, 0.000119295, -0.000225165, -0.000304063" \
           );
         }
       }

@@ -1,7 +1,7 @@
 /*
  Shwing cell library, corner typ_1p20V_25C: mos_tt, 1.2 V, 25 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 8b9087fbcb8a8438)
+   ls_inv: build/ls_inv/ls_inv.pex.spice (sha256 0242b47c661241c7)
  Units, thresholds, slew derate and nominal conditions are those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
  Input edges: the cell's own output edge, normalized and scaled in time to each table slew.
  Internal energy (rise_power, fall_power) is the energy drawn from the cell's VDD over the
@@ -49,14 +49,14 @@ library (shwing_typ_1p20V_25C) {
   }
   cell (ls_inv) {
     area : 5.4432;
-    cell_leakage_power : 47.4415;
+    cell_leakage_power : 47.439;
     leakage_power () {
-      value : 37.7127;
+      value : 37.7167;
       when : "!A";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 57.1702;
+      value : 57.1614;
       when : "A";
       related_pg_pin : "VDD";
     }
@@ -73,9 +73,9 @@ library (shwing_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00428749;
-      rise_capacitance : 0.00428759;
-      fall_capacitance : 0.00428739;
+      capacitance : 0.00418723;
+      rise_capacitance : 0.00418735;
+      fall_capacitance : 0.00418711;
     }
     pin (Y) {
       direction : "output";
@@ -91,44 +91,44 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0230716, 0.0828298, 0.189946, 0.487608, 0.797617", \
-            "0.0430782, 0.125113, 0.234737, 0.532624, 0.842685", \
-            "0.0650551, 0.211814, 0.354938, 0.666449, 0.977197", \
-            "0.0855479, 0.367272, 0.644426, 1.11155, 1.47735", \
-            "0.0799883, 0.466936, 0.8546, 1.51746, 1.99642" \
+            "0.0226294, 0.0824295, 0.189534, 0.487165, 0.797144", \
+            "0.0422732, 0.124703, 0.234333, 0.532187, 0.842217", \
+            "0.0636062, 0.211346, 0.354498, 0.665999, 0.976714", \
+            "0.0828709, 0.366512, 0.644391, 1.11115, 1.47684", \
+            "0.0763556, 0.465724, 0.854476, 1.51786, 1.99624" \
           );
         }
         cell_fall (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0258459, 0.0905153, 0.2057, 0.525715, 0.858995", \
-            "0.0498831, 0.137826, 0.25646, 0.576711, 0.91004", \
-            "0.0847747, 0.236213, 0.39043, 0.728241, 1.0627", \
-            "0.157304, 0.441055, 0.727204, 1.22463, 1.62206", \
-            "0.220923, 0.608861, 1.0028, 1.69327, 2.20376" \
+            "0.0253663, 0.0900919, 0.205271, 0.525274, 0.858542", \
+            "0.0490566, 0.137358, 0.256007, 0.576245, 0.909561", \
+            "0.0833557, 0.235697, 0.389913, 0.727721, 1.06217", \
+            "0.154769, 0.440371, 0.727188, 1.22404, 1.62133", \
+            "0.217585, 0.607864, 1.00284, 1.69354, 2.20329" \
           );
         }
         rise_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0145838, 0.0968742, 0.252293, 0.684811, 1.13535", \
-            "0.0321151, 0.106627, 0.254392, 0.684811, 1.13535", \
-            "0.0644021, 0.165927, 0.297322, 0.697359, 1.13894", \
-            "0.146487, 0.339091, 0.529845, 0.904578, 1.28931", \
-            "0.231182, 0.498773, 0.764211, 1.22678, 1.61101" \
+            "0.0142179, 0.0964455, 0.251852, 0.684333, 1.13484", \
+            "0.0316661, 0.106236, 0.253961, 0.684333, 1.13484", \
+            "0.0635648, 0.165497, 0.296828, 0.696886, 1.13842", \
+            "0.144827, 0.338969, 0.529538, 0.903523, 1.28845", \
+            "0.228941, 0.498486, 0.764798, 1.22596, 1.60935" \
           );
         }
         fall_transition (shwing_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0145006, 0.0972516, 0.253567, 0.688636, 1.14183", \
-            "0.0313728, 0.108713, 0.256662, 0.688653, 1.14183", \
-            "0.0626533, 0.168604, 0.304927, 0.706128, 1.14776", \
-            "0.142852, 0.337806, 0.537059, 0.929608, 1.32282", \
-            "0.225823, 0.493836, 0.765905, 1.25145, 1.65463" \
+            "0.0141222, 0.0968267, 0.253135, 0.68819, 1.14137", \
+            "0.0308819, 0.108313, 0.256242, 0.688207, 1.14137", \
+            "0.0617923, 0.168094, 0.304395, 0.705676, 1.1473", \
+            "0.141176, 0.337624, 0.536523, 0.928301, 1.32186", \
+            "0.223515, 0.493445, 0.766396, 1.25013, 1.65241" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00537106, 0.00573419, 0.00578191, 0.00580122, 0.00580469", \
-            "0.00524428, 0.00553703, 0.00568231, 0.00576042, 0.00578069", \
-            "0.00574539, 0.00551519, 0.00558403, 0.00569562, 0.00573629", \
-            "0.00876209, 0.00711707, 0.00643351, 0.00601602, 0.00591629", \
-            "0.0132235, 0.0102991, 0.00865279, 0.00726402, 0.00677309" \
+            "0.00522131, 0.00558515, 0.00563239, 0.00565122, 0.00565589", \
+            "0.00510574, 0.00539171, 0.00553459, 0.00561162, 0.00563189", \
+            "0.00561719, 0.00537563, 0.00544027, 0.00554802, 0.00558869", \
+            "0.00865514, 0.00698771, 0.00629815, 0.00587442, 0.00577349", \
+            "0.0131345, 0.0101807, 0.00852523, 0.00712962, 0.00663509" \
           );
         }
         fall_power (shwing_energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.0011218, -0.000685012, -0.000629171, -0.00060693, -0.000601766", \
-            "-0.00133815, -0.000927149, -0.000748727, -0.000655423, -0.000631694", \
-            "-0.000899896, -0.00102836, -0.000895524, -0.000742411, -0.000689864", \
-            "0.00200972, 0.000436519, -0.00016918, -0.000498575, -0.000560934", \
-            "0.00639547, 0.00346914, 0.0019209, 0.000654152, 0.000221662" \
+            "-0.00116515, -0.000726151, -0.000670794, -0.000648789, -0.000643687", \
+            "-0.00136959, -0.000964955, -0.000788743, -0.000696633, -0.000673219", \
+            "-0.000920688, -0.00106016, -0.000931568, -0.000781731, -0.000730177", \
+            "0.00201058, 0.000414426, -0.00019689, -0.000531804, -0.000596714", \
+            "0.00641393, 0.00345663, 0.00189996, 0.000626652, 0.000190921" \
           );
         }
       }

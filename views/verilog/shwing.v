@@ -14,7 +14,7 @@ module ls_inv (A, Y);
 
   // timing: delays from the Liberty file, see the header
   specify
-    (A => Y) = (0.125, 0.138);
+    (A => Y) = (0.125, 0.137);
   endspecify
 endmodule
 `endcelldefine
