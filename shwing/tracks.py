@@ -185,7 +185,8 @@ def parse_pin_vias(text: str) -> Routed:
 def track_differences(routed: Routed, layers: dict[str, LefLayer]) -> list[str]:
     """Differences of the routed block's tracks from the technology LEF's: for each routing layer and each
     direction, one pattern whose step is the pitch, whose tracks lie at die origin + OFFSET + k * PITCH,
-    and which spans the die (first and last track within a pitch of its edges); no tracks on other layers."""
+    and which holds every such track lying at least one pitch inside the die's edges; no tracks on other
+    layers. Database units."""
     diff = []
     x0, y0, x1, y1 = routed.die
     for name, ly in layers.items():
@@ -202,8 +203,14 @@ def track_differences(routed: Routed, layers: dict[str, LefLayer]) -> list[str]:
                 diff.append(f"{name} {ax}: step {st}, LEF pitch {step} (database units)")
             elif (origin - lo - off) % step:
                 diff.append(f"{name} {ax}: tracks at {origin} + k*{st}, not at die origin + OFFSET {off} + k*{step}")
-            elif count < 1 or origin - lo > step + off or hi - last > step:
-                diff.append(f"{name} {ax}: tracks {origin}..{last} do not span the die {lo}..{hi}")
+            else:
+                # every LEF track at least one pitch inside the die's edges is there (OpenROAD leaves out
+                # a track too close to the edge for a wire)
+                first_req = lo + off + -(-(step - off) // step) * step
+                last_req = lo + off + ((hi - step - lo - off) // step) * step
+                if count < 1 or origin > first_req or last < last_req:
+                    diff.append(f"{name} {ax}: tracks {origin}..{last} leave out LEF tracks between "
+                                f"{first_req} and {last_req}, one pitch inside the die {lo}..{hi}")
     extra = sorted({n for n, _ in routed.tracks} - set(layers))
     if extra:
         diff.append(f"tracks on layers that are not routing layers of the LEF: {extra}")

@@ -100,6 +100,10 @@ def test_block_gate_passes(block_run):
         for path in (d["timing"][c]["setup_path"], d["timing"][c]["hold_path"]):
             assert any(p.endswith("(ls_inv)") for p in path)
     assert d["status"] == {s: "pass" for s in block.ORDER}
+    # SPEC 3.1a: every Via1 on an ls_inv pin (A and Y of each) on the technology LEF's Metal2 tracks
+    pv = d["pin_vias"]
+    assert pv["shwing"]["via1_on_pins"] >= 2 * n and pv["shwing"]["off_lef"] == 0, pv
+    assert pv["kit"]["via1_on_pins"] > 0 and pv["flow_metal2_tracks"][0][2] == 480, pv
     assert d["flow_results"] == block.FLOW_RUN_HERE
     for step in block.ORDER:
         assert d["status"][step] == "pass", (step, d["why"].get(step))
@@ -279,6 +283,48 @@ def test_metal1_spacing_fails_merged_gds_drc(block_run, tmp_path, cell_views):
     assert v.data["drc"]["data"]["items"].get("M1.b", 0) >= 1, v.data["drc"]["data"]["items"]
 
 
+def test_via_one_grid_step_off_its_track_fails_tracks(block_run, tmp_path, cell_views):
+    """One Via1 on an ls_inv pin moved one grid step off its Metal2 track in a copy of the final DEF
+    (tests/cases/block_tracks_damage.py via_off_track): the tracks step counts it for Shwing's cells
+    and misses; the kit cells' count and every other step are as in the run."""
+    v0, out = block_run
+    flow = _flow_copy(out, tmp_path)
+    _plant("block_tracks_damage.py", flow.work, "via_off_track")
+    v, lines = _recheck(tmp_path, cell_views, flow.work)
+    _status(v, tracks="miss")
+    pv, pv0 = v.data["pin_vias"], v0.data["pin_vias"]
+    assert pv["shwing"]["off_lef"] == 1 and pv["shwing"]["via1_on_pins"] == pv0["shwing"]["via1_on_pins"], pv
+    assert pv["kit"] == pv0["kit"], pv
+    assert f"1 of {pv0['shwing']['via1_on_pins']} Via1 on Shwing cells' pins off" in lines["tracks"], v.report()
+    (listed,) = pv["shwing"]["off_lef_vias"]
+    assert "(ls_inv) x " in listed and round(float(listed.split(" x ")[1]) * 1000) % 480 == 5, listed
+
+
+def test_tracks_one_step_off_fail_tracks(block_run, tmp_path, cell_views):
+    """The vertical Metal2 tracks moved one grid step in a copy of the final DEF: the tracks step names
+    Metal2 X and nothing else."""
+    _, out = block_run
+    flow = _flow_copy(out, tmp_path)
+    _plant("block_tracks_damage.py", flow.work, "metal2_tracks_step")
+    v, lines = _recheck(tmp_path, cell_views, flow.work)
+    _status(v, tracks="miss")
+    assert "Metal2 X: tracks at 485 + k*480" in lines["tracks"] and "Metal2 Y" not in lines["tracks"], v.report()
+    assert v.data["pin_vias"]["shwing"]["off_lef"] == 0
+
+
+def test_floorplan_sourcing_the_platforms_tracks_is_named(block_run, tmp_path):
+    """A copy of the floorplan log that sources the platform's make_tracks.tcl: one difference, naming it."""
+    _, out = block_run
+    flow = _flow_copy(out, tmp_path)
+    tcl = Path(out) / "make_tracks.tcl"
+    assert block.tracks_source_differences(flow, tcl, same_paths=False) == []
+    _plant("block_tracks_damage.py", flow.work, "floorplan_platform_tracks")
+    probs = block.tracks_source_differences(flow, tcl, same_paths=False)
+    assert len(probs) == 1 and probs[0].startswith("the floorplan sourced the platform's"), probs
+    assert block.tracks_source_differences(block.Flow(Path(out) / "flow"), tmp_path / "none.tcl", False) == \
+        [f"cannot compare the flow's {tcl}: this run wrote no none.tcl"]
+
+
 def test_no_flow_results_cannot_run(block_run, tmp_path, cell_views):
     """A flow_dir that holds no results: the gate could not run, and names the steps it could not run."""
     v, _ = _recheck(tmp_path, cell_views, tmp_path / "empty_work")
@@ -383,7 +429,8 @@ def test_stored_run_is_reused_on_the_same_stamp(tmp_path, session_stamp):
 
 
 @pytest.mark.parametrize("key", ["view gds", "view slow_lib", "flow/block/config.mk", "shwing/gates/block.py",
-                                 "tool openroad", "flow results"])
+                                 "tool openroad", "flow results", "flow/block/pin_vias.py", "shwing/tracks.py",
+                                 "kit libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"])
 def test_stored_run_not_reused_when_one_input_differs(tmp_path, session_stamp, key):
     other = json.loads(json.dumps(session_stamp))
     assert key in other["inputs"]

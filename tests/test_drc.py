@@ -505,8 +505,9 @@ def test_left_edge_fails_only_where_left_edges_meet(left_edge, ls_inv_gds):
 
 
 def test_right_edge_fails_only_where_right_edges_meet(right_edge, ls_inv_gds):
-    """A's pad stretched one grid step inside edge_m1 at the right edge: the cell alone passes, the
-    array fails with M1.b only across the right|right boundary (R0 | MY), in every row, nowhere else.
+    """A Metal1 stub from the Y strap to one grid step inside edge_m1 at the right edge: the cell alone
+    passes, the array fails with M1.b only across the right|right boundary (R0 | MY), in every row,
+    nowhere else.
     (Why no right|left-only case: see the left-edge test.)"""
     gds, alone, arr = right_edge
     print(alone.report())

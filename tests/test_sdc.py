@@ -94,6 +94,7 @@ def test_flow_settings_pair_each_corner(tmp_path):
         assert s[f"{corner.upper()}_LIB_FILES"] == [str(kit / kit_lib), str(ROOT / "views" / "lib" / our_lib)]
     assert s["LIB_FILES"] == s["TYP_LIB_FILES"]
     assert s["LAYER_PARASITICS_FILE"] == [str(rc)]
+    assert s["MAKE_TRACKS"] == [str(tmp_path / "make_tracks.tcl")]
     assert sorted(s["FILL_CELLS"]) == ["sg13g2_fill_1", "sg13g2_fill_2"]
     assert block.settings_differences(s, views, rc) == []
 
@@ -317,6 +318,13 @@ def test_parasitics_file_not_the_corner_rc_is_caught(tmp_path):
     assert s["LAYER_PARASITICS_FILE"] != [str(tmp_path / "rc_corners.tcl")]
     assert s["LAYER_PARASITICS_FILE"][0].endswith("setRC.tcl")
     assert len(diff) == 1 and diff[0].startswith("LAYER_PARASITICS_FILE"), diff
+
+
+def test_platform_tracks_in_place_of_the_lefs_are_caught(tmp_path):
+    """MAKE_TRACKS forced to the platform's make_tracks.tcl (SPEC 3.1a): the settings name it, only it."""
+    s, diff = _settings(tmp_path, "block_config_make_tracks.patch")
+    assert s["MAKE_TRACKS"][0].endswith("platforms/ihp-sg13g2/make_tracks.tcl")
+    assert len(diff) == 1 and diff[0].startswith("MAKE_TRACKS"), diff
 
 
 def test_flow_reading_another_sdc_is_caught(tmp_path):

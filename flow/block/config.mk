@@ -1,6 +1,7 @@
 # ORFS design configuration of the routed test block (SPEC 2.7, 8.5).
 # Run through `shwing block` (shwing/gates/block.py), which sets WORK_HOME under build/block/ and
-# writes build/block/rc_corners.tcl (LAYER_PARASITICS_FILE) before calling make.
+# writes build/block/rc_corners.tcl (LAYER_PARASITICS_FILE) and build/block/make_tracks.tcl (MAKE_TRACKS)
+# before calling make, and passes both on make's command line.
 # The ls_inv view paths default to the repository's built views; the gate passes them on make's
 # command line, so a run can point them elsewhere.
 
@@ -32,6 +33,11 @@ export SLOW_LIB_FILES = $(KIT_STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(KIT_STDCELL)/gds/sg13g2_stdcell.gds $(LS_INV_GDS)
 export LAYER_PARASITICS_FILE ?= $(WORK_HOME)/rc_corners.tcl
+
+# Routing tracks (SPEC 3.1a): the kit technology LEF's, every routing layer at its PITCH and OFFSET, written
+# by the gate from $(KIT_STDCELL)/lef/sg13g2_tech.lef (shwing.tracks.make_tracks_tcl). ORFS's floorplan.tcl
+# sources MAKE_TRACKS instead of the platform's make_tracks.tcl, whose tracks differ (views/slice_template.md).
+export MAKE_TRACKS ?= $(WORK_HOME)/make_tracks.tcl
 
 # Synthesis: every cell is instantiated by name in the Verilog; nothing for ABC to map.
 export SYNTH_ARGS = -noabc

@@ -78,7 +78,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, spice, tools
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, spice, tools, tracks
 from shwing.views import liberty as libview
 from shwing.verdict import Verdict, timed
 
@@ -467,7 +467,12 @@ def make_args(work: Path, views: Views, rc_tcl: Path, flow_dir: Path = FLOW_DIR)
             f"LS_INV_LEF={Path(views.lef).resolve()}", f"LS_INV_GDS={Path(views.gds).resolve()}",
             f"LS_INV_TYP_LIB={Path(views.typ_lib).resolve()}",
             f"LS_INV_SLOW_LIB={Path(views.slow_lib).resolve()}",
-            f"LAYER_PARASITICS_FILE={rc_tcl}"]
+            f"LAYER_PARASITICS_FILE={rc_tcl}", f"MAKE_TRACKS={tracks_tcl_path(rc_tcl)}"]
+
+
+def tracks_tcl_path(rc_tcl: Path) -> Path:
+    """The MAKE_TRACKS script the gate writes beside the corner RC file (the run folder)."""
+    return Path(rc_tcl).parent / "make_tracks.tcl"
 
 
 def _make_env() -> dict:
@@ -477,7 +482,8 @@ def _make_env() -> dict:
 def flow_settings(work: Path, views: Views, rc_tcl: Path, flow_dir: Path = FLOW_DIR) -> dict[str, list[str]]:
     """The flow's resolved settings from `make print-VAR` (flow_dir: the folder of config.mk)."""
     names = ["CORNERS", "TYP_LIB_FILES", "SLOW_LIB_FILES", "LIB_FILES", "LAYER_PARASITICS_FILE",
-             "FILL_CELLS", "ADDITIONAL_LEFS", "GDS_FILES", "SDC_FILE", "PLATFORM", "DESIGN_NAME"]
+             "FILL_CELLS", "ADDITIONAL_LEFS", "GDS_FILES", "SDC_FILE", "PLATFORM", "DESIGN_NAME", "MAKE_TRACKS",
+             "TECH_LEF", "SC_LEF"]
     work.mkdir(parents=True, exist_ok=True)
     args = make_args(work, views, rc_tcl, flow_dir)
     cp = tools.run(args[:1] + ["-s"] + args[1:]
@@ -509,6 +515,10 @@ def settings_differences(s: dict[str, list[str]], views: Views, rc_tcl: Path,
         diff.append(f"LIB_FILES (synthesis) {s['LIB_FILES']}, not the typ pair")
     if s["LAYER_PARASITICS_FILE"] != [str(rc_tcl)]:
         diff.append(f"LAYER_PARASITICS_FILE {s['LAYER_PARASITICS_FILE']}, not {rc_tcl}")
+    if s["MAKE_TRACKS"] != [str(tracks_tcl_path(rc_tcl))]:
+        diff.append(f"MAKE_TRACKS {s['MAKE_TRACKS']}, not {tracks_tcl_path(rc_tcl)}")
+    if len(s["TECH_LEF"]) != 1 or len(s["SC_LEF"]) != 1:
+        diff.append(f"TECH_LEF {s['TECH_LEF']} / SC_LEF {s['SC_LEF']}, not one file each")
     if sorted(s["FILL_CELLS"]) != sorted(FILL_CELLS):
         diff.append(f"FILL_CELLS {s['FILL_CELLS']}, not {list(FILL_CELLS)} (fill cells only)")
     if s["ADDITIONAL_LEFS"] != [str(Path(views.lef).resolve())]:
@@ -558,6 +568,7 @@ def flow_corner_reads(flow: Flow) -> dict[str, list[str]]:
 
 PLACE_LOG = "3_3_place_gp.log"
 MERGE_LOG = "6_1_merge.log"
+FLOORPLAN_LOG = "2_1_floorplan.log"
 
 
 def _flow_log(flow: Flow, name: str) -> str:
@@ -692,6 +703,56 @@ def flow_input_differences(flow: Flow, views: Views, rc_tcl: Path, same_paths: b
         if d:
             probs.append(f"the flow's {sdc.name} differs from SPEC 2.7: " + "; ".join(d))
     return probs, facts
+
+
+# ------------------------------------------------------------------------------------ tracks
+
+def tracks_source_differences(flow: Flow, tracks_tcl: Path, same_paths: bool) -> list[str]:
+    """[] when the floorplan log sources one make_tracks.tcl and it is, by content, the MAKE_TRACKS script
+    this run wrote (same_paths: the flow ran here, so it is that file itself)."""
+    try:
+        text = _flow_log(flow, FLOORPLAN_LOG)
+    except BlockError as exc:
+        return [str(exc)]
+    src = re.findall(r"^source (\S*make_tracks\.tcl)$", text, flags=re.M)
+    if len(src) != 1:
+        return [f"the floorplan log sources {len(src)} make_tracks.tcl files {src}, not 1"]
+    if Path(src[0]).is_relative_to(flow_home() / "platforms" / PLATFORM):
+        return [f"the floorplan sourced the platform's {src[0]}, not the MAKE_TRACKS script"]
+    if not tracks_tcl.is_file():
+        return [f"cannot compare the flow's {src[0]}: this run wrote no {tracks_tcl.name}"]
+    return _same_file("MAKE_TRACKS script", Path(src[0]), tracks_tcl, same_paths)
+
+
+def pin_vias(final_def: Path, lefs: list[Path], folder: Path) -> tracks.Routed:
+    """flow/block/pin_vias.py (OpenROAD) on the final DEF read with the LEF files the flow read."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cp = _tool(["openroad", "-python", "-exit", str(FLOW_DIR / "pin_vias.py")], folder, "pin_vias.log",
+               {"SHWING_LEFS": " ".join(str(p) for p in lefs), "SHWING_DEF": str(final_def)},
+               what="OpenROAD (pin_vias.py)")
+    _no_errors(cp.stdout, "OpenROAD (pin_vias.py)")
+    try:
+        return tracks.parse_pin_vias(cp.stdout)
+    except ValueError as exc:
+        raise BlockError(f"{exc} (log {folder / 'pin_vias.log'})") from None
+
+
+def judge_pin_vias(counts: dict) -> list[str]:
+    """Problems of the Via1 counts (tracks.via_counts): every Via1 on a Shwing cell's signal pin lies on a
+    Metal2 track of the technology LEF (SPEC 3.1a: the pins are on those tracks); the kit's cells are
+    reported, not judged."""
+    sh = counts["shwing"]
+    if sh["via1_on_pins"] == 0:
+        return ["no Via1 on a Shwing cell's pin: the count cannot show where the pins are"]
+    if sh["off_lef"]:
+        return [f"{sh['off_lef']} of {sh['via1_on_pins']} Via1 on Shwing cells' pins off the technology LEF's "
+                f"Metal2 tracks: {', '.join(sh['off_lef_vias'][:6])}"]
+    return []
+
+
+def via_count_line(counts: dict) -> str:
+    return "Via1 on cell pins off the LEF's Metal2 tracks / off the flow's: " + "; ".join(
+        f"{k} cells {c['off_lef']} / {c['off_flow']} of {c['via1_on_pins']}" for k, c in counts.items())
 
 
 # ------------------------------------------------------------------------------------ STA
@@ -986,7 +1047,8 @@ def input_stamp(views: Views, flow_dir: Path | None = None) -> dict:
     orfs = [home / "Makefile"] + _files(home / "scripts") + _files(home / "platforms" / PLATFORM)
     for p in orfs:
         inp[f"orfs {p.relative_to(home)}"] = spice.sha256(p)
-    kit = [kit_lib(c) for c in CORNERS] + [pdk.stdcell() / "gds" / "sg13g2_stdcell.gds", kit_cdl()]
+    kit = [kit_lib(c) for c in CORNERS] + [pdk.stdcell() / "gds" / "sg13g2_stdcell.gds", kit_cdl(),
+                                            tracks.tech_lef()]
     kit += _files(pdk.drc_dir()) + _files(pdk.lvs_dir()) + _files(pdk.kit() / "libs.tech" / "magic")
     for p in kit:
         inp[f"kit {p.relative_to(pdk.kit())}"] = spice.sha256(p)
@@ -1125,7 +1187,7 @@ def _store(out: Path, v: Verdict, stamp: dict) -> None:
 
 # ------------------------------------------------------------------------------------ the gate
 
-ORDER = ("settings", "flow", "counts", "parasitics", "sta", "gds", "lvs", "drc")
+ORDER = ("settings", "flow", "tracks", "counts", "parasitics", "sta", "gds", "lvs", "drc")
 STATUS = ("pass", "miss", "not run")
 
 
@@ -1224,6 +1286,8 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         info.append(f"input stamp not computed ({type(exc).__name__}: {exc}); the run is not stored for reuse")
     flow = Flow(flow_dir if flow_dir else out / "flow")
     rc_tcl = out / "rc_corners.tcl"
+    tracks_tcl = tracks_tcl_path(rc_tcl)
+    final_def = flow.results / "6_final.def"
     merged = flow.results / "6_final.gds"
     odb = flow.results / "6_final.odb"
     final_v = flow.results / "6_final.v"
@@ -1258,6 +1322,7 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         setrc = flow_home() / "platforms" / PLATFORM / "setRC.tcl"
         tcl, values = rc_corners_tcl(setrc.read_text(), table)
         rc_tcl.write_text(tcl)
+        tracks_tcl.write_text(tracks.make_tracks_tcl(tracks.lef_layers(), tracks.tech_lef()))
         data["rc"] = {c: {k: list(v) for k, v in vals.items()} for c, vals in values.items()}
         sdc = parse_sta_sdc(read_sdc_as_sta(sdc_file, views, out / "sdc"))
         data["sdc"] = sdc
@@ -1280,7 +1345,7 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
             if not flow.results.is_dir():
                 raise tools.ToolError(f"no flow results in {flow_dir}")
         else:
-            _need(rc_tcl)
+            _need(rc_tcl, tracks_tcl)
             flow.work.mkdir(parents=True, exist_ok=True)
             try:
                 run_flow(flow, views, rc_tcl, steps)
@@ -1296,6 +1361,35 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
         info.append("the flow's logs show each corner's Liberty pair, the corner RC file, ls_inv's LEF and "
                     "GDS equal in content to this run's")
     step("flow", run)
+
+    # ---- tracks: the flow made the technology LEF's tracks; Via1 cuts on cell pins off them
+    def tracks_step():
+        if "flow_settings" not in data:
+            raise NotRun("the settings step did not read the flow's LEF files")
+        _need(final_def, tracks_tcl)
+        lef = tracks.lef_layers()
+        s = data["flow_settings"]
+        probs = [f"{tracks_tcl.name}: {d}" for d in
+                 tracks.make_tracks_differences(tracks.parse_make_tracks(tracks_tcl.read_text()), lef)]
+        probs += tracks_source_differences(flow, tracks_tcl, same_paths=flow_dir is None)
+        lefs = [Path(s["TECH_LEF"][0]), Path(s["SC_LEF"][0]), Path(views.lef).resolve()]
+        routed = pin_vias(final_def, lefs, out / "tracks")
+        probs += [f"the final design's tracks differ from the technology LEF's: {d}"
+                  for d in tracks.track_differences(routed, lef)]
+        try:
+            counts = tracks.via_counts(routed, lef["Metal2"], tracks.lef_macros(lefs[1]),
+                                       tracks.lef_macros(lefs[2]))
+        except ValueError as exc:
+            raise BlockError(str(exc)) from None
+        data["pin_vias"] = {**counts, "via1_signal": routed.via1_signal,
+                            "flow_metal2_tracks": routed.tracks.get(("Metal2", "X"), [])}
+        info.append(via_count_line(counts) + f" ({routed.via1_signal} Via1 in the signal nets)")
+        probs += judge_pin_vias(counts)
+        if probs:
+            raise BlockError("; ".join(probs))
+        info.append("the floorplan sourced the MAKE_TRACKS script written from the kit's technology LEF, and "
+                    "the final design's tracks are the LEF's (every routing layer, both directions)")
+    step("tracks", tracks_step)
 
     # ---- counts
     def counts():
