@@ -11,12 +11,13 @@ passes; its report gives each step that did not pass, its reason, and one line o
 flow is not run and its results are checked again: every check still runs, the flow's inputs compared
 by content; the DRC of a merged GDS that the run which made those results already checked, byte for byte
 with the same code, kit files and tools, is taken from that run (see drc below).
-  settings    writes DIR/rc_corners.tcl (the platform's setRC.tcl values per corner) from the corner table
-              of flow/block/rc_corners.toml (each corner's Liberty pair and RC as SPEC 2's table pairs
-              them; the slow-corner RC factors against the process specification's numbers in that
-              file); then the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7
+  settings    writes DIR/make_tracks.tcl (MAKE_TRACKS: every routing layer of the kit's technology LEF at its
+              PITCH and OFFSET, shwing.tracks) and DIR/rc_corners.tcl (the platform's setRC.tcl values per
+              corner) from the corner table of flow/block/rc_corners.toml (each corner's Liberty pair and RC
+              as SPEC 2's table pairs them; the slow-corner RC factors against the process specification's
+              numbers in that file); then the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7
               does not name being a difference, and the flow's resolved settings (`make print-...`): two
-              corners, each with its own Liberty pair, the corner RC file and the checked SDC.
+              corners, each with its own Liberty pair, the corner RC file, the checked SDC and MAKE_TRACKS.
   flow        make synth, floorplan, place, cts, route, finish (GDS merge) with WORK_HOME=DIR/flow,
               NUM_CORES=2, each timed (or the results of --flow-dir). Then what the flow's logs show it
               read (flow_input_differences): each corner's kit and Shwing Liberty files, equal by sha256
@@ -24,6 +25,13 @@ with the same code, kit files and tools, is taken from that run (see drc below).
               DIR/rc_corners.tcl this run wrote; ls_inv's LEF by sha256 and GDS by gds_digest; the SDC
               the flow wrote back (1_synth.sdc) against SPEC 2.7. A file the flow read that is gone, or a
               log that is missing, is a miss. When the flow ran here the paths must be the given ones.
+  tracks      SPEC 3.1a: DIR/make_tracks.tcl against the kit's technology LEF; the floorplan log sources it
+              (by content; not the platform's make_tracks.tcl); flow/block/pin_vias.py (OpenROAD) reads the
+              final DEF with the LEF files the flow read and prints its tracks and every Via1 whose cut centre
+              lies on a signal pin's Metal1: the tracks must be the LEF's on every routing layer, both
+              directions (shwing.tracks.track_differences), and every Via1 on a Shwing cell's pin must lie on
+              a Metal2 track of the LEF. The counts of Via1 on Shwing's and on the kit's cells' pins off the
+              LEF's and off the flow's Metal2 tracks are reported (the kit's are not judged).
   counts      ls_inv instances in the block's Verilog, the synthesized netlist and the final netlist must
               be equal (the final database's count is read in lvs, the merged GDS's in gds).
   parasitics  OpenROAD, both corners: estimate_parasitics -global_routing on the final database with
@@ -47,16 +55,18 @@ with the same code, kit files and tools, is taken from that run (see drc below).
               verdict is taken and the report says so: the same check of the same bytes is not run twice.
 
 A missing input view, a --flow-dir without results, or a tool that is missing or times out makes a
-verdict that could not run (Verdict.ran False). The verdict's data holds each step's status, reason and seconds, the flow's per-log
-times, what the flow's logs show it read, the slack per corner (setup and hold, worst and through
-ls_inv), the cell counts and the input stamp's digest.
+verdict that could not run (Verdict.ran False). The verdict's data holds each step's status, reason and
+seconds, the flow's per-log times, what the flow's logs show it read, the Via1 counts on cell pins
+(pin_vias), the slack per corner (setup and hold, worst and through ls_inv), the cell counts and the input
+stamp's digest.
 
 The stamp (input_stamp): DIR/stamp.json holds the sha256 of every input the run used, and DIR/verdict.json
 the verdict (passed, ran, lines, data) with the stamp's digest; both are written at the end of a run that
 ran the flow itself (not with --flow-dir) and whose inputs did not change while it ran. It covers: ls_inv's
 views (LEF, typ and slow Liberty, schematic by file; the GDS by its shapes, without the dates Magic writes);
-every file of flow/block/; every file of shwing/ (the code); ORFS's flow/Makefile, flow/scripts/ and every
-file of its ihp-sg13g2 platform folder; the kit's stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC
+every file of flow/block/ (pin_vias.py included); every file of shwing/ (the code); ORFS's flow/Makefile,
+flow/scripts/ and every file of its ihp-sg13g2 platform folder (its technology and stdcell LEF, which
+pin_vias.py reads, included); the kit's technology LEF (the tracks), stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC
 and LVS decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and
 of the kit's Python with its klayout module, and this Python's klayout module; PDK_ROOT, FLOW_HOME and
 PYTHON_EXE; and whether the flow ran in DIR or which --flow-dir was checked. It does not cover the system's

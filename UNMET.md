@@ -19,7 +19,6 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 2.9 | characterizer shown on kit cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlists) against the kit's tables within SPEC 2.2's tolerance | not built | the characterizer has been run on ls_inv only |
 | 2.10 | slow Liberty from an extraction at maximum RC | not met | both corners are characterized from one extraction with the kit's typical Magic parasitics; the slow Liberty's interconnect RC is therefore typical (the routed block's slow corner does use maximum RC) |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
-| 3.1a | pin tracks on the kit technology LEF's routing tracks | not met | the slice template puts ls_inv's pins on the site centres (Metal2 offset 0.24 µm), while the kit's technology LEF has Metal2 at pitch 0.48 µm and offset 0, and the platform's make_tracks.tcl makes Metal2 at 0.42 µm and Metal3 at 0.48 µm; neither the difference nor its effect on routing is stated or gated yet (issue "Views as the kit's") |
 | 3.3 | slices abut with each other and beside kit cells, as a gate | not built | the DRC abutment array holds one cell with itself (R0, R0, MY columns; R0/MX rows); only one slice exists, and kit neighbours are met only where the routed block's placer puts them |
 | 4.1 | `ls_drv`: layout, views (LEF, Liberty, Verilog, CDL) and sign-off (DRC, LVS, extraction, the routed block) | not built | the circuit (cells/ls_drv/ls_drv.spice, each open point of the paper with its choice in cells/ls_drv/notes.md), its sizes (cells/ls_drv/size.py, sizing.md) and the driver bench on the schematic are built; the layout is the issue "ls_drv layout", which draws it at these sizes; `shwing build` draws only cells with a layout.py |
 | 4.2 | `ls_drv_ad` | not built | not started: it adds MU9/MD9 and MU6/MD6 to ls_drv, whose layout comes first (SPEC 8's order) |
@@ -28,7 +27,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 4.5 | current-mode block LEF and table | not built | no current-mode cell yet |
 | 5.1 | `pairsym` deck | not built | not started: no cell has a differential pair yet |
 | 5.2 | `railguard` deck | not built | not started: no cell has a bias or second-supply net yet |
-| 5.3 | `slicepitch` deck | not built | not started: waits for the pin tracks of SPEC 3.1a |
+| 5.3 | `slicepitch` deck | not built | not started (a later issue). The pin tracks it is to check are the rule table's since SPEC 3.1a was built (views/slice_template.md); today a cell's pins are checked only as it is drawn (shwing.layout.build_gds refuses a signal pin that holds no Via1 on a track) and in the routed block (Via1 on ls_inv's pins on the LEF's tracks) |
 | 5.4 | decks run on sg13g2_stdcell | not built | no deck yet |
 | 5.5 | garbled-input case per deck | not built | no deck yet |
 | 6.1 | `cml_and2`, `cml_xor2`, `cml_mux2`, `cml_dff`, `cml_div2` | not built | release 2 |

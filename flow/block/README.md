@@ -25,6 +25,27 @@ only when that stamp equals the one of its own inputs.
 | `sta_corner.tcl` | OpenSTA, one corner: its Liberty pair, the SDC, its SPEF; setup and hold paths through ls_inv, worst slack, violator counts |
 | `write_cdl.tcl` | OpenROAD `write_cdl -include_fillers`: the LVS netlist with the filler cells |
 | `sdc_check.tcl` | OpenSTA reads the SDC against `shwing_block.v` and writes it back with every value resolved |
+| `pin_vias.py` | OpenROAD (`openroad -python`): reads the final DEF with the LEF files the flow read, prints the design's track patterns and every Via1 whose cut centre lies on a cell's signal pin (Metal1); the gate's tracks step judges what it prints (shwing.tracks) |
+
+Routing tracks (SPEC 3.1a): the platform's `make_tracks.tcl` makes Metal2 at a 0.42 µm and Metal3 at a
+0.48 µm pitch, the kit's technology LEF says Metal2 0.48 µm (vertical) and Metal3 0.42 µm (horizontal),
+both at offset 0 (the table of every layer is in views/slice_template.md, read from both files). The gate
+writes `build/block/make_tracks.tcl` from the kit's LEF (every routing layer at its PITCH and OFFSET, both
+directions) and passes it as MAKE_TRACKS, which ORFS's floorplan.tcl sources instead of the platform's
+file; its tracks step checks the script against the LEF, that the floorplan log sources it, and that the
+final design's tracks are the LEF's. The floorplan snaps the core's corner to (20.16, 22.68) µm (IFP-0028),
+whole sites and whole rows from the die's origin, so a track at x = k · 0.48 µm inside a cell lies on a
+Metal2 track of the die. Via1 cuts on cell pins, off the LEF's Metal2 tracks / off the Metal2 tracks the
+flow made, of all Via1 on the cells' signal pins (runs of `python -m shwing block` with NUM_CORES=2,
+2026-12-17):
+
+| run | tracks the flow made | ls_inv pins | ls_inv | kit cells |
+|---|---|---|---|---|
+| before (commit f264663, `--out build/block_before` with that commit's ls_inv views) | the platform's | x = 0.24 + k · 0.48 µm | 16 / 8 of 16 | 53 / 21 of 56 |
+| after (this change) | the LEF's | x = k · 0.48 µm | 0 / 0 of 16 | 1 / 1 of 56 (sg13g2_dfrbpq_1 CLK of launch_0, x = 36.165 µm) |
+
+Both runs passed every other step (LVS match, DRC clean, both corners' slack positive); the kit cells'
+own pins are reported, not judged.
 
 Choices and findings behind them:
 - ORFS here has no PRESERVE_CELLS setting; ls_inv is kept by `(* keep *)` in the Verilog and
@@ -37,7 +58,10 @@ Choices and findings behind them:
 - Via resistances (Section 2.14) are not a sheet resistance or area capacitance, which is what SPEC 2
   names for the slow corner; they keep their typical values.
 - The flow's LEFs (tech and standard cells) are the platform's; Liberty, GDS and CDL are the kit's
-  under `$PDK_ROOT`.
+  under `$PDK_ROOT`. The platform's technology LEF differs from the kit's (read with diff, 2026-12-17):
+  TopMetal1's PITCH is 2.28 µm there and 3.28 µm in the kit's, Metal1 has a WIREEXTENSION, TopMetal2 lacks
+  the kit's SPACINGTABLE, and the top via rules differ. The tracks are the kit LEF's on every layer; signal
+  routing uses Metal2 to Metal5 only (the platform's MIN/MAX_ROUTING_LAYER), whose entries agree.
 - The flip-flop is `sg13g2_dfrbpq_1` (no Q_N), so every driver in the block has a load and parasitics.
 - The gate's settings step reads the SDC as OpenSTA writes it back and fails on any difference from
   SPEC 2.7, and on any command SPEC 2.7 does not name (a capacitance, fanout or load limit, ...); it
