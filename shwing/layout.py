@@ -164,13 +164,15 @@ def off_track_pins(d: Drawing) -> list[str]:
 
 
 def build_gds(cell_dir: Path, out_dir: Path) -> Path:
-    """Draw the cell in cell_dir into out_dir/<cell>.gds through Magic; returns the GDS path."""
+    """Draw the cell in cell_dir into out_dir/<cell>.gds through Magic; returns the GDS path. A slice (every
+    cell but one whose cell.toml says `slice = false`, as the LVS test structures in tests/cases do) whose
+    signal pin holds no Via1 on a pin track is refused (SPEC 3.1a)."""
     meta, mod = load_cell(cell_dir)
     d = mod.generate(meta["params"])
     names = [p.name for p in d.pins]
     if sorted(names) != sorted(meta["ports"]):
         raise ValueError(f"{d.cell}: drawn pins {names} differ from cell.toml ports {meta['ports']}")
-    off = off_track_pins(d)
+    off = off_track_pins(d) if meta.get("slice", True) else []
     if off:
         raise ValueError(f"{d.cell}: signal pins {off} hold no Via1 on a Metal2 track of the kit's technology "
                          "LEF inside the cell (SPEC 3.1a; shwing.template.pin_on_track)")

@@ -331,7 +331,7 @@ def test_no_flow_results_cannot_run(block_run, tmp_path, cell_views):
     assert not v.passed and not v.ran, v.report()
     assert v.lines[0].startswith(f"flow: miss: could not run: no flow results in {tmp_path / 'empty_work'}"), \
         v.report()
-    assert set(v.data["not_run"]) == {"counts", "parasitics", "sta", "gds", "lvs", "drc"}, v.report()
+    assert set(v.data["not_run"]) == {"tracks", "counts", "parasitics", "sta", "gds", "lvs", "drc"}, v.report()
 
 
 # ------------------------------------------------------------------ what the flow read, by content

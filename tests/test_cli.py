@@ -53,7 +53,7 @@ def test_damaged_lef_exits_1(ls_inv_gds, tmp_path, capsys):
     assert main(["lef", "--gds", str(ls_inv_gds), "--lef", str(tmp_path / "ls_inv.lef")]) == 1
     out = capsys.readouterr().out
     assert out.startswith("lef ls_inv: FAIL (") and "could not run" not in out, out
-    assert "pin A: Metal1 RECT 0.57 1.395 0.83 1.745 is off the GDS shape of A" in out, out
+    assert "pin A: Metal1 RECT 0.85 1.395 1.11 1.745 is off the GDS shape of A" in out, out
 
 
 def test_damaged_verilog_exits_1(tmp_path, capsys):

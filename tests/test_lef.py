@@ -39,7 +39,7 @@ def damaged_lef(tmp_path: Path, patch: str) -> Path:
 def test_pin_moved_off_its_shape_fails(ls_inv_gds, tmp_path):
     v = lefgate.check("ls_inv", ls_inv_gds, damaged_lef(tmp_path, "lef_pin_off_shape.patch"))
     assert not v.passed and v.ran
-    assert "pin A: Metal1 RECT 0.57 1.395 0.83 1.745 is off the GDS shape of A" in v.lines, v.report()
+    assert "pin A: Metal1 RECT 0.85 1.395 1.11 1.745 is off the GDS shape of A" in v.lines, v.report()
 
 
 def test_layer_numbers_are_the_kits():
@@ -59,7 +59,7 @@ def test_truncated_lef_fails(ls_inv_gds, tmp_path):
     v = lefgate.check("ls_inv", ls_inv_gds, lef)
     print(v.report())
     assert not v.passed and not v.ran
-    assert "unparsed line in PORT of ls_inv/Y: LAYER Meta" in v.report(), v.report()
+    assert "unparsed line in PORT of ls_inv/Y: LAYER Met" in v.report(), v.report()
 
 
 def test_missing_gds_fails(tmp_path):
@@ -103,8 +103,8 @@ def test_equality_term_alone_fails(ls_inv_gds, tmp_path):
     assert v.data["equal"] is False
     assert v.data["pin_problems"] == []
     # the diff names the rectangle: committed (-) against regenerated (+)
-    assert "-        RECT 1.075 1.395 1.33 1.745 ;" in v.lines, v.report()
-    assert "+        RECT 1.07 1.395 1.33 1.745 ;" in v.lines, v.report()
+    assert "-        RECT 0.355 1.395 0.61 1.745 ;" in v.lines, v.report()
+    assert "+        RECT 0.35 1.395 0.61 1.745 ;" in v.lines, v.report()
 
 
 def test_pin_term_alone_fails(ls_inv_gds, tmp_path, monkeypatch):

@@ -408,7 +408,7 @@ def test_property_pair_without_value_fails(w_over, good, tmp_path):
     in a copy of the W-patched run's report with its value line deleted, and in a copy of the passing
     report with a lone pair line put after its top summary."""
     text, js, said = damaged_report(w_over, tmp_path, "drop_values")
-    assert said == "sg13_lv_nmos:0 vs. sg13_lv_nmos:MN:"
+    assert said == "sg13_lv_nmos:1 vs. sg13_lv_nmos:MN:"
     assert not any(re.search(r"circuit1: .* circuit2: ", ln) for ln in text.splitlines())
     problems, _ = lvs.parse_netgen_report(text, js, CELL)
     n = text.splitlines().index(said) + 1

@@ -127,10 +127,21 @@ def test_ls_inv_pins_are_on_tracks():
     assert on == {"A": 0.48, "Y": 0.96}, on
 
 
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_pin_one_grid_step_off_its_track_is_refused(tmp_path, side):
+def test_every_library_cell_is_a_slice_on_its_tracks():
+    """No cell of the library is exempt from the pin-track check (only LVS test structures in tests/cases
+    say `slice = false`), and each one's signal pins hold a Via1 on a track."""
+    cells = [p for p in CELLS_DIR.iterdir() if (p / "layout.py").is_file()]
+    assert cells
+    for cell in cells:
+        meta, mod = layout.load_cell(cell)
+        assert meta.get("slice", True) is True, cell.name
+        assert layout.off_track_pins(mod.generate(meta["params"])) == [], cell.name
+
+
+@pytest.mark.parametrize("patch", ["pin_y_off_track_left.patch", "pin_y_off_track_right.patch"])
+def test_pin_one_grid_step_off_its_track_is_refused(tmp_path, patch):
     shutil.copytree(CELLS_DIR / "ls_inv", tmp_path / "cells" / "ls_inv")
-    apply_patch(CASES / f"pin_y_off_track_{side}.patch", tmp_path)
+    apply_patch(CASES / patch, tmp_path)
     meta, mod = layout.load_cell(tmp_path / "cells" / "ls_inv")
     assert layout.off_track_pins(mod.generate(meta["params"])) == ["Y"]
     with pytest.raises(ValueError, match=r"signal pins \['Y'\] hold no Via1 on a Metal2 track"):

@@ -2,6 +2,7 @@
 # library cell). The fingers share the drain Y; both sources go to the VSS rail; one poly bar joins
 # the two gates to the A contact.
 name = "lvs_fingers"
+slice = false    # an LVS test structure, not a slice: its pins are not on the slice's pin tracks (SPEC 3.1a)
 ports = ["A", "Y", "VSS"]     # the schematic's .subckt order
 
 [params]

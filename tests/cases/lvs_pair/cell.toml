@@ -2,6 +2,7 @@
 # Two sg13_lv_nmos share one source diffusion (tail); the layout is symmetric, so netgen meets
 # interchangeable devices and resolves them by property value and by pin name.
 name = "lvs_pair"
+slice = false    # an LVS test structure, not a slice: its pins are not on the slice's pin tracks (SPEC 3.1a)
 ports = ["inp", "inn", "outp", "outn", "tail", "VSS"]     # the schematic's .subckt order
 
 [params]
