@@ -92,9 +92,9 @@ def table() -> dict[str, Entry]:
     add("site_w", site_w, ["LEF SITE CoreSite"], "slice width is a whole number of kit sites (SPEC 3.2)")
     add("row_h", row_h, ["LEF SITE CoreSite"], "slice height is a whole number of kit rows (SPEC 3.2)")
     # Tracks (SPEC 3.1a): the kit technology LEF's Metal2 (vertical) and Metal3 (horizontal) tracks, at
-    # die origin + OFFSET + k * PITCH. OpenROAD's floorplan puts rows at whole sites and rows from the die
-    # origin (IFP-0028 snaps the core's corner), so inside a slice the tracks lie at OFFSET mod PITCH +
-    # k * PITCH, in every orientation the rows allow when the checks below hold.
+    # die origin + OFFSET + k * PITCH. OpenROAD's floorplan puts the rows whole sites and whole rows from
+    # the die's origin (seen in the routed block, flow/block/README.md), so inside a slice the tracks lie
+    # at OFFSET mod PITCH + k * PITCH, in every orientation the rows allow when the checks below hold.
     lm2 = tracks.lef_layer("Metal2", "VERTICAL")
     lm3 = tracks.lef_layer("Metal3", "HORIZONTAL")
     m2 = add("m2_pitch", lm2.pitch, ["LEF LAYER Metal2 PITCH", "LEF LAYER Metal2 DIRECTION VERTICAL"],

@@ -16,6 +16,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 2.2 | ls_inv's delay and transition tables against the independent bench, strong driver (input edges of 25 to 40 ps) into 1 fF | not met | the bench's delays and transitions are 1.8 to 4.1 ps above the tables there (typ cell_fall +2.19 ps of 2 ps allowed; slow cell_rise +3.82 ps, 1.91 x the allowed), at both corners; at its other three points (weak driver, 150 fF) every check is within 0.85 x. Run: `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree; the tables' input edge (the cell's own output edge, time-scaled) and the bench's real driver edge differ most at the fastest edges. The Liberty gate reports these checks as listed misses: `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)`, `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)`, `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
+| 2.7 | the routed block's technology LEF | not checked | the flow reads the platform's own sg13g2_tech.lef (ORFS TECH_LEF), not the kit's: TopMetal1's PITCH is 2.28 µm there and 3.28 µm in the kit's, Metal1 has a WIREEXTENSION, TopMetal2 lacks the kit's SPACINGTABLE and the top via rules differ (the two files compared with diff while working issue 8, 2026-12-17). The block's tracks are the kit LEF's on every layer (SPEC 3.1a, gated), and signal routing uses Metal2 to Metal5, whose entries agree; what the other differences do to the power grid and the top layers was not checked |
 | 2.9 | characterizer shown on kit cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlists) against the kit's tables within SPEC 2.2's tolerance | not built | the characterizer has been run on ls_inv only |
 | 2.10 | slow Liberty from an extraction at maximum RC | not met | both corners are characterized from one extraction with the kit's typical Magic parasitics; the slow Liberty's interconnect RC is therefore typical (the routed block's slow corner does use maximum RC) |
 | 3.1 | Metal3 bias and low-swing tracks used by a cell | not built | the tracks are reserved in the rule table; no cell has a bias or low-swing net yet |
