@@ -25,7 +25,7 @@ from pathlib import Path
 import pytest
 
 from conftest import apply_patch, run_case
-from shwing import BUILD_DIR, CELLS_DIR, ROOT, layout, pdk
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, layout, pdk, tracks
 from shwing.gates import block
 from shwing.verdict import Verdict
 
@@ -298,6 +298,38 @@ def test_via_one_grid_step_off_its_track_fails_tracks(block_run, tmp_path, cell_
     assert f"1 of {pv0['shwing']['via1_on_pins']} Via1 on Shwing cells' pins off" in lines["tracks"], v.report()
     (listed,) = pv["shwing"]["off_lef_vias"]
     assert "(ls_inv) x " in listed and round(float(listed.split(" x ")[1]) * 1000) % 480 == 5, listed
+
+
+def test_pin_between_tracks_is_routed_off_track_and_counted(tmp_path, cell_views):
+    """ls_inv's A pin moved between two LEF Metal2 tracks in a copy of its LEF
+    (tests/cases/block_lef_a_between_tracks.patch) and the flow run on it (synth to finish, the gate's
+    settings and MAKE_TRACKS): every Via1 on an A pin lies off the LEF's tracks, Y's stay on, and the
+    tracks step's judge names the A pins. Only the flow and pin_vias.py run (no STA, DRC or LVS)."""
+    views = dataclasses.replace(cell_views)
+    shutil.copy(cell_views.lef, tmp_path / "ls_inv.lef")
+    apply_patch(CASES / "block_lef_a_between_tracks.patch", tmp_path)
+    views.lef = tmp_path / "ls_inv.lef"
+    rc = tmp_path / "rc_corners.tcl"
+    setrc = (block.flow_home() / "platforms" / block.PLATFORM / "setRC.tcl").read_text()
+    rc.write_text(block.rc_corners_tcl(setrc, block.load_rc_table())[0])
+    block.tracks_tcl_path(rc).write_text(tracks.make_tracks_tcl(tracks.lef_layers(), tracks.tech_lef()))
+    flow = block.Flow(tmp_path / "flow")
+    flow.work.mkdir()
+    block.run_flow(flow, views, rc, {})
+    assert block.tracks_source_differences(flow, block.tracks_tcl_path(rc), same_paths=True) == []
+    s = block.flow_settings(tmp_path / "settings", views, rc)
+    lefs = [Path(s["TECH_LEF"][0]), Path(s["SC_LEF"][0]), views.lef]
+    routed = block.pin_vias(flow.results / "6_final.def", lefs, tmp_path / "tracks")
+    assert tracks.track_differences(routed, tracks.lef_layers()) == []
+    c = tracks.via_counts(routed, tracks.lef_layers()["Metal2"], tracks.lef_macros(lefs[1]),
+                          tracks.lef_macros(lefs[2]))
+    print(block.via_count_line(c), c["shwing"]["off_lef_vias"])
+    on_a = [v for v in routed.vias if v["master"] == "ls_inv" and v["pin"] == "A"]
+    on_y = [v for v in routed.vias if v["master"] == "ls_inv" and v["pin"] == "Y"]
+    assert len({v["inst"] for v in on_a}) == 8 and len({v["inst"] for v in on_y}) == 8, routed.vias
+    assert c["shwing"]["off_lef"] == len(on_a) and all("/A (ls_inv)" in x for x in c["shwing"]["off_lef_vias"])
+    (problem,) = block.judge_pin_vias(c)
+    assert problem.startswith(f"{len(on_a)} of {len(on_a) + len(on_y)} Via1 on Shwing cells' pins off"), problem
 
 
 def test_tracks_one_step_off_fail_tracks(block_run, tmp_path, cell_views):

@@ -45,7 +45,10 @@ flow made, of all Via1 on the cells' signal pins (runs of `python -m shwing bloc
 | after (this change) | the LEF's | x = k · 0.48 µm | 0 / 0 of 16 | 1 / 1 of 56 (sg13g2_dfrbpq_1 CLK of launch_0, x = 36.165 µm) |
 
 Both runs passed every other step (LVS match, DRC clean, both corners' slack positive); the kit cells'
-own pins are reported, not judged.
+own pins are reported, not judged. With A's pin moved back onto the site centre in a copy of the LEF
+(tests/cases/block_lef_a_between_tracks.patch, routed on the LEF's tracks by
+`pytest tests/test_block.py -k pin_between_tracks`, 2026-12-17), all 8 Via1 on A pins lay off the LEF's
+tracks (8 of 16 on ls_inv's pins; kit cells 2 of 57) and the tracks step's judge named them.
 
 Choices and findings behind them:
 - ORFS here has no PRESERVE_CELLS setting; ls_inv is kept by `(* keep *)` in the Verilog and
