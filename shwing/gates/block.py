@@ -15,9 +15,10 @@ with the same code, kit files and tools, is taken from that run (see drc below).
               PITCH and OFFSET, shwing.tracks) and DIR/rc_corners.tcl (the platform's setRC.tcl values per
               corner) from the corner table of flow/block/rc_corners.toml (each corner's Liberty pair and RC
               as SPEC 2's table pairs them; the slow-corner RC factors against the process specification's
-              numbers in that file); then the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any command SPEC 2.7
-              does not name being a difference, and the flow's resolved settings (`make print-...`): two
-              corners, each with its own Liberty pair, the corner RC file, the checked SDC and MAKE_TRACKS.
+              numbers in that file); then the SDC as OpenSTA reads it (write_sdc) against SPEC 2.7, any
+              command SPEC 2.7 does not name being a difference, and the flow's resolved settings (`make
+              print-...`): two corners, each with its own Liberty pair, the corner RC file, the checked SDC
+              and MAKE_TRACKS.
   flow        make synth, floorplan, place, cts, route, finish (GDS merge) with WORK_HOME=DIR/flow,
               NUM_CORES=2, each timed (or the results of --flow-dir). Then what the flow's logs show it
               read (flow_input_differences): each corner's kit and Shwing Liberty files, equal by sha256
@@ -66,8 +67,8 @@ ran the flow itself (not with --flow-dir) and whose inputs did not change while 
 views (LEF, typ and slow Liberty, schematic by file; the GDS by its shapes, without the dates Magic writes);
 every file of flow/block/ (pin_vias.py included); every file of shwing/ (the code); ORFS's flow/Makefile,
 flow/scripts/ and every file of its ihp-sg13g2 platform folder (its technology and stdcell LEF, which
-pin_vias.py reads, included); the kit's technology LEF (the tracks), stdcell Liberty (typ, slow), GDS and CDL, its KLayout DRC
-and LVS decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and
+pin_vias.py reads, included); the kit's technology LEF (the tracks), stdcell Liberty (typ, slow), GDS and
+CDL, its KLayout DRC and LVS decks and its Magic technology folder; the version lines of openroad, yosys, sta, klayout, magic and
 of the kit's Python with its klayout module, and this Python's klayout module; PDK_ROOT, FLOW_HOME and
 PYTHON_EXE; and whether the flow ran in DIR or which --flow-dir was checked. It does not cover the system's
 libraries or anything a tool reads that is not named here. stored_run(DIR, stamp) gives the stored verdict
@@ -1393,7 +1394,10 @@ def _check(out: Path, views: Views, flow_dir: Path | None, box_stamp: dict) -> V
             raise BlockError(str(exc)) from None
         data["pin_vias"] = {**counts, "via1_signal": routed.via1_signal,
                             "flow_metal2_tracks": routed.tracks.get(("Metal2", "X"), [])}
-        info.append(via_count_line(counts) + f" ({routed.via1_signal} Via1 in the signal nets)")
+        on_pins = sum(c["via1_on_pins"] for c in counts.values())
+        data["pin_vias"]["via1_on_no_pin"] = routed.via1_signal - on_pins
+        info.append(via_count_line(counts) + f" ({routed.via1_signal} Via1 in the signal nets, "
+                    f"{routed.via1_signal - on_pins} on no cell pin)")
         probs += judge_pin_vias(counts)
         if probs:
             raise BlockError("; ".join(probs))
