@@ -306,9 +306,9 @@ def netlist_rc(netlist: Path | str) -> str | None:
 
 def corner_rc(corner: str) -> str:
     """The interconnect RC SPEC 2's table pairs with the corner, as flow/block/rc_corners.toml holds it
-    (read and checked by shwing.gates.block.load_rc_table)."""
-    from shwing.gates import block
-    return block.load_rc_table()["corner"][corner]["rc"]
+    (read and checked by shwing.rc.load_rc_table)."""
+    from shwing import rc
+    return rc.load_rc_table()["corner"][corner]["rc"]
 
 
 def extract_corners(gds: Path | str, top: str, outdir: Path | str, corners=None) -> dict[str, Path]:

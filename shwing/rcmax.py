@@ -17,7 +17,7 @@ extract section's, which is a copy of the kit's with
 - its style renamed STYLE (so an extraction that did not load this file cannot select it: Magic
   refuses an unknown style, if only by printing so, and extract.py checks the style in use);
 - in the lines that the () variant reads, for each layer with a factor in flow/block/rc_corners.toml
-  [slow_scale] (read and checked by shwing.gates.block.load_rc_table: each factor is max / target of the
+  [slow_scale] (read and checked by shwing.rc.load_rc_table: each factor is max / target of the
   process specification's Section 2.13 sheet resistance RSMETn, and the largest max / target of the
   Section 2.17 area capacitances naming the layer; one table for the routed block and the cells):
   `resist` of the layer's plane times its r (rounded to a whole mOhm/sq: Magic reads whole numbers, as
@@ -142,11 +142,11 @@ def _read(path: Path) -> str:
 
 def slow_factors(table_path: Path | None = None) -> tuple[dict, Path]:
     """{layer: {"r", "c"}} of rc_corners.toml [slow_scale] (checked against the process
-    specification's numbers by shwing.gates.block.load_rc_table), without the block's `wire` row."""
-    from shwing.gates import block
-    path = Path(table_path) if table_path else block.FLOW_DIR / "rc_corners.toml"
+    specification's numbers by shwing.rc.load_rc_table), without the block's `wire` row."""
+    from shwing import rc
+    path = Path(table_path) if table_path else rc.TABLE
     try:
-        table = block.load_rc_table(path)
+        table = rc.load_rc_table(path)
     except Exception as exc:          # missing, garbled, or a factor off max / target
         raise RcError(f"maximum-RC factor table {path}: {type(exc).__name__}: {exc}") from exc
     return {k: dict(v) for k, v in table["slow_scale"].items() if k != "wire"}, path

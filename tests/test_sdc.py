@@ -27,7 +27,7 @@ from pathlib import Path
 import pytest
 
 from conftest import apply_patch, run_case
-from shwing import ROOT, pdk
+from shwing import ROOT, pdk, rc
 from shwing.gates import block
 
 CASES = ROOT / "tests" / "cases"
@@ -344,7 +344,7 @@ def test_rc_table_pairs_each_corner_as_spec_2():
 
 def _rc_error(path: Path, match: str) -> str:
     """The RC table check's refusal of `path`, which must hold the text `match`."""
-    with pytest.raises(block.BlockError, match=re.escape(match)) as e:
+    with pytest.raises(rc.TableError, match=re.escape(match)) as e:
         block.load_rc_table(path)
     return str(e.value)
 

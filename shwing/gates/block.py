@@ -89,7 +89,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, spice, tools, tracks
+from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, rc, spice, tools, tracks
 from shwing.views import liberty as libview
 from shwing.verdict import Verdict, timed
 
@@ -117,11 +117,9 @@ CLOCK_PORT = "clk"
 # -digits 6) writes 6 decimals, so every difference it shows (1e-6 or more) fails.
 SDC_TOL = 0.5e-6
 
-# SPEC 2, table: the interconnect RC each corner is paired with (flow/block/rc_corners.toml, rc).
-CORNER_RC = {"typ": "typical", "slow": "maximum"}
-# Tolerance of the gate on rc_corners.toml's [slow_scale] factors, written there with 6 decimals,
-# against max / target recomputed from the process specification's numbers.
-RC_FACTOR_TOL = 1e-6
+# The corner RC table (SPEC 2: each corner's interconnect RC, the slow corner's factors) is read and checked
+# by shwing.rc, which the maximum-RC extraction (shwing.extract, shwing.rcmax) reads too.
+CORNER_RC, RC_FACTOR_TOL, load_rc_table = rc.CORNER_RC, rc.RC_FACTOR_TOL, rc.load_rc_table
 # Tolerance of the gate, each side of the table's capacitance factors, on a net's slow/typ capacitance
 # ratio (the SPEF files give 6 significant digits).
 CAP_RATIO_TOL = 1e-3
@@ -232,62 +230,6 @@ def parse_setrc(text: str) -> list[dict]:
     if not out:
         raise BlockError("setRC.tcl holds no set_layer_rc/set_wire_rc line")
     return out
-
-
-def load_rc_table(path: Path | None = None) -> dict:
-    """flow/block/rc_corners.toml, with its [slow_scale] factors checked against the process
-    specification's numbers in the same file (max / target; capacitance: the largest ratio among the area
-    capacitances naming the layer; "wire": the largest layer factor over Metal2..Metal5)."""
-    path = Path(path) if path else FLOW_DIR / "rc_corners.toml"
-    table = tomllib.loads(path.read_text())
-    scale = table["slow_scale"]
-    derived: dict[str, dict[str, float]] = {}
-    for name, row in table["sheet_resistance"].items():
-        derived.setdefault(row["layer"], {})["r"] = row["max"] / row["target"]
-    for name, row in table["area_capacitance"].items():
-        for layer in row["layers"]:
-            d = derived.setdefault(layer, {})
-            d["c"] = max(d.get("c", 0.0), row["max"] / row["target"])
-    routing = ["Metal2", "Metal3", "Metal4", "Metal5"]
-    derived["wire"] = {k: max(derived[l][k] for l in routing) for k in ("r", "c")}
-    problems = []
-    for layer, d in derived.items():
-        if layer not in scale:
-            problems.append(f"{layer}: no factor in [slow_scale]")
-            continue
-        for k in ("r", "c"):
-            if k not in d:
-                problems.append(f"{layer}: no process-specification number for {k}")
-            elif not abs(scale[layer][k] - d[k]) <= RC_FACTOR_TOL:
-                problems.append(f"{layer}.{k}: table {scale[layer][k]} vs max/target {d[k]:.7f}")
-    extra = set(scale) - set(derived)
-    if extra:
-        problems.append(f"factors without a process-specification row: {sorted(extra)}")
-    problems += corner_table_differences(table.get("corner", {}))
-    if problems:
-        raise BlockError("rc_corners.toml: " + "; ".join(problems))
-    return table
-
-
-def corner_table_differences(corners: dict) -> list[str]:
-    """Differences of rc_corners.toml's [corner.*] tables from SPEC 2's table: each corner's kit and
-    Shwing Liberty files of its own PVT point, and its own interconnect RC."""
-    diff = []
-    if sorted(corners) != sorted(CORNERS):
-        diff.append(f"corners {sorted(corners)}, not {sorted(CORNERS)}")
-    for c in CORNERS:
-        row = corners.get(c)
-        if row is None:
-            continue
-        want = {"liberty_kit": spice.CORNERS[c].kit_liberty, "liberty_ours": libview.path_for(c).name,
-                "rc": CORNER_RC[c]}
-        for key, w in want.items():
-            if row.get(key) != w:
-                diff.append(f"corner {c}: {key} {row.get(key)!r}, not {w!r}")
-        extra = sorted(set(row) - set(want))
-        if extra:
-            diff.append(f"corner {c}: keys {extra} not understood")
-    return diff
 
 
 def rc_corners_tcl(setrc_text: str, table: dict) -> tuple[str, dict]:

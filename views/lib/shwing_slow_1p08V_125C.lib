@@ -1,7 +1,8 @@
 /*
  Shwing cell library, corner slow_1p08V_125C: mos_ss, 1.08 V, 125 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (netlist digest 0e1acbc676903039)
+   ls_inv: ls_inv.maxrc.pex.spice (netlist digest 7daf229002143fea),
+     interconnect RC maximum: Magic extraction with the kit's technology scaled by the process specification's max/target (shwing.rcmax; SPEC 2, table)
  Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are
  those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib; the conventions are shown on kit cells in views/kitchar.md.
  Input edges: the output edge of the kit's sg13g2_inv_1, normalized and scaled in time to each
@@ -65,14 +66,14 @@ library (shwing_slow_1p08V_125C) {
   cell (ls_inv) {
     area : 5.4432;
     cell_footprint : "shwing_ls_inv";
-    cell_leakage_power : 304.566;
+    cell_leakage_power : 304.565;
     leakage_power () {
-      value : 507.312;
+      value : 507.31;
       when : "A&!Y";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 101.821;
+      value : 101.82;
       when : "!A&Y";
       related_pg_pin : "VDD";
     }
@@ -89,11 +90,11 @@ library (shwing_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00312439;
-      rise_capacitance : 0.00316094;
-      rise_capacitance_range (0.00310409, 0.00331752);
-      fall_capacitance : 0.00308783;
-      fall_capacitance_range (0.0030235, 0.00326909);
+      capacitance : 0.00311454;
+      rise_capacitance : 0.0031511;
+      rise_capacitance_range (0.00309438, 0.0033073);
+      fall_capacitance : 0.00307799;
+      fall_capacitance_range (0.00301383, 0.00325881);
     }
     pin (Y) {
       direction : "output";
@@ -110,52 +111,52 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0313965, 0.123706, 0.186921, 0.291367, 0.466185, 0.757507, 1.24302", \
-            "0.0597363, 0.168518, 0.232394, 0.337014, 0.511947, 0.80334, 1.28889", \
-            "0.0766215, 0.209188, 0.276287, 0.382286, 0.557378, 0.848835, 1.33443", \
-            "0.09854, 0.277292, 0.355281, 0.469159, 0.648097, 0.940205, 1.42588", \
-            "0.123786, 0.379848, 0.482402, 0.620181, 0.818123, 1.12074, 1.60911", \
-            "0.148067, 0.520318, 0.666931, 0.854353, 1.1032, 1.44929, 1.96508", \
-            "0.161673, 0.696541, 0.912461, 1.18483, 1.53252, 1.9832, 2.59461" \
+            "0.0315562, 0.123838, 0.18705, 0.291492, 0.466303, 0.757613, 1.2431", \
+            "0.0600204, 0.168655, 0.232525, 0.33714, 0.512065, 0.803446, 1.28898", \
+            "0.0770188, 0.209339, 0.276423, 0.382413, 0.557497, 0.848942, 1.33451", \
+            "0.0991201, 0.277479, 0.355435, 0.469294, 0.648219, 0.940313, 1.42597", \
+            "0.124624, 0.380107, 0.482603, 0.62034, 0.818255, 1.12085, 1.6092", \
+            "0.149258, 0.520702, 0.667219, 0.854569, 1.10336, 1.44942, 1.96517", \
+            "0.163326, 0.697114, 0.912892, 1.18514, 1.53275, 1.98336, 2.59472" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0366516, 0.143039, 0.215628, 0.335537, 0.536224, 0.870645, 1.42798", \
-            "0.0686916, 0.193702, 0.267314, 0.387436, 0.588255, 0.922762, 1.48015", \
-            "0.0899177, 0.239116, 0.316773, 0.43894, 0.640028, 0.974564, 1.53197", \
-            "0.121016, 0.315444, 0.404982, 0.536691, 0.74314, 1.07879, 1.63615", \
-            "0.164945, 0.43435, 0.548472, 0.705465, 0.933973, 1.28352, 1.8454", \
-            "0.226586, 0.609368, 0.766297, 0.972343, 1.25335, 1.65146, 2.24765", \
-            "0.314874, 0.857632, 1.08198, 1.37052, 1.74841, 2.25229, 2.95176" \
+            "0.0368403, 0.143195, 0.215783, 0.335692, 0.536378, 0.870796, 1.42813", \
+            "0.0690044, 0.193864, 0.267471, 0.387591, 0.588409, 0.922914, 1.4803", \
+            "0.0903379, 0.239295, 0.316937, 0.439097, 0.640182, 0.974717, 1.53212", \
+            "0.121612, 0.315661, 0.405167, 0.536858, 0.743298, 1.07894, 1.6363", \
+            "0.165794, 0.43464, 0.548706, 0.70566, 0.934144, 1.28368, 1.84555", \
+            "0.227782, 0.609781, 0.766617, 0.972596, 1.25356, 1.65164, 2.24781", \
+            "0.316527, 0.85823, 1.08244, 1.37088, 1.74869, 2.25251, 2.95194" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207473, 0.149741, 0.240162, 0.389706, 0.640106, 1.05744, 1.753", \
-            "0.0375714, 0.154638, 0.242122, 0.39013, 0.640105, 1.05744, 1.753", \
-            "0.0534026, 0.168772, 0.251416, 0.394529, 0.641309, 1.05745, 1.753", \
-            "0.0799198, 0.205512, 0.282948, 0.41677, 0.652797, 1.06122, 1.75334", \
-            "0.121977, 0.280398, 0.358881, 0.485557, 0.704874, 1.09111, 1.76484", \
-            "0.187993, 0.41183, 0.504755, 0.638663, 0.850607, 1.20945, 1.84032", \
-            "0.294571, 0.62467, 0.752629, 0.919717, 1.15441, 1.51142, 2.10163" \
+            "0.0209552, 0.149956, 0.240375, 0.389916, 0.640312, 1.05764, 1.75318", \
+            "0.0377796, 0.154843, 0.242331, 0.39034, 0.640311, 1.05764, 1.75318", \
+            "0.0536562, 0.168966, 0.251617, 0.394735, 0.641514, 1.05765, 1.75318", \
+            "0.0802698, 0.2057, 0.283138, 0.416966, 0.652997, 1.06141, 1.75353", \
+            "0.122495, 0.280597, 0.359066, 0.485741, 0.705062, 1.0913, 1.76502", \
+            "0.188759, 0.412079, 0.504963, 0.63885, 0.850786, 1.20962, 1.84049", \
+            "0.295667, 0.625023, 0.752902, 0.919935, 1.1546, 1.51159, 2.10179" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221116, 0.161395, 0.259071, 0.420614, 0.691103, 1.14192, 1.89328", \
-            "0.038894, 0.167867, 0.261948, 0.42138, 0.691103, 1.14192, 1.89328", \
-            "0.054369, 0.18403, 0.273633, 0.427527, 0.693161, 1.14207, 1.89328", \
-            "0.0805062, 0.222708, 0.308974, 0.454711, 0.70876, 1.148, 1.89415", \
-            "0.122229, 0.297969, 0.387658, 0.530066, 0.770593, 1.18737, 1.91131", \
-            "0.187648, 0.428403, 0.53341, 0.686554, 0.926745, 1.32368, 2.00717", \
-            "0.292696, 0.640305, 0.779592, 0.966389, 1.234, 1.64093, 2.29991" \
+            "0.0223368, 0.16163, 0.259306, 0.420848, 0.691337, 1.14215, 1.89351", \
+            "0.0391323, 0.168091, 0.262178, 0.421614, 0.691337, 1.14215, 1.89351", \
+            "0.0546566, 0.184245, 0.273855, 0.427755, 0.693392, 1.1423, 1.89351", \
+            "0.080889, 0.222921, 0.309187, 0.454929, 0.708985, 1.14823, 1.89438", \
+            "0.122781, 0.298201, 0.387873, 0.530277, 0.770808, 1.18759, 1.91154", \
+            "0.188454, 0.428685, 0.533652, 0.686773, 0.926955, 1.32389, 2.00739", \
+            "0.293846, 0.640691, 0.779899, 0.966645, 1.23422, 1.64115, 2.30012" \
           );
         }
       }
@@ -166,26 +167,26 @@ library (shwing_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00181967, 0.00206461, 0.00207975, 0.00208928, 0.00209529, 0.00209879, 0.00210088", \
-            "0.001598, 0.00193518, 0.00199198, 0.00203261, 0.00206004, 0.00207699, 0.00208756", \
-            "0.0015958, 0.0018563, 0.0019285, 0.00198705, 0.00202945, 0.00205782, 0.00207562", \
-            "0.00169583, 0.00178843, 0.00185591, 0.00192446, 0.0019828, 0.00202649, 0.00205584", \
-            "0.00201391, 0.00182747, 0.00184517, 0.00188629, 0.00193947, 0.0019899, 0.00202949", \
-            "0.00280027, 0.0021707, 0.00207427, 0.00201504, 0.00199501, 0.00200495, 0.00202881", \
-            "0.00457953, 0.00324179, 0.00293478, 0.00266023, 0.0024386, 0.0022851, 0.00219386" \
+            "0.00184352, 0.00208537, 0.00210042, 0.00210993, 0.00211615, 0.0021191, 0.00212172", \
+            "0.00162104, 0.00195637, 0.00201289, 0.00205339, 0.0020804, 0.00209787, 0.00210842", \
+            "0.00161813, 0.00187767, 0.00194961, 0.00200795, 0.00205039, 0.00207872, 0.0020965", \
+            "0.00171726, 0.00181, 0.00187724, 0.00194551, 0.0020038, 0.00204743, 0.00207621", \
+            "0.00203412, 0.00184899, 0.00186663, 0.0019076, 0.00196057, 0.00201092, 0.00205044", \
+            "0.00281867, 0.002192, 0.00209567, 0.00203648, 0.00201621, 0.00202606, 0.0020493", \
+            "0.00459538, 0.0032626, 0.00295593, 0.00268158, 0.0024604, 0.00230631, 0.002215" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00181967, 0.00206461, 0.00207975, 0.00208928, 0.00209529, 0.00209879, 0.00210088", \
-            "0.001598, 0.00193518, 0.00199198, 0.00203261, 0.00206004, 0.00207699, 0.00208756", \
-            "0.0015958, 0.0018563, 0.0019285, 0.00198705, 0.00202945, 0.00205782, 0.00207562", \
-            "0.00169583, 0.00178843, 0.00185591, 0.00192446, 0.0019828, 0.00202649, 0.00205584", \
-            "0.00201391, 0.00182747, 0.00184517, 0.00188629, 0.00193947, 0.0019899, 0.00202949", \
-            "0.00280027, 0.0021707, 0.00207427, 0.00201504, 0.00199501, 0.00200495, 0.00202881", \
-            "0.00457953, 0.00324179, 0.00293478, 0.00266023, 0.0024386, 0.0022851, 0.00219386" \
+            "0.00184352, 0.00208537, 0.00210042, 0.00210993, 0.00211615, 0.0021191, 0.00212172", \
+            "0.00162104, 0.00195637, 0.00201289, 0.00205339, 0.0020804, 0.00209787, 0.00210842", \
+            "0.00161813, 0.00187767, 0.00194961, 0.00200795, 0.00205039, 0.00207872, 0.0020965", \
+            "0.00171726, 0.00181, 0.00187724, 0.00194551, 0.0020038, 0.00204743, 0.00207621", \
+            "0.00203412, 0.00184899, 0.00186663, 0.0019076, 0.00196057, 0.00201092, 0.00205044", \
+            "0.00281867, 0.002192, 0.00209567, 0.00203648, 0.00201621, 0.00202606, 0.0020493", \
+            "0.00459538, 0.0032626, 0.00295593, 0.00268158, 0.0024604, 0.00230631, 0.002215" \
           );
         }
       }

@@ -1,7 +1,8 @@
 /*
  Shwing cell library, corner typ_1p20V_25C: mos_tt, 1.2 V, 25 C.
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
-   ls_inv: build/ls_inv/ls_inv.pex.spice (netlist digest 0e1acbc676903039)
+   ls_inv: ls_inv.pex.spice (netlist digest eb0369cd76e5c9c8),
+     interconnect RC typical: Magic extraction with the kit's technology (shwing.extract)
  Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are
  those of the kit's sg13g2_stdcell_typ_1p20V_25C.lib; the conventions are shown on kit cells in views/kitchar.md.
  Input edges: the output edge of the kit's sg13g2_inv_1, normalized and scaled in time to each
@@ -65,14 +66,14 @@ library (shwing_typ_1p20V_25C) {
   cell (ls_inv) {
     area : 5.4432;
     cell_footprint : "shwing_ls_inv";
-    cell_leakage_power : 57.2798;
+    cell_leakage_power : 57.2746;
     leakage_power () {
-      value : 76.8469;
+      value : 76.835;
       when : "A&!Y";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 37.7127;
+      value : 37.7143;
       when : "!A&Y";
       related_pg_pin : "VDD";
     }
@@ -89,11 +90,11 @@ library (shwing_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00334849;
-      rise_capacitance : 0.00339032;
-      rise_capacitance_range (0.003277, 0.00368067);
-      fall_capacitance : 0.00330665;
-      fall_capacitance_range (0.00318403, 0.00362882);
+      capacitance : 0.00326695;
+      rise_capacitance : 0.00330893;
+      rise_capacitance_range (0.00319783, 0.00359353);
+      fall_capacitance : 0.00322497;
+      fall_capacitance_range (0.00310493, 0.00354061);
     }
     pin (Y) {
       direction : "output";
@@ -110,52 +111,52 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0225646, 0.0823622, 0.122776, 0.1895, 0.301146, 0.487172, 0.797183", \
-            "0.0423827, 0.122756, 0.165038, 0.232468, 0.344269, 0.530392, 0.840464", \
-            "0.0526258, 0.155551, 0.202877, 0.273706, 0.386975, 0.57328, 0.883417", \
-            "0.0648693, 0.20597, 0.265239, 0.347191, 0.46858, 0.658791, 0.969622", \
-            "0.0772595, 0.275869, 0.357202, 0.46362, 0.609127, 0.818367, 1.13968", \
-            "0.085363, 0.364065, 0.48007, 0.629156, 0.8238, 1.08338, 1.44772", \
-            "0.0792391, 0.465535, 0.630548, 0.844111, 1.12051, 1.47616, 1.94301" \
+            "0.0221317, 0.0819709, 0.122379, 0.189095, 0.300729, 0.486736, 0.796717", \
+            "0.0415689, 0.12235, 0.164642, 0.232069, 0.343857, 0.52996, 0.840001", \
+            "0.0515425, 0.155093, 0.20246, 0.273303, 0.386566, 0.572851, 0.882956", \
+            "0.0634037, 0.2054, 0.264754, 0.346756, 0.468163, 0.658365, 0.969166", \
+            "0.0752778, 0.275105, 0.356579, 0.463098, 0.608665, 0.817927, 1.13922", \
+            "0.0826916, 0.363012, 0.479223, 0.628471, 0.82323, 1.08288, 1.44724", \
+            "0.0756695, 0.464084, 0.629378, 0.84317, 1.11975, 1.47553, 1.94245" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256136, 0.0904332, 0.133893, 0.205631, 0.325661, 0.525652, 0.858934", \
-            "0.0496735, 0.136931, 0.183105, 0.256045, 0.376298, 0.57637, 0.909704", \
-            "0.0644414, 0.174133, 0.226121, 0.303604, 0.426296, 0.626794, 0.960142", \
-            "0.085762, 0.232901, 0.297149, 0.38701, 0.52007, 0.72665, 1.06156", \
-            "0.116214, 0.320063, 0.405977, 0.52051, 0.679524, 0.909174, 1.25928", \
-            "0.160204, 0.44368, 0.56367, 0.720036, 0.927987, 1.21029, 1.61013", \
-            "0.225552, 0.6165, 0.785145, 1.00516, 1.2933, 1.67051, 2.1752" \
+            "0.0251337, 0.0900136, 0.13347, 0.205205, 0.32523, 0.525213, 0.858483", \
+            "0.048835, 0.136489, 0.182681, 0.255624, 0.375871, 0.575934, 0.909256", \
+            "0.0633401, 0.173637, 0.22567, 0.303175, 0.425871, 0.626361, 0.959696", \
+            "0.084279, 0.232295, 0.296628, 0.386543, 0.519632, 0.726217, 1.06112", \
+            "0.114216, 0.31927, 0.405324, 0.519957, 0.679036, 0.908721, 1.25884", \
+            "0.157518, 0.442604, 0.5628, 0.719327, 0.927395, 1.20977, 1.60965", \
+            "0.221961, 0.615032, 0.783959, 1.00421, 1.29253, 1.66987, 2.17465" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0145581, 0.096876, 0.155429, 0.252294, 0.414488, 0.684811, 1.13535", \
-            "0.0308636, 0.106418, 0.160814, 0.254452, 0.414955, 0.684811, 1.13535", \
-            "0.0436046, 0.123871, 0.17524, 0.264025, 0.41947, 0.686047, 1.13537", \
-            "0.0639277, 0.160501, 0.211506, 0.295453, 0.441662, 0.697504, 1.1391", \
-            "0.0960265, 0.225827, 0.283601, 0.369552, 0.509223, 0.748721, 1.16845", \
-            "0.147679, 0.331236, 0.406964, 0.509124, 0.657655, 0.890876, 1.28402", \
-            "0.234092, 0.494899, 0.602205, 0.74082, 0.925497, 1.18418, 1.5775" \
+            "0.0141922, 0.096448, 0.154995, 0.251853, 0.414033, 0.684334, 1.13484", \
+            "0.0304027, 0.106047, 0.160412, 0.254023, 0.414502, 0.684334, 1.13484", \
+            "0.042989, 0.123522, 0.174869, 0.263622, 0.419032, 0.685574, 1.13486", \
+            "0.0630533, 0.160144, 0.211158, 0.295083, 0.441255, 0.69705, 1.13859", \
+            "0.0947762, 0.225393, 0.283226, 0.369195, 0.50885, 0.748303, 1.16797", \
+            "0.14592, 0.330633, 0.406484, 0.508721, 0.657281, 0.890488, 1.28358", \
+            "0.231674, 0.494023, 0.601521, 0.740282, 0.925053, 1.18377, 1.57708" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0146072, 0.0972688, 0.15613, 0.253568, 0.416718, 0.688636, 1.14183", \
-            "0.0304167, 0.109295, 0.163825, 0.257164, 0.417756, 0.688697, 1.14183", \
-            "0.0429035, 0.128035, 0.180724, 0.269874, 0.424764, 0.691198, 1.14211", \
-            "0.0629417, 0.164963, 0.219027, 0.305838, 0.453265, 0.708291, 1.14898", \
-            "0.0946676, 0.229457, 0.291131, 0.382692, 0.528465, 0.771627, 1.19094", \
-            "0.145846, 0.33364, 0.412896, 0.521423, 0.680056, 0.925605, 1.32831", \
-            "0.231707, 0.495983, 0.606185, 0.750236, 0.945266, 1.22146, 1.63858" \
+            "0.0142293, 0.0968458, 0.155702, 0.253136, 0.416281, 0.68819, 1.14137", \
+            "0.029934, 0.108923, 0.163433, 0.25675, 0.417325, 0.688252, 1.14137", \
+            "0.0422659, 0.12768, 0.180361, 0.269486, 0.424349, 0.690759, 1.14165", \
+            "0.062047, 0.16459, 0.218669, 0.305475, 0.45288, 0.707874, 1.14853", \
+            "0.0933982, 0.229004, 0.290739, 0.382329, 0.528103, 0.771242, 1.19051", \
+            "0.144062, 0.333023, 0.412401, 0.521008, 0.679681, 0.925236, 1.32792", \
+            "0.229252, 0.495098, 0.605494, 0.749691, 0.944818, 1.22107, 1.6382" \
           );
         }
       }
@@ -166,26 +167,26 @@ library (shwing_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00210883, 0.00251577, 0.0025503, 0.00257272, 0.00258663, 0.00259534, 0.00260107", \
-            "0.00195262, 0.00228401, 0.00237616, 0.00245206, 0.00250802, 0.00254592, 0.00257062", \
-            "0.00206999, 0.00220524, 0.00229116, 0.00237763, 0.00245207, 0.00250752, 0.00254547", \
-            "0.0024426, 0.00223945, 0.00226962, 0.00232638, 0.0023956, 0.00246029, 0.00251144", \
-            "0.00337344, 0.00261807, 0.00251422, 0.0024567, 0.00244514, 0.00246637, 0.00250142", \
-            "0.00548364, 0.00384454, 0.00348393, 0.00317027, 0.0029253, 0.0027612, 0.00266967", \
-            "0.010016, 0.00704584, 0.00622224, 0.00541235, 0.00466172, 0.0040247, 0.00353248" \
+            "0.00201326, 0.00242115, 0.00245531, 0.00247741, 0.0024914, 0.00250005, 0.00250513", \
+            "0.00186778, 0.00219326, 0.00228409, 0.00235883, 0.00241406, 0.00245165, 0.00247555", \
+            "0.00198931, 0.00211685, 0.00220115, 0.00228605, 0.00235928, 0.00241364, 0.00245125", \
+            "0.00236715, 0.00215384, 0.00218224, 0.00223708, 0.00230437, 0.0023677, 0.00241829", \
+            "0.00330535, 0.00253545, 0.0024297, 0.00237026, 0.00235644, 0.00237607, 0.00240907", \
+            "0.0054252, 0.00376546, 0.00340246, 0.00308676, 0.00283993, 0.00267353, 0.00258033", \
+            "0.00996909, 0.00697162, 0.00614456, 0.00533199, 0.00457852, 0.00393979, 0.00344525" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00210883, 0.00251577, 0.0025503, 0.00257272, 0.00258663, 0.00259534, 0.00260107", \
-            "0.00195262, 0.00228401, 0.00237616, 0.00245206, 0.00250802, 0.00254592, 0.00257062", \
-            "0.00206999, 0.00220524, 0.00229116, 0.00237763, 0.00245207, 0.00250752, 0.00254547", \
-            "0.0024426, 0.00223945, 0.00226962, 0.00232638, 0.0023956, 0.00246029, 0.00251144", \
-            "0.00337344, 0.00261807, 0.00251422, 0.0024567, 0.00244514, 0.00246637, 0.00250142", \
-            "0.00548364, 0.00384454, 0.00348393, 0.00317027, 0.0029253, 0.0027612, 0.00266967", \
-            "0.010016, 0.00704584, 0.00622224, 0.00541235, 0.00466172, 0.0040247, 0.00353248" \
+            "0.00201326, 0.00242115, 0.00245531, 0.00247741, 0.0024914, 0.00250005, 0.00250513", \
+            "0.00186778, 0.00219326, 0.00228409, 0.00235883, 0.00241406, 0.00245165, 0.00247555", \
+            "0.00198931, 0.00211685, 0.00220115, 0.00228605, 0.00235928, 0.00241364, 0.00245125", \
+            "0.00236715, 0.00215384, 0.00218224, 0.00223708, 0.00230437, 0.0023677, 0.00241829", \
+            "0.00330535, 0.00253545, 0.0024297, 0.00237026, 0.00235644, 0.00237607, 0.00240907", \
+            "0.0054252, 0.00376546, 0.00340246, 0.00308676, 0.00283993, 0.00267353, 0.00258033", \
+            "0.00996909, 0.00697162, 0.00614456, 0.00533199, 0.00457852, 0.00393979, 0.00344525" \
           );
         }
       }

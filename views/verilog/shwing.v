@@ -14,7 +14,7 @@ module ls_inv (A, Y);
 
   // timing: delays from the Liberty file, see the header
   specify
-    (A => Y) = (0.123, 0.137);
+    (A => Y) = (0.122, 0.136);
   endspecify
 endmodule
 `endcelldefine

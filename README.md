@@ -57,8 +57,8 @@ abutment array) and LVS, so a committed view never locks a layout fault in.
     make views    # every view of every cell into build/views/; no DRC, LVS or other gate is run
 
 (`python -m shwing views [--cells CELL ...] [--out DIR]` alone.) For each cell with a layout it draws the
-GDS with Magic, writes the LEF and the CDL, extracts the layout with Magic (R and C) and characterizes it
-with ngspice at typ and slow: the same steps, through the same function (`shwing/viewset.py`), as
+GDS with Magic, writes the LEF and the CDL, extracts the layout with Magic (R and C, at typical RC and at
+maximum RC) and characterizes it with ngspice at typ and slow, each corner on its own extraction: the same steps, through the same function (`shwing/viewset.py`), as
 `make build`, which then signs the cell off. It writes into `build/views/`:
 
 | file | what |
