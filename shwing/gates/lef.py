@@ -45,6 +45,9 @@ SIZE_TOL = 1e-6      # µm, the gate's own: float rounding of the LEF's three de
 AREA_TOL = Decimal("0.00005")
 ANTENNA_KINDS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
 MOS_PARAMS = {"w", "l", "ad", "as", "pd", "ps"}     # Magic's MOS parameters in the kit's technology
+# The statements a PIN may hold outside its PORTs besides the ANTENNA ones (LEF 5.7; the kit's cells use
+# NETEXPR on their supplies): any other line there is unread, and fails the parse.
+PIN_STATEMENT = re.compile(r"(DIRECTION|USE|SHAPE|NETEXPR|PROPERTY)\s+[^;]*;$")
 SI = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
 
@@ -56,8 +59,8 @@ def layer_numbers(lef_layer: str) -> dict[str, tuple[int, int]]:
 def parse_lef(text: str) -> dict:
     """Macros of a LEF file: {name: {'size': (w, h), 'pins': {pin: [(layer, (x1, y1, x2, y2))]},
     'antenna': {pin: [(keyword, value, layer)]}}}, with ('ANTENNAMODEL', model, None) for a model line.
-    Any statement inside a PORT that is not LAYER or RECT, and any ANTENNA statement of another form,
-    fails the parse (no silent skip)."""
+    Any statement inside a PORT that is not LAYER or RECT, any ANTENNA statement of another form, and any
+    other statement of a PIN but PIN_STATEMENT's, fails the parse (no silent skip)."""
     macros: dict = {}
     lines = [ln.split("#", 1)[0].strip() for ln in text.splitlines()]
     i, n = 0, len(lines)
@@ -108,6 +111,8 @@ def parse_lef(text: str) -> dict:
                             shapes.append((layer, tuple(float(v) for v in rm.groups())))
                         elif ln:
                             raise ValueError(f"unparsed line in PORT of {name}/{pin}: {ln}")
+                    elif ln and not PIN_STATEMENT.match(ln):
+                        raise ValueError(f"unparsed line of {name}/{pin}: {ln}")
                     i += 1
                 if i >= n:
                     raise ValueError(f"PIN {pin} of {name} has no END")
