@@ -23,28 +23,53 @@ The cell's pins and supplies come from the Liberty file under test (pin directio
 and the netlist's .subckt port list, not from cell.toml.
 
 Entry types compared (compare), each against the table interpolated at the slew measured at the
-cell's input and the bench's load:
+cell's input and the bench's load, each as the Liberty file's convention (SPEC 2.9) defines it:
 - cell_rise/cell_fall (input threshold to output threshold), rise_/fall_transition (output's slew
   thresholds time / derate): within max(5 % of the table value, 2 ps) (SPEC 2.2);
-- rise_power/fall_power (internal energy per output edge: energy from the cell's own supply over the
-  edge's window, less C_load * Vdd * swing on a rising output, less the static power -- that before
-  the window up to the output's half-supply crossing, that at the window's end after it): within
-  10 % of the point's per-cycle internal energy |rise_power + fall_power| from the table. This
-  tolerance was fixed before any comparison was run;
-- rise_capacitance/fall_capacitance (charge into the input over a rising/falling input edge, through
-  the 0 V source, divided by Vdd) and capacitance (their mean): within 5 %;
-- leakage_power per `when` state and cell_leakage_power (mean of the states): within 5 %;
+- internal energy. Each edge's energy is the energy from the cell's own supply over the edge's window,
+  less C_load * Vdd * swing on a rising output, less the static power (that before the window up to the
+  output's half-supply crossing, that at the window's end after it). The cycle's energy, the sum of a
+  point's two edges, is checked against rise_power + fall_power (each table read at the input slew of
+  its own edge: rise_power at that of the input edge that makes the output rise, fall_power at the
+  other's), entry `rise_power+fall_power`; and each of rise_power and fall_power against half the cycle, the
+  convention's split. Each within 10 % of the point's |rise_power + fall_power| from the table;
+- rise_capacitance/fall_capacitance: the charge into the input (through the 0 V source) between the
+  input node's own slew_lower and slew_upper crossings, divided by the voltage between the two
+  thresholds; capacitance: the mean of the rising and the falling input's figure. Within 5 % of the
+  entry. rise_/fall_capacitance_range: least <= greatest, and the same figure within [least, greatest]
+  widened by 5 % of each end (RangeCheck). These are compared at the bench's large load only
+  (CAP_LOADS, 150 fF): the convention reads pin capacitance at the cell's greatest table load, where the
+  output hardly moves while the input crosses its window (into 150 fF 1.3 % of Vdd or less). Into
+  1 fF the output switches inside that window (by 10 to 15 % of Vdd at the strong driver and 92 to 94 %
+  at the weak one at typ; 5 to 12 % and 58 to 65 % at slow), so the window takes in the Miller charge of
+  the output's swing through the gate-drain capacitance, which the entries leave out; those figures are
+  written out as not compared (by `reported`, and in the Liberty gate's report). Figures of
+  `python -m shwing liberty`, 2026-12-17;
+- leakage_power per `when` state and cell_leakage_power (mean of the states): the static power every
+  source delivers to the cell at the bench's operating point (`op`): the supply's, and that of the
+  source holding the input at 0 or Vdd (its gate leakage); within 5 %;
 - timing_sense: the direction of the output's change when the input rises.
-Nothing in this module was changed to make it agree with the characterizer: tolerances, thresholds
-and measurements are as first written. The driver settings were changed twice before they were
-kept, for the stimulus reasons written at DRIVERS (an edge inside the tables' slew index, an edge of
-the Liberty convention's shape), not to move a figure towards the tables. Disagreements are reported as
-failing checks; those there are today are listed misses (UNMET.md, SPEC 2.2), not tuned away.
+
+History of these definitions. As first written, the bench compared each edge's own internal energy with
+rise_power/fall_power, the input's settled-to-settled charge over Vdd with every pin capacitance point,
+and the supply's leakage alone. On 2026-12-17 the Liberty file's conventions changed (issue 8, SPEC
+2.9: half a cycle's energy each, the charge window between the slew thresholds at the greatest load,
+every source's static power), a comparison (`python -m shwing build --cells ls_inv --no-block
+--update-views` and `python -m pytest tests/test_bench.py`, 2026-12-17) had shown 51 misses, and the
+definitions above were changed the same day so that the bench checks what the file's entries mean.
+Tolerances, stimulus (drivers, loads, windows) and the timing measurements were not changed. The
+comparison after the change is reported whatever it gives (UNMET.md, SPEC 2.2). Nothing in this module
+was changed to make a figure agree with the characterizer: the tolerances are as first written, and the
+driver settings were changed twice before they were kept, for the stimulus reasons written at DRIVERS
+(an edge inside the tables' slew index, an edge of the Liberty convention's shape), not to move a figure
+towards the tables. Disagreements are reported as failing checks; those there are today are listed
+misses (UNMET.md, SPEC 2.2), not tuned away.
 
 API: simulate(netlist, cell, corner, workdir[, liberty]) -> Measurements; compare(measurements,
-liberty_path) -> [Check]; linear_ramp_delays(...): half-supply delays of the cell driven by an ideal
-linear ramp, which tests/test_sim.py compares with the delays the sim gate reports (the gate itself
-does not call it).
+liberty_path) -> [Check | RangeCheck]; reported(measurements, liberty_path) -> [line]: every point's
+pin capacitance figure, the compared and the not compared; linear_ramp_delays(...): half-supply delays
+of the cell driven by an ideal linear ramp, which tests/test_sim.py compares with the delays the sim
+gate reports (the gate itself does not call it).
 """
 from __future__ import annotations
 
@@ -83,6 +108,7 @@ MAX_STEP = 0.5e-12           # s, ngspice's largest time step
 STATIC_SPAN = 0.1e-9         # s, static supply power is averaged over this span at a window's end
 SETTLED = 1e-3               # the output must be within this fraction of Vdd of a rail at each window's end
 LOADS = (1e-15, 150e-15)     # F: a small load (delay below 40 ps at typ) and a large one
+CAP_LOADS = LOADS[-1:]       # F: the loads at which pin capacitance is compared (the module docstring says why)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -619,7 +645,8 @@ class Measurements:
     netlist_sha256: str
     pins: CellPins
     points: list
-    leakage: list                       # [(input level 0/1, output level 0/1, static power W)]
+    leakage: list                       # [(input level 0/1, output level 0/1, static power W of every
+                                        #   source: the supply's and the input's)]
 
 
 def default_liberty(corner: str) -> Path:
@@ -656,7 +683,7 @@ def _deck(r: _Run, cell: str) -> str:
               _instance(f"xleak{s}", ports,
                         {pins.input: f"lin{s}", pins.output: f"lout{s}", pins.power: f"lsup{s}", pins.ground: "0"},
                         cell)]
-        leak_vecs += [f"i(vlsup{s})", f"v(lout{s})"]
+        leak_vecs += [f"i(vlsup{s})", f"i(vlin{s})", f"v(lout{s})"]
     L += [".control",
           "set wr_singlescale",
           "set wr_vecnames",
@@ -703,13 +730,17 @@ def simulate(netlist, cell: str, corner: str, workdir, liberty=None) -> Measurem
     leakage = []
     for s in range(2):
         try:
-            i_sup, v_out = float(lk[f"i(vlsup{s})"][0]), float(lk[f"v(lout{s})"][0])
+            i_sup, i_in = float(lk[f"i(vlsup{s})"][0]), float(lk[f"i(vlin{s})"][0])
+            v_out = float(lk[f"v(lout{s})"][0])
         except KeyError as exc:
             raise BenchError(f"{folder}: leak.dat lacks {exc}") from None
         if min(abs(v_out), abs(v_out - c.vdd)) > 0.1 * c.vdd:
             raise BenchError(f"{corner}: output {v_out:.4g} V with the input held {'high' if s else 'low'} is "
                              f"not a logic level")
-        leakage.append((s, int(v_out > c.vdd / 2), -i_sup * c.vdd))
+        # the power every source delivers to the cell: the supply, and the source holding the input at
+        # 0 or Vdd (ngspice's i(v) flows into the source's + node, so a source delivers -V * i)
+        level = c.vdd if s else 0.0
+        leakage.append((s, int(v_out > c.vdd / 2), -i_sup * c.vdd - i_in * level))
     return Measurements(cell, corner, c.vdd, c.temp, str(netlist), _sha256(Path(netlist)), r.pins, points,
                         leakage)
 
@@ -750,7 +781,9 @@ class Edge:
     delay: float             # s
     transition: float        # s
     energy: float            # J, internal energy of the output edge
-    charge: float            # C into the input over the window
+    cap: float               # F, charge into the input between its slew-threshold crossings over the
+                             #   voltage between the thresholds (positive for either edge)
+    out_in_window: float     # V, how far the output moves in that window
     out_change: float        # V
 
 
@@ -783,8 +816,16 @@ def measure_edge(p: Point, window: tuple, vdd: float, h: Header) -> Edge:
     energy = integral(t, psup, a, b) - static
     if e_out == "rise":
         energy -= p.load * vdd * (v_out1 - v_out0)
+    # pin capacitance: the input's own slew_lower..slew_upper crossings bound the charge window
+    lo, hi = pct(f"slew_lower_threshold_pct_{e_in}"), pct(f"slew_upper_threshold_pct_{e_in}")
+    if e_in == "rise":
+        w0, w1 = crossing(t, p.vin, lo, True, a, b), crossing(t, p.vin, hi, True, a, b)
+    else:
+        w0, w1 = crossing(t, p.vin, hi, False, a, b), crossing(t, p.vin, lo, False, a, b)
+    q = integral(t, p.iin, w0, w1) * (1 if e_in == "rise" else -1)
     return Edge(e_in, e_out, slew(p.vin, e_in) / h.derate, t_out - t_in, slew(p.vout, e_out) / h.derate,
-                energy, integral(t, p.iin, a, b), v_out1 - v_out0)
+                energy, q / (hi - lo), float(np.interp(w1, t, p.vout) - np.interp(w0, t, p.vout)),
+                v_out1 - v_out0)
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -835,6 +876,56 @@ class Check:
         return (f"{self.corner} {self.kind} ({self.point}): bench {self.simulated * scale:.4g} {u}, Liberty "
                 f"{self.table * scale:.4g} {u}{at} (diff {d * scale:+.3g} {u}{rel}, allowed "
                 f"{self.tolerance * scale:.3g} {u}, {self.ratio:.2f} x) {verdict}")
+
+
+@dataclasses.dataclass
+class RangeCheck:
+    """A measured figure against a Liberty range (least, greatest): passes when least <= greatest and the
+    figure lies in [least * (1 - rel_tol), greatest * (1 + rel_tol)], the range widened by rel_tol of each
+    end."""
+    kind: str
+    corner: str
+    point: str
+    simulated: float
+    least: float
+    greatest: float
+    rel_tol: float
+    unit: str = "F"
+    slew: float = float("nan")
+    load: float = float("nan")
+    is_word = False
+
+    @property
+    def table(self) -> tuple:
+        return (self.least, self.greatest)
+
+    @property
+    def bounds(self) -> tuple:
+        return (self.least - self.rel_tol * abs(self.least), self.greatest + self.rel_tol * abs(self.greatest))
+
+    @property
+    def passed(self) -> bool:
+        lo, hi = self.bounds
+        return self.least <= self.greatest and lo <= self.simulated <= hi
+
+    @property
+    def ratio(self) -> float:
+        """Distance from the widened range's middle over its half width (inf when least > greatest)."""
+        if self.least > self.greatest:
+            return float("inf")
+        lo, hi = self.bounds
+        return abs(self.simulated - 0.5 * (lo + hi)) / (0.5 * (hi - lo))
+
+    def line(self) -> str:
+        verdict = "ok" if self.passed else "MISS"
+        k = 1e15 if self.unit == "F" else 1.0
+        u = "fF" if self.unit == "F" else self.unit
+        lo, hi = self.bounds
+        order = " (least > greatest)" if self.least > self.greatest else ""
+        at = f" at slew {self.slew * 1e12:.1f} ps, load {self.load * 1e15:g} fF" if math.isfinite(self.slew) else ""
+        return (f"{self.corner} {self.kind} ({self.point}): bench {self.simulated * k:.4g} {u}, Liberty "
+                f"({self.least * k:.4g}, {self.greatest * k:.4g}) {u}{order}{at}, allowed {lo * k:.4g} to "
+                f"{hi * k:.4g} {u} ({self.ratio:.2f} x) {verdict}")
 
 
 def time_tolerance(table_value: float) -> float:
@@ -924,39 +1015,61 @@ def compare(meas: Measurements, liberty_path) -> list:
         for k in kinds:
             tabs[k] = read_table(grp.one(k), lib)
     in_pin = cell.one("pin", pins.input)
+    pin_cap = {k: in_pin.number(k) * h.cap for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
+    cap_range = {}
+    for e in ("rise", "fall"):
+        v = in_pin.need(f"{e}_capacitance_range")
+        if not isinstance(v, list) or len(v) != 2:
+            raise LibertyReadError(f"pin {pins.input}: {e}_capacitance_range is not (least, greatest): {v!r}")
+        cap_range[e] = [x * h.cap for x in _numbers(", ".join(v), f"pin {pins.input} {e}_capacitance_range")]
     checks = []
     sense = None
-    cap = {"rise": [], "fall": []}
     for p in meas.points:
-        per_point = {}
+        per_point, by_out = {}, {}
         for window in WINDOWS:
             e = measure_edge(p, window, vdd, h)
-            per_point[e.in_dir] = e
+            per_point[e.in_dir] = by_out[e.out_dir] = e
             slew_l, load_l = e.slew_in / h.time, p.load / h.cap
             where = dict(corner=corner, point=f"{p.name}, input {e.in_dir}", slew=e.slew_in, load=p.load)
             for kind, sim in ((f"cell_{e.out_dir}", e.delay), (f"{e.out_dir}_transition", e.transition)):
                 ref = interpolate(tabs[kind], slew_l, load_l) * h.time
                 checks.append(Check(kind, simulated=sim, table=ref, tolerance=time_tolerance(ref), unit="s",
                                     **where))
-            cycle = (interpolate(tabs["rise_power"], slew_l, load_l)
-                     + interpolate(tabs["fall_power"], slew_l, load_l)) * h.energy
-            ref = interpolate(tabs[f"{e.out_dir}_power"], slew_l, load_l) * h.energy
-            checks.append(Check(f"{e.out_dir}_power", simulated=e.energy, table=ref,
-                                tolerance=REL_TOL_POWER * abs(cycle), unit="J", **where))
-            c_in = e.charge / vdd if e.in_dir == "rise" else -e.charge / vdd
-            cap[e.in_dir].append(c_in)
-            ref = in_pin.number(f"{e.in_dir}_capacitance") * h.cap
-            checks.append(Check(f"{e.in_dir}_capacitance", simulated=c_in, table=ref,
-                                tolerance=REL_TOL_CAP * abs(ref), unit="F", **where))
-        if set(per_point) != {"rise", "fall"}:
-            raise BenchError(f"{p.name}: the input did not both rise and fall")
+        if set(per_point) != {"rise", "fall"} or set(by_out) != {"rise", "fall"}:
+            raise BenchError(f"{p.name}: the input and the output did not both rise and fall")
+        # internal energy: the cycle (both edges' energies) against rise_power + fall_power, each table
+        # read at the input slew of its own edge; each of rise_power and fall_power against half the cycle
+        ref = {o: interpolate(tabs[f"{o}_power"], by_out[o].slew_in / h.time, p.load / h.cap) * h.energy
+               for o in ("rise", "fall")}
+        cycle_sim = by_out["rise"].energy + by_out["fall"].energy
+        cycle_ref = ref["rise"] + ref["fall"]
+        tol = REL_TOL_POWER * abs(cycle_ref)
+        checks.append(Check("rise_power+fall_power", corner, p.name, cycle_sim, cycle_ref, tol, "J",
+                            load=p.load))
+        for o in ("rise", "fall"):
+            e = by_out[o]
+            checks.append(Check(f"{o}_power", corner, f"{p.name}, input {e.in_dir}", 0.5 * cycle_sim, ref[o],
+                                tol, "J", slew=e.slew_in, load=p.load))
         s = "negative_unate" if per_point["rise"].out_change < 0 else "positive_unate"
         if sense is not None and s != sense:
             raise BenchError(f"{p.name}: the output's direction differs between points")
         sense = s
-        mean_c = 0.5 * (per_point["rise"].charge - per_point["fall"].charge) / vdd
-        ref = in_pin.number("capacitance") * h.cap
-        checks.append(Check("capacitance", corner, p.name, mean_c, ref, REL_TOL_CAP * abs(ref), "F"))
+        # pin capacitance at the large load only (CAP_LOADS; the reason is in the module docstring)
+        if p.load not in CAP_LOADS:
+            continue
+        for e_in in ("rise", "fall"):
+            e = per_point[e_in]
+            where = dict(corner=corner, point=f"{p.name}, input {e_in}", slew=e.slew_in, load=p.load)
+            ref_c = pin_cap[f"{e_in}_capacitance"]
+            checks.append(Check(f"{e_in}_capacitance", simulated=e.cap, table=ref_c,
+                                tolerance=REL_TOL_CAP * abs(ref_c), unit="F", **where))
+            least, greatest = cap_range[e_in]
+            checks.append(RangeCheck(f"{e_in}_capacitance_range", simulated=e.cap, least=least,
+                                     greatest=greatest, rel_tol=REL_TOL_CAP, **where))
+        mean_c = 0.5 * (per_point["rise"].cap + per_point["fall"].cap)
+        ref_c = pin_cap["capacitance"]
+        checks.append(Check("capacitance", corner, p.name, mean_c, ref_c, REL_TOL_CAP * abs(ref_c), "F",
+                            load=p.load))
     checks.append(Check("timing_sense", corner, f"{pins.input} -> {pins.output}", sense,
                         timing[0].need("timing_sense"), 0.0))
     # leakage: each `when` against the state(s) it names
@@ -977,6 +1090,23 @@ def compare(meas: Measurements, liberty_path) -> list:
     checks.append(Check("cell_leakage_power", corner, "mean of the states", mean_leak, ref,
                         REL_TOL_LEAK * abs(ref), "W"))
     return checks
+
+
+def reported(meas: Measurements, liberty_path) -> list:
+    """Every point's pin capacitance figure as a line, marked compared (the loads of CAP_LOADS, where
+    compare judges it) or not compared (the other loads, written out only), each with how far the output
+    moves within the input's window."""
+    h = read_header(read_liberty(liberty_path))
+    out = []
+    for p in meas.points:
+        edges = {e.in_dir: e for e in (measure_edge(p, w, meas.vdd, h) for w in WINDOWS)}
+        judged = "compared" if p.load in CAP_LOADS else "not compared"
+        for d in ("rise", "fall"):
+            e = edges[d]
+            out.append(f"{meas.corner} {d}_capacitance ({p.name}, input {d}): bench {e.cap * 1e15:.4g} fF at slew "
+                       f"{e.slew_in * 1e12:.1f} ps; the output moves {abs(e.out_in_window) / meas.vdd * 100:.1f} % "
+                       f"of Vdd within the input's window ({judged})")
+    return out
 
 
 # ----------------------------------------------------------------------------------------------------

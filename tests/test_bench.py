@@ -45,9 +45,13 @@ for _k in LISTED:
     _LISTED_BY_ENTRY.setdefault((_c, _kind.split("(")[0]), []).append(_k)
     _LISTED_BY_KIND[(_c, _kind)] = _LISTED_BY_KIND.get((_c, _kind), 0) + 1
 KNOWN_MISSES = {entry: "; ".join(keys) for entry, keys in _LISTED_BY_ENTRY.items()}
+# checks of each entry type at a corner: four points (two drivers x two loads); pin capacitance at the two
+# large-load points only (bench.CAP_LOADS: where the convention reads it, bench.py's docstring)
 KIND_COUNT = {"cell_rise": 4, "cell_fall": 4, "rise_transition": 4, "fall_transition": 4, "rise_power": 4,
-              "fall_power": 4, "rise_capacitance": 4, "fall_capacitance": 4, "capacitance": 4,
+              "fall_power": 4, "rise_power+fall_power": 4, "rise_capacitance": 2, "fall_capacitance": 2,
+              "capacitance": 2, "rise_capacitance_range": 2, "fall_capacitance_range": 2,
               "leakage_power": 2, "cell_leakage_power": 1, "timing_sense": 1}
+POWER = ("rise_power", "fall_power", "rise_power+fall_power")   # a power table's damage may move all three
 
 
 def all_listed(corner: str, kind: str) -> bool:
@@ -206,12 +210,48 @@ def test_points_cover_two_slews_and_two_loads(baseline):
         assert slews[-1] > 2 * slews[0]
 
 
+def test_pin_capacitance_compared_at_the_large_load_and_reported_at_the_small(measured, baseline):
+    """Pin capacitance is judged at the bench's large load only (bench.CAP_LOADS); the small-load figures
+    are written out as not compared, each line with how far the output moves within the input's window
+    (printed here)."""
+    assert bench.CAP_LOADS == (max(bench.LOADS),)
+    for corner in CORNERS:
+        caps = [c for c in baseline[corner] if "capacitance" in c.kind]
+        assert caps and all(c.load == max(bench.LOADS) for c in caps), [c.line() for c in caps]
+        lines = bench.reported(measured[corner], libview.path_for(corner))
+        print("\n".join(lines))
+        small = [ln for ln in lines if "1 fF" in ln]
+        assert len(small) == 4 and all(ln.endswith("(not compared)") for ln in small), lines
+        assert sum(ln.endswith("(compared)") for ln in lines) == 4, lines
+
+
+@pytest.mark.parametrize("sim,passes", [(0.95 * 1.0 * 0.999, False), (0.95 * 1.0 * 1.001, True),
+                                        (1.05 * 2.0 * 1.001, False), (1.05 * 2.0 * 0.999, True)],
+                         ids=["below-least", "inside-least", "above-greatest", "inside-greatest"])
+def test_range_limits(sim, passes):
+    """A range check passes within [least, greatest] widened by REL_TOL_CAP of each end, on each side."""
+    assert bench.REL_TOL_CAP == 0.05
+    c = bench.RangeCheck("rise_capacitance_range", "typ", "p", sim * 1e-15, 1e-15, 2e-15, bench.REL_TOL_CAP)
+    assert c.passed is passes and (c.ratio <= 1) is passes, c.line()
+    assert c.line().endswith("ok" if passes else "MISS")
+
+
+def test_range_least_above_greatest_fails():
+    """Least and greatest in the wrong order fail whatever the figure, and say so."""
+    ok = bench.RangeCheck("fall_capacitance_range", "typ", "p", 1.5e-15, 1e-15, 2e-15, bench.REL_TOL_CAP)
+    bad = bench.RangeCheck("fall_capacitance_range", "typ", "p", 1.5e-15, 2e-15, 1e-15, bench.REL_TOL_CAP)
+    assert ok.passed and not bad.passed
+    assert "(least > greatest)" in bad.line() and bad.line().endswith("MISS")
+
+
 # --- damaged copies: each entry type ----------------------------------------------------------------
 
 FACTOR_TWO = [("cell_rise", "cell_rise"), ("cell_fall", "cell_fall"), ("rise_transition", "rise_transition"),
               ("fall_transition", "fall_transition"), ("rise_power", "rise_power"), ("fall_power", "fall_power"),
               ("rise_capacitance", "rise_capacitance"), ("fall_capacitance", "fall_capacitance"),
-              ("capacitance", "capacitance"), ("leakage_power[!A&Y]", 'leakage_power(when "!A&Y")'),
+              ("capacitance", "capacitance"), ("rise_capacitance_range", "rise_capacitance_range"),
+              ("fall_capacitance_range", "fall_capacitance_range"),
+              ("leakage_power[!A&Y]", 'leakage_power(when "!A&Y")'),
               ("leakage_power[A&!Y]", 'leakage_power(when "A&!Y")'), ("cell_leakage_power", "cell_leakage_power")]
 
 
@@ -230,26 +270,25 @@ def test_factor_two_fails(measured, baseline, tmp_path, corner, entry, kind):
     dam = bench.compare(measured[corner], copy)
     newly, changed = verdict_changes(baseline[corner], dam)
     assert any(c.kind == kind for c in newly), "\n".join(c.line() for c in dam if c.kind == kind)
-    assert all(c.kind == kind for c in changed), "\n".join(c.line() for c in changed)
+    allowed = set(POWER) if kind in POWER else {kind}
+    assert all(c.kind in allowed for c in changed), "\n".join(c.line() for c in changed)
     for c in newly:
-        assert c.line().startswith(f"{corner} {kind} (") and c.line().endswith("MISS"), c.line()
+        assert c.line().startswith(f"{corner} {c.kind} (") and c.line().endswith("MISS"), c.line()
 
 
+# The swap of rise_power and fall_power is not in this list: the two tables are equal (each is half a
+# cycle's internal energy, the kit's split, SPEC 2.9), so swapping them leaves the file as it was and there
+# is nothing to catch; a power table's damage is caught by factor two, min for max and one point above.
 SWAPS = {
     "cell": ("cell_rise", "cell_fall"),
     "transition": ("rise_transition", "fall_transition"),
-    "power": ("rise_power", "fall_power"),
     "capacitance": ("rise_capacitance", "fall_capacitance"),
     "leakage": ("leakage_when",),
 }
 SWAP_MISSES = {
-    (corner, "power"): "rise_power and fall_power are equal (each is half a cycle's internal energy, the kit's "
-                       "split, SPEC 2.9), so swapping them changes nothing"
-    for corner in CORNERS
-} | {
-    (corner, "capacitance"): "every rise_/fall_capacitance check of the bench misses on the committed file "
-                             "already (UNMET.md, SPEC 2.2)"
-    for corner in CORNERS if all_listed(corner, "rise_capacitance") and all_listed(corner, "fall_capacitance")
+    ("slow", "capacitance"): "at slow rise_capacitance and fall_capacitance differ by 2.4 %, so their swap "
+                             "moves each bench check by less than its 5 % tolerance (the Liberty gate's "
+                             "figure-by-figure term, 1 %, refuses it)",
 }
 
 
@@ -278,7 +317,7 @@ def _reverse_cases() -> list:
     out = []
     for corner in CORNERS:
         for table in TABLES:
-            fams = ("rise_power", "fall_power") if table.endswith("_power") else (table,)
+            fams = POWER if table.endswith("_power") else (table,)
             uncatchable = all(all_listed(corner, f) for f in fams)
             for axis in ("load", "slew"):
                 marks = pytest.mark.xfail(strict=True, reason=UNCATCHABLE) if uncatchable else ()
@@ -292,8 +331,19 @@ def test_min_for_max_fails(measured, baseline, tmp_path, corner, table, axis):
     dam = bench.compare(measured[corner], copy)
     fams = {table}
     if table.endswith("_power"):        # the power tolerance is 10 % of rise_power + fall_power
-        fams = {"rise_power", "fall_power"}
+        fams = set(POWER)
     assert_caught(baseline[corner], dam, fams)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", ["rise_capacitance_range", "fall_capacitance_range"])
+def test_range_min_for_max_fails(measured, baseline, tmp_path, corner, kind):
+    """A pin capacitance range with its least and greatest swapped fails at every point it is checked."""
+    copy = damaged(tmp_path, corner, "bench_reverse.py", kind, "ends")
+    dam = bench.compare(measured[corner], copy)
+    assert_caught(baseline[corner], dam, {kind})
+    hit = [c for c in dam if c.kind == kind]
+    assert len(hit) == KIND_COUNT[kind] and all("(least > greatest)" in c.line() for c in hit), hit
 
 
 # --- limits on each side ------------------------------------------------------------------------------
@@ -346,6 +396,23 @@ def test_off_at_one_corner_only(measured, baseline, tmp_path, bad_corner):
             assert_caught(baseline[corner], checks, {"cell_fall"})
         else:
             assert not verdict_changes(baseline[corner], checks)[1]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_power_off_at_one_point_only(measured, baseline, tmp_path, corner):
+    """rise_power x 1.5 at its one table value [0, 0] (least slew, least load), which only the strong
+    driver's 1 fF point reads (its slew lies between index_1[0] and [1], its load is index_2[0]): that
+    point's rise_power and cycle checks fail, the other three points' pass as before."""
+    point = "strong driver, 1 fF"
+    copy = damaged(tmp_path, corner, "bench_scale.py", "rise_power[0,0]", 1.5)
+    dam = bench.compare(measured[corner], copy)
+    assert_caught(baseline[corner], dam, set(POWER))
+    newly, changed = verdict_changes(baseline[corner], dam)
+    assert {(c.kind, c.point.split(", input")[0]) for c in changed} <= {("rise_power", point),
+                                                                         ("rise_power+fall_power", point)}
+    assert any(c.kind == "rise_power" for c in newly), [c.line() for c in newly]
+    others = [c for c in dam if c.kind == "rise_power" and not c.point.startswith(point)]
+    assert len(others) == 3 and all(c.passed for c in others), [c.line() for c in others]
 
 
 @pytest.mark.parametrize("bad,good", [("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")])

@@ -14,7 +14,8 @@ in one file and not in the other fails. The report names the worst figure.
 With a netlist, the independent bench (shwing.bench) simulates the cell at each corner, at two input
 slews and two loads, and compares every entry type with the committed file (delays and transitions
 within 5 % or 2 ps, SPEC 2.2; energies, capacitances and leakage within the bench's own stated
-tolerances). A check that misses passes the gate only when the unmet list names it (shwing.unmet); a
+tolerances; pin capacitance at the bench's large load only, its small-load figures written out as not
+compared). A check that misses passes the gate only when the unmet list names it (shwing.unmet); a
 listed check that passes fails the gate as a stale row.
 
 check(netlist, cell) regenerates and compares; compare(regenerated, ...) takes a regeneration already
@@ -286,6 +287,7 @@ def _bench(netlist, lib_dir: Path | None, wd: Path, cell: str, lines: list, data
                     raise ValueError(f"the bench runs given are of {meas.cell} in {meas.netlist}, not of "
                                      f"{cell} in {netlist}")
             checks = bench.compare(meas, path)
+            figures = bench.reported(meas, path)
         except Exception as exc:            # an unreadable file or a failed run is a failure
             ok = ran = False
             lines.append(f"bench {corner}: could not run: {type(exc).__name__}: {exc}")
@@ -300,6 +302,8 @@ def _bench(netlist, lib_dir: Path | None, wd: Path, cell: str, lines: list, data
         bad = [c for c in checks if not c.passed]
         lines.append(f"bench {corner}: {len(checks) - len(bad)} of {len(checks)} checks within their "
                      f"tolerance; greatest difference: {worst.line()}")
+        # pin capacitance at every point, with the figures the bench measures but does not compare
+        lines += [f"  bench figure: {ln}" for ln in figures]
     srt = unmet.sort(made, f"bench {cell} ")
     data["listed_misses"] = srt.listed
     data["bench_unlisted"], data["bench_stale"] = srt.unlisted, srt.stale

@@ -1,6 +1,8 @@
 """Deliberate test bug: multiplies one entry of cell ls_inv in a copy of a Liberty file by a factor: a
-whole table (cell_rise, rise_power, ...), a pin capacitance (capacitance, rise_capacitance,
-fall_capacitance), cell_leakage_power, or the value of one leakage_power group (leakage_power[WHEN]).
+whole table (cell_rise, rise_power, ...), one value of a table (TABLE[ROW,COLUMN], counted from 0), a pin
+capacitance (capacitance, rise_capacitance, fall_capacitance), both ends of a pin capacitance range
+(rise_capacitance_range, fall_capacitance_range), cell_leakage_power, or the value of one leakage_power
+group (leakage_power[WHEN]).
 Usage: python3 bench_scale.py COPY.lib ENTRY FACTOR
 """
 import re
@@ -9,6 +11,7 @@ from pathlib import Path
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power")
+RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
 def close_brace(text: str, i: int) -> int:
@@ -45,11 +48,32 @@ def scale_numbers(block: str, factor: float) -> str:
     return re.sub(r'"([^"]*)"', row, block)
 
 
+def range_span(text: str, kind: str) -> tuple:
+    """(start, end) of the two numbers of range attribute `kind` in cell ls_inv."""
+    a, b = cell_span(text)
+    m = re.compile(r"^\s*" + kind + r"\s*\(([^)]*)\)\s*;", re.M).search(text, a, b)
+    if m is None:
+        raise SystemExit(f"no {kind} in cell ls_inv")
+    return m.start(1), m.end(1)
+
+
 def apply(path: Path, entry: str, factor: float) -> str:
     text = path.read_text()
+    one = re.fullmatch(r"(\w+)\[(\d+),(\d+)\]", entry)
     if entry in TABLES:
         s, e = table_values(text, entry)
         text = text[:s] + scale_numbers(text[s:e], factor) + text[e:]
+    elif one and one.group(1) in TABLES:
+        s, e = table_values(text, one.group(1))
+        rows = list(re.finditer(r'"([^"]*)"', text[s:e]))
+        r, c = int(one.group(2)), int(one.group(3))
+        vals = [x.strip() for x in rows[r].group(1).split(",")]
+        vals[c] = f"{float(vals[c]) * factor:.12g}"
+        a, b = s + rows[r].start(1), s + rows[r].end(1)
+        text = text[:a] + ", ".join(vals) + text[b:]
+    elif entry in RANGES:
+        s, e = range_span(text, entry)
+        text = text[:s] + ", ".join(f"{float(x) * factor:.12g}" for x in text[s:e].split(",")) + text[e:]
     elif entry in SCALARS:
         a, b = cell_span(text)
         m = re.compile(r"^(\s*" + entry + r"\s*:\s*)([^;]+);", re.M).search(text, a, b)

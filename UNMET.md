@@ -13,7 +13,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 |---|---|---|---|
 | 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
-| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF; rise_power and fall_power; pin capacitance; typ leakage with the input high | not met | Since the characterizer follows the kit's conventions (SPEC 2.9, shwing/char.py), the bench's own measurements (unchanged, tolerances unchanged) differ from the tables in four ways (each key below is followed by its difference as a multiple of the allowed). (1) Timing: at the strong driver (input edges of 23 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.3 to 4.4 ps above the tables (typ cell_rise +2.31 ps, 1.15 x the allowed 2 ps; slow cell_fall +4.37 ps, 1.99 x); at slow's weak driver into 1 fF cell_fall is 80.97 ps against the table's 88.0 ps (-8.0 %, 1.60 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables), the bench's its own driver's edge; into 150 fF every delay and transition is within 0.70 x of its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.15 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.13 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.21 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.32 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.15 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (1.64 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (1.99 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (1.98 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.60 x). (2) rise_power and fall_power at every point: the bench counts each edge's own VDD energy (typ, strong driver, 1 fF: rise +5.34 fJ, fall -1.16 fJ), the tables give each edge half of the cycle as the kit does (2.10 fJ each); the cycle agrees (bench 4.18 fJ, tables 4.19 fJ). `miss:bench ls_inv typ rise_power (strong driver, 1 fF, input fall)` (7.74 x), `miss:bench ls_inv typ fall_power (strong driver, 1 fF, input rise)` (7.77 x), `miss:bench ls_inv typ rise_power (strong driver, 150 fF, input fall)` (6.22 x), `miss:bench ls_inv typ fall_power (strong driver, 150 fF, input rise)` (6.17 x), `miss:bench ls_inv typ rise_power (weak driver, 1 fF, input fall)` (8.13 x), `miss:bench ls_inv typ fall_power (weak driver, 1 fF, input rise)` (8.18 x), `miss:bench ls_inv typ rise_power (weak driver, 150 fF, input fall)` (6.31 x), `miss:bench ls_inv typ fall_power (weak driver, 150 fF, input rise)` (6.44 x), `miss:bench ls_inv slow rise_power (strong driver, 1 fF, input fall)` (7.01 x), `miss:bench ls_inv slow fall_power (strong driver, 1 fF, input rise)` (7.17 x), `miss:bench ls_inv slow rise_power (strong driver, 150 fF, input fall)` (5.91 x), `miss:bench ls_inv slow fall_power (strong driver, 150 fF, input rise)` (5.87 x), `miss:bench ls_inv slow rise_power (weak driver, 1 fF, input fall)` (7.87 x), `miss:bench ls_inv slow fall_power (weak driver, 1 fF, input rise)` (7.95 x), `miss:bench ls_inv slow rise_power (weak driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv slow fall_power (weak driver, 150 fF, input rise)` (6.06 x). (3) Pin capacitance at every point: the bench measures the input's settled-to-settled charge over Vdd (4.29 fF typ, 4.10 fF slow), the tables the kit's window between the slew thresholds at the greatest load (rise 3.39 fF, fall 3.31 fF typ; 3.16 and 3.09 fF slow). `miss:bench ls_inv typ fall_capacitance (strong driver, 1 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (strong driver, 1 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (strong driver, 1 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (strong driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (strong driver, 150 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (strong driver, 150 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (weak driver, 1 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (weak driver, 1 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (weak driver, 1 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (weak driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (weak driver, 150 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (weak driver, 150 fF)` (5.61 x), `miss:bench ls_inv slow fall_capacitance (strong driver, 1 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (strong driver, 1 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (strong driver, 1 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (strong driver, 150 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (strong driver, 150 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (strong driver, 150 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (weak driver, 1 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (weak driver, 1 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (weak driver, 1 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (weak driver, 150 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (weak driver, 150 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (weak driver, 150 fF)` (6.27 x). (4) typ leakage with the input high: the bench counts the supply's power only (57.2 pW), the table adds the input's gate leakage as the kit does (76.8 pW); cell_leakage_power, their mean, follows; at slow the gate leakage is under 1 % and both pass. `miss:bench ls_inv typ leakage_power(when "A&!Y") (state "A&!Y")` (5.12 x), `miss:bench ls_inv typ cell_leakage_power (mean of the states)` (3.44 x). Runs: `python -m shwing build --cells ls_inv --no-block --update-views` and `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree. |
+| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF | not met | The bench measures each entry as the Liberty file's convention defines it (SPEC 2.9; since 2026-12-17, shwing/bench.py's docstring: the cycle's internal energy against rise_power + fall_power and half of it against each, the input's charge between its slew thresholds at the large load, every source's static power), tolerances unchanged; 9 of its 84 checks (42 a corner) miss, all of them delays and transitions into 1 fF (each key below is followed by its difference as a multiple of the allowed). At the strong driver (input edges of 25 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.3 to 5.8 ps above the tables (typ cell_rise +2.31 ps, 1.15 x the allowed 2 ps; slow cell_fall +5.75 ps, 2.60 x); at slow's weak driver into 1 fF cell_fall is 83.01 ps against the table's 87.94 ps (-5.6 %, 1.12 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables), the bench's its own driver's edge; into 150 fF every delay and transition is within 0.70 x of its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.15 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.13 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.21 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.32 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.76 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (2.14 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (2.60 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (2.55 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.12 x). Every other check meets its tolerance: rise_power, fall_power and their sum at the four points of each corner (worst: slow, weak driver, 1 fF, cycle 3.385 fJ against 3.192 fJ, +6.0 %, 0.60 x; at typ 0.16 x), pin capacitance at the two 150 fF points (worst: typ fall_capacitance, strong driver, 3.188 fF against 3.307 fF, -3.6 %, 0.71 x; at slow 0.14 x), the capacitance ranges (worst 0.58 x of the widened range's half width) and leakage (within 0.02 %). The committed slow file was characterized on the typical extraction (its header names ls_inv.pex.spice; it was written before each corner had its own extraction) while the bench simulates the maximum-RC one; against a slow file regenerated from the maximum-RC extraction (shwing.views.liberty.regenerate in a scratch run the same day, not committed) the same five slow keys miss (2.17, 1.67, 1.99, 2.03, 1.57 x) and every other slow check passes (worst: power 0.19 x, pin capacitance 0.43 x). Runs: `python -m shwing build --cells ls_inv --no-block` and `python -m shwing liberty`, 2026-12-17. Neither the bench's tolerances nor the characterizer was changed to agree. |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
 | 2.9 | the characterizer on the kit's cells (sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_8 from the kit's netlist, typ and slow) within SPEC 2.2's tolerance of the kit's tables, every entry type (views/kitchar.md) | not met: 31 of 84 entry type x cell x corner rows meet it (each row's worst figure and point: views/kitchar.md; each key below is followed by its worst ours/kit ratio and point) | Every choice of shwing/char.py was made on sg13g2_inv_1 at typ alone (its docstring says what was tried); there every delay and transition table, the three pin capacitances, leakage with the input high and cell_leakage_power meet the kit's within 5 % (or 2 ps), and so do they at slow. What misses, and why: (1) rise_power and fall_power of inv_1 and inv_2: up to 1.40 and 1.61 x the kit's at the greatest loads. At most points with loads up to 0.039 pF ours meets inv_1's (the kit's rise_power + fall_power is the cycle's internal energy there); at larger loads the kit's figures fall to as little as 0.64 of ours and jump between neighbouring points (inv_1 typ rise_power 1.689, 1.894, 1.604 fJ along one row), as subtracting the load's C * Vdd^2 (432 fJ at 0.3 pF) from a supply energy taken over a slightly different window would give; and the kit splits inv_2's energy unevenly (rise_power 1.04 to 1.21 x fall_power at small loads) where half each is kept. `miss:kitchar sg13g2_inv_1 typ rise_power` (1.403 at [3,6]), `miss:kitchar sg13g2_inv_1 typ fall_power` (1.560 at [2,6]), `miss:kitchar sg13g2_inv_1 slow rise_power` (1.497 at [6,6]), `miss:kitchar sg13g2_inv_1 slow fall_power` (1.573 at [3,6]), `miss:kitchar sg13g2_inv_2 typ rise_power` (1.283 at [3,6]), `miss:kitchar sg13g2_inv_2 typ fall_power` (1.596 at [1,6]), `miss:kitchar sg13g2_inv_2 slow rise_power` (1.395 at [6,6]), `miss:kitchar sg13g2_inv_2 slow fall_power` (1.607 at [3,6]). (2) buf_8's delays, transitions and energies, and inv_2's delays at the least load: ours are below the kit's (buf_8 typ cell_rise 0.857 at [0,0], rise_power 0.805; inv_2 typ cell_rise 0.908 at [6,0]) where the cell's own capacitance counts most. The kit's tables lie between ngspice on the kit's schematic netlist (no layout parasitics) and on Magic's extraction of the kit's own layout (shwing.extract.extract_pex of sg13g2_stdcell.gds, cthresh 0, R and C): buf_8 typ cell_rise [0,0] 0.857 and 1.093 x the kit's, inv_2 at [6,0] 0.908 and 1.276, inv_1 at [6,0] 1.00 and 1.22; so they were made from a netlist with part of the layout's parasitics, which the kit does not ship. `miss:kitchar sg13g2_buf_8 typ cell_rise` (0.857 at [0,0]), `miss:kitchar sg13g2_buf_8 typ cell_fall` (0.855 at [0,0]), `miss:kitchar sg13g2_buf_8 typ rise_transition` (0.844 at [5,0]), `miss:kitchar sg13g2_buf_8 typ fall_transition` (0.836 at [5,0]), `miss:kitchar sg13g2_buf_8 typ rise_power` (0.805 at [0,0]), `miss:kitchar sg13g2_buf_8 typ fall_power` (0.836 at [1,0]), `miss:kitchar sg13g2_buf_8 slow cell_rise` (0.841 at [0,0]), `miss:kitchar sg13g2_buf_8 slow cell_fall` (0.841 at [0,0]), `miss:kitchar sg13g2_buf_8 slow rise_transition` (0.863 at [4,0]), `miss:kitchar sg13g2_buf_8 slow fall_transition` (0.847 at [3,0]), `miss:kitchar sg13g2_buf_8 slow rise_power` (0.799 at [4,6]), `miss:kitchar sg13g2_buf_8 slow fall_power` (0.819 at [1,1]), `miss:kitchar sg13g2_inv_2 typ cell_rise` (0.908 at [6,0]), `miss:kitchar sg13g2_inv_2 typ cell_fall` (0.928 at [2,0]), `miss:kitchar sg13g2_inv_2 slow cell_rise` (0.921 at [4,0]), `miss:kitchar sg13g2_inv_2 slow cell_fall` (0.924 at [3,0]), `miss:kitchar sg13g2_inv_2 slow rise_transition` (0.936 at [3,0]), `miss:kitchar sg13g2_inv_2 slow fall_transition` (0.941 at [3,0]). (3) pin capacitance: the window between the slew thresholds at the greatest load, kept on inv_1 typ (0.99 to 1.00 there), gives inv_2 0.87 to 0.91 and buf_8 1.13 to 1.20 (a buffer's first stage switches its own node, so the greatest load does not keep the Miller charge out); the _range's least and greatest miss on every cell (inv_1 typ least 1.070). No window tried (2-98 to 40-60 %) gave the kit's least on inv_1. `miss:kitchar sg13g2_inv_1 typ rise_capacitance_range` (1.070 at least), `miss:kitchar sg13g2_inv_1 typ fall_capacitance_range` (1.055 at least), `miss:kitchar sg13g2_inv_1 slow rise_capacitance_range` (1.074 at least), `miss:kitchar sg13g2_inv_1 slow fall_capacitance_range` (0.927 at greatest), `miss:kitchar sg13g2_inv_2 typ rise_capacitance` (0.907), `miss:kitchar sg13g2_inv_2 typ fall_capacitance` (0.913), `miss:kitchar sg13g2_inv_2 typ capacitance` (0.910), `miss:kitchar sg13g2_inv_2 typ rise_capacitance_range` (0.893 at greatest), `miss:kitchar sg13g2_inv_2 typ fall_capacitance_range` (0.849 at greatest), `miss:kitchar sg13g2_inv_2 slow rise_capacitance` (0.874), `miss:kitchar sg13g2_inv_2 slow fall_capacitance` (0.889), `miss:kitchar sg13g2_inv_2 slow capacitance` (0.881), `miss:kitchar sg13g2_inv_2 slow rise_capacitance_range` (0.839 at greatest), `miss:kitchar sg13g2_inv_2 slow fall_capacitance_range` (0.820 at greatest), `miss:kitchar sg13g2_buf_8 typ rise_capacitance` (1.189), `miss:kitchar sg13g2_buf_8 typ fall_capacitance` (1.198), `miss:kitchar sg13g2_buf_8 typ capacitance` (1.194), `miss:kitchar sg13g2_buf_8 typ rise_capacitance_range` (1.237 at greatest), `miss:kitchar sg13g2_buf_8 typ fall_capacitance_range` (1.276 at greatest), `miss:kitchar sg13g2_buf_8 slow rise_capacitance` (1.134), `miss:kitchar sg13g2_buf_8 slow fall_capacitance` (1.147), `miss:kitchar sg13g2_buf_8 slow capacitance` (1.140), `miss:kitchar sg13g2_buf_8 slow rise_capacitance_range` (1.239 at greatest), `miss:kitchar sg13g2_buf_8 slow fall_capacitance_range` (1.286 at greatest). (4) leakage at typ with the inverters' input low (inv_1 0.934, inv_2 0.927) and buf_8's with the input high (0.942): supply power with the input's gate leakage; cause not found (supply current alone gives the same with the input low; at slow every state is within 2 %). `miss:kitchar sg13g2_inv_1 typ leakage_power "!A&Y"` (0.934), `miss:kitchar sg13g2_inv_2 typ leakage_power "!A&Y"` (0.927), `miss:kitchar sg13g2_buf_8 typ leakage_power "A&X"` (0.942). Run: `python -m shwing kitchar --write`, 2026-12-17 (the extraction comparison: shwing.char on those extractions the same day, not kept). |
@@ -45,7 +45,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | ls_drv has the inner nodes and the asymmetric gates (its schematic is built); the faults are planted in its layout (issue "ls_drv layout") |
-| 8.8 | damage to ls_inv's Liberty entries refused by the independent bench: a rise/fall swap of the pin capacitances; a factor of 2, and min for max, on rise_power and fall_power; a factor of 2 on the pin capacitances and, at typ, on leakage_power "A&!Y" and cell_leakage_power | not met (self-made cases, kept as `xfail(strict=True)` in tests/test_bench.py) | every bench check of those entries misses on the committed files already (row SPEC 2.2: the bench measures each edge's own energy, the settled-to-settled input charge and the supply's leakage alone, the tables follow the kit's conventions, SPEC 2.9), so a damaged copy changes no bench verdict; and rise_power equals fall_power (half a cycle each), so their swap changes nothing at all. The Liberty gate's figure-by-figure term (SPEC 2.1, 1 %) refuses each of the others (rise and fall capacitance differ by 2.5 % at typ). Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
+| 8.8 | damage to ls_inv's Liberty entries refused by the independent bench: a rise/fall swap of the pin capacitances at slow | not met (self-made case, kept as `xfail(strict=True)` in tests/test_bench.py) | at slow rise_capacitance and fall_capacitance are 3.161 and 3.088 fF (2.4 % apart), so their swap moves each bench check by less than its 5 % tolerance (the bench's rising-input figure, 3.175 fF, then meets the swapped 3.088 fF within 2.8 %); at typ the same swap is caught (3.3 % apart, the bench's falling-input figure 3.188 fF is 5.7 % from the swapped 3.390 fF). The Liberty gate's figure-by-figure term (SPEC 2.1, 1 %) refuses it. Every other damage case of tests/test_bench.py (a factor of 2 on each entry, min for max on each table and on the capacitance ranges, the other rise/fall swaps, one power point) is caught; the swap of rise_power and fall_power is not a case, as the two tables are equal (half a cycle each, SPEC 2.9) and the swap leaves the file as it was. Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
 | 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks, and ls_drv's layout for its MU10–MU11/MD10–MD11 patches (issue "ls_drv layout") |
 | 9.1 | line monitor | not built | beyond release 2 |
 | 9.2 | HBT current-mode buffer and divider | not built | beyond release 2 |
