@@ -13,7 +13,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 |---|---|---|---|
 | 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
-| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF; rise_power and fall_power; pin capacitance; typ leakage with the input high | not met | Since the characterizer follows the kit's conventions (SPEC 2.9, shwing/char.py), the bench's own measurements (unchanged, tolerances unchanged) differ from the tables in four ways (each key below is followed by its difference as a multiple of the allowed). (1) Timing: at the strong driver (input edges of 23 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.3 to 4.4 ps above the tables (typ cell_rise +2.31 ps, 1.15 x the allowed 2 ps; slow cell_fall +4.37 ps, 1.99 x); at slow's weak driver into 1 fF cell_fall is 80.97 ps against the table's 88.0 ps (-8.0 %, 1.60 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables), the bench's its own driver's edge; into 150 fF every delay and transition is within 0.70 x of its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.15 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.13 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.21 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.32 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.15 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (1.64 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (1.99 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (1.98 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.60 x). (2) rise_power and fall_power at every point: the bench counts each edge's own VDD energy (typ, strong driver, 1 fF: rise +5.34 fJ, fall -1.16 fJ), the tables give each edge half of the cycle as the kit does (2.10 fJ each); the cycle agrees (bench 4.18 fJ, tables 4.19 fJ). `miss:bench ls_inv typ rise_power (strong driver, 1 fF, input fall)` (7.74 x), `miss:bench ls_inv typ fall_power (strong driver, 1 fF, input rise)` (7.77 x), `miss:bench ls_inv typ rise_power (strong driver, 150 fF, input fall)` (6.22 x), `miss:bench ls_inv typ fall_power (strong driver, 150 fF, input rise)` (6.17 x), `miss:bench ls_inv typ rise_power (weak driver, 1 fF, input fall)` (8.13 x), `miss:bench ls_inv typ fall_power (weak driver, 1 fF, input rise)` (8.18 x), `miss:bench ls_inv typ rise_power (weak driver, 150 fF, input fall)` (6.31 x), `miss:bench ls_inv typ fall_power (weak driver, 150 fF, input rise)` (6.44 x), `miss:bench ls_inv slow rise_power (strong driver, 1 fF, input fall)` (7.01 x), `miss:bench ls_inv slow fall_power (strong driver, 1 fF, input rise)` (7.17 x), `miss:bench ls_inv slow rise_power (strong driver, 150 fF, input fall)` (5.91 x), `miss:bench ls_inv slow fall_power (strong driver, 150 fF, input rise)` (5.87 x), `miss:bench ls_inv slow rise_power (weak driver, 1 fF, input fall)` (7.87 x), `miss:bench ls_inv slow fall_power (weak driver, 1 fF, input rise)` (7.95 x), `miss:bench ls_inv slow rise_power (weak driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv slow fall_power (weak driver, 150 fF, input rise)` (6.06 x). (3) Pin capacitance at every point: the bench measures the input's settled-to-settled charge over Vdd (4.29 fF typ, 4.10 fF slow), the tables the kit's window between the slew thresholds at the greatest load (rise 3.39 fF, fall 3.31 fF typ; 3.16 and 3.09 fF slow). `miss:bench ls_inv typ fall_capacitance (strong driver, 1 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (strong driver, 1 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (strong driver, 1 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (strong driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (strong driver, 150 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (strong driver, 150 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (weak driver, 1 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (weak driver, 1 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (weak driver, 1 fF)` (5.61 x), `miss:bench ls_inv typ fall_capacitance (weak driver, 150 fF, input fall)` (5.93 x), `miss:bench ls_inv typ rise_capacitance (weak driver, 150 fF, input rise)` (5.29 x), `miss:bench ls_inv typ capacitance (weak driver, 150 fF)` (5.61 x), `miss:bench ls_inv slow fall_capacitance (strong driver, 1 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (strong driver, 1 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (strong driver, 1 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (strong driver, 150 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (strong driver, 150 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (strong driver, 150 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (weak driver, 1 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (weak driver, 1 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (weak driver, 1 fF)` (6.27 x), `miss:bench ls_inv slow fall_capacitance (weak driver, 150 fF, input fall)` (6.58 x), `miss:bench ls_inv slow rise_capacitance (weak driver, 150 fF, input rise)` (5.97 x), `miss:bench ls_inv slow capacitance (weak driver, 150 fF)` (6.27 x). (4) typ leakage with the input high: the bench counts the supply's power only (57.2 pW), the table adds the input's gate leakage as the kit does (76.8 pW); cell_leakage_power, their mean, follows; at slow the gate leakage is under 1 % and both pass. `miss:bench ls_inv typ leakage_power(when "A&!Y") (state "A&!Y")` (5.12 x), `miss:bench ls_inv typ cell_leakage_power (mean of the states)` (3.44 x). Runs: `python -m shwing build --cells ls_inv --no-block --update-views` and `python -m pytest tests/test_bench.py`, 2026-12-17. Neither the bench nor the characterizer was changed to agree. |
+| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF | not met | The bench measures each entry as the Liberty file's convention defines it (SPEC 2.9; since 2026-12-17, shwing/bench.py's docstring: the cycle's internal energy against rise_power + fall_power and half of it against each, the input's charge between its slew thresholds at the large load, every source's static power), tolerances unchanged; 9 of its 84 checks (42 a corner) miss, all of them delays and transitions into 1 fF (each key below is followed by its difference as a multiple of the allowed). At the strong driver (input edges of 25 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.3 to 5.8 ps above the tables (typ cell_rise +2.31 ps, 1.15 x the allowed 2 ps; slow cell_fall +5.75 ps, 2.60 x); at slow's weak driver into 1 fF cell_fall is 83.01 ps against the table's 87.94 ps (-5.6 %, 1.12 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables), the bench's its own driver's edge; into 150 fF every delay and transition is within 0.70 x of its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.15 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.13 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.21 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.32 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.76 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (2.14 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (2.60 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (2.55 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.12 x). Every other check meets its tolerance: rise_power, fall_power and their sum at the four points of each corner (worst: slow, weak driver, 1 fF, cycle 3.385 fJ against 3.192 fJ, +6.0 %, 0.60 x; at typ 0.16 x), pin capacitance at the two 150 fF points (worst: typ fall_capacitance, strong driver, 3.188 fF against 3.307 fF, -3.6 %, 0.71 x; at slow 0.14 x), the capacitance ranges (worst 0.58 x of the widened range's half width) and leakage (within 0.02 %). The committed slow file was characterized on the typical extraction (its header names ls_inv.pex.spice; it was written before each corner had its own extraction) while the bench simulates the maximum-RC one; against a slow file regenerated from the maximum-RC extraction (shwing.views.liberty.regenerate in a scratch run the same day, not committed) the same five slow keys miss (2.17, 1.67, 1.99, 2.03, 1.57 x) and every other slow check passes (worst: power 0.19 x, pin capacitance 0.43 x). Runs: `python -m shwing build --cells ls_inv --no-block` and `python -m shwing liberty`, 2026-12-17. Neither the bench's tolerances nor the characterizer was changed to agree. |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
 | 2.7 | the routed block's technology LEF | not checked | the flow reads the platform's own sg13g2_tech.lef (ORFS TECH_LEF), not the kit's: TopMetal1's PITCH is 2.28 µm there and 3.28 µm in the kit's, Metal1 has a WIREEXTENSION, TopMetal2 lacks the kit's SPACINGTABLE and the top via rules differ (the two files compared with diff while working issue 8, 2026-12-17). The block's tracks are the kit LEF's on every layer (SPEC 3.1a, gated), and signal routing uses Metal2 to Metal5, whose entries agree; what the other differences do to the power grid and the top layers was not checked |
@@ -45,7 +45,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 | 8.4 | a current-mode cell's stated swing; a cell with no logic's stated DC test | not built | no such cell yet |
 | 8.5 | the block uses every cell | met for ls_inv only | the only row cell so far; each new row cell must join flow/block/ |
 | 8.8 | two inputs of an asymmetric cell swapped; an inner node cut | not built | ls_drv has the inner nodes and the asymmetric gates (its schematic is built); the faults are planted in its layout (issue "ls_drv layout") |
-| 8.8 | damage to ls_inv's Liberty entries refused by the independent bench: a rise/fall swap of the pin capacitances; a factor of 2, and min for max, on rise_power and fall_power; a factor of 2 on the pin capacitances and, at typ, on leakage_power "A&!Y" and cell_leakage_power | not met (self-made cases, kept as `xfail(strict=True)` in tests/test_bench.py) | every bench check of those entries misses on the committed files already (row SPEC 2.2: the bench measures each edge's own energy, the settled-to-settled input charge and the supply's leakage alone, the tables follow the kit's conventions, SPEC 2.9), so a damaged copy changes no bench verdict; and rise_power equals fall_power (half a cycle each), so their swap changes nothing at all. The Liberty gate's figure-by-figure term (SPEC 2.1, 1 %) refuses each of the others (rise and fall capacitance differ by 2.5 % at typ). Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
+| 8.8 | damage to ls_inv's Liberty entries refused by the independent bench: a rise/fall swap of the pin capacitances at slow | not met (self-made case, kept as `xfail(strict=True)` in tests/test_bench.py) | at slow rise_capacitance and fall_capacitance are 3.161 and 3.088 fF (2.4 % apart), so their swap moves each bench check by less than its 5 % tolerance (the bench's rising-input figure, 3.175 fF, then meets the swapped 3.088 fF within 2.8 %); at typ the same swap is caught (3.3 % apart, the bench's falling-input figure 3.188 fF is 5.7 % from the swapped 3.390 fF). The Liberty gate's figure-by-figure term (SPEC 2.1, 1 %) refuses it. Every other damage case of tests/test_bench.py (a factor of 2 on each entry, min for max on each table and on the capacitance ranges, the other rise/fall swaps, one power point) is caught; the swap of rise_power and fall_power is not a case, as the two tables are equal (half a cycle each, SPEC 2.9) and the swap leaves the file as it was. Run: `python -m pytest tests/test_bench.py`, 2026-12-17 |
 | 8.9 | pairsym, railguard, slicepitch and MU10–MU11/MD10–MD11 test-bug patches | not built | need the decks, and ls_drv's layout for its MU10–MU11/MD10–MD11 patches (issue "ls_drv layout") |
 | 9.1 | line monitor | not built | beyond release 2 |
 | 9.2 | HBT current-mode buffer and divider | not built | beyond release 2 |
