@@ -203,7 +203,7 @@ def test_each_corner_from_its_own_extraction(regen, ls_inv_nets):
     assert ls_inv_nets["typ"] != ls_inv_nets["slow"]
     for corner, rc in (("typ", "typical"), ("slow", "maximum")):
         head = regen[corner].split("*/")[0]
-        assert f"ls_inv: {libview._rel(ls_inv_nets[corner])} (sha256 " in head, head
+        assert f"ls_inv: {ls_inv_nets[corner].name} (netlist digest " in head, head
         assert libview.RC_TEXT[rc] in head, head
         other = libview.RC_TEXT["maximum" if rc == "typical" else "typical"]
         assert other not in head, head

@@ -25,7 +25,7 @@ from __future__ import annotations
 import functools
 from pathlib import Path
 
-from shwing import BUILD_DIR, ROOT, VIEWS_DIR, char, extract, spice, template
+from shwing import BUILD_DIR, VIEWS_DIR, char, extract, spice, template
 from shwing.views import libparse
 
 LIB_DIR = VIEWS_DIR / "lib"
@@ -89,12 +89,6 @@ def _table(kind: str, template: str, ind: str, data: dict, values) -> list[str]:
             + [r + (", \\" if i < len(rows) - 1 else " \\") for i, r in enumerate(rows)]
             + [f"{ind}  );", f"{ind}}}"])
 
-
-def _rel(p: str) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(p)
 
 
 def render(corner: str, cells_data: dict[str, dict]) -> str:

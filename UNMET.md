@@ -13,7 +13,7 @@ fails today stays in as `xfail(strict=True)` with its row here.
 |---|---|---|---|
 | 1.1 | networkx in the library | not built | no module uses a graph yet, so it is not installed (the registry is asked only for what the project imports; tests/test_project.py checks that); it comes with the first module that imports it |
 | 2 | fast corner (mos_ff, 1.32 V, −40 °C, minimum RC) | not built | release 2 (SPEC 6.6) |
-| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF | not met | The bench measures each entry as the Liberty file's convention defines it (SPEC 2.9; since 2026-12-17, shwing/bench.py's docstring: the cycle's internal energy against rise_power + fall_power and half of it against each, the input's charge between its slew thresholds at the large load, every source's static power), tolerances unchanged; 9 of its 84 checks (42 a corner) miss, all of them delays and transitions into 1 fF (each key below is followed by its difference as a multiple of the allowed). At the strong driver (input edges of 25 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.3 to 5.8 ps above the tables (typ cell_rise +2.31 ps, 1.15 x the allowed 2 ps; slow cell_fall +5.75 ps, 2.60 x); at slow's weak driver into 1 fF cell_fall is 83.01 ps against the table's 87.94 ps (-5.6 %, 1.12 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables), the bench's its own driver's edge; into 150 fF every delay and transition is within 0.70 x of its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.15 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.13 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.21 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.32 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.76 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (2.14 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (2.60 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (2.55 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.12 x). Every other check meets its tolerance: rise_power, fall_power and their sum at the four points of each corner (worst: slow, weak driver, 1 fF, cycle 3.385 fJ against 3.192 fJ, +6.0 %, 0.60 x; at typ 0.16 x), pin capacitance at the two 150 fF points (worst: typ fall_capacitance, strong driver, 3.188 fF against 3.307 fF, -3.6 %, 0.71 x; at slow 0.14 x), the capacitance ranges (worst 0.58 x of the widened range's half width) and leakage (within 0.02 %). The committed slow file was characterized on the typical extraction (its header names ls_inv.pex.spice; it was written before each corner had its own extraction) while the bench simulates the maximum-RC one; against a slow file regenerated from the maximum-RC extraction (shwing.views.liberty.regenerate in a scratch run the same day, not committed) the same five slow keys miss (2.17, 1.67, 1.99, 2.03, 1.57 x) and every other slow check passes (worst: power 0.19 x, pin capacitance 0.43 x). Runs: `python -m shwing build --cells ls_inv --no-block` and `python -m shwing liberty`, 2026-12-17. Neither the bench's tolerances nor the characterizer was changed to agree. |
+| 2.2 | ls_inv's Liberty files against the independent bench (shwing/bench.py): delays and transitions at the strong driver into 1 fF and at slow's weak driver into 1 fF | not met | The bench measures each entry as the Liberty file's convention defines it (SPEC 2.9; since 2026-12-17, shwing/bench.py's docstring: the cycle's internal energy against rise_power + fall_power and half of it against each, the input's charge between its slew thresholds at the large load, every source's static power), tolerances unchanged; 9 of its 84 checks (42 a corner) miss, all of them delays and transitions into 1 fF (each key below is followed by its difference as a multiple of the allowed). At the strong driver (input edges of 24 to 41 ps) into 1 fF, all four delays and transitions at both corners, the bench is 2.2 to 4.4 ps above the tables (typ cell_rise +2.21 ps, 1.10 x the allowed 2 ps; slow cell_fall +4.38 ps, 1.99 x); at slow's weak driver into 1 fF cell_fall is 81.22 ps against the table's 88.19 ps (-7.9 %, 1.58 x). The tables' input edge is the kit's sg13g2_inv_1 output edge time-scaled (the edge that reproduces the kit's tables, shwing/char.py), the bench's its own driver's edge; into 150 fF every delay and transition meets its tolerance. `miss:bench ls_inv typ cell_rise (strong driver, 1 fF, input fall)` (1.10 x), `miss:bench ls_inv typ rise_transition (strong driver, 1 fF, input fall)` (1.11 x), `miss:bench ls_inv typ cell_fall (strong driver, 1 fF, input rise)` (1.16 x), `miss:bench ls_inv typ fall_transition (strong driver, 1 fF, input rise)` (1.29 x), `miss:bench ls_inv slow cell_rise (strong driver, 1 fF, input fall)` (2.15 x), `miss:bench ls_inv slow rise_transition (strong driver, 1 fF, input fall)` (1.64 x), `miss:bench ls_inv slow cell_fall (strong driver, 1 fF, input rise)` (1.99 x), `miss:bench ls_inv slow fall_transition (strong driver, 1 fF, input rise)` (1.98 x), `miss:bench ls_inv slow cell_fall (weak driver, 1 fF, input rise)` (1.58 x). Every other check meets its tolerance: rise_power, fall_power and their sum at the four points of each corner (worst: typ, weak driver, 1 fF, cycle 3.822 fJ against 3.887 fJ, -1.7 %, 0.17 x; slow 0.20 x), pin capacitance at the two 150 fF points (worst: typ fall_capacitance, strong driver, 3.109 fF against 3.225 fF, -3.6 %, 0.72 x; slow 0.43 x), the capacitance ranges (worst 0.58 x) and leakage (within 0.03 %). The slow file is characterized on the maximum-RC extraction and the bench simulates the same netlist (SPEC 2.10). Run: `python -m shwing build --cells ls_inv --no-block --update-views`, then shwing.bench.simulate and compare on build/ls_inv/ls_inv.pex.spice (typ) and ls_inv.maxrc.pex.spice (slow) against views/lib/, 2026-12-17 |
 | 2.6 | bus skew of the eight-slice bus macro below 2 % at typ and slow | not built | no bus macro yet |
 | 2.7 | each corner's RC through the whole routed-block flow | not met | ORFS's scripts/detail_place.tcl sources the platform's setRC.tcl (without a corner) after the corner RC file, without logging it, so detailed placement runs with the platform's values set last; every later step sources flow/block's corner RC file again, and the gate's parasitics and STA use only that file, but the effect on detailed placement was not checked (found reading the flow scripts while working issue 6, 2026-12-17) |
 | 2.7 | the routed block's technology LEF | not checked | the flow reads the platform's own sg13g2_tech.lef (ORFS TECH_LEF), not the kit's: TopMetal1's PITCH is 2.28 µm there and 3.28 µm in the kit's, Metal1 has a WIREEXTENSION, TopMetal2 lacks the kit's SPACINGTABLE and the top via rules differ (the two files compared with diff while working issue 8, 2026-12-17). The block's tracks are the kit LEF's on every layer (SPEC 3.1a, gated), and signal routing uses Metal2 to Metal5, whose entries agree; what the other differences do to the power grid and the top layers was not checked |
