@@ -220,7 +220,7 @@ def test_pin_capacitance_compared_at_the_large_load_and_reported_at_the_small(me
         assert caps and all(c.load == max(bench.LOADS) for c in caps), [c.line() for c in caps]
         lines = bench.reported(measured[corner], libview.path_for(corner))
         print("\n".join(lines))
-        small = [ln for ln in lines if "1 fF" in ln]
+        small = [ln for ln in lines if "driver, 1 fF, " in ln]      # the point, not a figure such as 3.221 fF
         assert len(small) == 4 and all(ln.endswith("(not compared)") for ln in small), lines
         assert sum(ln.endswith("(compared)") for ln in lines) == 4, lines
 
