@@ -58,8 +58,9 @@ every source's static power), a comparison (`python -m shwing build --cells ls_i
 --update-views` and `python -m pytest tests/test_bench.py`, 2026-12-17) had shown 51 misses, and the
 definitions above were changed the same day so that the bench checks what the file's entries mean.
 Tolerances, stimulus (drivers, loads, windows) and the timing measurements were not changed. The
-comparison after the change is reported whatever it gives (UNMET.md, SPEC 2.2). Nothing in this module
-was changed to make a figure agree with the characterizer: the tolerances are as first written, and the
+comparison after the change is reported whatever it gives (UNMET.md, SPEC 2.2). The definitions were
+changed to what the file's stated conventions mean, not to move a figure: the tolerances are as first
+written, the 1 fF pin-capacitance figures are still printed (not compared, for the reason above), and the
 driver settings were changed twice before they were kept, for the stimulus reasons written at DRIVERS
 (an edge inside the tables' slew index, an edge of the Liberty convention's shape), not to move a figure
 towards the tables. Disagreements are reported as failing checks; those there are today are listed

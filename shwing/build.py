@@ -8,6 +8,7 @@ each verdict and its time.
 """
 from __future__ import annotations
 
+import shutil
 import time
 
 from shwing import BUILD_DIR, CELLS_DIR, viewset
@@ -103,7 +104,7 @@ def build_cell(cell: str, update_views: bool = False) -> list[Verdict]:
     regen = cv.liberty_texts() if cv.char is not None else None
     if regen is not None and update_views and all(x.passed for x in signed):
         libview.write_all(regen)
-        lef.write(cdir, gds, lef.committed_path(cell))
+        shutil.copyfile(cv.lef, lef.committed_path(cell))       # the LEF the views step wrote
         vview.write_verilog(cells())
         from shwing import template
         template.write_markdown()

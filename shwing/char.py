@@ -433,7 +433,7 @@ def _arc_deck(corner: str, netlist_name: str, ports: list[str], spec: CellSpec, 
         names += [f"{n}_{k}" for n in ("d1", "d2", "s1", "s2", "qd1", "qd2", "qa1", "qa2", "i0", "i1", "i2",
                                         "y0", "y1", "y2")]
     lines += [f".tran {STEP:.3e} {round((t2 + LEAK_WINDOW) / 1e-12)}p", ".end", ""]
-    return "\n".join(lines), names, {"t0": T0, "t1": t1, "t2": t2, "cap_windows": windows}
+    return "\n".join(lines), names, {"t0": T0, "t1": t1, "t2": t2}
 
 
 def _leak_deck(corner: str, netlist_name: str, ports: list[str], spec: CellSpec) -> tuple[str, list[str]]:
@@ -570,7 +570,6 @@ def _assemble(corner: str, spec: CellSpec, netlist: Path, conv: dict, runs) -> d
         "function": spec.function, "power": spec.power, "ground": spec.ground,
         "index_1": list(conv["slews"]), "index_2": list(spec.loads),
         "tables": {k: v.tolist() for k, v in tab.items()},
-        "cap_table": {e: v.tolist() for e, v in cap.items()},
         "pin_cap": pin_cap,
         "leakage": leak,
         "cell_leakage_power": float(np.mean(list(leak.values()))),

@@ -50,7 +50,8 @@ from shwing.spice import subckt_ports
 
 MAGIC_TIMEOUT = 600        # seconds for one Magic run
 KIT_STYLE = "ngspice()"    # the kit's extract style, typical variant
-RC_WORDS = ("typical", "maximum")      # rc_corners.toml's [corner.*] rc words
+PARASITIC = re.compile(r"^\s*[RrCc]\S*\s", re.M)   # a resistor or capacitor element line
+RC_WORDS = ("typical", "maximum")      # the RCs extract_pex makes (shwing.rc.CORNER_RC's values)
 RC_HEAD = re.compile(r"^\* shwing\.extract: interconnect RC (\w+)\b")
 
 
@@ -305,10 +306,10 @@ def netlist_rc(netlist: Path | str) -> str | None:
 
 
 def corner_rc(corner: str) -> str:
-    """The interconnect RC SPEC 2's table pairs with the corner, as flow/block/rc_corners.toml holds it
-    (read and checked by shwing.rc.load_rc_table)."""
+    """The interconnect RC SPEC 2's table pairs with the corner (shwing.rc.CORNER_RC; rc.load_rc_table
+    checks that flow/block/rc_corners.toml says the same)."""
     from shwing import rc
-    return rc.load_rc_table()["corner"][corner]["rc"]
+    return rc.CORNER_RC[corner]
 
 
 def extract_corners(gds: Path | str, top: str, outdir: Path | str, corners=None) -> dict[str, Path]:
@@ -332,13 +333,18 @@ def default_netlists(outdir: Path | str, top: str, corners=None) -> dict[str, Pa
 
 
 def corner_problems(netlists: dict) -> list[str]:
-    """Each netlist given for a corner that extract_pex wrote at another corner's RC (a netlist with no
-    RC line, such as a schematic, has no parasitics to be wrong)."""
+    """Each netlist given for a corner that extract_pex wrote at another corner's RC, and each netlist
+    with no RC line that holds a resistor or capacitor (parasitics of an unknown RC: an extraction not
+    made by extract_pex, or one whose first line was lost). A netlist with no RC line and no R or C,
+    such as a schematic, has no parasitics to be wrong."""
     bad = []
     for c, n in netlists.items():
         rc = netlist_rc(n)
         if rc is not None and rc != corner_rc(c):
             bad.append(f"{c}: netlist {n} is extracted at {rc} RC, the corner's is {corner_rc(c)} (SPEC 2.10)")
+        elif rc is None and Path(n).is_file() and PARASITIC.search(Path(n).read_text()):
+            bad.append(f"{c}: netlist {n} holds resistors or capacitors but no line naming their interconnect "
+                       f"RC (extract_pex writes one; the corner's is {corner_rc(c)}, SPEC 2.10)")
     return bad
 
 

@@ -10,7 +10,7 @@ raises Metal1..Metal5's area and overlap terms by 5.5 to 10 % (Metal1 to substra
 aF/um^2; Metal2 over Metal1 73.947 against 67.225) and their fringe and sidewall terms by 8.7 to 12 %,
 not by the process specification's max/target (16 to 21 %: CAMET1/2 82/68), and its contact and via
 resistances are Section 2.14's maxima, which SPEC 2 does not name. (Ratios read from the kit's file
-with an ad hoc script, 2026-12-17.) So SPEC 2's maximum RC is derived here instead:
+by a one-off script, 2026-12-17, not kept.) So SPEC 2's maximum RC is derived here instead:
 
 derive(folder) copies the kit's technology file with every `include` pointing into the kit, except the
 extract section's, which is a copy of the kit's with
@@ -33,7 +33,7 @@ Kept typical, because SPEC 2's maximum names only sheet resistance and area capa
 keeps its via resistances typical too), device terms (devresist), well resistance, and the capacitances
 of GatPoly and Activ to substrate and wells (no row in Section 2.17). TopMetal1 and TopMetal2 have no
 factor in the table (the block routes on Metal1..Metal5), so their entries stay typical and
-unscaled_layers() names them: extract.py refuses a maximum-RC extraction of a layout that draws them.
+Derived.kept_layers names them: extract.py refuses a maximum-RC extraction of a layout that draws them.
 
 What the factors do to a netlist: a lone wire's resistance and capacitance grow by exactly its layer's
 factors (tests/test_extract.py, on a test structure). In a cell they do not: contacts keep their
@@ -41,8 +41,8 @@ resistance, GatPoly and Activ their capacitance, and Magic splits fringe capacit
 and substrate in a way that is not linear in the coefficients. ls_inv's nets grew by 12 to 23 % in total
 capacitance (Y 1.230, VDD 1.175, VSS 1.168, A 1.123) and its resistors by 0 to 22.5 %; with every
 capacitance coefficient of the typical variant, GatPoly's included, scaled by 1.2, its coupling
-capacitors grew by 15 to 26 %. (Both from ad hoc scripts on the two extractions of ls_inv in this
-worktree's build/, 2026-12-17; their commands were not recorded.)
+capacitors grew by 15 to 26 %. (Both from one-off scripts on the two extractions of ls_inv, 2026-12-17;
+the scripts were not kept and their commands were not recorded; tests/test_extract.py checks the bounds.)
 
 Anything in the extract section not understood (a capacitance keyword other than the five above, a
 second style, a layer of the table that no line names) raises RcError: the extraction then fails, never
@@ -272,11 +272,6 @@ def derive(folder: Path, table_path: Path | None = None) -> Derived:
     return Derived(tech, xfile, f"{STYLE}()", facts, changes, kept, tpath)
 
 
-def unscaled_layers(table_path: Path | None = None) -> list[str]:
-    """Kit routing layers of the Magic technology with no factor in the table (they stay typical)."""
-    planes = layer_planes(_read(kit_tech()))
-    factors, _ = slow_factors(table_path)
-    return sorted(l for l in planes if l not in factors)
 
 
 def summary(d: Derived) -> str:

@@ -214,7 +214,7 @@ def render_markdown() -> str:
 def platform_tracks_markdown() -> str:
     """What OpenROAD-flow-scripts' ihp-sg13g2 platform makes instead of the LEF's tracks, read from its
     make_tracks.tcl ($FLOW_HOME), and what the routed block does."""
-    from shwing.gates.block import PLATFORM, flow_home
+    from shwing.tools import ORFS_PLATFORM as PLATFORM, flow_home
     path = flow_home() / "platforms" / PLATFORM / "make_tracks.tcl"
     plat = tracks.parse_make_tracks(path.read_text())
     lef = tracks.lef_layers()

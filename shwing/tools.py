@@ -35,3 +35,14 @@ def run(cmd: list[str], cwd: Path | str, timeout: float = 1800, stdin: str | Non
     if log:
         Path(cwd, log).write_text(cp.stdout or "")
     return cp
+
+
+ORFS_PLATFORM = "ihp-sg13g2"        # OpenROAD-flow-scripts' platform of the kit
+
+
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts' flow folder ($FLOW_HOME, default /opt/orfs/flow); missing: ToolError."""
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").is_file():
+        raise ToolError(f"OpenROAD-flow-scripts not found (FLOW_HOME={home})")
+    return home

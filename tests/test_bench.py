@@ -39,11 +39,9 @@ def _parse(k: str) -> tuple:
 
 
 _LISTED_BY_ENTRY: dict[tuple, list] = {}
-_LISTED_BY_KIND: dict[tuple, int] = {}
 for _k in LISTED:
     _c, _kind, _ = _parse(_k)
     _LISTED_BY_ENTRY.setdefault((_c, _kind.split("(")[0]), []).append(_k)
-    _LISTED_BY_KIND[(_c, _kind)] = _LISTED_BY_KIND.get((_c, _kind), 0) + 1
 KNOWN_MISSES = {entry: "; ".join(keys) for entry, keys in _LISTED_BY_ENTRY.items()}
 # checks of each entry type at a corner: four points (two drivers x two loads); pin capacitance at the two
 # large-load points only (bench.CAP_LOADS: where the convention reads it, bench.py's docstring)
@@ -54,14 +52,6 @@ KIND_COUNT = {"cell_rise": 4, "cell_fall": 4, "rise_transition": 4, "fall_transi
 POWER = ("rise_power", "fall_power", "rise_power+fall_power")   # a power table's damage may move all three
 
 
-def all_listed(corner: str, kind: str) -> bool:
-    """Every check of this entry at this corner is a listed miss: no damage to it can change a verdict."""
-    n = 1 if kind.startswith("leakage_power(") else KIND_COUNT[kind]
-    return _LISTED_BY_KIND.get((corner, kind), 0) == n
-
-
-UNCATCHABLE = ("listed miss (UNMET.md, SPEC 8.8), not catchable: every bench check of this entry at this corner "
-               "misses on the committed file already (UNMET.md, SPEC 2.2)")
 
 
 def family(check) -> str:
@@ -259,8 +249,7 @@ def _factor_two_cases() -> list:
     out = []
     for corner in CORNERS:
         for entry, kind in FACTOR_TWO:
-            marks = pytest.mark.xfail(strict=True, reason=UNCATCHABLE) if all_listed(corner, kind) else ()
-            out.append(pytest.param(corner, entry, kind, marks=marks, id=f"{entry}-{corner}"))
+            out.append(pytest.param(corner, entry, kind, id=f"{entry}-{corner}"))
     return out
 
 
@@ -317,11 +306,8 @@ def _reverse_cases() -> list:
     out = []
     for corner in CORNERS:
         for table in TABLES:
-            fams = POWER if table.endswith("_power") else (table,)
-            uncatchable = all(all_listed(corner, f) for f in fams)
             for axis in ("load", "slew"):
-                marks = pytest.mark.xfail(strict=True, reason=UNCATCHABLE) if uncatchable else ()
-                out.append(pytest.param(corner, table, axis, marks=marks, id=f"{axis}-{table}-{corner}"))
+                out.append(pytest.param(corner, table, axis, id=f"{axis}-{table}-{corner}"))
     return out
 
 

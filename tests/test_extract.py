@@ -246,8 +246,8 @@ def test_ls_inv_netlists(ls_inv_nets):
     larger by more than 5 % and by less than the greatest c squared (a factor applied twice). Exact
     factors are checked on the test structure above: Magic splits fringe capacitance between coupling
     and substrate in a way not linear in the coefficients, so a net of ls_inv grows by 12 to 23 %
-    against c = 1.2059 (Y 1.230, VDD 1.175, VSS 1.168, A 1.123 in a run of both extractions on
-    2026-12-17, build/try of the rcmax worktree)."""
+    against c = 1.2059 (Y 1.230, VDD 1.175, VSS 1.168, A 1.123 in a one-off run of both extractions on
+    2026-12-17, not kept)."""
     typ, mx = ls_inv_nets["typ"], ls_inv_nets["slow"]
     assert extract.netlist_rc(typ) == "typical" and extract.netlist_rc(mx) == "maximum"
     assert mx.name == "ls_inv.maxrc.pex.spice"
@@ -357,3 +357,18 @@ def test_rc_word_and_corner_pairs():
     assert {c: extract.corner_rc(c) for c in ("typ", "slow")} == {"typ": "typical", "slow": "maximum"}
     with pytest.raises(extract.ExtractError, match="interconnect RC 'max' is not one of"):
         extract.extract_pex("x.gds", "x", "out", "max")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_parasitics_without_rc_line_refused(ls_inv_nets, tmp_path, corner):
+    """A corner's extraction with its RC line removed (tests/cases/pex_drop_rc_line.py) holds resistors and
+    capacitors of no stated RC: refused for that corner, the other corner's netlist passing; the schematic
+    (no R or C) passes."""
+    copy = tmp_path / "ls_inv.pex.spice"
+    shutil.copy(ls_inv_nets[corner], copy)
+    cp = run_case(CASES / "pex_drop_rc_line.py", copy)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    nets = dict(ls_inv_nets, **{corner: copy})
+    bad = extract.corner_problems(nets)
+    assert len(bad) == 1 and bad[0].startswith(f"{corner}: netlist {copy} holds resistors or capacitors"), bad
+    assert extract.corner_problems({c: ROOT / "cells" / "ls_inv" / "ls_inv.spice" for c in ("typ", "slow")}) == []

@@ -100,7 +100,7 @@ def test_opensta_reads_the_committed_files(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="listed miss, UNMET.md row SPEC 2.2: at the strong driver into 1 fF the "
                    "bench's delays are above the tables by more than 2 ps at both corners, and at slow's weak driver "
-                   "into 1 fF its cell_fall is 5.6 % below")
+                   "into 1 fF its cell_fall is below the table by more than 5 % (figures in the row)")
 def test_independent_bench_within_5_percent(gate_on_committed):
     """SPEC 2.2 in full: every delay check of the bench, at every point and corner, within 5 % or 2 ps."""
     bad = [d["line"] for k, d in gate_on_committed.data["bench"].items()

@@ -82,11 +82,9 @@ import dataclasses
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import time
-import tomllib
 from pathlib import Path
 
 from shwing import BUILD_DIR, CELLS_DIR, ROOT, pdk, rc, spice, tools, tracks
@@ -98,7 +96,7 @@ HELP = "place and route the test block with ls_inv (ORFS), time it at typ and sl
 
 FLOW_DIR = ROOT / "flow" / "block"
 DESIGN = "shwing_block"
-PLATFORM = "ihp-sg13g2"
+PLATFORM = tools.ORFS_PLATFORM
 CELL = "ls_inv"
 NUM_CORES = 2
 MAKE_STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -119,7 +117,7 @@ SDC_TOL = 0.5e-6
 
 # The corner RC table (SPEC 2: each corner's interconnect RC, the slow corner's factors) is read and checked
 # by shwing.rc, which the maximum-RC extraction (shwing.extract, shwing.rcmax) reads too.
-CORNER_RC, RC_FACTOR_TOL, load_rc_table = rc.CORNER_RC, rc.RC_FACTOR_TOL, rc.load_rc_table
+load_rc_table = rc.load_rc_table
 # Tolerance of the gate, each side of the table's capacitance factors, on a net's slow/typ capacitance
 # ratio (the SPEF files give 6 significant digits).
 CAP_RATIO_TOL = 1e-3
@@ -163,11 +161,7 @@ class Views:
         return [f"{k}: {v}" for k, v in dataclasses.asdict(self).items() if not Path(v).is_file()]
 
 
-def flow_home() -> Path:
-    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    if not (home / "Makefile").is_file():
-        raise tools.ToolError(f"OpenROAD-flow-scripts not found (FLOW_HOME={home})")
-    return home
+flow_home = tools.flow_home
 
 
 def kit_lib(corner: str) -> Path:

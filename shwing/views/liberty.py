@@ -8,10 +8,13 @@ writes its own index, index_2 being the cell's (shwing.char). Each cell has a ce
 (cell.toml [liberty] footprint), which no kit cell has, so in_place_swap never swaps a Shwing cell with
 a kit cell. The cell area is the cell width (cell.toml `sites` times the kit's CoreSite width) times
 the CoreSite height, both as the slice template (shwing.template) reads them from the kit's LEF.
-Figures are written with six significant digits; the file holds no date. The header records, per cell,
-the netlist's digest (shwing.char.netlist_digest: what the numbers depend on, the same for two
-extractions that differ only in the order and names of their capacitors), so a regeneration from the
-same layout is identical.
+Figures are written with six significant digits; the file holds no date. The header records the inputs
+the numbers are computed from: per cell, the netlist's digest (shwing.char.netlist_digest: the same for
+two extractions that differ only in the order and names of their capacitors) and its interconnect RC;
+the sha256 of the kit's files the characterizer reads (kit_inputs: its Liberty file of the corner, its
+standard-cell netlist, which gives the input waveform model, and cornerMOSlv.lib, the MOS corner file
+the decks load). A regeneration from the same layout and kit is identical. Not recorded: the model files
+cornerMOSlv.lib includes, the OSDI models the kit's .spiceinit loads, and the ngspice build.
 
 API: render(corner, cells_data) -> text, write_liberty(corner, cells_data, path),
 regenerate(netlists, cells, workdir) -> {corner: text} (one netlist for every corner, or {corner: netlist}:
@@ -45,6 +48,11 @@ RC_TEXT = {"typical": "interconnect RC typical: Magic extraction with the kit's 
                       "process specification's max/target (shwing.rcmax; SPEC 2, table)",
            "none": "no interconnect RC: a netlist not extracted by shwing.extract"}
 POWER_TABLES = ("rise_power", "fall_power")
+
+
+def kit_inputs(corner: str) -> list[Path]:
+    """The kit's files the characterization of a corner reads (the module docstring says why each)."""
+    return [spice.kit_liberty(corner), char.kit_netlist(), spice.models_lib()]
 
 
 def path_for(corner: str, lib_dir: Path | None = None) -> Path:
@@ -101,8 +109,11 @@ def render(corner: str, cells_data: dict[str, dict]) -> str:
     for cell, d in cells_data.items():
         L.append(f"   {cell}: {Path(d['netlist']).name} (netlist digest {d['netlist_digest'][:16]}),")
         L.append(f"     {RC_TEXT.get(d['rc'], d['rc'])}")
+    L.append(" The kit's files read: " + ", ".join(f"{p.name} (sha256 {spice.sha256(p)[:16]})"
+                                                  for p in kit_inputs(corner)) + ".")
     L += [f" Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are",
-          f" those of the kit's {c.kit_liberty}; the conventions are shown on kit cells in views/kitchar.md.",
+          f" those of the kit's {c.kit_liberty}; views/kitchar.md compares the characterizer with the kit's own",
+          " tables on kit cells (what misses is on UNMET.md, SPEC 2.9).",
           f" Input edges: the output edge of the kit's {char.SHAPE_CELL}, normalized and scaled in time to each",
           " table slew. rise_power and fall_power are each half of a cycle's internal energy (from VDD, less",
           " the load's C * Vdd * swing and the static power); see shwing/char.py.",

@@ -3,8 +3,10 @@
  Written by shwing.views.liberty from ngspice runs of shwing.char on:
    ls_inv: ls_inv.maxrc.pex.spice (netlist digest 7daf229002143fea),
      interconnect RC maximum: Magic extraction with the kit's technology scaled by the process specification's max/target (shwing.rcmax; SPEC 2, table)
+ The kit's files read: sg13g2_stdcell_slow_1p08V_125C.lib (sha256 1ac6a0301184b3a8), sg13g2_stdcell.spice (sha256 e9d9d5f58f118326), cornerMOSlv.lib (sha256 03d505847c880d23).
  Units, thresholds, slew derate, nominal conditions, default_* entries and table templates are
- those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib; the conventions are shown on kit cells in views/kitchar.md.
+ those of the kit's sg13g2_stdcell_slow_1p08V_125C.lib; views/kitchar.md compares the characterizer with the kit's own
+ tables on kit cells (what misses is on UNMET.md, SPEC 2.9).
  Input edges: the output edge of the kit's sg13g2_inv_1, normalized and scaled in time to each
  table slew. rise_power and fall_power are each half of a cycle's internal energy (from VDD, less
  the load's C * Vdd * swing and the static power); see shwing/char.py.
