@@ -332,20 +332,34 @@ def default_netlists(outdir: Path | str, top: str, corners=None) -> dict[str, Pa
     return {c: pex_path(outdir, top, corner_rc(c)) for c in (corners or spice.CORNERS)}
 
 
-def corner_problems(netlists: dict) -> list[str]:
-    """Each netlist given for a corner that extract_pex wrote at another corner's RC, and each netlist
-    with no RC line that holds a resistor or capacitor (parasitics of an unknown RC: an extraction not
-    made by extract_pex, or one whose first line was lost). A netlist with no RC line and no R or C,
-    such as a schematic, has no parasitics to be wrong."""
+def corner_problems(netlists: dict, liberty: bool = False) -> list[str]:
+    """Each netlist given for a corner that extract_pex wrote at another corner's RC; with liberty (what a
+    Liberty file is characterized from, SPEC 2.10) also each netlist with no RC line that holds a resistor
+    or capacitor (parasitics of an unknown RC: an extraction not made by extract_pex, or one whose first
+    line was lost). A netlist with no RC line and no R or C, such as a schematic, has no parasitics to be
+    wrong; the sim gate also takes a schematic with a resistor or capacitor of its own."""
     bad = []
     for c, n in netlists.items():
         rc = netlist_rc(n)
         if rc is not None and rc != corner_rc(c):
             bad.append(f"{c}: netlist {n} is extracted at {rc} RC, the corner's is {corner_rc(c)} (SPEC 2.10)")
-        elif rc is None and Path(n).is_file() and PARASITIC.search(Path(n).read_text()):
+        elif liberty and rc is None and Path(n).is_file() and PARASITIC.search(Path(n).read_text()):
             bad.append(f"{c}: netlist {n} holds resistors or capacitors but no line naming their interconnect "
                        f"RC (extract_pex writes one; the corner's is {corner_rc(c)}, SPEC 2.10)")
     return bad
+
+
+def corner_netlists(netlist, corners, liberty: bool = False) -> dict[str, Path]:
+    """per_corner(netlist, corners), each file there and none refused by corner_problems(nets, liberty);
+    else ValueError with the first problem. What the sim and Liberty gates check before they run."""
+    nets = per_corner(netlist, corners)
+    absent = [n for n in dict.fromkeys(nets.values()) if not n.is_file()]
+    if absent:
+        raise ValueError(f"netlist not found: {absent[0]}")
+    bad = corner_problems(nets, liberty)
+    if bad:
+        raise ValueError("; ".join(bad))
+    return nets
 
 
 def per_corner(netlist, corners) -> dict[str, Path]:

@@ -31,9 +31,10 @@ from __future__ import annotations
 import dataclasses
 import shutil
 import time
+import tomllib
 from pathlib import Path
 
-from shwing import BUILD_DIR, CELLS_DIR, char, extract, layout, spice
+from shwing import BUILD_DIR, CELLS_DIR, extract, layout, spice
 from shwing.verdict import Verdict, could_not_run
 
 NAME = "views"
@@ -126,7 +127,7 @@ def dont_use(cells: list[str]) -> list[tuple[str, str]]:
     without a boolean `synthesis`, or with `synthesis = false` and no `synthesis_reason`, raises."""
     out = []
     for cell in cells:
-        meta = char.cell_toml(cell)
+        meta = tomllib.loads((CELLS_DIR / cell / "cell.toml").read_text())
         pick = meta.get("synthesis")
         if not isinstance(pick, bool):
             raise ViewsError(f"cells/{cell}/cell.toml: no `synthesis = true|false` (may synthesis and the "

@@ -20,6 +20,7 @@ import pytest
 
 from conftest import CASES, apply_patch, load_case, run_case
 from shwing import ROOT, extract, layout, rcmax
+from shwing.views import liberty as libview
 
 TABLE = ROOT / "flow" / "block" / "rc_corners.toml"
 PLANE = {f"Metal{n}": f"metal{n}" for n in range(1, 6)}       # the kit's layer names and Magic planes
@@ -362,13 +363,17 @@ def test_rc_word_and_corner_pairs():
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_parasitics_without_rc_line_refused(ls_inv_nets, tmp_path, corner):
     """A corner's extraction with its RC line removed (tests/cases/pex_drop_rc_line.py) holds resistors and
-    capacitors of no stated RC: refused for that corner, the other corner's netlist passing; the schematic
-    (no R or C) passes."""
+    capacitors of no stated RC: refused for characterization at that corner, the other corner's netlist
+    passing; the schematic (no R or C) passes; the sim gate's check (liberty=False) takes it."""
     copy = tmp_path / "ls_inv.pex.spice"
     shutil.copy(ls_inv_nets[corner], copy)
     cp = run_case(CASES / "pex_drop_rc_line.py", copy)
     assert cp.returncode == 0, cp.stdout + cp.stderr
     nets = dict(ls_inv_nets, **{corner: copy})
-    bad = extract.corner_problems(nets)
+    bad = extract.corner_problems(nets, liberty=True)
     assert len(bad) == 1 and bad[0].startswith(f"{corner}: netlist {copy} holds resistors or capacitors"), bad
-    assert extract.corner_problems({c: ROOT / "cells" / "ls_inv" / "ls_inv.spice" for c in ("typ", "slow")}) == []
+    with pytest.raises(ValueError, match="holds resistors or capacitors"):
+        libview.characterize_cells({"ls_inv": nets}, tmp_path / "char")
+    assert extract.corner_problems(nets) == []
+    schematic = {c: ROOT / "cells" / "ls_inv" / "ls_inv.spice" for c in ("typ", "slow")}
+    assert extract.corner_problems(schematic, liberty=True) == []

@@ -479,4 +479,5 @@ def test_header_digest_changes_with_a_value(ls_inv_pex, tmp_path):
 def test_committed_header_names_the_digest():
     for corner in spice.CORNERS:
         text = libview.path_for(corner).read_text()
-        assert "netlist digest " in text and "sha256" not in text
+        cell_line = next(ln for ln in text.splitlines() if ln.startswith("   ls_inv: "))
+        assert "(netlist digest " in cell_line and "sha256" not in cell_line, cell_line

@@ -276,7 +276,7 @@ def _bench(netlist, lib_dir: Path | None, wd: Path, cell: str, lines: list, data
         path = libview.path_for(corner, lib_dir)
         netlist = nets[corner]
         try:
-            bad = extract.corner_problems({corner: netlist})
+            bad = extract.corner_problems({corner: netlist}, liberty=True)
             if bad:
                 raise ValueError(bad[0])
             if measured is None:
@@ -315,15 +315,13 @@ def check(netlist, cell: str = "ls_inv", lib_dir: Path | None = None, workdir: P
     """Regenerate from netlist, compare with the committed files, run the bench; never raises."""
     workdir = Path(workdir or BUILD_DIR / "gate_liberty" / cell)
     with timed(NAME, cell) as box:
-        nets = None if netlist is None else extract.per_corner(netlist, list(spice.CORNERS))
-        absent = [n for n in dict.fromkeys((nets or {}).values()) if not n.is_file()]
-        bad = extract.corner_problems(nets) if nets and not absent else []
-        if nets is None:
-            box.verdict = could_not_run(NAME, cell, "no netlist given")
-        elif absent:
-            box.verdict = could_not_run(NAME, cell, f"netlist not found: {absent[0]}")
-        elif bad:
-            box.verdict = could_not_run(NAME, cell, "; ".join(bad))
+        try:
+            nets = None if netlist is None else extract.corner_netlists(netlist, list(spice.CORNERS), liberty=True)
+            problem = None if nets is not None else "no netlist given"
+        except ValueError as exc:
+            nets, problem = None, str(exc)
+        if problem:
+            box.verdict = could_not_run(NAME, cell, problem)
         else:
             regen = libview.regenerate(nets, (cell,), workdir / "char")
             box.verdict = compare(regen, lib_dir, nets, workdir, cell)

@@ -127,15 +127,9 @@ def _check(netlist, cell: str, verilog: Path, workdir: Path) -> Verdict:
         return could_not_run(NAME, cell, "no netlist given")
     subject = cell
     try:
-        nets = extract.per_corner(netlist, list(spice.CORNERS))
+        nets = extract.corner_netlists(netlist, list(spice.CORNERS))
     except ValueError as exc:
         return could_not_run(NAME, subject, str(exc))
-    for n in dict.fromkeys(nets.values()):
-        if not n.is_file():
-            return could_not_run(NAME, subject, f"netlist not found: {n}")
-    bad = extract.corner_problems(nets)
-    if bad:
-        return could_not_run(NAME, subject, "; ".join(bad))
     if not verilog.is_file():
         return could_not_run(NAME, subject, f"Verilog model not found: {verilog}")
     the_cases = vview.cases(cell)

@@ -207,7 +207,7 @@ def characterize_cells(netlists: dict, workdir: Path | None = None,
     per_corner: dict[str, dict[str, dict]] = {c: {} for c in corners}
     for cell, netlist in netlists.items():
         nets = extract.per_corner(netlist, corners)
-        bad = extract.corner_problems(nets)
+        bad = extract.corner_problems(nets, liberty=True)
         if bad:
             raise ValueError("; ".join(bad))
         res = char.characterize_many(nets, cell, list(corners), workdir / cell)
