@@ -137,7 +137,7 @@ def _kit_lib(corner: str) -> libparse.Group:
 
 def kit_netlist() -> Path:
     """The kit's standard-cell netlist, read where it lies."""
-    return pdk.stdcell() / "spice" / "sg13g2_stdcell.spice"
+    return pdk.stdcell_spice()
 
 
 _PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

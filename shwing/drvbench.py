@@ -102,7 +102,7 @@ def ls_drv(netlist: Path | None = None) -> Driver:
 
 def buf_8() -> Driver:
     """The kit's sg13g2_buf_8 from the kit's own netlist, included where the kit installs it."""
-    return Driver("buf_8", KIT_BUF, pdk.stdcell() / "spice" / "sg13g2_stdcell.spice")
+    return Driver("buf_8", KIT_BUF, pdk.stdcell_spice())
 
 
 def finger_max(cell: str = "ls_drv") -> float:

@@ -46,8 +46,13 @@ def lvs_dir() -> Path:
     return klayout_tech() / "tech" / "lvs"
 
 
+def magic_dir() -> Path:
+    """The kit's Magic technology folder (magicrc, technology file and its includes)."""
+    return kit() / "libs.tech" / "magic"
+
+
 def magicrc() -> Path:
-    return kit() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return magic_dir() / "ihp-sg13g2.magicrc"
 
 
 def netgen_setup() -> Path:
@@ -60,6 +65,16 @@ def ngspice_dir() -> Path:
 
 def stdcell() -> Path:
     return kit() / "libs.ref" / "sg13g2_stdcell"
+
+
+def stdcell_spice() -> Path:
+    """The kit's standard-cell netlist (every sg13g2_stdcell cell, M devices as subcircuit calls)."""
+    return stdcell() / "spice" / "sg13g2_stdcell.spice"
+
+
+def tech_lef() -> Path:
+    """The kit's technology LEF (routing layers, their direction, pitch and offset)."""
+    return stdcell() / "lef" / "sg13g2_tech.lef"
 
 
 def stdcell_gds() -> Path:

@@ -80,7 +80,7 @@ class Derived:
 
 
 def magic_dir() -> Path:
-    return pdk.kit() / "libs.tech" / "magic"
+    return pdk.magic_dir()
 
 
 def kit_tech() -> Path:

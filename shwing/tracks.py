@@ -25,7 +25,7 @@ class LefLayer:
 
 
 def tech_lef() -> Path:
-    return pdk.stdcell() / "lef" / "sg13g2_tech.lef"
+    return pdk.tech_lef()
 
 
 def _field(block: str, name: str, layer: str) -> list[str]:

@@ -996,7 +996,7 @@ def input_stamp(views: Views, flow_dir: Path | None = None) -> dict:
         inp[f"orfs {p.relative_to(home)}"] = spice.sha256(p)
     kit = [kit_lib(c) for c in CORNERS] + [pdk.stdcell() / "gds" / "sg13g2_stdcell.gds", kit_cdl(),
                                             tracks.tech_lef()]
-    kit += _files(pdk.drc_dir()) + _files(pdk.lvs_dir()) + _files(pdk.kit() / "libs.tech" / "magic")
+    kit += _files(pdk.drc_dir()) + _files(pdk.lvs_dir()) + _files(pdk.magic_dir())
     for p in kit:
         inp[f"kit {p.relative_to(pdk.kit())}"] = spice.sha256(p)
     py = pdk.kit_python()

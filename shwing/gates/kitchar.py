@@ -17,6 +17,7 @@ file that is missing or unreadable, or a failed run, is a check that could not r
 from __future__ import annotations
 
 import dataclasses
+import functools
 import math
 import time
 from pathlib import Path
@@ -121,9 +122,16 @@ def _kit_arc(lib: libparse.Group, cell: str) -> tuple[libparse.Group, libparse.G
     return c, ins[0], tabs
 
 
+@functools.lru_cache(maxsize=8)
+def _parsed(text: str) -> libparse.Group:
+    """A Liberty text parsed once for each content: the kit's file is compared with every cell of a
+    corner."""
+    return libparse.parse(text)
+
+
 def compare(data: dict, kit_lib: Path) -> list[Row]:
     """Every entry type of one characterized cell at one corner (char's result) against the kit's file."""
-    lib = libparse.parse_file(kit_lib)
+    lib = _parsed(Path(kit_lib).read_text())
     cell, corner = data["cell"], data["corner"]
     tu = char.kit_conventions(corner)["scale"]["time"]
     c, pin, tabs = _kit_arc(lib, cell)
