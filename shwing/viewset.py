@@ -2,7 +2,7 @@
 `make views`.
 
 cell_views() is the one place a cell's views are made; the build (shwing.build) calls it as well and then
-signs the cell off. Into a folder (the build's build/<cell>/, this command's DIR/work/<cell>/), one step
+signs the cell off. Into a folder (the build's build/<cell>/, this command's DIR/runs/<cell>/), one step
 each, in this order; the first step that fails ends the cell and the steps after it are reported as not run:
   gds        Magic draws the cell from cells/<cell>/layout.py (shwing.layout.build_gds): <cell>.gds
   lef-write  shwing.views.lef.write: <cell>.lef
@@ -13,14 +13,14 @@ each, in this order; the first step that fails ends the cell and the steps after
              lib/<corner library>.lib, this cell alone
 
 The command then writes the library into DIR (default build/views/), each file from every cell:
-  gds/<cell>.gds, lef/<cell>.lef         one file a cell, as drawn and written in its work folder
+  gds/<cell>.gds, lef/<cell>.lef         one file a cell, as drawn and written in its run folder
   cdl/shwing.cdl                         the kit's CDL form (shwing.views.cdl)
   lib/shwing_typ_1p20V_25C.lib, lib/shwing_slow_1p08V_125C.lib   one file a corner (shwing.views.liberty)
   verilog/shwing.v                       delays from lib/'s typ file (shwing.views.verilog)
   dont_use.txt                           the cells synthesis and the resizer must not pick, with the reason
   orfs.mk                                for an OpenROAD-flow-scripts design's config.mk (README.md)
 It runs no gate: no DRC, LVS, XOR, view check or simulation against a model. The set is written whole or
-not at all: the old set is removed first, the new one is made in DIR/work/staging/ and moved into DIR only
+not at all: the old set is removed first, the new one is made in DIR/runs/staging/ and moved into DIR only
 when every step passed; otherwise the command exits 1 and names every file it could not write and why.
 
 Which cells synthesis and the resizer must not pick is decided per cell in its cell.toml: `synthesis`
@@ -234,9 +234,9 @@ def write_views(cells: list[str], out: Path = OUT_DIR, report=lambda v: v) -> tu
     called as each step ends."""
     out = Path(out)
     _clear(out)
-    work = out / "work"
-    stage = spice.fresh_folder(work / "staging")
-    parts = [cell_views(c, work / c, report) for c in cells]
+    runs = out / "runs"
+    stage = spice.fresh_folder(runs / "staging")
+    parts = [cell_views(c, runs / c, report) for c in cells]
     lines: list[str] = []
     missing: list[str] = []
     for p in parts:
@@ -252,7 +252,7 @@ def write_views(cells: list[str], out: Path = OUT_DIR, report=lambda v: v) -> tu
         # every file of the set is not written: the set is whole or absent
         missing = [str(f) for f in view_files(cells, out)]
         return False, (["views NOT written (no view file is left in "
-                        f"{out}; the cells' work folders are in {work}):"] + [f"  {ln}" for ln in lines]
+                        f"{out}; the cells' run folders are in {runs}):"] + [f"  {ln}" for ln in lines]
                        + ["  not written: " + f for f in missing])
     for f in view_files(cells, stage):
         if not f.is_file():

@@ -82,7 +82,7 @@ def test_views_writes_every_file_for_every_cell(views_run):
     for f in expected:
         assert f.is_file() and f.stat().st_size > 0, f
         assert f"  {f.relative_to(out)}" in views_run["stdout"].splitlines(), f
-    found = {p for p in out.rglob("*") if p.is_file() and "work" not in p.relative_to(out).parts}
+    found = {p for p in out.rglob("*") if p.is_file() and "runs" not in p.relative_to(out).parts}
     assert found == set(expected), found ^ set(expected)
     assert {f.parent.name for f in expected} >= {"gds", "lef", "cdl", "lib", "verilog"}
 

@@ -7,15 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-
-def close_brace(text: str, i: int) -> int:
-    """Index of the `}` that closes the `{` at text[i]."""
-    depth = 0
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            return i
-        i += 1
+from bench_scale import close_brace      # the brace matcher of the case beside this one (run as a script)
 
 
 def apply(path: Path, cell: str, table: str, row: int, col: int) -> str:

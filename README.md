@@ -70,7 +70,7 @@ maximum RC) and characterizes it with ngspice at typ and slow, each corner on it
 | `dont_use.txt` | the cells synthesis and the resizer must not pick, each with its reason |
 | `orfs.mk` | the lines an OpenROAD-flow-scripts design needs (below) |
 
-Each cell's work files stay in `build/views/work/<cell>/`. The set is written whole or not at all: when a
+Each cell's run files stay in `build/views/runs/<cell>/`. The set is written whole or not at all: when a
 step fails (a tool missing from PATH, a garbled cell source, a failed extraction or simulation), the
 command removes the old set, exits 1 and names every file it did not write and the step that failed.
 
